@@ -1,0 +1,66 @@
+"""Running the tools: Magic, netgen, ngspice, the kit's run_drc.py.
+
+Every tool is looked up on PATH; a missing tool, a non-zero exit or a run past
+its step limit raises FlowError (a failure, never a pass)."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .spec import FlowError, kit_file, kit_root
+
+# Limits by count, not by the clock, are preferred; these are only a guard
+# against a hung tool (a hang is a failure).
+HANG_GUARD_S = 1800
+
+
+def which(tool: str) -> str:
+    p = shutil.which(tool)
+    if not p:
+        raise FlowError(f"tool not found on PATH: {tool}")
+    return p
+
+
+def run(cmd: list[str], cwd: Path, log: Path | None = None, env: dict | None = None,
+        check: bool = True, stdin_devnull: bool = True) -> subprocess.CompletedProcess:
+    which(cmd[0])
+    e = dict(os.environ)
+    if env:
+        e.update(env)
+    try:
+        cp = subprocess.run(cmd, cwd=cwd, env=e, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL if stdin_devnull else None,
+                            timeout=HANG_GUARD_S)
+    except subprocess.TimeoutExpired as exc:
+        raise FlowError(f"{cmd[0]} hung past its guard in {cwd}") from exc
+    if log:
+        log.write_text(cp.stdout + "\n--- stderr ---\n" + cp.stderr)
+    if check and cp.returncode != 0:
+        tail = (cp.stderr or cp.stdout).strip().splitlines()[-5:]
+        raise FlowError(f"{cmd[0]} exited {cp.returncode} in {cwd}: " + " | ".join(tail))
+    return cp
+
+
+def magic(script: Path, cwd: Path, log: Path | None = None) -> subprocess.CompletedProcess:
+    """Magic in batch. The script must wrap its body in catch and 'quit 1' on error
+    (Magic exits 0 on an uncaught Tcl error)."""
+    rc = kit_file("libs.tech/magic/ihp-sg13g2.magicrc")
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd, log)
+
+
+def ngspice_env() -> dict:
+    kit_root()
+    return {"PDK": "ihp-sg13g2", "OMP_THREAD_LIMIT": "1"}
+
+
+def prepare_spice_dir(d: Path) -> None:
+    """Copy the kit's .spiceinit beside a deck (it expands $PDK_ROOT/$PDK)."""
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_file("libs.tech/ngspice/.spiceinit"), d / ".spiceinit")
+
+
+def ngspice(deck: Path, log: Path | None = None, check: bool = True) -> subprocess.CompletedProcess:
+    prepare_spice_dir(deck.parent)
+    return run(["ngspice", "-b", deck.name], deck.parent, log, env=ngspice_env(), check=check)
