@@ -1,0 +1,79 @@
+"""ngspice decks: the kit's corner models, netlists of the cells, measurements.
+
+A deck is written into its own run folder with the kit's .spiceinit beside it,
+runs on one thread, and prints each `.meas` result; a measurement that is
+missing or failed, or a run that crashes, raises FlowError (never a zero)."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import spec, tools
+from .spec import FlowError
+
+SOURCES = ("schematic", "pex")
+
+
+def netlist(cell: str, source: str) -> Path:
+    """The netlist of a cell: its hand-written schematic, or Magic's extraction with
+    parasitic capacitance (build/extract/<cell>/<cell>.pex.spice)."""
+    spec.cell(cell)
+    if source == "schematic":
+        p = spec.cell_dir(cell) / f"{cell}.spice"
+    elif source == "pex":
+        p = spec.BUILD / "extract" / cell / f"{cell}.pex.spice"
+    else:
+        raise FlowError(f"unknown netlist source '{source}' (known: {', '.join(SOURCES)})")
+    if not p.is_file():
+        raise FlowError(f"netlist missing: {p}")
+    return p
+
+
+def header(corner: str, netlists: list[Path], title: str = "immuneclock bench") -> str:
+    c = spec.corner(corner)
+    lines = [f"* {title} at {corner}",
+             f".lib cornerMOSlv.lib {c['models']}",
+             f".temp {c['temp']}",
+             f".param vdd={c['vdd']}"]
+    lines += [f".include {p.resolve()}" for p in netlists]
+    return "\n".join(lines) + "\n"
+
+
+def control(body: str) -> str:
+    """A .control block on one thread; `body` holds the analyses and `meas` lines."""
+    return ".control\nset num_threads=1\n" + body.strip() + "\nquit\n.endc\n.end\n"
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def run_deck(deck_text: str, run_dir: Path, name: str, expect: list[str]) -> dict[str, float]:
+    """Write and run a deck; return the named measurements, every one of `expect`
+    present and numeric, or raise FlowError."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(deck_text)
+    cp = tools.ngspice(deck, log=run_dir / f"{name}.log", check=False)
+    out = cp.stdout + "\n" + cp.stderr
+    if cp.returncode != 0:
+        raise FlowError(f"ngspice exited {cp.returncode} on {deck}")
+    return parse_measures(out, expect, str(deck))
+
+
+def parse_measures(out: str, expect: list[str], where: str = "ngspice output") -> dict[str, float]:
+    got: dict[str, float] = {}
+    failed = set()
+    for line in out.splitlines():
+        low = line.strip().lower()
+        m = _MEAS.match(line)
+        if m:
+            got[m.group(1).lower()] = float(m.group(2))
+        for e in expect:
+            if low.startswith(e.lower()) and ("failed" in low or "out of interval" in low):
+                failed.add(e.lower())
+    if re.search(r"(?im)^\s*(error|fatal)[: ]", out) or "simulation interrupted" in out.lower():
+        raise FlowError(f"ngspice reported an error in {where}")
+    missing = [e for e in expect if e.lower() not in got or e.lower() in failed]
+    if missing:
+        raise FlowError(f"measurement missing or failed in {where}: {', '.join(missing)}")
+    return {e: got[e.lower()] for e in expect}
