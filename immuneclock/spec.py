@@ -61,6 +61,23 @@ def all_corners() -> list[str]:
     return list(load()["corners"])
 
 
+def rc_style(corner_name: str) -> str:
+    """The Magic extraction style paired with a device corner (section 2)."""
+    corner(corner_name)
+    style = load()["corner_rc"].get(corner_name)
+    if not style:
+        raise FlowError(f"no corner-RC pair for {corner_name}")
+    return style
+
+
+def rc_variant(corner_name: str) -> str:
+    """'' for ngspice(), 'hrhc' for ngspice(hrhc), ..."""
+    style = rc_style(corner_name)
+    if not (style.startswith("ngspice(") and style.endswith(")")):
+        raise FlowError(f"unknown extraction style {style!r} for {corner_name}")
+    return style[len("ngspice("):-1]
+
+
 def template() -> dict:
     return load()["template"]
 

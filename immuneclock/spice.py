@@ -14,14 +14,22 @@ from .spec import FlowError
 SOURCES = ("schematic", "pex")
 
 
-def netlist(cell: str, source: str) -> Path:
+def pex_name(cell: str, corner: str | None = None) -> str:
+    """File name of Magic's parasitic-C netlist: <cell>.pex.spice for the nominal
+    style ngspice(), <cell>.pex.<variant>.spice for the corner's RC variant."""
+    v = spec.rc_variant(corner) if corner else ""
+    return f"{cell}.pex.{v}.spice" if v else f"{cell}.pex.spice"
+
+
+def netlist(cell: str, source: str, corner: str | None = None) -> Path:
     """The netlist of a cell: its hand-written schematic, or Magic's extraction with
-    parasitic capacitance (build/extract/<cell>/<cell>.pex.spice)."""
+    parasitic capacitance in the style paired with `corner` (section 2's corner-RC
+    pairs; the nominal style when no corner is given)."""
     spec.cell(cell)
     if source == "schematic":
         p = spec.cell_dir(cell) / f"{cell}.spice"
     elif source == "pex":
-        p = spec.BUILD / "extract" / cell / f"{cell}.pex.spice"
+        p = spec.BUILD / "extract" / cell / pex_name(cell, corner)
     else:
         raise FlowError(f"unknown netlist source '{source}' (known: {', '.join(SOURCES)})")
     if not p.is_file():

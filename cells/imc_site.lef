@@ -1,0 +1,7 @@
+VERSION 5.7 ;
+SITE imc_site
+  CLASS CORE ;
+  SYMMETRY X Y ;
+  SIZE 0.480 BY 10.080 ;
+END imc_site
+END LIBRARY

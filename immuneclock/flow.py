@@ -1,0 +1,545 @@
+"""The flow: every view rebuilt from source, every sign-off gate, the committed views.
+
+immuneclock library specification, section 8: every cell is rebuilt from source,
+then judged (DRC on each cell and on the abutment array, LVS, the extracted
+simulation at the CI corners, the committed views against the regenerated ones).
+
+Each step is one call into its module (layout, extract, drc, lvs, lefcheck,
+hardening, kitxor, simulate, characterize, liberty, verilog, vcompare) with one
+input and one verdict, in its own run folder under build/. Steps that do not
+depend on each other run in parallel on a small pool of threads, each step one
+tool process at a time (at most the number of cores; 2 by default, since the CI
+machine may have only 2 cores).
+
+- regenerate(): layout of each built cell and the array, extraction (LVS and
+  parasitic C), Liberty at the CI corners and the Verilog model, into build/.
+- build(): regenerate(), then install the committed views into cells/<cell>/;
+  nothing is installed unless every step succeeded.
+- signoff(): regenerate() and every gate on every built cell and CI corner; the
+  committed views are compared with the regenerated ones, never overwritten.
+- corners(): the simulation gate at every corner of the spec data.
+
+A step that raises fails: in signoff its gates fail with the reason; in build
+the whole command stops with that reason and installs nothing.
+"""
+from __future__ import annotations
+
+import importlib
+import json
+import os
+import shutil
+import tempfile
+import time
+import traceback
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any, Callable
+
+from . import spec
+from .spec import FlowError
+from .verdict import Verdict, dump
+
+ARRAY = "imc_array"
+SIGNOFF_DIR = spec.BUILD / "signoff"
+CORNERS_DIR = spec.BUILD / "corners"
+
+# Gate order in the printed list (any other gate name sorts after these).
+GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
+              "bias_dc", "swing", "polarity", "delay", "liberty", "arc", "vcompare")
+
+
+def default_jobs() -> int:
+    return max(1, min(2, os.cpu_count() or 1))
+
+
+def check_jobs(jobs: int | None) -> int:
+    cores = os.cpu_count() or 1
+    if jobs is None:
+        return default_jobs()
+    if jobs < 1 or jobs > cores:
+        raise FlowError(f"jobs must be between 1 and the number of cores ({cores}), not {jobs}")
+    return jobs
+
+
+# ---------------------------------------------------------------- step modules
+
+def step_module(name: str):
+    """immuneclock.<name>; a module that is not there is a FlowError (the step
+    cannot run, so its gates fail), never a silent skip."""
+    try:
+        return importlib.import_module(f"{__package__}.{name}")
+    except ModuleNotFoundError as exc:
+        if exc.name in (f"{__package__}.{name}", name):
+            raise FlowError(f"flow step module immuneclock.{name} is missing") from exc
+        raise
+
+
+def step_fn(module: str, name: str) -> Callable:
+    mod = step_module(module)
+    fn = getattr(mod, name, None)
+    if not callable(fn):
+        raise FlowError(f"immuneclock.{module} has no {name}()")
+    return fn
+
+
+def view_cells() -> list[str]:
+    """Built cells with timing arcs: the ones with Liberty and Verilog views."""
+    return [c for c in spec.built_cells() if spec.cell(c).get("arcs")]
+
+
+def liberty_name(cell: str, corner: str) -> str:
+    return f"{cell}__{corner}.lib"
+
+
+def verilog_name(cell: str) -> str:
+    return f"{cell}.v"
+
+
+# ---------------------------------------------------------------- the task pool
+
+@dataclass
+class Task:
+    name: str
+    fn: Callable[[dict], Any]          # called with the results of finished tasks
+    deps: tuple[str, ...] = ()
+
+
+@dataclass
+class Outcome:
+    ok: bool
+    value: Any = None
+    error: str = ""
+    cause: str = ""        # the task that really failed (itself, or one it waited on)
+    reason: str = ""       # that task's own error
+
+
+def one_line(exc: BaseException) -> str:
+    text = " ".join(str(exc).split())
+    if isinstance(exc, FlowError):
+        return text or "FlowError"
+    return f"{type(exc).__name__}: {text}" if text else type(exc).__name__
+
+
+def run_tasks(tasks: list[Task], jobs: int, log: Callable[[str], None] | None = None,
+              stop_on_failure: bool = False) -> dict[str, Outcome]:
+    """Run the tasks on `jobs` threads, each once its dependencies have succeeded.
+    A task whose dependency failed is not run and fails with that reason; with
+    stop_on_failure, no task starts after the first failure (those left fail as
+    not run)."""
+    by_name = {t.name: t for t in tasks}
+    if len(by_name) != len(tasks):
+        raise FlowError("two flow tasks share a name")
+    for t in tasks:
+        for d in t.deps:
+            if d not in by_name:
+                raise FlowError(f"flow task {t.name} depends on unknown task {d}")
+    done: dict[str, Outcome] = {}
+    pending = list(tasks)
+    running: dict = {}
+
+    def call(t: Task, inputs: dict) -> Outcome:
+        t0 = time.perf_counter()
+        try:
+            value = t.fn(inputs)
+            out = Outcome(True, value)
+        except FlowError as exc:
+            out = Outcome(False, error=one_line(exc))
+        except Exception as exc:  # a bug or a missing module in a step: it fails
+            tb = traceback.format_exc()
+            trace = spec.BUILD / "flow" / "tracebacks" / f"{t.name.replace(':', '_')}.txt"
+            trace.parent.mkdir(parents=True, exist_ok=True)
+            trace.write_text(tb)
+            out = Outcome(False, error=f"internal error {one_line(exc)} (traceback: {trace})")
+        if log:
+            log(f"flow: {t.name} {'done' if out.ok else 'FAILED'} in {time.perf_counter() - t0:.1f} s"
+                + ("" if out.ok else f": {out.error}"))
+        return out
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        while pending or running:
+            progressed = True
+            while progressed:
+                progressed = False
+                for t in list(pending):
+                    failed = [d for d in t.deps if d in done and not done[d].ok]
+                    first = next((n for n, o in done.items() if not o.ok), None)
+                    if stop_on_failure and first and not failed:
+                        f = done[first]
+                        done[t.name] = Outcome(False, error=f"not run: stopped after {f.cause} failed: {f.reason}",
+                                               cause=f.cause, reason=f.reason)
+                        pending.remove(t)
+                        progressed = True
+                    elif failed:
+                        f = done[failed[0]]
+                        done[t.name] = Outcome(False, error=f"not run: {f.cause} failed: {f.reason}",
+                                               cause=f.cause, reason=f.reason)
+                        pending.remove(t)
+                        progressed = True
+                    elif all(d in done for d in t.deps) and len(running) < jobs:
+                        inputs = {d: done[d].value for d in t.deps}
+                        running[pool.submit(call, t, inputs)] = t
+                        pending.remove(t)
+            if not running:
+                if pending:    # nothing runs, nothing can start: a cycle
+                    raise FlowError("flow tasks wait on each other: " + ", ".join(t.name for t in pending))
+                break
+            finished, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for f in finished:
+                t = running.pop(f)
+                out = f.result()
+                if not out.ok:
+                    out.cause, out.reason = t.name, out.error
+                done[t.name] = out
+    return done
+
+
+# ---------------------------------------------------------------- regeneration
+
+def _layout(cell: str):
+    return step_fn("layout", "build")(cell, out_dir=spec.build_dir("layout", cell))
+
+
+def _array():
+    return Path(step_fn("layout", "build_array")(out_dir=spec.build_dir("layout", ARRAY)))
+
+
+def _extract(cell: str, gds: Path, mode: str) -> Path:
+    return Path(step_fn("extract", "extract")(Path(gds), cell, spec.build_dir("extract", cell), mode))
+
+
+def _views(cell: str) -> dict:
+    """Liberty at each CI corner and the Verilog model of `cell`, from its
+    parasitic-C netlist, into build/views/<cell>/. Returns {name: path}."""
+    out_dir = spec.build_dir("views", cell)
+    characterize = step_fn("characterize", "characterize")
+    write_lib = step_fn("liberty", "write")
+    write_v = step_fn("verilog", "write")
+    files = {}
+    libs = {}
+    for corner in spec.ci_corners():
+        ch = characterize(corner, "pex", spec.build_dir("views", f"{cell}/{corner}_pex"))
+        lib = Path(write_lib(ch, out_dir / liberty_name(cell, corner)))
+        libs[corner] = lib
+        files[liberty_name(cell, corner)] = lib
+    v = Path(write_v(libs, out_dir / verilog_name(cell)))
+    files[verilog_name(cell)] = v
+    for name, p in files.items():
+        if not p.is_file():
+            raise FlowError(f"view not written: {p}")
+    return files
+
+
+def regen_tasks(cells: list[str], with_array: bool = True, with_views: bool = True) -> list[Task]:
+    """Layout and extraction of `cells`, the array, and the views of the view
+    cells among them (whose benches use every built cell's extraction, so those
+    cells are laid out and extracted too)."""
+    tasks: list[Task] = []
+    views = [c for c in cells if c in view_cells()] if with_views else []
+    extracted = list(cells) + [c for c in spec.built_cells() if views and c not in cells]
+    for c in extracted:
+        tasks.append(Task(f"layout:{c}", lambda r, c=c: _layout(c)))
+        tasks.append(Task(f"extract-lvs:{c}", lambda r, c=c: _extract(c, r[f"layout:{c}"].gds, "lvs"),
+                          (f"layout:{c}",)))
+        # the same run folder as the LVS extraction: one Magic run at a time there
+        tasks.append(Task(f"extract-pex:{c}", lambda r, c=c: _extract(c, r[f"layout:{c}"].gds, "pex"),
+                          (f"layout:{c}", f"extract-lvs:{c}")))
+    if with_array:
+        # after the cells' own layouts, which it may read or rewrite
+        tasks.append(Task(f"layout:{ARRAY}", lambda r: _array(), tuple(f"layout:{c}" for c in cells)))
+    pex_all = tuple(f"extract-pex:{c}" for c in spec.built_cells())
+    for c in views:
+        tasks.append(Task(f"views:{c}", lambda r, c=c: _views(c), pex_all))
+    return tasks
+
+
+def regenerated_files(cell: str, results: dict[str, Outcome]) -> dict[str, Path]:
+    """The views of `cell` that build installs: {file name in cells/<cell>/: source}."""
+    files = {f"{cell}.lef": Path(results[f"layout:{cell}"].value.lef)}
+    if f"views:{cell}" in results:
+        files.update(results[f"views:{cell}"].value)
+    return files
+
+
+# ---------------------------------------------------------------- gates
+
+def _one(v, gate: str, subject: str, corner: str = "-") -> list[Verdict]:
+    """A step's single verdict under the flow's own gate, subject and corner."""
+    if not isinstance(v, Verdict):
+        raise FlowError(f"step of gate {gate} returned {type(v).__name__}, not a Verdict")
+    v.gate, v.subject, v.corner = gate, subject, corner
+    return [v]
+
+
+def compare_text(gate: str, cell: str, committed: Path, regenerated: Path, corner: str = "-") -> Verdict:
+    """The committed view equals the regenerated one, line for line."""
+    if not committed.is_file():
+        return Verdict(gate, cell, False, corner, f"committed view missing: {committed}")
+    if not regenerated.is_file():
+        return Verdict(gate, cell, False, corner, f"regenerated view missing: {regenerated}")
+    a = committed.read_text().splitlines()
+    b = regenerated.read_text().splitlines()
+    for i, (x, y) in enumerate(zip(a, b), 1):
+        if x != y:
+            return Verdict(gate, cell, False, corner,
+                           f"{committed.name} differs from the regenerated one at line {i}: "
+                           f"{x.strip()!r} vs {y.strip()!r}")
+    if len(a) != len(b):
+        return Verdict(gate, cell, False, corner,
+                       f"{committed.name} has {len(a)} lines, the regenerated one {len(b)}")
+    return Verdict(gate, cell, True, corner, f"{committed.name} equals the regenerated one ({len(a)} lines)")
+
+
+def views_fn(name: str) -> Callable:
+    """A Liberty consistency gate: in immuneclock.views_check, else in liberty."""
+    try:
+        return step_fn("views_check", name)
+    except FlowError:
+        return step_fn("liberty", name)
+
+
+def _lib_compare(cell: str, corner: str, regenerated: Path) -> Verdict:
+    committed = spec.CELLS / cell / liberty_name(cell, corner)
+    if not committed.is_file():
+        raise FlowError(f"committed Liberty missing: {committed}")
+    return views_fn("compare")(committed, regenerated)
+
+
+def _arc(cell: str, corner: str) -> Verdict:
+    committed = spec.CELLS / cell / liberty_name(cell, corner)
+    if not committed.is_file():
+        raise FlowError(f"committed Liberty missing: {committed}")
+    return views_fn("arc_resim")(corner, committed, source="pex",
+                                 run_dir=spec.build_dir("arc", f"{cell}/{corner}"))
+
+
+def _vcompare(cell: str, corner: str) -> Verdict:
+    return step_fn("vcompare", "gate")(corner, "pex", spec.build_dir("vcompare", f"{cell}/{corner}"))
+
+
+def _sim(corner: str, root: Path) -> list[Verdict]:
+    vs = step_fn("simulate", "gate")(corner, "pex", root / "simulate" / corner)
+    if not isinstance(vs, list) or not vs or not all(isinstance(v, Verdict) for v in vs):
+        raise FlowError(f"the simulation gate at {corner} returned no verdicts")
+    return vs
+
+
+# The gates the simulation step reports per corner, and on which cell: a step
+# that fails before reporting fails all of them.
+SIM_GATES = (("bias_dc", "imc_bias"), ("swing", "imc_sclbuf_x1"),
+             ("polarity", "imc_sclbuf_x1"), ("delay", "imc_sclbuf_x1"))
+
+
+def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[Task], dict]:
+    """Gate tasks and, per task, the verdict keys it stands for (so a task that
+    fails before it judges still gives a failed verdict under each key)."""
+    tasks: list[Task] = []
+    keys: dict[str, list[tuple[str, str, str]]] = {}
+
+    def add(name, fn, deps, vkeys):
+        tasks.append(Task(name, fn, deps))
+        keys[name] = vkeys
+
+    for c in cells:
+        lay = f"layout:{c}"
+        add(f"drc:{c}", lambda r, c=c: _one(step_fn("drc", "run")(
+            Path(r[f"layout:{c}"].gds), c, spec.build_dir("drc", c)), "drc", c),
+            (lay,), [("drc", c, "-")])
+        add(f"lefcheck:{c}", lambda r, c=c: _one(step_fn("lefcheck", "check")(
+            c, Path(r[f"layout:{c}"].lef), Path(r[f"layout:{c}"].gds)), "lefcheck", c),
+            (lay,), [("lefcheck", c, "-")])
+        add(f"lef:{c}", lambda r, c=c: [compare_text("lef", c, spec.CELLS / c / f"{c}.lef",
+                                                    Path(r[f"layout:{c}"].lef))],
+            (lay,), [("lef", c, "-")])
+        add(f"lvs:{c}", lambda r, c=c: _one(step_fn("lvs", "run")(
+            c, Path(r[f"extract-lvs:{c}"]), spec.CELLS / c / f"{c}.spice", spec.build_dir("lvs", c)),
+            "lvs", c), (f"extract-lvs:{c}",), [("lvs", c, "-")])
+        add(f"hardening:{c}", lambda r, c=c: _one(step_fn("hardening", "check")(
+            c, Path(r[f"layout:{c}"].gds)), "hardening", c), (lay,), [("hardening", c, "-")])
+        add(f"kitxor:{c}", lambda r, c=c: _one(step_fn("kitxor", "check")(
+            Path(r[f"layout:{c}"].gds), [c]), "kitxor", c), (lay,), [("kitxor", c, "-")])
+        if c in view_cells():
+            for k in corners:
+                add(f"liberty:{c}:{k}", lambda r, c=c, k=k: _one(_lib_compare(
+                    c, k, r[f"views:{c}"][liberty_name(c, k)]), "liberty", c, k),
+                    (f"views:{c}",), [("liberty", c, k)])
+                add(f"arc:{c}:{k}", lambda r, c=c, k=k: _one(_arc(c, k), "arc", c, k),
+                    (f"views:{c}",), [("arc", c, k)])
+                add(f"vcompare:{c}:{k}", lambda r, c=c, k=k: _one(_vcompare(c, k), "vcompare", c, k),
+                    tuple(f"extract-pex:{x}" for x in spec.built_cells()), [("vcompare", c, k)])
+    add(f"drc:{ARRAY}", lambda r: _one(step_fn("drc", "run")(
+        Path(r[f"layout:{ARRAY}"]), ARRAY, spec.build_dir("drc", ARRAY)), "drc", ARRAY),
+        (f"layout:{ARRAY}",), [("drc", ARRAY, "-")])
+    pex_all = tuple(f"extract-pex:{x}" for x in spec.built_cells())
+    for k in corners:
+        add(f"simulate:{k}", lambda r, k=k: _sim(k, root), pex_all,
+            [(g, s, k) for g, s in SIM_GATES if s in spec.built_cells()])
+    return tasks, keys
+
+
+def rebuild_verdicts(cells: list[str], results: dict[str, Outcome]) -> list[Verdict]:
+    """One verdict per cell (and the array): every view rebuilt from source."""
+    out = []
+    for c in cells + [ARRAY]:
+        steps = [n for n in results if n.split(":", 1)[1] == c and n.split(":", 1)[0]
+                 in ("layout", "extract-lvs", "extract-pex", "views")]
+        bad = [n for n in steps if not results[n].ok]
+        if bad:
+            out.append(Verdict("rebuild", c, False, "-", f"{bad[0]}: {results[bad[0]].error}"))
+        else:
+            out.append(Verdict("rebuild", c, True, "-", "rebuilt from source: " + ", ".join(steps)))
+    return out
+
+
+def collect(gate_keys: dict, results: dict[str, Outcome]) -> list[Verdict]:
+    verdicts: list[Verdict] = []
+    for name, vkeys in gate_keys.items():
+        out = results[name]
+        if out.ok:
+            verdicts.extend(out.value)
+            got = {(v.gate, v.subject, v.corner) for v in out.value}
+            for g, s, k in vkeys:
+                if (g, s, k) not in got:
+                    verdicts.append(Verdict(g, s, False, k, f"{name} gave no verdict for it"))
+        else:
+            for g, s, k in vkeys:
+                verdicts.append(Verdict(g, s, False, k, out.error))
+    return verdicts
+
+
+def sort_verdicts(vs: list[Verdict]) -> list[Verdict]:
+    cells = spec.built_cells()
+    corners = spec.all_corners()
+
+    def key(v: Verdict):
+        s = cells.index(v.subject) if v.subject in cells else len(cells)
+        g = GATE_ORDER.index(v.gate) if v.gate in GATE_ORDER else len(GATE_ORDER)
+        k = corners.index(v.corner) if v.corner in corners else -1
+        return (s, v.subject, g, v.gate, k, v.corner)
+    return sorted(vs, key=key)
+
+
+# ---------------------------------------------------------------- commands
+
+def _log(msg: str) -> None:
+    """Progress of the steps, on stdout (stderr holds only a command's error line)."""
+    print(msg, flush=True)
+
+
+def build(cells: list[str] | None = None, jobs: int | None = None, log=_log) -> dict[str, Path]:
+    """Every view from source, then install the committed views into cells/.
+    Returns {installed path: source}. Raises FlowError (installing nothing) if
+    any step failed."""
+    jobs = check_jobs(jobs)
+    spec.kit_root()
+    cells = _cells(cells)
+    results = run_tasks(regen_tasks(cells), jobs, log, stop_on_failure=True)
+    bad = [n for n, o in results.items() if not o.ok]
+    if bad:
+        o = results[bad[0]]
+        raise FlowError(f"{o.cause}: {o.reason}")
+    plan: dict[Path, Path] = {}
+    for c in cells:
+        for name, src in regenerated_files(c, results).items():
+            if not Path(src).is_file():
+                raise FlowError(f"regenerated view missing: {src}")
+            plan[spec.CELLS / c / name] = Path(src)
+    for c in cells:
+        step_fn("layout", "install")(c)          # the LEF (and the site LEF) into cells/
+    for dst, src in plan.items():
+        if dst.name != verilog_name(dst.parent.name):
+            install_file(src, dst)
+    for dst in [d for d in plan if d.name == verilog_name(d.parent.name)]:
+        # the committed model is written from the committed Liberty files (it
+        # names the files it was written from)
+        c = dst.parent.name
+        libs = {k: spec.CELLS / c / liberty_name(c, k) for k in spec.ci_corners()}
+        src = Path(step_fn("verilog", "write")(libs, spec.build_dir("views", f"{c}/committed") / verilog_name(c)))
+        plan[dst] = src
+        install_file(src, dst)
+    return plan
+
+
+def install_file(src: Path, dst: Path) -> bool:
+    """Copy `src` to `dst` whole (a temporary file renamed into place); a file
+    already equal is left untouched. Returns whether it changed."""
+    if dst.is_file() and dst.read_bytes() == src.read_bytes():
+        return False
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{dst.name}.", dir=dst.parent)
+    os.close(fd)
+    try:
+        shutil.copyfile(src, tmp)
+        os.replace(tmp, dst)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+    return True
+
+
+def _cells(cells: list[str] | None) -> list[str]:
+    built = spec.built_cells()
+    if not cells:
+        return built
+    for c in cells:
+        spec.cell(c)
+        if c not in built:
+            raise FlowError(f"cell {c} is not built in this release (built: {', '.join(built)})")
+    return list(cells)
+
+
+def signoff(jobs: int | None = None, out_dir: Path = SIGNOFF_DIR, log=_log) -> list[Verdict]:
+    """Every gate on every built cell and CI corner; writes out_dir/verdicts.json."""
+    jobs = check_jobs(jobs)
+    spec.kit_root()
+    cells = spec.built_cells()
+    corners = spec.ci_corners()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gates, keys = gate_tasks(cells, corners, spec.BUILD)
+    results = run_tasks(regen_tasks(cells) + gates, jobs, log)
+    verdicts = sort_verdicts(rebuild_verdicts(cells, results) + collect(keys, results))
+    dump(verdicts, out_dir / "verdicts.json")
+    return verdicts
+
+
+def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> list[Verdict]:
+    """The simulation gate at every corner of the spec data, on the parasitic-C
+    netlists (rebuilt from source first); writes out_dir/verdicts.json."""
+    jobs = check_jobs(jobs)
+    spec.kit_root()
+    cells = spec.built_cells()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    keys: dict = {}
+    tasks = regen_tasks(cells, with_array=False, with_views=False)
+    pex_all = tuple(f"extract-pex:{c}" for c in cells)
+    for k in spec.all_corners():
+        tasks.append(Task(f"simulate:{k}", lambda r, k=k: _sim(k, spec.BUILD / "corners"), pex_all))
+        keys[f"simulate:{k}"] = [(g, s, k) for g, s in SIM_GATES if s in cells]
+    results = run_tasks(tasks, jobs, log)
+    verdicts = sort_verdicts(collect(keys, results))
+    dump(verdicts, out_dir / "verdicts.json")
+    return verdicts
+
+
+def ci_time(start_epoch: float, now: float | None = None, out_dir: Path = spec.BUILD / "ci") -> Verdict:
+    """Section 8, 'CI ends within 60 minutes': the time from `start_epoch` to now
+    against the spec data's ci_minutes."""
+    limit = spec.limits().get("ci_minutes")
+    if not isinstance(limit, (int, float)) or limit <= 0:
+        raise FlowError("spec data limits.ci_minutes missing or not a positive number")
+    now = time.time() if now is None else now
+    minutes = (now - float(start_epoch)) / 60.0
+    if minutes < 0:
+        raise FlowError(f"start time lies {-minutes:.1f} minutes in the future")
+    ok = minutes <= limit
+    v = Verdict("ci_time", "library", ok, "-",
+                f"{minutes:.1f} min up to the unmet list ({'within' if ok else 'past'} ci_minutes {limit})",
+                {"minutes": round(minutes, 2), "limit": limit})
+    out_dir.mkdir(parents=True, exist_ok=True)
+    dump([v], out_dir / "verdicts.json")
+    return v
+
+
+def write_json(obj, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(obj, indent=1))

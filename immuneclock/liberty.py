@@ -1,0 +1,533 @@
+"""Liberty views of imc_sclbuf_x1, one per CI corner (immuneclock library
+specification, section 6): the writer (jinja2 template templates/liberty.lib.j2),
+a reader that parses every figure, table interpolation, and the OpenSTA load check.
+
+Files: cells/imc_sclbuf_x1/imc_sclbuf_x1__<corner>.lib, library immuneclock_<corner>.
+Units: time 1 ps, capacitance 1 fF, voltage 1 V, current 1 uA."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import jinja2
+
+from . import spec, tools
+from .characterize import ARCS, CAP_POINT, CELL, KINDS, VBN_STEP_V, Characterization
+from .spec import FlowError
+from .verdict import Verdict
+
+TEMPLATE = "liberty.lib.j2"
+TABLE_TEMPLATE = "imc_delay_3x3"
+INPUT_PINS = ("inp", "inn", "vbn")
+FUNCTIONS = {"outp": "inp", "outn": "!inp"}
+RELATED = "inp"
+
+
+# ---------------------------------------------------------------- paths, area
+
+def lib_path(corner: str, cell: str = CELL) -> Path:
+    spec.corner(corner)
+    return spec.cell_dir(cell) / f"{cell}__{corner}.lib"
+
+
+def lib_name(corner: str) -> str:
+    return f"{spec.load()['library']['name']}_{corner}"
+
+
+def lef_path(cell: str = CELL) -> Path:
+    return spec.BUILD / "layout" / cell / f"{cell}.lef"
+
+
+def lef_area(cell: str = CELL, lef: Path | None = None) -> float:
+    """Area (um^2) from SIZE w BY h of the cell's MACRO in its LEF; FlowError when
+    the LEF or its SIZE is missing."""
+    p = Path(lef) if lef else lef_path(cell)
+    if not p.is_file():
+        raise FlowError(f"LEF missing (area of the Liberty view): {p}")
+    text = p.read_text()
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                  text, re.M | re.S)
+    if not m:
+        raise FlowError(f"no MACRO {cell} in {p}")
+    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
+    if not s:
+        raise FlowError(f"no SIZE in MACRO {cell} of {p}")
+    w, h = float(s.group(1)), float(s.group(2))
+    if not (w > 0 and h > 0):
+        raise FlowError(f"SIZE {w} BY {h} in {p}")
+    return w * h
+
+
+# ---------------------------------------------------------------- writer
+
+def pin_capacitance(rise: float, fall: float) -> float:
+    """A pin's capacitance: the greater of its rise and fall measurement."""
+    return max(rise, fall)
+
+
+def fmt_t(v: float) -> str:
+    return f"{v:.3f}"
+
+
+def fmt_c(v: float) -> str:
+    return f"{v:.4f}"
+
+
+def _rel(p: str) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(spec.REPO))
+    except ValueError:
+        return str(p)
+
+
+def render(ch: Characterization, area: float, lef: Path) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(spec.TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    env.filters["fmt_t"] = fmt_t
+    env.filters["fmt_c"] = fmt_c
+    c = spec.corner(ch.corner)
+    inputs = []
+    for pin in INPUT_PINS:
+        d = ch.caps[pin]
+        inputs.append({"name": pin, "rise": d["rise"], "fall": d["fall"],
+                       "cap": pin_capacitance(d["rise"], d["fall"])})
+    outputs = [{"name": pin, "function": FUNCTIONS[pin], "related": RELATED, "sense": sense,
+                "tables": ch.tables[pin]} for pin, sense in ARCS]
+    return env.get_template(TEMPLATE).render(
+        libname=lib_name(ch.corner), cell=ch.cell, corner=ch.corner, models=c["models"],
+        vdd=ch.vdd, temp=ch.temp, source=ch.source, netlists=[_rel(p) for p in ch.netlists],
+        vhi=ch.vhi, vlo=ch.vlo, slews=ch.slews_ps, loads=ch.loads_ff,
+        cap_slew=ch.slews_ps[CAP_POINT[0]], cap_load=ch.loads_ff[CAP_POINT[1]],
+        vbn_step_mv=VBN_STEP_V * 1000, lef=_rel(str(lef)), area=area,
+        template_name=TABLE_TEMPLATE, inputs=inputs, outputs=outputs, kinds=KINDS,
+        fmt_t=fmt_t, fmt_c=fmt_c)
+
+
+def write(ch: Characterization, out: Path | None = None, lef: Path | None = None) -> Path:
+    """Write the Liberty file of a characterization (area from the LEF)."""
+    lef = Path(lef) if lef else lef_path(ch.cell)
+    area = lef_area(ch.cell, lef)
+    out = Path(out) if out else lib_path(ch.corner, ch.cell)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(ch, area, lef))
+    read(out)      # the writer's own output must parse completely
+    return out
+
+
+# ---------------------------------------------------------------- reader
+
+_TOKEN = re.compile(r'''\s*(?:(/\*.*?\*/)|(//[^\n]*)|("(?:[^"\\]|\\.)*")|([(){}:;,])|(\\\n)|([^\s(){}:;,"]+))''',
+                    re.S)
+
+
+def _tokens(text: str, where: str) -> list[str]:
+    out = []
+    pos = 0
+    n = len(text)
+    while pos < n:
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                break
+            raise FlowError(f"{where}: unreadable text at offset {pos}: {text[pos:pos + 30]!r}")
+        pos = m.end()
+        if m.group(1) or m.group(2) or m.group(5):
+            continue
+        tok = m.group(3) or m.group(4) or m.group(6)
+        if tok:
+            out.append(tok)
+    return out
+
+
+class _Parser:
+    def __init__(self, toks: list[str], where: str):
+        self.t = toks
+        self.i = 0
+        self.where = where
+
+    def err(self, msg: str):
+        ctx = " ".join(self.t[max(0, self.i - 5):self.i + 5])
+        raise FlowError(f"{self.where}: {msg} near '{ctx}'")
+
+    def peek(self):
+        return self.t[self.i] if self.i < len(self.t) else None
+
+    def take(self, want: str | None = None) -> str:
+        if self.i >= len(self.t):
+            self.err("unexpected end of file")
+        tok = self.t[self.i]
+        if want is not None and tok != want:
+            self.err(f"'{want}' expected, '{tok}' found")
+        self.i += 1
+        return tok
+
+    def statements(self, closing: bool) -> dict:
+        g = {"attrs": {}, "complex": {}, "groups": []}
+        while True:
+            tok = self.peek()
+            if tok is None:
+                if closing:
+                    self.err("missing '}'")
+                return g
+            if tok == "}":
+                if not closing:
+                    self.err("unmatched '}'")
+                self.take()
+                return g
+            name = self.take()
+            if not re.match(r"^[A-Za-z_][A-Za-z0-9_.]*$", name):
+                self.err(f"attribute or group name expected, '{name}' found")
+            nxt = self.take()
+            if nxt == ":":
+                val = self.take()
+                if val in ("(", ")", "{", "}", ":", ";", ","):
+                    self.err(f"value of '{name}' missing")
+                self.take(";")
+                if name in g["attrs"]:
+                    self.err(f"'{name}' given twice")
+                g["attrs"][name] = _unquote(val)
+            elif nxt == "(":
+                args = []
+                while self.peek() != ")":
+                    a = self.take()
+                    if a in ("(", "{", "}", ":", ";"):
+                        self.err(f"'{a}' inside the arguments of '{name}'")
+                    if a != ",":
+                        args.append(_unquote(a))
+                self.take(")")
+                if self.peek() == "{":
+                    self.take()
+                    sub = self.statements(True)
+                    sub["type"] = name
+                    sub["args"] = args
+                    g["groups"].append(sub)
+                else:
+                    self.take(";")
+                    g["complex"].setdefault(name, []).append(args)
+            else:
+                self.err(f"':' or '(' expected after '{name}'")
+
+
+def _unquote(s: str) -> str:
+    return s[1:-1] if len(s) >= 2 and s[0] == '"' and s[-1] == '"' else s
+
+
+def _num(s: str, what: str, where: str) -> float:
+    try:
+        v = float(s)
+    except ValueError:
+        raise FlowError(f"{where}: {what} is not a number: {s!r}") from None
+    if v != v or v in (float("inf"), float("-inf")):
+        raise FlowError(f"{where}: {what} is not finite: {s!r}")
+    return v
+
+
+def _nums(s: str, what: str, where: str) -> list[float]:
+    parts = [p.strip() for p in s.split(",")]
+    if not parts or any(p == "" for p in parts):
+        raise FlowError(f"{where}: {what} has an empty entry: {s!r}")
+    return [_num(p, what, where) for p in parts]
+
+
+def parse(text: str, where: str = "liberty") -> dict:
+    """The raw group tree of a Liberty text; FlowError when empty or garbled."""
+    if not text.strip():
+        raise FlowError(f"{where}: empty Liberty file")
+    p = _Parser(_tokens(text, where), where)
+    top = p.statements(False)
+    libs = [g for g in top["groups"] if g["type"] == "library"]
+    if len(libs) != 1 or top["attrs"] or top["complex"] or len(top["groups"]) != 1:
+        raise FlowError(f"{where}: exactly one library group expected at the top")
+    return libs[0]
+
+
+REQUIRED_LIB = ("delay_model", "time_unit", "voltage_unit", "current_unit",
+                "nom_voltage", "nom_temperature")
+
+
+def read(path: Path) -> dict:
+    """Every figure of a Liberty file, as
+    {"library", "attrs", "units", "voltage_map", "templates",
+     "cells": {cell: {"area", "pg_pins": {name: type},
+                      "pins": {pin: {"direction", "capacitance", "rise_capacitance",
+                                     "fall_capacitance", "max_capacitance", "function",
+                                     "timing": {related: {"timing_sense",
+                                        kind: {"index_1", "index_2", "values"}}}}}}}}.
+    An empty, garbled or incomplete file raises FlowError."""
+    p = Path(path)
+    if not p.is_file():
+        raise FlowError(f"Liberty file missing: {p}")
+    where = str(p)
+    lib = parse(p.read_text(errors="replace"), where)
+    if len(lib["args"]) != 1:
+        raise FlowError(f"{where}: library name missing")
+    out = {"library": lib["args"][0], "attrs": {}, "units": {}, "voltage_map": {},
+           "templates": {}, "cells": {}}
+    for a in REQUIRED_LIB:
+        if a not in lib["attrs"]:
+            raise FlowError(f"{where}: library attribute {a} missing")
+    if lib["attrs"]["time_unit"] != "1ps":
+        raise FlowError(f"{where}: time_unit {lib['attrs']['time_unit']} (1ps expected)")
+    cu = lib["complex"].get("capacitive_load_unit")
+    if not cu or [x.strip().lower() for x in cu[0]] != ["1", "ff"]:
+        raise FlowError(f"{where}: capacitive_load_unit (1, ff) expected, found {cu}")
+    for k, v in lib["attrs"].items():
+        if k.startswith(("nom_", "input_threshold", "output_threshold", "slew_")) or k == "default_max_transition":
+            out["attrs"][k] = _num(v, k, where)
+        else:
+            out["attrs"][k] = v
+    out["units"] = {"time": "1ps", "capacitance": "1ff",
+                    "voltage": lib["attrs"]["voltage_unit"], "current": lib["attrs"]["current_unit"]}
+    for args in lib["complex"].get("voltage_map", []):
+        if len(args) != 2:
+            raise FlowError(f"{where}: voltage_map {args}")
+        out["voltage_map"][args[0]] = _num(args[1], "voltage_map", where)
+    for g in lib["groups"]:
+        if g["type"] == "lu_table_template":
+            t = {"variable_1": g["attrs"].get("variable_1"), "variable_2": g["attrs"].get("variable_2")}
+            for ix in ("index_1", "index_2"):
+                if ix not in g["complex"]:
+                    raise FlowError(f"{where}: template {g['args']} without {ix}")
+                t[ix] = _nums(g["complex"][ix][0][0], ix, where)
+            out["templates"][g["args"][0]] = t
+        elif g["type"] == "cell":
+            out["cells"][g["args"][0]] = _read_cell(g, out["templates"], where)
+    if not out["cells"]:
+        raise FlowError(f"{where}: no cell group")
+    return out
+
+
+def _read_cell(g: dict, templates: dict, where: str) -> dict:
+    name = g["args"][0]
+    w = f"{where}: cell {name}"
+    if "area" not in g["attrs"]:
+        raise FlowError(f"{w}: area missing")
+    cell = {"area": _num(g["attrs"]["area"], "area", w), "pg_pins": {}, "pins": {}}
+    for sub in g["groups"]:
+        if sub["type"] == "pg_pin":
+            if "pg_type" not in sub["attrs"] or "voltage_name" not in sub["attrs"]:
+                raise FlowError(f"{w}: pg_pin {sub['args']} incomplete")
+            cell["pg_pins"][sub["args"][0]] = sub["attrs"]["pg_type"]
+        elif sub["type"] == "pin":
+            pn = sub["args"][0]
+            pw = f"{w} pin {pn}"
+            if pn in cell["pins"]:
+                raise FlowError(f"{pw}: given twice")
+            d = sub["attrs"].get("direction")
+            if d not in ("input", "output", "inout"):
+                raise FlowError(f"{pw}: direction {d!r}")
+            pin = {"direction": d, "timing": {}}
+            for a in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+                if a in sub["attrs"]:
+                    pin[a] = _num(sub["attrs"][a], a, pw)
+            if "function" in sub["attrs"]:
+                pin["function"] = sub["attrs"]["function"]
+            if d == "input" and "capacitance" not in pin:
+                raise FlowError(f"{pw}: capacitance missing")
+            for t in sub["groups"]:
+                if t["type"] != "timing":
+                    continue
+                rel = t["attrs"].get("related_pin")
+                if not rel:
+                    raise FlowError(f"{pw}: timing without related_pin")
+                if rel in pin["timing"]:
+                    raise FlowError(f"{pw}: two timing groups from {rel}")
+                arc = {"timing_sense": t["attrs"].get("timing_sense")}
+                if arc["timing_sense"] not in ("positive_unate", "negative_unate", "non_unate"):
+                    raise FlowError(f"{pw}: timing_sense {arc['timing_sense']!r}")
+                for tb in t["groups"]:
+                    arc[tb["type"]] = _read_table(tb, templates, f"{pw} {tb['type']}")
+                pin["timing"][rel] = arc
+            if d == "output" and not pin["timing"]:
+                raise FlowError(f"{pw}: output without timing")
+            cell["pins"][pn] = pin
+    return cell
+
+
+def _read_table(tb: dict, templates: dict, w: str) -> dict:
+    tname = tb["args"][0] if tb["args"] else None
+    tmpl = templates.get(tname, {})
+    t = {}
+    for ix in ("index_1", "index_2"):
+        if ix in tb["complex"]:
+            t[ix] = _nums(tb["complex"][ix][0][0], ix, w)
+        elif ix in tmpl:
+            t[ix] = list(tmpl[ix])
+        else:
+            raise FlowError(f"{w}: {ix} missing")
+        if any(b <= a for a, b in zip(t[ix], t[ix][1:])):
+            raise FlowError(f"{w}: {ix} not increasing: {t[ix]}")
+    if "values" not in tb["complex"]:
+        raise FlowError(f"{w}: values missing")
+    rows = [_nums(r, "values", w) for r in tb["complex"]["values"][0]]
+    if len(rows) != len(t["index_1"]) or any(len(r) != len(t["index_2"]) for r in rows):
+        raise FlowError(f"{w}: values are {len(rows)} rows of {[len(r) for r in rows]}, "
+                        f"index sizes {len(t['index_1'])} x {len(t['index_2'])}")
+    t["values"] = rows
+    return t
+
+
+def figures(lib: dict) -> dict[str, object]:
+    """Flatten a read() result: every figure and entry under a path-like key."""
+    out: dict[str, object] = {"library": lib["library"]}
+    for k, v in lib["attrs"].items():
+        out[f"attr/{k}"] = v
+    for k, v in lib["voltage_map"].items():
+        out[f"voltage_map/{k}"] = v
+    for tn, t in lib["templates"].items():
+        for ix in ("index_1", "index_2"):
+            for n, v in enumerate(t[ix]):
+                out[f"template/{tn}/{ix}[{n}]"] = v
+    for cn, c in lib["cells"].items():
+        base = f"cell/{cn}"
+        out[f"{base}/area"] = c["area"]
+        for pg, ty in c["pg_pins"].items():
+            out[f"{base}/pg_pin/{pg}"] = ty
+        for pn, p in c["pins"].items():
+            pb = f"{base}/pin/{pn}"
+            for k, v in p.items():
+                if k != "timing":
+                    out[f"{pb}/{k}"] = v
+            for rel, arc in p["timing"].items():
+                ab = f"{pb}/timing/{rel}"
+                for k, v in arc.items():
+                    if k == "timing_sense":
+                        out[f"{ab}/timing_sense"] = v
+                        continue
+                    for ix in ("index_1", "index_2"):
+                        for n, x in enumerate(v[ix]):
+                            out[f"{ab}/{k}/{ix}[{n}]"] = x
+                    for i, row in enumerate(v["values"]):
+                        for j, x in enumerate(row):
+                            out[f"{ab}/{k}/values[{i}][{j}]"] = x
+    return out
+
+
+def is_time_figure(key: str) -> bool:
+    """Figures in ps: table values, input-transition indices, transition limits."""
+    if "/timing/" in key:
+        return "/values[" in key or "/index_1[" in key
+    return "/index_1[" in key or key.endswith("default_max_transition")
+
+
+# ---------------------------------------------------------------- tables
+
+def _bracket(xs: list[float], x: float, what: str) -> tuple[int, float]:
+    if not xs[0] <= x <= xs[-1]:
+        raise FlowError(f"{what} {x:.4g} outside the table ({xs[0]:g} to {xs[-1]:g})")
+    for n in range(len(xs) - 1):
+        if x <= xs[n + 1]:
+            return n, (x - xs[n]) / (xs[n + 1] - xs[n])
+    return len(xs) - 2, 1.0
+
+
+def interp(table: dict, slew: float, load: float) -> float:
+    """Bilinear interpolation in a table at (input transition ps, load fF), the
+    way OpenSTA interpolates between table points; outside the table is an error."""
+    i, fi = _bracket(table["index_1"], slew, "input transition")
+    j, fj = _bracket(table["index_2"], load, "load")
+    v = table["values"]
+    a = v[i][j] * (1 - fj) + v[i][j + 1] * fj
+    b = v[i + 1][j] * (1 - fj) + v[i + 1][j + 1] * fj
+    return a * (1 - fi) + b * fi
+
+
+def arc(lib: dict, pin: str, cell: str = CELL, related: str = RELATED) -> dict:
+    try:
+        return lib["cells"][cell]["pins"][pin]["timing"][related]
+    except KeyError:
+        raise FlowError(f"no timing arc {related} -> {pin} of {cell} in {lib['library']}") from None
+
+
+def table(lib: dict, pin: str, kind: str, cell: str = CELL) -> dict:
+    a = arc(lib, pin, cell)
+    if kind not in a:
+        raise FlowError(f"no {kind} table on {pin} of {cell} in {lib['library']}")
+    return a[kind]
+
+
+def pin_cap(lib: dict, pin: str, attr: str = "capacitance", cell: str = CELL) -> float:
+    try:
+        return lib["cells"][cell]["pins"][pin][attr]
+    except KeyError:
+        raise FlowError(f"no {attr} on pin {pin} of {cell} in {lib['library']}") from None
+
+
+# ---------------------------------------------------------------- OpenSTA
+
+STA_SLEW_PS = 25.0
+STA_LOAD_FF = 5.0
+
+
+def sta_check(path: Path, run_dir: Path, corner: str | None = None) -> Verdict:
+    """Load the Liberty file in OpenSTA (`sta`), link a one-cell design and time
+    inp -> outp and inp -> outn at one input transition and load; the verdict
+    reads OpenSTA's own report: no error or warning, the cell found, and each
+    arc's delay equal to the table interpolated here (0.01 ps, the report's
+    resolution)."""
+    p = Path(path).resolve()
+    subject = CELL
+    try:
+        lib = read(p)
+    except FlowError as e:
+        return Verdict("sta_lib", subject, False, corner or "-", str(e))
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "top.v").write_text(
+        "module top (a, an, y, yn);\n  input a, an;\n  output y, yn;\n"
+        f"  {CELL} u1 (.inp(a), .inn(an), .outp(y), .outn(yn), .vbn(1'b0));\nendmodule\n")
+    libname = lib["library"]
+    script = f"""
+if {{[catch {{
+  read_liberty {p}
+  puts "IMC_CELLS [llength [get_lib_cells {libname}/*]]"
+  read_verilog {run_dir / 'top.v'}
+  link_design top
+  create_clock -name vclk -period 10000
+  set_input_delay 0 -clock vclk [get_ports {{a an}}]
+  set_output_delay 0 -clock vclk [get_ports {{y yn}}]
+  set_input_transition {STA_SLEW_PS} [get_ports {{a an}}]
+  set_load {STA_LOAD_FF} [get_ports {{y yn}}]
+  foreach to {{y yn}} {{
+    foreach rf {{rise fall}} {{
+      set path [find_timing_paths -from [get_ports a] -${{rf}}_to [get_ports $to] -unconstrained]
+      if {{[llength $path] != 1}} {{ error "no path a -> $to ($rf)" }}
+      puts "IMC_ARRIVAL $to $rf [sta::format_time [[lindex $path 0] data_arrival_time] 4]"
+    }}
+  }}
+}} err]}} {{
+  puts "IMC_ERROR $err"
+  exit 1
+}}
+exit 0
+"""
+    (run_dir / "check.tcl").write_text(script)
+    try:
+        cp = tools.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], run_dir,
+                       log=run_dir / "sta.log", check=False)
+    except FlowError as e:
+        return Verdict("sta_lib", subject, False, corner or "-", str(e))
+    out = cp.stdout + cp.stderr
+    bad = [ln for ln in out.splitlines()
+           if re.match(r"^\s*(Error|Warning)\b", ln) or ln.startswith("IMC_ERROR")]
+    if cp.returncode != 0 or bad:
+        return Verdict("sta_lib", subject, False, corner or "-",
+                       f"OpenSTA exit {cp.returncode}: " + " | ".join(bad[:3]))
+    m = re.search(r"^IMC_CELLS (\d+)$", out, re.M)
+    if not m or int(m.group(1)) < 1:
+        return Verdict("sta_lib", subject, False, corner or "-", "OpenSTA found no cell in the library")
+    got = {(a, b): float(c) for a, b, c in re.findall(r"^IMC_ARRIVAL (\S+) (rise|fall) ([-0-9.eE+]+)$", out, re.M)}
+    figs = {}
+    worst = 0.0
+    for port, pin in (("y", "outp"), ("yn", "outn")):
+        for rf in ("rise", "fall"):
+            if (port, rf) not in got:
+                return Verdict("sta_lib", subject, False, corner or "-",
+                               f"OpenSTA printed no arrival for {pin} {rf}")
+            want = interp(table(lib, pin, f"cell_{rf}"), STA_SLEW_PS, STA_LOAD_FF)
+            figs[f"{pin}_{rf}"] = {"sta": got[(port, rf)], "table": round(want, 4)}
+            worst = max(worst, abs(got[(port, rf)] - want))
+    ok = worst <= 0.01
+    return Verdict("sta_lib", subject, ok, corner or "-",
+                   f"OpenSTA read {p.name}; arrival vs table at {STA_SLEW_PS:g} ps, "
+                   f"{STA_LOAD_FF:g} fF: greatest difference {worst:.4f} ps (limit 0.01)", figs)

@@ -1,0 +1,178 @@
+"""Verilog model of imc_sclbuf_x1 whose delays come from its Liberty files
+(immuneclock library specification, section 6).
+
+cells/imc_sclbuf_x1/imc_sclbuf_x1.v: a behavioural buffer (outp follows inp,
+outn its complement) with a specify block per corner, selected by a define
+(`IMC_TYP_1P20V_25C`, `IMC_SLOW_1P08V_125C`, ...; typ_1p20V_25C when none is given).
+
+Each delay is the Liberty table at the chain's own operating point: the load is
+the capacitance of the next X1's input (inp for outp, inn for outn), and the
+input transition is the one an X1 pair gives into that load (operating_point
+says how). Tables are interpolated bilinearly (as OpenSTA does); the fixed
+point is iterated at most MAX_ITER times."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import liberty, spec
+from .characterize import CELL
+from .spec import FlowError
+
+MAX_ITER = 200
+FIX_TOL_PS = 1e-6
+DIGITS = 2          # delays written to 0.01 ps (the timescale's precision is 10 fs)
+SPECPARAMS = ("tpr", "tpf", "tnr", "tnf")
+
+
+def define(corner: str) -> str:
+    spec.corner(corner)
+    return "IMC_" + corner.upper()
+
+
+def model_path(cell: str = CELL) -> Path:
+    return spec.cell_dir(cell) / f"{cell}.v"
+
+
+def harmonic(a: float, b: float) -> float:
+    return 2.0 / (1.0 / a + 1.0 / b)
+
+
+def fixed_point(step, start: float, what: str) -> float:
+    """The transition s with s = step(s), by iteration from `start`; FlowError when
+    it leaves the table or does not settle within MAX_ITER steps."""
+    s = start
+    for _ in range(MAX_ITER):
+        nxt = step(s)
+        if abs(nxt - s) <= FIX_TOL_PS:
+            return nxt
+        s = nxt
+    raise FlowError(f"{what}: the chain's transition does not settle in {MAX_ITER} steps")
+
+
+def operating_point(lib: dict, cell: str = CELL) -> dict:
+    """Loads, transitions and the four delays of the chain's operating point (ps, fF).
+
+    A rising differential edge at an X1's input is outp rising and outn falling of
+    the X1 before it; the two sides cross with the sum of their slopes, so the
+    edge's transition is the harmonic mean of the two 20-80 % times (the
+    transition of the equal, complementary ramps of the characterization that
+    cross with the same slope). The chain's rising-edge transition s_up is the
+    fixed point s_up = H(outp rise_transition(s_up, C_inp), outn
+    fall_transition(s_up, C_inn)); the falling-edge one s_dn likewise."""
+    cp = liberty.pin_cap(lib, "inp", cell=cell)
+    cn = liberty.pin_cap(lib, "inn", cell=cell)
+    if liberty.arc(lib, "outp", cell)["timing_sense"] != "positive_unate" or \
+       liberty.arc(lib, "outn", cell)["timing_sense"] != "negative_unate":
+        raise FlowError(f"{lib['library']}: outp must be positive_unate and outn negative_unate from inp")
+    t = {(pin, k): liberty.table(lib, pin, k, cell)
+         for pin in ("outp", "outn") for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    idx = t[("outp", "rise_transition")]["index_1"]
+    start = idx[len(idx) // 2]
+    s_up = fixed_point(lambda s: harmonic(liberty.interp(t[("outp", "rise_transition")], s, cp),
+                                          liberty.interp(t[("outn", "fall_transition")], s, cn)),
+                       start, f"{lib['library']} rising edge")
+    s_dn = fixed_point(lambda s: harmonic(liberty.interp(t[("outp", "fall_transition")], s, cp),
+                                          liberty.interp(t[("outn", "rise_transition")], s, cn)),
+                       start, f"{lib['library']} falling edge")
+    return {"load_outp_ff": cp, "load_outn_ff": cn, "slew_up_ps": s_up, "slew_dn_ps": s_dn,
+            # inp rising (s_up): outp rises, outn falls; inp falling (s_dn): the reverse
+            "tpr": liberty.interp(t[("outp", "cell_rise")], s_up, cp),
+            "tnf": liberty.interp(t[("outn", "cell_fall")], s_up, cn),
+            "tpf": liberty.interp(t[("outp", "cell_fall")], s_dn, cp),
+            "tnr": liberty.interp(t[("outn", "cell_rise")], s_dn, cn)}
+
+
+def render(ops: dict[str, dict], libs: dict[str, Path], cell: str = CELL) -> str:
+    corners = list(ops)
+    default = "typ_1p20V_25C" if "typ_1p20V_25C" in ops else corners[0]
+    lines = [
+        f"// {cell}: behavioural model with Liberty delays (immuneclock library",
+        "// specification, section 6). Written by immuneclock.verilog from the Liberty",
+        "// files " + ", ".join(_rel(libs[c]) for c in corners) + ".",
+        "// outp follows inp (positive unate), outn is its complement (negative unate);",
+        "// as in the Liberty view the pair is timed from the true input inp, and inn,",
+        "// vbn, VDD, VSS carry no logic here.",
+        "// Delays: each Liberty table at the chain's own operating point, interpolated",
+        "// bilinearly: load = capacitance of the next X1's input (inp for outp, inn for",
+        "// outn); input transition = the chain's own: the fixed point s = H(one output's",
+        "// rise_transition(s), the other's fall_transition(s)) at those loads, H the",
+        "// harmonic mean (the two sides of a differential edge cross with the sum of",
+        "// their slopes, as the equal ramps of the characterization do).",
+        f"// Corner by define: {', '.join('`' + define(c) for c in corners)}; "
+        f"{default} when none is given.",
+    ]
+    for c in corners:
+        op = ops[c]
+        lines.append(f"//   {c}: load inp {op['load_outp_ff']:.4f} fF, inn {op['load_outn_ff']:.4f} fF; "
+                     f"input transition rising {op['slew_up_ps']:.3f} ps, falling {op['slew_dn_ps']:.3f} ps")
+    lines += ["`timescale 1ps/10fs", "`celldefine",
+              f"module {cell} (inp, inn, outp, outn, vbn, VDD, VSS);",
+              "  input inp, inn;", "  output outp, outn;", "  input vbn;", "  inout VDD, VSS;",
+              "  buf (outp, inp);", "  not (outn, inp);", "  specify"]
+    first = True
+    for c in corners:
+        if c == default:
+            continue
+        lines.append(("`ifdef " if first else "`elsif ") + define(c))
+        lines.append("    " + _specparams(ops[c]))
+        first = False
+    if first:
+        lines.append("    " + _specparams(ops[default]))
+    else:
+        lines += ["`else", "    " + _specparams(ops[default]), "`endif"]
+    lines += ["    (inp => outp) = (tpr, tpf);", "    (inp => outn) = (tnr, tnf);",
+              "  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def _specparams(op: dict) -> str:
+    return "specparam " + ", ".join(f"{k} = {op[k]:.{DIGITS}f}" for k in SPECPARAMS) + ";"
+
+
+def _rel(p) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(spec.REPO))
+    except ValueError:
+        return str(p)
+
+
+def write(libs: dict[str, Path] | None = None, out: Path | None = None, cell: str = CELL) -> Path:
+    """Write the model from the Liberty files of the CI corners (or `libs`)."""
+    if libs is None:
+        libs = {c: liberty.lib_path(c, cell) for c in spec.ci_corners()}
+    ops = {c: operating_point(liberty.read(p), cell) for c, p in libs.items()}
+    out = Path(out) if out else model_path(cell)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(ops, libs, cell))
+    return out
+
+
+def read_delays(path: Path) -> dict[str, dict[str, float]]:
+    """The specparams per define in a written model ('default' for the `else
+    branch or a model without branches)."""
+    p = Path(path)
+    if not p.is_file():
+        raise FlowError(f"Verilog model missing: {p}")
+    out: dict[str, dict[str, float]] = {}
+    key = "default"
+    for ln in p.read_text().splitlines():
+        m = re.match(r"^`(ifdef|elsif)\s+(\S+)", ln)
+        if m:
+            key = m.group(2)
+            continue
+        if ln.startswith("`else"):
+            key = "default"
+            continue
+        m = re.match(r"^\s*specparam\s+(.*);\s*$", ln)
+        if m:
+            d = {}
+            for part in m.group(1).split(","):
+                k, _, v = part.partition("=")
+                d[k.strip()] = float(v)
+            if set(d) != set(SPECPARAMS):
+                raise FlowError(f"{p}: specparams {sorted(d)}")
+            out[key] = d
+    if not out:
+        raise FlowError(f"{p}: no specparam line")
+    return out

@@ -1,0 +1,301 @@
+"""Fixtures and GDS generators for tests/test_kitxor.py and tests/test_hardening.py.
+
+The generators draw small cells with KLayout (layer numbers from the kit's
+KLayout layer table): NMOS and PMOS transistors with labelled drains, ptap and
+ntap rings. Everything is written under pytest's tmp_path, never committed."""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from immuneclock import kitlayers, kitxor, spec
+
+REPO = Path(__file__).resolve().parent.parent
+
+# drawn sizes of the generated devices (um)
+GATE_L = 0.13
+SD_LEN = 0.50          # source/drain length each side of the gate
+POLY_EXT = 0.18        # gate poly beyond Activ
+CONT = 0.16
+M1_PAD = 0.30
+VIA1 = 0.19
+M2_PAD = 0.40
+PSD_MARGIN = 0.10      # implant beyond its Activ
+NWELL_MARGIN = 0.31
+
+NAMES = {
+    "activ": "Activ.drawing", "gatpoly": "GatPoly.drawing", "cont": "Cont.drawing",
+    "metal1": "Metal1.drawing", "via1": "Via1.drawing", "metal2": "Metal2.drawing",
+    "psd": "pSD.drawing", "nwell": "NWell.drawing", "m2text": "Metal2.text",
+    "boundary": "prBoundary.boundary",
+}
+
+
+@dataclass
+class Drawing:
+    """A flat cell under construction; coordinates in um."""
+    name: str
+    layout: db.Layout = field(default_factory=db.Layout)
+
+    def __post_init__(self):
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(self.name)
+        self.li = {k: self.layout.layer(*kitlayers.layer(v)) for k, v in NAMES.items()}
+
+    def box(self, layer: str, x0, y0, x1, y1):
+        self.cell.shapes(self.li[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def text(self, layer: str, s: str, x, y):
+        self.cell.shapes(self.li[layer]).insert(db.DText(s, db.DTrans(db.DVector(x, y))))
+
+    def write(self, path: Path) -> Path:
+        self.layout.write(str(path))
+        return path
+
+    # -- devices -----------------------------------------------------------
+    def mos(self, x: float, y: float, w: float, drain_right: bool, drain_label: str | None,
+            pmos: bool = False) -> dict:
+        """A one-finger transistor with Activ lower-left at (x, y), width w.
+        Returns the drain box (x0, y0, x1, y1) and the Activ box."""
+        x1 = x + 2 * SD_LEN + GATE_L
+        self.box("activ", x, y, x1, y + w)
+        gx = x + SD_LEN
+        self.box("gatpoly", gx, y - POLY_EXT, gx + GATE_L, y + w + POLY_EXT)
+        if pmos:
+            self.box("psd", x - PSD_MARGIN, y - PSD_MARGIN, x1 + PSD_MARGIN, y + w + PSD_MARGIN)
+        left, right = (x, y, gx, y + w), (gx + GATE_L, y, x1, y + w)
+        src, drn = (left, right) if drain_right else (right, left)
+        for (a, b, c, d), lab in ((src, None), (drn, drain_label)):
+            cx, cy = (a + c) / 2, (b + d) / 2
+            self.box("cont", cx - CONT / 2, cy - CONT / 2, cx + CONT / 2, cy + CONT / 2)
+            self.box("metal1", cx - M1_PAD / 2, cy - M1_PAD / 2, cx + M1_PAD / 2, cy + M1_PAD / 2)
+            if lab:
+                self.box("via1", cx - VIA1 / 2, cy - VIA1 / 2, cx + VIA1 / 2, cy + VIA1 / 2)
+                self.box("metal2", cx - M2_PAD / 2, cy - M2_PAD / 2, cx + M2_PAD / 2, cy + M2_PAD / 2)
+                self.text("m2text", lab, cx, cy)
+        return {"drain": drn, "activ": (x, y, x1, y + w)}
+
+    def ring(self, hole: tuple, width: float, ntap: bool = False) -> tuple:
+        """A tie ring of Activ around `hole` (x0, y0, x1, y1); a ptap ring gets
+        pSD, an ntap ring sits in NWell. Returns the outer box."""
+        x0, y0, x1, y1 = hole
+        ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
+        for b in ((ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)):
+            self.box("activ", *b)
+        if ntap:
+            m = NWELL_MARGIN
+            self.box("nwell", ox0 - m, oy0 - m, ox1 + m, oy1 + m)
+        else:
+            m = PSD_MARGIN
+            for b in ((ox0 - m, oy0 - m, ox1 + m, y0 + m), (ox0 - m, y1 - m, ox1 + m, oy1 + m),
+                      (ox0 - m, y0 + m, x0 + m, y1 - m), (x1 - m, y0 + m, ox1 + m, y1 - m)):
+                self.box("psd", *b)
+        return (ox0, oy0, ox1, oy1)
+
+
+def farthest_in_hole(hole: tuple, activ: tuple) -> float:
+    """Exact greatest distance from a point of the Activ box to the boundary of
+    the rectangular hole containing it: max over the box of min(x - hx0,
+    hx1 - x, y - hy0, hy1 - y), separable in x and y."""
+    hx0, hy0, hx1, hy1 = hole
+    ax0, ay0, ax1, ay1 = activ
+
+    def best(lo, hi, a, b):
+        x = min(max((lo + hi) / 2, a), b)
+        return min(x - lo, hi - x)
+    return min(best(hx0, hx1, ax0, ax1), best(hy0, hy1, ay0, ay1))
+
+
+CLEAR = 0.50   # ring hole beyond the devices' Activ
+
+
+def draw_scl(path: Path, cell: str = "imc_sclbuf_x1", *, nmos_gap: float = 1.5,
+             pmos_gap: float = 2.0, ptap_w: float = 0.40, ntap_w: float = 0.40,
+             outn_label: bool = True, outp_label: bool = True, boundary: bool = True) -> dict:
+    """An SCL-like pair: NMOS M1 (drain outn) and M2 (drain outp) with facing
+    drains nmos_gap apart in a ptap ring; PMOS M3 (outn) and M4 (outp) with
+    facing drains pmos_gap apart in an ntap ring inside NWell. Returns the
+    expected figures (um)."""
+    d = Drawing(cell)
+    dev_len = 2 * SD_LEN + GATE_L
+    # NMOS pair, W 2.0
+    x0, y0, wn = 2.0, 2.0, 2.0
+    m1 = d.mos(x0, y0, wn, True, "outn" if outn_label else None)
+    m2 = d.mos(x0 + dev_len + nmos_gap, y0, wn, False, "outp" if outp_label else None)
+    nhole = (x0 - CLEAR, y0 - CLEAR, x0 + 2 * dev_len + nmos_gap + CLEAR, y0 + wn + CLEAR)
+    d.ring(nhole, ptap_w)
+    # PMOS pair, W 0.75, in NWell above
+    py0, wp = y0 + wn + 2 * CLEAR + 2 * max(ptap_w, ntap_w) + 2.0, 0.75
+    m3 = d.mos(x0, py0, wp, True, "outn" if outn_label else None, pmos=True)
+    m4 = d.mos(x0 + dev_len + pmos_gap, py0, wp, False, "outp" if outp_label else None, pmos=True)
+    phole = (x0 - CLEAR, py0 - CLEAR, x0 + 2 * dev_len + pmos_gap + CLEAR, py0 + wp + CLEAR)
+    outer = d.ring(phole, ntap_w, ntap=True)
+    if boundary:
+        d.box("boundary", 0, 0, outer[2] + 2.0, outer[3] + 2.0)
+    d.write(path)
+    tie = max(farthest_in_hole(nhole, m1["activ"]), farthest_in_hole(nhole, m2["activ"]),
+              farthest_in_hole(phole, m3["activ"]), farthest_in_hole(phole, m4["activ"]))
+    return {"spacing": min(nmos_gap, pmos_gap), "ring_width": min(ptap_w, ntap_w),
+            "tie_distance": tie, "gds": path}
+
+
+def draw_two_rings(path: Path, cell: str, widths: tuple[float, float],
+                   clears: tuple[float, float]) -> dict:
+    """Two NMOS transistors side by side, each in its own ptap ring; ring i has
+    width widths[i] and hole clearance clears[i]. Expected figures returned."""
+    d = Drawing(cell)
+    x, y, w = 2.0, 2.0, 2.0
+    ties, rings_w = [], []
+    for i in range(2):
+        m = d.mos(x, y, w, True, "outn" if i == 0 else "outp")
+        c = clears[i]
+        hole = (x - c, y - c, m["activ"][2] + c, y + w + c)
+        outer = d.ring(hole, widths[i])
+        ties.append(farthest_in_hole(hole, m["activ"]))
+        x = outer[2] + 2.0 + c
+    d.write(path)
+    return {"ring_width": min(widths), "tie_distance": max(ties), "gds": path}
+
+
+def copy_kit_cell(path: Path, kit_cell: str, new_name: str,
+                  trans: db.Trans | None = None, keep_boundary: bool = True) -> Path:
+    """A GDS holding a kit standard cell's shapes under a library name
+    (transformed by `trans`): the case the kit-copy gate must catch."""
+    kit = spec.kit_root() / kitxor.KIT_GDS_DIR
+    src = db.Layout()
+    src.read(str(next(iter(sorted(kit.glob("*.gds"))))))
+    sc = src.cell(kit_cell)
+    assert sc is not None, kit_cell
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    c = ly.create_cell(new_name)
+    bnd = kitlayers.layer("prBoundary.boundary")
+    for li in src.layer_indexes():
+        info = src.get_info(li)
+        if not keep_boundary and (info.layer, info.datatype) == bnd:
+            continue
+        tl = ly.layer(info)
+        c.shapes(tl).insert(db.Region(sc.begin_shapes_rec(li)))
+        for s in sc.shapes(li).each():
+            if s.is_text():
+                c.shapes(tl).insert(s.text)
+        if trans is not None:
+            c.shapes(tl).transform(trans)
+    ly.write(str(path))
+    return path
+
+
+def real_layout(cell: str) -> Path:
+    """The cell's GDS from the layout step (build/layout/<cell>/<cell>.gds),
+    built from source once per session if it is not there."""
+    gds = spec.BUILD / "layout" / cell / f"{cell}.gds"
+    if not gds.is_file():
+        from immuneclock import layout  # the layout step; a missing module fails the test
+        gds = Path(layout.build(cell).gds)
+    return gds
+
+
+@pytest.fixture(scope="session")
+def layout_gds():
+    """cell -> GDS path of the layout step, built once per session."""
+    cache: dict[str, Path] = {}
+
+    def get(cell: str) -> Path:
+        if cell not in cache:
+            cache[cell] = real_layout(cell)
+        return cache[cell]
+    return get
+
+
+@pytest.fixture
+def kit_without_stdcells(tmp_path, monkeypatch):
+    """PDK_ROOT with the kit's libs.tech but no standard-cell GDS folder."""
+    root = tmp_path / "pdkroot"
+    kit = root / "ihp-sg13g2"
+    kit.mkdir(parents=True)
+    os.symlink(spec.kit_root() / "libs.tech", kit / "libs.tech")
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return kit
+
+
+def move_drains(gds: Path, out: Path, cell: str, target: float) -> dict:
+    """Copy `gds` to `out` with the second complementary net's drain side
+    (outn for imc_sclbuf_x1) moved toward the first so that the measured
+    complementary drain spacing becomes `target` (um).
+
+    The closest drain edges must face each other along x or y. Every shape
+    on the moved side of a cut line in the gap between them is shifted by the
+    difference; shapes crossing the cut are shortened (a stretch, as a layout
+    editor's stretch), so connections are kept. The band that closes must hold
+    no vertex of any shape."""
+    from immuneclock import hardening
+    f = hardening.measure(cell, gds)
+    ea, eb = (f["spacing_edges"][n] for n in f["complementary_drains"])
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    top.flatten(True)
+    dbu = ly.dbu
+    delta = round((f["spacing"] - target) / dbu)
+    assert delta > 0, (f["spacing"], target)
+    if ea[0][0] == ea[1][0] and eb[0][0] == eb[1][0] and ea[0][0] != eb[0][0]:
+        axis = 0
+    elif ea[0][1] == ea[1][1] and eb[0][1] == eb[1][1] and ea[0][1] != eb[0][1]:
+        axis = 1
+    else:
+        raise AssertionError(f"closest drain edges do not face along x or y: {ea} {eb}")
+    ca, cb = ea[0][axis], eb[0][axis]                 # fixed side a, moved side b
+    sign = 1 if cb < ca else -1                       # direction the b side moves
+    verts = set()
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_text():
+                verts.add(s.text.trans.disp.x if axis == 0 else s.text.trans.disp.y)
+            elif s.is_polygon() or s.is_box() or s.is_path() or s.is_simple_polygon():
+                for p in s.polygon.each_point_hull():
+                    verts.add(p.x if axis == 0 else p.y)
+                for h in range(s.polygon.holes()):
+                    for p in s.polygon.each_point_hole(h):
+                        verts.add(p.x if axis == 0 else p.y)
+    lo, hi = min(ca, cb), max(ca, cb)
+    inner = sorted(v for v in verts if lo < v < hi)
+    # find a band [c - delta, c] (b below) or [c, c + delta] (b above) free of vertices
+    stops = [lo] + inner + [hi]
+    band = None
+    for u, v in zip(stops, stops[1:]):
+        if v - u > delta:
+            band = (u, v)
+            break
+    assert band is not None, f"no vertex-free band of {delta} dbu between the drains ({stops})"
+    cut = band[0] + 1 if sign > 0 else band[1] - 1    # the b side starts beyond the cut
+
+    def moved(c):
+        return c + sign * delta if (sign > 0 and c < cut) or (sign < 0 and c > cut) else c
+
+    for li in ly.layer_indexes():
+        shapes = top.shapes(li)
+        new = []
+        for s in shapes.each():
+            if s.is_text():
+                t = s.text
+                d = t.trans.disp
+                x, y = (moved(d.x), d.y) if axis == 0 else (d.x, moved(d.y))
+                new.append(db.Text(t.string, db.Trans(t.trans.rot, t.trans.is_mirror(), x, y)))
+            else:
+                poly = s.polygon
+                pts = [db.Point(moved(p.x), p.y) if axis == 0 else db.Point(p.x, moved(p.y))
+                       for p in poly.each_point_hull()]
+                np_ = db.Polygon(pts)
+                for h in range(poly.holes()):
+                    np_.insert_hole([db.Point(moved(p.x), p.y) if axis == 0 else db.Point(p.x, moved(p.y))
+                                     for p in poly.each_point_hole(h)])
+                new.append(np_)
+        shapes.clear()
+        for n in new:
+            shapes.insert(n)
+    ly.write(str(out))
+    return {"before": f["spacing"], "delta_um": delta * dbu, "axis": "xy"[axis], "cut": cut}

@@ -1,0 +1,376 @@
+"""Hardening gate (immuneclock library specification, section 3; section 9:
+"Complementary drains moved just inside the library's spacing rule: the
+hardening check fails"). Rules from the spec data's template.hardening."""
+from __future__ import annotations
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from conftest_hardening import Drawing, draw_scl, draw_two_rings, farthest_in_hole, move_drains
+from immuneclock import hardening, kitlayers, spec
+
+REPO = Path(__file__).resolve().parent.parent
+RULES = spec.template()["hardening"]
+SPACING = RULES["min_complementary_drain_spacing"]
+RING = RULES["ring_width"]
+TIE = RULES["max_tie_distance"]
+NM = 0.001
+CELL = "imc_sclbuf_x1"           # a cell with complementary drains in the spec data
+PAIR = spec.cell(CELL)["complementary_drains"]
+
+
+def test_rules_in_spec_data():
+    assert set(hardening.RULE_KEYS) <= set(RULES)
+    assert PAIR == ["outp", "outn"]
+
+
+# ------------------------------------------------------------ generated GDS ---
+
+def test_generated_cell_figures(tmp_path):
+    exp = draw_scl(tmp_path / "a.gds", nmos_gap=1.5, pmos_gap=2.0, ptap_w=0.40, ntap_w=0.44)
+    f = hardening.measure(CELL, exp["gds"])
+    assert f["spacing"] == pytest.approx(1.5, abs=1e-9)
+    assert f["ring_width"] == pytest.approx(0.40, abs=1e-9)
+    assert f["ring_width_ptap"] == pytest.approx(0.40, abs=1e-9)
+    assert f["ring_width_ntap"] == pytest.approx(0.44, abs=1e-9)
+    assert f["tie_distance"] == pytest.approx(exp["tie_distance"], abs=NM)
+    assert f["rings"] == {"ptap": 1, "ntap": 1}
+    assert f["devices"] == 4
+    assert hardening.check(CELL, exp["gds"]).ok
+
+
+@pytest.mark.parametrize("delta, ok", [(-5 * NM, False), (0.0, True), (5 * NM, True)])
+def test_outn_drains_moved_around_spacing_rule(tmp_path, delta, ok):
+    """The outn transistor and its drain stack moved so that the NMOS
+    complementary drains are `delta` off the rule (PMOS drains well apart)."""
+    exp = draw_scl(tmp_path / "m.gds", nmos_gap=SPACING + delta, pmos_gap=SPACING + 1.0)
+    v = hardening.check(CELL, exp["gds"])
+    assert v.figures["spacing"] == pytest.approx(SPACING + delta, abs=1e-9)
+    assert v.ok is ok, v.detail
+    if not ok:
+        assert "complementary drain spacing" in v.detail
+
+
+def test_pmos_drains_inside_rule_fail_alone(tmp_path):
+    """One pair of complementary drains (PMOS) inside the rule, the other pair
+    (NMOS) well outside: fails."""
+    exp = draw_scl(tmp_path / "p.gds", nmos_gap=SPACING + 1.0, pmos_gap=SPACING - 5 * NM)
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok and "complementary drain spacing" in v.detail
+
+
+@pytest.mark.parametrize("gaps", [(1.2, 1.7), (1.7, 1.2)])
+def test_spacing_is_least_both_orders(tmp_path, gaps):
+    exp = draw_scl(tmp_path / "s.gds", nmos_gap=gaps[0], pmos_gap=gaps[1])
+    f = hardening.measure(CELL, exp["gds"])
+    assert f["spacing"] == pytest.approx(min(gaps), abs=1e-9)
+
+
+@pytest.mark.parametrize("which", ["ptap_w", "ntap_w"])
+@pytest.mark.parametrize("delta, ok", [(-5 * NM, False), (0.0, True)])
+def test_ring_narrowed_around_rule(tmp_path, which, delta, ok):
+    """One ring just under (or at) the ring width rule, the other ring wide."""
+    kw = {"ptap_w": RING + 0.1, "ntap_w": RING + 0.1}
+    kw[which] = RING + delta
+    exp = draw_scl(tmp_path / "r.gds", **kw)
+    v = hardening.check(CELL, exp["gds"])
+    assert v.figures["ring_width"] == pytest.approx(RING + delta, abs=1e-9)
+    assert v.ok is ok, v.detail
+    if not ok:
+        assert "ring width" in v.detail
+
+
+def _notch(gds: Path, cell: str, box: db.DBox) -> None:
+    """Cut `box` out of the cell's Activ (a local narrowing)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    li = ly.layer(*kitlayers.layer("Activ.drawing"))
+    c = ly.cell(cell)
+    r = db.Region(c.shapes(li)) - db.Region(box.to_itype(ly.dbu))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+    ly.write(str(gds))
+
+
+def test_ring_notched_just_under_rule(tmp_path):
+    """A 5 nm notch over 0.5 um of the ptap ring's bottom bar (ring drawn at the
+    rule): the least width is the notch's."""
+    exp = draw_scl(tmp_path / "n.gds", ptap_w=RING, ntap_w=RING + 0.1)
+    ring_bottom_outer = 2.0 - 0.5 - RING           # y0 - CLEAR - width
+    _notch(exp["gds"], CELL, db.DBox(3.0, ring_bottom_outer - 0.1, 3.5, ring_bottom_outer + 5 * NM))
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok
+    assert v.figures["ring_width"] == pytest.approx(RING - 5 * NM, abs=1e-9)
+
+
+@pytest.mark.parametrize("widths", [(0.40, 0.50), (0.50, 0.40)])
+def test_ring_width_is_least_both_orders(tmp_path, widths):
+    exp = draw_two_rings(tmp_path / "w.gds", CELL, widths, (0.5, 0.5))
+    f = hardening.measure(CELL, exp["gds"], complementary=[])
+    assert f["ring_width"] == pytest.approx(min(widths), abs=1e-9)
+
+
+@pytest.mark.parametrize("clears", [(0.5, 1.5), (1.5, 0.5)])
+def test_tie_distance_is_greatest_both_orders(tmp_path, clears):
+    exp = draw_two_rings(tmp_path / "t.gds", CELL, (0.4, 0.4), clears)
+    f = hardening.measure(CELL, exp["gds"], complementary=[])
+    assert exp["tie_distance"] > 1.0
+    assert f["tie_distance"] == pytest.approx(exp["tie_distance"], abs=NM)
+
+
+def test_tie_distance_past_rule_fails(tmp_path):
+    """A ring hole so wide that the transistor's centre is past the rule."""
+    exp = draw_two_rings(tmp_path / "far.gds", CELL, (0.4, 0.4), (0.5, TIE + 0.2))
+    assert exp["tie_distance"] > TIE
+    f = hardening.measure(CELL, exp["gds"], complementary=[])
+    assert f["tie_distance"] == pytest.approx(exp["tie_distance"], abs=NM)
+    v = hardening.judge(CELL, f, RULES, [])
+    assert not v.ok and "tie distance" in v.detail
+
+
+def test_farthest_point_exact_on_rectangles():
+    """Branch and bound against the closed form for a box in a rectangular hole,
+    including a long plateau (box centred in a long hole)."""
+    cases = [((0, 0, 20000, 2000), (500, 500, 19500, 1500)),
+             ((0, 0, 20000, 2000), (500, 500, 7000, 1700)),
+             ((0, 0, 3000, 9000), (100, 4000, 2900, 8900)),
+             ((-700, -300, 4100, 2600), (0, 0, 1130, 2000))]
+    for hole, dev in cases:
+        ring = db.Region(db.Box(hole[0] - 400, hole[1] - 400, hole[2] + 400, hole[3] + 400)) \
+            - db.Region(db.Box(*hole))
+        d, _ = hardening.farthest_point(db.Region(db.Box(*dev)), ring)
+        assert d == pytest.approx(farthest_in_hole(hole, dev), abs=hardening.BNB_TOL_DBU)
+
+
+def test_farthest_point_l_shape():
+    """An L-shaped Activ: the farthest point is on the arm, not at a corner."""
+    hole = (0, 0, 10000, 10000)
+    ring = db.Region(db.Box(-400, -400, 10400, 10400)) - db.Region(db.Box(*hole))
+    dev = db.Region(db.Box(1000, 1000, 9000, 2000)) + db.Region(db.Box(1000, 1000, 2000, 9000))
+    d, _ = hardening.farthest_point(dev, ring)
+    # best point: on the arm nearest the centre: (2000, 5000) or (5000, 2000) -> 2000
+    assert d == pytest.approx(2000, abs=hardening.BNB_TOL_DBU)
+
+
+def test_device_without_ring_fails(tmp_path):
+    d = Drawing(CELL)
+    d.mos(2.0, 2.0, 2.0, True, "outn")
+    d.mos(5.0, 2.0, 2.0, False, "outp")
+    gds = d.write(tmp_path / "noring.gds")
+    v = hardening.check(CELL, gds)
+    assert not v.ok and "not enclosed" in v.detail
+
+
+def test_open_ring_fails(tmp_path):
+    """A ring cut open (its top bar removed over 0.5 um) encloses nothing."""
+    exp = draw_scl(tmp_path / "open.gds")
+    ring_top_inner = 2.0 + 2.0 + 0.5
+    _notch(exp["gds"], CELL, db.DBox(3.0, ring_top_inner - 0.01, 3.5, ring_top_inner + 1.0))
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok and "not enclosed by a ptap ring" in v.detail
+
+
+# -------------------------------------------------------------- missing input ---
+
+def test_missing_gds_fails(tmp_path):
+    v = hardening.check(CELL, tmp_path / "absent.gds")
+    assert not v.ok and "GDS missing" in v.detail
+    assert v.figures == {}
+
+
+def test_garbled_gds_fails(tmp_path):
+    p = tmp_path / "garbled.gds"
+    p.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a gds" * 10)
+    v = hardening.check(CELL, p)
+    assert not v.ok
+
+
+def test_missing_cell_fails(tmp_path):
+    exp = draw_scl(tmp_path / "a.gds", cell="imc_bias")
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok and "not in" in v.detail
+
+
+@pytest.mark.parametrize("missing", ["outn", "outp"])
+def test_missing_label_fails(tmp_path, missing):
+    exp = draw_scl(tmp_path / "l.gds", outn_label=missing != "outn", outp_label=missing != "outp")
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok and f"label '{missing}' missing" in v.detail
+    assert "spacing" not in v.figures
+
+
+def test_label_off_metal_fails(tmp_path):
+    """The outn label moved off every shape: no net carries it."""
+    exp = draw_scl(tmp_path / "off.gds", outn_label=False)
+    ly = db.Layout()
+    ly.read(str(exp["gds"]))
+    ly.cell(CELL).shapes(ly.layer(*kitlayers.layer("Metal2.text"))).insert(
+        db.DText("outn", db.DTrans(db.DVector(-50.0, -50.0))).to_itype(ly.dbu))
+    ly.write(str(exp["gds"]))
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok and "label 'outn' missing" in v.detail
+
+
+def test_shorted_outputs_fail(tmp_path):
+    """An outn label also placed on the outp drain's Metal2: one net, two names."""
+    exp = draw_scl(tmp_path / "short.gds")
+    f = hardening.measure(CELL, exp["gds"])
+    ly = db.Layout()
+    ly.read(str(exp["gds"]))
+    li = ly.layer(*kitlayers.layer("Metal2.text"))
+    texts = [s.text for s in ly.cell(CELL).shapes(li).each() if s.is_text() and s.text.string == "outp"]
+    for t in texts:
+        ly.cell(CELL).shapes(li).insert(db.Text("outn", t.trans))
+    ly.write(str(exp["gds"]))
+    v = hardening.check(CELL, exp["gds"])
+    assert f["spacing"] > 0 and not v.ok and "one net" in v.detail
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    """A good GDS, but PDK_ROOT without the kit: the layer table cannot be read."""
+    exp = draw_scl(tmp_path / "k.gds")
+    assert hardening.check(CELL, exp["gds"]).ok
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok and "kit" in v.detail
+
+
+# ------------------------------------------------------------- pure judging ---
+
+GOOD = {"spacing": SPACING + 0.5, "ring_width": RING + 0.1, "tie_distance": TIE - 1.0}
+
+
+def test_judge_good_passes():
+    assert hardening.judge(CELL, GOOD, RULES, PAIR).ok
+
+
+@pytest.mark.parametrize("key, value, ok", [
+    ("spacing", SPACING - NM, False), ("spacing", SPACING, True), ("spacing", SPACING + NM, True),
+    ("ring_width", RING - NM, False), ("ring_width", RING, True), ("ring_width", RING + NM, True),
+    ("tie_distance", TIE + NM, False), ("tie_distance", TIE, True), ("tie_distance", TIE - NM, True),
+])
+def test_judge_each_limit_each_side(key, value, ok):
+    """One figure moved to (or just past) its limit, the others good."""
+    v = hardening.judge(CELL, {**GOOD, key: value}, RULES, PAIR)
+    assert v.ok is ok, v.detail
+
+
+@pytest.mark.parametrize("key", ["spacing", "ring_width", "tie_distance"])
+@pytest.mark.parametrize("bad", [None, "0.5", float("nan"), float("inf"), -1.0, True])
+def test_judge_missing_or_garbled_figure_fails(key, bad):
+    figs = dict(GOOD)
+    if bad is None:
+        del figs[key]
+    else:
+        figs[key] = bad
+    assert not hardening.judge(CELL, figs, RULES, PAIR).ok
+
+
+def test_judge_zero_spacing_fails():
+    assert not hardening.judge(CELL, {**GOOD, "spacing": 0.0}, RULES, PAIR).ok
+
+
+def test_judge_without_complementary_ignores_spacing():
+    figs = {k: v for k, v in GOOD.items() if k != "spacing"}
+    assert hardening.judge("imc_bias", figs, RULES, []).ok
+    assert not hardening.judge("imc_bias", {**figs, "tie_distance": TIE + NM}, RULES, []).ok
+
+
+@pytest.mark.parametrize("rule", list(hardening.RULE_KEYS))
+def test_judge_missing_rule_fails(rule):
+    rules = {k: v for k, v in RULES.items() if k != rule}
+    assert not hardening.judge(CELL, GOOD, rules, PAIR).ok
+
+
+# -------------------------------------------- least / greatest, both orders ---
+
+@pytest.mark.parametrize("items", [[(1.2, "a"), (0.7, "b")], [(0.7, "b"), (1.2, "a")]])
+def test_least_greatest_both_orders(items):
+    assert hardening.least(items) == (0.7, "b")
+    assert hardening.greatest(items) == (1.2, "a")
+
+
+def test_least_greatest_empty_fails():
+    with pytest.raises(spec.FlowError):
+        hardening.least([])
+    with pytest.raises(spec.FlowError):
+        hardening.greatest([])
+
+
+def test_min_distance_both_orders():
+    a = db.Region(db.Box(0, 0, 100, 100))
+    near = db.Region(db.Box(300, 0, 400, 100))          # 200 away
+    far = db.Region(db.Box(0, 700, 100, 800))            # 600 away
+    diag = db.Region(db.Box(400, 400, 500, 500))         # 300*sqrt2 away
+    for b in (near + far, far + near):
+        assert hardening.min_distance(a, b)[0] == pytest.approx(200)
+        assert hardening.min_distance(b, a)[0] == pytest.approx(200)
+    assert hardening.min_distance(a, diag)[0] == pytest.approx(300 * math.sqrt(2))
+
+
+def test_patched_least_greatest_caught(tmp_path):
+    """The deliberate bug tests/patches/hardening_least_greatest_swapped.patch,
+    applied to a copy of the code, makes the least/greatest tests fail."""
+    for d in ("immuneclock", "spec", "cells"):
+        shutil.copytree(REPO / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "tests").mkdir()
+    for f in ("test_hardening.py", "conftest_hardening.py"):
+        shutil.copy(REPO / "tests" / f, tmp_path / "tests" / f)
+    # the copied suite needs the tests folder and the copy on sys.path
+    (tmp_path / "tests" / "conftest.py").write_text(
+        "import sys, pathlib\n"
+        "T = pathlib.Path(__file__).resolve().parent\n"
+        "sys.path[:0] = [str(T.parent), str(T)]\n"
+        "pytest_plugins = ['conftest_hardening']\n")
+    patch = REPO / "tests" / "patches" / "hardening_least_greatest_swapped.patch"
+    assert patch.read_text().startswith("# deliberate test bug:")
+    cp = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
+                        capture_output=True, text=True)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    cp = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                         "tests/test_hardening.py", "-k", "both_orders and not patched"],
+                        cwd=tmp_path, capture_output=True, text=True)
+    tail = cp.stdout.strip().splitlines()[-1] if cp.stdout.strip() else cp.stderr
+    assert cp.returncode == 1 and " failed" in tail and "error" not in tail, cp.stdout[-2000:]
+    # every both-orders test must fail under the patch
+    assert " passed" not in tail, tail
+
+
+# ---------------------------------------------------------------- real cells ---
+
+@pytest.mark.parametrize("cell", spec.built_cells())
+def test_real_cell_hardening(layout_gds, cell):
+    v = hardening.check(cell, layout_gds(cell))
+    print(v.line(), v.figures)
+    assert v.ok, v.detail
+
+
+# ------------------------------------------ drains moved (stretch of a GDS) ---
+
+@pytest.mark.parametrize("delta, ok", [(-5 * NM, False), (0.0, True)])
+def test_generated_drains_stretched_around_rule(tmp_path, delta, ok):
+    """move_drains on a generated cell: the outn side moved until the spacing
+    is 5 nm inside the rule (fails) or at the rule (passes)."""
+    exp = draw_scl(tmp_path / "g.gds", nmos_gap=1.6, pmos_gap=2.5)
+    move_drains(exp["gds"], tmp_path / "moved.gds", CELL, SPACING + delta)
+    v = hardening.check(CELL, tmp_path / "moved.gds")
+    assert v.figures["spacing"] == pytest.approx(SPACING + delta, abs=1e-9)
+    assert v.ok is ok, v.detail
+
+
+@pytest.mark.parametrize("delta, ok", [(-5 * NM, False), (0.0, True)])
+def test_real_cell_drains_moved_around_rule(tmp_path, layout_gds, delta, ok):
+    """Section 9: the real imc_sclbuf_x1 with its outn drain side moved until
+    the complementary drains are 5 nm inside the rule (fails) or at it."""
+    gds = layout_gds(CELL)
+    info = move_drains(gds, tmp_path / "moved.gds", CELL, SPACING + delta)
+    v = hardening.check(CELL, tmp_path / "moved.gds")
+    print(info, v.line())
+    assert v.figures["spacing"] == pytest.approx(SPACING + delta, abs=1e-9)
+    assert v.ok is ok, v.detail

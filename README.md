@@ -1,0 +1,67 @@
+# immuneclock
+
+A library of upset-hardened source-coupled logic (SCL) buffers and clock buffers
+for the IHP SG13G2 kit at 1.2 V: current-mode cells whose supply current stays
+nearly flat while the clock toggles. What the library must be is the
+*immuneclock library specification* (a verbatim copy is in `docs/`); its numbers
+(corners, template, cells, limits) are the spec data, `spec/immuneclock.yaml`.
+
+Built in this release: `imc_bias` (the bias cell) and `imc_sclbuf_x1` (SCL buffer X1).
+
+## On a fresh machine
+
+```
+make          # builds the library: every view of every cell from source
+make test     # the sign-off gates, the tests, the unmet list
+```
+
+Both need the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python that runs
+the kit's `run_drc.py`), and Magic, Netgen, KLayout, ngspice, Icarus Verilog and
+OpenSTA on PATH. `python3 -m pip install -r requirements.txt` installs the Python
+packages; `.ci/run` does all of that, then runs `make test`. `make corners` runs
+the simulation gate at all five corners; `JOBS=N` sets the parallel steps
+(default 2).
+
+## Where a cell's whole story is
+
+- `cells/<cell>/`: the hand-written schematic `<cell>.spice` (not derived from the
+  layout), and the views `make` installs: `<cell>.lef`, and for the buffer the
+  Liberty files `<cell>__<corner>.lib` (one per CI corner) and the Verilog model
+  `<cell>.v`.
+- `templates/<topology>.tcl.j2`: the Magic script the layout is drawn from.
+- `spec/immuneclock.yaml`, `cells: <cell>`: ports in order, devices and sizes,
+  stated figures per corner.
+- GDS, extracted netlists and run folders are written under `build/` (never
+  committed).
+
+## The flow and its gates
+
+`python3 -m immuneclock <command>` (`--help` lists them) runs the flow
+(`immuneclock/flow.py`); each step is one module with one input and one verdict,
+in its own folder under `build/`:
+
+| step | module | gate (verdict name) |
+|---|---|---|
+| layout from the template, LEF | `layout` | `rebuild` (every view rebuilt), `lefcheck` (LEF pins on their shapes and tracks), `lef` (committed LEF equals the regenerated one) |
+| DRC, kit's `run_drc.py --no_density` | `drc` | `drc` on each cell and on the abutment array `imc_array` |
+| extraction (Magic), LVS (netgen) | `extract`, `lvs` | `lvs` (unique match and port order) |
+| hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening`, `kitxor` |
+| extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `polarity`, `delay` |
+| Liberty, Verilog | `characterize`, `liberty`, `verilog`, `vcompare` | `liberty` (committed within 1 % or 0.5 ps), `arc` (one arc re-simulated), `vcompare` (ngspice vs Verilog) |
+
+`python3 -m immuneclock signoff` runs every gate on every built cell at the CI
+corners, prints one line per gate, cell and corner, writes
+`build/signoff/verdicts.json` and exits 1 if any gate fails. `make` (`build`)
+installs the views into `cells/` only when every step succeeded. Bad input (an
+unknown cell or corner, a missing kit path, a step that cannot run) prints one
+line `immuneclock: error: ...`, exits 2 and changes nothing under `cells/`.
+
+## The unmet list
+
+`python3 -m immuneclock unmet` prints every item of the specification (sections
+2 to 9, listed in `spec/coverage.yaml`) that is not built or not met, with its
+reason: rows not built, gates failed or missing in the last verdicts, tests
+named as evidence that did not pass in the last test run (`build/pytest.xml`).
+A failing test case listed in `tests/known_misses.yaml` with its reason stays
+in the suite, shows as MISSED and in the unmet list, and does not fail the run;
+any other failure does.
