@@ -13,20 +13,27 @@ JOBS ?=
 IMC := $(PYTHON) -m immuneclock
 J := $(if $(JOBS),-j $(JOBS))
 SOURCES := $(wildcard immuneclock/*.py templates/*.j2 spec/*.yaml cells/*/*.spice)
-CELLS := $(shell $(IMC) cells 2>/dev/null)
+CELLS = $(shell $(IMC) cells 2>/dev/null)
 
 .PHONY: all build test corners clean help array
 .DEFAULT_GOAL := all
 
 all: build
 
-build:
+# The Python packages the project imports, installed once per requirements.txt.
+PIP_STAMP := build/.requirements-installed
+$(PIP_STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
+	@touch $@
+
+build: $(PIP_STAMP)
 	$(IMC) build $(J)
 
 # The README's test command. Each part runs even if one before it failed, so the
 # whole picture is printed; the exit status is non-zero if any part failed
 # (pytest's exit 5, no test run, is a failure too).
-test:
+test: $(PIP_STAMP)
 	@mkdir -p build; start=$${IMC_CI_START:-$$(date +%s)}; \
 	$(IMC) signoff $(J); s=$$?; \
 	$(PYTHON) -m pytest -v -rfE -p no:cacheprovider --junitxml=build/pytest.xml; t=$$?; \
@@ -35,7 +42,7 @@ test:
 	echo "make test: signoff exit $$s, pytest exit $$t, CI time exit $$c, unmet list exit $$u"; \
 	[ $$s -eq 0 ] && [ $$t -eq 0 ] && [ $$c -eq 0 ] && [ $$u -eq 0 ]
 
-corners:
+corners: $(PIP_STAMP)
 	$(IMC) corners $(J)
 
 clean:

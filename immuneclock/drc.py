@@ -18,7 +18,13 @@ from .spec import FlowError
 from .verdict import Verdict
 
 DECK = "libs.tech/klayout/tech/drc/run_drc.py"
-OPTIONS = ["--no_density", "--mp=1"]
+# The deck's rules run as the kit sets them; --no_density because density rules
+# are chip-level, --mp=1 (one part: fastest on a small cell). --density_thr=1
+# sets the KLayout engine's thread count (run_drc.py passes it to every deck as
+# `threads`; the default is the number of cores): with 8 threads KLayout 0.30.8
+# crashed with signal 11 in deep mode on the abutment array in 2 of 4 runs,
+# with 1 thread in none of 4, in the same time. The checks are the same.
+OPTIONS = ["--no_density", "--mp=1", "--density_thr=1"]
 # A complete report of the kit's deck lists several hundred rule categories;
 # one with fewer is taken as cut short.
 MIN_CATEGORIES = 100
@@ -66,11 +72,14 @@ def parse_lyrdb(path: Path, topcell: str | None = None) -> dict[str, int]:
         known.add(name)
     if len(known) < MIN_CATEGORIES:
         raise FlowError(f"DRC report lists {len(known)} rule categories (< {MIN_CATEGORIES}): cut short? {p}")
+    cells = set(_cell_refs(root))
     counts: dict[str, int] = {}
     for n, item in enumerate(items_el.findall("item"), 1):
         cat = _strip(item.findtext("category"))
         if cat not in known:
             raise FlowError(f"DRC report item {n} names unknown category {cat!r}: {p}")
+        if _strip(item.findtext("cell")) not in cells:
+            raise FlowError(f"DRC report item {n} ({cat}) names unknown cell {item.findtext('cell')!r}: {p}")
         values = [v.text or "" for v in item.iter("value")]
         if not values or not all(v.strip().startswith(_VALUE_KINDS) for v in values):
             raise FlowError(f"DRC report item {n} ({cat}) has no readable marker: {p}")
@@ -102,7 +111,10 @@ def run(gds: Path, topcell: str, run_dir: Path) -> Verdict:
         rep.unlink(missing_ok=True)          # never read a stale report
         cmd = [py, str(deck), f"--path={gds.resolve()}", f"--topcell={topcell}",
                f"--run_dir={run_dir.resolve()}", *OPTIONS]
-        cp = tools.run(cmd, cwd=run_dir, log=run_dir / f"{topcell}.drc.log", check=False)
+        log = run_dir / f"{topcell}.drc.log"
+        cp = tools.run(cmd, cwd=run_dir, log=log, check=False)
+        if not rep.is_file() and "Signal number" in (log.read_text() if log.is_file() else ""):
+            raise FlowError(f"KLayout crashed during run_drc.py on {gds.name} (see {log}): no report")
         counts = parse_lyrdb(rep, topcell)
         total = sum(counts.values())
         if cp.returncode not in (0, 1):
@@ -117,12 +129,40 @@ def run(gds: Path, topcell: str, run_dir: Path) -> Verdict:
     return Verdict("drc", topcell, True, detail="0 DRC items (run_drc.py --no_density)", figures=counts)
 
 
+def _cell_refs(root) -> dict[str, list[tuple[str, str]]]:
+    """Report cell key (name, or name:variant) -> [(parent name, trans text)]."""
+    refs: dict[str, list[tuple[str, str]]] = {}
+    cells = root.find("cells")
+    for c in (cells.findall("cell") if cells is not None else []):
+        name = (c.findtext("name") or "").strip()
+        var = (c.findtext("variant") or "").strip()
+        key = f"{name}:{var}" if var else name
+        refs[key] = [((r.findtext("parent") or "").strip(), (r.findtext("trans") or "").strip())
+                     for r in c.iter("ref")]
+    return refs
+
+
 def markers(path: Path) -> list[tuple[str, tuple[float, float, float, float]]]:
-    """(category, bounding box in µm) of each item in a report already checked by
-    parse_lyrdb; used to say where the errors are."""
+    """(category, bounding box in µm in the top cell's coordinates) of each item
+    of a report already checked by parse_lyrdb; an item found in a child cell
+    appears once for each of its placements. Used to say where the errors are."""
     import klayout.db as db
-    out = []
     root = ET.parse(path).getroot()
+    top = _strip(root.findtext("top-cell"))
+    refs = _cell_refs(root)
+
+    def to_top(key: str, depth: int = 0) -> list:
+        if key == top or depth > 50:
+            return [db.DCplxTrans()]
+        out = []
+        for parent, trans in refs.get(key, []):
+            t = db.DCplxTrans.from_s(trans)
+            out += [up * t for up in to_top(parent, depth + 1)]
+        if not out:
+            raise FlowError(f"DRC report item in cell {key!r} has no placement in {top!r}: {path}")
+        return out
+
+    result = []
     for item in root.find("items").findall("item"):
         cat = _strip(item.findtext("category"))
         box = db.DBox()
@@ -138,5 +178,7 @@ def markers(path: Path) -> list[tuple[str, tuple[float, float, float, float]]]:
                 box += db.DEdge.from_s(geo).bbox()
             elif kind == "box":
                 box += db.DBox.from_s(geo)
-        out.append((cat, (box.left, box.bottom, box.right, box.top)))
-    return out
+        for t in to_top(_strip(item.findtext("cell"))):
+            b = box.transformed(t)
+            result.append((cat, (b.left, b.bottom, b.right, b.top)))
+    return result

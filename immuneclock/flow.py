@@ -28,7 +28,9 @@ import importlib
 import json
 import os
 import shutil
+import sys
 import tempfile
+import threading
 import time
 import traceback
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -46,7 +48,8 @@ CORNERS_DIR = spec.BUILD / "corners"
 
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
-              "bias_dc", "swing", "polarity", "delay", "liberty", "arc", "vcompare")
+              "bias_dc", "swing", "polarity", "delay", "liberty", "arc", "bench_tim", "bench_cap",
+              "vcompare")
 
 
 def default_jobs() -> int:
@@ -200,33 +203,33 @@ def _layout(cell: str):
     return step_fn("layout", "build")(cell, out_dir=spec.build_dir("layout", cell))
 
 
-def _array():
-    return Path(step_fn("layout", "build_array")(out_dir=spec.build_dir("layout", ARRAY)))
+def _array(sources: dict[str, Path] | None = None):
+    kw = {"sources": sources} if sources else {}
+    return Path(step_fn("layout", "build_array")(out_dir=spec.build_dir("layout", ARRAY), **kw))
 
 
 def _extract(cell: str, gds: Path, mode: str) -> Path:
     return Path(step_fn("extract", "extract")(Path(gds), cell, spec.build_dir("extract", cell), mode))
 
 
-def _views(cell: str) -> dict:
-    """Liberty at each CI corner and the Verilog model of `cell`, from its
-    parasitic-C netlist, into build/views/<cell>/. Returns {name: path}."""
-    out_dir = spec.build_dir("views", cell)
-    characterize = step_fn("characterize", "characterize")
-    write_lib = step_fn("liberty", "write")
-    write_v = step_fn("verilog", "write")
-    files = {}
-    libs = {}
-    for corner in spec.ci_corners():
-        ch = characterize(corner, "pex", spec.build_dir("views", f"{cell}/{corner}_pex"))
-        lib = Path(write_lib(ch, out_dir / liberty_name(cell, corner)))
-        libs[corner] = lib
-        files[liberty_name(cell, corner)] = lib
-    v = Path(write_v(libs, out_dir / verilog_name(cell)))
+def _char(cell: str, corner: str) -> Path:
+    """Liberty of `cell` at one corner from its parasitic-C netlist, into
+    build/views/<cell>/."""
+    ch = step_fn("characterize", "characterize")(corner, "pex", spec.build_dir("views", f"{cell}/{corner}_pex"))
+    lib = Path(step_fn("liberty", "write")(ch, spec.build_dir("views", cell) / liberty_name(cell, corner)))
+    if not lib.is_file():
+        raise FlowError(f"view not written: {lib}")
+    return lib
+
+
+def _views(cell: str, libs: dict[str, Path]) -> dict:
+    """The Verilog model of `cell` from its regenerated Liberty files. Returns
+    {file name: path} of every regenerated view but the LEF."""
+    v = Path(step_fn("verilog", "write")(libs, spec.build_dir("views", cell) / verilog_name(cell)))
+    if not v.is_file():
+        raise FlowError(f"view not written: {v}")
+    files = {liberty_name(cell, k): p for k, p in libs.items()}
     files[verilog_name(cell)] = v
-    for name, p in files.items():
-        if not p.is_file():
-            raise FlowError(f"view not written: {p}")
     return files
 
 
@@ -244,12 +247,18 @@ def regen_tasks(cells: list[str], with_array: bool = True, with_views: bool = Tr
         # the same run folder as the LVS extraction: one Magic run at a time there
         tasks.append(Task(f"extract-pex:{c}", lambda r, c=c: _extract(c, r[f"layout:{c}"].gds, "pex"),
                           (f"layout:{c}", f"extract-lvs:{c}")))
-    if with_array:
-        # after the cells' own layouts, which it may read or rewrite
-        tasks.append(Task(f"layout:{ARRAY}", lambda r: _array(), tuple(f"layout:{c}" for c in cells)))
+    if with_array and set(spec.built_cells()) <= set(extracted):
+        # from the cells' layouts of this run (the array holds every built cell)
+        tasks.append(Task(f"layout:{ARRAY}", lambda r: _array({c: Path(r[f"layout:{c}"].gds) for c in extracted}),
+                          tuple(f"layout:{c}" for c in extracted)))
     pex_all = tuple(f"extract-pex:{c}" for c in spec.built_cells())
     for c in views:
-        tasks.append(Task(f"views:{c}", lambda r, c=c: _views(c), pex_all))
+        chars = []
+        for k in spec.ci_corners():
+            tasks.append(Task(f"char:{c}:{k}", lambda r, c=c, k=k: _char(c, k), pex_all))
+            chars.append(f"char:{c}:{k}")
+        tasks.append(Task(f"views:{c}", lambda r, c=c, chars=tuple(chars): _views(
+            c, {n.split(":")[2]: r[n] for n in chars}), tuple(chars)))
     return tasks
 
 
@@ -313,6 +322,15 @@ def _arc(cell: str, corner: str) -> Verdict:
                                  run_dir=spec.build_dir("arc", f"{cell}/{corner}"))
 
 
+def _bench(cell: str, corner: str, which: str) -> Verdict:
+    """An independent bench of the committed Liberty file's timing or capacitance entries."""
+    committed = spec.CELLS / cell / liberty_name(cell, corner)
+    if not committed.is_file():
+        raise FlowError(f"committed Liberty missing: {committed}")
+    return views_fn(f"bench_{which}")(corner, committed, source="pex",
+                                      run_dir=spec.build_dir("bench", f"{cell}/{corner}_{which}"))
+
+
 def _vcompare(cell: str, corner: str) -> Verdict:
     return step_fn("vcompare", "gate")(corner, "pex", spec.build_dir("vcompare", f"{cell}/{corner}"))
 
@@ -340,6 +358,7 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
         tasks.append(Task(name, fn, deps))
         keys[name] = vkeys
 
+    pex_all = tuple(f"extract-pex:{x}" for x in spec.built_cells())
     for c in cells:
         lay = f"layout:{c}"
         add(f"drc:{c}", lambda r, c=c: _one(step_fn("drc", "run")(
@@ -361,16 +380,18 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
         if c in view_cells():
             for k in corners:
                 add(f"liberty:{c}:{k}", lambda r, c=c, k=k: _one(_lib_compare(
-                    c, k, r[f"views:{c}"][liberty_name(c, k)]), "liberty", c, k),
-                    (f"views:{c}",), [("liberty", c, k)])
+                    c, k, r[f"char:{c}:{k}"]), "liberty", c, k),
+                    (f"char:{c}:{k}",), [("liberty", c, k)])
                 add(f"arc:{c}:{k}", lambda r, c=c, k=k: _one(_arc(c, k), "arc", c, k),
-                    (f"views:{c}",), [("arc", c, k)])
+                    pex_all, [("arc", c, k)])
+                for which, gate in (("timing", "bench_tim"), ("capacitance", "bench_cap")):
+                    add(f"{gate}:{c}:{k}", lambda r, c=c, k=k, which=which, gate=gate: _one(
+                        _bench(c, k, which), gate, c, k), pex_all, [(gate, c, k)])
                 add(f"vcompare:{c}:{k}", lambda r, c=c, k=k: _one(_vcompare(c, k), "vcompare", c, k),
-                    tuple(f"extract-pex:{x}" for x in spec.built_cells()), [("vcompare", c, k)])
+                    pex_all, [("vcompare", c, k)])
     add(f"drc:{ARRAY}", lambda r: _one(step_fn("drc", "run")(
         Path(r[f"layout:{ARRAY}"]), ARRAY, spec.build_dir("drc", ARRAY)), "drc", ARRAY),
         (f"layout:{ARRAY}",), [("drc", ARRAY, "-")])
-    pex_all = tuple(f"extract-pex:{x}" for x in spec.built_cells())
     for k in corners:
         add(f"simulate:{k}", lambda r, k=k: _sim(k, root), pex_all,
             [(g, s, k) for g, s in SIM_GATES if s in spec.built_cells()])
@@ -381,8 +402,8 @@ def rebuild_verdicts(cells: list[str], results: dict[str, Outcome]) -> list[Verd
     """One verdict per cell (and the array): every view rebuilt from source."""
     out = []
     for c in cells + [ARRAY]:
-        steps = [n for n in results if n.split(":", 1)[1] == c and n.split(":", 1)[0]
-                 in ("layout", "extract-lvs", "extract-pex", "views")]
+        steps = [n for n in results if n.split(":")[1] == c and n.split(":")[0]
+                 in ("layout", "extract-lvs", "extract-pex", "char", "views")]
         bad = [n for n in steps if not results[n].ok]
         if bad:
             out.append(Verdict("rebuild", c, False, "-", f"{bad[0]}: {results[bad[0]].error}"))
@@ -421,9 +442,14 @@ def sort_verdicts(vs: list[Verdict]) -> list[Verdict]:
 
 # ---------------------------------------------------------------- commands
 
+_LOG_LOCK = threading.Lock()
+
+
 def _log(msg: str) -> None:
     """Progress of the steps, on stdout (stderr holds only a command's error line)."""
-    print(msg, flush=True)
+    with _LOG_LOCK:
+        sys.stdout.write(msg + "\n")
+        sys.stdout.flush()
 
 
 def build(cells: list[str] | None = None, jobs: int | None = None, log=_log) -> dict[str, Path]:
@@ -444,8 +470,8 @@ def build(cells: list[str] | None = None, jobs: int | None = None, log=_log) -> 
             if not Path(src).is_file():
                 raise FlowError(f"regenerated view missing: {src}")
             plan[spec.CELLS / c / name] = Path(src)
-    for c in cells:
-        step_fn("layout", "install")(c)          # the LEF (and the site LEF) into cells/
+    for c in cells:                               # the LEF (and the site LEF) into cells/
+        step_fn("layout", "install")(c, lef=Path(results[f"layout:{c}"].value.lef))
     for dst, src in plan.items():
         if dst.name != verilog_name(dst.parent.name):
             install_file(src, dst)

@@ -62,7 +62,7 @@ LAYERS = {
 # (Metal1 8/25, Metal2 10/25, Metal3 30/25 in the kit's layer table).
 TEXT_LAYERS = {"metal1": "Metal1.text", "metal2": "Metal2.text", "metal3": "Metal3.text"}
 
-BNB_TOL_DBU = 0.5          # tie distance resolution: 0.5 dbu (0.5 nm), reported to 1 nm
+BNB_TOL_UM = 0.0005       # tie distance resolution 0.5 nm; reported to 1 nm
 BNB_MAX_LEVELS = 200       # branch-and-bound refinement levels (a count, not a time)
 JUDGE_DECIMALS = 6         # figures compared in micrometres rounded to 1e-6
 
@@ -161,16 +161,17 @@ def least_width(region: db.Region) -> tuple[float, str]:
     """Least width (dbu) of the polygons of a region (KLayout width check)."""
     big = max(region.bbox().width(), region.bbox().height()) + 1
     pairs = region.width_check(big)
-    items = [(float(ep.distance()), str(ep)) for ep in pairs.each()]
+    items = [(float(ep.distance()), f"edges {ep.first} and {ep.second} dbu") for ep in pairs.each()]
     if not items:
         raise FlowError("width check found no edge pair")
     return least(items)
 
 
-def farthest_point(poly_region: db.Region, target: db.Region) -> tuple[float, str]:
+def farthest_point(poly_region: db.Region, target: db.Region, tol: float = 0.5) -> tuple[float, str]:
     """Greatest over the points p of poly_region of the distance from p to the
-    nearest edge of target (dbu), by branch and bound to BNB_TOL_DBU.
-    poly_region must be rectilinear and lie outside target."""
+    nearest edge of target (dbu), by branch and bound: the result is at most
+    `tol` (dbu) below the true value. poly_region must be rectilinear and lie
+    outside target."""
     segs = np.array([[a[0], a[1], b[0], b[1]] for a, b in _edges(target)], dtype=float)
     if len(segs) == 0:
         raise FlowError("tie distance: the ring has no edges")
@@ -217,7 +218,7 @@ def farthest_point(poly_region: db.Region, target: db.Region) -> tuple[float, st
         k = int(np.argmax(fm))
         if fm[k] > lb:
             lb, arg = float(fm[k]), (float(mx[k]), float(my[k]))
-        keep = upper(bx) > lb + BNB_TOL_DBU
+        keep = upper(bx) > lb + tol
         bx = bx[keep]
         if len(bx) == 0:
             return lb, f"farthest point ({arg[0]:.0f}, {arg[1]:.0f}) dbu"
@@ -351,7 +352,7 @@ def measure(cell: str, gds: Path, complementary: list[str] | None = None,
         for ring in enclosing:
             if ring not in rings[tie]:
                 rings[tie].append(ring)
-        d, where = farthest_point(dev, db.Region(enclosing))
+        d, where = farthest_point(dev, db.Region(enclosing), BNB_TOL_UM / dbu)
         tie_items.append((round(d * dbu, 3), f"{kind} Activ {poly.bbox().to_dtype(dbu)} um: {where}"))
     tie_distance, tie_where = greatest(tie_items)
 

@@ -14,6 +14,8 @@ with every cell of the kit's standard-cell GDS, in all 8 orientations:
   changed is still found): the lower-left corners of the bounding boxes of the
   three layers aligned, the XOR of the three layers is empty.
 
+The XOR is run against every kit cell in every orientation and alignment;
+the least XOR area per library cell and its kit cell are reported as figures.
 A cell that carries a kit cell's name fails as well. The gate fails when its
 inputs are missing (GDS, a named cell, the kit folder, the layer table) or when
 a library cell has no shape on the three layers (nothing to compare)."""
@@ -33,6 +35,7 @@ GATE = "kitxor"
 XOR_LAYERS = ("Activ.drawing", "GatPoly.drawing", "Metal1.drawing")
 BOUNDARY_LAYER = "prBoundary.boundary"
 KIT_GDS_DIR = "libs.ref/sg13g2_stdcell/gds"
+NORM_DBU = 0.001          # um; every cell's geometry is compared in this unit
 
 # The 8 orientations: 4 rotations, each with and without a mirror about x.
 ORIENTATIONS = [db.Trans(rot, mirror, 0, 0) for mirror in (False, True) for rot in range(4)]
@@ -65,16 +68,24 @@ def _read(gds: Path) -> db.Layout:
 
 
 def _geom(ly: db.Layout, cell: db.Cell, xor_li: list[int], bnd_li: int | None) -> CellGeom:
+    """Flattened, merged geometry in units of NORM_DBU (GDS files with another
+    database unit are scaled, so files of different units compare)."""
+    mag = ly.dbu / NORM_DBU
+    scale = db.ICplxTrans(mag) if abs(mag - 1.0) > 1e-12 else None
     regions = []
     for li in xor_li:
         r = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+        if scale is not None:
+            r = r.transformed(scale)
         r.merge()
         regions.append(r)
     boundary = None
     if bnd_li is not None:
-        b = db.Region(cell.begin_shapes_rec(bnd_li)).bbox()
-        if not b.empty():
-            boundary = b
+        b = db.Region(cell.begin_shapes_rec(bnd_li))
+        if scale is not None:
+            b = b.transformed(scale)
+        if not b.bbox().empty():
+            boundary = b.bbox()
     return CellGeom(cell.name, regions, boundary)
 
 
@@ -111,48 +122,36 @@ def kit_cells(kit: Path | None = None) -> list[CellGeom]:
     return out
 
 
-def _xor_empty(a: list[db.Region], b: list[db.Region]) -> bool:
-    for ra, rb in zip(a, b):
-        if ra.is_empty() and rb.is_empty():
-            continue
-        if not (ra ^ rb).is_empty():
-            return False
-    return True
-
-
 def _size(b: db.Box) -> tuple[int, int]:
     return (b.width(), b.height())
 
 
-def compare(lib: CellGeom, kit: CellGeom, counter: list[int] | None = None) -> tuple[str, str] | None:
-    """Return (orientation, alignment) of the first equality found, else None.
+def compare(lib: CellGeom, kit: CellGeom) -> tuple[int, str, bool]:
+    """XOR of the three layers of `lib` (in each of the 8 orientations, aligned
+    by the boundaries and by the geometry boxes) against `kit`.
 
-    An empty XOR needs equal merged areas on each layer and equal box sizes, so
-    the XOR is run only where those hold (the areas do not change with the
-    orientation). `counter[0]` counts the XORs run."""
-    if [r.area() for r in lib.regions] != [r.area() for r in kit.regions]:
-        return None
+    Returns (least XOR area in NORM_DBU^2, where it was found, equal). Equal:
+    boundaries of the same size and an empty XOR with their lower-left corners
+    aligned, or an empty XOR with the geometry boxes aligned (which also finds
+    a copy whose boundary was removed or changed)."""
+    best: tuple[int, str, bool] | None = None
     kit_geom = kit.geom_box
     lib_geom = lib.geom_box
     for t in ORIENTATIONS:
         regs = [r.transformed(t) for r in lib.regions]
         aligns = []
-        # boundary alignment (the definition): same size, lower-left corners aligned
         if lib.boundary is not None and kit.boundary is not None:
             bb = lib.boundary.transformed(t)
-            if _size(bb) == _size(kit.boundary):
-                aligns.append(("boundary", kit.boundary.p1 - bb.p1))
-        # geometry alignment: lower-left corners of the three layers' bounding boxes
+            aligns.append(("boundary", kit.boundary.p1 - bb.p1, _size(bb) == _size(kit.boundary)))
         gbox = lib_geom.transformed(t)
-        if _size(gbox) == _size(kit_geom):
-            aligns.append(("geometry", kit_geom.p1 - gbox.p1))
-        for how, vec in aligns:
-            if counter is not None:
-                counter[0] += 1
+        aligns.append(("geometry", kit_geom.p1 - gbox.p1, _size(gbox) == _size(kit_geom)))
+        for how, vec, same_size in aligns:
             shift = db.Trans(vec)
-            if _xor_empty([r.transformed(shift) for r in regs], kit.regions):
-                return (str(t), how)
-    return None
+            area = sum((r.transformed(shift) ^ k).area() for r, k in zip(regs, kit.regions))
+            equal = area == 0 and (same_size or how == "geometry")
+            if best is None or (equal and not best[2]) or (area < best[0] and not best[2]):
+                best = (area, f"{how} alignment, orientation {t}", equal)
+    return best
 
 
 def check(gds: Path, cells: list[str], kit: Path | None = None) -> Verdict:
@@ -187,8 +186,8 @@ def check(gds: Path, cells: list[str], kit: Path | None = None) -> Verdict:
                     to_check.append(sub)
         equal: list[str] = []
         named: list[str] = []
-        compared = 0
-        xors = [0]
+        nearest: dict[str, dict] = {}
+        xors = 0
         for c in to_check:
             if c.name in kit_names:
                 named.append(c.name)
@@ -196,18 +195,23 @@ def check(gds: Path, cells: list[str], kit: Path | None = None) -> Verdict:
             if g.empty():
                 continue
             for k in kcells:
-                compared += 1
-                hit = compare(g, k, xors)
-                if hit:
-                    equal.append(f"{c.name}=={k.name} ({hit[1]} alignment, orientation {hit[0]})")
+                area, where, eq = compare(g, k)
+                xors += len(ORIENTATIONS) * (2 if g.boundary is not None and k.boundary is not None else 1)
+                if eq:
+                    equal.append(f"{c.name}=={k.name} ({where})")
+                um2 = round(area * NORM_DBU * NORM_DBU, 6)
+                if c.name not in nearest or um2 < nearest[c.name]["xor_area_um2"]:
+                    nearest[c.name] = {"kit_cell": k.name, "xor_area_um2": um2, "where": where}
     except FlowError as exc:
         return Verdict(GATE, subject, False, detail=str(exc))
     secs = round(time.perf_counter() - t0, 3)
-    figures = {"cells_checked": len(to_check), "kit_cells": len(kcells),
-               "comparisons": compared, "xors": xors[0], "equal": equal, "kit_names": named, "seconds": secs}
+    figures = {"cells_checked": len(to_check), "kit_cells": len(kcells), "xors": xors,
+               "nearest": nearest, "equal": equal, "kit_names": named, "seconds": secs}
     if equal or named:
         what = "; ".join(equal + [f"cell named like a kit cell: {n}" for n in named])
         return Verdict(GATE, subject, False, detail=f"equal to a kit cell: {what}", figures=figures)
     return Verdict(GATE, subject, True,
-                   detail=f"{len(to_check)} cells x {len(kcells)} kit cells x 8 orientations: none equal "
-                          f"on Activ, GatPoly, Metal1 ({secs} s)", figures=figures)
+                   detail=f"{len(to_check)} cells x {len(kcells)} kit cells x 8 orientations ({xors} XORs): "
+                          f"none equal on Activ, GatPoly, Metal1; least XOR "
+                          + ", ".join(f"{n}: {v['xor_area_um2']} um2 vs {v['kit_cell']}" for n, v in nearest.items())
+                          + f" ({secs} s)", figures=figures)

@@ -15,6 +15,7 @@ import math
 import os
 import re
 import shutil
+import tempfile
 import types
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,13 +89,19 @@ def _is_pmos(d: dict) -> bool:
     return d.get("model") == "sg13_lv_pmos"
 
 
-def pmos_row() -> float:
-    """The template's PMOS row height: the widest load finger of the built cells."""
-    ws = [d["w"] / d["nf"] for n in spec.built_cells()
-          for d in spec.cell(n).get("devices", {}).values() if _is_pmos(d)]
+def widest_pmos_finger(devices: list[dict]) -> float:
+    """The greatest finger width (w/nf) of the PMOS devices among `devices`."""
+    ws = [d["w"] / d["nf"] for d in devices if _is_pmos(d)]
     if not ws:
-        raise FlowError("no PMOS device in the built cells: the template's PMOS row is undefined")
+        raise FlowError("no PMOS device: the template's PMOS row is undefined")
     return max(ws)
+
+
+def pmos_row() -> float:
+    """The template's PMOS row height: the widest load finger of the built cells,
+    so every cell has the same NWell and pSD edges."""
+    return widest_pmos_finger([d for n in spec.built_cells()
+                               for d in spec.cell(n).get("devices", {}).values()])
 
 
 def environment(templates: Path | None = None) -> jinja2.Environment:
@@ -131,8 +138,9 @@ def render(cell: str, templates: Path | None = None) -> str:
 
 
 # ---------------------------------------------------------------- building
-_MAGIC_TROUBLE = re.compile(r"(?im)^.*(unrecognized layer|not a valid layer|unknown layer|"
-                            r"error while reading|can't abut|is not a legal).*$")
+# Magic prints these and goes on (no Tcl error): each is a failed build.
+_MAGIC_TROUBLE = re.compile(r"(?im)^.*(unrecognized layer|layer names are:|not a valid layer|"
+                            r"unknown layer|error while reading|can't abut|is not a legal).*$")
 
 
 def build(cell: str, out_dir: Path | None = None, *, templates: Path | None = None) -> LayoutResult:
@@ -145,16 +153,14 @@ def build(cell: str, out_dir: Path | None = None, *, templates: Path | None = No
     script_text = render(cell, templates)
     out = Path(out_dir) if out_dir else spec.build_dir("layout", cell)
     out.mkdir(parents=True, exist_ok=True)
-    stage = out / ".stage"
-    shutil.rmtree(stage, ignore_errors=True)
-    stage.mkdir()
+    stage = Path(tempfile.mkdtemp(prefix=".stage-", dir=out))
     script = stage / f"{cell}.tcl"
     script.write_text(script_text)
     log = stage / f"{cell}.magic.log"
     tools.magic(script, cwd=stage, log=log)
-    m = _MAGIC_TROUBLE.search(log.read_text())
-    if m:
-        raise FlowError(f"Magic reported a problem building {cell}: {m.group(0).strip()}")
+    trouble = [m.group(0).strip() for m in _MAGIC_TROUBLE.finditer(log.read_text())]
+    if trouble:
+        raise FlowError(f"Magic reported a problem building {cell}: {' | '.join(trouble[:4])}")
     for suf in (".gds", ".lef", ".mag", ".magicdrc"):
         p = stage / f"{cell}{suf}"
         if not p.is_file() or p.stat().st_size == 0:
@@ -358,7 +364,6 @@ def array_plan(widths: dict[str, float], height: float) -> list[tuple[str, str, 
     Row 0 upright; row 1 flipped above it sharing the VDD rail; row -1 flipped
     below it sharing the VSS rail. R0 upright, MY mirrored left-right, MX
     flipped top-bottom, R180 both."""
-    b, s = widths["imc_bias"], widths["imc_sclbuf_x1"]
     rows = {
         0: [("imc_bias", "R0"), ("imc_sclbuf_x1", "R0"), ("imc_sclbuf_x1", "MY")],
         1: [("imc_sclbuf_x1", "MX"), ("imc_bias", "MX"), ("imc_sclbuf_x1", "R180")],
@@ -410,6 +415,11 @@ def build_array(out_dir: Path | None = None, *, sources: dict[str, Path] | None 
              "R180": db.Trans(2, False, xd + wd, yd + hd)}[orient]
         top.insert(db.CellInstArray(cells[name].cell_index(), t))
     path = out / f"{ARRAY}.gds"
-    path.unlink(missing_ok=True)
-    layout.write(str(path))
+    fd, tmp = tempfile.mkstemp(prefix=f".{ARRAY}-", suffix=".gds", dir=out)
+    os.close(fd)
+    try:
+        layout.write(tmp)
+        os.replace(tmp, path)        # readers never see a half-written file
+    finally:
+        Path(tmp).unlink(missing_ok=True)
     return path

@@ -73,13 +73,6 @@ def fmt_c(v: float) -> str:
     return f"{v:.4f}"
 
 
-def _rel(p: str) -> str:
-    try:
-        return str(Path(p).resolve().relative_to(spec.REPO))
-    except ValueError:
-        return str(p)
-
-
 def render(ch: Characterization, area: float, lef: Path) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(spec.TEMPLATES)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -95,10 +88,10 @@ def render(ch: Characterization, area: float, lef: Path) -> str:
                 "tables": ch.tables[pin]} for pin, sense in ARCS]
     return env.get_template(TEMPLATE).render(
         libname=lib_name(ch.corner), cell=ch.cell, corner=ch.corner, models=c["models"],
-        vdd=ch.vdd, temp=ch.temp, source=ch.source, netlists=[_rel(p) for p in ch.netlists],
+        vdd=ch.vdd, temp=ch.temp, source=ch.source, netlists=[Path(p).name for p in ch.netlists],
         vhi=ch.vhi, vlo=ch.vlo, slews=ch.slews_ps, loads=ch.loads_ff,
         cap_slew=ch.slews_ps[CAP_POINT[0]], cap_load=ch.loads_ff[CAP_POINT[1]],
-        vbn_step_mv=VBN_STEP_V * 1000, lef=_rel(str(lef)), area=area,
+        vbn_step_mv=VBN_STEP_V * 1000, lef=Path(lef).name, area=area,
         template_name=TABLE_TEMPLATE, inputs=inputs, outputs=outputs, kinds=KINDS,
         fmt_t=fmt_t, fmt_c=fmt_c)
 
@@ -367,47 +360,57 @@ def _read_table(tb: dict, templates: dict, w: str) -> dict:
     return t
 
 
-def figures(lib: dict) -> dict[str, object]:
-    """Flatten a read() result: every figure and entry under a path-like key."""
-    out: dict[str, object] = {"library": lib["library"]}
-    for k, v in lib["attrs"].items():
-        out[f"attr/{k}"] = v
-    for k, v in lib["voltage_map"].items():
-        out[f"voltage_map/{k}"] = v
-    for tn, t in lib["templates"].items():
-        for ix in ("index_1", "index_2"):
-            for n, v in enumerate(t[ix]):
-                out[f"template/{tn}/{ix}[{n}]"] = v
-    for cn, c in lib["cells"].items():
-        base = f"cell/{cn}"
-        out[f"{base}/area"] = c["area"]
-        for pg, ty in c["pg_pins"].items():
-            out[f"{base}/pg_pin/{pg}"] = ty
-        for pn, p in c["pins"].items():
-            pb = f"{base}/pin/{pn}"
-            for k, v in p.items():
-                if k != "timing":
-                    out[f"{pb}/{k}"] = v
-            for rel, arc in p["timing"].items():
-                ab = f"{pb}/timing/{rel}"
-                for k, v in arc.items():
-                    if k == "timing_sense":
-                        out[f"{ab}/timing_sense"] = v
-                        continue
-                    for ix in ("index_1", "index_2"):
-                        for n, x in enumerate(v[ix]):
-                            out[f"{ab}/{k}/{ix}[{n}]"] = x
-                    for i, row in enumerate(v["values"]):
-                        for j, x in enumerate(row):
-                            out[f"{ab}/{k}/values[{i}][{j}]"] = x
+def figures(path: Path) -> dict[str, object]:
+    """Every entry of a Liberty file under a path-like key (groups with their
+    names, then the attribute; table rows and list entries indexed), numbers as
+    floats, the rest as strings. The file must also pass read()."""
+    read(path)
+    lib = parse(Path(path).read_text(errors="replace"), str(path))
+    out: dict[str, object] = {}
+
+    def val(v: str):
+        try:
+            return float(v)
+        except ValueError:
+            return v
+
+    def walk(g: dict, base: str):
+        key = f"{base}/{g['type']}({','.join(g['args'])})"
+        n = 1
+        while key in out:           # a second group of the same type and name
+            n += 1
+            key = f"{base}/{g['type']}({','.join(g['args'])})#{n}"
+        out[key] = "group"
+        for k, v in g["attrs"].items():
+            out[f"{key}/{k}"] = val(v)
+        for k, calls in g["complex"].items():
+            for n, args in enumerate(calls):
+                ck = f"{key}/{k}" + (f"#{n}" if len(calls) > 1 else "")
+                if k == "values":
+                    for i, row in enumerate(args):
+                        for jj, x in enumerate(row.split(",")):
+                            out[f"{ck}[{i}][{jj}]"] = val(x.strip())
+                elif len(args) == 1 and "," in args[0]:
+                    for i, x in enumerate(args[0].split(",")):
+                        out[f"{ck}[{i}]"] = val(x.strip())
+                else:
+                    for i, x in enumerate(args):
+                        out[f"{ck}({i})"] = val(x.strip())
+        for sub in g["groups"]:
+            walk(sub, key)
+    walk(lib, "")
     return out
 
 
 def is_time_figure(key: str) -> bool:
-    """Figures in ps: table values, input-transition indices, transition limits."""
-    if "/timing/" in key:
+    """Figures in ps: table values and input-transition indices, the transition limit."""
+    if key.endswith("/default_max_transition"):
+        return True
+    if "/lu_table_template(" in key:
+        return "/index_1[" in key
+    if "/timing(" in key:
         return "/values[" in key or "/index_1[" in key
-    return "/index_1[" in key or key.endswith("default_max_transition")
+    return False
 
 
 # ---------------------------------------------------------------- tables

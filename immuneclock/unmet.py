@@ -203,6 +203,18 @@ def junit_key(nodeid: str) -> tuple[str, str]:
     return ".".join(names[:-1]), names[-1]
 
 
+def nodeid_of(key: tuple[str, str], root: Path | None = None) -> str:
+    """The node id back from a JUnit (classname, name): the longest leading part
+    of the classname that is a test file under `root` is the path."""
+    root = root or spec.REPO
+    parts = key[0].split(".") if key[0] else []
+    for i in range(len(parts), 0, -1):
+        path = "/".join(parts[:i]) + ".py"
+        if (root / path).is_file():
+            return "::".join([path, *parts[i:], key[1]])
+    return "::".join(x for x in key if x)
+
+
 def load_junit(path: Path | str = JUNIT) -> tuple[dict | None, str]:
     """{(classname, name): (outcome, message)} with outcome passed, failed, error or
     skipped; None (and why) when the file is missing or unreadable."""
@@ -293,7 +305,7 @@ def compute(rows: list[Row], verdicts: dict, verdict_notes: list[str], junit: di
             return None
         k = bad[0]
         outcome, msg = junit[k]
-        name = by_key.get(k, "::".join(x for x in k if x))
+        name = by_key.get(k) or nodeid_of(k)
         why = (f"test {nodeid}: {len(bad)} of {len(keys)} cases did not pass, first {name} {outcome}"
                if len(keys) > 1 else f"test {nodeid} {outcome}") + (f": {msg}" if msg else "")
         if k in by_key:
@@ -335,7 +347,7 @@ def compute(rows: list[Row], verdicts: dict, verdict_notes: list[str], junit: di
         for key, (outcome, msg) in sorted(junit.items()):
             if key in named_tests or outcome == "passed":
                 continue
-            nodeid = by_key.get(key, "::".join(k for k in key if k))
+            nodeid = by_key.get(key) or nodeid_of(key)
             why = f"{outcome}" + (f": {msg}" if msg else "")
             if key in by_key:
                 why += f" (known miss: {misses[by_key[key]]})"

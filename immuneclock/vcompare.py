@@ -34,15 +34,17 @@ from .verdict import Verdict
 
 STAGES = 4
 # Spacing between successive input edges (ps). A fixed-delay model holds for
-# settled edges: at slow_1p08V_125C an X1 output settles to 2 % in about
-# 300 ps, so the spacings are 300 ps (1.67 GHz toggle) and more.
-SPACINGS_PS = (400, 300, 500, 300, 350, 400, 300, 500, 350, 300, 400)
-T_FIRST_PS = 300.0
+# settled edges: on the extracted netlist at slow_1p08V_125C an X1 output
+# settles (its stage delay within 1 % of the settled one) about 600 ps after an
+# edge, and edges 300 ps apart came out 7-9 % faster than settled ones; so the
+# spacings are 600 ps (0.83 GHz toggle) and more.
+SPACINGS_PS = (800, 600, 1000, 600, 700, 600, 900, 600)
+T_FIRST_PS = 700.0       # after the model's start-up (x -> 0/1) has crossed all seven X1
 T_TAIL_PS = 400.0
 EDGES = len(SPACINGS_PS) + 1
 HYST = 0.25            # a crossing counts once the difference passes 25 % of the swing
 TRAN_STEP = "0.1p"
-TRAN_MAX = "0.25p"
+TRAN_MAX = "0.5p"
 
 
 def stimulus(spacings=SPACINGS_PS, first: float = T_FIRST_PS) -> list[tuple[float, int]]:
@@ -209,7 +211,7 @@ def parse_vvp(out: str, edges) -> dict:
             if prev == val:
                 continue
             if prev not in ("0", "1"):
-                raise FlowError(f"stage {k} {side} was {prev} before its edge at {t} ps")
+                raise FlowError(f"stage {k} {side} had no 0/1 value before its edge at {t} ps")
             e = (t, +1 if val == "1" else -1)
             if k == "i":
                 ev["input"].append(e)

@@ -6,8 +6,8 @@ outn its complement) with a specify block per corner, selected by a define
 (`IMC_TYP_1P20V_25C`, `IMC_SLOW_1P08V_125C`, ...; typ_1p20V_25C when none is given).
 
 Each delay is the Liberty table at the chain's own operating point: the load is
-the capacitance of the next X1's input (inp for outp, inn for outn), and the
-input transition is the one an X1 pair gives into that load (operating_point
+the next X1's input pair (the mean of its inp and inn capacitances on each
+output), and the input transition is the one an X1 pair gives into that load (operating_point
 says how). Tables are interpolated bilinearly (as OpenSTA does); the fixed
 point is iterated at most MAX_ITER times."""
 from __future__ import annotations
@@ -51,7 +51,7 @@ def fixed_point(step, start: float, what: str) -> float:
 
 
 def operating_point(lib: dict, cell: str = CELL) -> dict:
-    """Loads, transitions and the four delays of the chain's operating point (ps, fF).
+    """Load, transitions and the four delays of the chain's operating point (ps, fF).
 
     A rising differential edge at an X1's input is outp rising and outn falling of
     the X1 before it; the two sides cross with the sum of their slopes, so the
@@ -60,8 +60,12 @@ def operating_point(lib: dict, cell: str = CELL) -> dict:
     cross with the same slope). The chain's rising-edge transition s_up is the
     fixed point s_up = H(outp rise_transition(s_up, C_inp), outn
     fall_transition(s_up, C_inn)); the falling-edge one s_dn likewise."""
-    cp = liberty.pin_cap(lib, "inp", cell=cell)
-    cn = liberty.pin_cap(lib, "inn", cell=cell)
+    c_inp = liberty.pin_cap(lib, "inp", cell=cell)
+    c_inn = liberty.pin_cap(lib, "inn", cell=cell)
+    # The tables hold equal loads on both outputs and a delay is the crossing of
+    # the pair, one event for both outputs: the pair's load is the mean of the
+    # next X1's two input capacitances, on both outputs.
+    cp = cn = (c_inp + c_inn) / 2
     if liberty.arc(lib, "outp", cell)["timing_sense"] != "positive_unate" or \
        liberty.arc(lib, "outn", cell)["timing_sense"] != "negative_unate":
         raise FlowError(f"{lib['library']}: outp must be positive_unate and outn negative_unate from inp")
@@ -75,7 +79,7 @@ def operating_point(lib: dict, cell: str = CELL) -> dict:
     s_dn = fixed_point(lambda s: harmonic(liberty.interp(t[("outp", "fall_transition")], s, cp),
                                           liberty.interp(t[("outn", "rise_transition")], s, cn)),
                        start, f"{lib['library']} falling edge")
-    return {"load_outp_ff": cp, "load_outn_ff": cn, "slew_up_ps": s_up, "slew_dn_ps": s_dn,
+    return {"load_ff": cp, "c_inp_ff": c_inp, "c_inn_ff": c_inn, "slew_up_ps": s_up, "slew_dn_ps": s_dn,
             # inp rising (s_up): outp rises, outn falls; inp falling (s_dn): the reverse
             "tpr": liberty.interp(t[("outp", "cell_rise")], s_up, cp),
             "tnf": liberty.interp(t[("outn", "cell_fall")], s_up, cn),
@@ -89,13 +93,14 @@ def render(ops: dict[str, dict], libs: dict[str, Path], cell: str = CELL) -> str
     lines = [
         f"// {cell}: behavioural model with Liberty delays (immuneclock library",
         "// specification, section 6). Written by immuneclock.verilog from the Liberty",
-        "// files " + ", ".join(_rel(libs[c]) for c in corners) + ".",
+        "// files " + ", ".join(Path(libs[c]).name for c in corners) + ".",
         "// outp follows inp (positive unate), outn is its complement (negative unate);",
         "// as in the Liberty view the pair is timed from the true input inp, and inn,",
         "// vbn, VDD, VSS carry no logic here.",
         "// Delays: each Liberty table at the chain's own operating point, interpolated",
-        "// bilinearly: load = capacitance of the next X1's input (inp for outp, inn for",
-        "// outn); input transition = the chain's own: the fixed point s = H(one output's",
+        "// bilinearly: load = the mean of the next X1's inp and inn capacitances on both",
+        "// outputs (the tables hold equal loads, and a delay is the pair's crossing);",
+        "// input transition = the chain's own: the fixed point s = H(one output's",
         "// rise_transition(s), the other's fall_transition(s)) at those loads, H the",
         "// harmonic mean (the two sides of a differential edge cross with the sum of",
         "// their slopes, as the equal ramps of the characterization do).",
@@ -104,7 +109,7 @@ def render(ops: dict[str, dict], libs: dict[str, Path], cell: str = CELL) -> str
     ]
     for c in corners:
         op = ops[c]
-        lines.append(f"//   {c}: load inp {op['load_outp_ff']:.4f} fF, inn {op['load_outn_ff']:.4f} fF; "
+        lines.append(f"//   {c}: load {op['load_ff']:.4f} fF (inp {op['c_inp_ff']:.4f}, inn {op['c_inn_ff']:.4f}); "
                      f"input transition rising {op['slew_up_ps']:.3f} ps, falling {op['slew_dn_ps']:.3f} ps")
     lines += ["`timescale 1ps/10fs", "`celldefine",
               f"module {cell} (inp, inn, outp, outn, vbn, VDD, VSS);",
@@ -128,13 +133,6 @@ def render(ops: dict[str, dict], libs: dict[str, Path], cell: str = CELL) -> str
 
 def _specparams(op: dict) -> str:
     return "specparam " + ", ".join(f"{k} = {op[k]:.{DIGITS}f}" for k in SPECPARAMS) + ";"
-
-
-def _rel(p) -> str:
-    try:
-        return str(Path(p).resolve().relative_to(spec.REPO))
-    except ValueError:
-        return str(p)
 
 
 def write(libs: dict[str, Path] | None = None, out: Path | None = None, cell: str = CELL) -> Path:

@@ -32,7 +32,7 @@ import time
 from pathlib import Path
 
 from . import characterize, liberty, spec, spice, verilog
-from .characterize import BIAS, CELL, KINDS
+from .characterize import BIAS, CELL
 from .spec import FlowError
 from .verdict import Verdict
 
@@ -59,8 +59,8 @@ def compare(committed: Path, regenerated: Path, lim: dict | None = None) -> Verd
     lim = lim or spec.limits()
     subject = Path(committed).name
     try:
-        a = liberty.figures(liberty.read(committed))
-        b = liberty.figures(liberty.read(regenerated))
+        a = liberty.figures(committed)
+        b = liberty.figures(regenerated)
     except FlowError as e:
         return Verdict("liberty", subject, False, "-", f"could not decide: {e}")
     return compare_figures(a, b, lim, subject)

@@ -161,17 +161,19 @@ def draw_two_rings(path: Path, cell: str, widths: tuple[float, float],
     return {"ring_width": min(widths), "tie_distance": max(ties), "gds": path}
 
 
-def copy_kit_cell(path: Path, kit_cell: str, new_name: str,
-                  trans: db.Trans | None = None, keep_boundary: bool = True) -> Path:
+def copy_kit_cell(path: Path, kit_cell: str, new_name: str, trans: db.Trans | None = None,
+                  keep_boundary: bool = True, dbu: float | None = None) -> Path:
     """A GDS holding a kit standard cell's shapes under a library name
-    (transformed by `trans`): the case the kit-copy gate must catch."""
+    (transformed by `trans`, written in database unit `dbu`): the case the
+    kit-copy gate must catch."""
     kit = spec.kit_root() / kitxor.KIT_GDS_DIR
     src = db.Layout()
     src.read(str(next(iter(sorted(kit.glob("*.gds"))))))
     sc = src.cell(kit_cell)
     assert sc is not None, kit_cell
     ly = db.Layout()
-    ly.dbu = src.dbu
+    ly.dbu = dbu or src.dbu
+    mag = db.ICplxTrans(src.dbu / ly.dbu)
     c = ly.create_cell(new_name)
     bnd = kitlayers.layer("prBoundary.boundary")
     for li in src.layer_indexes():
@@ -179,34 +181,27 @@ def copy_kit_cell(path: Path, kit_cell: str, new_name: str,
         if not keep_boundary and (info.layer, info.datatype) == bnd:
             continue
         tl = ly.layer(info)
-        c.shapes(tl).insert(db.Region(sc.begin_shapes_rec(li)))
+        c.shapes(tl).insert(db.Region(sc.begin_shapes_rec(li)).transformed(mag))
         for s in sc.shapes(li).each():
             if s.is_text():
-                c.shapes(tl).insert(s.text)
+                c.shapes(tl).insert(s.text.transformed(mag))
         if trans is not None:
             c.shapes(tl).transform(trans)
     ly.write(str(path))
     return path
 
 
-def real_layout(cell: str) -> Path:
-    """The cell's GDS from the layout step (build/layout/<cell>/<cell>.gds),
-    built from source once per session if it is not there."""
-    gds = spec.BUILD / "layout" / cell / f"{cell}.gds"
-    if not gds.is_file():
-        from immuneclock import layout  # the layout step; a missing module fails the test
-        gds = Path(layout.build(cell).gds)
-    return gds
-
-
 @pytest.fixture(scope="session")
-def layout_gds():
-    """cell -> GDS path of the layout step, built once per session."""
+def layout_gds(tmp_path_factory):
+    """cell -> GDS of the cell built from source by the layout step, once per
+    session, in a session tmp folder (never a stale build/ product)."""
     cache: dict[str, Path] = {}
 
     def get(cell: str) -> Path:
         if cell not in cache:
-            cache[cell] = real_layout(cell)
+            from immuneclock import layout  # the layout step; a missing module fails the test
+            out = tmp_path_factory.mktemp(f"layout_{cell}")
+            cache[cell] = Path(layout.build(cell, out_dir=out).gds)
         return cache[cell]
     return get
 
@@ -221,81 +216,3 @@ def kit_without_stdcells(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(root))
     return kit
 
-
-def move_drains(gds: Path, out: Path, cell: str, target: float) -> dict:
-    """Copy `gds` to `out` with the second complementary net's drain side
-    (outn for imc_sclbuf_x1) moved toward the first so that the measured
-    complementary drain spacing becomes `target` (um).
-
-    The closest drain edges must face each other along x or y. Every shape
-    on the moved side of a cut line in the gap between them is shifted by the
-    difference; shapes crossing the cut are shortened (a stretch, as a layout
-    editor's stretch), so connections are kept. The band that closes must hold
-    no vertex of any shape."""
-    from immuneclock import hardening
-    f = hardening.measure(cell, gds)
-    ea, eb = (f["spacing_edges"][n] for n in f["complementary_drains"])
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    top.flatten(True)
-    dbu = ly.dbu
-    delta = round((f["spacing"] - target) / dbu)
-    assert delta > 0, (f["spacing"], target)
-    if ea[0][0] == ea[1][0] and eb[0][0] == eb[1][0] and ea[0][0] != eb[0][0]:
-        axis = 0
-    elif ea[0][1] == ea[1][1] and eb[0][1] == eb[1][1] and ea[0][1] != eb[0][1]:
-        axis = 1
-    else:
-        raise AssertionError(f"closest drain edges do not face along x or y: {ea} {eb}")
-    ca, cb = ea[0][axis], eb[0][axis]                 # fixed side a, moved side b
-    sign = 1 if cb < ca else -1                       # direction the b side moves
-    verts = set()
-    for li in ly.layer_indexes():
-        for s in top.shapes(li).each():
-            if s.is_text():
-                verts.add(s.text.trans.disp.x if axis == 0 else s.text.trans.disp.y)
-            elif s.is_polygon() or s.is_box() or s.is_path() or s.is_simple_polygon():
-                for p in s.polygon.each_point_hull():
-                    verts.add(p.x if axis == 0 else p.y)
-                for h in range(s.polygon.holes()):
-                    for p in s.polygon.each_point_hole(h):
-                        verts.add(p.x if axis == 0 else p.y)
-    lo, hi = min(ca, cb), max(ca, cb)
-    inner = sorted(v for v in verts if lo < v < hi)
-    # find a band [c - delta, c] (b below) or [c, c + delta] (b above) free of vertices
-    stops = [lo] + inner + [hi]
-    band = None
-    for u, v in zip(stops, stops[1:]):
-        if v - u > delta:
-            band = (u, v)
-            break
-    assert band is not None, f"no vertex-free band of {delta} dbu between the drains ({stops})"
-    cut = band[0] + 1 if sign > 0 else band[1] - 1    # the b side starts beyond the cut
-
-    def moved(c):
-        return c + sign * delta if (sign > 0 and c < cut) or (sign < 0 and c > cut) else c
-
-    for li in ly.layer_indexes():
-        shapes = top.shapes(li)
-        new = []
-        for s in shapes.each():
-            if s.is_text():
-                t = s.text
-                d = t.trans.disp
-                x, y = (moved(d.x), d.y) if axis == 0 else (d.x, moved(d.y))
-                new.append(db.Text(t.string, db.Trans(t.trans.rot, t.trans.is_mirror(), x, y)))
-            else:
-                poly = s.polygon
-                pts = [db.Point(moved(p.x), p.y) if axis == 0 else db.Point(p.x, moved(p.y))
-                       for p in poly.each_point_hull()]
-                np_ = db.Polygon(pts)
-                for h in range(poly.holes()):
-                    np_.insert_hole([db.Point(moved(p.x), p.y) if axis == 0 else db.Point(p.x, moved(p.y))
-                                     for p in poly.each_point_hole(h)])
-                new.append(np_)
-        shapes.clear()
-        for n in new:
-            shapes.insert(n)
-    ly.write(str(out))
-    return {"before": f["spacing"], "delta_um": delta * dbu, "axis": "xy"[axis], "cut": cut}

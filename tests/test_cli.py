@@ -15,6 +15,8 @@ from pathlib import Path
 
 import pytest
 
+from immuneclock import spec
+
 REPO = Path(__file__).resolve().parent.parent
 COPIED = ("immuneclock", "spec", "cells", "templates", "docs")
 
@@ -62,7 +64,7 @@ def test_copy_runs_its_own_sources(repo_copy):
     """The copy imports its own package (so cells/ below is the copy's)."""
     cp = run(repo_copy, "cells")
     assert cp.returncode == 0, cp.stderr
-    assert cp.stdout.split() == ["imc_bias", "imc_sclbuf_x1"]
+    assert cp.stdout.split() == spec.built_cells()
     code = "import immuneclock.spec as s; print(s.REPO)"
     out = subprocess.run([sys.executable, "-c", code], cwd=repo_copy, capture_output=True, text=True)
     assert Path(out.stdout.strip()) == repo_copy
@@ -123,6 +125,26 @@ def test_bad_arguments_exit_2_with_one_line(repo_copy):
     assert_one_line_error(run(repo_copy), "required")
     assert_one_line_error(run(repo_copy, "build", "-j", "0"), "jobs")
     assert_one_line_error(run(repo_copy, "build", "-j", "many"), "invalid int")
+
+
+def test_template_that_makes_magic_fail_installs_nothing(tmp_path):
+    """`build` in a copy whose sclbuf template has a deliberate bug (the patch of
+    the layout tests): one line naming the failing step, exit 2, nothing under
+    cells/ changed, no view of the failed cell written."""
+    root = tmp_path / "repo"
+    root.mkdir()
+    for name in COPIED:
+        if (REPO / name).is_dir():
+            shutil.copytree(REPO / name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = REPO / "tests" / "patches" / "layout_template_broken_command.patch"
+    assert patch.read_text().startswith("# deliberate test bug:")
+    cp = subprocess.run(["patch", "-p1", "-d", str(root), "-i", str(patch)], capture_output=True, text=True)
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    before = tree_hash(root / "cells")
+    cp = run(root, "build")
+    assert_one_line_error(cp, "layout:imc_sclbuf_x1", "magic exited")
+    assert tree_hash(root / "cells") == before
+    assert not (root / "build" / "layout" / "imc_sclbuf_x1" / "imc_sclbuf_x1.gds").exists()
 
 
 def test_unmet_runs_without_the_kit(repo_copy, tmp_path):

@@ -56,15 +56,15 @@ class Steps:
         lef.write_text(f"MACRO {cell}\nEND {cell}\n")
         return SimpleNamespace(gds=gds, lef=lef, script=None, out_dir=Path(out_dir))
 
-    def layout_build_array(self, out_dir=None):
+    def layout_build_array(self, out_dir=None, sources=None):
         self._hook("layout.build_array", flow.ARRAY)
         p = Path(out_dir) / f"{flow.ARRAY}.gds"
         p.write_text("array\n")
         return p
 
-    def layout_install(self, cell):
+    def layout_install(self, cell, lef=None):
         self._hook("layout.install", cell)
-        shutil.copy(spec.BUILD / "layout" / cell / f"{cell}.lef", self.cells_dir / cell / f"{cell}.lef")
+        shutil.copy(lef, self.cells_dir / cell / f"{cell}.lef")
 
     def extract_extract(self, gds, cell, out_dir, mode):
         self._hook("extract.extract", cell)
@@ -117,6 +117,12 @@ class Steps:
     def liberty_arc_resim(self, corner, committed, source, run_dir):
         return self._v("liberty.arc_resim", "arc", X1, corner)
 
+    def liberty_bench_timing(self, corner, committed, source, run_dir):
+        return self._v("liberty.bench_timing", "bench_tim", X1, corner)
+
+    def liberty_bench_capacitance(self, corner, committed, source, run_dir):
+        return self._v("liberty.bench_capacitance", "bench_cap", X1, corner)
+
     def vcompare_gate(self, corner, source, run_dir):
         return self._v("vcompare.gate", "vcompare", X1, corner)
 
@@ -163,7 +169,7 @@ def expected_keys():
         keys |= {(g, c, "-") for c in cells}
     for k in CI:
         keys |= {(g, s, k) for g, s in flow.SIM_GATES}
-        keys |= {(g, X1, k) for g in ("liberty", "arc", "vcompare")}
+        keys |= {(g, X1, k) for g in ("liberty", "arc", "bench_tim", "bench_cap", "vcompare")}
     return keys
 
 
@@ -256,7 +262,8 @@ def test_committed_lef_must_equal_regenerated(steps, tmp_path, damage):
 def test_missing_committed_liberty_fails_its_gates(steps, tmp_path):
     (steps.cells_dir / X1 / flow.liberty_name(X1, CI[1])).unlink()
     got = by_key(signoff(tmp_path))
-    assert sorted(k for k, v in got.items() if not v.ok) == [("arc", X1, CI[1]), ("liberty", X1, CI[1])]
+    assert sorted(k for k, v in got.items() if not v.ok) == [("arc", X1, CI[1]), ("bench_cap", X1, CI[1]),
+                                                             ("bench_tim", X1, CI[1]), ("liberty", X1, CI[1])]
 
 
 def test_build_installs_the_views(steps, tmp_path):

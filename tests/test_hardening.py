@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest_hardening import Drawing, draw_scl, draw_two_rings, farthest_in_hole, move_drains
+from conftest_hardening import Drawing, draw_scl, draw_two_rings, farthest_in_hole
 from immuneclock import hardening, kitlayers, spec
 
 REPO = Path(__file__).resolve().parent.parent
@@ -145,7 +145,7 @@ def test_farthest_point_exact_on_rectangles():
         ring = db.Region(db.Box(hole[0] - 400, hole[1] - 400, hole[2] + 400, hole[3] + 400)) \
             - db.Region(db.Box(*hole))
         d, _ = hardening.farthest_point(db.Region(db.Box(*dev)), ring)
-        assert d == pytest.approx(farthest_in_hole(hole, dev), abs=hardening.BNB_TOL_DBU)
+        assert d == pytest.approx(farthest_in_hole(hole, dev), abs=0.5)
 
 
 def test_farthest_point_l_shape():
@@ -155,7 +155,7 @@ def test_farthest_point_l_shape():
     dev = db.Region(db.Box(1000, 1000, 9000, 2000)) + db.Region(db.Box(1000, 1000, 2000, 9000))
     d, _ = hardening.farthest_point(dev, ring)
     # best point: on the arm nearest the centre: (2000, 5000) or (5000, 2000) -> 2000
-    assert d == pytest.approx(2000, abs=hardening.BNB_TOL_DBU)
+    assert d == pytest.approx(2000, abs=0.5)
 
 
 def test_device_without_ring_fails(tmp_path):
@@ -351,26 +351,25 @@ def test_real_cell_hardening(layout_gds, cell):
     assert v.ok, v.detail
 
 
-# ------------------------------------------ drains moved (stretch of a GDS) ---
 
 @pytest.mark.parametrize("delta, ok", [(-5 * NM, False), (0.0, True)])
-def test_generated_drains_stretched_around_rule(tmp_path, delta, ok):
-    """move_drains on a generated cell: the outn side moved until the spacing
-    is 5 nm inside the rule (fails) or at the rule (passes)."""
-    exp = draw_scl(tmp_path / "g.gds", nmos_gap=1.6, pmos_gap=2.5)
-    move_drains(exp["gds"], tmp_path / "moved.gds", CELL, SPACING + delta)
-    v = hardening.check(CELL, tmp_path / "moved.gds")
-    assert v.figures["spacing"] == pytest.approx(SPACING + delta, abs=1e-9)
-    assert v.ok is ok, v.detail
-
-
-@pytest.mark.parametrize("delta, ok", [(-5 * NM, False), (0.0, True)])
-def test_real_cell_drains_moved_around_rule(tmp_path, layout_gds, delta, ok):
-    """Section 9: the real imc_sclbuf_x1 with its outn drain side moved until
-    the complementary drains are 5 nm inside the rule (fails) or at it."""
-    gds = layout_gds(CELL)
-    info = move_drains(gds, tmp_path / "moved.gds", CELL, SPACING + delta)
-    v = hardening.check(CELL, tmp_path / "moved.gds")
-    print(info, v.line())
+def test_real_cell_drains_moved_around_rule(tmp_path, delta, ok):
+    """Section 9 on the real imc_sclbuf_x1: the layout step rebuilds it from a
+    tmp copy of its template whose shared source between the complementary
+    drains is narrowed, so the drains sit 5 nm inside the rule (fails) or at
+    the rule (passes)."""
+    from immuneclock import layout
+    tpl = tmp_path / "templates"
+    shutil.copytree(spec.TEMPLATES, tpl)
+    f = tpl / "sclbuf.tcl.j2"
+    text = f.read_text()
+    line = "{% set sc = t.hardening.min_complementary_drain_spacing %}"
+    assert text.count(line) == 1, "the sclbuf template no longer sets its shared source width this way"
+    gate_l = spec.cell(CELL)["devices"]["M1"]["l"]
+    sc = round(SPACING + delta - 2 * gate_l, 6)       # drain spacing = source + 2 gate lengths
+    f.write_text(text.replace(line, "{% set sc = " + repr(sc) + " %}"))
+    r = layout.build(CELL, out_dir=tmp_path / "layout", templates=tpl)
+    v = hardening.check(CELL, r.gds)
+    print(v.line())
     assert v.figures["spacing"] == pytest.approx(SPACING + delta, abs=1e-9)
     assert v.ok is ok, v.detail

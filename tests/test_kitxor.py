@@ -84,6 +84,12 @@ def test_kit_cell_copied_in_each_orientation_fails(tmp_path, rot, mirror):
     assert not v.ok and "sg13g2_dfrbp_1" in v.detail
 
 
+def test_kit_cell_copied_in_another_database_unit_fails(tmp_path):
+    gds = copy_kit_cell(tmp_path / "u.gds", KIT_CELL, LIB_NAME, dbu=0.0005)
+    v = kitxor.check(gds, [LIB_NAME])
+    assert not v.ok and f"{LIB_NAME}=={KIT_CELL}" in v.detail
+
+
 def test_kit_cell_copied_without_boundary_fails(tmp_path):
     gds = copy_kit_cell(tmp_path / "nb.gds", KIT_CELL, LIB_NAME, keep_boundary=False)
     v = kitxor.check(gds, [LIB_NAME])

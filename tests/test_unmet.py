@@ -250,6 +250,14 @@ def test_each_expands_per_cell_and_corner(tmp_path):
     assert rows[0].gates == [("swing", spec.built_cells()[0], spec.ci_corners()[0])]
 
 
+def test_nodeid_back_from_junit_key(tmp_path):
+    (tmp_path / "tests").mkdir()
+    (tmp_path / "tests" / "test_x.py").write_text("")
+    assert unmet.nodeid_of(("tests.test_x.TestK", "test_k[a]"), tmp_path) == "tests/test_x.py::TestK::test_k[a]"
+    assert unmet.nodeid_of(("tests.test_x", "test_b"), tmp_path) == "tests/test_x.py::test_b"
+    assert unmet.nodeid_of(("tests.test_gone", "test_b"), tmp_path) == "tests.test_gone::test_b"
+
+
 def test_junit_key_follows_pytest():
     assert unmet.junit_key("tests/test_x.py::test_b") == ("tests.test_x", "test_b")
     assert unmet.junit_key("tests/test_x.py::TestK::test_k[a-b]") == ("tests.test_x.TestK", "test_k[a-b]")

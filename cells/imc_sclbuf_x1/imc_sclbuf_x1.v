@@ -1,0 +1,36 @@
+// imc_sclbuf_x1: behavioural model with Liberty delays (immuneclock library
+// specification, section 6). Written by immuneclock.verilog from the Liberty
+// files imc_sclbuf_x1__typ_1p20V_25C.lib, imc_sclbuf_x1__slow_1p08V_125C.lib.
+// outp follows inp (positive unate), outn is its complement (negative unate);
+// as in the Liberty view the pair is timed from the true input inp, and inn,
+// vbn, VDD, VSS carry no logic here.
+// Delays: each Liberty table at the chain's own operating point, interpolated
+// bilinearly: load = the mean of the next X1's inp and inn capacitances on both
+// outputs (the tables hold equal loads, and a delay is the pair's crossing);
+// input transition = the chain's own: the fixed point s = H(one output's
+// rise_transition(s), the other's fall_transition(s)) at those loads, H the
+// harmonic mean (the two sides of a differential edge cross with the sum of
+// their slopes, as the equal ramps of the characterization do).
+// Corner by define: `IMC_TYP_1P20V_25C, `IMC_SLOW_1P08V_125C; typ_1p20V_25C when none is given.
+//   typ_1p20V_25C: load 10.4433 fF (inp 10.1934, inn 10.6932); input transition rising 85.846 ps, falling 85.587 ps
+//   slow_1p08V_125C: load 10.2427 fF (inp 9.9647, inn 10.5207); input transition rising 140.865 ps, falling 139.712 ps
+`timescale 1ps/10fs
+`celldefine
+module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
+  input inp, inn;
+  output outp, outn;
+  input vbn;
+  inout VDD, VSS;
+  buf (outp, inp);
+  not (outn, inp);
+  specify
+`ifdef IMC_SLOW_1P08V_125C
+    specparam tpr = 68.32, tpf = 68.07, tnr = 68.07, tnf = 68.32;
+`else
+    specparam tpr = 44.91, tpf = 44.78, tnr = 44.78, tnf = 44.91;
+`endif
+    (inp => outp) = (tpr, tpf);
+    (inp => outn) = (tnr, tnf);
+  endspecify
+endmodule
+`endcelldefine

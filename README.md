@@ -17,8 +17,9 @@ make test     # the sign-off gates, the tests, the unmet list
 
 Both need the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python that runs
 the kit's `run_drc.py`), and Magic, Netgen, KLayout, ngspice, Icarus Verilog and
-OpenSTA on PATH. `python3 -m pip install -r requirements.txt` installs the Python
-packages; `.ci/run` does all of that, then runs `make test`. `make corners` runs
+OpenSTA on PATH; both install the Python packages of `requirements.txt` first
+(pip). `.ci/run` also installs the Debian packages and checks the tools, then
+runs `make test`. `make corners` runs
 the simulation gate at all five corners; `JOBS=N` sets the parallel steps
 (default 2).
 
@@ -28,6 +29,7 @@ the simulation gate at all five corners; `JOBS=N` sets the parallel steps
   layout), and the views `make` installs: `<cell>.lef`, and for the buffer the
   Liberty files `<cell>__<corner>.lib` (one per CI corner) and the Verilog model
   `<cell>.v`.
+- `cells/imc_site.lef`: the library's own SITE (0.48 µm by the cell height).
 - `templates/<topology>.tcl.j2`: the Magic script the layout is drawn from.
 - `spec/immuneclock.yaml`, `cells: <cell>`: ports in order, devices and sizes,
   stated figures per corner.
@@ -47,7 +49,7 @@ in its own folder under `build/`:
 | extraction (Magic), LVS (netgen) | `extract`, `lvs` | `lvs` (unique match and port order) |
 | hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening`, `kitxor` |
 | extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `polarity`, `delay` |
-| Liberty, Verilog | `characterize`, `liberty`, `verilog`, `vcompare` | `liberty` (committed within 1 % or 0.5 ps), `arc` (one arc re-simulated), `vcompare` (ngspice vs Verilog) |
+| Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
 
 `python3 -m immuneclock signoff` runs every gate on every built cell at the CI
 corners, prints one line per gate, cell and corner, writes
