@@ -192,6 +192,11 @@ def cmd_ci_time(a) -> int:
     return _verdicts([flow.ci_time(a.start)])
 
 
+def cmd_report(a) -> int:
+    from . import report
+    return report.main()
+
+
 def parser() -> Parser:
     p = Parser(prog=f"python3 -m {PROG}", formatter_class=argparse.RawDescriptionHelpFormatter,
                description="The immuneclock flow: build, sign-off gates, the unmet list.",
@@ -237,6 +242,8 @@ def parser() -> Parser:
     sp.add_argument("corner", metavar="CORNER")
     sp.add_argument("--source", choices=("schematic", "pex"), default="pex")
     sp.set_defaults(fn=cmd_simulate)
+    sp = sub.add_parser("report", help="write docs/report.md from the last signoff's verdicts")
+    sp.set_defaults(fn=cmd_report)
     sp = sub.add_parser("ci-time", help="the CI time verdict since an epoch time")
     sp.add_argument("start", type=float)
     sp.set_defaults(fn=cmd_ci_time)

@@ -48,8 +48,8 @@ CORNERS_DIR = spec.BUILD / "corners"
 
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
-              "bias_dc", "swing", "polarity", "delay", "liberty", "arc", "bench_tim", "bench_cap",
-              "vcompare")
+              "bias_dc", "swing", "itail", "polarity", "delay", "liberty", "arc", "bench_tim", "bench_cap",
+              "vcompare", "xcheck")
 
 
 def default_jobs() -> int:
@@ -344,7 +344,7 @@ def _sim(corner: str, root: Path) -> list[Verdict]:
 
 # The gates the simulation step reports per corner, and on which cell: a step
 # that fails before reporting fails all of them.
-SIM_GATES = (("bias_dc", "imc_bias"), ("swing", "imc_sclbuf_x1"),
+SIM_GATES = (("bias_dc", "imc_bias"), ("swing", "imc_sclbuf_x1"), ("itail", "imc_sclbuf_x1"),
              ("polarity", "imc_sclbuf_x1"), ("delay", "imc_sclbuf_x1"))
 
 
@@ -524,8 +524,24 @@ def signoff(jobs: int | None = None, out_dir: Path = SIGNOFF_DIR, log=_log) -> l
     gates, keys = gate_tasks(cells, corners, spec.BUILD)
     results = run_tasks(regen_tasks(cells) + gates, jobs, log)
     verdicts = sort_verdicts(rebuild_verdicts(cells, results) + collect(keys, results))
+    verdicts += xcheck_verdicts(verdicts, corners)
     dump(verdicts, out_dir / "verdicts.json")
     return verdicts
+
+
+def xcheck_verdicts(verdicts: list[Verdict], corners: list[str]) -> list[Verdict]:
+    """The report's figures against their independent benches (immuneclock/report.py),
+    one verdict per CI corner when the X1 buffer is built."""
+    if "imc_sclbuf_x1" not in spec.built_cells():
+        return []
+    as_dicts = [v.to_json() for v in verdicts]
+    out = []
+    for c in corners:
+        try:
+            out.append(step_fn("report", "crosscheck")(as_dicts, c))
+        except FlowError as e:
+            out.append(Verdict("xcheck", "imc_sclbuf_x1", False, c, f"could not run: {e}"))
+    return out
 
 
 def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> list[Verdict]:

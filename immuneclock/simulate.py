@@ -173,20 +173,21 @@ print vbn_v iref_a itail_a vsw_out
             "swing": abs(m["vsw_out"])}
 
 
-def chain(corner: str, source: str = "pex", run_dir=None, *, netlists: dict | None = None,
-          stage_netlists: dict | None = None) -> dict:
-    """The four-stage X1 chain. Returns per stage (1..4) the signed differential
-    input and output in both settled states, the swing |V(outp)-V(outn)|, the tail
-    current (uA) per state, and the rising and falling delay (ps).
-
-    netlists: {cell: path} replaces a cell's netlist in every instance;
-    stage_netlists: {stage: path} replaces the X1 netlist of one instance only
-    (stage 1..5, 5 being the load)."""
+def chain_circuit(corner: str, source: str, rd: Path, *, netlists: dict | None = None,
+                  stage_netlists: dict | None = None, delay_ps: float = T_DELAY_PS,
+                  edge_ps: float = T_EDGE_PS, width_ps: float = T_WIDTH_PS,
+                  period_ps: float = T_PERIOD_PS) -> tuple[str, float]:
+    """The four-stage chain's circuit, without analyses: the corner's header, one
+    imc_bias on its own supply VB (node vddb), five X1 (stage k from s{k-1}p/s{k-1}n
+    to s{k}p/s{k}n, each on its own supply Vk, node vddk; stage 5 is the fourth's
+    load), and the ideal differential source VD at SCL levels (common mode
+    vdd - vsw/2, DC -vsw, a PULSE train -vsw..+vsw with the given delay, edge,
+    width and period in ps). Returns (deck text, vsw). Shared with the measured
+    table's benches (immuneclock/table.py)."""
     spec.corner(corner)
     vsw = input_swing(corner)
     nb = _netlist(BIAS, source, corner, netlists)
     nx = _netlist(X1, source, corner, netlists)
-    rd = _run_dir(run_dir, source, corner, "chain")
     files = [nb, nx]
     sub = {k: X1 for k in range(1, LOAD_STAGE + 1)}
     for k, p in sorted((stage_netlists or {}).items()):
@@ -198,14 +199,31 @@ def chain(corner: str, source: str = "pex", run_dir=None, *, netlists: dict | No
     deck = spice.header(corner, files, f"{X1} four-stage chain ({source})")
     deck += "VB vddb 0 {vdd}\nVS vss 0 0\n"
     deck += "".join(f"V{k} vdd{k} 0 {{vdd}}\n" for k in range(1, LOAD_STAGE + 1))
-    ps = lambda t: f"{t}p"
+    ps = lambda t: f"{_num(t)}p"
     deck += (f"VCM cm 0 {{vdd-{_num(vsw / 2)}}}\n"
-             f"VD d 0 DC {_num(-vsw)} PULSE({_num(-vsw)} {_num(vsw)} {ps(T_DELAY_PS)} "
-             f"{ps(T_EDGE_PS)} {ps(T_EDGE_PS)} {ps(T_WIDTH_PS)} {ps(T_PERIOD_PS)})\n"
+             f"VD d 0 DC {_num(-vsw)} PULSE({_num(-vsw)} {_num(vsw)} {ps(delay_ps)} "
+             f"{ps(edge_ps)} {ps(edge_ps)} {ps(width_ps)} {ps(period_ps)})\n"
              "EINP s0p cm d 0 0.5\nEINN s0n cm d 0 -0.5\n"
              f"XB vbn vddb vss {BIAS}\n")
     deck += "".join(f"X{k} s{k-1}p s{k-1}n s{k}p s{k}n vbn vdd{k} vss {sub[k]}\n"
                     for k in range(1, LOAD_STAGE + 1))
+    return deck, vsw
+
+
+def chain(corner: str, source: str = "pex", run_dir=None, *, netlists: dict | None = None,
+          stage_netlists: dict | None = None) -> dict:
+    """The four-stage X1 chain. Returns per stage (1..4) the signed differential
+    input and output in both settled states, the swing |V(outp)-V(outn)|, the tail
+    current (uA) per state, and the rising and falling delay (ps).
+
+    netlists: {cell: path} replaces a cell's netlist in every instance;
+    stage_netlists: {stage: path} replaces the X1 netlist of one instance only
+    (stage 1..5, 5 being the load)."""
+    spec.corner(corner)
+    rd = _run_dir(run_dir, source, corner, "chain")
+    deck, vsw = chain_circuit(corner, source, rd, netlists=netlists,
+                              stage_netlists=stage_netlists)
+    ps = lambda t: f"{t}p"
 
     body = [f"dc VD {_num(-vsw)} {_num(vsw)} {_num(2 * vsw)}"]
     expect = ["npt"]
@@ -351,6 +369,40 @@ def judge_bias(meas: dict, stated_: dict, corner: str) -> Verdict:
     return v
 
 
+def judge_itail(itails: dict, irefs: dict, stated_: dict, corner: str) -> Verdict:
+    """X1's stated tail and reference currents in the chain: the least and the
+    greatest tail current (uA, every stage in both states) and the least and the
+    greatest reference current (uA, both states) each inside their stated windows
+    [lo, hi] (limits included)."""
+    v = Verdict("itail", X1, False, corner)
+    fails, parts = [], []
+    for name, vals in (("itail", itails), ("iref", irefs)):
+        try:
+            lo, hi = _window((stated_ or {}).get(name), name)
+        except FlowError as e:
+            fails.append(str(e))
+            continue
+        if not vals:
+            fails.append(f"no {name} measured")
+            continue
+        bad = [k for k, x in vals.items() if not _finite(x)]
+        if bad:
+            fails.append(f"{name} not measured at {', '.join(map(str, bad))}")
+            continue
+        (klo, least), (khi, greatest) = least_greatest(vals)
+        v.figures.update({f"{name}_least_uA": least, f"{name}_least_at": klo,
+                          f"{name}_greatest_uA": greatest, f"{name}_greatest_at": khi,
+                          f"{name}_window_uA": [lo, hi]})
+        if least < lo:
+            fails.append(f"{name} least {least:.4g} uA at {klo} below {lo}")
+        if greatest > hi:
+            fails.append(f"{name} greatest {greatest:.4g} uA at {khi} above {hi}")
+        parts.append(f"{name} {least:.4g}..{greatest:.4g} uA in [{lo}, {hi}]")
+    v.ok = not fails
+    v.detail = "; ".join(fails) if fails else ", ".join(parts)
+    return v
+
+
 def judge_polarity(stages: dict, corner: str) -> Verdict:
     """Every stage's outp follows its inp: in each settled state the sign of
     V(outp)-V(outn) equals the sign of V(inp)-V(inn) (section 9: inp and inn
@@ -410,14 +462,15 @@ def judge_delay(delays: dict, half_period_ps: float, corner: str) -> Verdict:
 
 def gate(corner: str, source: str = "pex", run_dir=None, *, netlists: dict | None = None,
          stage_netlists: dict | None = None) -> list[Verdict]:
-    """Both benches at one corner, judged: bias_dc (imc_bias), swing, polarity and
-    delay (imc_sclbuf_x1). A bench that cannot run fails its verdicts."""
+    """Both benches at one corner, judged: bias_dc (imc_bias), swing, itail, polarity
+    and delay (imc_sclbuf_x1). A bench that cannot run fails its verdicts."""
     spec.corner(corner)
     tag = f"[{source}] "
     out: list[Verdict] = []
     try:
         b = bias_dc(corner, source, run_dir, netlists=netlists)
         vb = judge_bias(b, stated(BIAS, corner), corner)
+        vb.figures["swing"] = b["swing"]      # X1's swing in this bench (a cross-check)
     except FlowError as e:
         vb = Verdict("bias_dc", BIAS, False, corner, f"could not run: {e}")
     vb.detail = tag + vb.detail
@@ -427,7 +480,7 @@ def gate(corner: str, source: str = "pex", run_dir=None, *, netlists: dict | Non
         c = chain(corner, source, run_dir, netlists=netlists, stage_netlists=stage_netlists)
         window = stated(X1, corner).get("swing")
     except FlowError as e:
-        for g in ("swing", "polarity", "delay"):
+        for g in ("swing", "itail", "polarity", "delay"):
             out.append(Verdict(g, X1, False, corner, f"{tag}could not run: {e}",
                                {"source": source}))
         return out
@@ -436,9 +489,13 @@ def gate(corner: str, source: str = "pex", run_dir=None, *, netlists: dict | Non
         "itail_uA": {str(k): s["itail"] for k, s in c["stages"].items()},
         "delay_ps": {str(k): s["delay"] for k, s in c["stages"].items()},
         "iref_chain_uA": c["iref"], "vsw_in_V": c["vsw_in"]})
+    vi = judge_itail({f"{k}.{st}": x for k, s in c["stages"].items()
+                      for st, x in s["itail"].items()},
+                     {f"chain.{st}": x for st, x in c["iref"].items()},
+                     stated(X1, corner), corner)
     vp = judge_polarity(c["stages"], corner)
     vd = judge_delay(c["delays"], c["half_period_ps"], corner)
-    for v in (vs, vp, vd):
+    for v in (vs, vi, vp, vd):
         v.detail = tag + v.detail
         v.figures["source"] = source
         out.append(v)

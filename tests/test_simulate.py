@@ -93,6 +93,74 @@ def test_swing_window_unreadable_fails(w):
     assert not simulate.judge_swing(swings([0.33] * 8), w, FAULT_CORNER).ok
 
 
+# ------------------------------------------- tail and reference currents ---
+
+def tails(values):
+    """Made-up tail currents (uA): stage k, state high/low, in the order given."""
+    keys = [f"{k}.{s}" for k in range(1, 5) for s in simulate.STATES]
+    return dict(zip(keys, values))
+
+
+def irefs(value):
+    return {f"chain.{s}": value for s in simulate.STATES}
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_itail_at_the_limits_passes(corner):
+    st = simulate.stated(simulate.X1, corner)
+    (tlo, thi), (rlo, rhi) = st["itail"], st["iref"]
+    mid = (tlo + thi) / 2
+    v = simulate.judge_itail(tails([tlo, thi] + [mid] * 6), {"chain.high": rlo, "chain.low": rhi},
+                             st, corner)
+    assert v.ok, v.detail
+
+
+@pytest.mark.parametrize("failing", CI)
+@pytest.mark.parametrize("name, side", [("itail", "below"), ("itail", "above"),
+                                        ("iref", "below"), ("iref", "above")])
+def test_itail_just_past_at_one_corner(failing, name, side):
+    """One current 0.1 uA past its window at one corner; the other corner passes."""
+    out = {}
+    for corner in CI:
+        st = simulate.stated(simulate.X1, corner)
+        mid_t = sum(st["itail"]) / 2
+        mid_r = sum(st["iref"]) / 2
+        t, r = tails([mid_t] * 8), irefs(mid_r)
+        if corner == failing:
+            lo, hi = st[name]
+            x = lo - UA if side == "below" else hi + UA
+            if name == "itail":
+                t["3.low"] = x
+            else:
+                r["chain.high"] = x
+        out[corner] = simulate.judge_itail(t, r, st, corner)
+    for corner, v in out.items():
+        assert v.ok == (corner != failing), (corner, v.detail)
+    assert name in out[failing].detail and side in out[failing].detail
+
+
+@pytest.mark.parametrize("order", ["as_given", "reversed"])
+@pytest.mark.parametrize("vals, side", [((40.0, 97.0), "below"), ((130.0, 97.0), "above")])
+def test_itail_least_greatest_both_orders(order, vals, side):
+    """One tail outside, one inside, in both orders: a swapped least/greatest fails."""
+    st = simulate.stated(simulate.X1, FAULT_CORNER)
+    d = {"1.high": vals[0], "1.low": vals[1]}
+    if order == "reversed":
+        d = dict(reversed(list(d.items())))
+    v = simulate.judge_itail(d, irefs(57.0), st, FAULT_CORNER)
+    assert not v.ok and side in v.detail
+    assert v.figures["itail_least_uA"] == min(vals)
+    assert v.figures["itail_greatest_uA"] == max(vals)
+
+
+@pytest.mark.parametrize("t, r", [({}, irefs(57.0)), (tails([97.0] * 8), {}),
+                                  ({"1.high": float("nan")}, irefs(57.0)),
+                                  (tails([97.0] * 8), {"chain.high": None})])
+def test_itail_unmeasured_fails(t, r):
+    st = simulate.stated(simulate.X1, FAULT_CORNER)
+    assert not simulate.judge_itail(t, r, st, FAULT_CORNER).ok
+
+
 # ----------------------------------------------- least and greatest values ---
 
 @pytest.mark.parametrize("order", ["as_given", "reversed"])
@@ -291,13 +359,13 @@ def test_report_rows_and_failures():
 @pytest.mark.parametrize("source", SOURCES)
 def test_gate_passes(sim_gate, source, corner):
     vs = sim_gate(source, corner)
-    assert [v.gate for v in vs] == ["bias_dc", "swing", "polarity", "delay"]
+    assert [v.gate for v in vs] == ["bias_dc", "swing", "itail", "polarity", "delay"]
     assert simulate.passed(vs), "\n".join(v.line() for v in vs)
     sw = vs[1].figures
     assert sorted(sw["swing_per_stage_V"]) == [f"stage{k}" for k in range(1, 5)]
     assert sorted(sw["itail_uA"]) == sorted(sw["delay_ps"]) == ["1", "2", "3", "4"]
     assert all(math.isfinite(x) and x > 0 for it in sw["itail_uA"].values() for x in it.values())
-    assert vs[2].figures["follows"] == {str(k): "++" for k in range(1, 5)}
+    assert vs[3].figures["follows"] == {str(k): "++" for k in range(1, 5)}
 
 
 @pytest.mark.parametrize("source", SOURCES)
@@ -337,7 +405,7 @@ def test_garbled_netlist_crash_fails(sim_source, tmp_path, source):
     with pytest.raises(FlowError, match="ngspice exited"):
         simulate.chain(FAULT_CORNER, source, tmp_path / "c", netlists={simulate.X1: bad})
     vs = simulate.gate(FAULT_CORNER, source, tmp_path / "run", netlists={simulate.X1: bad})
-    assert len(vs) == 4 and not any(v.ok for v in vs)
+    assert len(vs) == 5 and not any(v.ok for v in vs)
     assert all("could not run" in v.detail for v in vs)
 
 
@@ -356,7 +424,7 @@ def test_missing_measurement_fails(sim_source, tmp_path, source):
     vs = simulate.gate(FAULT_CORNER, source, tmp_path / "run", stage_netlists={3: bad})
     by = {v.gate: v for v in vs}
     assert by["bias_dc"].ok
-    assert not any(by[g].ok for g in ("swing", "polarity", "delay"))
+    assert not any(by[g].ok for g in ("swing", "itail", "polarity", "delay"))
 
 
 def test_missing_measurement_in_output_fails():
@@ -373,7 +441,7 @@ def test_netlist_missing_fails(tmp_path, cell):
     with pytest.raises(FlowError, match="netlist missing"):
         simulate.chain(FAULT_CORNER, "schematic", tmp_path, netlists={cell: absent})
     vs = simulate.gate(FAULT_CORNER, "schematic", tmp_path, netlists={cell: absent})
-    assert len(vs) == 4 and not any(v.ok for v in vs)
+    assert len(vs) == 5 and not any(v.ok for v in vs)
 
 
 def test_netlist_missing_for_one_stage_fails(tmp_path):
