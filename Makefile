@@ -32,10 +32,12 @@ build: $(PIP_STAMP)
 
 # The README's test command. Each part runs even if one before it failed, so the
 # whole picture is printed; the exit status is non-zero if any part failed
-# (pytest's exit 5, no test run, is a failure too).
+# (pytest's exit 5, no test run, is a failure too). The corners outside CI's
+# subset (section 2) are simulated too; they feed the unmet list and do not gate.
 test: $(PIP_STAMP)
 	@mkdir -p build; start=$${IMC_CI_START:-$$(date +%s)}; \
 	$(IMC) signoff $(J); s=$$?; \
+	$(IMC) corners $(J) || echo "make test: corners not met (listed in the unmet list; they do not gate CI)"; \
 	$(PYTHON) -m pytest -v -rfE -p no:cacheprovider --junitxml=build/pytest.xml; t=$$?; \
 	$(IMC) ci-time $$start; c=$$?; \
 	$(IMC) unmet; u=$$?; \

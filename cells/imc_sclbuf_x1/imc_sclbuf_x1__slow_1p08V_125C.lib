@@ -85,25 +85,25 @@ library (immuneclock_slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.9647 ;
-      rise_capacitance : 9.9611 ;
-      fall_capacitance : 9.9647 ;
+      capacitance : 8.8491 ;
+      rise_capacitance : 8.8458 ;
+      fall_capacitance : 8.8491 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 10.5207 ;
-      rise_capacitance : 10.5187 ;
-      fall_capacitance : 10.5207 ;
+      capacitance : 8.8465 ;
+      rise_capacitance : 8.8450 ;
+      fall_capacitance : 8.8465 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 75.6958 ;
-      rise_capacitance : 75.6691 ;
-      fall_capacitance : 75.6958 ;
+      capacitance : 75.6896 ;
+      rise_capacitance : 75.6695 ;
+      fall_capacitance : 75.6896 ;
     }
     pin (outp) {
       direction : output ;
@@ -118,36 +118,36 @@ library (immuneclock_slow_1p08V_125C) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "29.471, 63.434, 98.094", \
-            "32.596, 63.173, 90.284", \
-            "33.265, 68.980, 100.041" \
+            "26.577, 60.747, 95.467", \
+            "29.809, 61.192, 88.150", \
+            "30.141, 66.442, 97.884" \
           ) ;
         }
         cell_fall (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "28.742, 62.840, 97.040", \
-            "32.374, 62.893, 89.603", \
-            "33.112, 68.856, 99.626" \
+            "26.578, 60.711, 94.984", \
+            "29.812, 61.203, 87.888", \
+            "30.148, 66.504, 97.748" \
           ) ;
         }
         rise_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "34.954, 92.423, 149.930", \
-            "85.309, 114.548, 161.581", \
-            "144.503, 163.410, 194.236" \
+            "31.034, 88.381, 145.831", \
+            "80.127, 110.597, 157.433", \
+            "142.128, 159.519, 190.556" \
           ) ;
         }
         fall_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "49.264, 146.579, 239.980", \
-            "52.628, 112.802, 206.758", \
-            "105.422, 133.050, 204.845" \
+            "41.218, 138.447, 232.048", \
+            "52.701, 105.713, 198.852", \
+            "104.817, 130.212, 198.275" \
           ) ;
         }
       }
@@ -165,36 +165,36 @@ library (immuneclock_slow_1p08V_125C) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "28.742, 62.840, 97.040", \
-            "32.374, 62.893, 89.603", \
-            "33.112, 68.856, 99.626" \
+            "26.578, 60.711, 94.984", \
+            "29.812, 61.203, 87.888", \
+            "30.148, 66.504, 97.748" \
           ) ;
         }
         cell_fall (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "29.471, 63.434, 98.094", \
-            "32.596, 63.173, 90.284", \
-            "33.265, 68.980, 100.041" \
+            "26.577, 60.747, 95.467", \
+            "29.809, 61.192, 88.150", \
+            "30.141, 66.442, 97.884" \
           ) ;
         }
         rise_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "37.581, 94.558, 151.959", \
-            "83.536, 115.553, 163.404", \
-            "143.945, 162.202, 195.627" \
+            "31.034, 88.381, 145.833", \
+            "80.032, 110.535, 157.862", \
+            "141.607, 158.888, 191.110" \
           ) ;
         }
         fall_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "51.935, 148.784, 241.930", \
-            "53.726, 113.799, 207.796", \
-            "106.123, 133.725, 205.584" \
+            "41.208, 138.280, 231.506", \
+            "52.706, 105.789, 198.681", \
+            "104.835, 130.293, 198.403" \
           ) ;
         }
       }

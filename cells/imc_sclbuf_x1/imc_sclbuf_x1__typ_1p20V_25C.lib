@@ -85,25 +85,25 @@ library (immuneclock_typ_1p20V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 10.1934 ;
-      rise_capacitance : 10.1882 ;
-      fall_capacitance : 10.1934 ;
+      capacitance : 9.1890 ;
+      rise_capacitance : 9.1838 ;
+      fall_capacitance : 9.1890 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 10.6932 ;
-      rise_capacitance : 10.6889 ;
-      fall_capacitance : 10.6932 ;
+      capacitance : 9.1874 ;
+      rise_capacitance : 9.1831 ;
+      fall_capacitance : 9.1874 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 84.6601 ;
-      rise_capacitance : 84.6364 ;
-      fall_capacitance : 84.6601 ;
+      capacitance : 84.6502 ;
+      rise_capacitance : 84.6334 ;
+      fall_capacitance : 84.6502 ;
     }
     pin (outp) {
       direction : output ;
@@ -118,36 +118,36 @@ library (immuneclock_typ_1p20V_25C) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "19.069, 41.418, 64.635", \
-            "21.573, 43.789, 63.017", \
-            "22.064, 47.319, 69.891" \
+            "17.431, 39.815, 63.056", \
+            "19.760, 42.414, 61.847", \
+            "20.087, 45.607, 68.412" \
           ) ;
         }
         cell_fall (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "18.695, 41.117, 64.324", \
-            "21.454, 43.666, 62.853", \
-            "21.982, 47.248, 69.807" \
+            "17.431, 39.814, 63.017", \
+            "19.761, 42.418, 61.842", \
+            "20.087, 45.620, 68.433" \
           ) ;
         }
         rise_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "22.936, 61.663, 100.598", \
-            "74.423, 90.605, 117.182", \
-            "135.238, 138.721, 156.654" \
+            "20.382, 59.134, 98.056", \
+            "72.413, 88.406, 114.671", \
+            "134.477, 137.142, 154.301" \
           ) ;
         }
         fall_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "27.298, 92.653, 155.056", \
-            "48.688, 72.342, 127.917", \
-            "97.644, 114.566, 140.398" \
+            "22.851, 87.719, 150.257", \
+            "48.310, 69.569, 123.593", \
+            "97.239, 113.763, 137.816" \
           ) ;
         }
       }
@@ -165,36 +165,36 @@ library (immuneclock_typ_1p20V_25C) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "18.695, 41.117, 64.324", \
-            "21.454, 43.666, 62.853", \
-            "21.982, 47.248, 69.807" \
+            "17.431, 39.814, 63.017", \
+            "19.761, 42.418, 61.842", \
+            "20.087, 45.620, 68.433" \
           ) ;
         }
         cell_fall (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "19.069, 41.418, 64.635", \
-            "21.573, 43.789, 63.017", \
-            "22.064, 47.319, 69.891" \
+            "17.431, 39.815, 63.056", \
+            "19.760, 42.414, 61.847", \
+            "20.087, 45.607, 68.412" \
           ) ;
         }
         rise_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "24.632, 62.955, 101.817", \
-            "74.225, 90.785, 117.729", \
-            "135.558, 138.945, 156.252" \
+            "20.382, 59.134, 98.057", \
+            "72.393, 88.373, 114.691", \
+            "134.327, 136.922, 154.135" \
           ) ;
         }
         fall_transition (imc_delay_3x3) {
           index_1 ("10.000, 80.000, 160.000") ;
           index_2 ("0.0000, 10.0000, 20.0000") ;
           values ( \
-            "28.596, 93.888, 156.375", \
-            "49.114, 72.664, 128.365", \
-            "98.032, 114.841, 140.486" \
+            "22.849, 87.707, 150.207", \
+            "48.309, 69.577, 123.593", \
+            "97.242, 113.767, 137.833" \
           ) ;
         }
       }

@@ -12,7 +12,7 @@ Built in this release: `imc_bias` (the bias cell) and `imc_sclbuf_x1` (SCL buffe
 
 ```
 make          # builds the library: every view of every cell from source
-make test     # the sign-off gates, the tests, the unmet list
+make test     # the sign-off gates, the other corners, the tests, the unmet list
 ```
 
 Both need the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python that runs
@@ -53,7 +53,13 @@ in its own folder under `build/`:
 
 `python3 -m immuneclock signoff` runs every gate on every built cell at the CI
 corners, prints one line per gate, cell and corner, writes
-`build/signoff/verdicts.json` and exits 1 if any gate fails. `make` (`build`)
+`build/signoff/verdicts.json` and exits 1 if any gate fails. Its last verdicts,
+`xcheck`, compare the figures the report gives (the chain's stage delay, tail and
+reference current, swing) with independent benches. `python3 -m immuneclock
+report` then writes `docs/report.md` from those verdicts, naming the run (command,
+corners, commit). `make test` also runs `python3 -m immuneclock corners` (the
+simulation gate at the three corners outside CI's subset); those verdicts feed
+the unmet list and do not gate CI. `make` (`build`)
 installs the views into `cells/` only when every step succeeded. Bad input (an
 unknown cell or corner, a missing kit path, a step that cannot run) prints one
 line `immuneclock: error: ...`, exits 2 and changes nothing under `cells/`.
