@@ -15,6 +15,7 @@ from pathlib import Path
 
 import pytest
 
+import patching
 from immuneclock import spec
 
 REPO = Path(__file__).resolve().parent.parent
@@ -136,10 +137,7 @@ def test_template_that_makes_magic_fail_installs_nothing(tmp_path):
     for name in COPIED:
         if (REPO / name).is_dir():
             shutil.copytree(REPO / name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = REPO / "tests" / "patches" / "layout_template_broken_command.patch"
-    assert patch.read_text().startswith("# deliberate test bug:")
-    cp = subprocess.run(["patch", "-p1", "-d", str(root), "-i", str(patch)], capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    patching.apply("layout_template_broken_command.patch", root)
     before = tree_hash(root / "cells")
     cp = run(root, "build")
     assert_one_line_error(cp, "layout:imc_sclbuf_x1", "magic exited")

@@ -5,14 +5,13 @@ from __future__ import annotations
 
 import math
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from conftest_hardening import Drawing, draw_scl, draw_two_rings, farthest_in_hole
+import patching
 from immuneclock import hardening, kitlayers, spec
 
 REPO = Path(__file__).resolve().parent.parent
@@ -316,29 +315,11 @@ def test_min_distance_both_orders():
 
 def test_patched_least_greatest_caught(tmp_path):
     """The deliberate bug tests/patches/hardening_least_greatest_swapped.patch,
-    applied to a copy of the code, makes the least/greatest tests fail."""
-    for d in ("immuneclock", "spec", "cells"):
-        shutil.copytree(REPO / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
-    (tmp_path / "tests").mkdir()
-    for f in ("test_hardening.py", "conftest_hardening.py"):
-        shutil.copy(REPO / "tests" / f, tmp_path / "tests" / f)
-    # the copied suite needs the tests folder and the copy on sys.path
-    (tmp_path / "tests" / "conftest.py").write_text(
-        "import sys, pathlib\n"
-        "T = pathlib.Path(__file__).resolve().parent\n"
-        "sys.path[:0] = [str(T.parent), str(T)]\n"
-        "pytest_plugins = ['conftest_hardening']\n")
-    patch = REPO / "tests" / "patches" / "hardening_least_greatest_swapped.patch"
-    assert patch.read_text().startswith("# deliberate test bug:")
-    cp = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
-                        capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout + cp.stderr
-    cp = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                         "tests/test_hardening.py", "-k", "both_orders and not patched"],
-                        cwd=tmp_path, capture_output=True, text=True)
-    tail = cp.stdout.strip().splitlines()[-1] if cp.stdout.strip() else cp.stderr
-    assert cp.returncode == 1 and " failed" in tail and "error" not in tail, cp.stdout[-2000:]
-    # every both-orders test must fail under the patch
+    applied to a copy of the code, makes every both-orders test fail."""
+    rc, tail, out = patching.run_patched(tmp_path, "hardening_least_greatest_swapped.patch",
+                                         ["test_hardening.py"], "both_orders and not patched",
+                                         plugins=("conftest_hardening",))
+    assert rc == 1 and " failed" in tail and "error" not in tail, out[-2000:]
     assert " passed" not in tail, tail
 
 

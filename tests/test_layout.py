@@ -5,12 +5,12 @@ a missing kit) giving a one-line FlowError that changes nothing committed."""
 from __future__ import annotations
 
 import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+import patching
 from immuneclock import layout, spec
 from immuneclock.spec import FlowError
 
@@ -240,10 +240,7 @@ def test_unbuilt_cell_one_line_error(tmp_path):
 def patched_templates(tmp_path: Path, patch: str) -> Path:
     d = tmp_path / "copy"
     shutil.copytree(REPO / "templates", d / "templates")
-    p = PATCHES / patch
-    assert p.read_text().startswith("# deliberate test bug:")
-    cp = subprocess.run(["patch", "-p1", "-d", str(d), "-i", str(p)], capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    patching.apply(patch, d)
     return d / "templates"
 
 
@@ -327,23 +324,9 @@ def test_template_guards(tmp_path, monkeypatch, old, new, match):
 def test_patched_widest_finger_caught(tmp_path):
     """The deliberate bug tests/patches/layout_widest_finger_swapped.patch, applied
     to a copy of the code, makes test_widest_finger_both_orders fail."""
-    import sys
-    for d in ("immuneclock", "spec", "cells", "templates"):
-        shutil.copytree(REPO / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
-    (tmp_path / "tests").mkdir()
-    for f in ("test_layout.py", "conftest_layout.py"):
-        shutil.copy(REPO / "tests" / f, tmp_path / "tests" / f)
-    (tmp_path / "tests" / "conftest.py").write_text(
-        "import sys, pathlib\n"
-        "T = pathlib.Path(__file__).resolve().parent\n"
-        "sys.path[:0] = [str(T.parent), str(T)]\n"
-        "pytest_plugins = ['conftest_layout']\n")
-    patch = PATCHES / "layout_widest_finger_swapped.patch"
-    assert patch.read_text().startswith("# deliberate test bug:")
-    cp = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout + cp.stderr
-    cp = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                         "tests/test_layout.py", "-k", "widest_finger_both_orders"],
-                        cwd=tmp_path, capture_output=True, text=True)
-    tail = cp.stdout.strip().splitlines()[-1] if cp.stdout.strip() else cp.stderr
-    assert cp.returncode == 1 and "1 failed" in tail and "error" not in tail, cp.stdout[-2000:]
+    rc, tail, out = patching.run_patched(tmp_path, "layout_widest_finger_swapped.patch",
+                                         ["test_layout.py"], "widest_finger_both_orders",
+                                         plugins=("conftest_layout",))
+    assert rc == 1 and "1 failed" in tail and "error" not in tail, out[-2000:]
+
+

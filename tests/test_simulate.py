@@ -7,13 +7,11 @@ damaged copies that must fail."""
 from __future__ import annotations
 
 import math
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import patching
 from immuneclock import simulate, spec, spice
 from immuneclock.spec import FlowError
 from immuneclock.verdict import Verdict
@@ -203,21 +201,10 @@ def test_least_greatest_in_report(order):
 def test_patched_least_greatest_caught(tmp_path):
     """The deliberate bug tests/patches/simulate_least_greatest_swapped.patch, applied
     to a copy of the code, makes the least/greatest tests fail."""
-    for d in ("immuneclock", "spec", "cells"):
-        shutil.copytree(REPO / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
-    (tmp_path / "tests").mkdir()
-    for f in ("test_simulate.py", "conftest_sim.py"):
-        shutil.copy(REPO / "tests" / f, tmp_path / "tests" / f)
-    patch = REPO / "tests" / "patches" / "simulate_least_greatest_swapped.patch"
-    assert patch.read_text().startswith("# deliberate test bug:")
-    cp = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
-                        capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout + cp.stderr
-    cp = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                         "tests/test_simulate.py", "-k", "least_greatest and not patched"],
-                        cwd=tmp_path, capture_output=True, text=True)
-    tail = cp.stdout.strip().splitlines()[-1] if cp.stdout.strip() else cp.stderr
-    assert cp.returncode == 1 and " failed" in tail and "error" not in tail, cp.stdout[-2000:]
+    rc, tail, out = patching.run_patched(tmp_path, "simulate_least_greatest_swapped.patch",
+                                         ["test_simulate.py"], "least_greatest and not patched",
+                                         plugins=("conftest_sim",))
+    assert rc == 1 and " failed" in tail and "error" not in tail, out[-2000:]
 
 
 # ------------------------------------------------------- bias, pure cases ---

@@ -7,12 +7,11 @@ import math
 import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import patching
 from immuneclock import characterize, spec, vcompare, verilog
 from immuneclock.spec import FlowError
 
@@ -227,19 +226,9 @@ def test_tolerance_is_larger(which):
 def test_patched_tolerance_min_caught(tmp_path):
     """tests/patches/vcompare_tolerance_min.patch makes the tolerance tests fail on
     a copy of the code."""
-    for d in ("immuneclock", "spec", "cells", "templates"):
-        shutil.copytree(REPO / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
-    (tmp_path / "tests").mkdir()
-    shutil.copy(REPO / "tests" / "test_vcompare.py", tmp_path / "tests" / "test_vcompare.py")
-    p = PATCHES / "vcompare_tolerance_min.patch"
-    assert p.read_text().startswith("# deliberate test bug:")
-    cp = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(p)], capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout + cp.stderr
-    cp = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                         "tests/test_vcompare.py", "-k", "test_tolerance_is_larger"],
-                        cwd=tmp_path, capture_output=True, text=True)
-    tail = cp.stdout.strip().splitlines()[-1] if cp.stdout.strip() else cp.stderr
-    assert cp.returncode == 1 and "2 failed" in tail and "error" not in tail, cp.stdout[-2000:]
+    rc, tail, out = patching.run_patched(tmp_path, "vcompare_tolerance_min.patch",
+                                         ["test_vcompare.py"], "test_tolerance_is_larger")
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
 
 
 def test_stimulus_fixed_and_count_limited():

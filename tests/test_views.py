@@ -7,13 +7,11 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import patching
 from immuneclock import characterize, liberty, spec, spice, tools, verilog, views_check
 from immuneclock.spec import FlowError
 
@@ -278,28 +276,13 @@ def test_writer_pin_capacitance_is_greater(views_char, views_lef, tmp_path, orde
         assert (p["capacitance"], p["rise_capacitance"], p["fall_capacitance"]) == (7.5, r, f)
 
 
-def _run_patched(tmp_path: Path, patch: str, test_file: str, select: str) -> subprocess.CompletedProcess:
-    for d in ("immuneclock", "spec", "cells", "templates"):
-        shutil.copytree(REPO / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
-    (tmp_path / "tests").mkdir()
-    shutil.copy(REPO / "tests" / test_file, tmp_path / "tests" / test_file)
-    shutil.copytree(REPO / "tests" / "cases", tmp_path / "tests" / "cases")
-    p = PATCHES / patch
-    assert p.read_text().startswith("# deliberate test bug:")
-    cp = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(p)], capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout + cp.stderr
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                           f"tests/{test_file}", "-k", select],
-                          cwd=tmp_path, capture_output=True, text=True)
-
-
 def test_patched_pin_capacitance_min_caught(tmp_path):
     """tests/patches/liberty_pin_capacitance_min.patch (the writer takes the lesser
     of rise and fall) makes the greater-capacitance tests fail on a copy."""
-    cp = _run_patched(tmp_path, "liberty_pin_capacitance_min.patch", "test_views.py",
-                      "test_pin_capacitance_is_greater")
-    tail = cp.stdout.strip().splitlines()[-1] if cp.stdout.strip() else cp.stderr
-    assert cp.returncode == 1 and "2 failed" in tail and "error" not in tail, cp.stdout[-2000:]
+    rc, tail, out = patching.run_patched(tmp_path, "liberty_pin_capacitance_min.patch",
+                                         ["test_views.py"], "test_pin_capacitance_is_greater",
+                                         extra=("cases",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
 
 
 @pytest.mark.parametrize("which", ["rel", "abs"])
@@ -321,10 +304,10 @@ def test_arc_tolerance_is_larger(which):
 
 
 def test_patched_figure_tolerance_min_caught(tmp_path):
-    cp = _run_patched(tmp_path, "views_check_tolerance_min.patch", "test_views.py",
-                      "test_figure_tolerance_is_larger")
-    tail = cp.stdout.strip().splitlines()[-1] if cp.stdout.strip() else cp.stderr
-    assert cp.returncode == 1 and "2 failed" in tail and "error" not in tail, cp.stdout[-2000:]
+    rc, tail, out = patching.run_patched(tmp_path, "views_check_tolerance_min.patch",
+                                         ["test_views.py"], "test_figure_tolerance_is_larger",
+                                         extra=("cases",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
 
 
 # ---------------------------------------------------- consistency gate ---
