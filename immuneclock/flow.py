@@ -49,7 +49,7 @@ CORNERS_DIR = spec.BUILD / "corners"
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
               "bias_dc", "swing", "itail", "polarity", "delay", "liberty", "arc", "bench_tim", "bench_cap",
-              "vcompare", "xcheck")
+              "vcompare", "table", "xcheck")
 
 
 def default_jobs() -> int:
@@ -389,6 +389,9 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
                         _bench(c, k, which), gate, c, k), pex_all, [(gate, c, k)])
                 add(f"vcompare:{c}:{k}", lambda r, c=c, k=k: _one(_vcompare(c, k), "vcompare", c, k),
                     pex_all, [("vcompare", c, k)])
+                add(f"table:{c}:{k}", lambda r, c=c, k=k: _one(step_fn("table", "gate")(
+                    k, "pex", spec.build_dir("table", f"{c}/{k}")), "table", c, k),
+                    pex_all, [("table", c, k)])
     add(f"drc:{ARRAY}", lambda r: _one(step_fn("drc", "run")(
         Path(r[f"layout:{ARRAY}"]), ARRAY, spec.build_dir("drc", ARRAY)), "drc", ARRAY),
         (f"layout:{ARRAY}",), [("drc", ARRAY, "-")])

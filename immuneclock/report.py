@@ -14,7 +14,7 @@ import json
 import subprocess
 from pathlib import Path
 
-from . import spec
+from . import spec, table
 from .spec import FlowError
 from .verdict import Verdict
 
@@ -138,15 +138,6 @@ def commit_of_tree() -> str:
     return head + ("+changes" if dirty else "")
 
 
-def lef_size(cell: str) -> tuple[float, float]:
-    p = spec.cell_dir(cell) / f"{cell}.lef"
-    for line in p.read_text().splitlines():
-        w = line.split()
-        if len(w) >= 4 and w[0] == "SIZE" and w[2] == "BY":
-            return float(w[1]), float(w[3].rstrip(";"))
-    raise FlowError(f"{p}: no SIZE")
-
-
 def write(verdicts: list[dict], commit: str) -> str:
     corners = spec.ci_corners()
     lines = [
@@ -201,12 +192,13 @@ def write(verdicts: list[dict], commit: str) -> str:
         for k, d in x.get("figures", {}).items():
             lines.append(f"| {c} | {names.get(k, k)} | {d['reported']:.4g} | {d['independent']:.4g} | "
                          f"{d['rel']:.2%} | {d['tol']:.0%} |")
-    w1, h1 = lef_size(X1)
-    wb, hb = lef_size(BIAS)
-    lines += ["", "## Area (LEF SIZE)", "",
-              f"- imc_sclbuf_x1: {w1:.2f} x {h1:.2f} um = {w1 * h1:.2f} um2",
-              f"- imc_bias: {wb:.2f} x {hb:.2f} um = {wb * hb:.2f} um2 (one per row of SCL cells)",
-              ""]
+    lines += ["", "## The measured table beside the kit's sg13g2_buf_4 (immuneclock library "
+              "specification, section 6)", ""]
+    results = [_find(verdicts, "table", X1, c)["figures"] for c in corners]
+    lines += [table.report(results)]
+    wb, hb = table.lef_size(spec.cell_dir(BIAS) / f"{BIAS}.lef", BIAS)
+    lines += [f"imc_bias (one per row of SCL cells): {wb:.2f} x {hb:.2f} um = {wb * hb:.2f} um2 "
+              "(LEF SIZE).", ""]
     return "\n".join(lines)
 
 

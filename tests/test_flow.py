@@ -126,6 +126,9 @@ class Steps:
     def vcompare_gate(self, corner, source, run_dir):
         return self._v("vcompare.gate", "vcompare", X1, corner)
 
+    def table_gate(self, corner, source, run_dir):
+        return self._v("table.gate", "table", X1, corner)
+
     def report_crosscheck(self, verdicts, corner):
         return self._v("report.crosscheck", "xcheck", X1, corner)
 
@@ -172,7 +175,8 @@ def expected_keys():
         keys |= {(g, c, "-") for c in cells}
     for k in CI:
         keys |= {(g, s, k) for g, s in flow.SIM_GATES}
-        keys |= {(g, X1, k) for g in ("liberty", "arc", "bench_tim", "bench_cap", "vcompare", "xcheck")}
+        keys |= {(g, X1, k) for g in ("liberty", "arc", "bench_tim", "bench_cap", "vcompare", "table",
+                                              "xcheck")}
     return keys
 
 

@@ -107,8 +107,11 @@ def test_missing_verdicts_file_fails(tmp_path):
         report.load_verdicts(tmp_path / "verdicts.json")
 
 
-def test_report_names_the_run():
+def test_report_names_the_run(monkeypatch):
+    monkeypatch.setattr(report.table, "report", lambda results: "TABLE")
     vs = verdicts()
+    for c in CI:
+        vs.append({"gate": "table", "subject": report.X1, "corner": c, "ok": True, "figures": {}})
     for c in CI:
         x = report.crosscheck(vs, c)
         vs.append(json.loads(json.dumps(x.to_json())))
