@@ -38,7 +38,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Callable
 
-from . import spec
+from . import spec, tools
 from .spec import FlowError
 from .verdict import Verdict, dump
 
@@ -521,6 +521,7 @@ def signoff(jobs: int | None = None, out_dir: Path = SIGNOFF_DIR, log=_log) -> l
     """Every gate on every built cell and CI corner; writes out_dir/verdicts.json."""
     jobs = check_jobs(jobs)
     spec.kit_root()
+    commit = tools.git_commit(spec.REPO)
     cells = spec.built_cells()
     corners = spec.ci_corners()
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -529,6 +530,8 @@ def signoff(jobs: int | None = None, out_dir: Path = SIGNOFF_DIR, log=_log) -> l
     verdicts = sort_verdicts(rebuild_verdicts(cells, results) + collect(keys, results))
     verdicts += xcheck_verdicts(verdicts, corners)
     dump(verdicts, out_dir / "verdicts.json")
+    write_json({"command": "python3 -m immuneclock signoff", "commit": commit,
+                "corners": corners}, out_dir / "run.json")
     return verdicts
 
 

@@ -11,7 +11,6 @@ of two and is stated beside the check."""
 from __future__ import annotations
 
 import json
-import subprocess
 from pathlib import Path
 
 from . import spec, table
@@ -124,20 +123,6 @@ def crosscheck(verdicts: list[dict], corner: str) -> Verdict:
 
 # ------------------------------------------------------------------ report ---
 
-def commit_of_tree() -> str:
-    """The commit the figures were made on; '+changes' when the tree (outside
-    docs/report.md) differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=spec.REPO,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        st = subprocess.run(["git", "status", "--porcelain"], cwd=spec.REPO,
-                            capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as e:
-        raise FlowError(f"git could not name the commit: {e}") from e
-    dirty = [l for l in st.splitlines() if not l.endswith("docs/report.md")]
-    return head + ("+changes" if dirty else "")
-
-
 def write(verdicts: list[dict], commit: str) -> str:
     corners = spec.ci_corners()
     lines = [
@@ -202,8 +187,20 @@ def write(verdicts: list[dict], commit: str) -> str:
     return "\n".join(lines)
 
 
+def run_commit(path: Path) -> str:
+    """The commit the signoff run was made on (build/signoff/run.json)."""
+    try:
+        run = json.loads(Path(path).read_text())
+        commit = run["commit"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise FlowError(f"signoff run record missing or unreadable: {path}") from e
+    if not isinstance(commit, str) or not commit:
+        raise FlowError(f"signoff run record names no commit: {path}")
+    return commit
+
+
 def main(argv=None) -> int:
     verdicts = load_verdicts(spec.BUILD / "signoff" / "verdicts.json")
-    REPORT.write_text(write(verdicts, commit_of_tree()))
+    REPORT.write_text(write(verdicts, run_commit(spec.BUILD / "signoff" / "run.json")))
     print(f"report: wrote {REPORT.relative_to(spec.REPO)}")
     return 0

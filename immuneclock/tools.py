@@ -64,3 +64,17 @@ def prepare_spice_dir(d: Path) -> None:
 def ngspice(deck: Path, log: Path | None = None, check: bool = True) -> subprocess.CompletedProcess:
     prepare_spice_dir(deck.parent)
     return run(["ngspice", "-b", deck.name], deck.parent, log, env=ngspice_env(), check=check)
+
+
+def git_commit(repo: Path) -> str:
+    """The commit a run is made on: HEAD's short hash, with '+changes' when the
+    working tree differs from it (docs/report.md aside)."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=repo,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        st = subprocess.run(["git", "status", "--porcelain"], cwd=repo,
+                            capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise FlowError(f"git could not name the commit: {e}") from e
+    dirty = [line for line in st.splitlines() if not line.endswith("docs/report.md")]
+    return head + ("+changes" if dirty else "")

@@ -31,7 +31,7 @@ import math
 import time
 from pathlib import Path
 
-from . import characterize, liberty, spec, spice, verilog
+from . import characterize, liberty, spec, spice, vcompare, verilog
 from .characterize import BIAS, CELL
 from .spec import FlowError
 from .verdict import Verdict
@@ -291,10 +291,6 @@ def _sense_ok(lib: dict, fig: dict) -> tuple[bool, str]:
     return ok, f"senses outp {sp}, outn {sn}; simulated outp {sim_p}, outn {sim_n}"
 
 
-def _arc_tol(x: float, lim: dict) -> float:
-    return max(lim["arc_rel"] * abs(x), lim["arc_abs_ps"])
-
-
 def _nets(corner: str, source: str, override: dict | None) -> dict:
     return characterize.netlists(source, corner, override)
 
@@ -332,7 +328,7 @@ def arc_resim(corner: str, lib_path: Path | None = None, source: str = "pex",
     for (pin, kind), (want, got) in exp.items():
         if pin != "outp":
             continue
-        tol = _arc_tol(want, lim)
+        tol = vcompare.tolerance(want, lim)
         r = abs(got - want) / tol
         figs[kind] = {"table": round(want, 3), "resim": round(got, 3), "tolerance": round(tol, 3)}
         if r > worst[0]:
@@ -372,7 +368,7 @@ def bench_timing(corner: str, lib_path: Path | None = None, source: str = "pex",
             if not ok_s:
                 sense.append(f"{s:g} ps {c:g} fF: {why}")
             for (pin, kind), (want, got) in expected_from_table(lib, fig, s, s, c).items():
-                judged.append(("table", pin, kind, s, c, want, got, _arc_tol(got, lim)))
+                judged.append(("table", pin, kind, s, c, want, got, vcompare.tolerance(got, lim)))
         for c, fig in res["x1"].items():
             ok_s, why = _sense_ok(lib, fig)
             if not ok_s:

@@ -119,3 +119,18 @@ def test_report_names_the_run(monkeypatch):
     assert "at commit 0123456789ab" in text and "python3 -m immuneclock signoff" in text
     for c in CI:
         assert c in text and spec.rc_style(c) in text
+
+
+@pytest.mark.parametrize("text", [None, "", "{", "{}", '{"commit": ""}', '{"commit": 7}'])
+def test_run_record_missing_or_garbled_fails(tmp_path, text):
+    p = tmp_path / "run.json"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(FlowError, match="run record"):
+        report.run_commit(p)
+
+
+def test_run_record_names_the_commit(tmp_path):
+    p = tmp_path / "run.json"
+    p.write_text('{"command": "python3 -m immuneclock signoff", "commit": "0123456789ab"}')
+    assert report.run_commit(p) == "0123456789ab"

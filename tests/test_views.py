@@ -295,14 +295,6 @@ def test_figure_tolerance_is_larger(which):
     assert views_check.figure_tolerance("/library(x)/cell(x)/pin(inp)/capacitance", 20.0, LIM) == pytest.approx(0.2)
 
 
-@pytest.mark.parametrize("which", ["rel", "abs"])
-def test_arc_tolerance_is_larger(which):
-    if which == "rel":      # 5 % of 60 ps = 3 ps > 2 ps
-        assert views_check._arc_tol(60.0, LIM) == pytest.approx(3.0)
-    else:                   # 5 % of 20 ps = 1 ps < 2 ps
-        assert views_check._arc_tol(20.0, LIM) == pytest.approx(2.0)
-
-
 def test_patched_figure_tolerance_min_caught(tmp_path):
     rc, tail, out = patching.run_patched(tmp_path, "views_check_tolerance_min.patch",
                                          ["test_views.py"], "test_figure_tolerance_is_larger",

@@ -48,8 +48,10 @@ in its own folder under `build/`:
 | DRC, kit's `run_drc.py --no_density` | `drc` | `drc` on each cell and on the abutment array `imc_array` |
 | extraction (Magic), LVS (netgen) | `extract`, `lvs` | `lvs` (unique match and port order) |
 | hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening`, `kitxor` |
-| extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `polarity`, `delay` |
+| extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `itail`, `polarity`, `delay` |
 | Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
+| measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak and average supply current at 1 GHz and equal load, each figure agreeing with an independent check) |
+| the report's figures | `report` | `xcheck` (the chain's delay, currents and swing against independent benches) |
 
 `python3 -m immuneclock signoff` runs every gate on every built cell at the CI
 corners, prints one line per gate, cell and corner, writes
