@@ -134,6 +134,19 @@ def write(verdicts: list[dict], commit: str) -> str:
         f"({', '.join(f'{c}: {spec.rc_style(c)}' for c in corners)}). "
         "Each figure below is the verdict figure of that run (build/signoff/verdicts.json).",
         "",
+        "## Design",
+        "",
+        "imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each), PMOS "
+        "loads in triode with their gates at VSS (0.75 um / 0.13 um) and an NMOS mirror tail "
+        "(16 um / 0.5 um in eight fingers) on vbn. imc_bias makes vbn: a PMOS replica of the load "
+        "(0.75 um / 0.35 um, gate at VSS) feeds the diode-connected NMOS (10 um / 0.5 um in five "
+        "fingers), which the tails mirror 8:5. With a fixed reference current the load cannot "
+        "carry the tail current at slow_1p08V_125C and the swing collapses; with the replica the "
+        "reference, and so the tail current, follows the load's conductance over the corners and "
+        "the swing holds (the tail current moves with the corner instead). The bias cell "
+        "therefore has no reference-current pin of its own: vbn is the mirror's reference node, "
+        "and a current driven into it adds to the replica's.",
+        "",
         "## Verdicts",
         "",
         "| gate | subject | corner | verdict |",
