@@ -31,6 +31,18 @@ Definitions (also written into the Liberty header):
 - pin capacitance of vbn: the charge delivered into vbn over a +10 mV (rise)
   and a -10 mV (fall) step on top of the bias cell's own VBN, divided by 10 mV,
   with the inputs held in one settled state.
+- static current (the Liberty file's cell_leakage_power is VDD times it): a third
+  deck, a DC operating point of one bias cell and two X1 on it, each X1 on its
+  own supply with its inputs at the settled levels, one in each state (inp high,
+  inp low); the X1's VDD current in each state. SCL steers its tail current all
+  the time, so this is the cell's static power, switching or not; the figure
+  written is the greater of the two states.
+
+The bias cell (imc_bias) has no logic and no timing (section 6: a stated DC test
+instead). Its characterization (characterize_bias) is one DC operating point of
+the bias cell alone on its own supply (vbn drives only gates, which draw no DC
+current): VBN and the cell's VDD current, whose product with VDD is its static
+power.
 """
 from __future__ import annotations
 
@@ -85,10 +97,37 @@ class Characterization:
     tables: dict = field(default_factory=dict)
     # caps[pin] = {"rise": fF, "fall": fF}
     caps: dict = field(default_factory=dict)
+    # static_ua[state] = the X1's own VDD current (uA), state "high" (inp high)
+    # and "low" (inp low), inputs at the settled levels
+    static_ua: dict = field(default_factory=dict)
     runtime_s: float = 0.0
 
     def to_json(self) -> dict:
         return asdict(self)
+
+
+@dataclass
+class BiasCharacterization:
+    """The bias cell's Liberty figures at a corner: VBN (V) and its VDD current
+    (uA), from a DC operating point of the cell alone on its supply."""
+    cell: str
+    corner: str
+    source: str
+    netlists: list
+    vdd: float
+    temp: float
+    vbn: float
+    idd_ua: float
+    runtime_s: float = 0.0
+
+    def to_json(self) -> dict:
+        return asdict(self)
+
+
+def static_current(high: float, low: float) -> float:
+    """The X1's static current written into its Liberty file: the greater of its
+    VDD currents in the two settled states."""
+    return max(high, low)
 
 
 def netlists(source: str, corner: str | None = None,
@@ -158,6 +197,46 @@ def levels(corner: str, nets: dict[str, Path], run_dir: Path) -> tuple[float, fl
     if not vhi > vlo:
         raise FlowError(f"levels at {corner}: high {vhi} not above low {vlo}")
     return vhi, vlo
+
+
+def static_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float) -> tuple[str, list[str]]:
+    """One bias cell and two X1 on its vbn, each X1 on its own supply, inputs held
+    at the settled levels: XH with inp high, XL with inp low; a DC operating point
+    gives each X1's VDD current."""
+    deck = spice.header(corner, [nets[BIAS], nets[CELL]], "imc_sclbuf_x1 static current")
+    deck += "\n".join([
+        "VB vddb 0 {vdd}",
+        "VXH vddh 0 {vdd}",
+        "VXL vddl 0 {vdd}",
+        "XB vbn vddb 0 imc_bias",
+        f"VHP hp 0 {vhi:.6g}",
+        f"VHN hn 0 {vlo:.6g}",
+        f"VLP lp 0 {vlo:.6g}",
+        f"VLN ln 0 {vhi:.6g}",
+        "XH hp hn hop hon vbn vddh 0 imc_sclbuf_x1",
+        "XL lp ln lop lon vbn vddl 0 imc_sclbuf_x1",
+        ""])
+    names = ["ixh", "ixl", "dxh", "dxl"]
+    deck += spice.control("op\nlet ixh = -i(vxh)\nlet ixl = -i(vxl)\n"
+                          "let dxh = v(hop)-v(hon)\nlet dxl = v(lop)-v(lon)\n"
+                          "print " + " ".join(names) + "\n")
+    return deck, names
+
+
+def static_currents(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
+                    run_dir: Path) -> dict[str, float]:
+    """{state: the X1's VDD current in uA}; FlowError when a current is not
+    positive or an output is not in the state its inputs set."""
+    deck, names = static_deck(corner, nets, vhi, vlo)
+    r = spice.run_deck(deck, run_dir, "static", names)
+    if not (r["dxh"] > 0 > r["dxl"]):
+        raise FlowError(f"static current at {corner}: outputs not in the states their inputs set "
+                        f"(inp high: {r['dxh']:.4f} V, inp low: {r['dxl']:.4f} V differential)")
+    out = {"high": r["ixh"] * 1e6, "low": r["ixl"] * 1e6}
+    for st, v in out.items():
+        if not v > 0:
+            raise FlowError(f"static current at {corner}, inp {st}: {v} uA, not positive")
+    return out
 
 
 def table_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
@@ -242,6 +321,7 @@ def characterize(corner: str, source: str = "schematic", run_dir: Path | None = 
     nets = netlists(source, corner, override)
     t0 = time.perf_counter()
     vhi, vlo = levels(corner, nets, run_dir)
+    static = static_currents(corner, nets, vhi, vlo, run_dir)
     deck, names = table_deck(corner, nets, vhi, vlo)
     r = spice.run_deck(deck, run_dir, "tables", names)
     sw = vhi - vlo
@@ -294,4 +374,30 @@ def characterize(corner: str, source: str = "schematic", run_dir: Path | None = 
         netlists=[str(nets[BIAS]), str(nets[CELL])],
         vdd=float(c["vdd"]), temp=float(c["temp"]), vhi=vhi, vlo=vlo,
         slews_ps=list(SLEWS_PS), loads_ff=list(LOADS_FF), tables=tables, caps=caps,
+        static_ua=static, runtime_s=time.perf_counter() - t0)
+
+
+def characterize_bias(corner: str, source: str = "schematic", run_dir: Path | None = None,
+                      override: dict | None = None) -> BiasCharacterization:
+    """The bias cell's figures at a corner: one DC operating point of imc_bias
+    alone on its own supply (vbn drives only gates); VBN and the VDD current.
+    FlowError when the deck fails or the current or VBN is not positive."""
+    c = spec.corner(corner)
+    spec.cell(BIAS)
+    run_dir = Path(run_dir) if run_dir else spec.build_dir("views", f"{BIAS}/{corner}_{source}")
+    nets = netlists(source, corner, override)
+    t0 = time.perf_counter()
+    deck = spice.header(corner, [nets[BIAS]], "imc_bias static current")
+    deck += "VB vddb 0 {vdd}\nXB vbn vddb 0 imc_bias\n"
+    deck += spice.control("op\nlet vbnv = v(vbn)\nlet ibias = -i(vb)\nprint vbnv ibias\n")
+    r = spice.run_deck(deck, run_dir, "bias_static", ["vbnv", "ibias"])
+    vdd = float(c["vdd"])
+    if not 0 < r["vbnv"] < vdd:
+        raise FlowError(f"imc_bias at {corner}: VBN {r['vbnv']} V, not between 0 and VDD")
+    idd = r["ibias"] * 1e6
+    if not idd > 0:
+        raise FlowError(f"imc_bias at {corner}: VDD current {idd} uA, not positive")
+    return BiasCharacterization(
+        cell=BIAS, corner=corner, source=source, netlists=[str(nets[BIAS])],
+        vdd=vdd, temp=float(c["temp"]), vbn=r["vbnv"], idd_ua=idd,
         runtime_s=time.perf_counter() - t0)

@@ -12,7 +12,8 @@ tool process at a time (at most the number of cores; 2 by default, since the CI
 machine may have only 2 cores).
 
 - regenerate(): layout of each built cell and the array, extraction (LVS and
-  parasitic C), Liberty at the CI corners and the Verilog model, into build/.
+  parasitic C), Liberty at the CI corners and the Verilog model of every built
+  cell (the bias cell's without timing), into build/.
 - build(): regenerate(), then install the committed views into cells/<cell>/;
   nothing is installed unless every step succeeded.
 - signoff(): regenerate() and every gate on every built cell and CI corner; the
@@ -48,8 +49,8 @@ CORNERS_DIR = spec.BUILD / "corners"
 
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
-              "bias_dc", "swing", "itail", "polarity", "delay", "liberty", "arc", "bench_tim", "bench_cap",
-              "vcompare", "table", "xcheck")
+              "bias_dc", "swing", "itail", "polarity", "delay", "liberty", "sta", "arc", "bench_tim",
+              "bench_cap", "bench_leak", "vcompare", "table", "xcheck")
 
 
 def default_jobs() -> int:
@@ -87,8 +88,22 @@ def step_fn(module: str, name: str) -> Callable:
 
 
 def view_cells() -> list[str]:
-    """Built cells with timing arcs: the ones with Liberty and Verilog views."""
-    return [c for c in spec.built_cells() if spec.cell(c).get("arcs")]
+    """Built cells with Liberty and Verilog views: every built cell (section 6);
+    a cell with no logic gets views without timing."""
+    return list(spec.built_cells())
+
+
+def timing_cells() -> list[str]:
+    """View cells with timing arcs: the ones with delay tables, an arc to
+    re-simulate, independent timing and capacitance benches and a Verilog model
+    with delays."""
+    return [c for c in view_cells() if spec.cell(c).get("arcs")]
+
+
+# The characterization of each view cell: its function in immuneclock.characterize
+# and the cells whose extracted netlists its benches use.
+CHARACTERIZE = {"imc_sclbuf_x1": ("characterize", ("imc_bias", "imc_sclbuf_x1")),
+                "imc_bias": ("characterize_bias", ("imc_bias",))}
 
 
 def liberty_name(cell: str, corner: str) -> str:
@@ -215,7 +230,10 @@ def _extract(cell: str, gds: Path, mode: str) -> Path:
 def _char(cell: str, corner: str) -> Path:
     """Liberty of `cell` at one corner from its parasitic-C netlist, into
     build/views/<cell>/."""
-    ch = step_fn("characterize", "characterize")(corner, "pex", spec.build_dir("views", f"{cell}/{corner}_pex"))
+    if cell not in CHARACTERIZE:
+        raise FlowError(f"no characterization for {cell} (Liberty views of: {', '.join(CHARACTERIZE)})")
+    ch = step_fn("characterize", CHARACTERIZE[cell][0])(corner, "pex",
+                                                         spec.build_dir("views", f"{cell}/{corner}_pex"))
     lib = Path(step_fn("liberty", "write")(ch, spec.build_dir("views", cell) / liberty_name(cell, corner)))
     if not lib.is_file():
         raise FlowError(f"view not written: {lib}")
@@ -225,7 +243,7 @@ def _char(cell: str, corner: str) -> Path:
 def _views(cell: str, libs: dict[str, Path]) -> dict:
     """The Verilog model of `cell` from its regenerated Liberty files. Returns
     {file name: path} of every regenerated view but the LEF."""
-    v = Path(step_fn("verilog", "write")(libs, spec.build_dir("views", cell) / verilog_name(cell)))
+    v = Path(step_fn("verilog", "write")(libs, spec.build_dir("views", cell) / verilog_name(cell), cell=cell))
     if not v.is_file():
         raise FlowError(f"view not written: {v}")
     files = {liberty_name(cell, k): p for k, p in libs.items()}
@@ -254,8 +272,9 @@ def regen_tasks(cells: list[str], with_array: bool = True, with_views: bool = Tr
     pex_all = tuple(f"extract-pex:{c}" for c in spec.built_cells())
     for c in views:
         chars = []
+        needs = tuple(f"extract-pex:{x}" for x in CHARACTERIZE[c][1]) if c in CHARACTERIZE else pex_all
         for k in spec.ci_corners():
-            tasks.append(Task(f"char:{c}:{k}", lambda r, c=c, k=k: _char(c, k), pex_all))
+            tasks.append(Task(f"char:{c}:{k}", lambda r, c=c, k=k: _char(c, k), needs))
             chars.append(f"char:{c}:{k}")
         tasks.append(Task(f"views:{c}", lambda r, c=c, chars=tuple(chars): _views(
             c, {n.split(":")[2]: r[n] for n in chars}), tuple(chars)))
@@ -331,6 +350,25 @@ def _bench(cell: str, corner: str, which: str) -> Verdict:
                                       run_dir=spec.build_dir("bench", f"{cell}/{corner}_{which}"))
 
 
+def _committed_lib(cell: str, corner: str) -> Path:
+    committed = spec.CELLS / cell / liberty_name(cell, corner)
+    if not committed.is_file():
+        raise FlowError(f"committed Liberty missing: {committed}")
+    return committed
+
+
+def _sta(cell: str, corner: str) -> Verdict:
+    """The committed Liberty file read by OpenSTA (pins, area, leakage, arcs)."""
+    return step_fn("liberty", "sta_check")(_committed_lib(cell, corner),
+                                           spec.build_dir("sta", f"{cell}/{corner}"), corner, cell=cell)
+
+
+def _bench_leak(cell: str, corner: str) -> Verdict:
+    """The independent bench of the committed Liberty file's static power."""
+    return views_fn("bench_leakage")(corner, _committed_lib(cell, corner), source="pex",
+                                     run_dir=spec.build_dir("bench", f"{cell}/{corner}_leakage"), cell=cell)
+
+
 def _vcompare(cell: str, corner: str) -> Verdict:
     return step_fn("vcompare", "gate")(corner, "pex", spec.build_dir("vcompare", f"{cell}/{corner}"))
 
@@ -382,6 +420,11 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
                 add(f"liberty:{c}:{k}", lambda r, c=c, k=k: _one(_lib_compare(
                     c, k, r[f"char:{c}:{k}"]), "liberty", c, k),
                     (f"char:{c}:{k}",), [("liberty", c, k)])
+                add(f"sta:{c}:{k}", lambda r, c=c, k=k: _one(_sta(c, k), "sta", c, k), (), [("sta", c, k)])
+                add(f"bench_leak:{c}:{k}", lambda r, c=c, k=k: _one(_bench_leak(c, k), "bench_leak", c, k),
+                    pex_all, [("bench_leak", c, k)])
+        if c in timing_cells():
+            for k in corners:
                 add(f"arc:{c}:{k}", lambda r, c=c, k=k: _one(_arc(c, k), "arc", c, k),
                     pex_all, [("arc", c, k)])
                 for which, gate in (("timing", "bench_tim"), ("capacitance", "bench_cap")):
@@ -483,7 +526,8 @@ def build(cells: list[str] | None = None, jobs: int | None = None, log=_log) -> 
         # names the files it was written from)
         c = dst.parent.name
         libs = {k: spec.CELLS / c / liberty_name(c, k) for k in spec.ci_corners()}
-        src = Path(step_fn("verilog", "write")(libs, spec.build_dir("views", f"{c}/committed") / verilog_name(c)))
+        src = Path(step_fn("verilog", "write")(libs, spec.build_dir("views", f"{c}/committed") / verilog_name(c),
+                                               cell=c))
         plan[dst] = src
         install_file(src, dst)
     return plan

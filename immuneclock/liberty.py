@@ -1,9 +1,17 @@
-"""Liberty views of imc_sclbuf_x1, one per CI corner (immuneclock library
-specification, section 6): the writer (jinja2 template templates/liberty.lib.j2),
-a reader that parses every figure, table interpolation, and the OpenSTA load check.
+"""Liberty views, one per cell and CI corner (immuneclock library specification,
+section 6): the writer (jinja2 templates: templates/liberty.lib.j2 for
+imc_sclbuf_x1, templates/liberty_bias.lib.j2 for the bias cell, which has no
+logic and so no timing; both include templates/liberty_library.lib.j2), a reader
+that parses every figure, table interpolation, and the OpenSTA load checks.
 
-Files: cells/imc_sclbuf_x1/imc_sclbuf_x1__<corner>.lib, library immuneclock_<corner>.
-Units: time 1 ps, capacitance 1 fF, voltage 1 V, current 1 uA."""
+Files: cells/<cell>/<cell>__<corner>.lib, library <cell>__<corner> (the file's
+stem). Each cell ships as a LEF block with Liberty files of its own; a library
+name is unique per file, since OpenSTA warns ("library ... already exists") when
+two files read into one session name the same library.
+Units: time 1 ps, capacitance 1 fF, voltage 1 V, current 1 uA, power 1 nW.
+Every cell carries cell_leakage_power: VDD times its static supply current (the
+tail current of an SCL buffer, the reference current of the bias cell), which
+the cell draws all the time."""
 from __future__ import annotations
 
 import re
@@ -12,11 +20,13 @@ from pathlib import Path
 import jinja2
 
 from . import spec, tools
-from .characterize import ARCS, CAP_POINT, CELL, KINDS, VBN_STEP_V, Characterization
+from .characterize import (ARCS, CAP_POINT, CELL, KINDS, VBN_STEP_V, BiasCharacterization,
+                           Characterization, static_current)
 from .spec import FlowError
 from .verdict import Verdict
 
 TEMPLATE = "liberty.lib.j2"
+BIAS_TEMPLATE = "liberty_bias.lib.j2"
 TABLE_TEMPLATE = "imc_delay_3x3"
 INPUT_PINS = ("inp", "inn", "vbn")
 FUNCTIONS = {"outp": "inp", "outn": "!inp"}
@@ -30,8 +40,11 @@ def lib_path(corner: str, cell: str = CELL) -> Path:
     return spec.cell_dir(cell) / f"{cell}__{corner}.lib"
 
 
-def lib_name(corner: str) -> str:
-    return f"{spec.load()['library']['name']}_{corner}"
+def lib_name(corner: str, cell: str = CELL) -> str:
+    """The library's name: the file's stem, <cell>__<corner>."""
+    spec.corner(corner)
+    spec.cell(cell)
+    return f"{cell}__{corner}"
 
 
 def lef_path(cell: str = CELL) -> Path:
@@ -73,12 +86,52 @@ def fmt_c(v: float) -> str:
     return f"{v:.4f}"
 
 
-def render(ch: Characterization, area: float, lef: Path) -> str:
+def fmt_p(v: float) -> str:
+    return f"{v:.2f}"
+
+
+def static_power_nw(vdd: float, current_ua: float) -> float:
+    """Static power in nW (the Liberty files' leakage_power_unit): VDD x current."""
+    return vdd * current_ua * 1e3
+
+
+def _env() -> jinja2.Environment:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(spec.TEMPLATES)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     env.filters["fmt_t"] = fmt_t
     env.filters["fmt_c"] = fmt_c
+    return env
+
+
+def output_pins(cell: str) -> list[str]:
+    """A cell's signal outputs, in the spec's port order."""
+    return [p["name"] for p in spec.cell(cell)["ports"]
+            if p["direction"] == "output" and p.get("use", "signal") == "signal"]
+
+
+def render_bias(ch: BiasCharacterization, area: float, lef: Path) -> str:
+    """The Liberty text of a cell with no logic (the bias cell): pg pins, its
+    outputs without timing, area and static power."""
     c = spec.corner(ch.corner)
+    if spec.cell(ch.cell).get("arcs"):
+        raise FlowError(f"{ch.cell} has timing arcs: its Liberty view needs a timing characterization")
+    if not ch.idd_ua > 0:
+        raise FlowError(f"{ch.cell} at {ch.corner}: supply current {ch.idd_ua} uA, not positive")
+    return _env().get_template(BIAS_TEMPLATE).render(
+        libname=lib_name(ch.corner, ch.cell), cell=ch.cell, corner=ch.corner, models=c["models"],
+        vdd=ch.vdd, temp=ch.temp, source=ch.source, netlists=[Path(p).name for p in ch.netlists],
+        vbn=ch.vbn, idd=ch.idd_ua, leakage=static_power_nw(ch.vdd, ch.idd_ua),
+        lef=Path(lef).name, area=area, outputs=output_pins(ch.cell), fmt_p=fmt_p)
+
+
+def render(ch: Characterization | BiasCharacterization, area: float, lef: Path) -> str:
+    if isinstance(ch, BiasCharacterization):
+        return render_bias(ch, area, lef)
+    env = _env()
+    c = spec.corner(ch.corner)
+    st = ch.static_ua or {}
+    if set(st) != {"high", "low"} or not all(isinstance(v, (int, float)) and v > 0 for v in st.values()):
+        raise FlowError(f"{ch.cell} at {ch.corner}: static currents of both states missing ({st})")
     inputs = []
     for pin in INPUT_PINS:
         d = ch.caps[pin]
@@ -87,16 +140,17 @@ def render(ch: Characterization, area: float, lef: Path) -> str:
     outputs = [{"name": pin, "function": FUNCTIONS[pin], "related": RELATED, "sense": sense,
                 "tables": ch.tables[pin]} for pin, sense in ARCS]
     return env.get_template(TEMPLATE).render(
-        libname=lib_name(ch.corner), cell=ch.cell, corner=ch.corner, models=c["models"],
+        libname=lib_name(ch.corner, ch.cell), cell=ch.cell, corner=ch.corner, models=c["models"],
         vdd=ch.vdd, temp=ch.temp, source=ch.source, netlists=[Path(p).name for p in ch.netlists],
         vhi=ch.vhi, vlo=ch.vlo, slews=ch.slews_ps, loads=ch.loads_ff,
         cap_slew=ch.slews_ps[CAP_POINT[0]], cap_load=ch.loads_ff[CAP_POINT[1]],
         vbn_step_mv=VBN_STEP_V * 1000, lef=Path(lef).name, area=area,
         template_name=TABLE_TEMPLATE, inputs=inputs, outputs=outputs, kinds=KINDS,
-        fmt_t=fmt_t, fmt_c=fmt_c)
+        static=st, leakage=static_power_nw(ch.vdd, static_current(st["high"], st["low"])),
+        fmt_t=fmt_t, fmt_c=fmt_c, fmt_p=fmt_p)
 
 
-def write(ch: Characterization, out: Path | None = None, lef: Path | None = None) -> Path:
+def write(ch: Characterization | BiasCharacterization, out: Path | None = None, lef: Path | None = None) -> Path:
     """Write the Liberty file of a characterization (area from the LEF)."""
     lef = Path(lef) if lef else lef_path(ch.cell)
     area = lef_area(ch.cell, lef)
@@ -235,7 +289,7 @@ def parse(text: str, where: str = "liberty") -> dict:
 
 
 REQUIRED_LIB = ("delay_model", "time_unit", "voltage_unit", "current_unit",
-                "nom_voltage", "nom_temperature")
+                "leakage_power_unit", "nom_voltage", "nom_temperature")
 
 
 def read(path: Path) -> dict:
@@ -261,6 +315,8 @@ def read(path: Path) -> dict:
             raise FlowError(f"{where}: library attribute {a} missing")
     if lib["attrs"]["time_unit"] != "1ps":
         raise FlowError(f"{where}: time_unit {lib['attrs']['time_unit']} (1ps expected)")
+    if lib["attrs"]["leakage_power_unit"] != "1nW":
+        raise FlowError(f"{where}: leakage_power_unit {lib['attrs']['leakage_power_unit']} (1nW expected)")
     cu = lib["complex"].get("capacitive_load_unit")
     if not cu or [x.strip().lower() for x in cu[0]] != ["1", "ff"]:
         raise FlowError(f"{where}: capacitive_load_unit (1, ff) expected, found {cu}")
@@ -269,7 +325,7 @@ def read(path: Path) -> dict:
             out["attrs"][k] = _num(v, k, where)
         else:
             out["attrs"][k] = v
-    out["units"] = {"time": "1ps", "capacitance": "1ff",
+    out["units"] = {"time": "1ps", "capacitance": "1ff", "power": "1nW",
                     "voltage": lib["attrs"]["voltage_unit"], "current": lib["attrs"]["current_unit"]}
     for args in lib["complex"].get("voltage_map", []):
         if len(args) != 2:
@@ -295,7 +351,14 @@ def _read_cell(g: dict, templates: dict, where: str) -> dict:
     w = f"{where}: cell {name}"
     if "area" not in g["attrs"]:
         raise FlowError(f"{w}: area missing")
-    cell = {"area": _num(g["attrs"]["area"], "area", w), "pg_pins": {}, "pins": {}}
+    if "cell_leakage_power" not in g["attrs"]:
+        raise FlowError(f"{w}: cell_leakage_power missing")
+    cell = {"area": _num(g["attrs"]["area"], "area", w),
+            "leakage_power": _num(g["attrs"]["cell_leakage_power"], "cell_leakage_power", w),
+            "pg_pins": {}, "pins": {}}
+    if cell["leakage_power"] < 0:
+        raise FlowError(f"{w}: cell_leakage_power negative: {cell['leakage_power']}")
+    timed = timed_outputs(name)
     for sub in g["groups"]:
         if sub["type"] == "pg_pin":
             if "pg_type" not in sub["attrs"] or "voltage_name" not in sub["attrs"]:
@@ -331,10 +394,28 @@ def _read_cell(g: dict, templates: dict, where: str) -> dict:
                 for tb in t["groups"]:
                     arc[tb["type"]] = _read_table(tb, templates, f"{pw} {tb['type']}")
                 pin["timing"][rel] = arc
-            if d == "output" and not pin["timing"]:
+            if d == "output" and not pin["timing"] and pn in timed:
                 raise FlowError(f"{pw}: output without timing")
+            if pin["timing"] and pn not in timed:
+                raise FlowError(f"{pw}: timing on an output the spec data gives no arc")
             cell["pins"][pn] = pin
     return cell
+
+
+def timed_outputs(cell: str):
+    """The outputs of a cell that carry timing: the targets of its arcs in the spec
+    data (none for a cell with no logic). A cell the spec data does not know
+    gets the strict rule: every output pin must carry timing."""
+    try:
+        c = spec.cell(cell)
+    except FlowError:
+        return _Every()
+    return {a["to"] for a in c.get("arcs") or []}
+
+
+class _Every:
+    def __contains__(self, item) -> bool:
+        return True
 
 
 def _read_table(tb: dict, templates: dict, w: str) -> dict:
@@ -460,77 +541,178 @@ def pin_cap(lib: dict, pin: str, attr: str = "capacitance", cell: str = CELL) ->
 
 STA_SLEW_PS = 25.0
 STA_LOAD_FF = 5.0
+# OpenSTA holds a leakage figure in single precision (a relative step of 6e-8).
+STA_LEAKAGE_REL = 1e-6
+STA_AREA_ABS = 1e-4
 
 
-def sta_check(path: Path, run_dir: Path, corner: str | None = None) -> Verdict:
-    """Load the Liberty file in OpenSTA (`sta`), link a one-cell design and time
-    inp -> outp and inp -> outn at one input transition and load; the verdict
-    reads OpenSTA's own report: no error or warning, the cell found, and each
-    arc's delay equal to the table interpolated here (0.01 ps, the report's
-    resolution)."""
-    p = Path(path).resolve()
-    subject = CELL
-    try:
-        lib = read(p)
-    except FlowError as e:
-        return Verdict("sta_lib", subject, False, corner or "-", str(e))
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "top.v").write_text(
-        "module top (a, an, y, yn);\n  input a, an;\n  output y, yn;\n"
-        f"  {CELL} u1 (.inp(a), .inn(an), .outp(y), .outn(yn), .vbn(1'b0));\nendmodule\n")
-    libname = lib["library"]
-    script = f"""
+def _sta_run(script: str, run_dir: Path) -> tuple[int, str, list[str]]:
+    """Run a Tcl script in OpenSTA (`sta`); returns (exit code, output, the lines
+    that are errors or warnings). FlowError when sta cannot run."""
+    (run_dir / "check.tcl").write_text(script)
+    cp = tools.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], run_dir,
+                   log=run_dir / "sta.log", check=False)
+    out = cp.stdout + cp.stderr
+    bad = [ln for ln in out.splitlines()
+           if re.match(r"^\s*(Error|Warning)\b", ln) or ln.startswith("IMC_ERROR")]
+    return cp.returncode, out, bad
+
+
+def _tcl(body: str) -> str:
+    return f"""
 if {{[catch {{
-  read_liberty {p}
-  puts "IMC_CELLS [llength [get_lib_cells {libname}/*]]"
-  read_verilog {run_dir / 'top.v'}
-  link_design top
-  create_clock -name vclk -period 10000
-  set_input_delay 0 -clock vclk [get_ports {{a an}}]
-  set_output_delay 0 -clock vclk [get_ports {{y yn}}]
-  set_input_transition {STA_SLEW_PS} [get_ports {{a an}}]
-  set_load {STA_LOAD_FF} [get_ports {{y yn}}]
-  foreach to {{y yn}} {{
-    foreach rf {{rise fall}} {{
-      set path [find_timing_paths -from [get_ports a] -${{rf}}_to [get_ports $to] -unconstrained]
-      if {{[llength $path] != 1}} {{ error "no path a -> $to ($rf)" }}
-      puts "IMC_ARRIVAL $to $rf [sta::format_time [[lindex $path 0] data_arrival_time] 4]"
-    }}
-  }}
+{body}
 }} err]}} {{
   puts "IMC_ERROR $err"
   exit 1
 }}
 exit 0
 """
-    (run_dir / "check.tcl").write_text(script)
+
+
+def sta_check(path: Path, run_dir: Path, corner: str | None = None, cell: str | None = None) -> Verdict:
+    """Load one cell's Liberty file in OpenSTA (`sta`), link a one-cell design
+    (each signal pin of the cell on a top-level port of its name) and read back
+    what OpenSTA made of it; the verdict reads OpenSTA's own report: no error or
+    warning, the cell found, each pin's direction and the area as the file's,
+    the cell's leakage power from OpenSTA's power report equal to
+    cell_leakage_power (STA_LEAKAGE_REL), and for each arc of the spec data
+    (inp -> outp, inp -> outn) OpenSTA's delay at one input transition and load
+    equal to the table interpolated here (0.01 ps, the report's resolution).
+    `cell`: the cell to check (the file's only cell when not given)."""
+    p = Path(path).resolve()
+    subject = cell or CELL
+    k = corner or "-"
     try:
-        cp = tools.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], run_dir,
-                       log=run_dir / "sta.log", check=False)
+        lib = read(p)
+        if cell is None:
+            if len(lib["cells"]) != 1:
+                raise FlowError(f"{p.name} holds {len(lib['cells'])} cells; name the one to check")
+            cell = next(iter(lib["cells"]))
+        subject = cell
+        if cell not in lib["cells"]:
+            raise FlowError(f"no cell {cell} in {p.name}")
+        ports = spec.cell(cell)["ports"]
     except FlowError as e:
-        return Verdict("sta_lib", subject, False, corner or "-", str(e))
-    out = cp.stdout + cp.stderr
-    bad = [ln for ln in out.splitlines()
-           if re.match(r"^\s*(Error|Warning)\b", ln) or ln.startswith("IMC_ERROR")]
-    if cp.returncode != 0 or bad:
-        return Verdict("sta_lib", subject, False, corner or "-",
-                       f"OpenSTA exit {cp.returncode}: " + " | ".join(bad[:3]))
+        return Verdict("sta_lib", subject, False, k, str(e))
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sig = [q for q in ports if q.get("use", "signal") == "signal"]
+    ins = [q["name"] for q in sig if q["direction"] == "input"]
+    outs = [q["name"] for q in sig if q["direction"] != "input"]
+    arcs = [(a["from"], a["to"]) for a in spec.cell(cell).get("arcs") or []]
+    decl = [f"  input {', '.join(ins)};"] if ins else []
+    decl += [f"  output {', '.join(outs)};"] if outs else []
+    (run_dir / "top.v").write_text(
+        f"module top ({', '.join(q['name'] for q in sig)});\n" + "\n".join(decl) + "\n"
+        f"  {cell} u1 ({', '.join(f'.{q}({q})' for q in ins + outs)});\nendmodule\n")
+    libname = lib["library"]
+    body = [f"  read_liberty {p}",
+            f'  puts "IMC_CELLS [llength [get_lib_cells {libname}/*]]"',
+            f"  read_verilog {run_dir / 'top.v'}",
+            "  link_design top",
+            f'  puts "IMC_AREA [get_property [get_lib_cells {libname}/{cell}] area]"']
+    for q in ins + outs:
+        body.append(f'  puts "IMC_DIR {q} [get_property [get_lib_pins {libname}/{cell}/{q}] direction]"')
+    body.append('  puts "IMC_LEAKAGE [lindex [sta::instance_power [get_cells u1] [sta::cmd_scene]] 2]"')
+    if arcs:
+        body += ["  create_clock -name vclk -period 10000",
+                 f"  set_input_delay 0 -clock vclk [get_ports {{{' '.join(ins)}}}]",
+                 f"  set_output_delay 0 -clock vclk [get_ports {{{' '.join(outs)}}}]",
+                 f"  set_input_transition {STA_SLEW_PS} [get_ports {{{' '.join(ins)}}}]",
+                 f"  set_load {STA_LOAD_FF} [get_ports {{{' '.join(outs)}}}]"]
+        for frm, to in arcs:
+            for rf in ("rise", "fall"):
+                body += [f"  set path [find_timing_paths -from [get_ports {frm}] -{rf}_to [get_ports {to}] -unconstrained]",
+                         f'  if {{[llength $path] != 1}} {{ error "no path {frm} -> {to} ({rf})" }}',
+                         f'  puts "IMC_ARRIVAL {frm} {to} {rf} [sta::format_time [[lindex $path 0] data_arrival_time] 4]"']
+    try:
+        rc, out, bad = _sta_run(_tcl("\n".join(body)), run_dir)
+    except FlowError as e:
+        return Verdict("sta_lib", subject, False, k, str(e))
+    if rc != 0 or bad:
+        return Verdict("sta_lib", subject, False, k, f"OpenSTA exit {rc}: " + " | ".join(bad[:3]))
     m = re.search(r"^IMC_CELLS (\d+)$", out, re.M)
     if not m or int(m.group(1)) < 1:
-        return Verdict("sta_lib", subject, False, corner or "-", "OpenSTA found no cell in the library")
-    got = {(a, b): float(c) for a, b, c in re.findall(r"^IMC_ARRIVAL (\S+) (rise|fall) ([-0-9.eE+]+)$", out, re.M)}
-    figs = {}
+        return Verdict("sta_lib", subject, False, k, "OpenSTA found no cell in the library")
+    fails = []
+    figs: dict = {}
+    c = lib["cells"][cell]
+    m = re.search(r"^IMC_AREA ([-0-9.eE+]+)$", out, re.M)
+    if not m:
+        fails.append("OpenSTA printed no area")
+    else:
+        figs["area"] = {"sta": float(m.group(1)), "liberty": c["area"]}
+        if abs(float(m.group(1)) - c["area"]) > STA_AREA_ABS:
+            fails.append(f"area: OpenSTA {m.group(1)}, file {c['area']}")
+    dirs = dict(re.findall(r"^IMC_DIR (\S+) (\S+)$", out, re.M))
+    for q in ins + outs:
+        want = c["pins"].get(q, {}).get("direction")
+        if want is None:
+            fails.append(f"pin {q} of the spec data is not in the file")
+        elif dirs.get(q) != want:
+            fails.append(f"pin {q}: OpenSTA direction {dirs.get(q)}, file {want}")
+    m = re.search(r"^IMC_LEAKAGE ([-0-9.eE+]+)$", out, re.M)
+    want_w = c["leakage_power"] * 1e-9
+    if not m:
+        fails.append("OpenSTA printed no leakage power")
+    else:
+        got_w = float(m.group(1))
+        figs["leakage_W"] = {"sta": got_w, "liberty": want_w}
+        if not abs(got_w - want_w) <= STA_LEAKAGE_REL * abs(want_w) or not want_w > 0:
+            fails.append(f"leakage: OpenSTA {got_w:.6g} W, file {want_w:.6g} W")
+    got = {(a, b, rf): float(v) for a, b, rf, v in
+           re.findall(r"^IMC_ARRIVAL (\S+) (\S+) (rise|fall) ([-0-9.eE+]+)$", out, re.M)}
     worst = 0.0
-    for port, pin in (("y", "outp"), ("yn", "outn")):
+    for frm, to in arcs:
         for rf in ("rise", "fall"):
-            if (port, rf) not in got:
-                return Verdict("sta_lib", subject, False, corner or "-",
-                               f"OpenSTA printed no arrival for {pin} {rf}")
-            want = interp(table(lib, pin, f"cell_{rf}"), STA_SLEW_PS, STA_LOAD_FF)
-            figs[f"{pin}_{rf}"] = {"sta": got[(port, rf)], "table": round(want, 4)}
-            worst = max(worst, abs(got[(port, rf)] - want))
-    ok = worst <= 0.01
-    return Verdict("sta_lib", subject, ok, corner or "-",
-                   f"OpenSTA read {p.name}; arrival vs table at {STA_SLEW_PS:g} ps, "
-                   f"{STA_LOAD_FF:g} fF: greatest difference {worst:.4f} ps (limit 0.01)", figs)
+            if (frm, to, rf) not in got:
+                fails.append(f"OpenSTA printed no arrival for {to} {rf}")
+                continue
+            try:
+                want = interp(table(lib, to, f"cell_{rf}", cell), STA_SLEW_PS, STA_LOAD_FF)
+            except FlowError as e:
+                fails.append(str(e))
+                continue
+            figs[f"{to}_{rf}"] = {"sta": got[(frm, to, rf)], "table": round(want, 4)}
+            worst = max(worst, abs(got[(frm, to, rf)] - want))
+    if worst > 0.01:
+        fails.append(f"arrival vs table: greatest difference {worst:.4f} ps (limit 0.01)")
+    if fails:
+        return Verdict("sta_lib", subject, False, k, f"OpenSTA read {p.name}: " + "; ".join(fails[:3]), figs)
+    timing = (f"arrival vs table at {STA_SLEW_PS:g} ps, {STA_LOAD_FF:g} fF: greatest difference "
+              f"{worst:.4f} ps (limit 0.01)" if arcs else "no timing arcs (no logic)")
+    return Verdict("sta_lib", subject, True, k,
+                   f"OpenSTA read {p.name}: area, {len(ins + outs)} pin directions, leakage "
+                   f"{figs['leakage_W']['sta']:.6g} W as the file's; {timing}", figs)
+
+
+def sta_read_all(paths: list[Path], run_dir: Path) -> Verdict:
+    """Every given Liberty file read into one OpenSTA session: no error or
+    warning (two files naming one library would warn), and every cell of every
+    file found in its library."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        if not paths:
+            raise FlowError("no Liberty file given")
+        libs = {Path(q).resolve(): read(q) for q in paths}
+    except FlowError as e:
+        return Verdict("sta_all", "library", False, "-", str(e))
+    body = [f"  read_liberty {q}" for q in libs]
+    for q, lib in libs.items():
+        body.append(f'  puts "IMC_LIB {lib["library"]} [llength [get_lib_cells {lib["library"]}/*]]"')
+    try:
+        rc, out, bad = _sta_run(_tcl("\n".join(body)), run_dir)
+    except FlowError as e:
+        return Verdict("sta_all", "library", False, "-", str(e))
+    if rc != 0 or bad:
+        return Verdict("sta_all", "library", False, "-", f"OpenSTA exit {rc}: " + " | ".join(bad[:3]))
+    got = dict(re.findall(r"^IMC_LIB (\S+) (\d+)$", out, re.M))
+    fails = [f"{lib['library']}: OpenSTA found {got.get(lib['library'])} cells, the file {len(lib['cells'])}"
+             for lib in libs.values() if got.get(lib["library"]) != str(len(lib["cells"]))]
+    if fails:
+        return Verdict("sta_all", "library", False, "-", "; ".join(fails))
+    return Verdict("sta_all", "library", True, "-",
+                   f"OpenSTA read {len(libs)} Liberty files in one session, no error or warning; "
+                   f"{sum(len(x['cells']) for x in libs.values())} cells found")

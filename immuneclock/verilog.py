@@ -1,5 +1,6 @@
-"""Verilog model of imc_sclbuf_x1 whose delays come from its Liberty files
-(immuneclock library specification, section 6).
+"""Verilog models whose delays come from the Liberty files (immuneclock library
+specification, section 6): imc_sclbuf_x1, and the bias cell, which has no logic
+and no delays (render_bias).
 
 cells/imc_sclbuf_x1/imc_sclbuf_x1.v: a behavioural buffer (outp follows inp,
 outn its complement) with a specify block per corner, selected by a define
@@ -9,7 +10,14 @@ Each delay is the Liberty table at the chain's own operating point: the load is
 the next X1's input pair (the mean of its inp and inn capacitances on each
 output), and the input transition is the one an X1 pair gives into that load (operating_point
 says how). Tables are interpolated bilinearly (as OpenSTA does); the fixed
-point is iterated at most MAX_ITER times."""
+point is iterated at most MAX_ITER times.
+
+cells/imc_bias/imc_bias.v: the bias cell's ports in the spec's order, written
+from its Liberty files (their pins: vbn an output without timing). vbn is an
+analog bias voltage; in a gate-level simulation the model drives it with a
+constant 1 ("bias present"), so every vbn net has a defined value, never z or
+x, and a vbn left unconnected to a bias cell shows as z. Several bias cells on
+one net drive the same value. The X1 model ignores vbn."""
 from __future__ import annotations
 
 import re
@@ -87,6 +95,64 @@ def operating_point(lib: dict, cell: str = CELL) -> dict:
             "tnr": liberty.interp(t[("outn", "cell_rise")], s_dn, cn)}
 
 
+BIAS_VALUE = "1'b1"
+
+
+def _port_decls(cell: str) -> tuple[list[str], list[str]]:
+    """The module header's port list (the spec's order) and its declarations."""
+    ports = spec.cell(cell)["ports"]
+    names = [p["name"] for p in ports]
+    decls = []
+    for d in ("input", "output", "inout"):
+        group = [p["name"] for p in ports if p["direction"] == d]
+        if group:
+            decls.append(f"  {d} {', '.join(group)};")
+    return names, decls
+
+
+def render_bias(libs: dict[str, Path], cell: str) -> str:
+    """The model of a cell with no logic (the bias cell), from its Liberty files:
+    each file must hold the cell with the spec's signal pins, in the spec's
+    directions, and no timing; the model drives each output with BIAS_VALUE."""
+    if spec.cell(cell).get("arcs"):
+        raise FlowError(f"{cell} has timing arcs: it needs the timed model")
+    if not libs:
+        raise FlowError(f"no Liberty file for the model of {cell}")
+    names, decls = _port_decls(cell)
+    sig = {p["name"]: p["direction"] for p in spec.cell(cell)["ports"] if p.get("use", "signal") == "signal"}
+    outs = [n for n, d in sig.items() if d == "output"]
+    rows = []
+    for corner, path in libs.items():
+        lib = liberty.read(path)
+        c = lib["cells"].get(cell)
+        if c is None:
+            raise FlowError(f"{Path(path).name}: no cell {cell}")
+        got = {n: p["direction"] for n, p in c["pins"].items()}
+        if got != sig:
+            raise FlowError(f"{Path(path).name}: pins of {cell} {got}, spec data {sig}")
+        timed = [n for n, p in c["pins"].items() if p["timing"]]
+        if timed:
+            raise FlowError(f"{Path(path).name}: timing on {', '.join(timed)} of {cell}, a cell with no logic")
+        rows.append(f"//   {corner}: static power (cell_leakage_power) {c['leakage_power']:.2f} nW")
+    lines = [
+        f"// {cell}: behavioural model (immuneclock library specification, section 6).",
+        "// Written by immuneclock.verilog from the Liberty files",
+        "// " + ", ".join(Path(libs[c]).name for c in libs) + ".",
+        f"// {cell} has no logic and no timing arcs (its Liberty files have none; its",
+        "// stated DC test stands instead of timing). " + ", ".join(outs) + " is an analog bias",
+        f"// voltage: the model drives it with a constant {BIAS_VALUE} (\"bias present\"), so a",
+        "// gate-level simulation sees a defined value on every bias net (a net left",
+        "// without a bias cell stays z). Bias cells sharing a net drive the same value.",
+        "// The imc_sclbuf_x1 model ignores vbn. VDD and VSS carry no logic here.",
+        "// From the Liberty files:",
+        *rows,
+        "`timescale 1ps/10fs", "`celldefine",
+        f"module {cell} ({', '.join(names)});", *decls,
+        *[f"  assign {o} = {BIAS_VALUE};" for o in outs],
+        "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
 def render(ops: dict[str, dict], libs: dict[str, Path], cell: str = CELL) -> str:
     corners = list(ops)
     default = "typ_1p20V_25C" if "typ_1p20V_25C" in ops else corners[0]
@@ -136,13 +202,17 @@ def _specparams(op: dict) -> str:
 
 
 def write(libs: dict[str, Path] | None = None, out: Path | None = None, cell: str = CELL) -> Path:
-    """Write the model from the Liberty files of the CI corners (or `libs`)."""
+    """Write the model of `cell` from its Liberty files of the CI corners (or
+    `libs`): the timed model for a cell with arcs, render_bias for one with none."""
     if libs is None:
         libs = {c: liberty.lib_path(c, cell) for c in spec.ci_corners()}
-    ops = {c: operating_point(liberty.read(p), cell) for c, p in libs.items()}
+    if spec.cell(cell).get("arcs"):
+        text = render({c: operating_point(liberty.read(p), cell) for c, p in libs.items()}, libs, cell)
+    else:
+        text = render_bias(libs, cell)
     out = Path(out) if out else model_path(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(ops, libs, cell))
+    out.write_text(text)
     return out
 
 

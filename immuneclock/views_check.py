@@ -24,6 +24,12 @@
   integration: inp and inn as the mean of their small-signal capacitance along
   the switching path (both inputs moved in antiphase), vbn at the settled
   state; each entry within CAP_REL of the bench's value.
+- bench_leakage(corner, ..., cell): the independent bench of the static-power
+  entry (cell_leakage_power) of either cell, from immuneclock.simulate's
+  benches, not the characterization's: for imc_sclbuf_x1 VDD times the tail
+  current of every stage of the four-stage chain in both settled states; for
+  imc_bias VDD times the chain bench's reference current (both states) and the
+  stated DC test's; the entry within LEAK_REL of each.
 """
 from __future__ import annotations
 
@@ -31,7 +37,7 @@ import math
 import time
 from pathlib import Path
 
-from . import characterize, liberty, spec, spice, vcompare, verilog
+from . import characterize, liberty, simulate, spec, spice, vcompare, verilog
 from .characterize import BIAS, CELL
 from .spec import FlowError
 from .verdict import Verdict
@@ -47,6 +53,12 @@ X1_DRIVEN_LOADS_FF = (4.0, 12.0)
 CAP_REL = 0.05
 CAP_POINTS = 21
 AC_FREQ = 1e8
+
+# The leakage bench: the characterization's single-cell static current against
+# immuneclock.simulate's chain and DC benches; they agree within 0.1 % on the
+# extracted netlists at the CI corners, so LEAK_REL catches a factor of two
+# (a halved or doubled entry is 50 % or 100 % off) with room.
+LEAK_REL = 0.02
 
 # fresh_deck timing (s)
 F_T1 = 250e-12
@@ -483,3 +495,61 @@ def bench_capacitance(corner: str, lib_path: Path | None = None, source: str = "
                    f"AC at {AC_FREQ:g} Hz (inp/inn averaged over {len(res['x'])} points of the "
                    f"switching path): worst difference/tolerance {worst[0]:.3f} ({worst[1]})",
                    {"rows": rows, "inp_path": [round(c, 4) for c in res["inp"]]})
+
+
+# ------------------------------------------------------------------ static-power bench
+
+def leakage_bench(corner: str, cell: str = CELL, source: str = "pex", run_dir: Path | None = None,
+                  override: dict | None = None) -> dict:
+    """The static currents of `cell` from immuneclock.simulate's benches:
+    {"vdd": V, "currents": {label: uA}}. imc_sclbuf_x1: each chain stage's VDD
+    current in both settled states; imc_bias: the chain bench's reference
+    current in both states and the stated DC test's reference current."""
+    c = spec.corner(corner)
+    rd = Path(run_dir) if run_dir else spec.build_dir("views", f"{cell}/bench_leak_{corner}_{source}")
+    if cell not in (CELL, BIAS):
+        raise FlowError(f"no static-power bench for {cell}")
+    ch = simulate.chain(corner, source, rd, netlists=override)
+    if cell == CELL:
+        cur = {f"chain stage {k} inp {st}": s["itail"][st]
+               for k, s in sorted(ch["stages"].items()) for st in simulate.STATES}
+    else:
+        cur = {f"chain reference, inp {st}": ch["iref"][st] for st in simulate.STATES}
+        cur["stated DC test reference"] = simulate.bias_dc(corner, source, rd, netlists=override)["iref"]
+    return {"vdd": float(c["vdd"]), "currents": cur}
+
+
+def bench_leakage(corner: str, lib_path: Path | None = None, source: str = "pex",
+                  run_dir: Path | None = None, override: dict | None = None,
+                  res: dict | None = None, rel: float | None = None, cell: str = CELL) -> Verdict:
+    """The cell's cell_leakage_power within LEAK_REL of VDD times each static
+    current of leakage_bench (the worst of them judged). `res` lets a test give
+    the bench's figures."""
+    rel = LEAK_REL if rel is None else rel
+    lib_path = Path(lib_path) if lib_path else liberty.lib_path(corner, cell)
+    try:
+        lib = liberty.read(lib_path)
+        if cell not in lib["cells"]:
+            raise FlowError(f"no cell {cell} in {lib_path.name}")
+        p = lib["cells"][cell]["leakage_power"]
+        if res is None:
+            res = leakage_bench(corner, cell, source, run_dir, override)
+        if not res.get("currents"):
+            raise FlowError("the bench gave no static current")
+        rows = []
+        worst = (-1.0, "")
+        for label, i in res["currents"].items():
+            if not (isinstance(i, (int, float)) and math.isfinite(i) and i > 0):
+                raise FlowError(f"static current of {label} not a positive number: {i}")
+            want = liberty.static_power_nw(res["vdd"], i)
+            r = abs(p - want) / (rel * want)
+            rows.append({"bench": label, "current_uA": round(i, 4), "power_nW": round(want, 2)})
+            if r > worst[0]:
+                worst = (r, f"{label}: {i:.4f} uA, VDD x I {want:.2f} nW")
+    except FlowError as e:
+        return Verdict("bench_leak", cell, False, corner, f"could not decide: {e}")
+    ok = 0.0 <= worst[0] <= 1.0
+    return Verdict("bench_leak", cell, ok, corner,
+                   f"cell_leakage_power {p:.2f} nW against {len(rows)} static currents of the "
+                   f"simulation benches: worst difference/tolerance {worst[0]:.3f} ({worst[1]}; "
+                   f"tolerance {rel:.0%})", {"liberty_nW": p, "rows": rows})

@@ -9,6 +9,14 @@ schematics ("schematic") at the CI corners, in tmp folders:
 - views_chain(corner): vcompare's ngspice chain with the input sequence.
 - views_fresh(corner): the timing bench's deck (every table point, X1-driven).
 - views_cap(corner): the capacitance bench's AC deck.
+- bias_char(corner), bias_lib(corner): the bias cell's characterization and its
+  Liberty file (area from the committed LEF, which the 'lef' gate holds equal to
+  the regenerated one), on the schematics.
+- bias_lib_pex(corner): the bias cell's Liberty file regenerated as the flow
+  does, from Magic's extraction and the LEF built from source (both through
+  conftest_sim's pex_netlists).
+- views_leak(cell, corner): the static-power bench's currents
+  (views_check.leakage_bench) on the schematics.
 """
 from __future__ import annotations
 
@@ -83,3 +91,35 @@ def views_fresh(tmp_path_factory, views_lib):
 def views_cap(tmp_path_factory):
     return _cached(lambda corner: views_check.cap_deck(
         corner, characterize.netlists(VIEWS_SOURCE, corner), tmp_path_factory.mktemp(f"views_cap_{corner}")))
+
+
+@pytest.fixture(scope="session")
+def bias_char(tmp_path_factory):
+    return _cached(lambda corner: characterize.characterize_bias(
+        corner, VIEWS_SOURCE, tmp_path_factory.mktemp(f"bias_char_{corner}")))
+
+
+@pytest.fixture(scope="session")
+def bias_lib(tmp_path_factory, bias_char):
+    def make(corner):
+        d = tmp_path_factory.mktemp(f"bias_lib_{corner}")
+        return liberty.write(bias_char(corner), d / f"{characterize.BIAS}__{corner}.lib",
+                             lef=spec.cell_dir(characterize.BIAS) / f"{characterize.BIAS}.lef")
+    return _cached(make)
+
+
+@pytest.fixture(scope="session")
+def bias_lib_pex(tmp_path_factory, request):
+    def make(corner):
+        request.getfixturevalue("pex_netlists")      # layout and extraction from source
+        d = tmp_path_factory.mktemp(f"bias_lib_pex_{corner}")
+        ch = characterize.characterize_bias(corner, "pex", d)
+        return liberty.write(ch, d / f"{characterize.BIAS}__{corner}.lib",
+                             lef=liberty.lef_path(characterize.BIAS))
+    return _cached(make)
+
+
+@pytest.fixture(scope="session")
+def views_leak(tmp_path_factory):
+    return _cached(lambda cell, corner: views_check.leakage_bench(
+        corner, cell, VIEWS_SOURCE, tmp_path_factory.mktemp(f"views_leak_{cell}_{corner}")))

@@ -99,16 +99,21 @@ class Steps:
 
     def characterize_characterize(self, corner, source, run_dir):
         self._hook("characterize.characterize", corner)
-        return SimpleNamespace(corner=corner)
+        return SimpleNamespace(corner=corner, cell=X1)
+
+    def characterize_characterize_bias(self, corner, source, run_dir):
+        self._hook("characterize.characterize_bias", corner)
+        return SimpleNamespace(corner=corner, cell=BIAS)
 
     def liberty_write(self, ch, path):
         self._hook("liberty.write", ch.corner)
-        Path(path).write_text(f"library {ch.corner}\n")
+        self._hook("liberty.write", f"{ch.cell}:{ch.corner}")
+        Path(path).write_text(f"library {ch.cell}__{ch.corner}\n")
         return Path(path)
 
-    def verilog_write(self, libs, path):
-        self._hook("verilog.write", X1)
-        Path(path).write_text("module imc_sclbuf_x1;\nendmodule\n")
+    def verilog_write(self, libs, path, cell=X1):
+        self._hook("verilog.write", cell)
+        Path(path).write_text(f"module {cell};\nendmodule\n")
         return Path(path)
 
     def liberty_compare(self, committed, regenerated):
@@ -122,6 +127,14 @@ class Steps:
 
     def liberty_bench_capacitance(self, corner, committed, source, run_dir):
         return self._v("liberty.bench_capacitance", "bench_cap", X1, corner)
+
+    def liberty_bench_leakage(self, corner, committed, source, run_dir, cell):
+        return self._v("liberty.bench_leakage", "bench_leak", cell, corner)
+
+    def liberty_sta_check(self, path, run_dir, corner, cell):
+        if not Path(path).is_file():
+            raise FlowError(f"stand-in: no Liberty file {path}")
+        return self._v("liberty.sta_check", "sta", cell, corner)
 
     def vcompare_gate(self, corner, source, run_dir):
         return self._v("vcompare.gate", "vcompare", X1, corner)
@@ -150,8 +163,9 @@ def steps(tmp_path, monkeypatch):
     # committed views equal to what the stand-ins write
     for c in spec.built_cells():
         (cells / c / f"{c}.lef").write_text(f"MACRO {c}\nEND {c}\n")
-    for k in CI:
-        (cells / X1 / flow.liberty_name(X1, k)).write_text(f"library {k}\n")
+    for c in flow.view_cells():
+        for k in CI:
+            (cells / c / flow.liberty_name(c, k)).write_text(f"library {c}__{k}\n")
     return s
 
 
@@ -175,9 +189,15 @@ def expected_keys():
         keys |= {(g, c, "-") for c in cells}
     for k in CI:
         keys |= {(g, s, k) for g, s in flow.SIM_GATES}
-        keys |= {(g, X1, k) for g in ("liberty", "arc", "bench_tim", "bench_cap", "vcompare", "table",
+        keys |= {(g, c, k) for g in ("liberty", "sta", "bench_leak") for c in (BIAS, X1)}
+        keys |= {(g, X1, k) for g in ("arc", "bench_tim", "bench_cap", "vcompare", "table",
                                               "xcheck")}
     return keys
+
+
+def test_view_cells_are_every_built_cell():
+    assert flow.view_cells() == [BIAS, X1] == spec.built_cells()
+    assert flow.timing_cells() == [X1]
 
 
 def test_signoff_all_pass_one_verdict_per_gate_cell_corner(steps, tmp_path):
@@ -269,25 +289,57 @@ def test_committed_lef_must_equal_regenerated(steps, tmp_path, damage):
 def test_missing_committed_liberty_fails_its_gates(steps, tmp_path):
     (steps.cells_dir / X1 / flow.liberty_name(X1, CI[1])).unlink()
     got = by_key(signoff(tmp_path))
-    assert sorted(k for k, v in got.items() if not v.ok) == [("arc", X1, CI[1]), ("bench_cap", X1, CI[1]),
-                                                             ("bench_tim", X1, CI[1]), ("liberty", X1, CI[1])]
+    assert sorted(k for k, v in got.items() if not v.ok) == [
+        ("arc", X1, CI[1]), ("bench_cap", X1, CI[1]), ("bench_leak", X1, CI[1]), ("bench_tim", X1, CI[1]),
+        ("liberty", X1, CI[1]), ("sta", X1, CI[1])]
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_missing_committed_bias_liberty_fails_its_gates_alone(steps, tmp_path, corner):
+    (steps.cells_dir / BIAS / flow.liberty_name(BIAS, corner)).unlink()
+    got = by_key(signoff(tmp_path))
+    assert sorted(k for k, v in got.items() if not v.ok) == [
+        ("bench_leak", BIAS, corner), ("liberty", BIAS, corner), ("sta", BIAS, corner)]
+    assert "committed Liberty missing" in got[("liberty", BIAS, corner)].detail
+
+
+@pytest.mark.parametrize("gate, key", [("sta", "liberty.sta_check"), ("bench_leak", "liberty.bench_leakage")])
+def test_failing_bias_view_gate_fails_alone(steps, tmp_path, gate, key):
+    steps.fail[f"{key}:{BIAS}"] = FlowError("stand-in failure")
+    got = by_key(signoff(tmp_path))
+    assert sorted(k for k, v in got.items() if not v.ok) == [(gate, BIAS, c) for c in sorted(CI)]
+    assert "stand-in failure" in got[(gate, BIAS, CI[0])].detail
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_failing_bias_characterization_fails_its_gates_alone(steps, tmp_path, corner):
+    steps.fail[f"characterize.characterize_bias:{corner}"] = FlowError("deliberate bias failure")
+    got = by_key(signoff(tmp_path))
+    assert sorted(k for k, v in got.items() if not v.ok) == [("liberty", BIAS, corner), ("rebuild", BIAS, "-")]
+    assert "deliberate bias failure" in got[("liberty", BIAS, corner)].detail
 
 
 def test_build_installs_the_views(steps, tmp_path):
     for c in spec.built_cells():
         (steps.cells_dir / c / f"{c}.lef").unlink()
-    for k in CI:
-        (steps.cells_dir / X1 / flow.liberty_name(X1, k)).unlink()
+    for c in flow.view_cells():
+        for k in CI:
+            (steps.cells_dir / c / flow.liberty_name(c, k)).unlink()
     plan = flow.build(None, 2, log=lambda m: None)
     assert sorted(p.name for p in plan) == sorted(
-        [f"{c}.lef" for c in spec.built_cells()] + [flow.liberty_name(X1, k) for k in CI] + [f"{X1}.v"])
+        [f"{c}.lef" for c in spec.built_cells()] + [flow.liberty_name(c, k) for c in (BIAS, X1) for k in CI]
+        + [f"{X1}.v", f"{BIAS}.v"])
     for dst in plan:
         assert dst.is_file() and dst.parent.parent == steps.cells_dir
-    assert (steps.cells_dir / X1 / f"{X1}.v").read_text().startswith("module")
+        assert dst.parent.name in dst.read_text(), dst      # each cell's own view in its folder
+    assert (steps.cells_dir / X1 / f"{X1}.v").read_text().startswith(f"module {X1};")
+    assert (steps.cells_dir / BIAS / f"{BIAS}.v").read_text().startswith(f"module {BIAS};")
 
 
 @pytest.mark.parametrize("failing", ["layout.build:" + X1, "extract.extract:" + BIAS,
-                                     "liberty.write:" + CI[1], "layout.build_array:" + flow.ARRAY])
+                                     "liberty.write:" + CI[1], "layout.build_array:" + flow.ARRAY,
+                                     "characterize.characterize_bias:" + CI[0],
+                                     f"liberty.write:{BIAS}:{CI[1]}", "verilog.write:" + BIAS])
 def test_build_with_a_failing_step_installs_nothing(steps, tmp_path, failing):
     before = tree_hash(steps.cells_dir)
     steps.fail[failing] = FlowError("deliberate stand-in failure")

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 import patching
-from immuneclock import characterize, liberty, spec, spice, tools, verilog, views_check
+from immuneclock import characterize, liberty, simulate, spec, spice, tools, verilog, views_check
 from immuneclock.spec import FlowError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -119,6 +119,9 @@ def test_characterization_complete(views_char, corner):
     assert 0.25 <= sw <= 0.45, sw
     for pin in ("inp", "inn", "vbn"):
         assert set(ch.caps[pin]) == {"rise", "fall"}
+    # the static current in both settled states, inside the stated tail window
+    lo, hi = spec.cell(CELL)["stated"][corner]["itail"]
+    assert set(ch.static_ua) == {"high", "low"} and all(lo <= v <= hi for v in ch.static_ua.values())
 
 
 def test_characterization_crash_fails(tmp_path):
@@ -148,7 +151,7 @@ def test_characterization_missing_netlist_fails(tmp_path):
 def test_liberty_loads_in_opensta(views_lib, corner, tmp_path):
     v = liberty.sta_check(views_lib(corner), tmp_path, corner)
     assert v.ok, v.detail
-    assert set(v.figures) == {"outp_rise", "outp_fall", "outn_rise", "outn_fall"}
+    assert set(v.figures) == {"outp_rise", "outp_fall", "outn_rise", "outn_fall", "area", "leakage_W"}
 
 
 @pytest.mark.parametrize("corner", CI)
@@ -181,7 +184,7 @@ def test_opensta_missing_fails(views_lib, tmp_path, monkeypatch):
 def test_liberty_entries(views_lib, views_char, views_lef, corner):
     lib = liberty.read(views_lib(corner))
     c = spec.corner(corner)
-    assert lib["library"] == f"immuneclock_{corner}"
+    assert lib["library"] == f"{CELL}__{corner}" == views_lib(corner).stem
     assert lib["units"]["time"] == "1ps" and lib["units"]["capacitance"] == "1ff"
     assert lib["attrs"]["nom_voltage"] == pytest.approx(c["vdd"])
     assert lib["attrs"]["nom_temperature"] == pytest.approx(c["temp"])
@@ -206,6 +209,8 @@ def test_liberty_entries(views_lib, views_char, views_lef, corner):
         p = cell["pins"][pin]
         assert p["rise_capacitance"] == pytest.approx(ch.caps[pin]["rise"], abs=6e-5)
         assert p["fall_capacitance"] == pytest.approx(ch.caps[pin]["fall"], abs=6e-5)
+    assert cell["leakage_power"] == pytest.approx(
+        c["vdd"] * max(ch.static_ua.values()) * 1e3, abs=0.006)
 
 
 @pytest.mark.parametrize("case", ["views_empty.lib", "views_garbled.lib"])
@@ -276,6 +281,37 @@ def test_writer_pin_capacitance_is_greater(views_char, views_lef, tmp_path, orde
         assert (p["capacitance"], p["rise_capacitance"], p["fall_capacitance"]) == (7.5, r, f)
 
 
+@pytest.mark.parametrize("order", ["high_greater", "low_greater"])
+def test_static_current_is_greater(order):
+    a, b = (97.5, 96.0) if order == "high_greater" else (96.0, 97.5)
+    assert characterize.static_current(a, b) == 97.5
+
+
+@pytest.mark.parametrize("order", ["high_greater", "low_greater"])
+def test_writer_static_power_is_the_greater_state(views_char, views_lef, tmp_path, order):
+    ch = characterize.Characterization(**json.loads(json.dumps(views_char(CI[0]).to_json())))
+    ch.static_ua = {"high": 97.5, "low": 96.0} if order == "high_greater" else {"high": 96.0, "low": 97.5}
+    lib = liberty.read(liberty.write(ch, tmp_path / "x.lib", lef=views_lef))
+    assert lib["cells"][CELL]["leakage_power"] == pytest.approx(ch.vdd * 97.5 * 1e3, abs=0.006)
+
+
+@pytest.mark.parametrize("static", [{}, {"high": 97.0}, {"high": 97.0, "low": 0.0}])
+def test_writer_needs_both_static_currents(views_char, views_lef, tmp_path, static):
+    ch = characterize.Characterization(**json.loads(json.dumps(views_char(CI[0]).to_json())))
+    ch.static_ua = static
+    with pytest.raises(FlowError, match="static currents"):
+        liberty.write(ch, tmp_path / "x.lib", lef=views_lef)
+
+
+def test_patched_static_current_min_caught(tmp_path):
+    """tests/patches/characterize_static_current_min.patch (the lesser of the two
+    states' currents written) makes the greater-current tests fail on a copy."""
+    rc, tail, out = patching.run_patched(tmp_path, "characterize_static_current_min.patch",
+                                         ["test_views.py"], "test_static_current_is_greater",
+                                         extra=("cases",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
 def test_patched_pin_capacitance_min_caught(tmp_path):
     """tests/patches/liberty_pin_capacitance_min.patch (the writer takes the lesser
     of rise and fall) makes the greater-capacitance tests fail on a copy."""
@@ -330,6 +366,17 @@ def test_compare_capacitance_one_percent(views_lib, tmp_path, off):
 
 
 @pytest.mark.parametrize("off", [0.015, -0.015, 0.009, -0.009])
+def test_compare_leakage_one_percent(views_lib, tmp_path, off):
+    reg = views_lib(CI[0])
+    text = re.sub(r"(cell_leakage_power : )([0-9.]+)", lambda m: m.group(1) + f"{float(m.group(2)) * (1 + off):.2f}",
+                  reg.read_text())
+    v = views_check.compare(write_copy(tmp_path, text), reg)
+    assert v.ok == (abs(off) < 0.01), v.detail
+    if not v.ok:
+        assert len(v.figures["off"]) == 1 and "cell_leakage_power" in v.figures["off"][0]
+
+
+@pytest.mark.parametrize("off", [0.015, -0.015, 0.009, -0.009])
 def test_compare_time_figure_one_percent(views_lib, tmp_path, off):
     """A time figure above 50 ps (there 1 % is more than 0.5 ps)."""
     reg = views_lib("slow_1p08V_125C")
@@ -374,7 +421,7 @@ def test_compare_damaged_fails(views_lib, tmp_path, damage):
     elif damage == "entry_removed":
         com = write_copy(tmp_path, re.sub(r"\n\s*rise_capacitance : [0-9.]+ ;", "", text, count=1))
     elif damage == "entry_added":
-        com = write_copy(tmp_path, text.replace("dont_touch : true ;", "dont_touch : true ;\n    cell_leakage_power : 1 ;"))
+        com = write_copy(tmp_path, text.replace("dont_touch : true ;", "dont_touch : true ;\n    cell_footprint : imc ;"))
     elif damage in ("empty", "garbled"):
         com = CASES / f"views_{damage}.lib"
     else:
@@ -542,6 +589,49 @@ def test_path_average():
 def test_bench_capacitance_crash_fails(views_lib, tmp_path):
     v = views_check.bench_capacitance(CI[0], views_lib(CI[0]), "schematic", tmp_path,
                                       override={CELL: CASES / "views_x1_crash.spice"})
+    assert not v.ok and "could not decide" in v.detail
+
+
+# --------------------------------------------------- static-power bench ---
+
+@pytest.mark.parametrize("corner", CI)
+def test_bench_leakage_passes(views_lib, views_leak, corner):
+    res = views_leak(CELL, corner)
+    assert len(res["currents"]) == 2 * simulate.STAGES
+    v = views_check.bench_leakage(corner, views_lib(corner), res=res)
+    assert v.ok, v.detail
+    assert v.gate == "bench_leak" and v.subject == CELL
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_committed_leakage_passes_bench(views_leak, corner):
+    v = views_check.bench_leakage(corner, liberty.lib_path(corner), res=views_leak(CELL, corner))
+    assert v.ok, v.detail
+
+
+@pytest.mark.parametrize("corner", CI)
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_bench_leakage_factor_two_caught(views_lib, views_leak, tmp_path, corner, factor):
+    text = re.sub(r"(cell_leakage_power : )([0-9.]+)", lambda m: m.group(1) + f"{float(m.group(2)) * factor:.2f}",
+                  views_lib(corner).read_text())
+    v = views_check.bench_leakage(corner, write_copy(tmp_path, text), res=views_leak(CELL, corner))
+    assert not v.ok, v.detail
+
+
+def test_bench_leakage_one_stage_off_caught(views_lib, views_leak):
+    """One chain stage's current 3 % above the rest (the others equal the entry)
+    fails the bench."""
+    res = views_leak(CELL, CI[0])
+    cur = dict(res["currents"])
+    k = sorted(cur)[3]
+    cur[k] *= 1.03
+    v = views_check.bench_leakage(CI[0], views_lib(CI[0]), res={"vdd": res["vdd"], "currents": cur})
+    assert not v.ok and k in v.detail, v.detail
+
+
+def test_bench_leakage_crash_fails(views_lib, tmp_path):
+    v = views_check.bench_leakage(CI[0], views_lib(CI[0]), "schematic", tmp_path,
+                                  override={CELL: CASES / "views_x1_crash.spice"})
     assert not v.ok and "could not decide" in v.detail
 
 

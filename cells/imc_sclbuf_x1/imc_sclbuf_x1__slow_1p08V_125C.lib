@@ -1,5 +1,5 @@
 /*
- * immuneclock_slow_1p08V_125C: Liberty view of imc_sclbuf_x1 at corner slow_1p08V_125C
+ * imc_sclbuf_x1__slow_1p08V_125C: Liberty view of imc_sclbuf_x1 at corner slow_1p08V_125C
  * (immuneclock library specification, section 6). Written by
  * immuneclock.liberty from ngspice measurements (immuneclock.characterize).
  *
@@ -32,10 +32,17 @@
  *   -10 mV (fall) step on top of the bias cell's VBN, divided by the step,
  *   inputs held in one settled state; capacitance the greater of the two.
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
+ * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
+ *   settled state (a DC operating point of one bias cell and two X1 on it, each
+ *   X1 on its own supply, inputs at the settled levels above): 56.2915 uA
+ *   with inp high, 56.2915 uA with inp low; the greater of the two is
+ *   written. SCL steers its tail current all the time, so the cell draws this
+ *   power whether it switches or not: it is the cell's static power, written
+ *   as Liberty's cell_leakage_power.
  * OpenSTA ignores complementary_pin: the pair is timed from the true input
  * inp only; inn carries capacitance.
  */
-library (immuneclock_slow_1p08V_125C) {
+library (imc_sclbuf_x1__slow_1p08V_125C) {
   delay_model : table_lookup ;
   time_unit : "1ps" ;
   voltage_unit : "1V" ;
@@ -73,6 +80,7 @@ library (immuneclock_slow_1p08V_125C) {
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
     dont_touch : true ;
+    cell_leakage_power : 60794.83 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;

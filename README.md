@@ -26,8 +26,9 @@ the simulation gate at all five corners; `JOBS=N` sets the parallel steps
 ## Where a cell's whole story is
 
 - `cells/<cell>/`: the hand-written schematic `<cell>.spice` (not derived from the
-  layout), and the views `make` installs: `<cell>.lef`, and for the buffer the
-  Liberty files `<cell>__<corner>.lib` (one per CI corner) and the Verilog model
+  layout), and the views `make` installs: `<cell>.lef`, the Liberty files
+  `<cell>__<corner>.lib` (one per CI corner, each its own library; the bias cell's
+  has no timing, its stated DC test stands instead) and the Verilog model
   `<cell>.v`.
 - `cells/imc_site.lef`: the library's own SITE (0.48 µm by the cell height).
 - `templates/<topology>.tcl.j2`: the Magic script the layout is drawn from.
@@ -49,7 +50,7 @@ in its own folder under `build/`:
 | extraction (Magic), LVS (netgen) | `extract`, `lvs` | `lvs` (unique match and port order) |
 | hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening`, `kitxor` |
 | extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `itail`, `polarity`, `delay` |
-| Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
+| Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | per cell and CI corner: `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `sta` (OpenSTA reads the committed file and gives its figures back), `bench_leak` (the static power, VDD times the supply current, against an independent bench); for the buffer also `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
 | measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak and average supply current at 1 GHz and equal load, each figure agreeing with an independent check) |
 | the report's figures | `report` | `xcheck` (the chain's delay, currents and swing against independent benches) |
 
