@@ -246,11 +246,9 @@ def chain(corner: str, source: str = "pex", run_dir=None, *, netlists: dict | No
     body.append(f"tran {ps(T_STEP_PS)} {ps(T_STOP_PS)} 0 {ps(T_STEP_PS)}")
     for k in range(0, STAGES + 1):
         body.append(f"let dif{k} = v(s{k}p)-v(s{k}n)")
-    for k in range(1, STAGES + 1):
-        for edge, name in (("rise", "dr"), ("fall", "df")):
-            body.append(f"meas tran {name}{k} trig dif{k-1} val=0 {edge}={EDGE} "
-                        f"targ dif{k} val=0 {edge}={EDGE}")
-            expect.append(f"{name}{k}")
+    lines, names = spice.stage_delay_meas([f"dif{k}" for k in range(0, STAGES + 1)], 0, EDGE)
+    body += lines
+    expect += names
     deck += spice.control("\n".join(body))
     m = spice.run_deck(deck, rd, "chain", expect)
 

@@ -85,3 +85,24 @@ def parse_measures(out: str, expect: list[str], where: str = "ngspice output") -
     if missing:
         raise FlowError(f"measurement missing or failed in {where}: {', '.join(missing)}")
     return {e: got[e.lower()] for e in expect}
+
+
+def stage_delay_meas(vecs: list[str], level, nth: int = 1, td: str | None = None) -> tuple[list[str], list[str]]:
+    """`meas tran` lines for the delay of every stage of a chain: stage k from
+    vector vecs[k-1] crossing `level` to vecs[k] crossing it, on the nth rising
+    and the nth falling crossing (after `td` if given). Returns (lines, names):
+    names dr<k> and df<k>, for stage_delays()."""
+    at = f" td={td}" if td is not None else ""
+    lines, names = [], []
+    for k in range(1, len(vecs)):
+        for edge, tag in (("rise", "dr"), ("fall", "df")):
+            lines.append(f"meas tran {tag}{k} trig {vecs[k-1]} val={level}{at} {edge}={nth} "
+                         f"targ {vecs[k]} val={level}{at} {edge}={nth}")
+            names.append(f"{tag}{k}")
+    return lines, names
+
+
+def stage_delays(m: dict[str, float], stages: int) -> dict[int, dict[str, float]]:
+    """{stage: {"rise": ps, "fall": ps}} from the measurements of stage_delay_meas()."""
+    return {k: {"rise": m[f"dr{k}"] * 1e12, "fall": m[f"df{k}"] * 1e12}
+            for k in range(1, stages + 1)}

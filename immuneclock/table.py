@@ -388,14 +388,11 @@ def supply_run(chain: str, corner: str, source: str, f_ghz: float, extra_fF: flo
     expect += ee
     mid = _num(vec["mid"])
     body.append(f"let out0 = {vec['out'][0]}")
-    for k in range(1, STAGES + 1):
-        for edge, tag in (("rise", "dr"), ("fall", "df")):
-            body.append(f"meas tran {tag}{k} trig out{k-1} val={mid} td={a} {edge}=1 "
-                        f"targ out{k} val={mid} td={a} {edge}=1")
-            expect.append(f"{tag}{k}")
+    lines, names = spice.stage_delay_meas([f"out{k}" for k in range(0, STAGES + 1)], mid, 1, a)
+    body += lines
+    expect += names
     m = spice.run_deck(deck + spice.control("\n".join(body)), rd, name, expect)
-    delays = {k: {"rise": m[f"dr{k}"] * 1e12, "fall": m[f"df{k}"] * 1e12}
-              for k in range(1, STAGES + 1)}
+    delays = spice.stage_delays(m, STAGES)
     for k, d in delays.items():
         for e, x in d.items():
             if not 0 < x < per / 2:
@@ -705,14 +702,11 @@ def edge_run(corner: str, extra_fF: float, run_dir: Path, *, step_ps: float = ST
     deck += "VIN b0 0 PWL(" + " ".join(f"{_num(a)}p {_num(b)}" for a, b in pts) + ")\n"
     body = [_tran(step_ps, 3 * g)]
     expect = []
-    for k in range(1, STAGES + 1):
-        for edge, tag in (("rise", "dr"), ("fall", "df")):
-            body.append(f"meas tran {tag}{k} trig {vec['out'][k-1]} val={_num(vdd / 2)} "
-                        f"{edge}=1 targ {vec['out'][k]} val={_num(vdd / 2)} {edge}=1")
-            expect.append(f"{tag}{k}")
+    lines, names = spice.stage_delay_meas([vec["out"][k] for k in range(STAGES + 1)], _num(vdd / 2))
+    body += lines
+    expect += names
     m = spice.run_deck(deck + spice.control("\n".join(body)), rd, name, expect)
-    return {k: {"rise": m[f"dr{k}"] * 1e12, "fall": m[f"df{k}"] * 1e12}
-            for k in range(1, STAGES + 1)}
+    return spice.stage_delays(m, STAGES)
 
 
 def x1_dc_supply(corner: str, source: str, run_dir: Path, *, netlists: dict | None = None) -> float:
