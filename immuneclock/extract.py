@@ -35,6 +35,8 @@ Each netlist is checked after writing, and any failure raises FlowError: the
 .subckt exists, its ports are the spec data's ports in the spec's order, every
 element is a MOS card of the spec data's devices (plus capacitors in mode "pex"),
 and the MOS count per model equals the spec data's finger count (sum of nf).
+A kit cell the library is compared with (immuneclock.kitcell) is extracted by
+the same script, with its ports and its netlist check given by the caller.
 
 Ports: a GDS holds labels and pin shapes, no port list; Magic decides which
 labels are ports, and their numbers, from the order of the records, so the same
@@ -57,6 +59,7 @@ import re
 import time
 from collections import Counter
 from pathlib import Path
+from typing import Callable
 
 from . import netlist, spec, spice, tools
 from .spec import FlowError
@@ -150,17 +153,36 @@ def pex_styles() -> list[str]:
     return styles
 
 
+def style_name(cell: str, style: str) -> str:
+    """File name of the pex netlist in `style`: <cell>.pex.spice for ngspice(),
+    <cell>.pex.<variant>.spice for ngspice(<variant>) (spice.pex_name by corner)."""
+    variant = style[len("ngspice("):-1]
+    return f"{cell}.pex.{variant}.spice" if variant else f"{cell}.pex.spice"
+
+
 def extract(gds: Path, cell: str, out_dir: Path | None = None, mode: str = "lvs",
-            corner: str | None = None) -> Path:
+            corner: str | None = None, *, ports: list[str] | None = None,
+            check: Callable[[Path, str], list[str]] | None = None) -> Path:
     """Extract `cell` from `gds`; return the checked netlist (see module docstring).
 
     mode "lvs": <cell>.lvs.spice. mode "pex" with a corner: the netlist of that
     corner's style; without one: the netlists of every style the corner-RC pairs
     name (ngspice() and each variant), returning the nominal <cell>.pex.spice.
-    out_dir defaults to build/extract/<cell>/."""
-    c = spec.cell(cell)
-    if "ports" not in c or "devices" not in c:
-        raise FlowError(f"cell {cell} has no ports/devices in the spec data (not built)")
+    out_dir defaults to build/extract/<cell>/.
+
+    ports and check: for a cell that is none of the library's (a kit cell the
+    library is compared with, immuneclock.kitcell), its ports in order and the
+    check of its netlist, check(path, mode) -> problems (empty: it passes); a
+    library cell's come from the spec data (check_netlist)."""
+    if ports is None:
+        c = spec.cell(cell)
+        if "ports" not in c or "devices" not in c:
+            raise FlowError(f"cell {cell} has no ports/devices in the spec data (not built)")
+        ports = [p["name"] for p in c["ports"]]
+        def check(path: Path, mode: str, cell: str = cell) -> list[str]:
+            return check_netlist(path, cell, mode)
+    elif check is None or not ports:
+        raise FlowError(f"{cell}: ports given without a netlist check (or no ports)")
     if mode not in MODES:
         raise FlowError(f"unknown extraction mode '{mode}' (known: {', '.join(MODES)})")
     gds = Path(gds).resolve()
@@ -169,25 +191,24 @@ def extract(gds: Path, cell: str, out_dir: Path | None = None, mode: str = "lvs"
     out_dir = Path(out_dir) if out_dir is not None else spec.build_dir("extract", cell)
     out_dir = out_dir.resolve()
     if mode == "lvs":
-        return _extract_one(gds, cell, out_dir, "lvs", NOMINAL_STYLE, out_name(cell, "lvs"))
+        return _extract_one(gds, cell, out_dir, "lvs", NOMINAL_STYLE, out_name(cell, "lvs"), ports, check)
     if corner is not None:
-        return _extract_one(gds, cell, out_dir, "pex", style_of(corner), out_name(cell, "pex", corner))
+        return _extract_one(gds, cell, out_dir, "pex", style_of(corner), out_name(cell, "pex", corner),
+                            ports, check)
     nominal = None
     for st in pex_styles():
-        variant = st[len("ngspice("):-1]
-        name = f"{cell}.pex.{variant}.spice" if variant else f"{cell}.pex.spice"
-        p = _extract_one(gds, cell, out_dir, "pex", st, name)
+        p = _extract_one(gds, cell, out_dir, "pex", st, style_name(cell, st), ports, check)
         nominal = nominal or p
     return nominal
 
 
-def _extract_one(gds: Path, cell: str, out_dir: Path, mode: str, style: str, name: str) -> Path:
+def _extract_one(gds: Path, cell: str, out_dir: Path, mode: str, style: str, name: str,
+                 ports: list[str], check: Callable[[Path, str], list[str]]) -> Path:
     out = out_dir / name
     work = out_dir / (name[:-len(".spice")] + ".work")
     work.mkdir(parents=True, exist_ok=True)
     for old in [out, *work.glob("*.ext")]:
         old.unlink(missing_ok=True)
-    ports = [p["name"] for p in spec.cell(cell)["ports"]]
     tcl = work / "extract.tcl"
     tcl.write_text(script(gds, cell, ports, mode, style, out))
     t0 = time.monotonic()
@@ -207,7 +228,7 @@ def _extract_one(gds: Path, cell: str, out_dir: Path, mode: str, style: str, nam
     if shorts:
         raise FlowError(f"{cell}: ports shorted in the layout: "
                         + ", ".join(f"{a}-{b}" for a, b in sorted(set(shorts))))
-    problems = check_netlist(out, cell, mode)
+    problems = check(out, mode)
     if problems:
         raise FlowError(f"extracted netlist {out} fails its checks: " + "; ".join(problems))
     (work / "seconds").write_text(f"{seconds:.2f}\n")
