@@ -50,7 +50,7 @@ CORNERS_DIR = spec.BUILD / "corners"
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
               "bias_dc", "swing", "itail", "polarity", "delay", "liberty", "sta", "arc", "bench_tim",
-              "bench_cap", "bench_leak", "vcompare", "table", "xcheck")
+              "bench_cap", "bench_leak", "vcompare", "kitref", "table", "xcheck")
 
 
 def default_jobs() -> int:
@@ -98,6 +98,13 @@ def timing_cells() -> list[str]:
     re-simulate, independent timing and capacitance benches and a Verilog model
     with delays."""
     return [c for c in view_cells() if spec.cell(c).get("arcs")]
+
+
+def kit_refs(cells: list[str]) -> list[str]:
+    """The kit cells the measured table compares with (spec data kit_references),
+    extracted from the kit's layout when a timing cell is among `cells`
+    (immuneclock library specification, section 6, equal terms)."""
+    return list(step_fn("kitcell", "references")()) if set(cells) & set(timing_cells()) else []
 
 
 # The characterization of each view cell: its function in immuneclock.characterize
@@ -269,6 +276,8 @@ def regen_tasks(cells: list[str], with_array: bool = True, with_views: bool = Tr
         # from the cells' layouts of this run (the array holds every built cell)
         tasks.append(Task(f"layout:{ARRAY}", lambda r: _array({c: Path(r[f"layout:{c}"].gds) for c in extracted}),
                           tuple(f"layout:{c}" for c in extracted)))
+    for n in kit_refs(views):
+        tasks.append(Task(f"extract-pex:{n}", lambda r, n=n: step_fn("kitcell", "extract")(n)))
     pex_all = tuple(f"extract-pex:{c}" for c in spec.built_cells())
     for c in views:
         chars = []
@@ -397,6 +406,10 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
         keys[name] = vkeys
 
     pex_all = tuple(f"extract-pex:{x}" for x in spec.built_cells())
+    kit_pex = tuple(f"extract-pex:{n}" for n in kit_refs(cells))
+    for n in kit_refs(cells):
+        add(f"kitref:{n}", lambda r, n=n: _one(step_fn("kitcell", "gate")(n), "kitref", n),
+            (f"extract-pex:{n}",), [("kitref", n, "-")])
     for c in cells:
         lay = f"layout:{c}"
         add(f"drc:{c}", lambda r, c=c: _one(step_fn("drc", "run")(
@@ -434,7 +447,7 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
                     pex_all, [("vcompare", c, k)])
                 add(f"table:{c}:{k}", lambda r, c=c, k=k: _one(step_fn("table", "gate")(
                     k, "pex", spec.build_dir("table", f"{c}/{k}")), "table", c, k),
-                    pex_all, [("table", c, k)])
+                    pex_all + kit_pex, [("table", c, k)])
     add(f"drc:{ARRAY}", lambda r: _one(step_fn("drc", "run")(
         Path(r[f"layout:{ARRAY}"]), ARRAY, spec.build_dir("drc", ARRAY)), "drc", ARRAY),
         (f"layout:{ARRAY}",), [("drc", ARRAY, "-")])

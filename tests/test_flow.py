@@ -20,6 +20,7 @@ from immuneclock.spec import FlowError
 from immuneclock.verdict import Verdict
 
 X1, BIAS = "imc_sclbuf_x1", "imc_bias"
+KIT = "sg13g2_buf_4"
 CI = spec.ci_corners()
 
 
@@ -142,6 +143,16 @@ class Steps:
     def table_gate(self, corner, source, run_dir):
         return self._v("table.gate", "table", X1, corner)
 
+    def kitcell_references(self):
+        return [KIT]
+
+    def kitcell_extract(self, name):
+        self._hook("kitcell.extract", name)
+        return Path(spec.build_dir("extract", name)) / f"{name}.pex.spice"
+
+    def kitcell_gate(self, name):
+        return self._v("kitcell.gate", "kitref", name)
+
     def report_crosscheck(self, verdicts, corner):
         return self._v("report.crosscheck", "xcheck", X1, corner)
 
@@ -185,6 +196,7 @@ def expected_keys():
     cells = spec.built_cells()
     keys = {("rebuild", c, "-") for c in cells + [flow.ARRAY]}
     keys |= {("drc", c, "-") for c in cells + [flow.ARRAY]}
+    keys.add(("kitref", KIT, "-"))
     for g in ("lefcheck", "lef", "lvs", "hardening", "kitxor"):
         keys |= {(g, c, "-") for c in cells}
     for k in CI:
@@ -237,6 +249,24 @@ def test_one_corner_failing_while_the_other_passes(steps, tmp_path, corner):
     got = by_key(signoff(tmp_path))
     bad = sorted(k for k, v in got.items() if not v.ok)
     assert bad == sorted((g, s, corner) for g, s in flow.SIM_GATES)
+
+
+def test_failed_kit_extraction_fails_kitref_and_the_table_alone(steps, tmp_path):
+    """The kit cell's extraction (section 6, equal terms) failing fails the
+    kitref gate and the measured table at every corner, with its reason."""
+    steps.fail["kitcell.extract:" + KIT] = FlowError("GDS missing: nokit.gds")
+    got = by_key(signoff(tmp_path))
+    assert set(got) == expected_keys()
+    bad = sorted(k for k, v in got.items() if not v.ok)
+    assert bad == sorted([("kitref", KIT, "-")] + [("table", X1, k) for k in CI])
+    for k in [("kitref", KIT, "-")] + [("table", X1, k) for k in CI]:
+        assert "extract-pex:sg13g2_buf_4 failed: GDS missing" in got[k].detail, got[k].detail
+
+
+def test_failing_kitref_gate_fails_alone(steps, tmp_path):
+    steps.ret["kitcell.gate:" + KIT] = Verdict("kitref", KIT, False, "-", "sg13_lv_nmos: 4 fingers")
+    got = by_key(signoff(tmp_path))
+    assert [k for k, v in got.items() if not v.ok] == [("kitref", KIT, "-")]
 
 
 def test_missing_step_module_fails_its_gates(steps, tmp_path, monkeypatch):
