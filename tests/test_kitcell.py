@@ -324,6 +324,23 @@ def test_kit_netlist_with_another_width_fails(kit_pex, tmp_path):
                         f"(relative {0.02 / 4.5:.3g} > {_rel():g})"]
 
 
+def test_kit_card_multiplier_counts(kit_pex, tmp_path):
+    """A kit card with m=2 holds m times its ng fingers and m times its w: the
+    output NMOS written as w=1.48u ng=2 m=2 equals the extraction; with m=1 it
+    is half of it."""
+    card = "XN1 X net1 VSS VSS sg13_lv_nmos w=2.96u l=130.00n ng=4"
+    ref = kitcell.reference(KIT)
+    text = ref["spice"].read_text()
+    line = next(ln for ln in text.split(f".subckt {KIT} ", 1)[1].splitlines() if ln.startswith(card))
+    assert line.endswith(" m=1")
+    half = line.replace("w=2.96u", "w=1.48u").replace("ng=4", "ng=2")
+    ref2 = _kit_copy(tmp_path, lambda t: _edit_kit_card(t, line, half[:-len("m=1")] + "m=2"))
+    assert kitcell.check_netlist(kit_pex[extract.NOMINAL_STYLE], ref2, "pex") == []
+    ref1 = _kit_copy(tmp_path, lambda t: _edit_kit_card(t, line, half))
+    assert kitcell.check_netlist(kit_pex[extract.NOMINAL_STYLE], ref1, "pex") == [
+        f"{NMOS} g=internal d/s=VSS,X b=VSS: 4 fingers, the kit netlist 2"]
+
+
 def test_missing_gds_fails(tmp_path):
     ref = dict(kitcell.reference(KIT), gds=tmp_path / "none.gds")
     with pytest.raises(FlowError, match="GDS missing"):
