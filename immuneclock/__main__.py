@@ -10,6 +10,8 @@ Commands (immuneclock library specification, section 8 for the gates):
   drc CELL|imc_array, lefcheck CELL, extract CELL [--mode lvs|pex], lvs CELL,
   hardening CELL, kitxor CELL, simulate CELL CORNER [--source schematic|pex],
   ci-time START           the 'CI ends within 60 minutes' verdict since epoch START
+  cost                    CPU seconds per cell and step, the tests' CPU, and CI's time
+                          projected on 2 cores (section 8)
 
 Bad input (an unknown cell or corner, a missing kit path, a step that cannot run)
 prints one line 'immuneclock: error: ...' and exits 2; nothing under cells/ changes.
@@ -192,6 +194,11 @@ def cmd_ci_time(a) -> int:
     return _verdicts([flow.ci_time(a.start)])
 
 
+def cmd_cost(a) -> int:
+    from . import cost
+    return cost.main([])
+
+
 def cmd_report(a) -> int:
     from . import report
     return report.main()
@@ -244,6 +251,8 @@ def parser() -> Parser:
     sp.set_defaults(fn=cmd_simulate)
     sp = sub.add_parser("report", help="write docs/report.md from the last signoff's verdicts")
     sp.set_defaults(fn=cmd_report)
+    sp = sub.add_parser("cost", help="CPU seconds per cell and step; CI's time projected on 2 cores")
+    sp.set_defaults(fn=cmd_cost)
     sp = sub.add_parser("ci-time", help="the CI time verdict since an epoch time")
     sp.add_argument("start", type=float)
     sp.set_defaults(fn=cmd_ci_time)

@@ -130,6 +130,8 @@ class Outcome:
     error: str = ""
     cause: str = ""        # the task that really failed (itself, or one it waited on)
     reason: str = ""       # that task's own error
+    cpu_s: float = 0.0     # CPU seconds: its tool processes and its own thread's Python
+    wall_s: float = 0.0
 
 
 def one_line(exc: BaseException) -> str:
@@ -158,8 +160,10 @@ def run_tasks(tasks: list[Task], jobs: int, log: Callable[[str], None] | None = 
 
     def call(t: Task, inputs: dict) -> Outcome:
         t0 = time.perf_counter()
+        c0 = time.thread_time()
         try:
-            value = t.fn(inputs)
+            with tools.cpu_scope(t.name):
+                value = t.fn(inputs)
             out = Outcome(True, value)
         except FlowError as exc:
             out = Outcome(False, error=one_line(exc))
@@ -169,9 +173,11 @@ def run_tasks(tasks: list[Task], jobs: int, log: Callable[[str], None] | None = 
             trace.parent.mkdir(parents=True, exist_ok=True)
             trace.write_text(tb)
             out = Outcome(False, error=f"internal error {one_line(exc)} (traceback: {trace})")
+        out.wall_s = time.perf_counter() - t0
+        out.cpu_s = time.thread_time() - c0 + tools.tool_cpu(t.name)
         if log:
-            log(f"flow: {t.name} {'done' if out.ok else 'FAILED'} in {time.perf_counter() - t0:.1f} s"
-                + ("" if out.ok else f": {out.error}"))
+            log(f"flow: {t.name} {'done' if out.ok else 'FAILED'} in {out.wall_s:.1f} s "
+                f"({out.cpu_s:.1f} CPU-s)" + ("" if out.ok else f": {out.error}"))
         return out
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -575,8 +581,15 @@ def signoff(jobs: int | None = None, out_dir: Path = SIGNOFF_DIR, log=_log) -> l
     verdicts += xcheck_verdicts(verdicts, corners)
     dump(verdicts, out_dir / "verdicts.json")
     write_json({"command": "python3 -m immuneclock signoff", "commit": commit,
-                "corners": corners}, out_dir / "run.json")
+                "corners": corners, "jobs": jobs}, out_dir / "run.json")
+    write_json(task_cpu(results), out_dir / "cpu.json")
     return verdicts
+
+
+def task_cpu(results: dict[str, Outcome]) -> dict:
+    """{task name: {"cpu_s", "wall_s", "ok"}} of a run, for the CI cost table."""
+    return {n: {"cpu_s": round(o.cpu_s, 2), "wall_s": round(o.wall_s, 2), "ok": o.ok}
+            for n, o in results.items()}
 
 
 def xcheck_verdicts(verdicts: list[Verdict], corners: list[str]) -> list[Verdict]:
@@ -610,12 +623,18 @@ def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> l
     results = run_tasks(tasks, jobs, log)
     verdicts = sort_verdicts(collect(keys, results))
     dump(verdicts, out_dir / "verdicts.json")
+    write_json(task_cpu(results), out_dir / "cpu.json")
     return verdicts
 
 
-def ci_time(start_epoch: float, now: float | None = None, out_dir: Path = spec.BUILD / "ci") -> Verdict:
-    """Section 8, 'CI ends within 60 minutes': the time from `start_epoch` to now
-    against the spec data's ci_minutes."""
+def ci_time(start_epoch: float, now: float | None = None, out_dir: Path = spec.BUILD / "ci",
+            cost: dict | None = None) -> Verdict:
+    """Section 8, "CI ends within 60 minutes on a machine of 2 cores": the time
+    from `start_epoch` to now on this machine, and this run's estimate on the
+    CI machine's cores (`cost`, the record of `python3 -m immuneclock cost`,
+    build/ci/cost.json: the flow's CPU seconds shared by the cores plus the
+    tests' on one core), each against the spec data's ci_minutes. A missing
+    estimate fails."""
     limit = spec.limits().get("ci_minutes")
     if not isinstance(limit, (int, float)) or limit <= 0:
         raise FlowError("spec data limits.ci_minutes missing or not a positive number")
@@ -623,10 +642,24 @@ def ci_time(start_epoch: float, now: float | None = None, out_dir: Path = spec.B
     minutes = (now - float(start_epoch)) / 60.0
     if minutes < 0:
         raise FlowError(f"start time lies {-minutes:.1f} minutes in the future")
-    ok = minutes <= limit
-    v = Verdict("ci_time", "library", ok, "-",
-                f"{minutes:.1f} min up to the unmet list ({'within' if ok else 'past'} ci_minutes {limit})",
-                {"minutes": round(minutes, 2), "limit": limit})
+    if cost is None:
+        p = out_dir / "cost.json"
+        try:
+            cost = json.loads(p.read_text())
+        except (OSError, ValueError) as e:
+            raise FlowError(f"no CI cost record {p} (run: python3 -m immuneclock cost): {e}") from e
+    est, cores = cost.get("minutes_now") if isinstance(cost, dict) else None, \
+        cost.get("cores") if isinstance(cost, dict) else None
+    if isinstance(est, bool) or not isinstance(est, (int, float)) or not est >= 0 \
+            or not isinstance(cores, int):
+        raise FlowError(f"CI cost record has no estimate: {cost!r}")
+    ok_wall, ok_est = minutes <= limit, est <= limit
+    v = Verdict("ci_time", "library", ok_wall and ok_est, "-",
+                f"{minutes:.1f} min up to the unmet list on {os.cpu_count()} cores "
+                f"({'within' if ok_wall else 'past'} ci_minutes {limit}); estimated {est:.1f} min on "
+                f"{cores} cores ({'within' if ok_est else 'past'})",
+                {"minutes": round(minutes, 2), "estimate_minutes": round(est, 2),
+                 "estimate_cores": cores, "limit": limit})
     out_dir.mkdir(parents=True, exist_ok=True)
     dump([v], out_dir / "verdicts.json")
     return v

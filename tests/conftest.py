@@ -6,11 +6,18 @@
   its reason stays in the suite, is reported as MISSED (and printed by the unmet
   list), and does not fail the run; any failure not listed fails the run; a
   listed case that passes is reported so it can be taken off the list.
+- CPU: with IMC_PYTEST_CPU set to a file path, the CPU seconds of each test
+  file (this process and the tools it ran, set-up and tear-down included) and
+  the session's total are written there as JSON, for the CI cost table
+  (python3 -m immuneclock cost). Nothing is written without it.
 - Fixtures: `repo` (the repository root), `spec_data` (the spec data as read),
   `spec_copy` (a writable copy of the spec data's file in a tmp folder).
 """
 from __future__ import annotations
 
+import json
+import os
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -87,6 +94,42 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         tr.section("known misses that now pass: take them off tests/known_misses.yaml")
         for n in now_passing:
             tr.line(f"PASSES {n}")
+
+
+# ------------------------------------------------------------------ CPU ---
+
+def _cpu_now() -> float:
+    a = resource.getrusage(resource.RUSAGE_SELF)
+    b = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    c0 = _cpu_now()
+    yield
+    per = item.config.__dict__.setdefault("_imc_cpu", {})
+    f = item.nodeid.split("::", 1)[0]
+    per[f] = per.get(f, 0.0) + _cpu_now() - c0
+
+
+def pytest_sessionstart(session):
+    session.config._imc_cpu_start = _cpu_now()
+
+
+@pytest.hookimpl(trylast=True)
+def pytest_unconfigure(config):
+    path = os.environ.get("IMC_PYTEST_CPU")
+    if not path or not hasattr(config, "_imc_cpu_start"):
+        return
+    per = getattr(config, "_imc_cpu", {})
+    data = {"total_cpu_s": round(_cpu_now() - config._imc_cpu_start, 2),
+            "by_file": {k: round(v, 2) for k, v in sorted(per.items())}}
+    try:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps(data, indent=1))
+    except OSError as exc:
+        print(f"conftest: could not write the tests' CPU record {path}: {exc}", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- fixtures ---

@@ -429,14 +429,33 @@ def test_jobs_between_one_and_the_cores():
 
 # ---------------------------------------------------------- the CI time ---
 
+CHEAP = {"minutes_now": 10.0, "cores": 2}
+
+
 @pytest.mark.parametrize("minutes, ok", [(59.99, True), (60.0, True), (60.01, False), (0.0, True)])
 def test_ci_time_around_its_limit(tmp_path, minutes, ok):
     assert spec.limits()["ci_minutes"] == 60
-    v = flow.ci_time(1000.0, now=1000.0 + minutes * 60, out_dir=tmp_path)
+    v = flow.ci_time(1000.0, now=1000.0 + minutes * 60, out_dir=tmp_path, cost=CHEAP)
     assert v.ok is ok and v.gate == "ci_time"
     assert (tmp_path / "verdicts.json").is_file()
 
 
+@pytest.mark.parametrize("estimate, ok", [(59.99, True), (60.0, True), (60.01, False)])
+def test_ci_time_two_core_estimate_around_its_limit(tmp_path, estimate, ok):
+    """The wall time well within the limit, the 2-core estimate at, just inside or
+    just past it: the estimate alone decides."""
+    v = flow.ci_time(1000.0, now=1000.0 + 5 * 60, out_dir=tmp_path,
+                     cost={"minutes_now": estimate, "cores": 2})
+    assert v.ok is ok and "estimated" in v.detail
+
+
+@pytest.mark.parametrize("cost", [{}, {"minutes_now": "ten", "cores": 2}, {"minutes_now": -1, "cores": 2},
+                                  {"minutes_now": 5.0}, None])
+def test_ci_time_without_an_estimate_fails(tmp_path, cost):
+    with pytest.raises(FlowError):
+        flow.ci_time(1000.0, now=1060.0, out_dir=tmp_path, cost=cost)   # None: no file in tmp_path
+
+
 def test_ci_time_from_the_future_fails(tmp_path):
     with pytest.raises(FlowError):
-        flow.ci_time(2000.0, now=1000.0, out_dir=tmp_path)
+        flow.ci_time(2000.0, now=1000.0, out_dir=tmp_path, cost=CHEAP)
