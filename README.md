@@ -19,9 +19,9 @@ Both need the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python that runs
 the kit's `run_drc.py`), and Magic, Netgen, KLayout, ngspice, Icarus Verilog and
 OpenSTA on PATH; both install the Python packages of `requirements.txt` first
 (pip). `.ci/run` also installs the Debian packages and checks the tools, then
-runs `make test`. `make corners` runs
-the simulation gate at all five corners; `JOBS=N` sets the parallel steps
-(default 2).
+runs `make test JOBS=$(nproc)`: the flow's steps share every core of the machine
+(one ngspice thread a run), the tests run on one core. `make corners` runs the
+simulation gate at all five corners; `JOBS=N` sets the parallel steps (default 2).
 
 ## Where a cell's whole story is
 
@@ -66,6 +66,17 @@ the unmet list and do not gate CI. `make` (`build`)
 installs the views into `cells/` only when every step succeeded. Bad input (an
 unknown cell or corner, a missing kit path, a step that cannot run) prints one
 line `immuneclock: error: ...`, exits 2 and changes nothing under `cells/`.
+
+## What CI costs
+
+Every flow step counts its CPU seconds (the tools it ran, with their children,
+and its own Python thread); the test session counts each test file's. `make test`
+then prints `python3 -m immuneclock cost`: CPU seconds per cell and step, per test
+file, this library's time on the CI machine of 2 cores (the flow's CPU shared by
+two cores, the tests' on one), and a projection for a library of 20 cells (the
+specification's section 8: "CI ends within 60 minutes on a machine of 2 cores").
+The `ci_time` verdict judges both the run's own time and that 2-core estimate
+against the limit; the 20-cell projection is an estimate, printed, not judged.
 
 ## The unmet list
 
