@@ -543,7 +543,19 @@ STA_SLEW_PS = 25.0
 STA_LOAD_FF = 5.0
 # OpenSTA holds a leakage figure in single precision (a relative step of 6e-8).
 STA_LEAKAGE_REL = 1e-6
+# OpenSTA holds the area in single precision too (a step of 8e-6 at 100 um^2).
 STA_AREA_ABS = 1e-4
+# OpenSTA's arrival against the table interpolated here (the arrivals are
+# printed to 0.0001 ps).
+STA_ARRIVAL_PS = 0.01
+EDGES_RF = ("rise", "fall")
+
+
+def _sta_bad_lines(out: str) -> list[str]:
+    """The lines of OpenSTA's output that are errors or warnings (and the
+    script's own IMC_ERROR)."""
+    return [ln for ln in out.splitlines()
+            if re.match(r"^\s*(Error|Warning)\b", ln) or ln.startswith("IMC_ERROR")]
 
 
 def _sta_run(script: str, run_dir: Path) -> tuple[int, str, list[str]]:
@@ -553,9 +565,7 @@ def _sta_run(script: str, run_dir: Path) -> tuple[int, str, list[str]]:
     cp = tools.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], run_dir,
                    log=run_dir / "sta.log", check=False)
     out = cp.stdout + cp.stderr
-    bad = [ln for ln in out.splitlines()
-           if re.match(r"^\s*(Error|Warning)\b", ln) or ln.startswith("IMC_ERROR")]
-    return cp.returncode, out, bad
+    return cp.returncode, out, _sta_bad_lines(out)
 
 
 def _tcl(body: str) -> str:
@@ -570,43 +580,32 @@ exit 0
 """
 
 
-def sta_check(path: Path, run_dir: Path, corner: str | None = None, cell: str | None = None) -> Verdict:
-    """Load one cell's Liberty file in OpenSTA (`sta`), link a one-cell design
-    (each signal pin of the cell on a top-level port of its name) and read back
-    what OpenSTA made of it; the verdict reads OpenSTA's own report: no error or
-    warning, the cell found, each pin's direction and the area as the file's,
-    the cell's leakage power from OpenSTA's power report equal to
-    cell_leakage_power (STA_LEAKAGE_REL), and for each arc of the spec data
-    (inp -> outp, inp -> outn) OpenSTA's delay at one input transition and load
-    equal to the table interpolated here (0.01 ps, the report's resolution).
-    `cell`: the cell to check (the file's only cell when not given)."""
-    p = Path(path).resolve()
-    subject = cell or CELL
-    k = corner or "-"
-    try:
-        lib = read(p)
-        if cell is None:
-            if len(lib["cells"]) != 1:
-                raise FlowError(f"{p.name} holds {len(lib['cells'])} cells; name the one to check")
-            cell = next(iter(lib["cells"]))
-        subject = cell
-        if cell not in lib["cells"]:
-            raise FlowError(f"no cell {cell} in {p.name}")
-        ports = spec.cell(cell)["ports"]
-    except FlowError as e:
-        return Verdict("sta_lib", subject, False, k, str(e))
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    sig = [q for q in ports if q.get("use", "signal") == "signal"]
+def _sta_pins(cell: str) -> tuple[list[str], list[str], list[tuple[str, str]]]:
+    """(signal inputs, signal outputs, arcs (from, to)) of a cell in the spec data."""
+    c = spec.cell(cell)
+    sig = [q for q in c["ports"] if q.get("use", "signal") == "signal"]
     ins = [q["name"] for q in sig if q["direction"] == "input"]
     outs = [q["name"] for q in sig if q["direction"] != "input"]
-    arcs = [(a["from"], a["to"]) for a in spec.cell(cell).get("arcs") or []]
+    return ins, outs, [(a["from"], a["to"]) for a in c.get("arcs") or []]
+
+
+def sta_report(path: Path, run_dir: Path, libname: str, cell: str) -> tuple[int, str]:
+    """OpenSTA (`sta`) reads a Liberty file, links a one-cell design (each signal
+    pin of `cell` on a top-level port of its name) and prints what it made of it,
+    one IMC_ line a figure: IMC_CELLS (cells of library `libname`), IMC_AREA,
+    IMC_DIR <pin> <direction>, IMC_LEAKAGE (W, from its power report) and, for
+    each arc of the spec data and each output edge, IMC_ARRIVAL <from> <to>
+    <rise|fall> <ps> at STA_SLEW_PS and STA_LOAD_FF. Returns (exit code, output);
+    FlowError when sta cannot run. The output is judged by sta_judge."""
+    p = Path(path).resolve()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ins, outs, arcs = _sta_pins(cell)
     decl = [f"  input {', '.join(ins)};"] if ins else []
     decl += [f"  output {', '.join(outs)};"] if outs else []
     (run_dir / "top.v").write_text(
-        f"module top ({', '.join(q['name'] for q in sig)});\n" + "\n".join(decl) + "\n"
+        f"module top ({', '.join(ins + outs)});\n" + "\n".join(decl) + "\n"
         f"  {cell} u1 ({', '.join(f'.{q}({q})' for q in ins + outs)});\nendmodule\n")
-    libname = lib["library"]
     body = [f"  read_liberty {p}",
             f'  puts "IMC_CELLS [llength [get_lib_cells {libname}/*]]"',
             f"  read_verilog {run_dir / 'top.v'}",
@@ -622,69 +621,200 @@ def sta_check(path: Path, run_dir: Path, corner: str | None = None, cell: str | 
                  f"  set_input_transition {STA_SLEW_PS} [get_ports {{{' '.join(ins)}}}]",
                  f"  set_load {STA_LOAD_FF} [get_ports {{{' '.join(outs)}}}]"]
         for frm, to in arcs:
-            for rf in ("rise", "fall"):
+            for rf in EDGES_RF:
                 body += [f"  set path [find_timing_paths -from [get_ports {frm}] -{rf}_to [get_ports {to}] -unconstrained]",
                          f'  if {{[llength $path] != 1}} {{ error "no path {frm} -> {to} ({rf})" }}',
                          f'  puts "IMC_ARRIVAL {frm} {to} {rf} [sta::format_time [[lindex $path 0] data_arrival_time] 4]"']
+    rc, out, _ = _sta_run(_tcl("\n".join(body)), run_dir)
+    return rc, out
+
+
+def _sta_number(s: str) -> float | None:
+    """A finite number, or None (garbled)."""
     try:
-        rc, out, bad = _sta_run(_tcl("\n".join(body)), run_dir)
-    except FlowError as e:
-        return Verdict("sta_lib", subject, False, k, str(e))
-    if rc != 0 or bad:
-        return Verdict("sta_lib", subject, False, k, f"OpenSTA exit {rc}: " + " | ".join(bad[:3]))
-    m = re.search(r"^IMC_CELLS (\d+)$", out, re.M)
-    if not m or int(m.group(1)) < 1:
-        return Verdict("sta_lib", subject, False, k, "OpenSTA found no cell in the library")
+        v = float(s)
+    except ValueError:
+        return None
+    return v if v == v and abs(v) != float("inf") else None
+
+
+def sta_area(printed: float, area: float) -> str | None:
+    """OpenSTA's area against the file's (STA_AREA_ABS): None when equal, else why not."""
+    if not abs(printed - area) <= STA_AREA_ABS:
+        return f"area: OpenSTA {printed:.6f}, file {area:.6f} (limit {STA_AREA_ABS:g})"
+    return None
+
+
+def sta_directions(printed: dict[str, str], file: dict[str, str | None], pins: list[str]) -> list[str]:
+    """Each pin's direction in OpenSTA against the file's: the pins that differ."""
     fails = []
-    figs: dict = {}
-    c = lib["cells"][cell]
-    m = re.search(r"^IMC_AREA ([-0-9.eE+]+)$", out, re.M)
-    if not m:
-        fails.append("OpenSTA printed no area")
-    else:
-        figs["area"] = {"sta": float(m.group(1)), "liberty": c["area"]}
-        if abs(float(m.group(1)) - c["area"]) > STA_AREA_ABS:
-            fails.append(f"area: OpenSTA {m.group(1)}, file {c['area']}")
-    dirs = dict(re.findall(r"^IMC_DIR (\S+) (\S+)$", out, re.M))
-    for q in ins + outs:
-        want = c["pins"].get(q, {}).get("direction")
+    for q in pins:
+        want = file.get(q)
         if want is None:
             fails.append(f"pin {q} of the spec data is not in the file")
-        elif dirs.get(q) != want:
-            fails.append(f"pin {q}: OpenSTA direction {dirs.get(q)}, file {want}")
-    m = re.search(r"^IMC_LEAKAGE ([-0-9.eE+]+)$", out, re.M)
-    want_w = c["leakage_power"] * 1e-9
-    if not m:
-        fails.append("OpenSTA printed no leakage power")
-    else:
-        got_w = float(m.group(1))
-        figs["leakage_W"] = {"sta": got_w, "liberty": want_w}
-        if not abs(got_w - want_w) <= STA_LEAKAGE_REL * abs(want_w) or not want_w > 0:
-            fails.append(f"leakage: OpenSTA {got_w:.6g} W, file {want_w:.6g} W")
-    got = {(a, b, rf): float(v) for a, b, rf, v in
-           re.findall(r"^IMC_ARRIVAL (\S+) (\S+) (rise|fall) ([-0-9.eE+]+)$", out, re.M)}
-    worst = 0.0
-    for frm, to in arcs:
-        for rf in ("rise", "fall"):
-            if (frm, to, rf) not in got:
-                fails.append(f"OpenSTA printed no arrival for {to} {rf}")
+        elif printed.get(q) != want:
+            fails.append(f"pin {q}: OpenSTA direction {printed.get(q)}, file {want}")
+    return fails
+
+
+def sta_leakage(printed_w: float, file_nw: float) -> str | None:
+    """OpenSTA's leakage power (W) against the file's cell_leakage_power (nW),
+    relative STA_LEAKAGE_REL; a file figure that is not positive fails."""
+    want_w = file_nw * 1e-9
+    if not want_w > 0 or not abs(printed_w - want_w) <= STA_LEAKAGE_REL * abs(want_w):
+        return f"leakage: OpenSTA {printed_w:.9g} W, file {want_w:.9g} W (relative limit {STA_LEAKAGE_REL:g})"
+    return None
+
+
+def sta_arrivals(printed: dict, table_ps: dict) -> tuple[list[str], tuple[float, object] | None]:
+    """OpenSTA's arrival of each arc edge against the table's, both {(from, to,
+    rise|fall): ps}: (failures, (greatest difference, its key)). Every edge of
+    the table must be printed; the greatest difference must be within
+    STA_ARRIVAL_PS."""
+    fails = []
+    worst = None
+    for key, want in table_ps.items():
+        if key not in printed:
+            fails.append(f"OpenSTA printed no arrival for {key[0]} -> {key[1]} {key[2]}")
+            continue
+        d = abs(printed[key] - want)
+        if worst is None or d > worst[0]:
+            worst = (d, key)
+    if worst is not None and not worst[0] <= STA_ARRIVAL_PS:
+        d, key = worst
+        fails.append(f"arrival vs table: greatest difference {d:.4f} ps at {key[0]} -> {key[1]} "
+                     f"{key[2]} (limit {STA_ARRIVAL_PS})")
+    return fails, worst
+
+
+_STA_LINE = re.compile(r"^IMC_(CELLS|AREA|DIR|LEAKAGE|ARRIVAL)\b(.*)$")
+
+
+def sta_judge(out: str, lib: dict, cell: str, rc: int = 0, corner: str = "-", name: str = "") -> Verdict:
+    """The verdict on OpenSTA's output `out` (sta_report) against `lib` (read() of
+    the Liberty file): exit code 0, no error or warning, every IMC_ line read and
+    each figure printed once; the cell found; area (sta_area), each pin's
+    direction (sta_directions), the leakage power (sta_leakage) and each arc
+    edge's arrival against the table interpolated here (sta_arrivals) as the
+    file's. Garbled, missing or repeated lines fail."""
+    k = corner
+    subject = cell
+    where = f"OpenSTA read {name or lib.get('library', '?')}"
+    if not isinstance(out, str) or not out.strip():
+        return Verdict("sta_lib", subject, False, k, f"{where}: no OpenSTA output")
+    bad = _sta_bad_lines(out)
+    if rc != 0 or bad:
+        return Verdict("sta_lib", subject, False, k, f"OpenSTA exit {rc}: " + " | ".join(bad[:3]))
+    try:
+        c = lib["cells"][cell]
+    except (KeyError, TypeError):
+        return Verdict("sta_lib", subject, False, k, f"{where}: no cell {cell} in the file")
+    ins, outs, arcs = _sta_pins(cell)
+    pins = ins + outs
+    lines: dict[str, list[str]] = {}
+    fails = []
+    for ln in out.splitlines():
+        if ln.startswith("IMC_"):
+            m = _STA_LINE.match(ln.rstrip())
+            if not m:
+                fails.append(f"unparsed OpenSTA line {ln[:60]!r}")
                 continue
+            lines.setdefault(m.group(1), []).append(m.group(2).strip())
+
+    def once(tag: str, what: str) -> float | None:
+        vals = lines.get(tag, [])
+        if len(vals) != 1:
+            fails.append(f"OpenSTA printed {len(vals)} {what} lines (1 expected)")
+            return None
+        v = _sta_number(vals[0])
+        if v is None:
+            fails.append(f"OpenSTA's {what} is not a number: {vals[0]!r}")
+        return v
+
+    n = once("CELLS", "cell count")
+    if n is not None and not (n >= 1 and n == int(n)):
+        fails.append(f"OpenSTA found {n:g} cells in the library")
+    figs: dict = {}
+    area = once("AREA", "area")
+    if area is not None:
+        figs["area"] = {"sta": area, "liberty": c["area"]}
+        why = sta_area(area, c["area"])
+        if why:
+            fails.append(why)
+    dirs: dict[str, str] = {}
+    for v in lines.get("DIR", []):
+        parts = v.split()
+        if len(parts) != 2 or parts[0] not in pins or parts[0] in dirs:
+            fails.append(f"unparsed or repeated OpenSTA direction line {v!r}")
+            continue
+        dirs[parts[0]] = parts[1]
+    fails += sta_directions(dirs, {q: c["pins"].get(q, {}).get("direction") for q in pins}, pins)
+    leak = once("LEAKAGE", "leakage power")
+    if leak is not None:
+        figs["leakage_W"] = {"sta": leak, "liberty": c["leakage_power"] * 1e-9}
+        why = sta_leakage(leak, c["leakage_power"])
+        if why:
+            fails.append(why)
+    got: dict = {}
+    for v in lines.get("ARRIVAL", []):
+        parts = v.split()
+        key = tuple(parts[:3])
+        x = _sta_number(parts[3]) if len(parts) == 4 else None
+        if x is None or key[2] not in EDGES_RF or key[:2] not in arcs or key in got:
+            fails.append(f"unparsed or repeated OpenSTA arrival line {v!r}")
+            continue
+        got[key] = x
+    want: dict = {}
+    for frm, to in arcs:
+        for rf in EDGES_RF:
             try:
-                want = interp(table(lib, to, f"cell_{rf}", cell), STA_SLEW_PS, STA_LOAD_FF)
+                a = arc(lib, to, cell, frm)
+                if f"cell_{rf}" not in a:
+                    raise FlowError(f"no cell_{rf} table on {to} of {cell}")
+                want[(frm, to, rf)] = interp(a[f"cell_{rf}"], STA_SLEW_PS, STA_LOAD_FF)
             except FlowError as e:
                 fails.append(str(e))
-                continue
-            figs[f"{to}_{rf}"] = {"sta": got[(frm, to, rf)], "table": round(want, 4)}
-            worst = max(worst, abs(got[(frm, to, rf)] - want))
-    if worst > 0.01:
-        fails.append(f"arrival vs table: greatest difference {worst:.4f} ps (limit 0.01)")
+    for key in want:
+        if key in got:
+            figs[f"{key[1]}_{key[2]}"] = {"sta": got[key], "table": round(want[key], 4)}
+    afails, worst = sta_arrivals(got, want)
+    fails += afails
     if fails:
-        return Verdict("sta_lib", subject, False, k, f"OpenSTA read {p.name}: " + "; ".join(fails[:3]), figs)
+        return Verdict("sta_lib", subject, False, k, f"{where}: " + "; ".join(fails[:3]), figs)
     timing = (f"arrival vs table at {STA_SLEW_PS:g} ps, {STA_LOAD_FF:g} fF: greatest difference "
-              f"{worst:.4f} ps (limit 0.01)" if arcs else "no timing arcs (no logic)")
+              f"{worst[0]:.4f} ps at {worst[1][0]} -> {worst[1][1]} {worst[1][2]} (limit {STA_ARRIVAL_PS})"
+              if worst else "no timing arcs (no logic)")
     return Verdict("sta_lib", subject, True, k,
-                   f"OpenSTA read {p.name}: area, {len(ins + outs)} pin directions, leakage "
+                   f"{where}: area, {len(pins)} pin directions, leakage "
                    f"{figs['leakage_W']['sta']:.6g} W as the file's; {timing}", figs)
+
+
+def sta_check(path: Path, run_dir: Path, corner: str | None = None, cell: str | None = None) -> Verdict:
+    """Load one cell's Liberty file in OpenSTA (sta_report) and judge what
+    OpenSTA made of it against the file (sta_judge): no error or warning, the
+    cell found, each pin's direction and the area as the file's, the cell's
+    leakage power from OpenSTA's power report equal to cell_leakage_power
+    (STA_LEAKAGE_REL), and for each arc of the spec data (inp -> outp, inp ->
+    outn) OpenSTA's delay at one input transition and load equal to the table
+    interpolated here (STA_ARRIVAL_PS). `cell`: the cell to check (the file's
+    only cell when not given)."""
+    p = Path(path).resolve()
+    subject = cell or CELL
+    k = corner or "-"
+    try:
+        lib = read(p)
+        if cell is None:
+            if len(lib["cells"]) != 1:
+                raise FlowError(f"{p.name} holds {len(lib['cells'])} cells; name the one to check")
+            cell = next(iter(lib["cells"]))
+        subject = cell
+        if cell not in lib["cells"]:
+            raise FlowError(f"no cell {cell} in {p.name}")
+        spec.cell(cell)
+        rc, out = sta_report(p, run_dir, lib["library"], cell)
+    except FlowError as e:
+        return Verdict("sta_lib", subject, False, k, str(e))
+    return sta_judge(out, lib, cell, rc, k, p.name)
 
 
 def sta_read_all(paths: list[Path], run_dir: Path) -> Verdict:
