@@ -8,8 +8,8 @@
 - netgen_self_report: a genuine netgen report and JSON of imc_sclbuf_x1's
   schematic against itself, the base the parser tests damage.
 - Damaged copies, each written under a tmp folder: GDS copies made with KLayout
-  (two labels swapped, the substrate ties removed, the contacts of one gate node
-  removed) and schematic copies (a device's W or L scaled, two ports swapped in
+  (two labels swapped, the substrate ties removed, the contacts of one gate-poly
+  node removed) and schematic copies (a device's W or L scaled, two ports swapped in
   the .subckt line).
 """
 from __future__ import annotations
@@ -204,23 +204,26 @@ def gds_remove_ptap(gds: Path, cell: str, out: Path) -> tuple[Path, int]:
 
 
 def gds_remove_gate_contacts(gds: Path, cell: str, out: Path) -> tuple[Path, int]:
-    """Copy of the GDS with the contacts of one gate-poly node removed: the merged
-    GatPoly piece with the fewest contacts (off Activ), preferring one with a
-    single contact. Returns (path, contacts removed)."""
+    """Copy of the GDS with the contacts of one gate-poly node (one merged GatPoly
+    piece) removed: the piece with the fewest contacts, one if any piece has a
+    single contact. Returns (path, the number of contacts that node had before
+    the removal: every Cont shape touching the piece)."""
     ly, top = _flat_copy(gds, cell)
-    li = _layers(ly, ["Activ.drawing", "GatPoly.drawing", "Cont.drawing"])
-    activ = db.Region(top.shapes(li["Activ.drawing"])).merged()
+    li = _layers(ly, ["GatPoly.drawing", "Cont.drawing"])
     pieces = list(db.Region(top.shapes(li["GatPoly.drawing"])).merged().each())
-    conts = [s for s in top.shapes(li["Cont.drawing"]).each()
-             if db.Region(s.polygon).interacting(activ).is_empty()]
+    conts = list(top.shapes(li["Cont.drawing"]).each())
     best = None
     for p in pieces:
         pr = db.Region(p)
         on = [s for s in conts if not db.Region(s.polygon).interacting(pr).is_empty()]
-        if on and (best is None or len(on) < len(best)):
-            best = on
+        if on and (best is None or len(on) < len(best[1])):
+            best = (pr, on)
     assert best, "no gate contact found in the layout"
-    for s in best:
+    piece, on = best
+    for s in on:
         top.shapes(li["Cont.drawing"]).erase(s)
+    left = [s for s in top.shapes(li["Cont.drawing"]).each()
+            if not db.Region(s.polygon).interacting(piece).is_empty()]
+    assert not left, f"{len(left)} contacts left on the node"
     ly.write(str(out))
-    return out, len(best)
+    return out, len(on)

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import json
 import re
+from pathlib import Path
 
 import pytest
 
@@ -22,6 +23,34 @@ from immuneclock import lvs, netlist, spec
 
 X1 = "imc_sclbuf_x1"
 TOL = spec.limits()["lvs_tolerance"]
+
+
+def netgen_output(v) -> tuple[str, dict]:
+    """netgen's report text and the JSON comparison of the cell itself, read
+    from the files the verdict names."""
+    rep = Path(v.figures["report"])
+    data = json.loads(rep.with_suffix(".json").read_text())
+    top = [d for d in data if d.get("name") == [v.subject, v.subject]]
+    assert len(top) == 1, data
+    return rep.read_text(), top[0]
+
+
+def bad_nets(top: dict) -> list[tuple[dict, dict]]:
+    """netgen's JSON badnets as (layout side, schematic side) pairs of
+    {net: {(device class, terminal): count}}."""
+    out = []
+    for frag in top.get("badnets") or []:
+        sides = []
+        for side in frag:
+            sides.append({net: {(c, str(pin)): int(n) for c, pin, n in conns} for net, conns in side})
+        out.append((sides[0], sides[1]))
+    return out
+
+
+def gate_nets(path: Path, cell: str) -> dict[str, str]:
+    """{device name: gate net} of the MOS cards of an extracted netlist."""
+    return {e.name: e.nodes[1] for e in netlist.subckt(path, cell).elements
+            if e.kind == "X" and e.ref.startswith("sg13_lv_")}
 
 
 # ------------------------------------------------------------ real cells ---
@@ -83,8 +112,24 @@ def test_pair_size_at_tolerance(lvs_real, tmp_path, param, up, m, passes):
     sch.write_text(text)
     v = lvs.run(X1, run.netlist, sch, tmp_path / "lvs")
     assert v.ok == passes, v.detail
-    if not passes:
-        assert "property errors" in v.detail
+    rep, top = netgen_output(v)
+    if passes:
+        assert not top.get("properties") and "Property errors were found." not in rep
+        return
+    # the reason: netgen's property error on M1's W (or L) alone, the layout's
+    # value against the copy's, just past the cut-off
+    assert "property errors" in v.detail, v.detail
+    assert top["properties"] and len(top["properties"]) == 1, top["properties"]
+    (lay_dev, lay_props), (sch_dev, sch_props) = top["properties"][0]
+    assert sch_dev == f"{spec.cell(X1)['devices'][dev]['model']}:{dev}", sch_dev
+    assert [k for k, _ in lay_props] == [param] == [k for k, _ in sch_props], top["properties"]
+    lay_v, sch_v = float(lay_props[0][1]) * 1e6, float(sch_props[0][1]) * 1e6
+    assert lay_v == pytest.approx(base, rel=1e-6) and sch_v == pytest.approx(written, rel=1e-5)
+    assert TOL < measure(lay_v, sch_v) < TOL * 1.02
+    m = re.search(rf"vs\. \S+:{dev}:\s*\n\s*{param} circuit1: \S+\s+circuit2: \S+\s+"
+                  rf"\(delta=([0-9.]+)%, cutoff=([0-9.]+)%\)", rep)
+    assert m, rep[-1500:]
+    assert float(m.group(2)) == pytest.approx(TOL * 100) and float(m.group(1)) > TOL * 100
 
 
 # ------------------------------------------------ ports swapped in .subckt ---
@@ -124,6 +169,18 @@ def test_inp_inn_swapped_in_layout_fails(lvs_real, tmp_path):
     gds = gds_swap_labels(run.gds, X1, "inp", "inn", tmp_path / f"{X1}.gds")
     v, _ = run_lvs(X1, gds, run.schematic, tmp_path)
     assert not v.ok, v.detail
+    # the reason: netgen finds the nets locally equal but not globally (the
+    # connections of inp and inn swapped); both nets are among its bad nets;
+    # devices, pins and properties agree
+    assert "netgen final result: Netlists do not match." in v.detail, v.detail
+    rep, top = netgen_output(v)
+    assert "Probably connections are swapped." in rep
+    for lay, sch in bad_nets(top):
+        assert "(no matching net)" not in lay and "(no matching net)" not in sch
+    named = {n for lay, sch in bad_nets(top) for n in list(lay) + list(sch)}
+    assert {"inp", "inn"} <= named, named
+    assert sorted(top["pins"][0]) == sorted(top["pins"][1]) and not top.get("properties")
+    assert not top.get("badelements")
 
 
 @pytest.mark.parametrize("cell", LVS_CELLS)
@@ -132,19 +189,46 @@ def test_ptap_removed_fails(lvs_real, tmp_path, cell):
     run = lvs_real(cell)
     gds, n = gds_remove_ptap(run.gds, cell, tmp_path / f"{cell}.gds")
     assert n == 1, f"{n} separate ptap ties removed; the case is the only tie"
-    v, _ = run_lvs(cell, gds, run.schematic, tmp_path)
+    v, net = run_lvs(cell, gds, run.schematic, tmp_path)
     assert not v.ok, v.detail
+    # the reason: the NMOS bulks (terminal 4) leave VSS for a net of their own,
+    # which netgen cannot match (the layout has one net more)
+    bulks = {e.nodes[3] for e in netlist.subckt(net, cell).elements
+             if e.kind == "X" and e.ref == "sg13_lv_nmos"}
+    assert len(bulks) == 1 and bulks != {"VSS"}, bulks
+    sub = bulks.pop()
+    rep, top = netgen_output(v)
+    assert "netgen final result:" in v.detail, v.detail
+    hits = [(lay, sch) for lay, sch in bad_nets(top) if sub in lay]
+    assert len(hits) == 1, bad_nets(top)
+    lay, sch = hits[0]
+    assert any(k == ("sg13_lv_nmos", "4") for k in lay[sub]) and "(no matching net)" in sch
+    assert ("sg13_lv_nmos", "4") in sch.get("VSS", {}), sch
+    assert top["nets"][0] == top["nets"][1] + 1, top["nets"]
 
 
 @pytest.mark.parametrize("cell", LVS_CELLS)
 def test_gate_contact_removed_fails(lvs_real, tmp_path, cell):
-    """The contacts of one gate node removed (the layout's gate nodes with a
-    single contact are preferred: then it is the node's only contact)."""
+    """The only contact of a gate-poly node removed: the node had exactly one
+    contact in the layout copy. The gates on it leave their net for a node of
+    their own, which netgen names as unmatched."""
     run = lvs_real(cell)
     gds, n = gds_remove_gate_contacts(run.gds, cell, tmp_path / f"{cell}.gds")
-    assert n >= 1
-    v, _ = run_lvs(cell, gds, run.schematic, tmp_path)
+    assert n == 1, f"the node had {n} contacts; the case is its only contact"
+    v, net = run_lvs(cell, gds, run.schematic, tmp_path)
     assert not v.ok, v.detail
+    before, after = gate_nets(run.netlist, cell), gate_nets(net, cell)
+    assert set(before) == set(after)
+    moved = {(before[d], after[d]) for d in before if before[d] != after[d]}
+    assert len(moved) == 1, moved
+    (old, node), = moved
+    assert node not in set(before.values()), node
+    assert "netgen final result:" in v.detail, v.detail
+    rep, top = netgen_output(v)
+    # netgen names the cut node: a net with no match, or the pin it left
+    unmatched = [ln for ln in rep.splitlines()
+                 if node in ln and ("(no matching net)" in ln or f"(no pin, node is {node})" in ln)]
+    assert unmatched, rep[-2000:]
 
 
 # ---------------------------------------------------- missing and unknown ---
