@@ -44,7 +44,14 @@ T_TAIL_PS = 400.0
 EDGES = len(SPACINGS_PS) + 1
 HYST = 0.25            # a crossing counts once the difference passes 25 % of the swing
 TRAN_STEP = "0.1p"
-TRAN_MAX = "0.5p"
+# The largest internal time step; ngspice's steps are bound by it over the whole
+# run, so the run's cost goes with 1/TRAN_MAX. Measured on the extracted (pex)
+# chain at both CI corners against 0.5 ps: 5 ps moved every judged stage delay by
+# at most 2.6 % of its tolerance (0.053 ps) and took 3.3 CPU-s a corner instead
+# of 26 (2 ps: 1.4 %; 10 ps: 6.7 %). tests/test_vcompare_step.py holds each
+# delay at this step within a tenth of its tolerance of the 0.5 ps run.
+TRAN_MAX = "5p"
+TRAN_MAX_REF = "0.5p"
 
 
 def stimulus(spacings=SPACINGS_PS, first: float = T_FIRST_PS) -> list[tuple[float, int]]:
