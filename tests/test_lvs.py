@@ -167,11 +167,15 @@ def test_port_order_compares_each_side(lvs_real, tmp_path):
 def test_inp_inn_swapped_in_layout_fails(lvs_real, tmp_path):
     run = lvs_real(X1)
     gds = gds_swap_labels(run.gds, X1, "inp", "inn", tmp_path / f"{X1}.gds")
-    v, _ = run_lvs(X1, gds, run.schematic, tmp_path)
+    v, net = run_lvs(X1, gds, run.schematic, tmp_path)
     assert not v.ok, v.detail
+    # the fault as extracted: the gates that were on inp are on inn and back
+    before, after = gate_nets(run.netlist, X1), gate_nets(net, X1)
+    assert set(before) == set(after)
+    assert {(before[d], after[d]) for d in before if before[d] != after[d]} == {("inp", "inn"), ("inn", "inp")}
     # the reason: netgen finds the nets locally equal but not globally (the
-    # connections of inp and inn swapped); both nets are among its bad nets;
-    # devices, pins and properties agree
+    # connections swapped); both nets are among its bad nets; devices, pins and
+    # properties agree
     assert "netgen final result: Netlists do not match." in v.detail, v.detail
     rep, top = netgen_output(v)
     assert "Probably connections are swapped." in rep
