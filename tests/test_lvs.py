@@ -5,7 +5,9 @@ Must-fail cases (immuneclock library specification, section 9), each a damaged
 copy written under a tmp folder: a pair device's W and L just past the set-up's
 tolerance on each side (and just inside it, which passes); two ports swapped in
 the schematic's .subckt line; inp and inn swapped in the buffer's layout; the
-substrate ties removed; the contacts of a gate node removed; netgen reports
+only substrate tie removed; the only contact of a gate-poly node removed (each
+with netgen's reason asserted: the property error on M1, the nets that
+mismatch, the unmatched net or pin, the port lists that differ); netgen reports
 without a verdict, truncated or empty; an empty JSON; a missing netlist; an
 unknown cell."""
 from __future__ import annotations
