@@ -25,9 +25,12 @@ Figures:
   ring_width    least width (KLayout width check) of a tie ring, i.e. a ptap
                 or ntap Activ polygon with a hole that encloses a transistor;
   tie_distance  greatest distance from any point of a transistor's Activ to
-                the nearest edge of its tie ring (ptap for NMOS, ntap for
-                PMOS) enclosing it, found by branch and bound to 0.5 nm and
-                reported to 1 nm.
+                the nearest contacted tie of the tie ring enclosing it (ptap
+                for NMOS, ntap for PMOS): the ring's Activ where it holds a
+                contact (Cont), so a ring without contacts ties nothing and
+                an uncontacted stretch of ring does not count. Found by
+                branch and bound to 0.5 nm and reported to 1 nm; a ring that
+                holds no contact fails.
 
 measure() reads the GDS; judge() is pure (numbers in, Verdict out); check()
 is both. A figure that cannot be measured fails, never reads as zero."""
@@ -174,7 +177,7 @@ def farthest_point(poly_region: db.Region, target: db.Region, tol: float = 0.5) 
     outside target."""
     segs = np.array([[a[0], a[1], b[0], b[1]] for a, b in _edges(target)], dtype=float)
     if len(segs) == 0:
-        raise FlowError("tie distance: the ring has no edges")
+        raise FlowError("tie distance: the contacted tie has no edges")
     ax, ay = segs[:, 0], segs[:, 1]
     dx, dy = segs[:, 2] - ax, segs[:, 3] - ay
     ll = dx * dx + dy * dy
@@ -274,6 +277,7 @@ def measure(cell: str, gds: Path, complementary: list[str] | None = None,
         return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
 
     activ, gatpoly, psd, nwell = flat("activ"), flat("gatpoly"), flat("psd"), flat("nwell")
+    cont = flat("cont")
     nactiv = activ - psd
     pactiv = activ & psd
     tgate = gatpoly & activ
@@ -352,7 +356,10 @@ def measure(cell: str, gds: Path, complementary: list[str] | None = None,
         for ring in enclosing:
             if ring not in rings[tie]:
                 rings[tie].append(ring)
-        d, where = farthest_point(dev, db.Region(enclosing), BNB_TOL_UM / dbu)
+        contacted = cont & db.Region(enclosing)            # the ring's Activ under a Cont
+        if contacted.is_empty():
+            raise FlowError(f"{kind} Activ at {poly.bbox()}: its {tie} ring holds no contact (Cont) in {cell}")
+        d, where = farthest_point(dev, contacted, BNB_TOL_UM / dbu)
         tie_items.append((round(d * dbu, 3), f"{kind} Activ {poly.bbox().to_dtype(dbu)} um: {where}"))
     tie_distance, tie_where = greatest(tie_items)
 
@@ -376,6 +383,7 @@ def measure(cell: str, gds: Path, complementary: list[str] | None = None,
         "ring_width_ptap": per_kind.get("ptap"),
         "ring_width_ntap": per_kind.get("ntap"),
         "rings": {k: len(v) for k, v in rings.items()},
+        "tie_contacts": {k: (cont & db.Region(v)).count() for k, v in rings.items()},
         "tie_distance": tie_distance,
         "tie_distance_where": tie_where,
         "devices": len(devices),

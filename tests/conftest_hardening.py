@@ -2,9 +2,10 @@
 
 The generators draw small cells with KLayout (layer numbers from the kit's
 KLayout layer table): NMOS and PMOS transistors with labelled drains, ptap and
-ntap rings. Everything is written under pytest's tmp_path, never committed."""
+ntap rings with their contacts (Cont). Everything is written under pytest's tmp_path, never committed."""
 from __future__ import annotations
 
+import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -79,13 +80,24 @@ class Drawing:
                 self.text("m2text", lab, cx, cy)
         return {"drain": drn, "activ": (x, y, x1, y + w)}
 
-    def ring(self, hole: tuple, width: float, ntap: bool = False) -> tuple:
+    def ring(self, hole: tuple, width: float, ntap: bool = False, contacts="bars") -> tuple:
         """A tie ring of Activ around `hole` (x0, y0, x1, y1); a ptap ring gets
-        pSD, an ntap ring sits in NWell. Returns the outer box."""
+        pSD, an ntap ring sits in NWell. Returns the outer box.
+        contacts: "bars" puts one Cont over each whole bar, so every point of
+        the ring is contacted tie and the tie distance is to the ring's inner
+        edge (farthest_in_hole); "none" draws no Cont; a list of boxes (um)
+        draws those Cont boxes."""
         x0, y0, x1, y1 = hole
         ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
-        for b in ((ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)):
+        bars = ((ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1))
+        for b in bars:
             self.box("activ", *b)
+        if contacts == "bars":
+            contacts = bars
+        elif contacts == "none":
+            contacts = ()
+        for b in contacts:
+            self.box("cont", *b)
         if ntap:
             m = NWELL_MARGIN
             self.box("nwell", ox0 - m, oy0 - m, ox1 + m, oy1 + m)
@@ -115,11 +127,12 @@ CLEAR = 0.50   # ring hole beyond the devices' Activ
 
 def draw_scl(path: Path, cell: str = "imc_sclbuf_x1", *, nmos_gap: float = 1.5,
              pmos_gap: float = 2.0, ptap_w: float = 0.40, ntap_w: float = 0.40,
-             outn_label: bool = True, outp_label: bool = True, boundary: bool = True) -> dict:
+             outn_label: bool = True, outp_label: bool = True, boundary: bool = True,
+             contacts="bars") -> dict:
     """An SCL-like pair: NMOS M1 (drain outn) and M2 (drain outp) with facing
     drains nmos_gap apart in a ptap ring; PMOS M3 (outn) and M4 (outp) with
-    facing drains pmos_gap apart in an ntap ring inside NWell. Returns the
-    expected figures (um)."""
+    facing drains pmos_gap apart in an ntap ring inside NWell; `contacts` as
+    Drawing.ring. Returns the expected figures (um)."""
     d = Drawing(cell)
     dev_len = 2 * SD_LEN + GATE_L
     # NMOS pair, W 2.0
@@ -127,13 +140,13 @@ def draw_scl(path: Path, cell: str = "imc_sclbuf_x1", *, nmos_gap: float = 1.5,
     m1 = d.mos(x0, y0, wn, True, "outn" if outn_label else None)
     m2 = d.mos(x0 + dev_len + nmos_gap, y0, wn, False, "outp" if outp_label else None)
     nhole = (x0 - CLEAR, y0 - CLEAR, x0 + 2 * dev_len + nmos_gap + CLEAR, y0 + wn + CLEAR)
-    d.ring(nhole, ptap_w)
+    d.ring(nhole, ptap_w, contacts=contacts)
     # PMOS pair, W 0.75, in NWell above
     py0, wp = y0 + wn + 2 * CLEAR + 2 * max(ptap_w, ntap_w) + 2.0, 0.75
     m3 = d.mos(x0, py0, wp, True, "outn" if outn_label else None, pmos=True)
     m4 = d.mos(x0 + dev_len + pmos_gap, py0, wp, False, "outp" if outp_label else None, pmos=True)
     phole = (x0 - CLEAR, py0 - CLEAR, x0 + 2 * dev_len + pmos_gap + CLEAR, py0 + wp + CLEAR)
-    outer = d.ring(phole, ntap_w, ntap=True)
+    outer = d.ring(phole, ntap_w, ntap=True, contacts=contacts)
     if boundary:
         d.box("boundary", 0, 0, outer[2] + 2.0, outer[3] + 2.0)
     d.write(path)
@@ -159,6 +172,72 @@ def draw_two_rings(path: Path, cell: str, widths: tuple[float, float],
         x = outer[2] + 2.0 + c
     d.write(path)
     return {"ring_width": min(widths), "tie_distance": max(ties), "gds": path}
+
+
+CONT_PITCH = 0.36      # contact squares CONT wide, this far apart centre to centre
+
+
+def contact_column(x0: float, y0: float, y1: float) -> list[tuple]:
+    """Cont squares with left edge x0, CONT_PITCH apart, as many as fit in
+    [y0, y1], centred there (coordinates snapped to 1 nm)."""
+    n = int((y1 - y0 - CONT) / CONT_PITCH + 1e-9) + 1
+    first = round((y0 + y1) / 2 - ((n - 1) * CONT_PITCH + CONT) / 2, 3)
+    return [(round(x0, 3), round(first + i * CONT_PITCH, 3), round(x0 + CONT, 3),
+             round(first + i * CONT_PITCH + CONT, 3)) for i in range(n)]
+
+
+def gap_y(ay0: float, ay1: float, column: list[tuple]) -> float:
+    """Greatest over y in [ay0, ay1] of the y distance to the nearest contact of
+    the column: at an end of the range or in the middle of a gap."""
+    ys = sorted((c[1], c[3]) for c in column)
+    cand = [ay0, ay1] + [(a[1] + b[0]) / 2 for a, b in zip(ys, ys[1:])]
+    return max(min(max(0.0, c0 - y, y - c1) for c0, c1 in ys) for y in cand if ay0 <= y <= ay1)
+
+
+def farthest_from_column(activ: tuple, column: list[tuple]) -> float:
+    """Exact greatest distance from a point of the Activ box to the nearest of a
+    column of equal-x contact boxes that all lie to its right: the farthest
+    point is on the Activ's left edge, at the y farthest from every contact."""
+    ax0, ay0, ax1, ay1 = activ
+    cx0 = column[0][0]
+    assert all(c[0] == cx0 for c in column) and cx0 >= ax1
+    return math.hypot(cx0 - ax0, gap_y(ay0, ay1, column))
+
+
+def draw_contacted_rings(path: Path, cell: str, fars: tuple[float, ...], near: bool = True,
+                         ring_w: float = 0.40) -> dict:
+    """NMOS transistors side by side (Activ 1.13 x 2.0 um), each in its own
+    ptap ring with contacts in two columns only: one in the ring's left bar
+    (the near side, 0.62 um from the Activ) when `near`, one in the right bar
+    placed so that, without the near column, the greatest distance from the
+    Activ to a contact is fars[i] (to 1 nm). Returns the expected far-only tie
+    distances (from farthest_from_column), the x range of each near column and
+    the GDS path."""
+    d = Drawing(cell)
+    x, y, w = 2.0, 2.0, 2.0
+    far_d, near_x = [], []
+    for i, target in enumerate(fars):
+        m = d.mos(x, y, w, True, None)
+        ax0, ay0, ax1, ay1 = m["activ"]
+        hy0, hy1 = ay0 - CLEAR, ay1 + CLEAR
+        inset = (ring_w - CONT) / 2                      # contacts centred in the bar
+        # the far column's y places give the y part of the distance; its x follows
+        dy = gap_y(ay0, ay1, contact_column(0.0, hy0, hy1))
+        cx0 = round(ax0 + math.sqrt(target * target - dy * dy), 3)
+        far = contact_column(cx0, hy0, hy1)
+        hole = (ax0 - CLEAR, hy0, round(cx0 - inset, 3), hy1)
+        assert hole[2] > ax1 + 0.3, "the far column is too close for this Activ"
+        cols = far
+        if near:
+            nx0 = round(hole[0] - ring_w + inset, 3)
+            cols = contact_column(nx0, hy0, hy1) + far
+            near_x.append((nx0, nx0 + CONT))
+        outer = d.ring(hole, ring_w, contacts=cols)
+        far_d.append(farthest_from_column(m["activ"], far))
+        x = outer[2] + 2.0 + CLEAR
+    d.box("boundary", 0, 0, x, y + w + CLEAR + ring_w + 2.0)
+    d.write(path)
+    return {"far_distances": far_d, "tie_distance_far": max(far_d), "near_x": near_x, "gds": path}
 
 
 def copy_kit_cell(path: Path, kit_cell: str, new_name: str, trans: db.Trans | None = None,

@@ -10,7 +10,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest_hardening import Drawing, draw_scl, draw_two_rings, farthest_in_hole
+from conftest_hardening import (Drawing, draw_contacted_rings, draw_scl, draw_two_rings,
+                                farthest_in_hole)
 import patching
 from immuneclock import hardening, kitlayers, spec
 
@@ -131,6 +132,106 @@ def test_tie_distance_past_rule_fails(tmp_path):
     assert f["tie_distance"] == pytest.approx(exp["tie_distance"], abs=NM)
     v = hardening.judge(CELL, f, RULES, [])
     assert not v.ok and "tie distance" in v.detail
+
+
+# ------------------------------------------- tie distance to the contacts ---
+
+def without_contacts(src: Path, dst: Path, cell: str, where: db.Region) -> int:
+    """A copy of the GDS (cell flattened) with every Cont shape that lies inside
+    `where` (dbu) deleted, edited with the klayout module; returns how many."""
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell(cell)
+    top.flatten(True)
+    shapes = top.shapes(ly.layer(*kitlayers.layer("Cont.drawing")))
+    polys = [s.polygon for s in shapes.each() if s.polygon is not None]
+    keep = [q for q in polys if db.Region(q).inside(where).is_empty()]
+    shapes.clear()
+    for q in keep:
+        shapes.insert(q)
+    ly.write(str(dst))
+    return len(polys) - len(keep)
+
+
+def tie_activ(gds: Path, cell: str, kind: str) -> db.Region:
+    """The cell's tie Activ of one kind, read here from the layers: Activ that
+    no GatPoly crosses, with pSD outside NWell (ptap) or without pSD inside
+    NWell (ntap)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+
+    def layer(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*kitlayers.layer(name)))).merged()
+    activ, poly = layer("Activ.drawing"), layer("GatPoly.drawing")
+    psd, nwell = layer("pSD.drawing"), layer("NWell.drawing")
+    ties = activ.not_interacting(poly)
+    return ((ties & psd) - nwell) if kind == "ptap" else ((ties - psd) & nwell)
+
+
+@pytest.mark.parametrize("cell", spec.built_cells())
+@pytest.mark.parametrize("kinds", [("ptap", "ntap"), ("ptap",), ("ntap",)], ids=["both", "ptap", "ntap"])
+def test_real_cell_tie_contacts_removed_fails(layout_gds, tmp_path, cell, kinds):
+    """A copy of the real cell with every contact of its ptap ring, of its ntap
+    ring, or of both removed (the rings' Activ left as drawn): the ring ties
+    nothing and the check fails, naming the ring kind that lost its contacts."""
+    src = layout_gds(cell)
+    where = db.Region()
+    for k in kinds:
+        where += tie_activ(src, cell, k)
+    gds = tmp_path / f"{cell}.gds"
+    n = without_contacts(src, gds, cell, where)
+    assert n >= 10, n
+    for k in ("ptap", "ntap"):
+        left = without_contacts(gds, tmp_path / "probe.gds", cell, tie_activ(gds, cell, k))
+        assert (left == 0) is (k in kinds), (k, left)
+    v = hardening.check(cell, gds)
+    print(v.line())
+    assert not v.ok
+    assert f"{kinds[0]} ring holds no contact" in v.detail, v.detail
+
+
+def test_ring_without_contacts_fails(tmp_path):
+    """The generated cell with its rings drawn without any Cont: fails, though
+    the same rings with contacts pass (test_generated_cell_figures)."""
+    exp = draw_scl(tmp_path / "nc.gds", contacts="none")
+    v = hardening.check(CELL, exp["gds"])
+    assert not v.ok and "ring holds no contact" in v.detail, v.detail
+
+
+@pytest.mark.parametrize("delta, ok", [(5 * NM, False), (-5 * NM, True)])
+def test_near_contacts_removed_around_tie_rule(tmp_path, delta, ok):
+    """One NMOS in a ptap ring contacted in its left (near) and right (far)
+    bars. With both it passes well inside the rule; with the near column of
+    contacts removed (the ring's Activ left as drawn) the greatest distance is
+    to the far column, placed so that it is 5 nm past the rule (fails) or 5 nm
+    inside it (passes)."""
+    exp = draw_contacted_rings(tmp_path / "c.gds", "imc_bias", (TIE + delta,))
+    far = exp["far_distances"][0]
+    assert abs(far - (TIE + delta)) <= 0.0005 and (far > TIE) is (not ok)
+    v = hardening.check("imc_bias", exp["gds"])
+    assert v.ok, v.detail
+    assert v.figures["tie_distance"] < TIE / 2
+    (nx0, nx1), = exp["near_x"]
+    near = db.Region(db.DBox(nx0, -100.0, nx1, 100.0).to_itype(0.001))
+    cut = tmp_path / "c_near_removed.gds"
+    assert without_contacts(exp["gds"], cut, "imc_bias", near) >= 5
+    v = hardening.check("imc_bias", cut)
+    print(v.line())
+    assert v.figures["tie_distance"] == pytest.approx(far, abs=NM)
+    assert v.ok is ok, v.detail
+    if not ok:
+        assert "tie distance" in v.detail
+
+
+@pytest.mark.parametrize("fars", [(3.0, 4.5), (4.5, 3.0)])
+def test_tie_distance_to_contacts_is_greatest_both_orders(tmp_path, fars):
+    """Two rings contacted on the far side only, at unequal distances: the
+    figure is the greater, whichever ring comes first."""
+    exp = draw_contacted_rings(tmp_path / "o.gds", CELL, fars, near=False)
+    f = hardening.measure(CELL, exp["gds"], complementary=[])
+    assert f["tie_distance"] == pytest.approx(exp["tie_distance_far"], abs=NM)
+    assert f["tie_distance"] == pytest.approx(max(fars), abs=NM)
 
 
 def test_farthest_point_exact_on_rectangles():
