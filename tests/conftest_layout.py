@@ -99,8 +99,9 @@ def add_shapes(src: Path, dst: Path, cell: str, boxes: list["db.Box"], layer=lay
 
 # --------------------------------------------------------------- LEF damage ---
 
-def move_pin(lef_text: str, pin: str, dx: float = 0.0, dy: float = 0.0) -> str:
-    """The LEF text with every RECT of PIN `pin` moved by (dx, dy) µm."""
+def move_pin(lef_text: str, pin: str, dx: float = 0.0, dy: float = 0.0, decimals: int = 3) -> str:
+    """The LEF text with every RECT of PIN `pin` moved by (dx, dy) µm, written
+    with `decimals` decimals."""
     out, inside = [], False
     for line in lef_text.splitlines(keepends=True):
         s = line.split()
@@ -112,7 +113,7 @@ def move_pin(lef_text: str, pin: str, dx: float = 0.0, dy: float = 0.0) -> str:
             v = [float(x) for x in s[1:5]]
             v = [v[0] + dx, v[1] + dy, v[2] + dx, v[3] + dy]
             indent = line[:len(line) - len(line.lstrip())]
-            line = indent + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;\n"
+            line = indent + "RECT " + " ".join(f"{x:.{decimals}f}" for x in v) + " ;\n"
         out.append(line)
     text = "".join(out)
     assert text != lef_text or (dx == 0 and dy == 0), f"pin {pin} not found"

@@ -1,8 +1,10 @@
-"""LEF-to-layout check (immuneclock/lefcheck.py): the built LEFs pass; a LEF pin
-moved off its shape fails (immuneclock library specification, section 9), just
-past the limit on each side, one pin failing while the others pass; pins off
-the template's tracks, a wrong SIZE, differential pins off adjacent tracks,
-and a missing or garbled input fail."""
+"""LEF-to-layout check (immuneclock/lefcheck.py): the built and the committed
+LEFs pass; a LEF pin moved off its shape fails (immuneclock library
+specification, section 9): every pin of every built cell moved 5 nm, and just
+past the check's tolerance, in each direction fails naming that pin while the
+other pins pass, and moved just inside the tolerance passes; pins off the
+template's tracks, a wrong SIZE, differential pins off adjacent tracks, and a
+missing or garbled input fail. Every damaged LEF is written under tmp_path."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -13,17 +15,22 @@ import pytest
 from conftest_layout import move_pin, set_size
 from immuneclock import layout, lefcheck, spec
 
-REPO = Path(__file__).resolve().parent.parent
-CASES = REPO / "tests" / "cases"
 CELL = "imc_sclbuf_x1"
+PINS = [(c, p["name"]) for c in spec.built_cells() for p in spec.cell(c)["ports"]]
+DIRECTIONS = {"xp": (1, 0), "xm": (-1, 0), "yp": (0, 1), "ym": (0, -1)}
+JUST_PAST = lefcheck.TOL + 0.0001       # µm: 0.6 nm
+JUST_INSIDE = lefcheck.TOL - 0.0001     # µm: 0.4 nm
 
 
-def case(name: str, text: str) -> Path:
-    """A damaged LEF written under tests/cases/."""
-    CASES.mkdir(parents=True, exist_ok=True)
-    p = CASES / f"{name}.lef"
+def case(tmp_path: Path, name: str, text: str) -> Path:
+    """A damaged LEF written under the test's tmp folder."""
+    p = tmp_path / f"{name}.lef"
     p.write_text(text)
     return p
+
+
+def committed_lef(cell: str) -> Path:
+    return spec.cell_dir(cell) / f"{cell}.lef"
 
 
 @pytest.mark.parametrize("cell", spec.built_cells())
@@ -42,20 +49,50 @@ def test_pairs_on_adjacent_tracks(layout_cells):
         assert abs(a - b) == 1
 
 
-@pytest.mark.parametrize("dx, dy", [(0.005, 0.0), (-0.005, 0.0), (0.0, 0.005), (0.0, -0.005)])
-def test_pin_moved_5nm_off_its_shape(layout_cells, dx, dy):
-    """inp's rectangle is exactly its Metal2 track (it passes as built); moved
-    5 nm in any direction it leaves the shape and fails, and only inp fails."""
-    r = layout_cells[CELL]
-    text = r.lef.read_text()
-    lef = case(f"{CELL}_inp_moved_{'x' if dx else 'y'}{'p' if dx + dy > 0 else 'm'}5nm",
-               move_pin(text, "inp", dx, dy))
-    v = lefcheck.check(CELL, lef, r.gds)
+def test_pins_cover_every_port():
+    """The moved-pin cases below take every port of every built cell."""
+    assert {c for c, _ in PINS} == set(spec.built_cells())
+    assert {p for c, p in PINS if c == CELL} == {"inp", "inn", "outp", "outn", "vbn", "VDD", "VSS"}
+    assert {p for c, p in PINS if c == "imc_bias"} == {"vbn", "VDD", "VSS"}
+
+
+@pytest.mark.parametrize("cell", spec.built_cells())
+def test_committed_lef_passes(layout_cells, cell):
+    """The committed LEF (the base of the moved-pin cases) against the GDS built
+    from source."""
+    v = lefcheck.check(cell, committed_lef(cell), layout_cells[cell].gds)
+    assert v.ok, v.detail
+
+
+def moved(tmp_path: Path, cell: str, pin: str, direction: str, step: float) -> Path:
+    """The committed LEF of `cell` with `pin` moved by `step` µm in `direction`
+    (written with 4 decimals, so a move under 1 nm is written as it is)."""
+    ux, uy = DIRECTIONS[direction]
+    text = move_pin(committed_lef(cell).read_text(), pin, ux * step, uy * step, decimals=4)
+    return case(tmp_path, f"{cell}_{pin}_moved_{direction}_{step * 1e4:.0f}e-4um", text)
+
+
+@pytest.mark.parametrize("direction", list(DIRECTIONS))
+@pytest.mark.parametrize("step", [0.005, JUST_PAST], ids=["5nm", "just_past_tolerance"])
+@pytest.mark.parametrize("cell, pin", PINS, ids=[f"{c}-{p}" for c, p in PINS])
+def test_pin_moved_fails_naming_it(layout_cells, tmp_path, cell, pin, step, direction):
+    """One pin's rectangles moved 5 nm (or just past the check's tolerance) in
+    one direction: the check fails, the reason names that pin and no other."""
+    v = lefcheck.check(cell, moved(tmp_path, cell, pin, direction, step), layout_cells[cell].gds)
     print(v.detail)
     assert not v.ok
-    assert "inp: pin rectangle" in v.detail and "not on a Metal2 shape labelled inp" in v.detail
-    for other in ("inn", "outp", "outn", "vbn", "VDD", "VSS"):
-        assert f"{other}:" not in v.detail
+    assert f"{pin}:" in v.detail, v.detail
+    for p in spec.cell(cell)["ports"]:
+        if p["name"] != pin:
+            assert f"{p['name']}:" not in v.detail, v.detail
+
+
+@pytest.mark.parametrize("direction", list(DIRECTIONS))
+@pytest.mark.parametrize("cell, pin", PINS, ids=[f"{c}-{p}" for c, p in PINS])
+def test_pin_moved_inside_tolerance_passes(layout_cells, tmp_path, cell, pin, direction):
+    """The same pin moved just inside the check's tolerance (0.4 nm) passes."""
+    v = lefcheck.check(cell, moved(tmp_path, cell, pin, direction, JUST_INSIDE), layout_cells[cell].gds)
+    assert v.ok, v.detail
 
 
 def test_pin_exactly_on_its_shape(layout_cells):
@@ -73,37 +110,37 @@ def test_pin_exactly_on_its_shape(layout_cells):
     assert box.left == poly[0].bbox().left and box.right == poly[0].bbox().right
 
 
-def test_pin_moved_onto_the_neighbour_track(layout_cells):
+def test_pin_moved_onto_the_neighbour_track(layout_cells, tmp_path):
     """inp moved one track right lands on inn's shape: on a track, on Metal2, but
     not on a shape labelled inp."""
     r = layout_cells[CELL]
-    lef = case(f"{CELL}_inp_on_inn_track", move_pin(r.lef.read_text(), "inp", spec.template()["diff_pins"]["pitch"]))
+    lef = case(tmp_path, f"{CELL}_inp_on_inn_track", move_pin(r.lef.read_text(), "inp", spec.template()["diff_pins"]["pitch"]))
     v = lefcheck.check(CELL, lef, r.gds)
     assert not v.ok and "not on a Metal2 shape labelled inp" in v.detail
 
 
-def test_pin_off_track(layout_cells):
+def test_pin_off_track(layout_cells, tmp_path):
     r = layout_cells[CELL]
-    lef = case(f"{CELL}_outp_half_track", move_pin(r.lef.read_text(), "outp", 0.24))
+    lef = case(tmp_path, f"{CELL}_outp_half_track", move_pin(r.lef.read_text(), "outp", 0.24))
     v = lefcheck.check(CELL, lef, r.gds)
     assert not v.ok and "outp: pin centre" in v.detail and "not on a track" in v.detail
 
 
 @pytest.mark.parametrize("pin, dy, what", [("VDD", -0.5, "rail"), ("VSS", 0.3, "rail"),
                                            ("vbn", 0.42, "bias track")])
-def test_rail_or_bias_moved(layout_cells, pin, dy, what):
+def test_rail_or_bias_moved(layout_cells, tmp_path, pin, dy, what):
     r = layout_cells[CELL]
-    lef = case(f"{CELL}_{pin}_moved", move_pin(r.lef.read_text(), pin, 0.0, dy))
+    lef = case(tmp_path, f"{CELL}_{pin}_moved", move_pin(r.lef.read_text(), pin, 0.0, dy))
     v = lefcheck.check(CELL, lef, r.gds)
     print(v.detail)
     assert not v.ok and f"{pin}:" in v.detail and what in v.detail
 
 
 @pytest.mark.parametrize("dw, dh", [(0.24, 0.0), (0.0, 0.42), (0.0, 0.21)])
-def test_size_wrong(layout_cells, dw, dh):
+def test_size_wrong(layout_cells, tmp_path, dw, dh):
     r = layout_cells[CELL]
     w, h = layout.read_lef(r.lef)["size"]
-    lef = case(f"{CELL}_size_{dw}_{dh}", set_size(r.lef.read_text(), w + dw, h + dh))
+    lef = case(tmp_path, f"{CELL}_size_{dw}_{dh}", set_size(r.lef.read_text(), w + dw, h + dh))
     v = lefcheck.check(CELL, lef, r.gds)
     assert not v.ok and ("SIZE" in v.detail or "height" in v.detail or "width" in v.detail)
 
@@ -127,7 +164,7 @@ def test_pair_not_adjacent(layout_cells, tmp_path):
             s.transform(t)
     gds = tmp_path / f"{CELL}.gds"
     lay.write(str(gds))
-    lef = case(f"{CELL}_inn_three_tracks_left", move_pin(r.lef.read_text(), "inn", dx))
+    lef = case(tmp_path, f"{CELL}_inn_three_tracks_left", move_pin(r.lef.read_text(), "inn", dx))
     v = lefcheck.check(CELL, lef, gds)
     print(v.detail)
     assert not v.ok and "pair in" in v.detail
@@ -140,10 +177,10 @@ def test_missing_inputs(layout_cells, tmp_path):
     assert not lefcheck.check(CELL, r.lef, tmp_path / "none.gds").ok
 
 
-def test_garbled_lef(layout_cells):
+def test_garbled_lef(layout_cells, tmp_path):
     r = layout_cells[CELL]
     text = "\n".join(l for l in r.lef.read_text().splitlines() if "SIZE" not in l)
-    v = lefcheck.check(CELL, case(f"{CELL}_no_size", text), r.gds)
+    v = lefcheck.check(CELL, case(tmp_path, f"{CELL}_no_size", text), r.gds)
     assert not v.ok and "SIZE" in v.detail
 
 
