@@ -3,7 +3,7 @@ zero items on each cell and on the abutment array (immuneclock library
 specification, section 8); a spacing cut below a rule is caught (section 9),
 just past the limit; one damaged cell of the array fails while the others
 pass; a missing GDS and a missing, empty, truncated or unparsable report fail,
-never read as zero."""
+never read as zero. Damaged copies are written under tmp_path."""
 from __future__ import annotations
 
 import shutil
@@ -16,8 +16,6 @@ from conftest_layout import add_shapes, exact_spacings, longest_exact_pair, sliv
 from immuneclock import drc, layout, spec
 from immuneclock.spec import FlowError
 
-REPO = Path(__file__).resolve().parent.parent
-CASES = REPO / "tests" / "cases"
 SUBJECTS = spec.built_cells() + [layout.ARRAY]
 
 
@@ -142,19 +140,18 @@ def no_categories(text: str) -> str:
     return ET.tostring(root, encoding="unicode")
 
 
-def damaged_report(drc_real, name: str, text_fn) -> Path:
+def damaged_report(drc_real, tmp_path: Path, name: str, text_fn) -> Path:
     """A trimmed copy of the real clean report of imc_sclbuf_x1, damaged by
-    text_fn, written to tests/cases/<name>.lyrdb."""
+    text_fn, written to <tmp_path>/<name>.lyrdb."""
     _, rep = drc_real["imc_sclbuf_x1"]
-    CASES.mkdir(parents=True, exist_ok=True)
-    out = CASES / f"{name}.lyrdb"
+    out = tmp_path / f"{name}.lyrdb"
     out.write_text(text_fn(trimmed(rep.read_text())))
     return out
 
 
-def test_trimmed_report_still_clean(drc_real):
+def test_trimmed_report_still_clean(drc_real, tmp_path):
     """The base of the damaged copies parses as a complete clean report."""
-    rep = damaged_report(drc_real, "drc_clean_trimmed", lambda t: t)
+    rep = damaged_report(drc_real, tmp_path, "drc_clean_trimmed", lambda t: t)
     assert drc.parse_lyrdb(rep, "imc_sclbuf_x1") == {}
 
 
@@ -180,8 +177,8 @@ def with_items(text: str, items: list[tuple[str, str]]) -> str:
     return text.replace("</items>", body + " </items>")
 
 
-def test_counts_per_category(drc_real):
-    rep = damaged_report(drc_real, "drc_three_items", lambda t: with_items(t, [
+def test_counts_per_category(drc_real, tmp_path):
+    rep = damaged_report(drc_real, tmp_path, "drc_three_items", lambda t: with_items(t, [
         ("'M1.b'", "edge-pair: (1,1;2,1)|(2,1.17;1,1.17)"),
         ("'M2.b'", "edge-pair: (1,3;2,3)|(2,3.2;1,3.2)"),
         ("'M1.b'", "polygon: (0,0;0,1;1,1;1,0)"),
@@ -200,8 +197,8 @@ def test_counts_per_category(drc_real):
     ("drc_no_categories", no_categories, "categories"),
     ("drc_too_few_categories", lambda t: trimmed(t, 10), "rule categories"),
 ])
-def test_damaged_report_fails(drc_real, name, damage, match):
-    rep = damaged_report(drc_real, name, damage)
+def test_damaged_report_fails(drc_real, tmp_path, name, damage, match):
+    rep = damaged_report(drc_real, tmp_path, name, damage)
     with pytest.raises(FlowError, match=match):
         drc.parse_lyrdb(rep, "imc_sclbuf_x1")
 
