@@ -22,7 +22,8 @@ def pex_name(cell: str, corner: str | None = None) -> str:
 
 
 def netlist(cell: str, source: str, corner: str | None = None) -> Path:
-    """The netlist of a cell: its hand-written schematic, or Magic's extraction with
+    """The netlist of a cell: its schematic (written from the specification, not
+    derived from the layout), or Magic's extraction with
     parasitic capacitance in the style paired with `corner` (section 2's corner-RC
     pairs; the nominal style when no corner is given)."""
     spec.cell(cell)

@@ -1,7 +1,8 @@
 """Session fixtures of the views step (loaded as a plugin by tests/conftest.py).
 
-Each real run is made once a session and shared; all run on the hand-written
-schematics ("schematic") at the CI corners, in tmp folders:
+Each real run is made once a session and shared; all run on the schematics
+("schematic": written from the specification, not derived from the layout) at
+the CI corners, in tmp folders:
 - views_lef: the X1's LEF (its layout built from source once a session).
 - views_char(corner): the characterization.
 - views_lib(corner): the Liberty file written from it.

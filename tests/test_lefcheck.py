@@ -75,7 +75,7 @@ def moved(tmp_path: Path, cell: str, pin: str, direction: str, step: float) -> P
 @pytest.mark.parametrize("direction", list(DIRECTIONS))
 @pytest.mark.parametrize("step", [0.005, JUST_PAST], ids=["5nm", "just_past_tolerance"])
 @pytest.mark.parametrize("cell, pin", PINS, ids=[f"{c}-{p}" for c, p in PINS])
-def test_pin_moved_fails_naming_it(layout_cells, tmp_path, cell, pin, step, direction):
+def test_pin_moved_5nm_off_its_shape(layout_cells, tmp_path, cell, pin, step, direction):
     """One pin's rectangles moved 5 nm (or just past the check's tolerance) in
     one direction: the check fails, the reason names that pin and no other."""
     v = lefcheck.check(cell, moved(tmp_path, cell, pin, direction, step), layout_cells[cell].gds)

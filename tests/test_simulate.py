@@ -2,8 +2,9 @@
 (immuneclock library specification, sections 6, 8 and 9).
 
 Pure-function cases feed made-up numbers to the judges; simulation cases run
-ngspice on the hand-written schematics and on Magic's extraction (pex), and on
-damaged copies that must fail."""
+ngspice on the schematics (written from the specification, not derived from
+the layout) and on Magic's extraction (pex), and on damaged copies that must
+fail."""
 from __future__ import annotations
 
 import math

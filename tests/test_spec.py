@@ -3,8 +3,9 @@
 The specification's own values are read from its verbatim copy in docs/ (the
 section 2 corner table, the section 3 template numbers, the section 8 limits)
 and compared with spec/immuneclock.yaml; each comparison must also fail on a
-copy of the spec data with one value changed. Also: cell names, the
-hand-written schematics' ports and device sizes, and a wrong kit name.
+copy of the spec data with one value changed. Also: cell names, the ports and
+device sizes of the schematics (written from the specification, not derived
+from the layout), and a wrong kit name.
 """
 from __future__ import annotations
 
@@ -398,8 +399,9 @@ BUILT = spec.built_cells()
 
 @pytest.mark.parametrize("cell", BUILT)
 def test_schematic_ports_and_sizes(cell, spec_data):
-    """Every built cell has its hand-written schematic, whose ports (in order)
-    and device sizes equal the spec data's."""
+    """Every built cell has its schematic (written from the specification, not
+    derived from the layout), whose ports (in order) and device sizes equal the
+    spec data's."""
     p = REPO / "cells" / cell / f"{cell}.spice"
     assert p.is_file(), f"schematic missing: {p}"
     c = spec.cell(cell)
