@@ -18,8 +18,9 @@ from immuneclock import layout, lefcheck, spec
 CELL = "imc_sclbuf_x1"
 PINS = [(c, p["name"]) for c in spec.built_cells() for p in spec.cell(c)["ports"]]
 DIRECTIONS = {"xp": (1, 0), "xm": (-1, 0), "yp": (0, 1), "ym": (0, -1)}
-JUST_PAST = lefcheck.TOL + 0.0001       # µm: 0.6 nm
-JUST_INSIDE = lefcheck.TOL - 0.0001     # µm: 0.4 nm
+# The LEF is written to 1 nm; the check's tolerance is half of that (0.5 nm).
+JUST_PAST = 0.0006        # µm
+JUST_INSIDE = 0.0004      # µm
 
 
 def case(tmp_path: Path, name: str, text: str) -> Path:
@@ -54,6 +55,7 @@ def test_pins_cover_every_port():
     assert {c for c, _ in PINS} == set(spec.built_cells())
     assert {p for c, p in PINS if c == CELL} == {"inp", "inn", "outp", "outn", "vbn", "VDD", "VSS"}
     assert {p for c, p in PINS if c == "imc_bias"} == {"vbn", "VDD", "VSS"}
+    assert JUST_INSIDE < lefcheck.TOL < JUST_PAST
 
 
 @pytest.mark.parametrize("cell", spec.built_cells())
