@@ -4,6 +4,7 @@ hardening check fails"). Rules from the spec data's template.hardening."""
 from __future__ import annotations
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -222,6 +223,24 @@ def test_near_contacts_removed_around_tie_rule(tmp_path, delta, ok):
     assert v.ok is ok, v.detail
     if not ok:
         assert "tie distance" in v.detail
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_contacts_of_another_ring_do_not_tie(tmp_path, which):
+    """Two rings contacted on the far side only; one ring's contacts removed:
+    the other ring's contacts do not tie its transistor, the check fails."""
+    exp = draw_contacted_rings(tmp_path / "two.gds", "imc_bias", (3.0, 3.0), near=False)
+    assert hardening.check("imc_bias", exp["gds"]).ok
+    ring = tie_activ(exp["gds"], "imc_bias", "ptap")
+    rings = sorted(ring.each(), key=lambda q: q.bbox().left)
+    assert len(rings) == 2
+    cut = tmp_path / "one_ring_bare.gds"
+    assert without_contacts(exp["gds"], cut, "imc_bias", db.Region(rings[which])) >= 5
+    v = hardening.check("imc_bias", cut)
+    assert not v.ok and "ptap ring holds no contact" in v.detail, v.detail
+    m = re.search(r"NMOS Activ at \((-?\d+),(-?\d+);(-?\d+),(-?\d+)\)", v.detail)
+    assert m, v.detail
+    assert db.Box(*(int(g) for g in m.groups())).inside(rings[which].bbox())   # the bare ring's transistor
 
 
 @pytest.mark.parametrize("fars", [(3.0, 4.5), (4.5, 3.0)])
