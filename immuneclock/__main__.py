@@ -10,6 +10,8 @@ Commands (immuneclock library specification, section 8 for the gates):
   drc CELL|imc_array, lefcheck CELL, extract CELL [--mode lvs|pex], lvs CELL,
   hardening CELL, kitxor CELL, simulate CELL CORNER [--source schematic|pex],
   ci-time START           the 'CI ends within 60 minutes' verdict since epoch START
+  report [--check]        write docs/report.md from build/signoff; --check: compare the
+                          committed one with it (exit 1 on a difference)
 
 Bad input (an unknown cell or corner, a missing kit path, a step that cannot run)
 prints one line 'immuneclock: error: ...' and exits 2; nothing under cells/ changes.
@@ -194,7 +196,7 @@ def cmd_ci_time(a) -> int:
 
 def cmd_report(a) -> int:
     from . import report
-    return report.main()
+    return report.main(["--check"] if a.check else [])
 
 
 def parser() -> Parser:
@@ -243,6 +245,9 @@ def parser() -> Parser:
     sp.add_argument("--source", choices=("schematic", "pex"), default="pex")
     sp.set_defaults(fn=cmd_simulate)
     sp = sub.add_parser("report", help="write docs/report.md from the last signoff's verdicts")
+    sp.add_argument("--check", action="store_true",
+                    help="compare the committed docs/report.md with the regenerated one (exit 1 "
+                         "on a difference, the first one printed)")
     sp.set_defaults(fn=cmd_report)
     sp = sub.add_parser("ci-time", help="the CI time verdict since an epoch time")
     sp.add_argument("start", type=float)

@@ -1,16 +1,26 @@
-"""The short report (docs/report.md) and the cross-check of its figures.
+"""The short report (docs/report.md), the cross-check of its figures (the
+`xcheck` gate) and the check that the committed report is the run's.
 
 Every figure in the report comes from build/signoff/verdicts.json, the verdicts of
-one `python3 -m immuneclock signoff` run, and names that run (command, corner,
-commit). Before a figure is reported it is compared with a second, independent
-bench of the same quantity (the `xcheck` verdict): the chain's stage delay with
-the ngspice chain of the ngspice-versus-Verilog gate, the chain's tail and
-reference currents with the bias cell's DC test, the chain's first-stage swing
-with the single X1 of the DC test. Each tolerance is far tighter than a factor
-of two and is stated beside the check."""
+one `python3 -m immuneclock signoff` run, and the report names that run (its
+command, corners and commit, from build/signoff/run.json).
+
+xcheck: before a figure is reported it is compared with a second bench of the
+same quantity that shares no measuring, netlist-writing or stimulus code with
+the simulation gate (immuneclock/xbench.py: its own deck, stimulus, measuring
+points and reading). Each figure is judged on its own: every stage's delay
+(stages 1-4, rising and falling), every stage's tail current and the reference
+current in both settled states, every stage's least and greatest swing, and the
+bias cell's stated DC test (vbn, reference and tail current, X1's swing).
+
+`report --check`: the report regenerated from the run's verdicts must equal the
+committed one, each figure within the Liberty tolerance of section 8 (limits
+liberty_rel, or liberty_abs_ps for a figure in ps), every other line equal, the
+commit line and the run-time lines set aside."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from . import spec, table
@@ -20,11 +30,16 @@ from .verdict import Verdict
 X1 = "imc_sclbuf_x1"
 BIAS = "imc_bias"
 REPORT = spec.REPO / "docs" / "report.md"
+SIGNOFF = spec.BUILD / "signoff"          # the run's verdicts.json and run.json
+STAGES = (1, 2, 3, 4)
+EDGES = ("rise", "fall")
+STATES = ("high", "low")
 
-# Tolerances of the cross-check (relative): the two benches differ in stimulus and
-# load, not in the circuit, so they agree to a few percent (measured 2-4 % on the
-# delay, under 0.1 % on the currents and the swing).
-XCHECK_TOL = {"delay": 0.10, "itail": 0.02, "iref": 0.02, "swing": 0.02}
+# Tolerances of the cross-check (relative). The two benches simulate the same
+# circuit with their own code: measured, the delays agree within 0.05 % and the
+# currents, swings and vbn within 0.001 % at both CI corners. Each tolerance is
+# far tighter than a factor of two.
+XCHECK_TOL = {"delay": 0.02, "itail": 0.005, "iref": 0.005, "swing": 0.005, "vbn": 0.005}
 
 
 def load_verdicts(path: Path) -> list[dict]:
@@ -59,80 +74,174 @@ def _mean(xs: list[float]) -> float:
     return sum(xs) / len(xs)
 
 
-def chain_delays(sw: dict) -> list[float]:
-    """Rise and fall delays of chain stages 2..4 (stage 1 is driven by the ideal
-    source, whose edge is not an X1's)."""
-    d = sw.get("figures", {}).get("delay_ps") or {}
-    return [_num(d.get(str(k), {}).get(e), f"chain delay stage {k} {e}")
-            for k in (2, 3, 4) for e in ("rise", "fall")]
+def _get(d, *keys, what: str):
+    for k in keys:
+        if not isinstance(d, dict) or k not in d:
+            raise FlowError(f"{what}: missing")
+        d = d[k]
+    return d
 
 
-def vcompare_delays(vc: dict) -> list[float]:
-    """ngspice stage delays of the ngspice-versus-Verilog chain, stages 2..4."""
-    d = vc.get("figures", {}).get("delays") or {}
-    out = []
-    for k in (2, 3, 4):
-        xs = (d.get(f"stage{k}") or {}).get("ngspice")
-        if not xs:
-            raise FlowError(f"vcompare: no ngspice delays at stage {k}")
-        out += [_num(x, f"vcompare delay stage {k}") for x in xs]
+# ----------------------------------------------------------------- xcheck ---
+
+def _stage(ind: dict, k: int) -> dict:
+    st = ind.get("stages") if isinstance(ind, dict) else None
+    if not isinstance(st, dict):
+        raise FlowError("independent bench: no stages")
+    s = st.get(k, st.get(str(k)))
+    if not isinstance(s, dict):
+        raise FlowError(f"independent bench: no stage {k}")
+    return s
+
+
+def pairs(verdicts: list[dict], corner: str, ind: dict) -> dict[str, tuple[float, float]]:
+    """{figure name: (reported, independent)} at one corner. The name's first
+    word is the quantity (its tolerance in XCHECK_TOL). `ind` is the independent
+    bench's result (xbench.run)."""
+    sw = _find(verdicts, "swing", X1, corner).get("figures") or {}
+    b = _find(verdicts, "bias_dc", BIAS, corner).get("figures") or {}
+    out: dict[str, tuple[float, float]] = {}
+    for k in STAGES:
+        s = _stage(ind, k)
+        for e in EDGES:
+            out[f"delay stage{k} {e} (ps)"] = (
+                _num(_get(sw, "delay_ps", str(k), e, what=f"chain delay stage {k} {e}"), "chain delay"),
+                _num(_get(s, "delay", e, what=f"independent delay stage {k} {e}"), "independent delay"))
+        for state in STATES:
+            out[f"itail stage{k} {state} (uA)"] = (
+                _num(_get(sw, "itail_uA", str(k), state, what=f"chain tail stage {k} {state}"), "chain tail"),
+                _num(_get(s, "itail", state, what=f"independent tail stage {k} {state}"), "independent tail"))
+        least, greatest = _get(sw, "swing_per_stage_V", f"stage{k}", what=f"chain swing stage {k}")
+        xs = [_num(_get(s, "swing", state, what=f"independent swing stage {k}"), "independent swing")
+              for state in STATES]
+        out[f"swing stage{k} least (V)"] = (_num(least, "chain swing"), min(xs))
+        out[f"swing stage{k} greatest (V)"] = (_num(greatest, "chain swing"), max(xs))
+    for state in STATES:
+        out[f"iref chain {state} (uA)"] = (
+            _num(_get(sw, "iref_chain_uA", state, what=f"chain reference {state}"), "chain reference"),
+            _num(_get(ind, "iref", state, what=f"independent reference {state}"), "independent reference"))
+    s1 = _stage(ind, 1)
+    out["vbn bias_dc (V)"] = (_num(b.get("vbn"), "bias_dc vbn"), _num(ind.get("vbn"), "independent vbn"))
+    out["iref bias_dc (uA)"] = (_num(b.get("iref"), "bias_dc iref"),
+                                _num(_get(ind, "iref", "high", what="independent reference"), "iref"))
+    out["itail bias_dc (uA)"] = (_num(b.get("itail"), "bias_dc itail"),
+                                 _num(_get(s1, "itail", "high", what="independent tail"), "itail"))
+    out["swing bias_dc (V)"] = (_num(b.get("swing"), "bias_dc swing"),
+                                _num(_get(s1, "swing", "high", what="independent swing"), "swing"))
     return out
 
 
-def crosscheck_values(corner: str, pairs: dict[str, tuple[float, float]]) -> Verdict:
-    """Judge each (reported, independent) pair: |a - b| <= tol * |b|."""
+def worst(rows: dict[str, dict]) -> tuple[str, dict] | None:
+    """The row of the greatest relative difference (ties keep the first)."""
+    best = None
+    for name, r in rows.items():
+        if best is None or r["rel"] > best[1]["rel"]:
+            best = (name, r)
+    return best
+
+
+def crosscheck_values(corner: str, values: dict[str, tuple[float, float]]) -> Verdict:
+    """Judge each (reported, independent) pair on its own: |a - b| <= tol * |b|,
+    tol by the name's first word."""
     v = Verdict("xcheck", X1, False, corner)
-    fails, parts = [], []
-    for name, (a, b) in pairs.items():
-        tol = XCHECK_TOL[name]
-        a, b = _num(a, name), _num(b, name)
+    fails, rows = [], {}
+    for name, (a, b) in values.items():
+        kind = name.split()[0]
+        if kind not in XCHECK_TOL:
+            fails.append(f"{name}: no tolerance for {kind}")
+            continue
+        tol = XCHECK_TOL[kind]
+        try:
+            a, b = _num(a, name), _num(b, name)
+        except FlowError as e:
+            fails.append(str(e))
+            continue
         if b == 0:
             fails.append(f"{name}: independent value is zero")
             continue
         rel = abs(a - b) / abs(b)
-        v.figures[name] = {"reported": a, "independent": b, "rel": rel, "tol": tol}
-        (fails if rel > tol else parts).append(f"{name} {a:.4g} vs {b:.4g} ({rel:.1%}, tol {tol:.0%})")
-    v.ok = not fails and bool(parts)
-    v.detail = "; ".join(fails) if fails else ", ".join(parts)
+        rows[name] = {"reported": a, "independent": b, "rel": rel, "tol": tol}
+        if not rel <= tol:
+            fails.append(f"{name} {a:.4g} vs {b:.4g} ({rel:.2%}, tol {tol:.1%})")
+    v.figures = {"pairs": rows}
+    v.ok = not fails and bool(rows)
+    if fails:
+        v.detail = f"{len(fails)} of {len(values)} figures off: " + "; ".join(fails[:4])
+    elif rows:
+        n, w = worst(rows)
+        v.detail = (f"{len(rows)} figures within tolerance, the worst {n} "
+                    f"{w['rel']:.3%} (tol {w['tol']:.1%})")
+    else:
+        v.detail = "nothing compared"
     return v
 
 
-def crosscheck(verdicts: list[dict], corner: str) -> Verdict:
-    """The report's figures at one corner against their independent benches."""
+def crosscheck(verdicts: list[dict], corner: str, independent: dict | None = None,
+               run_dir: Path | None = None) -> Verdict:
+    """The report's figures at one corner against the independent bench, run here
+    (xbench.run) unless its result is given."""
     try:
-        sw = _find(verdicts, "swing", X1, corner)
-        b = _find(verdicts, "bias_dc", BIAS, corner)
-        vc = _find(verdicts, "vcompare", X1, corner)
-        f = sw.get("figures", {})
-        it = [_num(x, "chain tail") for s in (f.get("itail_uA") or {}).values() for x in s.values()]
-        ir = [_num(x, "chain iref") for x in (f.get("iref_chain_uA") or {}).values()]
-        s1 = f.get("swing_per_stage_V", {}).get("stage1")
-        if not it or not ir or not s1:
-            raise FlowError("chain figures missing (tail, reference or stage 1 swing)")
-        bf = b.get("figures", {})
-        pairs = {
-            "delay": (_mean(chain_delays(sw)), _mean(vcompare_delays(vc))),
-            "itail": (_mean(it), bf.get("itail")),
-            "iref": (_mean(ir), bf.get("iref")),
-            "swing": (_mean([_num(x, "stage 1 swing") for x in s1]), bf.get("swing")),
-        }
-        return crosscheck_values(corner, pairs)
+        if independent is None:
+            from . import xbench
+            independent = xbench.run(corner, run_dir or spec.BUILD / "xcheck" / corner)
+        return crosscheck_values(corner, pairs(verdicts, corner, independent))
     except FlowError as e:
         return Verdict("xcheck", X1, False, corner, f"could not decide: {e}")
 
 
 # ------------------------------------------------------------------ report ---
 
-def write(verdicts: list[dict], commit: str) -> str:
-    corners = spec.ci_corners()
+RUN_COMMAND = "python3 -m immuneclock signoff"
+
+
+def run_info(path: Path) -> dict:
+    """The signoff run's record (build/signoff/run.json): its command, commit and
+    corners."""
+    try:
+        run = json.loads(Path(path).read_text())
+        commit = run["commit"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise FlowError(f"signoff run record missing or unreadable: {path}") from e
+    if not isinstance(commit, str) or not commit:
+        raise FlowError(f"signoff run record names no commit: {path}")
+    cmd = run.get("command", RUN_COMMAND)
+    corners = run.get("corners", spec.ci_corners())
+    if not isinstance(cmd, str) or not isinstance(corners, list) or not corners \
+            or not all(isinstance(c, str) for c in corners):
+        raise FlowError(f"signoff run record unreadable (command, corners): {path}")
+    return {"command": cmd, "commit": commit, "corners": corners}
+
+
+def run_commit(path: Path) -> str:
+    """The commit the signoff run was made on (build/signoff/run.json)."""
+    return run_info(path)["commit"]
+
+
+XNAMES = {"delay": "stage delay, each stage 1-4, rising and falling (ps)",
+          "itail": "tail current, each stage 1-4, both states (uA)",
+          "iref": "reference current, the chain's in both states and the DC test's (uA)",
+          "swing": "swing, each stage's least and greatest, and the DC test's X1 (V)",
+          "vbn": "vbn of the DC test (V)"}
+
+
+def commit_line(run: dict) -> str:
+    corners = run["corners"]
+    return (f"Made by `{run['command']}` then `python3 -m immuneclock report` at commit "
+            f"{run['commit']}, corners {', '.join(corners)} (immuneclock library specification, "
+            "section 2), on Magic's parasitic-capacitance extraction in the style paired with "
+            f"each corner ({', '.join(f'{c}: {spec.rc_style(c)}' for c in corners)}). "
+            "Each figure below is the verdict figure of that run (build/signoff/verdicts.json).")
+
+
+def write(verdicts: list[dict], run) -> str:
+    """The report's text. `run`: the run record (run_info) or its commit alone."""
+    if isinstance(run, str):
+        run = {"command": RUN_COMMAND, "commit": run, "corners": spec.ci_corners()}
+    corners = run["corners"]
     lines = [
         "# immuneclock report: imc_bias and imc_sclbuf_x1",
         "",
-        f"Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit "
-        f"{commit}, corners {', '.join(corners)} (immuneclock library specification, section 2), "
-        "on Magic's parasitic-capacitance extraction in the style paired with each corner "
-        f"({', '.join(f'{c}: {spec.rc_style(c)}' for c in corners)}). "
-        "Each figure below is the verdict figure of that run (build/signoff/verdicts.json).",
+        commit_line(run),
         "",
         "## Design",
         "",
@@ -147,7 +256,7 @@ def write(verdicts: list[dict], commit: str) -> str:
         "therefore has no reference-current pin of its own: vbn is the mirror's reference node, "
         "and a current driven into it adds to the replica's.",
         "",
-        "## Verdicts",
+        f"## Verdicts ({len(verdicts)}, every verdict of the run)",
         "",
         "| gate | subject | corner | verdict |",
         "|---|---|---|---|",
@@ -177,19 +286,29 @@ def write(verdicts: list[dict], commit: str) -> str:
         st = spec.cell(BIAS)["stated"][c]
         lines.append(f"| {c} | {f['vbn']:.4f} in {st['vbn']} | {f['iref']:.2f} in {st['iref']} | "
                      f"{f['itail']:.2f} in {st['itail']} |")
-    lines += ["", "## Cross-check of the figures above against independent benches", "",
-              "| corner | quantity | reported | independent bench | difference | tolerance |",
-              "|---|---|---|---|---|---|"]
-    names = {"delay": "chain stage delay, stages 2-4 (ps) vs the ngspice chain of the "
-                      "ngspice-versus-Verilog gate",
-             "itail": "chain tail current (uA) vs the bias cell's DC test",
-             "iref": "chain reference current (uA) vs the bias cell's DC test",
-             "swing": "stage 1 swing (V) vs the single X1 of the DC test"}
+    lines += ["", "## Cross-check of the figures above against an independent bench", "",
+              "Each figure of the two tables above is compared on its own with the xcheck bench "
+              "(immuneclock/xbench.py), which shares no measuring, netlist-writing or stimulus "
+              "code with the simulation gate: its own deck, its own piecewise-linear inputs, the "
+              "tail and reference currents read at each cell's own VSS source, the waveforms "
+              "written to files and their crossings found by this project's reader. Per quantity: "
+              "the number of figures compared and the greatest difference.", "",
+              "| corner | quantity | figures | greatest difference, at | reported | independent bench | tolerance | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
     for c in corners:
         x = _find(verdicts, "xcheck", X1, c)
-        for k, d in x.get("figures", {}).items():
-            lines.append(f"| {c} | {names.get(k, k)} | {d['reported']:.4g} | {d['independent']:.4g} | "
-                         f"{d['rel']:.2%} | {d['tol']:.0%} |")
+        rows = (x.get("figures") or {}).get("pairs") or {}
+        for kind in XCHECK_TOL:
+            mine = {n: r for n, r in rows.items() if n.split()[0] == kind}
+            w = worst(mine)
+            if w is None:
+                lines.append(f"| {c} | {XNAMES[kind]} | 0 | none compared | | | | FAIL |")
+                continue
+            n, r = w
+            ok = all(rr["rel"] <= rr["tol"] for rr in mine.values())
+            lines.append(f"| {c} | {XNAMES[kind]} | {len(mine)} | {r['rel']:.3%}, {n} | "
+                         f"{r['reported']:.4g} | {r['independent']:.4g} | {r['tol']:.1%} | "
+                         f"{'PASS' if ok else 'FAIL'} |")
     lines += ["", "## The measured table beside the kit's sg13g2_buf_4 (immuneclock library "
               "specification, section 6)", ""]
     results = [_find(verdicts, "table", X1, c)["figures"] for c in corners]
@@ -200,20 +319,134 @@ def write(verdicts: list[dict], commit: str) -> str:
     return "\n".join(lines)
 
 
-def run_commit(path: Path) -> str:
-    """The commit the signoff run was made on (build/signoff/run.json)."""
-    try:
-        run = json.loads(Path(path).read_text())
-        commit = run["commit"]
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        raise FlowError(f"signoff run record missing or unreadable: {path}") from e
-    if not isinstance(commit, str) or not commit:
-        raise FlowError(f"signoff run record names no commit: {path}")
-    return commit
+# ------------------------------------------------------------ the check ---
+
+_NUMBER = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?![\w.])")
+_RUN_TIME = re.compile(r"\bRun: [\d.]+ s\b")
+
+
+_COMMIT = re.compile(r"(at commit )(\S+?)(,)")
+
+
+def set_aside(line: str) -> bool:
+    """The run-time lines are not compared."""
+    return bool(_RUN_TIME.search(line))
+
+
+def _mask_commit(line: str) -> str:
+    """The commit line with its commit set aside (its command and corners stay)."""
+    return _COMMIT.sub(r"\1<commit>\3", line) if line.startswith("Made by `") else line
+
+
+def _split(line: str) -> tuple[list[str], list[tuple[float, bool]]]:
+    """(the text between the numbers, [(number, whether it is a figure in ps)]):
+    a number is in ps when 'ps' follows it or its table column's header names ps."""
+    text, nums, pos = [], [], 0
+    for m in _NUMBER.finditer(line):
+        text.append(line[pos:m.start()])
+        after = line[m.end():m.end() + 4]
+        nums.append((float(m.group(0)), bool(re.match(r"\s?ps\b", after))))
+        pos = m.end()
+    text.append(line[pos:])
+    return text, nums
+
+
+def _cells(line: str) -> list[str]:
+    return line.strip().strip("|").split("|")
+
+
+def compare_reports(committed: str, regenerated: str, rel: float | None = None,
+                    abs_ps: float | None = None) -> list[str]:
+    """Differences between two reports, first one first: each figure within rel
+    (or abs_ps for a figure in ps), every other character equal, the commit and
+    run-time lines set aside (the commit line is compared with its commit masked,
+    so it must name the same command and corners). Empty: the committed report
+    is the run's."""
+    lim = spec.limits()
+    rel = lim["liberty_rel"] if rel is None else rel
+    abs_ps = lim["liberty_abs_ps"] if abs_ps is None else abs_ps
+    a = [(i + 1, _mask_commit(ln)) for i, ln in enumerate(committed.splitlines()) if not set_aside(ln)]
+    b = [(i + 1, _mask_commit(ln)) for i, ln in enumerate(regenerated.splitlines()) if not set_aside(ln)]
+    headers = _headers(regenerated)
+    out = []
+    for (ia, la), (ib, lb) in zip(a, b):
+        if la == lb:
+            continue
+        ta, na = _split(la)
+        tb, nb = _split(lb)
+        where = f"line {ia} of the committed report, line {ib} regenerated"
+        if ta != tb or len(na) != len(nb):
+            out.append(f"{where}: the text differs: committed {la!r}, regenerated {lb!r}")
+            continue
+        ps_cols = _ps_columns(lb, headers.get(ib, []))
+        for j, ((x, _), (y, ps_after)) in enumerate(zip(na, nb)):
+            ps = ps_after or ps_cols[j]
+            ok = abs(x - y) <= rel * abs(y) or (ps and abs(x - y) <= abs_ps)
+            if not ok:
+                out.append(f"{where}: figure {x:g} vs regenerated {y:g} "
+                           f"(past {rel:.0%}{f' and {abs_ps} ps' if ps else ''}): {lb!r}")
+                break
+    if len(a) != len(b):
+        extra = a[len(b)] if len(a) > len(b) else b[len(a)]
+        side = "committed" if len(a) > len(b) else "regenerated"
+        out.append(f"{len(a)} lines committed vs {len(b)} regenerated (set-aside lines not "
+                   f"counted); the first unmatched {side} line {extra[0]}: {extra[1]!r}")
+    return out
+
+
+def _headers(text: str) -> dict[int, list[str]]:
+    """{line number: the cells of its table's header row} for every table row."""
+    out, header = {}, []
+    ls = text.splitlines()
+    for i, ln in enumerate(ls):
+        if not ln.startswith("|"):
+            header = []
+        elif i + 1 < len(ls) and ls[i + 1].startswith("|---"):
+            header = _cells(ln)
+        out[i + 1] = header
+    return out
+
+
+def _ps_columns(line: str, header: list[str]) -> list[bool]:
+    """For each number of a table row: whether its column's header names ps."""
+    out = []
+    if not line.startswith("|") or not header:
+        return [False] * len(_split(line)[1])
+    for i, cell in enumerate(_cells(line)):
+        h = header[i] if i < len(header) else ""
+        out += [bool(re.search(r"\bps\b", h))] * len(_split(cell)[1])
+    return out
+
+
+def check(report_path: Path | None = None, verdicts_path: Path | None = None,
+          run_path: Path | None = None) -> list[str]:
+    """The committed report against the one regenerated from the run's verdicts."""
+    report_path = Path(report_path or REPORT)
+    if not report_path.is_file():
+        return [f"no committed report: {report_path}"]
+    verdicts = load_verdicts(verdicts_path or SIGNOFF / "verdicts.json")
+    run = run_info(run_path or SIGNOFF / "run.json")
+    return compare_reports(report_path.read_text(), write(verdicts, run))
 
 
 def main(argv=None) -> int:
-    verdicts = load_verdicts(spec.BUILD / "signoff" / "verdicts.json")
-    REPORT.write_text(write(verdicts, run_commit(spec.BUILD / "signoff" / "run.json")))
-    print(f"report: wrote {REPORT.relative_to(spec.REPO)}")
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m immuneclock report")
+    ap.add_argument("--check", action="store_true",
+                    help="compare the committed docs/report.md with the one regenerated from "
+                         "build/signoff (exit 1 on a difference)")
+    a = ap.parse_args(argv)
+    if a.check:
+        diffs = check()
+        if diffs:
+            print(f"report: {REPORT} is not the run's: {diffs[0]}")
+            if len(diffs) > 1:
+                print(f"report: {len(diffs) - 1} more difference(s)")
+            return 1
+        print(f"report: {REPORT} is the run's (figures within the Liberty tolerance)")
+        return 0
+    verdicts = load_verdicts(SIGNOFF / "verdicts.json")
+    run = run_info(SIGNOFF / "run.json")
+    REPORT.write_text(write(verdicts, run))
+    print(f"report: wrote {REPORT}")
     return 0

@@ -1,21 +1,26 @@
 """The unmet list: every item of the immuneclock library specification (sections 2
-to 9) that is not yet built or not met, each with its reason.
+to 9 and 11) that is not yet built or not met, each with its reason.
 
-The items and their evidence are in spec/coverage.yaml. A row is either
-`not built` (with its reason) or `built`, naming the gates (verdicts of the last
+The items and their evidence are in spec/coverage.yaml. A row is
+`not built` (with its reason), `built`, naming the gates (verdicts of the last
 `signoff` or `corners` run) and the tests (pytest node ids, read from the JUnit
-XML of the last test run) that show it. A row is met only when every gate it
-names has a passing verdict and every test it names passed: a missing verdict,
-a missing or unreadable result file and a missing test result are misses, never
-passes. Failing test cases listed in tests/known_misses.yaml stay in the suite
-and show here with their listed reason.
+XML of the last test run) that show it, or `figure`, one figure of section 11
+with its measured value beside the figure. A built row is met only when every
+gate it names has a passing verdict and every test it names passed: a missing
+verdict, a missing or unreadable result file and a missing test result are
+misses, never passes. A figure row is met only when its measured figure meets
+the spec data's limit (commitments:); a missing or unreadable figure makes it
+unmet with that reason. Failing test cases listed in tests/known_misses.yaml
+stay in the suite and show here with their listed reason.
 
 Also shown: every failed verdict and every failed test case that no row names.
+The list is printed and never fails CI (the `unmet` command exits 0).
 """
 from __future__ import annotations
 
 import itertools
 import json
+import math
 import re
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
@@ -33,7 +38,8 @@ VERDICT_FILES = (spec.BUILD / "signoff" / "verdicts.json",
 JUNIT = spec.BUILD / "pytest.xml"
 MISSES = spec.REPO / "tests" / "known_misses.yaml"
 
-STATUSES = ("built", "not built")
+STATUSES = ("built", "not built", "figure")
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 def _rel(p) -> str:
@@ -53,6 +59,8 @@ class Row:
     reason: str = ""
     gates: list[tuple[str, str, str]] = field(default_factory=list)
     tests: list[str] = field(default_factory=list)
+    figure: str = ""                       # status figure: the section 11 figure
+    env: dict = field(default_factory=dict)  # its cell and corner
 
 
 @dataclass
@@ -98,9 +106,11 @@ def parse_gate(ref: str) -> tuple[str, str, str]:
 def _expand_values(key: str, value, data: dict) -> list[str]:
     if isinstance(value, list):
         return [str(v) for v in value]
-    if key == "cell" and value == "built":
+    if key == "cell" and value in ("built", "built buffers"):
         cells = data["cells"]
-        return sorted((n for n, c in cells.items() if c.get("built")), key=lambda n: cells[n]["order"])
+        return sorted((n for n, c in cells.items() if c.get("built")
+                       and (value == "built" or c.get("kind") == "buffer")),
+                      key=lambda n: cells[n]["order"])
     if key == "corner" and value == "ci":
         return [n for n, c in data["corners"].items() if c["run_by"] == "ci"]
     if key == "corner" and value == "not ci":
@@ -148,9 +158,18 @@ def load_coverage(path: Path | str = COVERAGE, spec_data: dict | None = None) ->
                       item=_subst(raw["item"], env), status=str(raw["status"]),
                       reason=_subst(raw.get("reason", ""), env),
                       gates=[parse_gate(_subst(g, env)) for g in raw.get("gates", [])],
-                      tests=[_subst(t, env) for t in raw.get("tests", [])])
+                      tests=[_subst(t, env) for t in raw.get("tests", [])],
+                      figure=str(raw.get("figure", "")), env=env)
             if row.status not in STATUSES:
                 raise FlowError(f"coverage: row {row.id}: status must be one of {STATUSES}, not {row.status!r}")
+            if row.status == "figure":
+                if row.figure not in FIGURES:
+                    raise FlowError(f"coverage: row {row.id}: figure must be one of "
+                                    f"{sorted(FIGURES)}, not {row.figure!r}")
+                need = FIGURES[row.figure][1]
+                if sorted(need) != sorted(env):
+                    raise FlowError(f"coverage: row {row.id}: figure {row.figure} needs each "
+                                    f"over {', '.join(need)}")
             if row.status == "built" and not (row.gates or row.tests):
                 raise FlowError(f"coverage: row {row.id} is built but names no gate or test")
             if row.status == "not built" and not row.reason.strip():
@@ -277,10 +296,202 @@ def load_misses(path: Path | str = MISSES) -> dict[str, str]:
     return out
 
 
+# ---------------------------------------------------------------- section 11
+
+@dataclass
+class FigureSources:
+    """Where the section 11 figures are read: the signoff verdicts (the `table`
+    gate's figures "ratios"), the corners verdicts (the `swing` gate's figure
+    "swing_per_stage_V" at every corner), the committed cell LEFs and the kit's
+    standard-cell LEF (None: the kit's, under $PDK_ROOT)."""
+    signoff: Path = VERDICT_FILES[0]
+    corners: Path = VERDICT_FILES[1]
+    cells: Path = spec.CELLS
+    kit_lef: Path | None = None
+
+
+class Unmet(Exception):
+    """A figure that cannot be read: its row is unmet with this reason."""
+
+
+def _figures_of(path: Path, gate: str, subject: str, corner: str) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise Unmet(f"no verdict file {_rel(path)}")
+    try:
+        items = json.loads(path.read_text())
+        if not isinstance(items, list):
+            raise ValueError("not a list")
+        hits = [v for v in items if isinstance(v, dict) and v.get("gate") == gate
+                and v.get("subject") == subject and v.get("corner") == corner]
+    except ValueError as exc:
+        raise Unmet(f"verdict file unreadable: {_rel(path)} ({exc})") from exc
+    if len(hits) != 1:
+        raise Unmet(f"{len(hits)} verdicts {gate} {subject} {corner} in {_rel(path)}, expected one")
+    f = hits[0].get("figures")
+    if not isinstance(f, dict):
+        raise Unmet(f"verdict {gate} {subject} {corner} has no figures in {_rel(path)}")
+    return f
+
+
+def _number(x, what: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise Unmet(f"{what}: not a measured number ({x!r})")
+    return float(x)
+
+
+def _commit(data: dict, key: str):
+    c = (data.get("commitments") or {})
+    if key not in c:
+        raise Unmet(f"spec data commitments.{key} missing")
+    return c[key]
+
+
+def _drive(data: dict, cell: str) -> str:
+    c = data["cells"].get(cell) or {}
+    if c.get("kind") == "bias":
+        return "bias"
+    d = c.get("drive")
+    if not d:
+        raise Unmet(f"spec data: {cell} names no drive")
+    return str(d)
+
+
+def _ratio(src: FigureSources, cell: str, corner: str, key: str) -> dict:
+    f = _figures_of(src.signoff, "table", cell, corner)
+    r = f.get("ratios")
+    if not isinstance(r, dict):
+        raise Unmet(f"table {cell} {corner}: no figure ratios in {_rel(src.signoff)}")
+    if key not in r:
+        raise Unmet(f"table {cell} {corner}: no ratio {key} in {_rel(src.signoff)}")
+    return r
+
+
+def fig_toggle(data, src, cell, corner) -> tuple[bool, str]:
+    limit = _number((_commit(data, "toggle_ratio_min") or {}).get(_drive(data, cell)),
+                    f"commitments.toggle_ratio_min.{_drive(data, cell)}")
+    x = _number(_ratio(src, cell, corner, "toggle")["toggle"], "toggle ratio")
+    return x >= limit, f"measured {x:.3f} times the sg13g2_buf_4 chain's, figure at least {limit:g}"
+
+
+def fig_didt(data, src, cell, corner) -> tuple[bool, str]:
+    limit = _number(_commit(data, "didt_ratio_max"), "commitments.didt_ratio_max")
+    x = _number(_ratio(src, cell, corner, "didt")["didt"], "di/dt ratio")
+    return x <= limit, (f"measured {x:.4f} of the sg13g2_buf_4 chain's peak |di/dt| "
+                        f"(1/{1 / x:.1f})" if x > 0 else f"measured {x:.4f}") + \
+        f", figure at most {limit:g} (1/{1 / limit:.0f})"
+
+
+def fig_crossover(data, src, cell) -> tuple[bool, str]:
+    corner = _commit(data, "crossover_corner")
+    limit = _number(_commit(data, "crossover_GHz_max"), "commitments.crossover_GHz_max")
+    r = _ratio(src, cell, corner, "crossover_GHz")
+    x = r["crossover_GHz"]
+    if x is None:
+        why = r.get("crossover_detail") or "no detail given"
+        return False, f"at {corner}: no crossover measured ({why}), figure at most {limit:g} GHz"
+    x = _number(x, "crossover_GHz")
+    return x <= limit, f"at {corner}: measured {x:.3f} GHz, figure at most {limit:g} GHz"
+
+
+def lef_area(path: Path, macro: str) -> tuple[float, float]:
+    from .table import lef_size
+    try:
+        return lef_size(path, macro)
+    except FlowError as exc:
+        raise Unmet(str(exc)) from exc
+
+
+def fig_area(data, src, cell) -> tuple[bool, str]:
+    limit = _number(_commit(data, "area_ratio_max"), "commitments.area_ratio_max")
+    drive = _drive(data, cell)
+    kit = (_commit(data, "area_kit_cells") or {}).get(drive)
+    if not isinstance(kit, list) or not kit:
+        raise Unmet(f"spec data commitments.area_kit_cells.{drive} missing")
+    try:
+        kit_lef = Path(src.kit_lef) if src.kit_lef else spec.kit_file(KIT_LEF)
+    except FlowError as exc:
+        raise Unmet(str(exc)) from exc
+    w, h = lef_area(Path(src.cells) / cell / f"{cell}.lef", cell)
+    ref = 0.0
+    for k in kit:
+        kw, kh = lef_area(kit_lef, k)
+        ref += kw * kh
+    x = w * h / ref
+    names = " + ".join(kit)
+    return x <= limit, (f"measured {x:.2f} times ({w * h:.2f} um2 vs {names} {ref:.2f} um2, "
+                        f"LEF SIZE), figure at most {limit:g} times")
+
+
+def worst_deviation(devs: dict) -> tuple[str, float]:
+    """(key, deviation) of the greatest |deviation|; ties keep the first key."""
+    if not devs:
+        raise Unmet("no stage to judge")
+    best = None
+    for k, d in devs.items():
+        if best is None or abs(d) > abs(best[1]):
+            best = (k, d)
+    return best
+
+
+def swing_deviations(stages: dict, ref: dict) -> dict:
+    """{"stageK least|greatest": relative deviation from the same value at the
+    reference corner} over every stage of the reference."""
+    if not isinstance(ref, dict) or not ref:
+        raise Unmet("no stage swings at the reference corner")
+    out = {}
+    for st, rv in ref.items():
+        v = (stages or {}).get(st)
+        if not (isinstance(v, list) and isinstance(rv, list) and len(v) == 2 and len(rv) == 2):
+            raise Unmet(f"swing of {st} missing or not [least, greatest]")
+        for i, name in enumerate(("least", "greatest")):
+            a = _number(v[i], f"swing {st} {name}")
+            b = _number(rv[i], f"reference swing {st} {name}")
+            if b <= 0:
+                raise Unmet(f"reference swing {st} {name} is {b}")
+            out[f"{st} {name}"] = (a - b) / b
+    return out
+
+
+def fig_swing(data, src, cell, corner) -> tuple[bool, str]:
+    limit = _number(_commit(data, "swing_rel_max"), "commitments.swing_rel_max")
+    refc = _commit(data, "swing_reference")
+    ref = _figures_of(src.corners, "swing", cell, refc).get("swing_per_stage_V")
+    here = _figures_of(src.corners, "swing", cell, corner).get("swing_per_stage_V")
+    if not isinstance(here, dict) or not here:
+        raise Unmet(f"swing {cell} {corner}: no swing_per_stage_V in {_rel(src.corners)}")
+    extra = sorted(set(here) - set(ref or {}))
+    if extra:
+        raise Unmet(f"swing {cell} {corner}: stages {extra} absent at {refc}")
+    k, d = worst_deviation(swing_deviations(here, ref))
+    return abs(d) <= limit, (f"measured worst {k} {d:+.1%} from its value at {refc}, "
+                             f"figure within \u00b1{limit:.0%}")
+
+
+# figure: (evaluator, the `each` keys its rows need)
+FIGURES = {
+    "toggle_ratio": (fig_toggle, ("cell", "corner")),
+    "didt_ratio": (fig_didt, ("cell", "corner")),
+    "power_crossover": (fig_crossover, ("cell",)),
+    "area": (fig_area, ("cell",)),
+    "swing": (fig_swing, ("cell", "corner")),
+}
+
+
+def judge_figure(row: Row, data: dict, src: FigureSources) -> tuple[bool, str]:
+    """(met, the measured value beside the figure, or why it cannot be read)."""
+    fn, keys = FIGURES[row.figure]
+    try:
+        return fn(data, src, *[row.env[k] for k in keys])
+    except Unmet as exc:
+        return False, f"figure not read: {exc}"
+
+
 # ---------------------------------------------------------------- the list
 
 def compute(rows: list[Row], verdicts: dict, verdict_notes: list[str], junit: dict | None,
-            junit_note: str, misses: dict[str, str]) -> Report:
+            junit_note: str, misses: dict[str, str], figures: FigureSources | None = None,
+            spec_data: dict | None = None) -> Report:
     out: list[Miss] = []
     notes = list(verdict_notes)
     named_gates: set = set()
@@ -315,6 +526,12 @@ def compute(rows: list[Row], verdicts: dict, verdict_notes: list[str], junit: di
     for r in rows:
         if r.status == "not built":
             out.append(Miss(r.id, r.item, [f"not built: {r.reason}"]))
+            continue
+        if r.status == "figure":
+            met, text = judge_figure(r, spec_data if spec_data is not None else spec.load(),
+                                     figures or FigureSources())
+            if not met:
+                out.append(Miss(r.id, r.item, [text]))
             continue
         reasons = []
         for g in r.gates:
@@ -362,7 +579,7 @@ def compute(rows: list[Row], verdicts: dict, verdict_notes: list[str], junit: di
 
 
 def report(coverage=COVERAGE, verdict_files=VERDICT_FILES, junit=JUNIT, misses=MISSES,
-           spec_data: dict | None = None) -> Report:
+           spec_data: dict | None = None, figures: FigureSources | None = None) -> Report:
     rows = load_coverage(coverage, spec_data)
     verdicts, vnotes = load_verdicts(verdict_files)
     present = [p for p in verdict_files if Path(p).is_file()]
@@ -371,4 +588,4 @@ def report(coverage=COVERAGE, verdict_files=VERDICT_FILES, junit=JUNIT, misses=M
     jres, jnote = load_junit(junit)
     if jres is None:
         vnotes.append(jnote)
-    return compute(rows, verdicts, vnotes, jres, jnote, load_misses(misses))
+    return compute(rows, verdicts, vnotes, jres, jnote, load_misses(misses), figures, spec_data)

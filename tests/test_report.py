@@ -1,59 +1,125 @@
-"""The report's cross-check (immuneclock/report.py): each reported figure against an
-independent bench. Made-up verdicts: the check passes at its tolerance, fails just
-past it on each side, fails one corner while the other passes, and cannot be
-decided (a failure) when a verdict or a figure is missing."""
+"""The report (immuneclock/report.py): the xcheck gate, the report's text and the
+check that the committed report is the run's.
+
+xcheck, on made-up verdicts and made-up independent results: every figure is
+judged on its own (one stage's delay off by a factor of two while the rest are
+right fails; each quantity just past its tolerance on each side fails, just
+inside passes); one corner fails while the other passes; a missing verdict or
+figure cannot be decided (a failure). On the real chain: the simulation gate's
+figures agree with the independent bench (immuneclock/xbench.py), and a
+deliberate bug in the delay-measuring helper the chain uses
+(tests/patches/spice_delay_trigger_two_stages_back.patch) makes xcheck fail.
+
+report --check: a row removed, a figure just past 1 % (and just inside), a ps
+figure past 0.5 ps, a missing committed report, another command or corner in the
+commit line."""
 from __future__ import annotations
 
 import copy
 import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
+import patching
 from immuneclock import report, spec
 from immuneclock.spec import FlowError
 
+REPO = Path(__file__).resolve().parent.parent
 CI = spec.ci_corners()
+STAGES = (1, 2, 3, 4)
 
 
-def verdicts(delay=46.0, vdelay=45.0, itail=97.4, bitail=97.4, iref=57.6, biref=57.6,
-             swing=0.331, bswing=0.331, corners=CI):
+def verdicts(delay=46.0, itail=97.4, iref=57.6, swing=0.331, vbn=0.41, corners=CI):
+    """Made-up verdicts of the simulation gate (swing and bias_dc) at each corner."""
     out = []
     for c in corners:
         out.append({"gate": "swing", "subject": report.X1, "corner": c, "ok": True, "figures": {
-            "swing_least_V": 0.33, "swing_greatest_V": 0.331, "swing_window_V": [0.25, 0.45],
-            "swing_per_stage_V": {f"stage{k}": [swing, swing] for k in range(1, 5)},
-            "itail_uA": {str(k): {"high": itail, "low": itail} for k in range(1, 5)},
+            "swing_least_V": swing, "swing_greatest_V": swing, "swing_window_V": [0.25, 0.45],
+            "swing_per_stage_V": {f"stage{k}": [swing, swing] for k in STAGES},
+            "itail_uA": {str(k): {"high": itail, "low": itail} for k in STAGES},
             "iref_chain_uA": {"high": iref, "low": iref},
-            "delay_ps": {str(k): {"rise": delay, "fall": delay} for k in range(1, 5)}}})
+            "delay_ps": {str(k): {"rise": delay, "fall": delay} for k in STAGES}}})
         out.append({"gate": "bias_dc", "subject": report.BIAS, "corner": c, "ok": True,
-                    "figures": {"vbn": 0.41, "iref": biref, "itail": bitail, "swing": bswing}})
-        out.append({"gate": "vcompare", "subject": report.X1, "corner": c, "ok": True, "figures": {
-            "delays": {f"stage{k}": {"ngspice": [vdelay] * 9} for k in range(1, 5)}}})
+                    "figures": {"vbn": vbn, "iref": iref, "itail": itail, "swing": swing}})
     return out
+
+
+def independent(delay=46.0, itail=97.4, iref=57.6, swing=0.331, vbn=0.41) -> dict:
+    """A made-up result of the independent bench (xbench.run's form)."""
+    return {"vbn": vbn, "iref": {"high": iref, "low": iref},
+            "stages": {k: {"swing": {"high": swing, "low": swing},
+                           "itail": {"high": itail, "low": itail},
+                           "delay": {"rise": delay, "fall": delay}} for k in STAGES}}
+
+
+def xc(vs, corner, ind=None):
+    return report.crosscheck(vs, corner, independent=ind or independent())
 
 
 def test_agreeing_benches_pass():
     for c in CI:
-        v = report.crosscheck(verdicts(), c)
+        v = xc(verdicts(), c)
         assert v.ok, v.detail
-        assert set(v.figures) == {"delay", "itail", "iref", "swing"}
+        names = set(v.figures["pairs"])
+        assert {f"delay stage{k} {e} (ps)" for k in STAGES for e in ("rise", "fall")} <= names
+        assert {f"itail stage{k} {s} (uA)" for k in STAGES for s in ("high", "low")} <= names
+        assert {f"swing stage{k} {w} (V)" for k in STAGES for w in ("least", "greatest")} <= names
+        assert {"vbn bias_dc (V)", "iref bias_dc (uA)", "itail bias_dc (uA)",
+                "swing bias_dc (V)", "iref chain high (uA)", "iref chain low (uA)"} <= names
+        assert len(names) == 30
 
 
-# (reported key, independent key, base value) per quantity
-QUANT = {"delay": ("delay", "vdelay", 45.0), "itail": ("itail", "bitail", 97.4),
-         "iref": ("iref", "biref", 57.6), "swing": ("swing", "bswing", 0.331)}
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_one_stage_delay_off_by_two_fails(stage, edge, factor):
+    """One stage's delay a factor of two off while every other figure is right:
+    the mean of the rest would hide it; each figure is judged on its own."""
+    vs = verdicts()
+    vs[0]["figures"]["delay_ps"][str(stage)][edge] *= factor
+    v = xc(vs, CI[0])
+    assert not v.ok
+    assert f"delay stage{stage} {edge}" in v.detail and v.detail.startswith("1 of 30")
 
 
-@pytest.mark.parametrize("name", list(QUANT))
+# (where the figure sits in the verdicts, in the independent result, its quantity)
+PLANTS = {
+    "delay": (lambda f: f[0]["figures"]["delay_ps"]["3"], "fall",
+              lambda i: i["stages"][3]["delay"], "fall", 46.0),
+    "itail": (lambda f: f[0]["figures"]["itail_uA"]["2"], "low",
+              lambda i: i["stages"][2]["itail"], "low", 97.4),
+    "iref": (lambda f: f[0]["figures"]["iref_chain_uA"], "high", lambda i: i["iref"], "high", 57.6),
+    "swing": (lambda f: f[0]["figures"]["swing_per_stage_V"]["stage4"], 1,
+              lambda i: i["stages"][4]["swing"], None, 0.331),
+    "vbn": (lambda f: f[1]["figures"], "vbn", lambda i: i, "vbn", 0.41),
+}
+
+
+@pytest.mark.parametrize("name", list(PLANTS))
 @pytest.mark.parametrize("side", [-1, 1])
-def test_at_tolerance_passes_just_past_fails(name, side):
-    rep, ind, base = QUANT[name]
+@pytest.mark.parametrize("where", ["reported", "independent"])
+def test_just_past_tolerance_fails_just_inside_passes(name, side, where):
+    rep_at, rep_key, ind_at, ind_key, base = PLANTS[name]
     tol = report.XCHECK_TOL[name]
-    ok = verdicts(**{rep: base * (1 + side * tol * 0.999), ind: base})
-    bad = verdicts(**{rep: base * (1 + side * tol * 1.01), ind: base})
-    assert report.crosscheck(ok, CI[0]).ok
-    v = report.crosscheck(bad, CI[0])
-    assert not v.ok and name in v.detail
+    for m, ok in ((0.99, True), (1.01, False)):
+        vs, ind = verdicts(), independent()
+        if where == "reported":
+            rep_at(vs)[rep_key] = base * (1 + side * tol * m)
+        else:
+            # the independent value moved so that |a - b| / |b| is just inside / past
+            b = base / (1 + side * tol * m)
+            if ind_key is None:
+                ind_at(ind).update({"high": b, "low": b})
+            else:
+                ind_at(ind)[ind_key] = b
+        v = xc(vs, CI[0], ind)
+        assert v.ok == ok, (name, side, m, v.detail)
+        if not ok:
+            assert v.detail.split(": ", 1)[1].startswith(name)
 
 
 @pytest.mark.parametrize("failing", CI)
@@ -61,37 +127,55 @@ def test_one_corner_fails_the_other_passes(failing):
     vs = verdicts()
     for v in vs:
         if v["corner"] == failing and v["gate"] == "swing":
-            for d in v["figures"]["delay_ps"].values():
-                d["rise"] = d["fall"] = 2 * 45.0        # a factor of two
+            v["figures"]["delay_ps"]["2"]["rise"] *= 2
     for c in CI:
-        assert report.crosscheck(vs, c).ok == (c != failing)
+        assert xc(vs, c).ok == (c != failing)
 
 
-@pytest.mark.parametrize("gate", ["swing", "bias_dc", "vcompare"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_difference_both_orders(order):
+    rows = {"a": {"rel": 0.001}, "b": {"rel": 0.004}}
+    if order:
+        rows = dict(reversed(list(rows.items())))
+    assert report.worst(rows)[0] == "b"
+    assert report.worst({}) is None
+
+
+@pytest.mark.parametrize("gate", ["swing", "bias_dc"])
 def test_missing_verdict_is_undecided(gate):
     vs = [v for v in verdicts() if not (v["gate"] == gate and v["corner"] == CI[0])]
-    v = report.crosscheck(vs, CI[0])
+    v = xc(vs, CI[0])
     assert not v.ok and "could not decide" in v.detail
 
 
-@pytest.mark.parametrize("damage", ["no_delay", "nan_tail", "no_bias_swing", "empty_ngspice",
-                                    "duplicate"])
+@pytest.mark.parametrize("damage", ["no_delay", "nan_tail", "no_bias_swing", "no_stage",
+                                    "no_independent_edge", "duplicate", "zero_independent"])
 def test_missing_figure_is_undecided(damage):
-    vs = verdicts()
+    vs, ind = verdicts(), independent()
     sw = next(v for v in vs if v["gate"] == "swing" and v["corner"] == CI[0])
     b = next(v for v in vs if v["gate"] == "bias_dc" and v["corner"] == CI[0])
-    vc = next(v for v in vs if v["gate"] == "vcompare" and v["corner"] == CI[0])
     if damage == "no_delay":
         del sw["figures"]["delay_ps"]["3"]
     elif damage == "nan_tail":
         sw["figures"]["itail_uA"]["2"]["low"] = float("nan")
     elif damage == "no_bias_swing":
         del b["figures"]["swing"]
-    elif damage == "empty_ngspice":
-        vc["figures"]["delays"]["stage2"]["ngspice"] = []
+    elif damage == "no_stage":
+        del ind["stages"][4]
+    elif damage == "no_independent_edge":
+        del ind["stages"][2]["delay"]["fall"]
     elif damage == "duplicate":
         vs.append(copy.deepcopy(sw))
-    assert not report.crosscheck(vs, CI[0]).ok
+    elif damage == "zero_independent":
+        ind["stages"][1]["itail"]["high"] = 0.0
+    assert not xc(vs, CI[0], ind).ok
+
+
+def test_bench_that_cannot_run_is_undecided(tmp_path, monkeypatch):
+    """No extraction where the bench looks for it: a failure, never a pass."""
+    monkeypatch.setattr(spec, "BUILD", tmp_path / "nobuild")
+    v = report.crosscheck(verdicts(), CI[0], run_dir=tmp_path / "x")
+    assert not v.ok and "could not decide" in v.detail and "netlist missing" in v.detail
 
 
 @pytest.mark.parametrize("text", ["", "{", "{}", "[1, 2]"])
@@ -107,30 +191,203 @@ def test_missing_verdicts_file_fails(tmp_path):
         report.load_verdicts(tmp_path / "verdicts.json")
 
 
-def test_report_names_the_run(monkeypatch):
-    monkeypatch.setattr(report.table, "report", lambda results: "TABLE")
-    vs = verdicts()
-    for c in CI:
-        vs.append({"gate": "table", "subject": report.X1, "corner": c, "ok": True, "figures": {}})
-    for c in CI:
-        x = report.crosscheck(vs, c)
-        vs.append(json.loads(json.dumps(x.to_json())))
-    text = report.write(vs, "0123456789ab")
-    assert "at commit 0123456789ab" in text and "python3 -m immuneclock signoff" in text
-    for c in CI:
-        assert c in text and spec.rc_style(c) in text
-
-
-@pytest.mark.parametrize("text", [None, "", "{", "{}", '{"commit": ""}', '{"commit": 7}'])
+@pytest.mark.parametrize("text", [None, "", "{", "{}", '{"commit": ""}', '{"commit": 7}',
+                                  '{"commit": "abc", "corners": []}'])
 def test_run_record_missing_or_garbled_fails(tmp_path, text):
     p = tmp_path / "run.json"
     if text is not None:
         p.write_text(text)
     with pytest.raises(FlowError, match="run record"):
-        report.run_commit(p)
+        report.run_info(p)
 
 
 def test_run_record_names_the_commit(tmp_path):
     p = tmp_path / "run.json"
-    p.write_text('{"command": "python3 -m immuneclock signoff", "commit": "0123456789ab"}')
+    p.write_text('{"command": "python3 -m immuneclock signoff", "commit": "0123456789ab", '
+                 '"corners": ["typ_1p20V_25C", "slow_1p08V_125C"]}')
     assert report.run_commit(p) == "0123456789ab"
+    assert report.run_info(p)["corners"] == ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+
+# ------------------------------------------------------------ the report ---
+
+RUN = {"command": "python3 -m immuneclock signoff", "commit": "0123456789ab", "corners": CI}
+
+
+def full_verdicts() -> list[dict]:
+    vs = verdicts()
+    vs.append({"gate": "lvs", "subject": report.X1, "corner": "-", "ok": False, "figures": {}})
+    for c in CI:
+        vs.append({"gate": "table", "subject": report.X1, "corner": c, "ok": True, "figures": {}})
+    for c in CI:
+        vs.append(json.loads(json.dumps(xc(vs, c).to_json())))
+    return vs
+
+
+@pytest.fixture
+def text(monkeypatch) -> str:
+    monkeypatch.setattr(report.table, "report",
+                        lambda results: "| figure | X1 |\n|---|---|\n| delay (ps) | 52.1 |\n"
+                                        "\nNetlists (sha256): x. Checks: 14 of 14 pass. Run: 143 s.\n")
+    return report.write(full_verdicts(), RUN)
+
+
+def test_report_names_the_run(text):
+    """Section 7 of the brief: the report names its run: command, corners, commit."""
+    assert "`python3 -m immuneclock signoff`" in text and "at commit 0123456789ab" in text
+    for c in CI:
+        assert c in text and spec.rc_style(c) in text
+
+
+def test_report_lists_every_verdict(text):
+    vs = full_verdicts()
+    rows = [ln for ln in text.splitlines() if ln.count("|") == 5 and ln.endswith(("PASS |", "FAIL |"))]
+    assert len(rows) == len(vs)
+    assert "| lvs | imc_sclbuf_x1 | - | FAIL |" in rows
+    assert f"## Verdicts ({len(vs)}, every verdict of the run)" in text
+
+
+def test_report_shows_each_quantity_of_the_crosscheck(text):
+    for c in CI:
+        for kind in report.XCHECK_TOL:
+            assert any(ln.startswith(f"| {c} | {report.XNAMES[kind]} |") and ln.endswith("PASS |")
+                       for ln in text.splitlines()), (c, kind)
+
+
+def test_check_same_report_passes(text):
+    assert report.compare_reports(text, text) == []
+
+
+def _line(text: str, start: str) -> str:
+    hits = [ln for ln in text.splitlines() if ln.startswith(start)]
+    assert len(hits) == 1, (start, hits)
+    return hits[0]
+
+
+def test_check_row_removed_fails(text):
+    row = _line(text, "| lvs | imc_sclbuf_x1 | - | FAIL |")
+    stale = text.replace(row + "\n", "", 1)
+    d = report.compare_reports(stale, text)
+    assert d and "regenerated '| lvs | imc_sclbuf_x1 | - | FAIL |'" in d[0], d
+    assert "lines committed" in d[-1]
+
+
+def _bias_row(text: str) -> str:
+    return _line(text, f"| {CI[0]} | 0.4100 in ")
+
+
+@pytest.mark.parametrize("m, ok", [(0.99, True), (1.01, False), (2.0, False)])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_check_figure_at_one_percent(text, m, ok, side):
+    """The bias cell's reference current (uA, not ps) moved by m * 1 % in the
+    committed copy: just inside passes, just past and 2 % fail."""
+    row = _bias_row(text)
+    want = 57.6
+    assert f"| {want:.2f} in " in row
+    moved = want * (1 + side * 0.01 * m)
+    stale = text.replace(row, row.replace(f"| {want:.2f} in ", f"| {moved:.4f} in ", 1), 1)
+    assert stale != text
+    d = report.compare_reports(stale, text)
+    assert (d == []) == ok, d
+    if not ok:
+        assert "figure" in d[0] and "past 1%" in d[0]
+
+
+@pytest.mark.parametrize("moved, ok", [(52.55, True), (52.65, False)])
+def test_check_ps_figure_within_half_a_ps(text, moved, ok):
+    """A figure in a ps column: 52.1 ps moved by 0.45 ps (past 1 %, inside 0.5 ps)
+    passes; by 0.55 ps fails."""
+    row = _line(text, "| delay (ps) |")
+    stale = text.replace(row, row.replace("52.1", f"{moved}"), 1)
+    d = report.compare_reports(stale, text)
+    assert (d == []) == ok, d
+
+
+def test_check_text_changed_fails(text):
+    stale = text.replace("| lvs | imc_sclbuf_x1 | - | FAIL |", "| lvs | imc_sclbuf_x1 | - | PASS |", 1)
+    d = report.compare_reports(stale, text)
+    assert d and "text differs" in d[0]
+
+
+def test_check_sets_aside_commit_and_run_time(text):
+    other = text.replace("at commit 0123456789ab", "at commit fedcba987654").replace("Run: 143 s", "Run: 97 s")
+    assert other != text
+    assert report.compare_reports(other, text) == []
+
+
+def test_check_commit_line_keeps_command_and_corners(text):
+    for old, new in (("immuneclock signoff`", "immuneclock corners`"), (f"corners {CI[0]}", "corners fs_1p20V_25C")):
+        stale = text.replace(old, new, 1)
+        assert stale != text
+        assert report.compare_reports(stale, text), new
+
+
+def test_check_missing_committed_report_fails(tmp_path):
+    d = report.check(tmp_path / "report.md", tmp_path / "v.json", tmp_path / "run.json")
+    assert d and "no committed report" in d[0]
+
+
+def test_check_missing_run_fails(tmp_path):
+    (tmp_path / "report.md").write_text("# report\n")
+    with pytest.raises(FlowError):
+        report.check(tmp_path / "report.md", tmp_path / "v.json", tmp_path / "run.json")
+
+
+def _signoff_dir(d: Path) -> Path:
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "verdicts.json").write_text(json.dumps(full_verdicts()))
+    (d / "run.json").write_text(json.dumps(RUN))
+    return d
+
+
+@pytest.mark.parametrize("stale", [False, True])
+def test_check_command_exit_and_first_difference(tmp_path, monkeypatch, capsys, text, stale):
+    """`python3 -m immuneclock report --check`: exit 0 on the run's report, exit 1
+    with the first difference printed on a stale one; a missing report exits 1."""
+    sd = _signoff_dir(tmp_path / "signoff")
+    rp = tmp_path / "report.md"
+    rp.write_text(text.replace("| lvs | imc_sclbuf_x1 | - | FAIL |\n", "") if stale else text)
+    monkeypatch.setattr(report, "SIGNOFF", sd)
+    monkeypatch.setattr(report, "REPORT", rp)
+    from immuneclock import __main__ as cli
+    rc = cli.main(["report", "--check"])
+    out = capsys.readouterr().out
+    assert rc == (1 if stale else 0), out
+    assert ("is not the run's" in out) == stale
+    rp.unlink()
+    assert cli.main(["report", "--check"]) == 1
+    assert "no committed report" in capsys.readouterr().out
+
+
+# -------------------------------------------------- on the real chain ---
+
+REAL_CORNER = "typ_1p20V_25C"
+
+
+def test_xcheck_real_chain_agrees(sim_gate, tmp_path):
+    """The simulation gate's figures on the extracted chain agree with the
+    independent bench, each figure within its tolerance."""
+    vs = [v.to_json() for v in sim_gate("pex", REAL_CORNER)]
+    v = report.crosscheck(json.loads(json.dumps(vs)), REAL_CORNER, run_dir=tmp_path / "x")
+    assert v.ok, v.detail
+    assert len(v.figures["pairs"]) == 30
+
+
+def test_xcheck_real_chain_one_delay_doubled_fails(sim_gate, tmp_path):
+    """The real run's verdicts with stage 3's rising delay doubled: xcheck names it."""
+    vs = json.loads(json.dumps([v.to_json() for v in sim_gate("pex", REAL_CORNER)]))
+    sw = next(v for v in vs if v["gate"] == "swing")
+    sw["figures"]["delay_ps"]["3"]["rise"] *= 2
+    v = report.crosscheck(vs, REAL_CORNER, run_dir=tmp_path / "x")
+    assert not v.ok and "delay stage3 rise" in v.detail
+
+
+def test_patched_delay_helper_caught(tmp_path):
+    """The deliberate bug tests/patches/spice_delay_trigger_two_stages_back.patch
+    (the chain's delay measurements start two stages back) applied to a copy:
+    the real-chain xcheck test fails there."""
+    rc, tail, out = patching.run_patched(tmp_path, "spice_delay_trigger_two_stages_back.patch",
+                                         ["test_report.py"], "xcheck_real_chain_agrees",
+                                         plugins=("conftest_sim",))
+    assert rc == 1 and "1 failed" in tail and "error" not in tail, out[-3000:]
+    assert "delay stage2" in out

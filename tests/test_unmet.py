@@ -3,6 +3,7 @@ of tests/conftest.py, on made-up inputs: coverage rows, verdict files and JUnit
 XML written by the tests into tmp folders."""
 from __future__ import annotations
 
+import copy
 import json
 import re
 import shutil
@@ -272,7 +273,7 @@ def rows():
 
 def test_coverage_names_every_cell_section_and_corner(rows):
     ids_ = " ".join(r.id for r in rows)
-    assert sorted({r.section for r in rows}) == list(range(2, 10))
+    assert sorted({r.section for r in rows}) == list(range(2, 10)) + [11]
     for c in spec.load()["cells"]:
         assert c in ids_, f"no coverage row for cell {c}"
     for k in spec.all_corners():
@@ -310,6 +311,255 @@ def test_real_coverage_lists_what_is_not_built(rows, tmp_path):
     not_built = [r.id for r in rows if r.status == "not built"]
     assert not_built and set(not_built) <= set(ids(rep))
     assert "s4.imc_sclbuf_x4" in not_built and "s5.noise_margin_exact_and_approximate" in not_built
+
+
+# ------------------------------------------- section 11: the figure rows ---
+
+X1 = "imc_sclbuf_x1"
+BIAS = "imc_bias"
+CI = spec.ci_corners()
+ALL = spec.all_corners()
+LIM = spec.load()["commitments"]
+
+FIG_COVERAGE = """
+rows:
+  - {id: 'tg.{cell}.{corner}', section: 11, item: toggle, status: figure, figure: toggle_ratio,
+     each: {cell: built buffers, corner: ci}}
+  - {id: 'di.{cell}.{corner}', section: 11, item: didt, status: figure, figure: didt_ratio,
+     each: {cell: built buffers, corner: ci}}
+  - {id: 'cr.{cell}', section: 11, item: crossover, status: figure, figure: power_crossover,
+     each: {cell: built buffers}}
+  - {id: 'ar.{cell}', section: 11, item: area, status: figure, figure: area, each: {cell: built}}
+  - {id: 'sw.{cell}.{corner}', section: 11, item: swing, status: figure, figure: swing,
+     each: {cell: built buffers, corner: all}}
+"""
+
+GOOD_RATIOS = {"toggle": 1.3, "didt": 0.02, "area": 3.0, "area_bias": 2.0, "crossover_GHz": 1.5,
+               "crossover_detail": "lowest clock of equal average current"}
+TYP_SWING = {f"stage{k}": [0.33, 0.34] for k in range(1, 5)}
+
+
+def fig_files(d: Path, ratios=None, swings=None, x1_size=(8.0, 1.0), bias_size=(6.0, 1.0),
+              kit="sg13g2_buf_4", drop=()) -> unmet.FigureSources:
+    """Made-up sources of the figure rows: the signoff verdicts with the table
+    gate's ratios per CI corner, the corners verdicts with the swing per stage at
+    every corner, the cells' LEFs and a kit LEF whose sg13g2_buf_4 is 2 um2."""
+    ratios = ratios or {c: dict(GOOD_RATIOS) for c in CI}
+    swings = swings or {c: copy.deepcopy(TYP_SWING) for c in ALL}
+    so = [{"gate": "table", "subject": X1, "corner": c, "ok": True, "detail": "",
+           "figures": {"ratios": r}} for c, r in ratios.items()]
+    co = [{"gate": "swing", "subject": X1, "corner": c, "ok": True, "detail": "",
+           "figures": {"swing_per_stage_V": s}} for c, s in swings.items()]
+    (d / "signoff.json").write_text(json.dumps(so))
+    (d / "corners.json").write_text(json.dumps(co))
+    for cell, (w, h) in ((X1, x1_size), (BIAS, bias_size)):
+        if cell in drop:
+            continue
+        (d / "cells" / cell).mkdir(parents=True, exist_ok=True)
+        (d / "cells" / cell / f"{cell}.lef").write_text(
+            f"MACRO {cell}\n  CLASS BLOCK ;\n  SIZE {w} BY {h} ;\nEND {cell}\n")
+    (d / "kit.lef").write_text(f"MACRO {kit}\n  CLASS CORE ;\n  SIZE 2 BY 1 ;\nEND {kit}\n")
+    return unmet.FigureSources(d / "signoff.json", d / "corners.json", d / "cells", d / "kit.lef")
+
+
+def run_figs(tmp_path, src: unmet.FigureSources, coverage=FIG_COVERAGE):
+    cov = write_coverage(tmp_path, coverage)
+    rep = unmet.report(cov, [tmp_path / "none.json"], tmp_path / "none.xml", tmp_path / "none.yaml",
+                       figures=src)
+    return {m.id: m.reasons[0] for m in rep.misses}
+
+
+def test_figure_rows_all_met(tmp_path):
+    assert run_figs(tmp_path, fig_files(tmp_path)) == {}
+
+
+def _ratios(key, value, corner=None):
+    out = {c: dict(GOOD_RATIOS) for c in CI}
+    for c in ([corner] if corner else CI):
+        out[c][key] = value
+    return out
+
+
+# (figure row prefix, ratios key, at the limit (met), just past it (unmet))
+RATIO_CASES = {
+    "toggle": ("tg", "toggle", LIM["toggle_ratio_min"]["X1"], LIM["toggle_ratio_min"]["X1"] * 0.999),
+    "toggle_inside": ("tg", "toggle", LIM["toggle_ratio_min"]["X1"] * 1.001, None),
+    "didt": ("di", "didt", LIM["didt_ratio_max"], LIM["didt_ratio_max"] * 1.001),
+    "didt_inside": ("di", "didt", LIM["didt_ratio_max"] * 0.999, None),
+}
+
+
+@pytest.mark.parametrize("case", sorted(RATIO_CASES))
+def test_ratio_rows_at_and_just_past_the_limit(tmp_path, case):
+    pre, key, ok_value, bad_value = RATIO_CASES[case]
+    got = run_figs(tmp_path, fig_files(tmp_path, ratios=_ratios(key, ok_value)))
+    assert not [i for i in got if i.startswith(pre + ".")], got
+    if bad_value is not None:
+        got = run_figs(tmp_path, fig_files(tmp_path, ratios=_ratios(key, bad_value)))
+        mine = {i: r for i, r in got.items() if i.startswith(pre + ".")}
+        assert sorted(mine) == sorted(f"{pre}.{X1}.{c}" for c in CI)
+        assert all("measured" in r and f"{bad_value:.3f}"[:4] in r for r in mine.values()), mine
+
+
+@pytest.mark.parametrize("failing", CI)
+@pytest.mark.parametrize("key, bad", [("toggle", 0.8), ("didt", 0.06)])
+def test_ratio_one_corner_fails_the_other_passes(tmp_path, failing, key, bad):
+    got = run_figs(tmp_path, fig_files(tmp_path, ratios=_ratios(key, bad, failing)))
+    pre = {"toggle": "tg", "didt": "di"}[key]
+    assert [i for i in got if i.startswith(pre + ".")] == [f"{pre}.{X1}.{failing}"]
+
+
+@pytest.mark.parametrize("value, met", [(LIM["crossover_GHz_max"], True),
+                                        (LIM["crossover_GHz_max"] * 0.999, True),
+                                        (LIM["crossover_GHz_max"] * 1.001, False), (None, False)])
+def test_crossover_row(tmp_path, value, met):
+    """Judged at typ_1p20V_25C only: the slow corner's crossover does not count."""
+    r = _ratios("crossover_GHz", value, LIM["crossover_corner"])
+    r[[c for c in CI if c != LIM["crossover_corner"]][0]]["crossover_GHz"] = 9.0
+    got = run_figs(tmp_path, fig_files(tmp_path, ratios=r))
+    assert (f"cr.{X1}" not in got) == met, got
+    if value is None:
+        assert "no crossover measured (lowest clock of equal average current)" in got[f"cr.{X1}"]
+
+
+@pytest.mark.parametrize("cell", [X1, BIAS])
+@pytest.mark.parametrize("width, met", [(8.0, True), (7.99, True), (8.01, False)])
+def test_area_row_at_and_just_past_four_times(tmp_path, cell, width, met):
+    """The kit's sg13g2_buf_4 of 2 um2 in the made-up kit LEF: 8 um2 is 4 times."""
+    sizes = {"x1_size": (width, 1.0)} if cell == X1 else {"bias_size": (width, 1.0)}
+    got = run_figs(tmp_path, fig_files(tmp_path, **sizes))
+    assert (f"ar.{cell}" not in got) == met, got
+    if not met:
+        assert "measured 4.00 times" in got[f"ar.{cell}"] or "measured 4.01 times" in got[f"ar.{cell}"]
+
+
+def _swings(corner, stage, value, which=1):
+    s = {c: copy.deepcopy(TYP_SWING) for c in ALL}
+    s[corner][f"stage{stage}"][which] = value
+    return s
+
+
+@pytest.mark.parametrize("corner", [c for c in ALL if c != LIM["swing_reference"]])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_swing_row_at_and_just_past_fifteen_percent(tmp_path, corner, side):
+    """One stage of one corner moved just inside and just past 15 % of its typ
+    value, on each side: only that corner's row fails."""
+    ref = TYP_SWING["stage3"][1]
+    rel = LIM["swing_rel_max"]
+    got = run_figs(tmp_path, fig_files(tmp_path, swings=_swings(corner, 3, ref * (1 + side * rel * 0.999))))
+    assert not [i for i in got if i.startswith("sw.")], got
+    got = run_figs(tmp_path, fig_files(tmp_path, swings=_swings(corner, 3, ref * (1 + side * rel * 1.001))))
+    assert [i for i in got if i.startswith("sw.")] == [f"sw.{X1}.{corner}"]
+    assert "stage3 greatest" in got[f"sw.{X1}.{corner}"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_deviation_both_orders(order):
+    """The greatest |deviation| is picked, whichever comes first; a pick of the
+    least (or of the most negative alone) fails here."""
+    items = [("stage1 least", 0.05), ("stage2 greatest", -0.2), ("stage3 least", 0.1)]
+    if order:
+        items.reverse()
+    assert unmet.worst_deviation(dict(items)) == ("stage2 greatest", -0.2)
+    items = [("a", -0.01), ("b", 0.12)]
+    if order:
+        items.reverse()
+    assert unmet.worst_deviation(dict(items)) == ("b", 0.12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_swing_worst_over_stages_judged(tmp_path, order):
+    """Two stages off at one corner, one inside and one past the limit, in both
+    orders of the stages: the row fails naming the one past."""
+    s = {c: copy.deepcopy(TYP_SWING) for c in ALL}
+    c = CI[1]
+    stages = [("stage1", 0.33 * 1.1), ("stage2", 0.33 * 0.7)]
+    if order:
+        stages.reverse()
+        s[c] = {k: s[c][k] for k in reversed(list(s[c]))}
+    for st, v in stages:
+        s[c][st][0] = v
+    got = run_figs(tmp_path, fig_files(tmp_path, swings=s))
+    assert [i for i in got if i.startswith("sw.")] == [f"sw.{X1}.{c}"]
+    assert "stage2 least -30.0%" in got[f"sw.{X1}.{c}"]
+
+
+@pytest.mark.parametrize("damage", ["no_signoff", "no_ratios", "ratio_null", "ratio_text",
+                                    "no_corners", "corner_missing", "typ_missing", "stage_missing",
+                                    "no_cell_lef", "kit_cell_missing", "two_verdicts"])
+def test_missing_figure_is_unmet_with_its_reason(tmp_path, damage):
+    src = fig_files(tmp_path)
+    so = json.loads(src.signoff.read_text())
+    co = json.loads(src.corners.read_text())
+    want = {"no_signoff": "tg.", "no_ratios": "tg.", "ratio_null": "tg.", "ratio_text": "di.",
+            "no_corners": "sw.", "corner_missing": "sw.", "typ_missing": "sw.", "stage_missing": "sw.",
+            "no_cell_lef": "ar.", "kit_cell_missing": "ar.", "two_verdicts": "tg."}[damage]
+    if damage == "no_signoff":
+        src.signoff.unlink()
+    elif damage == "no_ratios":
+        del so[0]["figures"]["ratios"]
+    elif damage == "ratio_null":
+        so[0]["figures"]["ratios"]["toggle"] = None
+    elif damage == "ratio_text":
+        so[0]["figures"]["ratios"]["didt"] = "0.02"
+    elif damage == "no_corners":
+        src.corners.unlink()
+    elif damage == "corner_missing":
+        co = [v for v in co if v["corner"] != "fs_1p20V_25C"]
+    elif damage == "typ_missing":
+        co = [v for v in co if v["corner"] != LIM["swing_reference"]]
+    elif damage == "stage_missing":
+        del co[1]["figures"]["swing_per_stage_V"]["stage2"]
+    elif damage == "no_cell_lef":
+        (src.cells / X1 / f"{X1}.lef").unlink()
+    elif damage == "kit_cell_missing":
+        src.kit_lef.write_text("MACRO sg13g2_buf_8\n  SIZE 2 BY 1 ;\nEND sg13g2_buf_8\n")
+    elif damage == "two_verdicts":
+        so.append(copy.deepcopy(so[0]))
+    if src.signoff.is_file():
+        src.signoff.write_text(json.dumps(so))
+    if src.corners.is_file():
+        src.corners.write_text(json.dumps(co))
+    got = run_figs(tmp_path, src)
+    mine = {i: r for i, r in got.items() if i.startswith(want)}
+    assert mine, got
+    assert all(r.startswith("figure not read:") for r in mine.values()), mine
+
+
+@pytest.mark.parametrize("row, word", [
+    ("  - {id: e, section: 11, item: x, status: figure, figure: nosuch, each: {cell: built}}\n", "figure must be"),
+    ("  - {id: 'e.{cell}', section: 11, item: x, status: figure, figure: toggle_ratio, each: {cell: built}}\n",
+     "needs each over cell, corner"),
+    ("  - {id: e, section: 11, item: x, status: figure}\n", "figure must be"),
+])
+def test_malformed_figure_row_fails(tmp_path, row, word):
+    cov = write_coverage(tmp_path, COVERAGE + row)
+    with pytest.raises(FlowError) as e:
+        unmet.load_coverage(cov)
+    assert word in str(e.value)
+
+
+def test_real_coverage_has_the_section_11_rows(rows):
+    ids_ = {r.id for r in rows}
+    for c in CI:
+        for f in ("toggle_ratio", "didt_ratio", "critical_charge"):
+            assert f"s11.{f}.{X1}.{c}" in ids_
+    for c in ALL:
+        assert f"s11.swing.{X1}.{c}" in ids_
+    assert {f"s11.power_crossover.{X1}", f"s11.area.{X1}", f"s11.area.{BIAS}"} <= ids_
+    qc = [r for r in rows if r.id.startswith("s11.critical_charge.")]
+    assert qc and all(r.status == "not built" for r in qc)
+
+
+def test_unmet_command_lists_figures_and_exits_zero(tmp_path, capsys):
+    """The unmet rows are printed; they do not fail CI (exit 0)."""
+    from immuneclock import __main__ as cli
+    cov = write_coverage(tmp_path, FIG_COVERAGE)
+    rc = cli.main(["unmet", "--coverage", str(cov), "--verdicts", str(tmp_path / "none.json"),
+                   "--junit", str(tmp_path / "none.xml")])
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert f"UNMET  ar.{X1}" in out or f"ar.{X1}" not in out
 
 
 # ---------------------------------------------------------- known misses ---
