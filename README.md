@@ -76,3 +76,13 @@ named as evidence that did not pass in the last test run (`build/pytest.xml`).
 A failing test case listed in `tests/known_misses.yaml` with its reason stays
 in the suite, shows as MISSED and in the unmet list, and does not fail the run;
 any other failure does.
+
+Each figure of section 11 (the figures the library commits to) is a row of the
+unmet list, per cell and CI corner (the swing at all five corners), with its
+measured value beside the figure, until it is met: the toggle ratio, the peak
+|di/dt| ratio and the power crossover from the `table` verdicts of
+`build/signoff/verdicts.json`, the area from the committed LEF against the
+named kit cells' LEF, the swing of every stage against its value at
+typ_1p20V_25C from `build/corners/verdicts.json`; the critical charge is not
+built yet. A figure that is missing or unreadable is unmet with that reason.
+These rows are listed and do not fail CI.

@@ -1,12 +1,12 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 2759170ac24f, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit e5d63fd2d35e, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
 imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each), PMOS loads in triode with their gates at VSS (0.75 um / 0.13 um) and an NMOS mirror tail (16 um / 0.5 um in eight fingers) on vbn. imc_bias makes vbn: a PMOS replica of the load (0.75 um / 0.35 um, gate at VSS) feeds the diode-connected NMOS (10 um / 0.5 um in five fingers), which the tails mirror 8:5. With a fixed reference current the load cannot carry the tail current at slow_1p08V_125C and the swing collapses; with the replica the reference, and so the tail current, follows the load's conductance over the corners and the swing holds (the tail current moves with the corner instead). The bias cell therefore has no reference-current pin of its own: vbn is the mirror's reference node, and a current driven into it adds to the replica's.
 
-## Verdicts
+## Verdicts (50, every verdict of the run)
 
 | gate | subject | corner | verdict |
 |---|---|---|---|
@@ -19,6 +19,12 @@ imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each),
 | kitxor | imc_bias | - | PASS |
 | bias_dc | imc_bias | typ_1p20V_25C | PASS |
 | bias_dc | imc_bias | slow_1p08V_125C | PASS |
+| liberty | imc_bias | typ_1p20V_25C | PASS |
+| liberty | imc_bias | slow_1p08V_125C | PASS |
+| sta | imc_bias | typ_1p20V_25C | PASS |
+| sta | imc_bias | slow_1p08V_125C | PASS |
+| bench_leak | imc_bias | typ_1p20V_25C | PASS |
+| bench_leak | imc_bias | slow_1p08V_125C | PASS |
 | rebuild | imc_sclbuf_x1 | - | PASS |
 | drc | imc_sclbuf_x1 | - | PASS |
 | lefcheck | imc_sclbuf_x1 | - | PASS |
@@ -36,12 +42,16 @@ imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each),
 | delay | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | liberty | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | liberty | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
+| sta | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
+| sta | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | arc | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | arc | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | bench_tim | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | bench_tim | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | bench_cap | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | bench_cap | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
+| bench_leak | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
+| bench_leak | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | vcompare | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | vcompare | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | table | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
@@ -67,24 +77,28 @@ Stage 1 is driven by an ideal differential source with 20 ps edges; stages 2-4 a
 | typ_1p20V_25C | 0.4085 in [0.37, 0.45] | 57.64 in [49, 66] | 97.43 in [83, 112] |
 | slow_1p08V_125C | 0.3695 in [0.33, 0.41] | 33.64 in [28, 39] | 56.32 in [48, 65] |
 
-## Cross-check of the figures above against independent benches
+## Cross-check of the figures above against an independent bench
 
-| corner | quantity | reported | independent bench | difference | tolerance |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | chain stage delay, stages 2-4 (ps) vs the ngspice chain of the ngspice-versus-Verilog gate | 42.32 | 40.35 | 4.89% | 10% |
-| typ_1p20V_25C | chain tail current (uA) vs the bias cell's DC test | 97.42 | 97.43 | 0.02% | 2% |
-| typ_1p20V_25C | chain reference current (uA) vs the bias cell's DC test | 57.64 | 57.64 | 0.00% | 2% |
-| typ_1p20V_25C | stage 1 swing (V) vs the single X1 of the DC test | 0.3311 | 0.3311 | 0.00% | 2% |
-| slow_1p08V_125C | chain stage delay, stages 2-4 (ps) vs the ngspice chain of the ngspice-versus-Verilog gate | 62.86 | 60.21 | 4.42% | 10% |
-| slow_1p08V_125C | chain tail current (uA) vs the bias cell's DC test | 56.31 | 56.32 | 0.01% | 2% |
-| slow_1p08V_125C | chain reference current (uA) vs the bias cell's DC test | 33.64 | 33.64 | 0.00% | 2% |
-| slow_1p08V_125C | stage 1 swing (V) vs the single X1 of the DC test | 0.2876 | 0.2876 | 0.00% | 2% |
+Each figure of the two tables above is compared on its own with the xcheck bench (immuneclock/xbench.py), which shares no measuring, netlist-writing or stimulus code with the simulation gate: its own deck, its own piecewise-linear inputs, the tail and reference currents read at each cell's own VSS source, the waveforms written to files and their crossings found by this project's reader. Per quantity: the number of figures compared and the greatest difference.
+
+| corner | quantity | figures | greatest difference, at | reported | independent bench | tolerance | verdict |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | stage delay, each stage 1-4, rising and falling (ps) | 8 | 0.035%, delay stage2 fall (ps) | 42.12 | 42.1 | 2.0% | PASS |
+| typ_1p20V_25C | tail current, each stage 1-4, both states (uA) | 9 | 0.002%, itail stage4 high (uA) | 97.41 | 97.41 | 0.5% | PASS |
+| typ_1p20V_25C | reference current, the chain's in both states and the DC test's (uA) | 3 | 0.000%, iref chain high (uA) | 57.64 | 57.64 | 0.5% | PASS |
+| typ_1p20V_25C | swing, each stage's least and greatest, and the DC test's X1 (V) | 9 | 0.002%, swing stage4 greatest (V) | 0.3298 | 0.3298 | 0.5% | PASS |
+| typ_1p20V_25C | vbn of the DC test (V) | 1 | 0.000%, vbn bias_dc (V) | 0.4085 | 0.4085 | 0.5% | PASS |
+| slow_1p08V_125C | stage delay, each stage 1-4, rising and falling (ps) | 8 | 0.031%, delay stage1 rise (ps) | 50.35 | 50.34 | 2.0% | PASS |
+| slow_1p08V_125C | tail current, each stage 1-4, both states (uA) | 9 | 0.000%, itail stage1 high (uA) | 56.32 | 56.32 | 0.5% | PASS |
+| slow_1p08V_125C | reference current, the chain's in both states and the DC test's (uA) | 3 | 0.000%, iref chain high (uA) | 33.64 | 33.64 | 0.5% | PASS |
+| slow_1p08V_125C | swing, each stage's least and greatest, and the DC test's X1 (V) | 9 | 0.000%, swing stage2 greatest (V) | 0.2821 | 0.2821 | 0.5% | PASS |
+| slow_1p08V_125C | vbn of the DC test (V) | 1 | 0.000%, vbn bias_dc (V) | 0.3695 | 0.3695 | 0.5% | PASS |
 
 ## The measured table beside the kit's sg13g2_buf_4 (immuneclock library specification, section 6)
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 05ab0f5c6996. Checks: 14 of 14 pass. Run: 143 s.
+Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 cd4f75d0ed7e. Checks: 14 of 14 pass. Run: 197 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -99,7 +113,7 @@ Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 05ab0f5c6996. Checks: 14
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 06309e0454e5. Checks: 14 of 14 pass. Run: 126 s.
+Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 75caf0ca7292. Checks: 14 of 14 pass. Run: 168 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
