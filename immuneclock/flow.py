@@ -591,7 +591,9 @@ def signoff(jobs: int | None = None, out_dir: Path = SIGNOFF_DIR, log=_log) -> l
     gates, keys = gate_tasks(cells, corners, spec.BUILD)
     results = run_tasks(regen_tasks(cells) + gates, jobs, log)
     verdicts = sort_verdicts(rebuild_verdicts(cells, results) + collect(keys, results))
-    verdicts += xcheck_verdicts(verdicts, corners)
+    xv, xres = xcheck_verdicts(verdicts, corners, jobs, log)
+    verdicts += xv
+    results.update(xres)
     dump(verdicts, out_dir / "verdicts.json")
     write_json({"command": "python3 -m immuneclock signoff", "commit": commit,
                 "corners": corners, "jobs": jobs}, out_dir / "run.json")
@@ -605,19 +607,28 @@ def task_cpu(results: dict[str, Outcome]) -> dict:
             for n, o in results.items()}
 
 
-def xcheck_verdicts(verdicts: list[Verdict], corners: list[str]) -> list[Verdict]:
+def xcheck_verdicts(verdicts: list[Verdict], corners: list[str], jobs: int = 1,
+                    log=None) -> tuple[list[Verdict], dict[str, Outcome]]:
     """The report's figures against their independent benches (immuneclock/report.py),
-    one verdict per CI corner when the X1 buffer is built."""
-    if "imc_sclbuf_x1" not in spec.built_cells():
-        return []
+    one verdict per CI corner when the X1 buffer is built; each corner one flow
+    task (xcheck:<cell>:<corner>, its CPU counted like the others'). Returns the
+    verdicts and the tasks' outcomes."""
+    x1 = "imc_sclbuf_x1"
+    if x1 not in spec.built_cells():
+        return [], {}
     as_dicts = [v.to_json() for v in verdicts]
+    tasks = [Task(f"xcheck:{x1}:{c}", lambda r, c=c: step_fn("report", "crosscheck")(as_dicts, c))
+             for c in corners]
+    res = run_tasks(tasks, jobs, log)
     out = []
     for c in corners:
-        try:
-            out.append(step_fn("report", "crosscheck")(as_dicts, c))
-        except FlowError as e:
-            out.append(Verdict("xcheck", "imc_sclbuf_x1", False, c, f"could not run: {e}"))
-    return out
+        o = res[f"xcheck:{x1}:{c}"]
+        if o.ok and isinstance(o.value, Verdict):
+            out.append(o.value)
+        else:
+            why = o.error if not o.ok else f"returned {type(o.value).__name__}, not a Verdict"
+            out.append(Verdict("xcheck", x1, False, c, f"could not run: {why}"))
+    return out, res
 
 
 def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> list[Verdict]:
