@@ -13,8 +13,9 @@ failure, never a zero):
 A task's name is <step>:<subject>[:<corner>]; its subject is a built cell, or
 shared (the abutment array, the chain benches of every cell at one corner, a
 kit reference cell). The projection:
-- the flow's steps share the cores (the flow runs them in parallel), so their
-  CPU seconds count at CORES to a second of wall time, at best;
+- the flow's steps share the cores of the CI machine (the spec data's
+  limits.ci_cores; the flow runs them in parallel), so their CPU seconds count
+  at ci_cores to a second of wall time, at best;
 - the tests run one after the other on one core, so theirs count in full;
 - a library of PROJECT_CELLS cells: one bias cell at the bias cells' mean, the
   rest at the mean of the cells with timing; the shared steps and the tests
@@ -33,7 +34,6 @@ from .spec import FlowError
 CPU_FILES = {"signoff": spec.BUILD / "signoff" / "cpu.json",
              "corners": spec.BUILD / "corners" / "cpu.json"}
 PYTEST_CPU = spec.BUILD / "ci" / "pytest_cpu.json"
-CORES = 2                 # the CI machine of section 8
 PROJECT_CELLS = 20        # the library's size once built (section 4: about 20 cells)
 SHARED = "shared"
 
@@ -79,9 +79,18 @@ def table(runs: dict[str, dict], cells: list[str]) -> dict:
     return out
 
 
+def ci_cores() -> int:
+    n = spec.limits().get("ci_cores")
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise FlowError(f"spec data limits.ci_cores is not a whole number of cores: {n!r}")
+    return n
+
+
 def projection(per: dict[str, dict[str, float]], tests_cpu: float, cells: list[str],
-               timing: list[str], n_cells: int = PROJECT_CELLS, cores: int = CORES) -> dict:
-    """Wall minutes on `cores` cores: for the built library and for n_cells cells."""
+               timing: list[str], n_cells: int = PROJECT_CELLS, cores: int | None = None) -> dict:
+    """Wall minutes on `cores` cores (the CI machine's, ci_cores(), by default):
+    for the built library and for n_cells cells."""
+    cores = ci_cores() if cores is None else cores
     if not cells:
         raise FlowError("no built cell")
     cell_cpu = {c: sum(per.get(c, {}).values()) for c in cells}

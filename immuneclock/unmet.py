@@ -265,7 +265,11 @@ def load_junit(path: Path | str = JUNIT) -> tuple[dict | None, str]:
 
 def matching(junit: dict, nodeid: str) -> list[tuple[str, str]]:
     """The JUnit keys of a node id; one without parameters ([...]) stands for
-    every parametrized case of that test."""
+    every parametrized case of that test, a test file's path alone (no '::') for
+    every test of that file."""
+    if "::" not in nodeid:
+        cls = re.sub(r"\.py$", "", nodeid.replace("/", "."))
+        return sorted(k for k in junit if k[0] == cls or k[0].startswith(cls + "."))
     key = junit_key(nodeid)
     if "[" in nodeid:
         return [key] if key in junit else []

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from immuneclock import flow, spec, unmet
+from immuneclock import flow, kitcell, spec, unmet
 from immuneclock.spec import FlowError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -295,12 +295,16 @@ def test_coverage_names_only_known_gates_and_tests(rows):
     for r in rows:
         for g, s, k in r.gates:
             assert g in gates, f"{r.id}: unknown gate {g}"
-            assert s in spec.built_cells() + [flow.ARRAY, "library"], f"{r.id}: unknown subject {s}"
+            known = spec.built_cells() + [flow.ARRAY, "library"] + list(kitcell.references())
+            assert s in known, f"{r.id}: unknown subject {s}"
             assert k == "-" or k in spec.all_corners(), f"{r.id}: unknown corner {k}"
         for t in r.tests:
             path, _, name = t.partition("::")
             f = REPO / path
             assert f.is_file(), f"{r.id}: no test file {path}"
+            if not name:                      # the whole file
+                assert re.search(r"(?m)^def test_", f.read_text()), f"{r.id}: no test in {path}"
+                continue
             fn = name.split("::")[-1].split("[")[0]
             assert re.search(rf"(?m)^\s*def {re.escape(fn)}\(", f.read_text()), f"{r.id}: no test {t}"
 
@@ -629,3 +633,16 @@ def test_malformed_list_stops_the_run(tmp_path):
     cp = run_demo(tmp_path, "misses:\n  - {test: tests/test_demo.py::test_bad}\n")
     assert cp.returncode == 4, cp.stdout + cp.stderr
     assert "reason" in cp.stdout + cp.stderr
+
+
+# ------------------------------------------- a whole test file as evidence ---
+
+def test_a_test_file_alone_stands_for_every_test_in_it(tmp_path):
+    cases = [("tests.test_x", "test_b", "passed"), ("tests.test_x.TestK", "test_k[p1]", "passed"),
+             ("tests.test_xy", "test_c", "failed"), ("tests.test_y", "test_d", "failed")]
+    junit, why = unmet.load_junit(write_junit(tmp_path, cases))
+    assert not why
+    assert unmet.matching(junit, "tests/test_x.py") == [("tests.test_x", "test_b"),
+                                                        ("tests.test_x.TestK", "test_k[p1]")]
+    assert unmet.matching(junit, "tests/test_y.py") == [("tests.test_y", "test_d")]
+    assert unmet.matching(junit, "tests/test_z.py") == []
