@@ -25,8 +25,8 @@ simulation gate at all five corners; `JOBS=N` sets the parallel steps (default 2
 
 ## Where a cell's whole story is
 
-- `cells/<cell>/`: the hand-written schematic `<cell>.spice` (not derived from the
-  layout), and the views `make` installs: `<cell>.lef`, the Liberty files
+- `cells/<cell>/`: the schematic `<cell>.spice`, written from the specification,
+  not derived from the layout, and the views `make` installs: `<cell>.lef`, the Liberty files
   `<cell>__<corner>.lib` (one per CI corner, each its own library; the bias cell's
   has no timing, its stated DC test stands instead) and the Verilog model
   `<cell>.v`.
@@ -48,19 +48,23 @@ in its own folder under `build/`:
 | layout from the template, LEF | `layout` | `rebuild` (every view rebuilt), `lefcheck` (LEF pins on their shapes and tracks), `lef` (committed LEF equals the regenerated one) |
 | DRC, kit's `run_drc.py --no_density` | `drc` | `drc` on each cell and on the abutment array `imc_array` |
 | extraction (Magic), LVS (netgen) | `extract`, `lvs` | `lvs` (unique match and port order) |
-| hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening`, `kitxor` |
+| hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening` (complementary-drain spacing, ring width, greatest distance from a device to a contacted tie of its ring), `kitxor` |
+| the kit's `sg13g2_buf_4` extracted from its own layout (section 6, equal terms) | `kitcell` (with `extract`) | `kitref` (each corner-RC style's netlist holds the kit netlist's fingers: count, total W and L per model and connection, within `kit_references.size_rel`) |
 | extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `itail`, `polarity`, `delay` |
-| Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | per cell and CI corner: `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `sta` (OpenSTA reads the committed file and gives its figures back), `bench_leak` (the static power, VDD times the supply current, against an independent bench); for the buffer also `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
+| Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | per cell and CI corner: `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `sta` (OpenSTA reads the committed file and gives back its area, pin directions, leakage and every arc's arrival, each judged against the file), `bench_leak` (the static power, VDD times the supply current, against an independent bench); for the buffer also `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
 | measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak and average supply current at 1 GHz and equal load, each figure agreeing with an independent check) |
-| the report's figures | `report` | `xcheck` (the chain's delay, currents and swing against independent benches) |
+| the report's figures | `report`, `xbench` | `xcheck` (every stage's delay, each edge, the tail and reference currents and every stage's swing, each against its own bench, `immuneclock/xbench.py`, which shares no deck, stimulus or measuring code with the chain's) |
 
 `python3 -m immuneclock signoff` runs every gate on every built cell at the CI
 corners, prints one line per gate, cell and corner, writes
 `build/signoff/verdicts.json` and exits 1 if any gate fails. Its last verdicts,
-`xcheck`, compare the figures the report gives (the chain's stage delay, tail and
-reference current, swing) with independent benches. `python3 -m immuneclock
-report` then writes `docs/report.md` from those verdicts, naming the run (command,
-corners, commit). `make test` also runs `python3 -m immuneclock corners` (the
+`xcheck`, compare the figures the report gives (each stage's delay, the tail and
+reference currents, each stage's swing) with a bench of their own. `python3 -m
+immuneclock report` then writes `docs/report.md` from those verdicts, naming the
+run (command, corners, commit); `report --check` (run by `make test` after
+signoff) regenerates it from the run and compares it with the committed one, every
+figure within the Liberty tolerance (1 %, or 0.5 ps), every other line equal, so a
+stale report fails. `make test` also runs `python3 -m immuneclock corners` (the
 simulation gate at the three corners outside CI's subset); those verdicts feed
 the unmet list and do not gate CI. `make` (`build`)
 installs the views into `cells/` only when every step succeeded. Bad input (an
