@@ -1,57 +1,128 @@
-"""The measured table's last two rows for imc_sclbuf_x1, with the kit's sg13g2_buf_4
-beside it (immuneclock library specification, section 6):
-
-- greatest toggle rate: the highest frequency at which a four-stage chain of the
-  cell, each loaded by the next cell's input, still holds the stated swing;
-- peak supply current of that chain beside a chain of sg13g2_buf_4 at equal load.
+"""The measured table's rows for imc_sclbuf_x1, with the kit's sg13g2_buf_4 beside
+it on equal terms (immuneclock library specification, section 6), and the ratios
+of section 11.
 
 The chains (one ngspice run each, one thread, a fixed step, a fixed stop time):
 - X1: the four-stage chain of immuneclock/simulate.py (`simulate.chain_circuit`):
   one imc_bias, four imc_sclbuf_x1 each loaded by the next one's input, the fourth
   by a fifth; an ideal differential source at SCL levels (the middle of the stated
   swing window, differential -vsw..+vsw) drives the first.
-- buf_4: four sg13g2_buf_4 (the kit's SPICE netlist, included from the kit), each
-  loaded by the next one's input, the fourth by a fifth; an ideal source 0..vdd
-  drives the first.
+- buf_4: four sg13g2_buf_4, each loaded by the next one's input, the fourth by a
+  fifth; an ideal source 0..vdd drives the first. The sg13g2_buf_4 netlist is the
+  one Magic extracts from the kit's own layout of sg13g2_buf_4 in the extraction
+  style of the corner (section 2's corner-RC pairs), the same extraction as the
+  library's cells: build/extract/sg13g2_buf_4/<spice.pex_name> (`buf4_pex`); the
+  kit's SPICE netlist has no parasitics and is not used.
 Both inputs have the same edge: a linear ramp of EDGE_PS (the same transition
 time at both inputs). Every chain stage and the bias cell has its own VDD source;
 "the chain's supply current" is the sum over the bias cell (X1 only) and stages
 1-4 (the fifth, the load, is left out in both chains).
 
-Toggle rate. A run at frequency f: SETTLE_CYCLES cycles after the first input
-edge, then MEASURED_CYCLES cycles; in each measured cycle and at each stage 1-4
-the output's greatest and least value over the cycle (ngspice `meas MAX/MIN`).
-The X1 chain holds the stated swing when in every measured cycle every stage's
-differential output V(outp)-V(outn) reaches at least +lo and at most -lo, lo the
-lower limit of the stated swing window (spec data, cells.imc_sclbuf_x1.stated.
-<corner>.swing). The buf_4 chain has no stated swing; it holds its (rail-to-rail)
-swing when every stage's output reaches at least (1-r)*vdd and at most r*vdd,
-r = measured_table.cmos_rail_fraction of the spec data. The search is count-
-limited: the frequency grid GRID_GHZ in rising order until the first frequency
-that does not hold (the first bracket; a grid whose first point fails, or that
-never fails, is an error), then BISECT_STEPS bisections of that bracket; the
-greatest toggle rate is the bracket's held end, the resolution its width.
+Toggle rate. A run at frequency f: settle_cycles(chain, f) cycles after the
+first input edge, then MEASURED_CYCLES cycles. The X1 chain settles for at least
+SETTLE_NS["x1"] (its bias settles over nanoseconds: at 3.1 GHz, pex, typ, its
+least margin was -3.74, -1.32, -0.76 and -0.67 mV after 3, 6, 10 and 16 settling
+cycles; at 1 GHz 96.6, 97.5, 97.6 and 97.7 mV after 1, 2, 3 and 6) and at least
+SETTLE_MIN_CYCLES["x1"] cycles; the buf_4 chain SETTLE_MIN_CYCLES["buf4"] cycles
+(at 3.7 GHz its least margin was 12.3, 79.0, 80.4 and 80.4 mV after 1, 2, 3 and
+6; at 3.8 GHz -67.1, -61.8 and -62.0 mV after 2, 3 and 6). In each measured
+cycle and at each stage 1-4 the output's greatest and least value over the
+cycle (ngspice `meas MAX/MIN`). The X1 chain holds the stated swing when in
+every measured cycle every stage's differential output V(outp)-V(outn) reaches
+at least +lo and at most -lo, lo the lower limit of the stated swing window
+(spec data, cells.imc_sclbuf_x1.stated.<corner>.swing). The buf_4 chain has no
+stated swing; it holds its (rail-to-rail) swing when every stage's output
+reaches at least (1-r)*vdd and at most r*vdd, r = measured_table.
+cmos_rail_fraction of the spec data. The search is count-limited: the frequency
+grid GRID_GHZ (1.5 GHz apart) in rising order until the first frequency that does
+not hold (the first bracket; a grid whose first point fails, or that never
+fails, is an error), then at most REFINE_STEPS runs inside the bracket until it
+is RESOLUTION_GHZ wide: first the zero of the least margin interpolated between
+the bracket's ends, tried RESOLUTION_GHZ/2 below and then above it (one run
+each; the X1 chain's margin moves smoothly with the clock and this closes its
+bracket in two runs), then bisection (the buf_4 chain's margin falls off a
+cliff when it stops reaching the rails). The greatest toggle rate is the
+bracket's held end, the resolution its width.
 
 Supply current. At the stated clock (spec data measured_table.clock_GHz), with
 measured_table.extra_load_fF added to every output of stages 1-4 of both chains
 (both outputs of an X1, the output of a buf_4: "equal load" is the same extra
 capacitance per output on top of each chain's own next-stage input; the two
 cells' own inputs differ, and a clock net adds wire capacitance to every output
-alike), over SUPPLY_MEASURED cycles after SUPPLY_SETTLE: the peak, the least and
-the average
-of the chain's supply current, peak/average, and the peak |di/dt|: the
-greatest change of the supply current over any DIDT_WINDOW_PS interval of the
-measured cycles divided by DIDT_WINDOW_PS (the current written on the fixed
-step, `option interp`, and differenced here). A point derivative of the sampled
+alike), over SUPPLY_MEASURED cycles after SUPPLY_SETTLE, by ngspice in the deck:
+the peak (`meas MAX`), the least (`meas MIN`) and the average (`meas AVG`) of
+the chain's supply current, peak/average, and the peak |di/dt|: the greatest
+change of the supply current over any DIDT_WINDOW_PS interval of the measured
+cycles divided by DIDT_WINDOW_PS (ngspice vector arithmetic on the samples of
+the fixed step, `option interp`; the deck prints the first and last sample's
+time and a sample off the step is an error). A point derivative of the sampled
 current is not a measurement: the ideal sources' ramp corners couple into the
 first stage's supply, and its peak grew from 67 to 126 mA/ns (buf_4 chain, typ,
 schematic) when the step was halved, while the 5 ps difference quotient moved
 by 1 %. The same run measures each stage's delay (mid-level crossing to
-mid-level crossing: V(outp)-V(outn) = 0 for X1, vdd/2 for buf_4) and checks that
-both chains hold their swing at the clock (a chain that does not reach the clock
-gives no supply figure).
+mid-level crossing: V(outp)-V(outn) = 0 for X1, vdd/2 for buf_4), each edge
+timed from the previous stage's: the input's first crossing after the start of
+the measured cycles, then stage k's first crossing after stage k-1's (`meas WHEN
+... td=` the previous crossing), so a chain whose four delays add up to more
+than the time from the input's last edge to the window is paired right; a
+delay outside (0, half a period) or a stage edge that never comes is an error.
+The run also checks that both chains hold their swing at the clock (a chain
+that does not reach the clock gives no supply figure).
 
-Independent checks (section "checks" below) and the report table are at the end.
+Power crossover (section 6): the lowest clock at which the X1 chain draws no
+more average supply current than the buf_4 chain at equal load. The X1 chain's
+average current is flat in the clock (constant tail currents; its capacitive
+currents average to zero over whole cycles), so its value at the stated clock
+is used; the buf_4 chain's grows with the clock (a fixed charge per cycle). The
+supply bench of the buf_4 chain is run at clocks in rising order until the
+first clock where it draws at least the X1 chain's average, then refined like
+the toggle search (the guess from the current difference) to
+CROSS_RESOLUTION_GHZ; the clocks are CROSS_RESOLUTION_GHZ/2 below and above
+the prediction from buf_4's charge per cycle at the stated clock (X1's current
+over it), then on up in CROSS_STEP_GHZ steps (at typ, pex, the prediction was
+2.351 GHz and the crossover 2.382 GHz). Every clock run must hold the
+buf_4 chain's swing: when it stops holding below the crossover, the figure is
+"no crossover below buf_4's greatest toggle rate at equal load" (None, with the
+clock where it stopped), not a crash. When the X1 chain draws no more already
+at the stated clock, the figure is that clock ("at or below").
+
+Ratios (section 11), in the result's "ratios": X1/buf_4 of the greatest toggle
+rate, of the peak |di/dt|, of the area (LEF SIZE; X1 from its committed LEF,
+buf_4 from the kit's), imc_bias's area over buf_4's, and the crossover (GHz or
+None) with its detail.
+
+Independent checks. Each figure is compared with a second simulation that
+shares no measuring, netlist-writing or stimulus code with it: the check bench
+(`check_deck`) writes its own deck (its own model lines, supply sources, cell
+instances from the spec data's port names, load capacitors and a PWL stimulus
+computed in Python; not circuit(), simulate.chain_circuit, spice.header or the
+PULSE source), runs ngspice to write the waveforms (wrdata, vector names in a
+header line) and measures them in Python (numpy; not ngspice `meas`):
+- peak and least supply current, peak/average: the written supply current's
+  greatest and least sample and its charge over the measured cycles divided by
+  their time, at the stated clock and equal load (TOL_RUN);
+- average supply current: that charge per cycle times the clock (TOL_RUN);
+- peak |di/dt|: `window_didt` on the written current (TOL_RUN);
+- delay per stage: linear-interpolated crossings of the written outputs, each
+  stage's edge the first after the previous stage's (`wave_delays`), TOL_RUN;
+- greatest toggle rate: the check bench (no extra load, CHECK_SETTLE_NS of
+  settling) must hold the swing at (1 - TOL_TOGGLE) times the figure and not
+  hold it at (1 + TOL_TOGGLE) times the first frequency that failed; its held
+  test is numpy's greatest and least per stage and cycle against levels read
+  from the spec data here;
+- power crossover: the check bench's buf_4 chain must draw at least the check
+  bench's X1 chain (run at the crossover clock, which also tests that X1's
+  current is flat) at (1 + TOL_CROSS) times the crossover and less at (1 -
+  TOL_CROSS) times the last clock below it; with no crossover, the buf_4 check
+  bench must not hold its swing at (1 + TOL_CROSS) times the clock where the
+  figure's stopped, and draw less than X1 at (1 - TOL_CROSS) times the last one
+  held.
+Every tolerance is below 1/2, so a figure off by a factor of 2 either way
+fails. tests/patches/table_*.patch plant a bug in each helper a figure could
+share with its check (circuit, spice.header, _tran, _extreme_meas,
+supply_meas, edge_meas, window_didt, _read_waves, check_deck) and the tests
+show the check then disagrees.
+
 Units: GHz, ps, V, uA, mA/ns, fF, um^2.
 """
 from __future__ import annotations
@@ -68,27 +139,33 @@ from .spec import FlowError
 from .verdict import Verdict
 
 X1 = simulate.X1
+BIAS = simulate.BIAS
 BUF4 = "sg13g2_buf_4"
 CHAINS = ("x1", "buf4")
 STAGES = simulate.STAGES                 # stages 1..4 are measured; 5 is the load
 LOAD_STAGE = simulate.LOAD_STAGE
-KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 BUF4_PORTS = ["x", "a", "vdd", "vss"]
 
 EDGE_PS = simulate.T_EDGE_PS             # both chains' input ramp (0-100 %)
 DELAY_PS = simulate.T_DELAY_PS           # the first input edge
-SETTLE_CYCLES = 6
+SETTLE_NS = {"x1": 2.0, "buf4": 0.0}     # toggle runs: settle at least this long ...
+SETTLE_MIN_CYCLES = {"x1": 2, "buf4": 3}  # ... and at least this many cycles
 MEASURED_CYCLES = 3
 STEP_PS = 1.0                            # fixed step of every transient
 
-GRID_GHZ = tuple(round(1.0 + 0.5 * i, 3) for i in range(19))    # 1.0 .. 10.0
-BISECT_STEPS = 4                         # resolution 0.5 GHz / 2**4 = 31.25 MHz
+GRID_GHZ = (1.0, 2.5, 4.0, 5.5, 7.0, 8.5, 10.0)     # 1.5 GHz apart
+RESOLUTION_GHZ = 1.0 / 32                # 31.25 MHz
+REFINE_STEPS = 8                         # runs inside the bracket, at most
 
 SUPPLY_SETTLE = 3                        # the supply bench: cycles before ...
 SUPPLY_MEASURED = 2                      # ... and cycles measured at the clock
 DIDT_WINDOW_PS = 5.0                     # di/dt: the supply current's change over
                                          # 5 ps (a quarter of the input edge)
+CROSS_STEP_GHZ = 0.5                     # the crossover's grid from the clock up
+CROSS_MAX_GHZ = 10.0
+CROSS_RESOLUTION_GHZ = 1.0 / 32
+CROSS_STEPS = 6
 
 
 # ----------------------------------------------------------------- inputs ---
@@ -128,10 +205,22 @@ def levels(chain: str, corner: str) -> tuple[float, float]:
     raise FlowError(f"unknown chain '{chain}' (known: {', '.join(CHAINS)})")
 
 
-def buf4_netlist(path=None) -> Path:
-    """The kit's standard-cell SPICE netlist (included, never copied), or `path`;
-    its sg13g2_buf_4 must have the ports X A VDD VSS in that order."""
-    p = Path(path) if path is not None else spec.kit_file(KIT_SPICE)
+def buf4_pex(corner: str) -> Path:
+    """The sg13g2_buf_4 netlist Magic extracted from the kit's layout in the
+    corner's extraction style: build/extract/sg13g2_buf_4/<spice.pex_name>.
+    Missing: FlowError."""
+    spec.corner(corner)
+    p = spec.BUILD / "extract" / BUF4 / spice.pex_name(BUF4, corner)
+    if not p.is_file():
+        raise FlowError(f"netlist missing: {p} (the extraction of {BUF4} from the kit's "
+                        f"layout in the style of {corner})")
+    return p
+
+
+def buf4_netlist(corner: str, path=None) -> Path:
+    """The sg13g2_buf_4 netlist of the benches at a corner: `buf4_pex(corner)`, or
+    `path`; its sg13g2_buf_4 must have the ports X A VDD VSS in that order."""
+    p = Path(path) if path is not None else buf4_pex(corner)
     if not p.is_file():
         raise FlowError(f"netlist missing: {p}")
     ports = [x.lower() for x in simulate.subckt_ports(p, BUF4)]
@@ -148,6 +237,14 @@ def period_ps(f_ghz: float) -> float:
     if not simulate._finite(f_ghz) or f_ghz <= 0:
         raise FlowError(f"frequency is not a positive number: {f_ghz!r}")
     return 1000.0 / f_ghz
+
+
+def settle_cycles(chain: str, f_ghz: float) -> int:
+    """Settling cycles of a toggle run of a chain at f_ghz: SETTLE_NS[chain] of
+    time, at least SETTLE_MIN_CYCLES[chain]."""
+    if chain not in SETTLE_NS:
+        raise FlowError(f"unknown chain '{chain}' (known: {', '.join(CHAINS)})")
+    return max(SETTLE_MIN_CYCLES[chain], math.ceil(SETTLE_NS[chain] * f_ghz - 1e-9))
 
 
 # ----------------------------------------------------------------- decks ---
@@ -176,8 +273,8 @@ def circuit(chain: str, corner: str, source: str, rd: Path, f_ghz: float,
         return deck, {"out": out, "supply": supply, "mid": 0.0}
     if chain == "buf4":
         spec.corner(corner)
-        nb = buf4_netlist(netlists.get(BUF4) if netlists else None)
-        deck = spice.header(corner, [nb], f"{BUF4} four-stage chain (kit netlist)")
+        nb = buf4_netlist(corner, netlists.get(BUF4) if netlists else None)
+        deck = spice.header(corner, [nb], f"{BUF4} four-stage chain (extracted from the kit's layout)")
         deck += "".join(f"V{k} vdd{k} 0 {{vdd}}\n" for k in range(1, LOAD_STAGE + 1))
         deck += (f"VIN b0 0 DC 0 PULSE(0 {{vdd}} {_num(DELAY_PS)}p {_num(EDGE_PS)}p "
                  f"{_num(EDGE_PS)}p {_num(width)}p {_num(per)}p)\n")
@@ -191,7 +288,7 @@ def circuit(chain: str, corner: str, source: str, rd: Path, f_ghz: float,
     raise FlowError(f"unknown chain '{chain}' (known: {', '.join(CHAINS)})")
 
 
-def window_ps(f_ghz: float, settle: int = SETTLE_CYCLES,
+def window_ps(f_ghz: float, settle: int = SUPPLY_SETTLE,
               measured: int = MEASURED_CYCLES) -> tuple[float, float, float]:
     """(start of the measured cycles, period, stop time) in ps."""
     per = period_ps(f_ghz)
@@ -227,15 +324,16 @@ def _extremes(m: dict, measured: int) -> dict:
 
 
 def swing_run(chain: str, corner: str, source: str, f_ghz: float, run_dir: Path, *,
-              step_ps: float = STEP_PS, extra_fF: float = 0.0, settle: int = SETTLE_CYCLES,
+              step_ps: float = STEP_PS, extra_fF: float = 0.0, settle: int | None = None,
               measured: int = MEASURED_CYCLES, netlists: dict | None = None,
               name: str | None = None) -> dict:
     """One transient of a chain at f_ghz: {(stage, cycle): (greatest, least)} of
-    each stage's output over each measured cycle (V)."""
+    each stage's output over each measured cycle (V). settle None: settle_cycles."""
     name = name or f"{chain}_{f_ghz:.6g}GHz"
     rd = Path(run_dir) / name
     rd.mkdir(parents=True, exist_ok=True)
     deck, vec = circuit(chain, corner, source, rd, f_ghz, extra_fF, netlists=netlists)
+    settle = settle_cycles(chain, f_ghz) if settle is None else settle
     t0, per, stop = window_ps(f_ghz, settle, measured)
     body, expect = _extreme_meas(vec, t0, per, measured)
     m = spice.run_deck(deck + spice.control("\n".join([_tran(step_ps, stop)] + body)),
@@ -272,26 +370,41 @@ def judge_held(extremes: dict, high: float, low: float) -> dict:
                        f"not held: {at} misses its level by {-least * 1000:.1f} mV")}
 
 
-def search(holds: Callable[[float], bool], grid, steps: int) -> dict:
-    """Count-limited search for the greatest frequency that holds: the grid in
-    rising order until the first point that does not hold (the first bracket),
-    then `steps` bisections of that bracket. At most len(grid) + steps calls.
-    The lowest grid point not holding, or no grid point failing, raises
-    FlowError (no bracket, no figure)."""
+def search(holds: Callable, grid, steps: int, resolution: float = 0.0) -> dict:
+    """Count-limited search for the greatest frequency that holds. holds(f)
+    returns a bool, or (bool, margin) with margin >= 0 when it holds and < 0
+    when not. The grid in rising order until the first point that does not hold
+    (the first bracket), then at most `steps` runs inside the bracket, stopping
+    once it is no wider than `resolution`: with margins at both ends of the
+    first bracket, the margin's zero interpolated between them is tried first,
+    at resolution/2 below it and then above it (the guess kept at least
+    `resolution` inside the bracket); then, or without margins, bisection. At
+    most len(grid) + steps calls. The lowest grid point
+    not holding, or no grid point failing, raises FlowError (no bracket, no
+    figure)."""
     g = [float(x) for x in grid]
     if len(g) < 2 or any(not simulate._finite(x) or x <= 0 for x in g) \
             or any(b <= a for a, b in zip(g, g[1:])):
         raise FlowError(f"search grid must be two or more rising positive numbers: {grid!r}")
-    if not isinstance(steps, int) or steps < 0:
-        raise FlowError(f"bisection steps must be a count >= 0: {steps!r}")
+    if not isinstance(steps, int) or isinstance(steps, bool) or steps < 0:
+        raise FlowError(f"refinement steps must be a count >= 0: {steps!r}")
+    if not simulate._finite(resolution) or resolution < 0:
+        raise FlowError(f"resolution must be a number >= 0: {resolution!r}")
     evaluated: list[tuple[float, bool]] = []
+    margin: dict[float, float | None] = {}
 
     def ev(f: float) -> bool:
-        ok = holds(f)
-        if not isinstance(ok, bool):
-            raise FlowError(f"undecided at {f:g}: {ok!r}")
-        evaluated.append((f, ok))
-        return ok
+        r = holds(f)
+        m = None
+        if isinstance(r, tuple) and len(r) == 2:
+            r, m = r
+            if not simulate._finite(m) or (m >= 0) != (r is True):
+                raise FlowError(f"undecided at {f:g}: margin {m!r} with {r!r}")
+        if not isinstance(r, bool):
+            raise FlowError(f"undecided at {f:g}: {r!r}")
+        evaluated.append((f, r))
+        margin[f] = m
+        return r
 
     if not ev(g[0]):
         raise FlowError(f"does not hold at the grid's lowest point {g[0]:g}")
@@ -304,12 +417,21 @@ def search(holds: Callable[[float], bool], grid, steps: int) -> dict:
             break
     if hi is None:
         raise FlowError(f"holds at every grid point up to {g[-1]:g}: no bracket")
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if ev(mid):
-            lo = mid
+    n = 0
+    probes: list[float] = []
+    ml, mh = margin[lo], margin[hi]
+    if ml is not None and mh is not None and hi - lo > 2 * resolution > 0:
+        guess = lo + (hi - lo) * ml / (ml - mh)
+        guess = min(max(guess, lo + resolution), hi - resolution)
+        probes = [guess - resolution / 2, guess + resolution / 2]
+    while n < steps and hi - lo > resolution:
+        f = probes.pop(0) if probes else (lo + hi) / 2
+        n += 1
+        if ev(f):
+            lo = f
         else:
-            hi = mid
+            hi = f
+            probes = []
     return {"greatest": lo, "first_fail": hi, "resolution": hi - lo,
             "evaluated": evaluated, "runs": len(evaluated)}
 
@@ -317,29 +439,31 @@ def search(holds: Callable[[float], bool], grid, steps: int) -> dict:
 # ------------------------------------------------------------ toggle rate ---
 
 def toggle_rate(corner: str, source: str = "pex", run_dir=None, *, chains=CHAINS,
-                grid=GRID_GHZ, steps: int = BISECT_STEPS, step_ps: float = STEP_PS,
-                settle: int = SETTLE_CYCLES, measured: int = MEASURED_CYCLES,
-                netlists: dict | None = None) -> dict:
+                grid=GRID_GHZ, steps: int = REFINE_STEPS, resolution: float = RESOLUTION_GHZ,
+                step_ps: float = STEP_PS, settle: int | None = None,
+                measured: int = MEASURED_CYCLES, netlists: dict | None = None) -> dict:
     """The greatest toggle rate (GHz) of each chain, each stage loaded by the next
     cell's input only (no extra load). Per chain: GHz (the held end of the last
     bracket), first_fail_GHz, resolution_GHz, runs, the least margin (V) at both
-    ends, and every evaluated frequency."""
+    ends, and every evaluated frequency. settle None: settle_cycles per run."""
     spec.corner(corner)
     rd = _run_dir(run_dir, source, corner, "toggle")
-    out = {"corner": corner, "source": source, "step_ps": step_ps, "settle": settle,
-           "measured": measured, "grid_GHz": list(grid), "steps": steps}
+    out = {"corner": corner, "source": source, "step_ps": step_ps,
+           "settle": settle if settle is not None else "settle_cycles(chain, f)",
+           "measured": measured, "grid_GHz": list(grid), "steps": steps,
+           "target_resolution_GHz": resolution}
     for chain in chains:
         high, low = levels(chain, corner)
         judged: dict[float, dict] = {}
 
-        def holds(f: float, chain=chain, high=high, low=low, judged=judged) -> bool:
+        def holds(f: float, chain=chain, high=high, low=low, judged=judged):
             ex = swing_run(chain, corner, source, f, rd, step_ps=step_ps, settle=settle,
                            measured=measured, netlists=netlists)
             judged[f] = judge_held(ex, high, low)
-            return judged[f]["ok"]
+            return judged[f]["ok"], judged[f]["margin"]
 
         try:
-            s = search(holds, grid, steps)
+            s = search(holds, grid, steps, resolution)
         except FlowError as e:
             raise FlowError(f"toggle rate of the {chain} chain at {corner} ({source}): {e}") from e
         out[chain] = {"GHz": s["greatest"], "first_fail_GHz": s["first_fail"],
@@ -360,52 +484,396 @@ def _run_dir(run_dir, source: str, corner: str, bench: str) -> Path:
 
 # ---------------------------------------------------------- supply current ---
 
+def supply_meas(supply: str, t0: float, stop: float, step_ps: float,
+                window: float = DIDT_WINDOW_PS) -> tuple[list[str], list[str]]:
+    """ngspice lines of the supply figures over [t0, stop] (ps) of a run on the
+    fixed step: ipk (MAX), imin (MIN), iavg (AVG) of the supply current (A), and
+    didt (A/s): the greatest |i(t + window) - i(t)| / window over the samples
+    of the step inside [t0, stop]; tsa and tsb, the times of the first and last
+    of them (s), for the caller to check that the samples are on the step."""
+    k = int(round(window / step_ps))
+    if k < 1 or abs(k * step_ps - window) > 1e-9 * window:
+        raise FlowError(f"di/dt window {window} ps is not a whole number of {step_ps} ps steps")
+    i0, i1 = math.ceil(t0 / step_ps - 1e-9), math.floor(stop / step_ps + 1e-9)
+    n = i1 - i0 + 1
+    if n < k + 2:
+        raise FlowError(f"no {window} ps window inside {t0}..{stop} ps")
+    a, b = f"{_num(t0)}p", f"{_num(stop)}p"
+    lines = [f"let isup = {supply}",
+             f"meas tran ipk max isup from={a} to={b}",
+             f"meas tran imin min isup from={a} to={b}",
+             f"meas tran iavg avg isup from={a} to={b}",
+             f"let isw = isup[{i0},{i1}]",
+             f"let idw = abs(isw[{k},{n - 1}] - isw[0,{n - 1 - k}])",
+             f"let didt = vecmax(idw)/{_num(window)}e-12",
+             f"let tsa = time[{i0}]",
+             f"let tsb = time[{i1}]",
+             "print didt tsa tsb"]
+    return lines, ["ipk", "imin", "iavg", "didt", "tsa", "tsb"]
+
+
+def edge_meas(outs: list[str], level: float, after_ps: float) -> tuple[list[str], list[str]]:
+    """ngspice lines timing one rising and one falling edge through a chain:
+    c<e>0, the input's (outs[0]) first crossing of `level` after after_ps, and
+    c<e>k, stage k's first crossing after stage k-1's (td = the previous
+    measurement), e in r (rise) and f (fall). Returns (lines, names)."""
+    lines, names = [], []
+    for e, edge in (("r", "rise"), ("f", "fall")):
+        for k, v in enumerate(outs):
+            td = f"{_num(after_ps)}p" if k == 0 else f"$&c{e}{k - 1}"
+            lines.append(f"meas tran c{e}{k} when {v}={_num(level)} {edge}=1 td={td}")
+            names.append(f"c{e}{k}")
+    return lines, names
+
+
+def edge_delays(m: dict, stages: int, half_period_ps: float) -> dict:
+    """{stage: {"rise": ps, "fall": ps}} from the crossing times of edge_meas:
+    stage k's crossing minus stage k-1's. A delay outside (0, half a period)
+    raises FlowError (edges not paired)."""
+    out = {}
+    for k in range(1, stages + 1):
+        d = {}
+        for e, edge in (("r", "rise"), ("f", "fall")):
+            x = (m[f"c{e}{k}"] - m[f"c{e}{k - 1}"]) * 1e12
+            if not 0 < x < half_period_ps:
+                raise FlowError(f"stage {k} {edge} delay {x:.1f} ps outside (0, "
+                                f"{half_period_ps:.0f}) ps: edges not paired")
+            d[edge] = x
+        out[k] = d
+    return out
+
+
 def supply_run(chain: str, corner: str, source: str, f_ghz: float, extra_fF: float,
                run_dir: Path, *, step_ps: float = STEP_PS, settle: int = SUPPLY_SETTLE,
                measured: int = SUPPLY_MEASURED, netlists: dict | None = None,
                name: str | None = None) -> dict:
     """One transient of a chain at f_ghz with extra_fF on every output of stages
-    1-4: the chain's supply current over the measured cycles (peak, least and
-    average, uA; peak |di/dt|, mA/ns), every stage's rising and falling delay (ps,
-    the output's mid-level crossing after the input's, first edges of the
-    measured cycles) and the extremes of every stage's output per measured cycle."""
+    1-4, measured by ngspice in the deck: the chain's supply current over the
+    measured cycles (peak, least and average, uA; peak |di/dt|, mA/ns), every
+    stage's rising and falling delay (ps; the input's first edges after the
+    start of the measured cycles, each stage's edge the first after the previous
+    stage's; the run goes on one period past the measured cycles for them) and
+    the extremes of every stage's output per measured cycle."""
     name = name or f"{chain}_supply_{f_ghz:.6g}GHz_{_num(step_ps)}ps"
     rd = Path(run_dir) / name
     rd.mkdir(parents=True, exist_ok=True)
     deck, vec = circuit(chain, corner, source, rd, f_ghz, extra_fF, netlists=netlists)
     t0, per, stop = window_ps(f_ghz, settle, measured)
-    a, b = f"{_num(t0)}p", f"{_num(stop)}p"
-    data = rd / "supply.txt"
-    body = [_tran(step_ps, stop),
-            f"let isup = {vec['supply']}",
-            f"meas tran ipk max isup from={a} to={b}",
-            f"meas tran imin min isup from={a} to={b}",
-            f"meas tran iavg avg isup from={a} to={b}",
-            f"wrdata {data} isup"]
-    expect = ["ipk", "imin", "iavg"]
+    # the run goes on one period past the measured cycles, so that the last
+    # measured edge reaches stage 4 however slow the chain
+    body = [_tran(step_ps, math.ceil((stop + per) / step_ps - 1e-9) * step_ps)]
+    lines, expect = supply_meas(vec["supply"], t0, stop, step_ps)
+    body += lines
     eb, ee = _extreme_meas(vec, t0, per, measured)
     body += eb
     expect += ee
-    mid = _num(vec["mid"])
     body.append(f"let out0 = {vec['out'][0]}")
-    lines, names = spice.stage_delay_meas([f"out{k}" for k in range(0, STAGES + 1)], mid, 1, a)
+    lines, names = edge_meas([f"out{k}" for k in range(0, STAGES + 1)], vec["mid"], t0)
     body += lines
     expect += names
     m = spice.run_deck(deck + spice.control("\n".join(body)), rd, name, expect)
-    delays = spice.stage_delays(m, STAGES)
-    for k, d in delays.items():
-        for e, x in d.items():
-            if not 0 < x < per / 2:
-                raise FlowError(f"{chain} stage {k} {e} delay {x:.1f} ps outside (0, "
-                                f"{per / 2:.0f}) ps: edges not paired")
-    t, i = _read_wrdata(data, 1, None, scale=True)
+    for key, want in (("tsa", math.ceil(t0 / step_ps - 1e-9) * step_ps),
+                      ("tsb", math.floor(stop / step_ps + 1e-9) * step_ps)):
+        if abs(m[key] * 1e12 - want) > 1e-3 * step_ps:
+            raise FlowError(f"{chain} supply run: sample at {m[key] * 1e12:.4f} ps, expected "
+                            f"{want:.4f} ps: the output is not on the fixed {step_ps} ps step")
+    delays = edge_delays(m, STAGES, per / 2)
     return {"peak_uA": m["ipk"] * 1e6, "least_uA": m["imin"] * 1e6,
-            "avg_uA": m["iavg"] * 1e6,
-            "didt_mA_per_ns": window_didt([x * 1e12 for x in t], i, t0, stop, step_ps),
+            "avg_uA": m["iavg"] * 1e6, "didt_mA_per_ns": m["didt"] * 1e-6,
             "delay_ps": delays, "extremes": _extremes(m, measured)}
 
 
-def window_didt(t_ps: list, i_a: list, t0: float, stop: float, step_ps: float,
+def _mean_delay(delays: dict) -> float:
+    xs = [d[e] for d in delays.values() for e in ("rise", "fall")]
+    return sum(xs) / len(xs)
+
+
+def supply_peak(corner: str, source: str = "pex", run_dir=None, *, chains=CHAINS,
+                step_ps: float = STEP_PS, settle: int = SUPPLY_SETTLE,
+                measured: int = SUPPLY_MEASURED, netlists: dict | None = None,
+                f_ghz: float | None = None) -> dict:
+    """The supply-current row at the stated clock (or f_ghz) and equal load (spec
+    data measured_table): per chain peak, least and average supply current (uA),
+    peak/average, peak |di/dt| (mA/ns), delay per stage (ps, and the mean over
+    stages 1-4 and both edges). A chain that does not hold its swing at the clock
+    raises FlowError: it gives no figure."""
+    spec.corner(corner)
+    td = table_data()
+    f = td["clock_GHz"] if f_ghz is None else f_ghz
+    rd = _run_dir(run_dir, source, corner, "supply")
+    out = {"corner": corner, "source": source, "clock_GHz": f,
+           "extra_load_fF": td["extra_load_fF"], "step_ps": step_ps,
+           "settle": settle, "measured": measured}
+    for chain in chains:
+        r = supply_run(chain, corner, source, f, td["extra_load_fF"], rd,
+                       step_ps=step_ps, settle=settle, measured=measured, netlists=netlists)
+        held = judge_held(r.pop("extremes"), *levels(chain, corner))
+        if not held["ok"]:
+            raise FlowError(f"the {chain} chain does not hold its swing at the clock "
+                            f"{f} GHz at {corner} ({source}): {held['detail']}")
+        if not r["avg_uA"] > 0:
+            raise FlowError(f"the {chain} chain's average supply current {r['avg_uA']} uA "
+                            f"is not positive")
+        r["peak_over_avg"] = r["peak_uA"] / r["avg_uA"]
+        r["delay_mean_ps"] = _mean_delay(r["delay_ps"])
+        r["held_margin_V"] = held["margin"]
+        out[chain] = r
+    return out
+
+
+# ---------------------------------------------------------- power crossover ---
+
+def crossover_pick(points, x1_uA: float) -> dict:
+    """The power crossover from the buf_4 chain's runs, on numbers. points: (GHz,
+    buf_4 average uA or None when the chain did not hold its swing there), in
+    any order; x1_uA: the X1 chain's average (flat in the clock). The crossover
+    is the lowest clock where buf_4 held and drew at least x1_uA, every clock
+    below it held and drew less; below is the greatest of those. A clock below it
+    where buf_4 did not hold (or no clock where it drew as much) gives GHz None,
+    with `stopped` the lowest such clock. Non-finite numbers raise FlowError."""
+    if not simulate._finite(x1_uA) or x1_uA <= 0:
+        raise FlowError(f"X1 average current {x1_uA!r} is not a positive number")
+    pts = []
+    for f, i in points:
+        if not simulate._finite(f) or f <= 0 or (i is not None and not simulate._finite(i)):
+            raise FlowError(f"crossover point not measured: {f!r}, {i!r}")
+        pts.append((float(f), i))
+    if not pts:
+        raise FlowError("no crossover point measured")
+    pts.sort(key=lambda p: p[0])
+    below = None
+    for f, i in pts:
+        if i is None:
+            return {"GHz": None, "below_GHz": below, "stopped_GHz": f}
+        if i >= x1_uA:
+            return {"GHz": f, "below_GHz": below, "stopped_GHz": None}
+        below = f
+    return {"GHz": None, "below_GHz": below, "stopped_GHz": None}
+
+
+def crossover(corner: str, source: str, run_dir, supply: dict, *,
+              netlists: dict | None = None, steps: int = CROSS_STEPS,
+              resolution: float = CROSS_RESOLUTION_GHZ, settle: int | None = None,
+              measured: int | None = None) -> dict:
+    """The power crossover (section 6) from `supply` (a supply_peak result with
+    both chains): the buf_4 chain's supply bench at equal load just below and
+    just above the clock at which its charge per cycle at the stated clock would
+    draw the X1 chain's current, then on up in CROSS_STEP_GHZ steps to
+    CROSS_MAX_GHZ until the first bracket, refined (see the module docstring).
+    Returns GHz (None: no crossover below the clock where buf_4 stopped holding), resolution_GHz, the X1 average used, every run, detail."""
+    clock, load = supply["clock_GHz"], supply["extra_load_fF"]
+    x1 = supply["x1"]["avg_uA"]
+    settle = supply["settle"] if settle is None else settle
+    measured = supply["measured"] if measured is None else measured
+    rd = _run_dir(run_dir, source, corner, "crossover")
+    runs: dict[float, dict] = {clock: {"avg_uA": supply["buf4"]["avg_uA"], "held": True}}
+    base = {"x1_avg_uA": x1, "clock_GHz": clock, "extra_load_fF": load,
+            "method": "buf_4 chain's average current vs clock from its supply bench; "
+                      "X1's (flat) at the stated clock"}
+    if supply["buf4"]["avg_uA"] >= x1:
+        return dict(base, GHz=clock, below_GHz=None, resolution_GHz=None, runs=runs,
+                    detail=f"X1 draws no more than buf_4 already at the stated clock "
+                           f"{clock:g} GHz: the crossover is at or below it")
+    high, low = levels("buf4", corner)
+
+    def holds(f: float):
+        try:
+            r = supply_run("buf4", corner, source, f, load, rd, settle=settle,
+                           measured=measured, netlists=netlists,
+                           name=f"buf4_cross_{f:.6g}GHz")
+        except FlowError as e:
+            if "edges not paired" not in str(e) and "measurement missing" not in str(e):
+                raise
+            runs[f] = {"avg_uA": None, "held": False, "detail": str(e)}
+            return False, -1.0
+        held = judge_held(r["extremes"], high, low)
+        runs[f] = {"avg_uA": r["avg_uA"], "held": held["ok"], "margin_V": held["margin"]}
+        if not held["ok"]:
+            return False, -1.0
+        m = (x1 - r["avg_uA"]) / x1
+        return (True, m) if m > 0 else (False, min(m, -1e-12))
+
+    # buf_4's charge per cycle at the clock predicts the crossover (its current
+    # grows about linearly with the clock); the grid tries just below and just
+    # above the prediction, then goes on up in CROSS_STEP_GHZ steps
+    pred = clock * x1 / supply["buf4"]["avg_uA"]
+    h = resolution / 2
+    grid = [clock]
+    if pred - h > clock:
+        grid.append(pred - h)
+    f = max(pred + h, clock + resolution)
+    while f <= CROSS_MAX_GHZ:
+        grid.append(f)
+        f += CROSS_STEP_GHZ
+    search_note = ""
+    try:
+        m0 = (x1 - supply["buf4"]["avg_uA"]) / x1
+        s = search(lambda f: (True, m0) if f == clock else holds(f), grid, steps, resolution)
+    except FlowError as e:
+        if "no bracket" not in str(e):
+            raise
+        search_note = f" ({e})"
+    pick = crossover_pick([(f, r["avg_uA"] if r["held"] else None) for f, r in runs.items()], x1)
+    if pick["GHz"] is not None:
+        detail = (f"{pick['GHz']:.3f} GHz (X1 {x1:.1f} uA flat; buf_4 "
+                  f"{runs[pick['GHz']]['avg_uA']:.1f} uA there, "
+                  f"{runs[pick['below_GHz']]['avg_uA']:.1f} uA at {pick['below_GHz']:.3f} GHz)")
+        res = pick["GHz"] - pick["below_GHz"]
+    elif pick["stopped_GHz"] is not None:
+        detail = (f"no crossover below buf_4's greatest toggle rate at equal load: the buf_4 "
+                  f"chain stops holding its swing at {pick['stopped_GHz']:.3f} GHz, where X1 "
+                  f"({x1:.1f} uA) still draws more")
+        res = None
+    else:
+        detail = (f"no crossover up to {pick['below_GHz']:g} GHz: X1 ({x1:.1f} uA) draws more "
+                  f"at every clock run{search_note}")
+        res = None
+    return dict(base, GHz=pick["GHz"], below_GHz=pick["below_GHz"],
+                stopped_GHz=pick["stopped_GHz"], resolution_GHz=res, runs=runs, detail=detail,
+                predicted_GHz=pred)
+
+
+# ------------------------------------------------------------------ checks ---
+# The check bench: its own deck, stimulus and measurement (module docstring,
+# "Independent checks"). Tolerances are relative and below 1/2.
+TOL_RUN = 0.05                           # the check bench's figures at the clock
+TOL_TOGGLE = 0.05                        # the toggle bracket's margin
+TOL_CROSS = 0.05                         # the crossover bracket's margin
+CHECK_SETTLE_NS = 2.0                    # the check bench's settling at a toggle point
+
+
+def compare(value: float, reference: float, tol: float) -> dict:
+    """ok when |value/reference - 1| <= tol (limit included); a missing or
+    non-finite figure, or a zero reference, is not ok."""
+    if not (simulate._finite(value) and simulate._finite(reference)) or reference == 0:
+        return {"value": value, "reference": reference, "ratio": None, "tol": tol, "ok": False}
+    ratio = value / reference
+    return {"value": value, "reference": reference, "ratio": ratio, "tol": tol,
+            "ok": abs(ratio - 1) <= tol + 1e-12}
+
+
+def check_levels(chain: str, corner: str) -> tuple[float, float]:
+    """The check bench's held levels, read from the spec data here (not levels())."""
+    c = spec.corner(corner)
+    if chain == "x1":
+        lo = float(spec.cell(X1)["stated"][corner]["swing"][0])
+        return lo, -lo
+    r = float(spec.load()["measured_table"]["cmos_rail_fraction"])
+    return float(c["vdd"]) * (1 - r), float(c["vdd"]) * r
+
+
+def _pwl(t_stop: float, per: float, lo: float, hi: float) -> str:
+    """PWL points (ps, V) of a clock from lo to hi: first edge at DELAY_PS, each
+    edge EDGE_PS long, high from the end of the rise to half a period after its
+    start; written from the period, not from a PULSE source."""
+    pts = [(0.0, lo)]
+    i = 0
+    while DELAY_PS + i * per < t_stop:
+        ts = DELAY_PS + i * per
+        pts += [(ts, lo), (ts + EDGE_PS, hi), (ts + per / 2, hi), (ts + per / 2 + EDGE_PS, lo)]
+        i += 1
+    pts.append((max(t_stop, pts[-1][0]) + per, lo))
+    return "PWL(" + " ".join(f"{t:.4f}p {v:.6f}" for t, v in pts) + ")"
+
+
+def check_deck(chain: str, corner: str, f_ghz: float, extra_fF: float, cells: dict,
+               stop_ps: float, data: Path, step_ps: float = STEP_PS) -> str:
+    """The check bench's deck: the chain at f_ghz with extra_fF on every output of
+    stages 1-4, a PWL clock, a transient on the fixed step to stop_ps, and wrdata
+    of every stage's output (o0..o4) and every supply's current (is*) into
+    `data`. cells: {cell name: netlist path}."""
+    c = spec.corner(corner)
+    vdd = float(c["vdd"])
+    per = 1000.0 / f_ghz
+    if not per / 2 > EDGE_PS:
+        raise FlowError(f"{f_ghz} GHz: half period not longer than the {EDGE_PS} ps edge")
+    lines = [f"* check bench: {chain} chain at {corner}, {f_ghz:g} GHz, {extra_fF:g} fF",
+             f".lib cornerMOSlv.lib {c['models']}", f".temp {c['temp']}"]
+    used = (BIAS, X1) if chain == "x1" else (BUF4,)
+    lines += [f".include {Path(cells[n]).resolve()}" for n in used]
+    sup = []
+    if chain == "x1":
+        st = spec.cell(X1)["stated"][corner]["swing"]
+        vsw = round((float(st[0]) + float(st[1])) / 2, 6)
+        cm = vdd - vsw / 2
+        lines += [f"VIP q0p 0 {_pwl(stop_ps, per, cm - vsw / 2, cm + vsw / 2)}",
+                  f"VIM q0n 0 {_pwl(stop_ps, per, cm + vsw / 2, cm - vsw / 2)}",
+                  f"VSUPB supb 0 DC {vdd}"]
+        sup.append("vsupb")
+        bias_ports = [p["name"] for p in spec.cell(BIAS)["ports"]]
+        lines.append("XCB " + " ".join({"vbn": "nbias", "VDD": "supb", "VSS": "0"}[p]
+                                       for p in bias_ports) + f" {BIAS}")
+        ports = [p["name"] for p in spec.cell(X1)["ports"]]
+        for k in range(1, LOAD_STAGE + 1):
+            node = {"inp": f"q{k-1}p", "inn": f"q{k-1}n", "outp": f"q{k}p", "outn": f"q{k}n",
+                    "vbn": "nbias", "VDD": f"sup{k}", "VSS": "0"}
+            lines += [f"VSUP{k} sup{k} 0 DC {vdd}",
+                      f"XC{k} " + " ".join(node[p] for p in ports) + f" {X1}"]
+            if k <= STAGES:
+                sup.append(f"vsup{k}")
+                if extra_fF > 0:
+                    lines += [f"CX{k}p q{k}p 0 {extra_fF:g}f", f"CX{k}n q{k}n 0 {extra_fF:g}f"]
+        outs = [f"v(q{k}p)-v(q{k}n)" for k in range(STAGES + 1)]
+    elif chain == "buf4":
+        lines.append(f"VA a0 0 {_pwl(stop_ps, per, 0.0, vdd)}")
+        for k in range(1, LOAD_STAGE + 1):
+            lines += [f"VSUP{k} sup{k} 0 DC {vdd}", f"XC{k} a{k} a{k-1} sup{k} 0 {BUF4}"]
+            if k <= STAGES:
+                sup.append(f"vsup{k}")
+                if extra_fF > 0:
+                    lines.append(f"CX{k} a{k} 0 {extra_fF:g}f")
+        outs = [f"v(a{k})" for k in range(STAGES + 1)]
+    else:
+        raise FlowError(f"unknown chain '{chain}' (known: {', '.join(CHAINS)})")
+    ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+           "option interp", f"tran {step_ps:g}p {stop_ps:.4f}p 0 {step_ps:g}p"]
+    ctl += [f"let o{k} = {v}" for k, v in enumerate(outs)]
+    ctl += [f"let is{j} = -i({s})" for j, s in enumerate(sup)]
+    ctl += [f"wrdata {data} " + " ".join([f"o{k}" for k in range(len(outs))]
+                                          + [f"is{j}" for j in range(len(sup))]),
+            "quit", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def _read_waves(path: Path, step_ps: float, stop_ps: float) -> dict:
+    """The check bench's wrdata file (a header of vector names, one time column):
+    {"t": ps, name: values}; every row finite, on the fixed step from 0 to
+    stop_ps, else FlowError."""
+    import numpy as np
+    p = Path(path)
+    if not p.is_file():
+        raise FlowError(f"ngspice wrote no data: {p}")
+    lines = p.read_text().splitlines()
+    if not lines:
+        raise FlowError(f"{p}: no data")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise FlowError(f"unparsed header in {p}: {lines[0][:80]!r}")
+    rows = []
+    for ln in lines[1:]:
+        if not ln.strip():
+            continue
+        try:
+            xs = [float(t) for t in ln.split()]
+        except ValueError as e:
+            raise FlowError(f"unparsed line in {p}: {ln[:80]!r}") from e
+        if len(xs) != len(names) or not all(math.isfinite(x) for x in xs):
+            raise FlowError(f"unparsed line in {p}: {ln[:80]!r}")
+        rows.append(xs)
+    if not rows:
+        raise FlowError(f"{p}: no data")
+    a = np.array(rows)
+    t = a[:, 0] * 1e12
+    n = int(round(stop_ps / step_ps)) + 1
+    if len(t) != n or np.max(np.abs(t - np.arange(n) * step_ps)) > 1e-3 * step_ps:
+        raise FlowError(f"{p}: {len(t)} rows not on the fixed {step_ps} ps step to {stop_ps} ps")
+    out = {"t": t}
+    for j, name in enumerate(names[1:], start=1):
+        out[name] = a[:, j]
+    return out
+
+
+def window_didt(t_ps, i_a, t0: float, stop: float, step_ps: float,
                 window_ps: float = DIDT_WINDOW_PS) -> float:
     """The greatest |i(t + window) - i(t)| / window over the windows inside
     [t0, stop], in mA/ns, from a current i_a (A) sampled on the fixed step t_ps
@@ -413,6 +881,7 @@ def window_didt(t_ps: list, i_a: list, t0: float, stop: float, step_ps: float,
     k = int(round(window_ps / step_ps))
     if k < 1 or abs(k * step_ps - window_ps) > 1e-9 * window_ps:
         raise FlowError(f"di/dt window {window_ps} ps is not a whole number of {step_ps} ps steps")
+    t_ps, i_a = list(t_ps), list(i_a)
     if len(t_ps) != len(i_a) or len(t_ps) < k + 2:
         raise FlowError("supply current: too few samples")
     for a, b in zip(t_ps, t_ps[1:]):
@@ -429,407 +898,233 @@ def window_didt(t_ps: list, i_a: list, t0: float, stop: float, step_ps: float,
     return best * 1e6
 
 
-def _mean_delay(delays: dict) -> float:
-    xs = [d[e] for d in delays.values() for e in ("rise", "fall")]
-    return sum(xs) / len(xs)
-
-
-def supply_peak(corner: str, source: str = "pex", run_dir=None, *, chains=CHAINS,
-                step_ps: float = STEP_PS, settle: int = SUPPLY_SETTLE,
-                measured: int = SUPPLY_MEASURED, netlists: dict | None = None) -> dict:
-    """The supply-current row at the stated clock and equal load (spec data
-    measured_table): per chain peak, least and average supply current (uA),
-    peak/average, peak |di/dt| (mA/ns), delay per stage (ps, and the mean over
-    stages 1-4 and both edges). A chain that does not hold its swing at the clock
-    raises FlowError: it gives no figure."""
-    spec.corner(corner)
-    td = table_data()
-    rd = _run_dir(run_dir, source, corner, "supply")
-    out = {"corner": corner, "source": source, "clock_GHz": td["clock_GHz"],
-           "extra_load_fF": td["extra_load_fF"], "step_ps": step_ps,
-           "settle": settle, "measured": measured}
-    for chain in chains:
-        r = supply_run(chain, corner, source, td["clock_GHz"], td["extra_load_fF"], rd,
-                       step_ps=step_ps, settle=settle, measured=measured, netlists=netlists)
-        held = judge_held(r.pop("extremes"), *levels(chain, corner))
-        if not held["ok"]:
-            raise FlowError(f"the {chain} chain does not hold its swing at the stated clock "
-                            f"{td['clock_GHz']} GHz at {corner} ({source}): {held['detail']}")
-        if not r["avg_uA"] > 0:
-            raise FlowError(f"the {chain} chain's average supply current {r['avg_uA']} uA "
-                            f"is not positive")
-        r["peak_over_avg"] = r["peak_uA"] / r["avg_uA"]
-        r["delay_mean_ps"] = _mean_delay(r["delay_ps"])
-        r["held_margin_V"] = held["margin"]
-        out[chain] = r
+def crossings(t, v, level: float, rising: bool) -> list[float]:
+    """Every crossing time of `level` by v(t), linear-interpolated, in order."""
+    out = []
+    for j in range(len(t) - 1):
+        a, b = v[j] - level, v[j + 1] - level
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            out.append(float(t[j] + (level - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])))
     return out
 
 
-# ------------------------------------------------------------------ checks ---
-# Each reported figure against an independent simulation, with a relative
-# tolerance below 1/2 so that a figure off by a factor of 2 either way fails
-# (the project's rule: a ratio of 2 or 1/2 lies outside 1 +- tol for tol < 0.5).
-#
-# - X1 toggle rate and delay: a macromodel of the chain computed in Python
-#   (numpy), not by ngspice's transient or this module's pulse source: each stage
-#   is its static transfer curve (a DC sweep of the chain, V(out k) against
-#   V(out k-1)) followed by one pole (an AC analysis of the chain at the balanced
-#   point: the -3 dB frequency of |V(out k)/V(out k-1)|). A limiting stage whose
-#   speed is set by its output node's RC is this model to first order; it leaves
-#   out the pair's gate-drain feed-through, higher poles and the capacitances'
-#   voltage dependence, hence TOL_MODEL.
-# - buf_4 toggle rate: the narrowest single pulse (50 % to 50 % width W, high and
-#   low, each from a settled chain) that every stage passes at full swing, found
-#   by the same count-limited search over 1/(2W); a periodic train at f is a run
-#   of such pulses of width 1/(2f), and a CMOS chain that reaches its rails
-#   starts every pulse from the same settled state, so both limits agree to
-#   within the pulse's start-up (TOL_PULSE). buf_4 delay: a single edge each way
-#   from a settled chain (a piecewise-linear source) at the equal load.
-# - Peak and least supply current, peak/average and peak |di/dt|: the supply
-#   bench again at half the step (STEP_PS / 2), TOL_STEP: a 20 ps edge sampled
-#   at 1 ps is resolved to about 1 %, so a step error beyond 10 % is a fault.
-# - Average supply current: X1 against the chain's DC operating point (the tail
-#   and reference currents are constant; the capacitive currents average to
-#   zero over whole cycles), TOL_DC; buf_4 against the charge drawn in one whole
-#   cycle at a quarter of the clock (INTEG) times the clock (CMOS takes a fixed
-#   charge per cycle while it reaches its rails), TOL_CHARGE.
-TOL_MODEL = 0.25
-TOL_PULSE = 0.15
-TOL_STEP = 0.10
-TOL_DC = 0.05
-TOL_CHARGE = 0.10
-MODEL_DT_PS = 0.2                        # the macromodel's fixed step
-DC_SPAN_V = 0.6                          # the transfer sweep, -span..+span
-DC_STEP_V = 0.005
-PULSE_GAP_PS = 800                       # settling before each single pulse
-EDGE_GAP_PS = 1000                       # settling before each single edge
+def wave_delays(cross: dict, after: float, half_period: float) -> dict:
+    """The check's per-stage delays from crossing lists, on numbers. cross:
+    {edge ("rise"/"fall"): [times of stage 0 (the input), 1, ... n]}; the
+    input's first crossing after `after`, then each stage's first crossing after
+    the previous stage's. A stage without one, or a delay outside (0,
+    half_period), raises FlowError. Returns {stage: {edge: delay}}."""
+    out: dict[int, dict] = {}
+    for edge, per_stage in cross.items():
+        prev = after
+        for k, times in enumerate(per_stage):
+            nxt = [x for x in times if x > prev]
+            if not nxt:
+                raise FlowError(f"stage {k} has no {edge} edge after {prev:.1f} ps: edges not paired")
+            t = min(nxt)
+            if k > 0:
+                d = t - prev
+                if not 0 < d < half_period:
+                    raise FlowError(f"stage {k} {edge} delay {d:.1f} ps outside (0, "
+                                    f"{half_period:.0f}) ps: edges not paired")
+                out.setdefault(k, {})[edge] = d
+            prev = t
+    return out
 
 
-def compare(value: float, reference: float, tol: float) -> dict:
-    """ok when |value/reference - 1| <= tol (limit included); a missing or
-    non-finite figure, or a zero reference, is not ok."""
-    if not (simulate._finite(value) and simulate._finite(reference)) or reference == 0:
-        return {"value": value, "reference": reference, "ratio": None, "tol": tol, "ok": False}
-    ratio = value / reference
-    return {"value": value, "reference": reference, "ratio": ratio, "tol": tol,
-            "ok": abs(ratio - 1) <= tol + 1e-12}
+def wave_figures(w: dict, t0: float, per: float, measured: int, mid: float,
+                 step_ps: float) -> dict:
+    """The check bench's figures from its waves (numpy): supply peak, least,
+    average (charge over the measured cycles over their time), peak/average,
+    peak |di/dt| (window_didt), per-stage delays (wave_delays), and each stage's
+    (greatest, least) per measured cycle. Delays that cannot be paired give
+    "delay_error" (the message) instead of "delay_ps"."""
+    import numpy as np
+    t = w["t"]
+    stop = t0 + measured * per
+    isup = sum(w[k] for k in w if k.startswith("is"))
+    sel = (t >= t0 - 1e-6) & (t <= stop + 1e-6)
+    if sel.sum() < 3:
+        raise FlowError(f"no samples in {t0}..{stop} ps")
+    ts, iw = t[sel], isup[sel]
+    charge = float(np.sum((iw[1:] + iw[:-1]) / 2 * np.diff(ts)))     # A*ps
+    avg = charge / (ts[-1] - ts[0])
+    ext = {}
+    for k in range(1, STAGES + 1):
+        for c in range(measured):
+            s = (t >= t0 + c * per - 1e-6) & (t <= t0 + (c + 1) * per + 1e-6)
+            ext[(k, c)] = (float(w[f"o{k}"][s].max()), float(w[f"o{k}"][s].min()))
+    cross = {e: [crossings(t, w[f"o{k}"], mid, e == "rise") for k in range(STAGES + 1)]
+             for e in ("rise", "fall")}
+    out = {"peak_uA": float(iw.max()) * 1e6, "least_uA": float(iw.min()) * 1e6,
+           "avg_uA": avg * 1e6, "peak_over_avg": float(iw.max()) / avg,
+           "didt_mA_per_ns": window_didt(t, isup, t0, stop, step_ps), "extremes": ext}
+    try:
+        out["delay_ps"] = wave_delays(cross, t0, per / 2)
+    except FlowError as e:
+        out["delay_error"] = str(e)
+    return out
 
 
-def _read_wrdata(path: Path, nvec: int, rows: int | None,
-                 scale: bool = False) -> list[list[float]]:
-    """ngspice wrdata columns (scale, value) per vector -> nvec value columns
-    (with the scale first when `scale`); `rows` the expected count, if given."""
-    if not path.is_file():
-        raise FlowError(f"ngspice wrote no data: {path}")
-    cols: list[list[float]] = [[] for _ in range(nvec)]
-    sc: list[float] = []
-    for ln in path.read_text().splitlines():
-        if not ln.strip():
+def check_run(chain: str, corner: str, f_ghz: float, extra_fF: float, cells: dict,
+              run_dir: Path, settle: int, measured: int, step_ps: float = STEP_PS) -> dict:
+    """One run of the check bench, measured in Python (wave_figures), with the
+    held verdict against check_levels: `held`, `held_margin_V`."""
+    name = f"check_{chain}_{f_ghz:.6g}GHz_{extra_fF:g}fF"
+    rd = Path(run_dir) / name
+    rd.mkdir(parents=True, exist_ok=True)
+    per = 1000.0 / f_ghz
+    t0 = DELAY_PS + settle * per
+    stop = t0 + measured * per
+    end = math.ceil((stop + per) / step_ps - 1e-9) * step_ps     # edges may end past stop
+    data = rd / "waves.txt"
+    data.unlink(missing_ok=True)
+    spice.run_deck(check_deck(chain, corner, f_ghz, extra_fF, cells, end, data, step_ps),
+                   rd, name, [])
+    w = _read_waves(data, step_ps, end)
+    mid = 0.0 if chain == "x1" else float(spec.corner(corner)["vdd"]) / 2
+    r = wave_figures(w, t0, per, measured, mid, step_ps)
+    high, low = check_levels(chain, corner)
+    m = min(min(g - high, low - lst) for g, lst in r["extremes"].values())
+    r["held"] = m >= 0
+    r["held_margin_V"] = m
+    return r
+
+
+def _check_settle(f_ghz: float) -> int:
+    return max(2, math.ceil(CHECK_SETTLE_NS * f_ghz - 1e-9))
+
+
+def check_toggle(corner: str, run_dir, toggle: dict, cells: dict) -> dict:
+    """The toggle rates of `toggle` (a toggle_rate result) against the check bench
+    (no extra load, CHECK_SETTLE_NS of settling, the same measured cycles): it
+    must hold the swing at (1 - TOL_TOGGLE) x the figure and not at
+    (1 + TOL_TOGGLE) x the first frequency that failed."""
+    rd = Path(run_dir) / "check_toggle"
+    out = {}
+    for chain in CHAINS:
+        if chain not in toggle:
             continue
-        try:
-            xs = [float(t) for t in ln.split()]
-        except ValueError as e:
-            raise FlowError(f"unparsed line in {path}: {ln[:80]!r}") from e
-        if len(xs) != 2 * nvec or not all(math.isfinite(x) for x in xs):
-            raise FlowError(f"unparsed line in {path}: {ln[:80]!r}")
-        sc.append(xs[0])
-        for j in range(nvec):
-            cols[j].append(xs[2 * j + 1])
-    if rows is not None and len(cols[0]) != rows:
-        raise FlowError(f"{path}: {len(cols[0])} rows, expected {rows}")
-    if not cols[0]:
-        raise FlowError(f"{path}: no data")
-    return [sc] + cols if scale else cols
-
-
-def x1_transfer(corner: str, source: str, run_dir: Path, *, netlists: dict | None = None) -> dict:
-    """Each X1 stage's static transfer from a DC sweep of the chain's input:
-    {k: (V(out k-1) rising, V(out k))} for k = 1..4."""
-    rd = Path(run_dir) / "x1_dc"
-    rd.mkdir(parents=True, exist_ok=True)
-    deck, vec = circuit("x1", corner, source, rd, table_data()["clock_GHz"], netlists=netlists)
-    data = rd / "transfer.txt"
-    rows = int(round(2 * DC_SPAN_V / DC_STEP_V)) + 1
-    body = [f"dc VD {_num(-DC_SPAN_V)} {_num(DC_SPAN_V)} {_num(DC_STEP_V)}"]
-    body += [f"let d{k} = {vec['out'][k]}" for k in range(STAGES + 1)]
-    body += ["let npt = length(d0)", "print npt",
-             f"wrdata {data} " + " ".join(f"d{k}" for k in range(STAGES + 1))]
-    m = spice.run_deck(deck + spice.control("\n".join(body)), rd, "x1_dc", ["npt"])
-    if round(m["npt"]) != rows:
-        raise FlowError(f"transfer sweep gave {m['npt']} points, expected {rows}")
-    d = _read_wrdata(data, STAGES + 1, rows)
-    out = {}
-    for k in range(1, STAGES + 1):
-        pairs = sorted(zip(d[k - 1], d[k]))
-        out[k] = ([p[0] for p in pairs], [p[1] for p in pairs])
+        t = toggle[chain]
+        f_lo, f_hi = t["GHz"] * (1 - TOL_TOGGLE), t["first_fail_GHz"] * (1 + TOL_TOGGLE)
+        lo = check_run(chain, corner, f_lo, 0.0, cells, rd, _check_settle(f_lo), toggle["measured"])
+        hi = check_run(chain, corner, f_hi, 0.0, cells, rd, _check_settle(f_hi), toggle["measured"])
+        ok = bool(lo["held"]) and not hi["held"]
+        out[f"toggle_{chain}"] = {
+            "value": t["GHz"], "reference": [f_lo, f_hi], "ratio": None, "tol": TOL_TOGGLE,
+            "held_low": bool(lo["held"]), "held_high": bool(hi["held"]),
+            "margin_low_V": lo["held_margin_V"], "margin_high_V": hi["held_margin_V"], "ok": ok,
+            "method": (f"check bench holds at {f_lo:.3f} GHz "
+                       f"({'yes' if lo['held'] else 'NO'}, {lo['held_margin_V'] * 1000:.1f} mV) and "
+                       f"not at {f_hi:.3f} GHz ({'NO' if hi['held'] else 'yes'}, "
+                       f"{hi['held_margin_V'] * 1000:.1f} mV)")}
     return out
 
 
-def x1_poles(corner: str, source: str, run_dir: Path, extra_fF: float = 0.0, *,
-             netlists: dict | None = None) -> dict:
-    """Each X1 stage's pole from an AC analysis of the chain at its balanced point
-    (input differential 0): {k: {'f3dB_GHz', 'gain'}} of |V(out k)/V(out k-1)|."""
-    rd = Path(run_dir) / f"x1_ac_{_num(extra_fF)}fF"
-    rd.mkdir(parents=True, exist_ok=True)
-    deck, vec = circuit("x1", corner, source, rd, table_data()["clock_GHz"], extra_fF,
-                        netlists=netlists)
-    body = ["alter VD dc=0", "alter @VD[acmag]=1", "ac dec 100 1e7 1e12"]
-    expect = []
-    for k in range(1, STAGES + 1):
-        body += [f"let h{k} = abs(({vec['out'][k]})/({vec['out'][k-1]}))",
-                 f"let g{k} = h{k}[0]", f"let hn{k} = h{k}/g{k}",
-                 f"meas ac f3db{k} when hn{k}=0.7071068 fall=1"]
-        expect += [f"g{k}", f"f3db{k}"]
-    body.append("print " + " ".join(f"g{k}" for k in range(1, STAGES + 1)))
-    m = spice.run_deck(deck + spice.control("\n".join(body)), rd, "x1_ac", expect)
-    out = {}
-    for k in range(1, STAGES + 1):
-        if not (m[f"f3db{k}"] > 0 and m[f"g{k}"] > 1):
-            raise FlowError(f"stage {k}: no pole or no gain (gain {m[f'g{k}']}, "
-                            f"f3dB {m[f'f3db{k}']} Hz)")
-        out[k] = {"f3dB_GHz": m[f"f3db{k}"] / 1e9, "gain": m[f"g{k}"]}
-    return out
+def compare_delays(fig: dict, chk: dict | None, tol: float, error: str | None = None) -> dict:
+    """The mean delay compared, and every stage and edge within tol too (a
+    swapped edge or stage fails); chk None (the check could not pair its edges)
+    is not ok."""
+    if not chk:
+        return {"value": _mean_delay(fig), "reference": None, "ratio": None, "tol": tol,
+                "ok": False, "detail": error or "no delays"}
+    c = compare(_mean_delay(fig), _mean_delay(chk), tol)
+    worst, wr = None, 0.0
+    for k, d in fig.items():
+        for e, x in d.items():
+            r = compare(x, (chk.get(k) or {}).get(e), tol)
+            dev = abs(r["ratio"] - 1) if r["ratio"] is not None else math.inf
+            if worst is None or dev > wr:
+                worst, wr = f"stage{k}.{e}", dev
+            if not r["ok"]:
+                c["ok"] = False
+    c["worst"] = worst
+    c["worst_deviation"] = wr
+    return c
 
 
-def model_chain(f_ghz: float, transfer: dict, poles: dict, vsw: float, settle: int,
-                measured: int, dt: float = MODEL_DT_PS):
-    """The macromodel's waveforms: time (ps), input and each stage's output (V),
-    the input a trapezoid of period 1000/f_ghz ps written here from the
-    frequency (not through this module's PULSE source)."""
-    import numpy as np
-    T = 1e3 / f_ghz
-    t = np.arange(0.0, DELAY_PS + (settle + measured) * T + dt / 2, dt)
-    ph = np.mod(t - DELAY_PS, T)
-    half = T / 2
-    x = np.interp(ph, [0, EDGE_PS, half, half + EDGE_PS, T], [-vsw, vsw, vsw, -vsw, -vsw])
-    x[t < DELAY_PS] = -vsw
-    outs = []
-    prev = x
-    for k in range(1, STAGES + 1):
-        xs, ys = transfer[k]
-        tgt = np.interp(prev, xs, ys)
-        tau = 1e3 / (2 * math.pi * poles[k]["f3dB_GHz"])
-        a = math.exp(-dt / tau)
-        v = np.empty_like(tgt)
-        acc = float(tgt[0])
-        b = 1 - a
-        for i, g in enumerate(tgt.tolist()):
-            acc = a * acc + b * g
-            v[i] = acc
-        outs.append(v)
-        prev = v
-    return t, x, outs
-
-
-def model_extremes(t, outs, t0: float, per: float, measured: int) -> dict:
-    ex = {}
-    for k, v in enumerate(outs, start=1):
-        for i in range(measured):
-            sel = (t >= t0 + i * per - 1e-9) & (t <= t0 + (i + 1) * per + 1e-9)
-            ex[(k, i)] = (float(v[sel].max()), float(v[sel].min()))
-    return ex
-
-
-def _crossing(t, v, level: float, after: float, rising: bool) -> float:
-    import numpy as np
-    s = v - level
-    idx = np.nonzero((t[1:] > after) & ((s[:-1] < 0) & (s[1:] >= 0) if rising
-                                         else (s[:-1] > 0) & (s[1:] <= 0)))[0]
-    if len(idx) == 0:
-        raise FlowError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after} ps")
-    i = int(idx[0])
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-
-
-def model_delays(t, x, outs, t0: float) -> dict:
-    """Each model stage's rising and falling delay (ps) at the first edges after t0."""
-    wave = [x] + list(outs)
-    out = {}
-    for k in range(1, STAGES + 1):
-        d = {}
-        for e, rising in (("rise", True), ("fall", False)):
-            a = _crossing(t, wave[k - 1], 0.0, t0, rising)
-            b = _crossing(t, wave[k], 0.0, a, rising)
-            d[e] = b - a
-        out[k] = d
-    return out
-
-
-def pulse_run(corner: str, width_ps: float, run_dir: Path, *, step_ps: float = STEP_PS,
-              netlists: dict | None = None) -> dict:
-    """The buf_4 chain (no extra load) driven by one high pulse and then one low
-    pulse of 50 %-to-50 % width width_ps, each after PULSE_GAP_PS of settling:
-    {(stage, 0): (greatest during the high pulse, least during the low pulse)}."""
-    if not width_ps > EDGE_PS:
-        raise FlowError(f"pulse width {width_ps} ps not longer than the edge {EDGE_PS} ps")
-    name = f"buf4_pulse_{width_ps:.6g}ps"
-    rd = Path(run_dir) / name
-    rd.mkdir(parents=True, exist_ok=True)
-    vdd = float(spec.corner(corner)["vdd"])
-    deck, vec = circuit("buf4", corner, "kit", rd, table_data()["clock_GHz"], netlists=netlists)
-    deck = "\n".join(ln for ln in deck.splitlines() if not ln.startswith("VIN ")) + "\n"
-    e, w, g = EDGE_PS, width_ps, PULSE_GAP_PS
-    t1 = g                                   # high pulse from 0
-    t2 = t1 + w + e + g                      # rise to stay high
-    t3 = t2 + e + g                          # low pulse from vdd
-    stop = t3 + w + e + g
-    pts = [(0, 0), (t1, 0), (t1 + e, vdd), (t1 + w, vdd), (t1 + w + e, 0), (t2, 0),
-           (t2 + e, vdd), (t3, vdd), (t3 + e, 0), (t3 + w, 0), (t3 + w + e, vdd)]
-    deck += "VIN b0 0 PWL(" + " ".join(f"{_num(a)}p {_num(b)}" for a, b in pts) + ")\n"
-    body = [_tran(step_ps, stop)]
-    expect = []
-    for k in range(1, STAGES + 1):
-        body += [f"meas tran hi{k} max {vec['out'][k]} from={_num(t1)}p to={_num(t2)}p",
-                 f"meas tran lo{k} min {vec['out'][k]} from={_num(t3)}p to={_num(stop)}p"]
-        expect += [f"hi{k}", f"lo{k}"]
-    m = spice.run_deck(deck + spice.control("\n".join(body)), rd, name, expect)
-    return {(k, 0): (m[f"hi{k}"], m[f"lo{k}"]) for k in range(1, STAGES + 1)}
-
-
-def edge_run(corner: str, extra_fF: float, run_dir: Path, *, step_ps: float = STEP_PS,
-             netlists: dict | None = None) -> dict:
-    """The buf_4 chain at extra_fF per output driven by one rising and one falling
-    edge, each after EDGE_GAP_PS: each stage's delay (ps), mid-level to mid-level."""
-    name = f"buf4_edges_{_num(extra_fF)}fF"
-    rd = Path(run_dir) / name
-    rd.mkdir(parents=True, exist_ok=True)
-    vdd = float(spec.corner(corner)["vdd"])
-    deck, vec = circuit("buf4", corner, "kit", rd, table_data()["clock_GHz"], extra_fF,
-                        netlists=netlists)
-    deck = "\n".join(ln for ln in deck.splitlines() if not ln.startswith("VIN ")) + "\n"
-    e, g = EDGE_PS, EDGE_GAP_PS
-    pts = [(0, 0), (g, 0), (g + e, vdd), (2 * g, vdd), (2 * g + e, 0)]
-    deck += "VIN b0 0 PWL(" + " ".join(f"{_num(a)}p {_num(b)}" for a, b in pts) + ")\n"
-    body = [_tran(step_ps, 3 * g)]
-    expect = []
-    lines, names = spice.stage_delay_meas([vec["out"][k] for k in range(STAGES + 1)], _num(vdd / 2))
-    body += lines
-    expect += names
-    m = spice.run_deck(deck + spice.control("\n".join(body)), rd, name, expect)
-    return spice.stage_delays(m, STAGES)
-
-
-def x1_dc_supply(corner: str, source: str, run_dir: Path, *, netlists: dict | None = None) -> float:
-    """The X1 chain's supply current (uA, bias cell and stages 1-4) at its DC
-    operating point (input at -vsw)."""
-    rd = Path(run_dir) / "x1_op"
-    rd.mkdir(parents=True, exist_ok=True)
-    deck, vec = circuit("x1", corner, source, rd, table_data()["clock_GHz"], netlists=netlists)
-    body = ["op", f"let isup = {vec['supply']}", "print isup"]
-    m = spice.run_deck(deck + spice.control("\n".join(body)), rd, "x1_op", ["isup"])
-    return m["isup"] * 1e6
-
-
-def buf4_charge(corner: str, f_ghz: float, run_dir: Path, extra_fF: float, *,
-                step_ps: float = STEP_PS, netlists: dict | None = None) -> float:
-    """The buf_4 chain's supply charge (fC) over one whole cycle at f_ghz, after
-    one settling cycle (ngspice INTEG)."""
-    name = f"buf4_charge_{f_ghz:.6g}GHz"
-    rd = Path(run_dir) / name
-    rd.mkdir(parents=True, exist_ok=True)
-    deck, vec = circuit("buf4", corner, "kit", rd, f_ghz, extra_fF, netlists=netlists)
-    t0, per, stop = window_ps(f_ghz, 1, 1)
-    body = [_tran(step_ps, stop), f"let isup = {vec['supply']}",
-            f"meas tran q integ isup from={_num(t0)}p to={_num(stop)}p"]
-    m = spice.run_deck(deck + spice.control("\n".join(body)), rd, name, ["q"])
-    return m["q"] * 1e15
-
-
-def _search_tol(tol: float, a: dict, b: dict | None = None) -> float:
-    """A check's tolerance plus each search's resolution relative to its value."""
-    t = tol + a["resolution_GHz"] / a["GHz"]
-    if b:
-        t += b["resolution_GHz"] / b["GHz"]
-    return t
-
-
-def check_toggle(corner: str, source: str, run_dir, toggle: dict, *,
-                 netlists: dict | None = None, pulse_grid=GRID_GHZ,
-                 pulse_steps: int = BISECT_STEPS) -> dict:
-    """The toggle rates of `toggle` (a toggle_rate result) against the independent
-    methods: the X1 macromodel (searched on GRID_GHZ with BISECT_STEPS, the same
-    cycles) and the buf_4 single-pulse limit."""
-    rd = _run_dir(run_dir, source, corner, "check_toggle")
-    out = {}
-    settle, measured = toggle["settle"], toggle["measured"]
-    if "x1" in toggle:
-        tr = x1_transfer(corner, source, rd, netlists=netlists)
-        poles = x1_poles(corner, source, rd, 0.0, netlists=netlists)
-        vsw = simulate.input_swing(corner)
-        high, low = levels("x1", corner)
-
-        def holds(f: float) -> bool:
-            t, _x, outs = model_chain(f, tr, poles, vsw, settle, measured)
-            t0, per, _ = window_ps(f, settle, measured)
-            return judge_held(model_extremes(t, outs, t0, per, measured), high, low)["ok"]
-
-        s = search(holds, GRID_GHZ, BISECT_STEPS)
-        ref = {"GHz": s["greatest"], "resolution_GHz": s["resolution"]}
-        c = compare(toggle["x1"]["GHz"], ref["GHz"],
-                    _search_tol(TOL_MODEL, toggle["x1"], ref))
-        c.update(method="macromodel: DC transfer + AC pole per stage", poles=poles,
-                 reference_resolution_GHz=s["resolution"])
-        out["toggle_x1"] = c
-    if "buf4" in toggle:
-        high, low = levels("buf4", corner)
-
-        def holds_p(f: float) -> bool:
-            return judge_held(pulse_run(corner, 500.0 / f, rd, step_ps=toggle["step_ps"],
-                                        netlists=netlists), high, low)["ok"]
-
-        s = search(holds_p, pulse_grid, pulse_steps)
-        ref = {"GHz": s["greatest"], "resolution_GHz": s["resolution"]}
-        c = compare(toggle["buf4"]["GHz"], ref["GHz"],
-                    _search_tol(TOL_PULSE, toggle["buf4"], ref))
-        c.update(method="single pulse: 1/(2 W) of the narrowest pulse passed",
-                 least_width_ps=500.0 / s["greatest"], reference_resolution_GHz=s["resolution"])
-        out["toggle_buf4"] = c
-    return out
-
-
-def check_supply(corner: str, source: str, run_dir, supply: dict, *,
-                 netlists: dict | None = None) -> dict:
-    """The supply row of `supply` (a supply_peak result) against the half-step
-    bench, the X1 DC operating point, the buf_4 charge per cycle, and the delays
-    against the X1 macromodel (TOL_MODEL) and the buf_4 single edges (TOL_STEP:
-    the same edge from the same settled state in a different bench)."""
-    rd = _run_dir(run_dir, source, corner, "check_supply")
+def check_supply(corner: str, run_dir, supply: dict, cells: dict) -> tuple[dict, dict]:
+    """The supply row of `supply` (a supply_peak result) against one check-bench
+    run per chain at the same clock, load and cycles (TOL_RUN each). Returns
+    (checks, the check runs)."""
+    rd = Path(run_dir) / "check_supply"
     f, load = supply["clock_GHz"], supply["extra_load_fF"]
-    half = supply["step_ps"] / 2
-    out = {}
+    out, runs = {}, {}
     for chain in CHAINS:
         if chain not in supply:
             continue
         m = supply[chain]
-        h = supply_run(chain, corner, source, f, load, rd, step_ps=half,
-                       settle=supply["settle"], measured=supply["measured"], netlists=netlists)
-        out[f"peak_{chain}"] = compare(m["peak_uA"], h["peak_uA"], TOL_STEP)
-        out[f"least_{chain}"] = compare(m["least_uA"], h["least_uA"], TOL_STEP)
-        out[f"didt_{chain}"] = compare(m["didt_mA_per_ns"], h["didt_mA_per_ns"], TOL_STEP)
-        out[f"peak_over_avg_{chain}"] = compare(m["peak_over_avg"],
-                                                h["peak_uA"] / h["avg_uA"], TOL_STEP)
-        for k in (f"peak_{chain}", f"least_{chain}", f"didt_{chain}", f"peak_over_avg_{chain}"):
-            out[k]["method"] = f"supply bench at {_num(half)} ps step"
-    if "x1" in supply:
-        out["avg_x1"] = compare(supply["x1"]["avg_uA"],
-                                x1_dc_supply(corner, source, rd, netlists=netlists), TOL_DC)
-        out["avg_x1"]["method"] = "DC operating point"
-        tr = x1_transfer(corner, source, rd, netlists=netlists)
-        poles = x1_poles(corner, source, rd, load, netlists=netlists)
-        st, ms = supply["settle"], supply["measured"]
-        t, x, outs = model_chain(f, tr, poles, simulate.input_swing(corner), st, ms)
-        t0, _per, _ = window_ps(f, st, ms)
-        out["delay_x1"] = compare(supply["x1"]["delay_mean_ps"],
-                                  _mean_delay(model_delays(t, x, outs, t0)), TOL_MODEL)
-        out["delay_x1"]["method"] = "macromodel at the equal load"
-    if "buf4" in supply:
-        q = buf4_charge(corner, f / 4, rd, load, step_ps=supply["step_ps"], netlists=netlists)
-        out["avg_buf4"] = compare(supply["buf4"]["avg_uA"], q * f, TOL_CHARGE)
-        out["avg_buf4"]["method"] = f"charge per cycle at {_num(f / 4)} GHz times the clock"
-        d = edge_run(corner, load, rd, step_ps=supply["step_ps"], netlists=netlists)
-        out["delay_buf4"] = compare(supply["buf4"]["delay_mean_ps"], _mean_delay(d), TOL_STEP)
-        out["delay_buf4"]["method"] = "single edges from a settled chain"
-    return out
+        r = check_run(chain, corner, f, load, cells, rd, supply["settle"], supply["measured"])
+        runs[chain] = r
+        for key, fig in (("peak", "peak_uA"), ("least", "least_uA"), ("avg", "avg_uA"),
+                         ("didt", "didt_mA_per_ns"), ("peak_over_avg", "peak_over_avg")):
+            c = compare(m[fig], r[fig], TOL_RUN)
+            c["method"] = {"peak": "check bench: greatest sample",
+                           "least": "check bench: least sample",
+                           "avg": "check bench: charge per cycle times the clock",
+                           "didt": "check bench: 5 ps differences in numpy",
+                           "peak_over_avg": "check bench: greatest sample over charge per cycle"}[key]
+            if not r["held"]:
+                c["ok"] = False
+                c["method"] += f"; the check bench does not hold the swing ({r['held_margin_V']:.4f} V)"
+            out[f"{key}_{chain}"] = c
+        c = compare_delays(m["delay_ps"], r.get("delay_ps"), TOL_RUN, r.get("delay_error"))
+        c["method"] = "check bench: numpy crossings, each stage after the previous"
+        out[f"delay_{chain}"] = c
+    return out, runs
+
+
+def check_crossover(corner: str, run_dir, cross: dict, x1_at_clock: dict | None,
+                    buf4_at_clock: dict | None, cells: dict, settle: int, measured: int) -> dict:
+    """The crossover of `cross` (a crossover result) against the check bench: see
+    the module docstring. x1_at_clock, buf4_at_clock: the check bench's runs at the
+    stated clock (check_supply's)."""
+    rd = Path(run_dir) / "check_crossover"
+    load, clock = cross["extra_load_fF"], cross["clock_GHz"]
+    base = {"value": cross["GHz"], "ratio": None, "tol": TOL_CROSS}
+
+    def b4(f: float) -> dict:
+        return check_run("buf4", corner, f, load, cells, rd, settle, measured)
+
+    if cross["GHz"] is not None and cross["GHz"] == clock:
+        if not (x1_at_clock and buf4_at_clock):
+            return dict(base, reference=None, ok=False, method="no check run at the clock")
+        ok = buf4_at_clock["avg_uA"] >= x1_at_clock["avg_uA"]
+        return dict(base, reference=clock, ok=ok,
+                    method=(f"check bench at the clock: buf_4 {buf4_at_clock['avg_uA']:.1f} uA, "
+                            f"X1 {x1_at_clock['avg_uA']:.1f} uA"))
+    if cross["GHz"] is not None:
+        fc = cross["GHz"]
+        x1 = check_run("x1", corner, fc, load, cells, rd, settle, measured)
+        hi = b4(fc * (1 + TOL_CROSS))
+        lo = b4(cross["below_GHz"] * (1 - TOL_CROSS))
+        ok = bool(hi["held"] and lo["held"] and hi["avg_uA"] >= x1["avg_uA"] > lo["avg_uA"])
+        return dict(base, reference=[cross["below_GHz"] * (1 - TOL_CROSS), fc * (1 + TOL_CROSS)],
+                    ok=ok, x1_check_uA=x1["avg_uA"],
+                    method=(f"check bench: X1 {x1['avg_uA']:.1f} uA at {fc:.3f} GHz; buf_4 "
+                            f"{hi['avg_uA']:.1f} uA at {fc * (1 + TOL_CROSS):.3f} GHz (must be "
+                            f"at least), {lo['avg_uA']:.1f} uA at "
+                            f"{cross['below_GHz'] * (1 - TOL_CROSS):.3f} GHz (must be less)"))
+    parts, ok = [], True
+    ref = []
+    if cross.get("stopped_GHz") is not None:
+        f = cross["stopped_GHz"] * (1 + TOL_CROSS)
+        r = b4(f)
+        ok = ok and not r["held"]
+        ref.append(f)
+        parts.append(f"buf_4 {'holds' if r['held'] else 'does not hold'} its swing at {f:.3f} GHz "
+                     "(must not)")
+    if cross.get("below_GHz") is not None:
+        x1 = x1_at_clock["avg_uA"] if x1_at_clock else None
+        f = cross["below_GHz"] * (1 - TOL_CROSS)
+        r = b4(f)
+        ok = ok and x1 is not None and bool(r["held"]) and r["avg_uA"] < x1
+        ref.append(f)
+        parts.append(f"buf_4 {r['avg_uA']:.1f} uA at {f:.3f} GHz, X1 "
+                     f"{x1 if x1 is not None else float('nan'):.1f} uA at the clock (must be less)")
+    else:
+        ok = False
+    return dict(base, reference=ref, ok=ok, method="check bench: " + "; ".join(parts))
 
 
 # -------------------------------------------------------------------- area ---
@@ -854,52 +1149,70 @@ def lef_size(path: Path, macro: str) -> tuple[float, float]:
 
 
 def areas() -> dict:
-    """imc_sclbuf_x1 from its committed LEF, sg13g2_buf_4 from the kit's LEF;
-    X1's height must be the template's and its width whole sites."""
-    wx, hx = lef_size(spec.cell_dir(X1) / f"{X1}.lef", X1)
+    """imc_sclbuf_x1 and imc_bias from their committed LEF, sg13g2_buf_4 from the
+    kit's LEF; the library's cells must be the template's height and whole sites."""
     site = spec.template()["site"]["width"]
-    if abs(hx - spec.cell_height()) > 1e-6 or abs(wx / site - round(wx / site)) > 1e-6:
-        raise FlowError(f"{X1} LEF SIZE {wx} BY {hx} is not whole {site} um sites by "
-                        f"the template height {spec.cell_height()}")
+    out = {}
+    for key, cell in (("x1", X1), ("bias", BIAS)):
+        w, h = lef_size(spec.cell_dir(cell) / f"{cell}.lef", cell)
+        if abs(h - spec.cell_height()) > 1e-6 or abs(w / site - round(w / site)) > 1e-6:
+            raise FlowError(f"{cell} LEF SIZE {w} BY {h} is not whole {site} um sites by "
+                            f"the template height {spec.cell_height()}")
+        out[key] = {"w": w, "h": h, "um2": w * h}
     wb, hb = lef_size(spec.kit_file(KIT_LEF), BUF4)
-    return {"x1": {"w": wx, "h": hx, "um2": wx * hx}, "buf4": {"w": wb, "h": hb, "um2": wb * hb}}
+    out["buf4"] = {"w": wb, "h": hb, "um2": wb * hb}
+    return out
+
+
+def ratios(toggle: dict, supply: dict, area: dict, cross: dict) -> dict:
+    """Section 11's ratios, X1 over buf_4 (the keys the unmet list reads):
+    toggle, didt, area, area_bias (imc_bias over buf_4), crossover_GHz (None: no
+    crossover) and crossover_detail."""
+    return {"toggle": toggle["x1"]["GHz"] / toggle["buf4"]["GHz"],
+            "didt": supply["x1"]["didt_mA_per_ns"] / supply["buf4"]["didt_mA_per_ns"],
+            "area": area["x1"]["um2"] / area["buf4"]["um2"],
+            "area_bias": area["bias"]["um2"] / area["buf4"]["um2"],
+            "crossover_GHz": cross["GHz"], "crossover_detail": cross["detail"]}
 
 
 # ------------------------------------------------------------ measurement ---
 
-# Coarse settings for the tests: the frequency grid and bisection steps
-# (resolution 0.25 GHz), 3 settling and 2 measured cycles in the toggle-rate runs,
-# 2 settling cycles and 1 measured cycle in the supply bench.
-QUICK = {"grid": (1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5), "steps": 2, "settle": 3, "measured": 2,
-         "supply_settle": 2, "supply_measured": 1}
+# Coarse settings for the tests: the frequency grid (1 GHz apart) refined to
+# 0.25 GHz, 2 measured cycles in the toggle-rate runs, 2 settling cycles and 1
+# measured cycle in the supply bench, the crossover refined to 0.25 GHz.
+QUICK = {"grid": (1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5), "steps": 4, "resolution": 0.25,
+         "measured": 2, "supply_settle": 2, "supply_measured": 1, "cross_resolution": 0.25}
 
 
 def _snapshot(source: str, corner: str, rd: Path, netlists: dict | None) -> dict:
-    """Copies of the X1 and bias netlists the measurement uses, so a netlist rebuilt
-    during the run cannot mix two versions; their sha256 in the result."""
+    """Copies of the netlists the measurement uses (X1, imc_bias and sg13g2_buf_4),
+    so a netlist rebuilt during the run cannot mix two versions; their sha256 in
+    the result."""
     d = rd / "netlists"
     d.mkdir(parents=True, exist_ok=True)
     snap, sums = {}, {}
-    for cell in (simulate.BIAS, X1):
-        src = Path(netlists[cell]) if netlists and cell in netlists else \
-            spice.netlist(cell, source, corner)
+    for cell in (BIAS, X1, BUF4):
+        if netlists and cell in netlists:
+            src = Path(netlists[cell])
+        elif cell == BUF4:
+            src = buf4_pex(corner)
+        else:
+            src = spice.netlist(cell, source, corner)
         if not src.is_file():
             raise FlowError(f"netlist missing: {src}")
         dst = d / src.name
         shutil.copy(src, dst)
         snap[cell] = dst
         sums[cell] = {"path": str(src), "sha256": hashlib.sha256(dst.read_bytes()).hexdigest()}
-    if netlists and BUF4 in netlists:
-        snap[BUF4] = netlists[BUF4]
     return {"netlists": snap, "sums": sums}
 
 
 def measure(corner: str, source: str = "pex", run_dir=None, *, quick: bool = False,
             netlists: dict | None = None) -> dict:
-    """Both rows at one corner with their checks: toggle, supply, checks, area, the
-    netlists' sha256 (a netlist that changed during the run is marked, and the
-    result does not pass), and the run's wall time in seconds (reported, never a
-    limit). quick: the tests' coarse settings QUICK."""
+    """Every row at one corner with its checks: toggle, supply, crossover, checks,
+    area, ratios, the netlists' sha256 (a netlist that changed during the run is
+    marked, and the result does not pass), and the run's wall time in seconds
+    (reported, never a limit). quick: the tests' coarse settings QUICK."""
     import time
     start = time.monotonic()
     spec.corner(corner)
@@ -907,7 +1220,8 @@ def measure(corner: str, source: str = "pex", run_dir=None, *, quick: bool = Fal
     rd.mkdir(parents=True, exist_ok=True)
     snap = _snapshot(source, corner, rd, netlists)
     nl = snap["netlists"]
-    kw = dict(grid=QUICK["grid"], steps=QUICK["steps"], settle=QUICK["settle"],
+    buf4_netlist(corner, nl[BUF4])
+    kw = dict(grid=QUICK["grid"], steps=QUICK["steps"], resolution=QUICK["resolution"],
               measured=QUICK["measured"]) if quick else {}
     phases = {}
 
@@ -920,16 +1234,23 @@ def measure(corner: str, source: str = "pex", run_dir=None, *, quick: bool = Fal
     tog = timed("toggle", toggle_rate, corner, source, rd, netlists=nl, **kw)
     skw = dict(settle=QUICK["supply_settle"], measured=QUICK["supply_measured"]) if quick else {}
     sup = timed("supply", supply_peak, corner, source, rd, netlists=nl, **skw)
-    checks = timed("check_toggle", check_toggle, corner, source, rd, tog, netlists=nl,
-                   pulse_grid=QUICK["grid"] if quick else GRID_GHZ,
-                   pulse_steps=QUICK["steps"] if quick else BISECT_STEPS)
-    checks.update(timed("check_supply", check_supply, corner, source, rd, sup, netlists=nl))
+    ckw = dict(resolution=QUICK["cross_resolution"]) if quick else {}
+    cross = timed("crossover", crossover, corner, source, rd, sup, netlists=nl, **ckw)
+    crd = rd / "check"
+    checks = timed("check_toggle", check_toggle, corner, crd, tog, nl)
+    sc, sruns = timed("check_supply", check_supply, corner, crd, sup, nl)
+    checks.update(sc)
+    checks["crossover"] = timed("check_crossover", check_crossover, corner, crd, cross,
+                                sruns.get("x1"), sruns.get("buf4"), nl,
+                                sup["settle"], sup["measured"])
     for cell, s in snap["sums"].items():
         p = Path(s["path"])
         if not p.is_file() or hashlib.sha256(p.read_bytes()).hexdigest() != s["sha256"]:
             s["changed_during_run"] = True
+    area = areas()
     return {"corner": corner, "source": source, "quick": quick, "toggle": tog,
-            "supply": sup, "checks": checks, "area": areas(), "netlists": snap["sums"],
+            "supply": sup, "crossover": cross, "checks": checks, "area": area,
+            "ratios": ratios(tog, sup, area, cross), "netlists": snap["sums"],
             "seconds": round(time.monotonic() - start, 1), "seconds_by_phase": phases}
 
 
@@ -940,9 +1261,10 @@ def passed(result: dict) -> bool:
 
 
 def gate(corner: str, source: str = "pex", run_dir=None) -> Verdict:
-    """The measured table's two rows at one corner as a verdict (gate `table`):
-    it passes when both rows were measured and every figure agrees with its
-    independent check. The figures are measurements, reported, not limits."""
+    """The measured table at one corner as a verdict (gate `table`): it passes
+    when every row was measured and every figure agrees with its independent
+    check. The figures are measurements, reported, not limits; the ratios are in
+    the verdict's figures under "ratios"."""
     try:
         r = measure(corner, source, run_dir)
     except FlowError as e:
@@ -950,11 +1272,14 @@ def gate(corner: str, source: str = "pex", run_dir=None) -> Verdict:
     ck = r["checks"]
     bad = sorted(k for k, c in ck.items() if c.get("ok") is not True)
     changed = sorted(c for c, s in r["netlists"].items() if s.get("changed_during_run"))
-    tg, sp = r["toggle"], r["supply"]
+    tg, sp, ra = r["toggle"], r["supply"], r["ratios"]
+    cx = ra["crossover_GHz"]
     detail = (f"[{source}] greatest toggle rate X1 {tg['x1']['GHz']:.3f} GHz, buf_4 "
               f"{tg['buf4']['GHz']:.3f} GHz; at {sp['clock_GHz']:g} GHz peak supply current X1 "
               f"{sp['x1']['peak_uA']:.1f} uA (peak/average {sp['x1']['peak_over_avg']:.3f}), buf_4 "
-              f"{sp['buf4']['peak_uA']:.1f} uA ({sp['buf4']['peak_over_avg']:.3f}); "
+              f"{sp['buf4']['peak_uA']:.1f} uA ({sp['buf4']['peak_over_avg']:.3f}); power crossover "
+              f"{'none' if cx is None else f'{cx:.3f} GHz'}; X1/buf_4 toggle {ra['toggle']:.3f}, "
+              f"di/dt {ra['didt']:.4f}, area {ra['area']:.2f}, bias area {ra['area_bias']:.2f}; "
               f"{len(ck) - len(bad)} of {len(ck)} independent checks agree")
     if bad:
         detail += f"; disagree: {', '.join(bad)}"
@@ -972,17 +1297,19 @@ def _f(x, nd: int) -> str:
 def _chk(c: dict | None, nd: int) -> str:
     if not c:
         return "not run"
-    r = c.get("ratio")
+    verdict = "PASS" if c.get("ok") else "FAIL"
+    if not simulate._finite(c.get("reference")):
+        return f"{c.get('method', '')}, tol {_f(c.get('tol'), 3)} {verdict}"
     return (f"{_f(c.get('reference'), nd)} ({c.get('method', '')}; ratio "
-            f"{_f(r, 3)}, tol {_f(c.get('tol'), 3)}) {'PASS' if c.get('ok') else 'FAIL'}")
+            f"{_f(c.get('ratio'), 3)}, tol {_f(c.get('tol'), 3)}) {verdict}")
 
 
 def report(results) -> str:
     """A markdown table per corner: the toggle rate of both chains, peak, least and
     average supply current, peak/average and peak |di/dt| of both chains at the
-    stated clock and equal load, delay per stage, the cells' areas, and each
-    figure's independent check. `results`: a list (or {corner: result}) of
-    measure() results."""
+    stated clock and equal load, delay per stage, the power crossover, the
+    cells' areas, each figure's independent check, and the ratios of section 11.
+    `results`: a list (or {corner: result}) of measure() results."""
     rs = list(results.values()) if isinstance(results, dict) else list(results)
     order = {c: i for i, c in enumerate(spec.all_corners())}
     parts = []
@@ -990,13 +1317,16 @@ def report(results) -> str:
         tg, sp, ck, ar = r["toggle"], r["supply"], r["checks"], r["area"]
         f, load = sp["clock_GHz"], sp["extra_load_fF"]
         x, b = sp["x1"], sp["buf4"]
+        cr, ra = r["crossover"], r["ratios"]
         sums = r.get("netlists") or {}
         nl = ", ".join(f"{c} {s['sha256'][:12]}{' CHANGED DURING RUN' if s.get('changed_during_run') else ''}"
                        for c, s in sums.items())
         n_ok = sum(1 for c in ck.values() if c.get("ok"))
+        cx = "none" if cr["GHz"] is None else f"{cr['GHz']:.3f}"
         parts.append(
             f"### {r['corner']} ({r['source']}{', coarse test grid' if r.get('quick') else ''})\n\n"
-            f"Netlists (sha256): {nl}. Checks: {n_ok} of {len(ck)} pass. "
+            f"Netlists (sha256): {nl}. The sg13g2_buf_4 netlist is Magic's extraction of the kit's "
+            f"layout in the corner's style. Checks: {n_ok} of {len(ck)} pass. "
             f"Run: {_f(r.get('seconds'), 0)} s.\n\n"
             "| figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |\n"
             "|---|---|---|---|---|\n"
@@ -1018,9 +1348,22 @@ def report(results) -> str:
             f"| delay per stage (ps), mean of stages 1-4, rise and fall, at {_num(f)} GHz, "
             f"{_num(load)} fF | {_f(x['delay_mean_ps'], 1)} | {_f(b['delay_mean_ps'], 1)} "
             f"| {_chk(ck.get('delay_x1'), 1)} | {_chk(ck.get('delay_buf4'), 1)} |\n"
+            f"| power crossover (GHz): lowest clock where X1 draws no more average current "
+            f"than buf_4, {_num(load)} fF | {cx}: {cr['detail']} | (buf_4 runs: "
+            + ", ".join(f"{float(g):.3f} GHz {'n/a' if v['avg_uA'] is None else _f(v['avg_uA'], 1)}"
+                        f"{'' if v['held'] else ' not held'}"
+                        for g, v in sorted(cr["runs"].items(), key=lambda kv: float(kv[0]))) +
+            f") | {_chk(ck.get('crossover'), 3)} | |\n"
             f"| area (um^2), LEF SIZE | {_f(ar['x1']['um2'], 2)} ({_num(ar['x1']['w'])} x "
-            f"{_num(ar['x1']['h'])}) | {_f(ar['buf4']['um2'], 2)} ({_num(ar['buf4']['w'])} x "
-            f"{_num(ar['buf4']['h'])}, the kit's LEF) | read, not simulated | read, not simulated |\n")
+            f"{_num(ar['x1']['h'])}); imc_bias {_f(ar['bias']['um2'], 2)} | "
+            f"{_f(ar['buf4']['um2'], 2)} ({_num(ar['buf4']['w'])} x "
+            f"{_num(ar['buf4']['h'])}, the kit's LEF) | read, not simulated | read, not simulated |\n\n"
+            "| section 11 | X1 / buf_4 |\n|---|---|\n"
+            f"| ratio: greatest toggle rate | {_f(ra['toggle'], 3)} |\n"
+            f"| ratio: peak abs di/dt | {_f(ra['didt'], 4)} |\n"
+            f"| ratio: area (LEF SIZE) | {_f(ra['area'], 2)} |\n"
+            f"| ratio: imc_bias area / buf_4 area | {_f(ra['area_bias'], 2)} |\n"
+            f"| power crossover (GHz), not a ratio | {'none' if ra['crossover_GHz'] is None else _f(ra['crossover_GHz'], 3)} |\n")
     return "\n".join(parts)
 
 
@@ -1028,13 +1371,13 @@ def main(argv=None) -> int:
     import argparse
     import json
     ap = argparse.ArgumentParser(prog="python3 -m immuneclock.table",
-                                 description="greatest toggle rate and peak supply current of "
-                                             "the four-stage imc_sclbuf_x1 chain beside sg13g2_buf_4")
+                                 description="the measured table of the four-stage "
+                                             "imc_sclbuf_x1 chain beside sg13g2_buf_4")
     ap.add_argument("--source", default="pex", choices=spice.SOURCES)
     ap.add_argument("--corner", action="append",
                     help="a corner of the spec data (repeatable; default: the CI corners)")
     ap.add_argument("--quick", action="store_true",
-                    help="the tests' coarse grid (resolution 0.25 GHz, fewer cycles)")
+                    help="the tests' coarse settings (resolution 0.25 GHz, fewer cycles)")
     a = ap.parse_args(argv)
     results, ok = [], True
     for c in a.corner or spec.ci_corners():
