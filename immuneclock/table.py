@@ -18,31 +18,31 @@ time at both inputs). Every chain stage and the bias cell has its own VDD source
 "the chain's supply current" is the sum over the bias cell (X1 only) and stages
 1-4 (the fifth, the load, is left out in both chains).
 
-Toggle rate. A run at frequency f: settle_cycles(chain, f) cycles after the
-first input edge, then MEASURED_CYCLES cycles. The X1 chain settles for at least
-SETTLE_NS["x1"] (its bias settles over nanoseconds: at 3.1 GHz, pex, typ, its
-least margin was -3.74, -1.32, -0.76 and -0.67 mV after 3, 6, 10 and 16 settling
-cycles; at 1 GHz 96.6, 97.5, 97.6 and 97.7 mV after 1, 2, 3 and 6) and at least
-SETTLE_MIN_CYCLES["x1"] cycles; the buf_4 chain SETTLE_MIN_CYCLES["buf4"] cycles
-(at 3.7 GHz its least margin was 12.3, 79.0, 80.4 and 80.4 mV after 1, 2, 3 and
-6; at 3.8 GHz -67.1, -61.8 and -62.0 mV after 2, 3 and 6). In each measured
-cycle and at each stage 1-4 the output's greatest and least value over the
-cycle (ngspice `meas MAX/MIN`). The X1 chain holds the stated swing when in
-every measured cycle every stage's differential output V(outp)-V(outn) reaches
-at least +lo and at most -lo, lo the lower limit of the stated swing window
-(spec data, cells.imc_sclbuf_x1.stated.<corner>.swing). The buf_4 chain has no
-stated swing; it holds its (rail-to-rail) swing when every stage's output
-reaches at least (1-r)*vdd and at most r*vdd, r = measured_table.
-cmos_rail_fraction of the spec data. The search is count-limited: the frequency
-grid GRID_GHZ (1.5 GHz apart) in rising order until the first frequency that does
-not hold (the first bracket; a grid whose first point fails, or that never
-fails, is an error), then at most REFINE_STEPS runs inside the bracket until it
-is RESOLUTION_GHZ wide: first the zero of the least margin interpolated between
-the bracket's ends, tried RESOLUTION_GHZ/2 below and then above it (one run
-each; the X1 chain's margin moves smoothly with the clock and this closes its
-bracket in two runs), then bisection (the buf_4 chain's margin falls off a
-cliff when it stops reaching the rails). The greatest toggle rate is the
-bracket's held end, the resolution its width.
+Toggle rate. A run at frequency f on the fixed step TOGGLE_STEP_PS (2 ps: the
+least margins at the edge moved by at most 0.08 mV (X1) and 2 mV (buf_4)
+from 1 ps, a few MHz at the margins' slopes of about 75-90 mV/GHz and
+1.5 V/GHz; the runs cost 29 % and 52 % less): settle_cycles(chain, f) cycles
+after the first input edge, then MEASURED_CYCLES cycles. The X1 chain settles
+for at least SETTLE_NS["x1"] (its bias settles over nanoseconds: at 3.1 GHz,
+pex, typ, its least margin was -3.74, -1.32, -0.76 and -0.67 mV after 3, 6, 10
+and 16 settling cycles; at 1.53 GHz, slow, 0.83, 1.89 and 2.07 mV after 3, 6
+and 12: 2 ns leaves about 1 mV, about 13 MHz); the buf_4 chain for at least
+SETTLE_NS["buf4"] (at 3.7 GHz, typ, its least margin was 12.3, 79.0, 80.4 and
+80.4 mV after 1, 2, 3 and 6 cycles; at 2.2 GHz, slow, 26.8, 50.9, 50.9 and
+50.8 mV); each at least SETTLE_MIN_CYCLES cycles. In each measured cycle and at
+each stage 1-4 the output's greatest and least value over the cycle (ngspice
+`meas MAX/MIN`). The X1 chain holds the stated swing when in every measured
+cycle every stage's differential output V(outp)-V(outn) reaches at least +lo
+and at most -lo, lo the lower limit of the stated swing window (spec data,
+cells.imc_sclbuf_x1.stated.<corner>.swing). The buf_4 chain has no stated
+swing; it holds its (rail-to-rail) swing when every stage's output reaches at
+least (1-r)*vdd and at most r*vdd, r = measured_table.cmos_rail_fraction of the
+spec data. The search is count-limited: the frequency grid GRID_GHZ (1.5 GHz
+apart: the runs at low clocks are the longest) in rising order until the first
+frequency that does not hold (the first bracket; a grid whose first point
+fails, or that never fails, is an error), then bisections of the bracket until
+it is RESOLUTION_GHZ wide (at most REFINE_STEPS); the greatest toggle rate is
+the bracket's held end, the resolution its width.
 
 Supply current. At the stated clock (spec data measured_table.clock_GHz), with
 measured_table.extra_load_fF added to every output of stages 1-4 of both chains
@@ -75,9 +75,8 @@ average current is flat in the clock (constant tail currents; its capacitive
 currents average to zero over whole cycles), so its value at the stated clock
 is used; the buf_4 chain's grows with the clock (a fixed charge per cycle). The
 supply bench of the buf_4 chain is run at clocks in rising order until the
-first clock where it draws at least the X1 chain's average, then refined like
-the toggle search (the guess from the current difference) to
-CROSS_RESOLUTION_GHZ; the clocks are CROSS_RESOLUTION_GHZ/2 below and above
+first clock where it draws at least the X1 chain's average, then bisected
+like the toggle search to CROSS_RESOLUTION_GHZ; the clocks are CROSS_RESOLUTION_GHZ/2 below and above
 the prediction from buf_4's charge per cycle at the stated clock (X1's current
 over it), then on up in CROSS_STEP_GHZ steps (at typ, pex, the prediction was
 2.351 GHz and the crossover 2.382 GHz). Every clock run must hold the
@@ -149,14 +148,15 @@ BUF4_PORTS = ["x", "a", "vdd", "vss"]
 
 EDGE_PS = simulate.T_EDGE_PS             # both chains' input ramp (0-100 %)
 DELAY_PS = simulate.T_DELAY_PS           # the first input edge
-SETTLE_NS = {"x1": 2.0, "buf4": 0.0}     # toggle runs: settle at least this long ...
-SETTLE_MIN_CYCLES = {"x1": 2, "buf4": 3}  # ... and at least this many cycles
+SETTLE_NS = {"x1": 2.0, "buf4": 0.8}     # toggle runs: settle at least this long ...
+SETTLE_MIN_CYCLES = {"x1": 2, "buf4": 1}  # ... and at least this many cycles
 MEASURED_CYCLES = 3
-STEP_PS = 1.0                            # fixed step of every transient
+STEP_PS = 1.0                            # fixed step of the supply benches and checks
+TOGGLE_STEP_PS = 2.0                     # fixed step of the toggle-rate runs
 
 GRID_GHZ = (1.0, 2.5, 4.0, 5.5, 7.0, 8.5, 10.0)     # 1.5 GHz apart
 RESOLUTION_GHZ = 1.0 / 32                # 31.25 MHz
-REFINE_STEPS = 8                         # runs inside the bracket, at most
+REFINE_STEPS = 8                         # bisections of the bracket, at most
 
 SUPPLY_SETTLE = 3                        # the supply bench: cycles before ...
 SUPPLY_MEASURED = 2                      # ... and cycles measured at the clock
@@ -324,7 +324,7 @@ def _extremes(m: dict, measured: int) -> dict:
 
 
 def swing_run(chain: str, corner: str, source: str, f_ghz: float, run_dir: Path, *,
-              step_ps: float = STEP_PS, extra_fF: float = 0.0, settle: int | None = None,
+              step_ps: float = TOGGLE_STEP_PS, extra_fF: float = 0.0, settle: int | None = None,
               measured: int = MEASURED_CYCLES, netlists: dict | None = None,
               name: str | None = None) -> dict:
     """One transient of a chain at f_ghz: {(stage, cycle): (greatest, least)} of
@@ -373,15 +373,11 @@ def judge_held(extremes: dict, high: float, low: float) -> dict:
 def search(holds: Callable, grid, steps: int, resolution: float = 0.0) -> dict:
     """Count-limited search for the greatest frequency that holds. holds(f)
     returns a bool, or (bool, margin) with margin >= 0 when it holds and < 0
-    when not. The grid in rising order until the first point that does not hold
-    (the first bracket), then at most `steps` runs inside the bracket, stopping
-    once it is no wider than `resolution`: with margins at both ends of the
-    first bracket, the margin's zero interpolated between them is tried first,
-    at resolution/2 below it and then above it (the guess kept at least
-    `resolution` inside the bracket); then, or without margins, bisection. At
-    most len(grid) + steps calls. The lowest grid point
-    not holding, or no grid point failing, raises FlowError (no bracket, no
-    figure)."""
+    when not (recorded). The grid in rising order until the first point that
+    does not hold (the first bracket), then at most `steps` bisections of the
+    bracket, stopping once it is no wider than `resolution` (0: every step).
+    At most len(grid) + steps calls. The lowest grid point not holding, or no
+    grid point failing, raises FlowError (no bracket, no figure)."""
     g = [float(x) for x in grid]
     if len(g) < 2 or any(not simulate._finite(x) or x <= 0 for x in g) \
             or any(b <= a for a, b in zip(g, g[1:])):
@@ -418,20 +414,13 @@ def search(holds: Callable, grid, steps: int, resolution: float = 0.0) -> dict:
     if hi is None:
         raise FlowError(f"holds at every grid point up to {g[-1]:g}: no bracket")
     n = 0
-    probes: list[float] = []
-    ml, mh = margin[lo], margin[hi]
-    if ml is not None and mh is not None and hi - lo > 2 * resolution > 0:
-        guess = lo + (hi - lo) * ml / (ml - mh)
-        guess = min(max(guess, lo + resolution), hi - resolution)
-        probes = [guess - resolution / 2, guess + resolution / 2]
     while n < steps and hi - lo > resolution:
-        f = probes.pop(0) if probes else (lo + hi) / 2
+        f = (lo + hi) / 2
         n += 1
         if ev(f):
             lo = f
         else:
             hi = f
-            probes = []
     return {"greatest": lo, "first_fail": hi, "resolution": hi - lo,
             "evaluated": evaluated, "runs": len(evaluated)}
 
@@ -440,7 +429,7 @@ def search(holds: Callable, grid, steps: int, resolution: float = 0.0) -> dict:
 
 def toggle_rate(corner: str, source: str = "pex", run_dir=None, *, chains=CHAINS,
                 grid=GRID_GHZ, steps: int = REFINE_STEPS, resolution: float = RESOLUTION_GHZ,
-                step_ps: float = STEP_PS, settle: int | None = None,
+                step_ps: float = TOGGLE_STEP_PS, settle: int | None = None,
                 measured: int = MEASURED_CYCLES, netlists: dict | None = None) -> dict:
     """The greatest toggle rate (GHz) of each chain, each stage loaded by the next
     cell's input only (no extra load). Per chain: GHz (the held end of the last
@@ -552,16 +541,17 @@ def supply_run(chain: str, corner: str, source: str, f_ghz: float, extra_fF: flo
     measured cycles (peak, least and average, uA; peak |di/dt|, mA/ns), every
     stage's rising and falling delay (ps; the input's first edges after the
     start of the measured cycles, each stage's edge the first after the previous
-    stage's; the run goes on one period past the measured cycles for them) and
-    the extremes of every stage's output per measured cycle."""
+    stage's; the run goes on until they can reach stage 4) and the extremes of
+    every stage's output per measured cycle."""
     name = name or f"{chain}_supply_{f_ghz:.6g}GHz_{_num(step_ps)}ps"
     rd = Path(run_dir) / name
     rd.mkdir(parents=True, exist_ok=True)
     deck, vec = circuit(chain, corner, source, rd, f_ghz, extra_fF, netlists=netlists)
     t0, per, stop = window_ps(f_ghz, settle, measured)
-    # the run goes on one period past the measured cycles, so that the last
-    # measured edge reaches stage 4 however slow the chain
-    body = [_tran(step_ps, math.ceil((stop + per) / step_ps - 1e-9) * step_ps)]
+    # the edges timed start in the first measured cycle; the run goes on until
+    # the falling one reaches stage 4 with every delay below half a period
+    end = max(stop, t0 + 2.5 * per + EDGE_PS)
+    body = [_tran(step_ps, math.ceil(end / step_ps - 1e-9) * step_ps)]
     lines, expect = supply_meas(vec["supply"], t0, stop, step_ps)
     body += lines
     eb, ee = _extreme_meas(vec, t0, per, measured)
@@ -747,9 +737,9 @@ def compare(value: float, reference: float, tol: float) -> dict:
     non-finite figure, or a zero reference, is not ok."""
     if not (simulate._finite(value) and simulate._finite(reference)) or reference == 0:
         return {"value": value, "reference": reference, "ratio": None, "tol": tol, "ok": False}
-    ratio = value / reference
-    return {"value": value, "reference": reference, "ratio": ratio, "tol": tol,
-            "ok": abs(ratio - 1) <= tol + 1e-12}
+    ratio = float(value) / float(reference)
+    return {"value": float(value), "reference": float(reference), "ratio": ratio, "tol": tol,
+            "ok": bool(abs(ratio - 1) <= tol + 1e-12)}
 
 
 def check_levels(chain: str, corner: str) -> tuple[float, float]:
@@ -948,7 +938,7 @@ def wave_figures(w: dict, t0: float, per: float, measured: int, mid: float,
         raise FlowError(f"no samples in {t0}..{stop} ps")
     ts, iw = t[sel], isup[sel]
     charge = float(np.sum((iw[1:] + iw[:-1]) / 2 * np.diff(ts)))     # A*ps
-    avg = charge / (ts[-1] - ts[0])
+    avg = charge / float(ts[-1] - ts[0])
     ext = {}
     for k in range(1, STAGES + 1):
         for c in range(measured):
@@ -958,7 +948,7 @@ def wave_figures(w: dict, t0: float, per: float, measured: int, mid: float,
              for e in ("rise", "fall")}
     out = {"peak_uA": float(iw.max()) * 1e6, "least_uA": float(iw.min()) * 1e6,
            "avg_uA": avg * 1e6, "peak_over_avg": float(iw.max()) / avg,
-           "didt_mA_per_ns": window_didt(t, isup, t0, stop, step_ps), "extremes": ext}
+           "didt_mA_per_ns": float(window_didt(t, isup, t0, stop, step_ps)), "extremes": ext}
     try:
         out["delay_ps"] = wave_delays(cross, t0, per / 2)
     except FlowError as e:
@@ -976,7 +966,8 @@ def check_run(chain: str, corner: str, f_ghz: float, extra_fF: float, cells: dic
     per = 1000.0 / f_ghz
     t0 = DELAY_PS + settle * per
     stop = t0 + measured * per
-    end = math.ceil((stop + per) / step_ps - 1e-9) * step_ps     # edges may end past stop
+    # the edges of the first measured cycle end within two periods of its fall
+    end = math.ceil(max(stop, t0 + 3 * per) / step_ps - 1e-9) * step_ps
     data = rd / "waves.txt"
     data.unlink(missing_ok=True)
     spice.run_deck(check_deck(chain, corner, f_ghz, extra_fF, cells, end, data, step_ps),
@@ -986,8 +977,8 @@ def check_run(chain: str, corner: str, f_ghz: float, extra_fF: float, cells: dic
     r = wave_figures(w, t0, per, measured, mid, step_ps)
     high, low = check_levels(chain, corner)
     m = min(min(g - high, low - lst) for g, lst in r["extremes"].values())
-    r["held"] = m >= 0
-    r["held_margin_V"] = m
+    r["held"] = bool(m >= 0)
+    r["held_margin_V"] = float(m)
     return r
 
 
@@ -1089,7 +1080,7 @@ def check_crossover(corner: str, run_dir, cross: dict, x1_at_clock: dict | None,
     if cross["GHz"] is not None and cross["GHz"] == clock:
         if not (x1_at_clock and buf4_at_clock):
             return dict(base, reference=None, ok=False, method="no check run at the clock")
-        ok = buf4_at_clock["avg_uA"] >= x1_at_clock["avg_uA"]
+        ok = bool(buf4_at_clock["avg_uA"] >= x1_at_clock["avg_uA"])
         return dict(base, reference=clock, ok=ok,
                     method=(f"check bench at the clock: buf_4 {buf4_at_clock['avg_uA']:.1f} uA, "
                             f"X1 {x1_at_clock['avg_uA']:.1f} uA"))
@@ -1110,7 +1101,7 @@ def check_crossover(corner: str, run_dir, cross: dict, x1_at_clock: dict | None,
     if cross.get("stopped_GHz") is not None:
         f = cross["stopped_GHz"] * (1 + TOL_CROSS)
         r = b4(f)
-        ok = ok and not r["held"]
+        ok = bool(ok and not r["held"])
         ref.append(f)
         parts.append(f"buf_4 {'holds' if r['held'] else 'does not hold'} its swing at {f:.3f} GHz "
                      "(must not)")
@@ -1118,7 +1109,7 @@ def check_crossover(corner: str, run_dir, cross: dict, x1_at_clock: dict | None,
         x1 = x1_at_clock["avg_uA"] if x1_at_clock else None
         f = cross["below_GHz"] * (1 - TOL_CROSS)
         r = b4(f)
-        ok = ok and x1 is not None and bool(r["held"]) and r["avg_uA"] < x1
+        ok = bool(ok and x1 is not None and r["held"] and r["avg_uA"] < x1)
         ref.append(f)
         parts.append(f"buf_4 {r['avg_uA']:.1f} uA at {f:.3f} GHz, X1 "
                      f"{x1 if x1 is not None else float('nan'):.1f} uA at the clock (must be less)")

@@ -3,9 +3,11 @@
 
 - table_result(source, corner): table.measure(corner, source, quick=True) run once
   a session per netlist source and corner; the coarse settings are table.QUICK
-  (frequency grid 1.5, 2.5, ... 7.5 GHz, two bisections: resolution 0.25 GHz;
-  3 settling and 2 measured cycles; the supply bench 2 settling cycles and 1
-  measured). For source "pex" it first asks the
+  (frequency grid 1.5, 2.5, ... 7.5 GHz refined to 0.25 GHz; 2 measured cycles;
+  the supply bench 2 settling cycles and 1 measured; the crossover refined to
+  0.25 GHz). The sg13g2_buf_4 netlist is the one in build/extract/sg13g2_buf_4/
+  (table.buf4_pex), made by the flow's extraction of the kit's layout; when it
+  is missing every test that asks for the result fails. For source "pex" it first asks the
   simulation step's session fixture `sim_source` (tests/conftest_sim.py) to build
   the netlists from source, so both steps share one layout and extraction.
   A run that fails raises its FlowError in every test that asks for it.

@@ -225,17 +225,16 @@ def test_search_bisection_without_margins():
     assert h.calls[:3] == [1.0, 2.5, 4.0] and s["runs"] == len(h.calls) == 3 + 6
 
 
-def test_search_interpolated_guess_closes_in_two_runs():
-    """A margin falling linearly with the clock: the guess and its two probes."""
+def test_search_margins_are_recorded_not_steering():
+    """A margin falling linearly with the clock: the same runs as without it."""
     h = Counter(lambda f: (f <= 3.3, 0.1 * (3.3 - f)))
     s = table.search(h, table.GRID_GHZ, table.REFINE_STEPS, table.RESOLUTION_GHZ)
     assert s["greatest"] <= 3.3 < s["first_fail"]
-    assert s["resolution"] == pytest.approx(table.RESOLUTION_GHZ)
-    assert s["runs"] == 3 + 2
+    assert s["resolution"] <= table.RESOLUTION_GHZ and s["runs"] == 3 + 6
 
 
-def test_search_cliff_falls_back_to_bisection():
-    """A margin that drops off a cliff at 3.76 GHz: the guess misses, then bisection."""
+def test_search_cliff():
+    """A margin that drops off a cliff at 3.76 GHz."""
     h = Counter(lambda f: (True, 0.16) if f < 3.76 else (False, -0.4))
     s = table.search(h, table.GRID_GHZ, table.REFINE_STEPS, table.RESOLUTION_GHZ)
     assert s["greatest"] < 3.76 <= s["first_fail"]
@@ -285,7 +284,7 @@ def test_search_bad_grid_raises(grid, steps, res):
 
 
 @pytest.mark.parametrize("chain,f,want", [("x1", 1.0, 2), ("x1", 3.1, 7), ("x1", 5.0, 10),
-                                          ("buf4", 1.0, 3), ("buf4", 5.0, 3)])
+                                          ("buf4", 1.0, 1), ("buf4", 2.2, 2), ("buf4", 3.7, 3)])
 def test_settle_cycles(chain, f, want):
     assert table.settle_cycles(chain, f) == want
 

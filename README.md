@@ -51,7 +51,7 @@ in its own folder under `build/`:
 | hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening`, `kitxor` |
 | extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `itail`, `polarity`, `delay` |
 | Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | per cell and CI corner: `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `sta` (OpenSTA reads the committed file and gives its figures back), `bench_leak` (the static power, VDD times the supply current, against an independent bench); for the buffer also `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
-| measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak and average supply current at 1 GHz and equal load, each figure agreeing with an independent check) |
+| measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak, least and average supply current, peak \|di/dt\| and delay at 1 GHz and equal load, power crossover, the section 11 ratios; each figure agreeing with an independent check) |
 | the report's figures | `report` | `xcheck` (the chain's delay, currents and swing against independent benches) |
 
 `python3 -m immuneclock signoff` runs every gate on every built cell at the CI
@@ -66,6 +66,31 @@ the unmet list and do not gate CI. `make` (`build`)
 installs the views into `cells/` only when every step succeeded. Bad input (an
 unknown cell or corner, a missing kit path, a step that cannot run) prints one
 line `immuneclock: error: ...`, exits 2 and changes nothing under `cells/`.
+
+### The measured table's checks (gate `table`)
+
+`python3 -m immuneclock.table --corner CORNER` (`immuneclock/table.py`) measures
+the four-stage `imc_sclbuf_x1` chain beside a chain of `sg13g2_buf_4` extracted
+by Magic from the kit's own layout in the corner's extraction style
+(`build/extract/sg13g2_buf_4/`, the same extraction as the library's cells).
+The figures are measured by ngspice `meas` lines in the figures' decks (PULSE
+clock): greatest toggle rate (count-limited search, 31.25 MHz), and at the
+stated clock and equal load the peak, least and average supply current,
+peak/average, peak |di/dt| over 5 ps, each stage's delay (each stage's edge
+timed from the previous stage's), then the power crossover (the buf_4 chain's
+supply bench at rising clocks, X1's flat current) and the ratios X1/buf_4 of
+section 11 (toggle rate, peak |di/dt|, LEF area, bias-cell area). Each figure
+is checked against a second bench that shares no measuring, netlist-writing or
+stimulus code with it: its own deck writer (PWL clock, its own model lines,
+supplies and cell instances), waveforms written by ngspice and measured in
+numpy: the supply current's greatest and least sample, charge per cycle times
+the clock, 5 ps differences, crossings paired stage by stage (each within 5 %);
+the toggle rate must hold on the check bench at 0.95 times the figure and fail
+at 1.05 times the first failing clock; the crossover must be bracketed within
+5 % by the check bench's buf_4 and X1 currents (X1 run at the crossover, which
+also tests that its current is flat). A deliberate bug in each helper a figure
+or its check uses (`tests/patches/table_*.patch`) makes the gate's check
+disagree.
 
 ## The unmet list
 
