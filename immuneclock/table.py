@@ -117,10 +117,13 @@ header line) and measures them in Python (numpy; not ngspice `meas`):
   figure's stopped, and draw less than X1 at (1 - TOL_CROSS) times the last one
   held.
 Every tolerance is below 1/2, so a figure off by a factor of 2 either way
-fails. tests/patches/table_*.patch plant a bug in each helper a figure could
-share with its check (circuit, spice.header, _tran, _extreme_meas,
-supply_meas, edge_meas, window_didt, _read_waves, check_deck) and the tests
-show the check then disagrees.
+fails. tests/patches/table_*.patch plant a bug in each helper of a figure
+(circuit, spice.header, _tran, _extreme_meas, supply_meas, edge_meas,
+edge_delays) and of a check (check_deck, _read_waves, window_didt,
+wave_delays), and the tests show that the check then disagrees with the figure
+(for _tran: the figure is not made). The figures no longer use
+spice.stage_delay_meas or spice.stage_delays, and no check uses circuit(),
+simulate.chain_circuit, spice.header, _tran or any `meas` line.
 
 Units: GHz, ps, V, uA, mA/ns, fF, um^2.
 """

@@ -883,6 +883,7 @@ PATCHES = [
     ("table_extreme_meas_stage.patch", "test_real_toggle_checks_agree", "disagree"),
     ("table_supply_meas_peak_min.patch", "test_real_supply_checks_agree and typ", "disagree"),
     ("table_edge_delays_from_input.patch", "test_real_supply_checks_agree and typ", "disagree"),
+    ("table_edge_meas_level.patch", "test_real_supply_checks_agree and typ", "disagree"),
     ("table_window_didt_half.patch", "test_real_supply_checks_agree and typ", "disagree"),
     ("table_read_waves_columns.patch", "test_real_supply_checks_agree and typ", "disagree"),
     ("table_check_deck_load.patch", "test_real_supply_checks_agree and typ", "disagree"),
