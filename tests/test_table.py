@@ -496,6 +496,20 @@ def test_slow_chain_edges_pair_in_ngspice(tmp_path):
         assert d[k]["fall"] == pytest.approx(SLOW_FALL[k - 1], abs=0.05)
 
 
+def test_slow_chain_numbers_break_pairing_from_the_window_start(tmp_path):
+    """On the same waveforms, timing every stage from the window's start (the
+    supply bench's old pairing, spice.stage_delay_meas with td) pairs stage 4's
+    fall with the previous input edge: the case above is the bug's."""
+    from immuneclock import spice
+    src = ""
+    for k in range(table.STAGES + 1):
+        src += f"VS{k} x{k} 0 {_pwl(_clock_points(sum(SLOW_RISE[:k]), sum(SLOW_FALL[:k]), 5200))}\n"
+    lines, names = spice.stage_delay_meas([f"v(x{k})" for k in range(table.STAGES + 1)], 0.6, 1,
+                                          f"{T0_SLOW:g}p")
+    d = spice.stage_delays(_synthetic_run(tmp_path, src, lines, names, 5200), table.STAGES)
+    assert d[4]["fall"] < 0
+
+
 def test_missing_stage_edge_fails_in_ngspice(tmp_path):
     src = ""
     for k in range(table.STAGES + 1):
@@ -1086,3 +1100,26 @@ def test_report_reads_a_result_through_json(table_result):
     r = table_result("schematic", TYP)
     back = json.loads(json.dumps(r, default=str))
     assert "power crossover" in table.report([back])
+
+
+def test_gate_verdict_carries_the_ratios(table_result, monkeypatch):
+    """The gate's verdict: passes with every check agreeing, carries the result
+    (with "ratios", the keys the unmet list reads) as its figures; one check
+    disagreeing fails it and is named; a run that cannot be made fails it."""
+    import copy
+    r = table_result("schematic", TYP)
+    monkeypatch.setattr(table, "measure", lambda corner, source="pex", run_dir=None: r)
+    v = table.gate(TYP, "schematic")
+    assert v.ok and v.gate == "table" and v.figures["ratios"] == r["ratios"]
+    assert "power crossover" in v.detail and "disagree" not in v.detail
+    bad = copy.deepcopy(r)
+    bad["checks"]["crossover"]["ok"] = False
+    monkeypatch.setattr(table, "measure", lambda corner, source="pex", run_dir=None: bad)
+    v = table.gate(TYP, "schematic")
+    assert not v.ok and "disagree: crossover" in v.detail
+
+    def cannot(corner, source="pex", run_dir=None):
+        raise FlowError("netlist missing: nokit")
+    monkeypatch.setattr(table, "measure", cannot)
+    v = table.gate(TYP, "schematic")
+    assert not v.ok and "could not run" in v.detail

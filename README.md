@@ -74,10 +74,10 @@ the four-stage `imc_sclbuf_x1` chain beside a chain of `sg13g2_buf_4` extracted
 by Magic from the kit's own layout in the corner's extraction style
 (`build/extract/sg13g2_buf_4/`, the same extraction as the library's cells).
 The figures are measured by ngspice `meas` lines in the figures' decks (PULSE
-clock): greatest toggle rate (count-limited search, 31.25 MHz), and at the
-stated clock and equal load the peak, least and average supply current,
-peak/average, peak |di/dt| over 5 ps, each stage's delay (each stage's edge
-timed from the previous stage's), then the power crossover (the buf_4 chain's
+clock): greatest toggle rate (count-limited search, resolution 31.25 MHz or
+finer), and at the stated clock and equal load the peak, least and average
+supply current, peak/average, peak |di/dt| over 5 ps, each stage's delay (each
+stage's edge timed from the previous stage's), then the power crossover (the buf_4 chain's
 supply bench at rising clocks, X1's flat current) and the ratios X1/buf_4 of
 section 11 (toggle rate, peak |di/dt|, LEF area, bias-cell area). Each figure
 is checked against a second bench that shares no measuring, netlist-writing or
@@ -90,7 +90,7 @@ at 1.05 times the first failing clock; the crossover must be bracketed within
 5 % by the check bench's buf_4 and X1 currents (X1 run at the crossover, which
 also tests that its current is flat). A deliberate bug in each helper a figure
 or its check uses (`tests/patches/table_*.patch`) makes the gate's check
-disagree.
+disagree (a bug in the transient line makes the figure fail to be made).
 
 ## The unmet list
 
