@@ -14,21 +14,25 @@ tail current of an SCL buffer, the reference current of the bias cell), which
 the cell draws all the time."""
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
 import jinja2
 
 from . import spec, tools
-from .characterize import (ARCS, CAP_POINT, CELL, KINDS, VBN_STEP_V, BiasCharacterization,
-                           Characterization, static_current)
+from .characterize import (ARCS, CAP_POINT, CELL, KINDS, PRE_RAMP_PS, RECEIVER_LOAD_FF, VBN_STEP_V,
+                           BiasCharacterization, Characterization, definitions, edge_of,
+                           static_current)
 from .spec import FlowError
 from .verdict import Verdict
 
 TEMPLATE = "liberty.lib.j2"
 BIAS_TEMPLATE = "liberty_bias.lib.j2"
-TABLE_TEMPLATE = "imc_delay_3x3"
+TABLE_TEMPLATE = "imc_delay"
 INPUT_PINS = ("inp", "inn", "vbn")
+# The pins whose input transition the tables index (max_transition on each).
+TIMED_INPUTS = ("inp", "inn")
 FUNCTIONS = {"outp": "inp", "outn": "!inp"}
 RELATED = "inp"
 
@@ -124,6 +128,91 @@ def render_bias(ch: BiasCharacterization, area: float, lef: Path) -> str:
         lef=Path(lef).name, area=area, outputs=output_pins(ch.cell), fmt_p=fmt_p)
 
 
+def max_transition(slews: dict) -> float:
+    """The input pins' max_transition: the least of the tables' last input
+    transition index (the rising-edge and the falling-edge tables each have
+    their own index_1), so that no table is read past its last row."""
+    if not slews or any(not xs for xs in slews.values()):
+        raise FlowError(f"no input-transition index: {slews}")
+    return min(xs[-1] for xs in slews.values())
+
+
+def load_limit(loads: list[float], row: list[float], limit: float) -> float:
+    """The greatest load up to which one table row (a transition over `loads`)
+    stays within `limit`, read as OpenSTA reads the table (linear between
+    points): the last load if the row never passes the limit, else the load of
+    its first crossing. FlowError when the row starts above the limit."""
+    if row[0] > limit:
+        raise FlowError(f"transition {row[0]:g} ps at load {loads[0]:g} fF already above "
+                        f"max_transition {limit:g} ps")
+    for a in range(len(loads) - 1):
+        if row[a + 1] > limit:
+            return loads[a] + (limit - row[a]) / (row[a + 1] - row[a]) * (loads[a + 1] - loads[a])
+    return loads[-1]
+
+
+def rows_within(index: list[float], values: list[list[float]], limit: float) -> list[list[float]]:
+    """The rows of a table an input transition up to `limit` reads: every row
+    whose index is at most the limit and, when the limit lies inside the
+    index, the row interpolated at the limit (linear, as OpenSTA reads it)."""
+    rows = [r for x, r in zip(index, values) if x <= limit]
+    for a in range(len(index) - 1):
+        if index[a] < limit < index[a + 1]:
+            f = (limit - index[a]) / (index[a + 1] - index[a])
+            rows.append([u * (1 - f) + w * f for u, w in zip(values[a], values[a + 1])])
+    if not rows:
+        raise FlowError(f"max_transition {limit:g} ps below the table's first row ({index[0]:g} ps)")
+    return rows
+
+
+def max_capacitance(tables: dict, loads: list[float], limit: float) -> float:
+    """An output pin's max_capacitance: the least, over its rise_transition and
+    fall_transition tables ({kind: {"index_1", "values"}}) and every row an
+    input transition up to `limit` reads (rows_within), of load_limit; floored
+    to the file's 0.0001 fF so the written value keeps the limit."""
+    best = None
+    for kind in ("rise_transition", "fall_transition"):
+        t = tables[kind]
+        for row in rows_within(t["index_1"], t["values"], limit):
+            c = load_limit(loads, row, limit)
+            best = c if best is None else min(best, c)
+    if best is None:
+        raise FlowError("no transition table")
+    return math.floor(best * 1e4 + 1e-6) / 1e4
+
+
+def _rounded(x):
+    if isinstance(x, list):
+        return [_rounded(v) for v in x]
+    return float(fmt_t(x))
+
+
+def limits(ch: Characterization) -> dict:
+    """max_transition of the timed inputs and max_capacitance of each output,
+    from the tables as written (rounded as in the file)."""
+    slews = {e: _rounded(list(xs)) for e, xs in ch.slews_ps.items()}
+    mt = max_transition(slews)
+    loads = [float(fmt_c(c)) for c in ch.loads_ff]
+    return {"max_transition": mt,
+            "max_capacitance": {pin: max_capacitance(
+                {k: {"index_1": slews[edge_of(pin, k)], "values": _rounded(ch.tables[pin][k])}
+                 for k in ("rise_transition", "fall_transition")}, loads, mt) for pin, _ in ARCS}}
+
+
+def header_values() -> dict:
+    """The library header's measurement attributes from the spec data's
+    liberty: section."""
+    d = definitions()
+    v = {}
+    for e in ("rise", "fall"):
+        v[f"input_threshold_pct_{e}"] = float(d["delay_threshold_pct"])
+        v[f"output_threshold_pct_{e}"] = float(d["delay_threshold_pct"])
+        v[f"slew_lower_threshold_pct_{e}"] = float(d["slew_lower_pct"])
+        v[f"slew_upper_threshold_pct_{e}"] = float(d["slew_upper_pct"])
+    v["slew_derate_from_library"] = float(d["slew_derate"])
+    return v
+
+
 def render(ch: Characterization | BiasCharacterization, area: float, lef: Path) -> str:
     if isinstance(ch, BiasCharacterization):
         return render_bias(ch, area, lef)
@@ -132,20 +221,28 @@ def render(ch: Characterization | BiasCharacterization, area: float, lef: Path) 
     st = ch.static_ua or {}
     if set(st) != {"high", "low"} or not all(isinstance(v, (int, float)) and v > 0 for v in st.values()):
         raise FlowError(f"{ch.cell} at {ch.corner}: static currents of both states missing ({st})")
+    if set(ch.slews_ps) != {"rise", "fall"}:
+        raise FlowError(f"{ch.cell} at {ch.corner}: input-transition index of both edges of inp missing")
+    lim = limits(ch)
     inputs = []
     for pin in INPUT_PINS:
         d = ch.caps[pin]
         inputs.append({"name": pin, "rise": d["rise"], "fall": d["fall"],
-                       "cap": pin_capacitance(d["rise"], d["fall"])})
+                       "cap": pin_capacitance(d["rise"], d["fall"]),
+                       "max_transition": lim["max_transition"] if pin in TIMED_INPUTS else None})
     outputs = [{"name": pin, "function": FUNCTIONS[pin], "related": RELATED, "sense": sense,
-                "tables": ch.tables[pin]} for pin, sense in ARCS]
+                "max_capacitance": lim["max_capacitance"][pin],
+                "tables": [{"kind": k, "index_1": ch.slews_ps[edge_of(pin, k)], "values": ch.tables[pin][k]}
+                           for k in KINDS]}
+               for pin, sense in ARCS]
     return env.get_template(TEMPLATE).render(
         libname=lib_name(ch.corner, ch.cell), cell=ch.cell, corner=ch.corner, models=c["models"],
         vdd=ch.vdd, temp=ch.temp, source=ch.source, netlists=[Path(p).name for p in ch.netlists],
-        vhi=ch.vhi, vlo=ch.vlo, slews=ch.slews_ps, loads=ch.loads_ff,
-        cap_slew=ch.slews_ps[CAP_POINT[0]], cap_load=ch.loads_ff[CAP_POINT[1]],
+        vhi=ch.vhi, vlo=ch.vlo, slews=ch.slews_ps, loads=ch.loads_ff, rows=ch.rows,
+        pre_ramp=PRE_RAMP_PS, receiver_load=RECEIVER_LOAD_FF, header=header_values(), max_transition=lim["max_transition"],
+        cap_row=CAP_POINT[0], cap_load=CAP_POINT[1], load_parts=ch.loads,
         vbn_step_mv=VBN_STEP_V * 1000, lef=Path(lef).name, area=area,
-        template_name=TABLE_TEMPLATE, inputs=inputs, outputs=outputs, kinds=KINDS,
+        template_name=TABLE_TEMPLATE, inputs=inputs, outputs=outputs,
         static=st, leakage=static_power_nw(ch.vdd, static_current(st["high"], st["low"])),
         fmt_t=fmt_t, fmt_c=fmt_c, fmt_p=fmt_p)
 
@@ -373,7 +470,8 @@ def _read_cell(g: dict, templates: dict, where: str) -> dict:
             if d not in ("input", "output", "inout"):
                 raise FlowError(f"{pw}: direction {d!r}")
             pin = {"direction": d, "timing": {}}
-            for a in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            for a in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+                      "max_transition"):
                 if a in sub["attrs"]:
                     pin[a] = _num(sub["attrs"][a], a, pw)
             if "function" in sub["attrs"]:
@@ -492,6 +590,82 @@ def is_time_figure(key: str) -> bool:
     if "/timing(" in key:
         return "/values[" in key or "/index_1[" in key
     return False
+
+
+# ---------------------------------------------------------------- the file's own limits
+
+def header_problems(lib: dict) -> list[str]:
+    """The header's measurement attributes against the spec data's liberty:
+    section and the characterization's measurement (its slew thresholds and
+    delay level, characterize.slew_fractions and delay_fraction); one line per
+    attribute that differs or is missing."""
+    from .characterize import delay_fraction, slew_fractions
+    want = header_values()
+    lo, hi = slew_fractions()
+    measured = {"slew_lower_threshold_pct_rise": lo * 100, "slew_lower_threshold_pct_fall": lo * 100,
+                "slew_upper_threshold_pct_rise": hi * 100, "slew_upper_threshold_pct_fall": hi * 100}
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        measured[k] = delay_fraction() * 100
+    out = []
+    for k, v in want.items():
+        got = lib["attrs"].get(k)
+        if not isinstance(got, float):
+            out.append(f"{k} missing")
+        elif abs(got - v) > 1e-9:
+            out.append(f"{k} {got:g}, spec data {v:g}")
+        elif k in measured and abs(got - measured[k]) > 1e-9:
+            out.append(f"{k} {got:g}, the characterization measures at {measured[k]:g}")
+    return out
+
+
+def limit_problems(lib: dict, cell: str = CELL) -> list[str]:
+    """The file's limits against its own tables: the timed inputs' max_transition
+    equal, equal to the least last input-transition index of the tables (so no
+    table is read past its last row) and to default_max_transition; each
+    output's max_capacitance within the load index, and at it every row an input
+    transition up to max_transition reads (rows_within) of the pin's
+    rise_transition and fall_transition tables within max_transition. One line
+    per problem."""
+    out = []
+    try:
+        c = lib["cells"][cell]
+    except KeyError:
+        return [f"no cell {cell}"]
+    mts = {p: c["pins"].get(p, {}).get("max_transition") for p in TIMED_INPUTS}
+    if any(v is None for v in mts.values()):
+        return [f"max_transition missing on {[p for p, v in mts.items() if v is None]}"]
+    if len(set(mts.values())) != 1:
+        out.append(f"max_transition differs between inputs: {mts}")
+    mt = min(mts.values())
+    tables = {(p, k): table(lib, p, k, cell) for p, _ in ARCS for k in KINDS}
+    last = min(t["index_1"][-1] for t in tables.values())
+    if abs(mt - last) > 0.0005:
+        out.append(f"max_transition {mt:g} ps, the tables' least last input transition {last:g} ps")
+    dmt = lib["attrs"].get("default_max_transition")
+    if dmt is None or abs(dmt - mt) > 0.0005:
+        out.append(f"default_max_transition {dmt}, max_transition {mt:g} ps")
+    for p, _ in ARCS:
+        mc = c["pins"].get(p, {}).get("max_capacitance")
+        if mc is None:
+            out.append(f"{p}: max_capacitance missing")
+            continue
+        for k in ("rise_transition", "fall_transition"):
+            t = tables[(p, k)]
+            if not t["index_2"][0] <= mc <= t["index_2"][-1]:
+                out.append(f"{p}: max_capacitance {mc:g} fF outside the {k} table's loads")
+                continue
+            try:
+                rows = rows_within(t["index_1"], t["values"], mt)
+            except FlowError as e:
+                out.append(f"{p} {k}: {e}")
+                continue
+            for row in rows:
+                v = interp({"index_1": [0.0, 1.0], "index_2": t["index_2"], "values": [row, row]}, 0.0, mc)
+                if v > mt + 1e-6:
+                    out.append(f"{p} {k}: {v:.3f} ps at max_capacitance {mc:g} fF, "
+                               f"above max_transition {mt:g} ps")
+    return out
 
 
 # ---------------------------------------------------------------- tables

@@ -5,20 +5,18 @@
   string entry equal, every number within liberty_rel of the regenerated one, or
   within liberty_abs_ps for a figure in ps, whichever is larger.
 - arc_resim(corner, ...): section 8, "one arc per cell re-simulates within 5 % or
-  2 ps of its table, whichever is larger": inp -> outp at the table's middle
-  point, in a deck of its own (fresh_deck: PULSE sources, waveforms written by
-  ngspice and measured here), not the characterization's deck or code.
+  2 ps of its table, whichever is larger": inp -> outp of an X1 driven by an X1
+  (ARC_CHAIN), in a deck of its own (chain_deck: its own deck header, PULSE
+  sources, waveforms written by ngspice and measured here), not the
+  characterization's deck or code; its four tables interpolated at the measured
+  input transition and load, each within the larger of arc_rel and arc_abs_ps.
 - bench_timing(corner, ...): the independent bench of the delay and transition
-  entries, two parts in one deck:
-    1. every table point re-measured by fresh_deck's independent code, each of
-       the eight tables within the arc tolerance, and each arc's direction
-       (which output rises when inp rises) against its timing_sense;
-    2. the X1 driven by another X1 (itself driven by ramps at the table's middle
-       transition), loaded by capacitors off the table's grid: its delays
-       against the table interpolated at the measured input transition and the
-       known load, within X1_DRIVEN_DELAY_REL (the table's ramps and an X1's
-       real edges give delays 4-16 % apart, see the report); transitions there
-       are printed, not judged.
+  entries: chains of real X1 stages (CHAINS), every stage from FIRST_JUDGED on
+  judged, each of the eight tables interpolated at the stage's measured input
+  transition and load against the stage's measured figure (judge): delays
+  within the arc tolerance, transitions within the larger of the spec data's
+  liberty.chain_transition_rel and arc_abs_ps; and each arc's direction against
+  its timing_sense.
 - bench_capacitance(corner, ...): the independent bench of the capacitance
   entries, by AC analysis rather than the characterization's charge
   integration: inp and inn as the mean of their small-signal capacitance along
@@ -37,32 +35,23 @@ import math
 import time
 from pathlib import Path
 
-from . import characterize, liberty, simulate, spec, spice, vcompare, verilog
+from . import characterize, liberty, simulate, spec, spice, vcompare
 from .characterize import BIAS, CELL
 from .spec import FlowError
 from .verdict import Verdict
 
-# The X1-driven delay check catches a factor of two (a halved or doubled entry
-# is 50 % or 100 % off); the table's ramps and an X1's real edges give delays
-# 4-16 % apart.
-X1_DRIVEN_DELAY_REL = 0.20
-X1_DRIVEN_LOADS_FF = (4.0, 12.0)
 # The capacitance bench: AC small-signal values against the Liberty's charge
-# integration; the two agree within 0.1 % (inp, inn) and 2 % (vbn) on the
-# schematic, so CAP_REL catches a factor of two with room.
+# integration, each entry within CAP_REL: a halved or doubled entry is 50 % or
+# 100 % off.
 CAP_REL = 0.05
 CAP_POINTS = 21
+CAP_LOAD_FF = 10.0            # on each output of the AC bench's X1
 AC_FREQ = 1e8
 
 # The leakage bench: the characterization's single-cell static current against
-# immuneclock.simulate's chain and DC benches; they agree within 0.1 % on the
-# extracted netlists at the CI corners, so LEAK_REL catches a factor of two
-# (a halved or doubled entry is 50 % or 100 % off) with room.
+# immuneclock.simulate's chain and DC benches, each within LEAK_REL: a halved or
+# doubled entry is 50 % or 100 % off.
 LEAK_REL = 0.02
-
-# fresh_deck timing (s)
-F_T1 = 250e-12
-F_GAP = 1000e-12
 
 
 # ------------------------------------------------------------------ compare
@@ -120,12 +109,29 @@ def compare_figures(a: dict, b: dict, lim: dict, subject: str = "liberty") -> Ve
                    {"figures": n, "off": bad, "worst_ratio": round(worst[0], 4)})
 
 
-# ------------------------------------------------------------------ fresh deck
+# ------------------------------------------------------------------ chain bench
+
+def _deck_header(corner: str, nets: dict, title: str) -> str:
+    """The header of the views checks' own decks (corner models, temperature,
+    supply, the cells' netlists), written here from the spec data and not by the
+    characterization's deck writer, so that a fault there cannot hide here."""
+    c = spec.corner(corner)
+    return "\n".join([f"* {title} at {corner}",
+                      f".lib cornerMOSlv.lib {c['models']}",
+                      f".temp {c['temp']}",
+                      f".param vdd={c['vdd']}",
+                      f".include {Path(nets[BIAS]).resolve()}",
+                      f".include {Path(nets[CELL]).resolve()}"]) + "\n"
+
+
+def _control(body: str) -> str:
+    return ".control\nset num_threads=1\n" + body.strip() + "\nquit\n.endc\n.end\n"
+
 
 def _levels(corner: str, nets: dict, run_dir: Path) -> tuple[float, float]:
     """The settled levels by a transient of its own: a ring-free chain of three X1
     after a hard-driven first stage, read at the end of a 2 ns run."""
-    deck = spice.header(corner, [nets[BIAS], nets[CELL]], "levels for the views checks")
+    deck = _deck_header(corner, nets, "levels for the views checks")
     deck += "\n".join([
         "VDD vdd 0 {vdd}", "XB vbn vdd 0 imc_bias",
         "VA a0 0 {vdd}", "VB b0 0 {vdd-0.5}",
@@ -133,19 +139,20 @@ def _levels(corner: str, nets: dict, run_dir: Path) -> tuple[float, float]:
         "X2 a1 b1 a2 b2 vbn vdd 0 imc_sclbuf_x1",
         "X3 a2 b2 a3 b3 vbn vdd 0 imc_sclbuf_x1",
         "X4 a3 b3 a4 b4 vbn vdd 0 imc_sclbuf_x1", ""])
-    deck += spice.control("tran 10p 2n\nmeas tran hv find v(a4) at=2n\nmeas tran lv find v(b4) at=2n\n")
+    deck += _control("tran 10p 2n\nmeas tran hv find v(a4) at=2n\nmeas tran lv find v(b4) at=2n\n")
     r = spice.run_deck(deck, run_dir, "levels_check", ["hv", "lv"])
     if not r["hv"] > r["lv"]:
         raise FlowError(f"levels at {corner}: {r}")
     return r["hv"], r["lv"]
 
 
-def _pulse_pair(vhi, vlo, slew_ps, t1, gap) -> tuple[str, str]:
-    tr = slew_ps * 1e-12 / characterize.SLEW_FULL
-    # inp rises from t1 (crossing at t1 + tr/2), falls gap later
-    p = f"PULSE({vlo:.6g} {vhi:.6g} {t1:.6g} {tr:.6g} {tr:.6g} {gap - tr:.6g} 10)"
-    n = f"PULSE({vhi:.6g} {vlo:.6g} {t1:.6g} {tr:.6g} {tr:.6g} {gap - tr:.6g} 10)"
-    return p, n
+def _slew_levels() -> tuple[float, float]:
+    """The slew thresholds as fractions of a swing, read here from the spec data."""
+    d = spec.load().get("liberty") or {}
+    try:
+        return float(d["slew_lower_pct"]) / 100, float(d["slew_upper_pct"]) / 100
+    except (KeyError, TypeError, ValueError):
+        raise FlowError("spec data: liberty.slew_lower_pct and slew_upper_pct missing") from None
 
 
 def _cross(t, v, level, direction, t_from, t_to) -> float:
@@ -176,121 +183,194 @@ def _read_waves(path: Path, names: list[str]) -> dict:
     return {n: w[i] for i, n in enumerate(names)}
 
 
-def _edge_figures(waves: dict, tag: str, t_edges: tuple[float, float], ends: tuple[float, float]) -> dict:
-    """Delays and transitions of one bench from its waveforms: ip/in the input
-    pair, op/on the outputs. Levels are the outputs' own settled values just
-    before each edge. Returns the figures and which output rose on inp rising."""
-    t, ip = waves[f"ip{tag}"]
-    _, inn = waves[f"in{tag}"]
-    _, op = waves[f"op{tag}"]
-    _, on = waves[f"on{tag}"]
+def _transitions(t, v, lo_f, hi_f, w1, w2) -> tuple[float, float]:
+    """(rise, fall) lo_f-hi_f time of one side's own settled swing: the level
+    before window w1 = (start, end) and at its end; w1 holds one edge, w2 the
+    other."""
+    a, b = _at(t, v, w1[0]), _at(t, v, w1[1])
+    lo_v, hi_v = min(a, b), max(a, b)
+    sw = hi_v - lo_v
+    lo, hi = lo_v + lo_f * sw, lo_v + hi_f * sw
+    r_w, f_w = (w1, w2) if b > a else (w2, w1)
+    rise = _cross(t, v, hi, +1, *r_w) - _cross(t, v, lo, +1, *r_w)
+    fall = _cross(t, v, lo, -1, *f_w) - _cross(t, v, hi, -1, *f_w)
+    return rise, fall
+
+
+def _edge_figures(waves: dict, inp: str, out: str, w1: tuple[float, float],
+                  w2: tuple[float, float]) -> dict:
+    """Delays and transitions of one stage from its waveforms: `inp` the name of
+    its input pair (waves[inp + "p"], waves[inp + "n"]), `out` that of its outputs;
+    w1, w2 the windows (ps) of inp's rising and falling edge, each from before the
+    edge to its settled end. Levels are each side's own settled values."""
+    lo_f, hi_f = _slew_levels()
+    t, ip = waves[inp + "p"]
+    _, inn = waves[inp + "n"]
+    _, op = waves[out + "p"]
+    _, on = waves[out + "n"]
     di = [a - b for a, b in zip(ip, inn)]
     do = [a - b for a, b in zip(op, on)]
-    (t1, t2), (s1, s2) = t_edges, ends
-    out = {}
-    x_in_up = _cross(t, di, 0.0, +1, t1 - 200, t2 - 1)
-    x_in_dn = _cross(t, di, 0.0, -1, t2 - 200, s2)
+    fig = {}
+    x_in_up = _cross(t, di, 0.0, +1, *w1)
+    x_in_dn = _cross(t, di, 0.0, -1, *w2)
     # which output rises after inp rises: outp if the difference goes up
-    up_dir = +1 if _at(t, do, s1) > _at(t, do, t1 - 200) else -1
-    out["outp_follows_inp"] = up_dir > 0
-    x_out_up = _cross(t, do, 0.0, up_dir, x_in_up - 100, s1)
-    x_out_dn = _cross(t, do, 0.0, -up_dir, x_in_dn - 100, s2)
-    out["delay_up"] = x_out_up - x_in_up
-    out["delay_dn"] = x_out_dn - x_in_dn
-    for name, v in (("outp", op), ("outn", on)):
-        lo_before, hi_before = sorted((_at(t, v, t1 - 200), _at(t, v, s1)))
-        sw = hi_before - lo_before
-        lo, hi = lo_before + 0.2 * sw, lo_before + 0.8 * sw
-        # the edge on which this output rises, and the one on which it falls
-        r_from = t1 - 200 if _at(t, v, t1 - 200) < _at(t, v, s1) else t2 - 200
-        f_from = t2 - 200 if r_from == t1 - 200 else t1 - 200
-        r_to = s1 if r_from == t1 - 200 else s2
-        f_to = s2 if r_from == t1 - 200 else s1
-        out[f"{name}_rise_tr"] = _cross(t, v, hi, +1, r_from, r_to) - _cross(t, v, lo, +1, r_from, r_to)
-        out[f"{name}_fall_tr"] = _cross(t, v, lo, -1, f_from, f_to) - _cross(t, v, hi, -1, f_from, f_to)
-    for side, v in (("inp", ip), ("inn", inn)):
-        lo_before, hi_before = sorted((_at(t, v, t1 - 200), _at(t, v, s1)))
-        sw = hi_before - lo_before
-        lo, hi = lo_before + 0.2 * sw, lo_before + 0.8 * sw
-        up_first = _at(t, v, t1 - 200) < _at(t, v, s1)
-        r_rng = (t1 - 200, s1) if up_first else (t2 - 200, s2)
-        f_rng = (t2 - 200, s2) if up_first else (t1 - 200, s1)
-        out[f"{side}_rise_tr"] = _cross(t, v, hi, +1, *r_rng) - _cross(t, v, lo, +1, *r_rng)
-        out[f"{side}_fall_tr"] = _cross(t, v, lo, -1, *f_rng) - _cross(t, v, hi, -1, *f_rng)
-    return out
+    up_dir = +1 if _at(t, do, w1[1]) > _at(t, do, w1[0]) else -1
+    fig["outp_follows_inp"] = up_dir > 0
+    fig["delay_up"] = _cross(t, do, 0.0, up_dir, x_in_up - 100, w1[1]) - x_in_up
+    fig["delay_dn"] = _cross(t, do, 0.0, -up_dir, x_in_dn - 100, w2[1]) - x_in_dn
+    for name, v in (("outp", op), ("outn", on), ("inp", ip), ("inn", inn)):
+        fig[f"{name}_rise_tr"], fig[f"{name}_fall_tr"] = _transitions(t, v, lo_f, hi_f, w1, w2)
+    # the pairs' own transitions: 20-80 % of the differential swing
+    fig["in_up_tr"], fig["in_dn_tr"] = _transitions(t, di, lo_f, hi_f, w1, w2)
+    o_r, o_f = _transitions(t, do, lo_f, hi_f, w1, w2)
+    fig["out_up_tr"], fig["out_dn_tr"] = (o_r, o_f) if up_dir > 0 else (o_f, o_r)
+    return fig
 
 
-def fresh_deck(corner: str, points: list[tuple[float, float]], nets: dict, run_dir: Path,
-               x1_driven: list[float] = ()) -> dict:
-    """One deck: a bench per (input transition ps, load fF) point with PULSE ramps,
-    and a bench per load in `x1_driven` where an X1 driven at the table's middle
-    transition drives the X1. Every bench has its own imc_bias. Returns
-    {"levels", "points": {(s, c): figures}, "x1": {c: figures}}."""
+# The chain bench: chains of real X1 stages (each X1 on its own bias cell), the
+# first stage of each driven by complementary PULSE ramps of CHAIN_RAMP_PS (0-100
+# %), every later stage driven by the X1 before it, the last listed stage
+# driving one more X1 (its outputs open). A stage is its extra capacitor (fF) on
+# each output; its load in the tables' terms is that capacitor plus the Liberty
+# capacitance of the next X1's input on that side, as OpenSTA adds it. Every
+# stage after the first is judged, each of its eight tables against the table
+# interpolated at the measured transition of inp (on the table's edge) and that
+# load. The loads lie off the tables' grid.
+CHAINS = ((0.0, 0.0, 0.0, 0.0),
+          (0.0, 0.0, 3.0, 7.0, 12.0),
+          (0.0, 0.0, 1.0, 18.0))
+CHAIN_RAMP_PS = 50.0
+FIRST_JUDGED = 2
+# arc_resim: stage 2 of a chain of its own (inp -> outp), loaded by
+# ARC_EXTRA_FF and the next X1's input.
+ARC_EXTRA_FF = 8.0
+ARC_CHAIN = ((0.0, 0.0, ARC_EXTRA_FF),)
+C_T1 = 250e-12
+C_GAP = 1500e-12
+
+
+def chain_deck(corner: str, chains, nets: dict, run_dir: Path) -> dict:
+    """One deck holding every chain of `chains` (each a tuple of stages' extra
+    loads in fF). Returns {"chains": chains, "stages": {(c, k): figures of
+    stage k of chain c, k from FIRST_JUDGED on}, "levels"}."""
     vhi, vlo = _levels(corner, nets, run_dir)
-    mid_slew = characterize.SLEWS_PS[len(characterize.SLEWS_PS) // 2]
+    tr = CHAIN_RAMP_PS * 1e-12
+    t1, gap = C_T1, C_GAP
     lines = ["VDD vdd 0 {vdd}"]
-    vecs = []
-    t1, gap = F_T1, F_GAP
-    tags = []
-    for n, (s, c) in enumerate(points):
-        tag = f"p{n}"
-        tags.append(tag)
-        p, m = _pulse_pair(vhi, vlo, s, t1, gap)
-        lines += [f"XB{tag} vb{tag} vdd 0 imc_bias", f"VP{tag} ip{tag} 0 {p}", f"VN{tag} in{tag} 0 {m}",
-                  f"X{tag} ip{tag} in{tag} op{tag} on{tag} vb{tag} vdd 0 imc_sclbuf_x1",
-                  f"CP{tag} op{tag} 0 {c * 1e-15:.6g}", f"CN{tag} on{tag} 0 {c * 1e-15:.6g}"]
-    for n, c in enumerate(x1_driven):
-        tag = f"d{n}"
-        tags.append(tag)
-        p, m = _pulse_pair(vhi, vlo, mid_slew, t1, gap)
-        lines += [f"XB{tag} vb{tag} vdd 0 imc_bias", f"VP{tag} a{tag} 0 {p}", f"VN{tag} b{tag} 0 {m}",
-                  f"XD{tag} a{tag} b{tag} ip{tag} in{tag} vb{tag} vdd 0 imc_sclbuf_x1",
-                  f"X{tag} ip{tag} in{tag} op{tag} on{tag} vb{tag} vdd 0 imc_sclbuf_x1",
-                  f"CP{tag} op{tag} 0 {c * 1e-15:.6g}", f"CN{tag} on{tag} 0 {c * 1e-15:.6g}"]
-    names = []
-    for tag in tags:
-        for node in ("ip", "in", "op", "on"):
-            names.append(f"{node}{tag}")
-            vecs.append(f"v({node}{tag})")
-    tr_max = max([s for s, _ in points] + [mid_slew]) * 1e-12 / characterize.SLEW_FULL
-    t2 = t1 + gap
-    tstop = t2 + gap
-    data = run_dir / "fresh_wave.txt"
+    names, vecs = [], []
+    for c, chain in enumerate(chains):
+        if len(chain) < 2:
+            raise FlowError(f"chain {c}: two stages or more")
+        p = f"PULSE({vlo:.6g} {vhi:.6g} {t1:.6g} {tr:.6g} {tr:.6g} {gap - tr:.6g} 10)"
+        m = f"PULSE({vhi:.6g} {vlo:.6g} {t1:.6g} {tr:.6g} {tr:.6g} {gap - tr:.6g} 10)"
+        lines += [f"VP{c} n{c}_0p 0 {p}", f"VN{c} n{c}_0n 0 {m}"]
+        for k, extra in enumerate(chain):
+            if extra < 0:
+                raise FlowError(f"chain {c} stage {k}: load {extra} fF")
+            a, b = f"n{c}_{k}", f"n{c}_{k + 1}"
+            lines += [f"XB{c}_{k} vb{c}_{k} vdd 0 imc_bias",
+                      f"X{c}_{k} {a}p {a}n {b}p {b}n vb{c}_{k} vdd 0 imc_sclbuf_x1",
+                      f"CP{c}_{k} {b}p 0 {extra * 1e-15:.6g}",
+                      f"CN{c}_{k} {b}n 0 {extra * 1e-15:.6g}"]
+        e = f"n{c}_{len(chain)}"
+        lines += [f"XB{c}_r vb{c}_r vdd 0 imc_bias",
+                  f"X{c}_r {e}p {e}n r{c}p r{c}n vb{c}_r vdd 0 imc_sclbuf_x1",
+                  f"X{c}_s r{c}p r{c}n s{c}p s{c}n vb{c}_r vdd 0 imc_sclbuf_x1"]
+        for k in range(len(chain) + 1):
+            for side in "pn":
+                names.append(f"n{c}_{k}{side}")
+                vecs.append(f"v(n{c}_{k}{side})")
+    tstop = t1 + 2 * gap
+    data = run_dir / "chain_wave.txt"
     if data.exists():
         data.unlink()
-    deck = (spice.header(corner, [nets[BIAS], nets[CELL]], "views check: fresh deck")
+    deck = (_deck_header(corner, nets, "views check: chain bench")
             + "\n".join(lines) + "\n"
-            + spice.control(f"tran 0.1p {tstop:.6g} 0 0.2p\nwrdata {data.name} {' '.join(vecs)}\n"))
-    spice.run_deck(deck, run_dir, "fresh", [])
+            + _control(f"tran 0.5p {tstop:.6g} 0 1p\nwrdata {data.name} {' '.join(vecs)}\n"))
+    spice.run_deck(deck, run_dir, "chain", [])
     if not data.is_file():
         raise FlowError(f"ngspice wrote no waveform: {data}")
     waves = _read_waves(data, names)
     ps = 1e12
-    edges = ((t1 + tr_max / 2) * ps, (t2 + tr_max / 2) * ps)
-    ends = ((t2 - 5e-12) * ps, (tstop - 5e-12) * ps)
-    res = {"levels": (vhi, vlo), "points": {}, "x1": {}}
-    for n, pt in enumerate(points):
-        res["points"][pt] = _edge_figures(waves, f"p{n}", edges, ends)
-    for n, c in enumerate(x1_driven):
-        res["x1"][c] = _edge_figures(waves, f"d{n}", edges, ends)
-    return res
+    w1 = ((t1 - 20e-12) * ps, (t1 + gap - 5e-12) * ps)
+    w2 = ((t1 + gap - 20e-12) * ps, (tstop - 5e-12) * ps)
+    stages = {}
+    for c, chain in enumerate(chains):
+        for k in range(FIRST_JUDGED, len(chain)):
+            stages[(c, k)] = _edge_figures(waves, f"n{c}_{k}", f"n{c}_{k + 1}", w1, w2)
+    return {"chains": [list(ch) for ch in chains], "stages": stages, "levels": (vhi, vlo)}
 
 
-def expected_from_table(lib: dict, fig: dict, s_up: float, s_dn: float, c: float) -> dict:
-    """What the Liberty file says for one bench: inp rising at transition s_up,
-    falling at s_dn, each output loaded by c. The delays are differential, so
-    outp's cell_rise and outn's cell_fall both describe the inp-rising edge."""
+def stage_loads(lib: dict, chain, k: int) -> tuple[float, float]:
+    """(outp, outn) load of stage k in the tables' terms: its extra capacitor plus
+    the Liberty capacitance of the next X1's inp (on outp) and inn (on outn)."""
+    return (float(chain[k]) + liberty.pin_cap(lib, "inp"),
+            float(chain[k]) + liberty.pin_cap(lib, "inn"))
+
+
+def expected_from_table(lib: dict, fig: dict, s_up: float, s_dn: float, cp: float,
+                        cn: float | None = None) -> dict:
+    """What the Liberty file says for one stage: inp rising at transition s_up,
+    falling at s_dn, outp loaded by cp and outn by cn. The delays are
+    differential, so outp's cell_rise and outn's cell_fall both describe the
+    inp-rising edge."""
+    cn = cp if cn is None else cn
     t = lambda pin, k: liberty.table(lib, pin, k)
     return {
-        ("outp", "cell_rise"): (liberty.interp(t("outp", "cell_rise"), s_up, c), fig["delay_up"]),
-        ("outn", "cell_fall"): (liberty.interp(t("outn", "cell_fall"), s_up, c), fig["delay_up"]),
-        ("outp", "cell_fall"): (liberty.interp(t("outp", "cell_fall"), s_dn, c), fig["delay_dn"]),
-        ("outn", "cell_rise"): (liberty.interp(t("outn", "cell_rise"), s_dn, c), fig["delay_dn"]),
-        ("outp", "rise_transition"): (liberty.interp(t("outp", "rise_transition"), s_up, c), fig["outp_rise_tr"]),
-        ("outn", "fall_transition"): (liberty.interp(t("outn", "fall_transition"), s_up, c), fig["outn_fall_tr"]),
-        ("outp", "fall_transition"): (liberty.interp(t("outp", "fall_transition"), s_dn, c), fig["outp_fall_tr"]),
-        ("outn", "rise_transition"): (liberty.interp(t("outn", "rise_transition"), s_dn, c), fig["outn_rise_tr"]),
+        ("outp", "cell_rise"): (liberty.interp(t("outp", "cell_rise"), s_up, cp), fig["delay_up"]),
+        ("outn", "cell_fall"): (liberty.interp(t("outn", "cell_fall"), s_up, cn), fig["delay_up"]),
+        ("outp", "cell_fall"): (liberty.interp(t("outp", "cell_fall"), s_dn, cp), fig["delay_dn"]),
+        ("outn", "cell_rise"): (liberty.interp(t("outn", "cell_rise"), s_dn, cn), fig["delay_dn"]),
+        ("outp", "rise_transition"): (liberty.interp(t("outp", "rise_transition"), s_up, cp), fig["out_up_tr"]),
+        ("outn", "fall_transition"): (liberty.interp(t("outn", "fall_transition"), s_up, cn), fig["out_up_tr"]),
+        ("outp", "fall_transition"): (liberty.interp(t("outp", "fall_transition"), s_dn, cp), fig["out_dn_tr"]),
+        ("outn", "rise_transition"): (liberty.interp(t("outn", "rise_transition"), s_dn, cn), fig["out_dn_tr"]),
     }
+
+
+def transition_rel() -> float:
+    """The chain bench's relative tolerance on transitions (spec data,
+    liberty.chain_transition_rel)."""
+    try:
+        v = float((spec.load().get("liberty") or {})["chain_transition_rel"])
+    except (KeyError, TypeError, ValueError):
+        raise FlowError("spec data: liberty.chain_transition_rel missing") from None
+    if not 0 < v < 0.5:
+        raise FlowError(f"liberty.chain_transition_rel {v}: it must catch a factor of two")
+    return v
+
+
+def row_tolerance(kind: str, bench: float, lim: dict, trans_rel: float | None = None) -> float:
+    """The tolerance of one row: the arc tolerance (the larger of arc_rel of the
+    bench value and arc_abs_ps); for a transition, when trans_rel is given, the
+    larger of trans_rel of the bench value and arc_abs_ps."""
+    if trans_rel is not None and kind.endswith("_transition"):
+        return max(trans_rel * abs(bench), lim["arc_abs_ps"])
+    return vcompare.tolerance(bench, lim)
+
+
+def judge(rows: list[dict], lim: dict, trans_rel: float | None = None
+          ) -> tuple[bool, tuple[float, str], list[str]]:
+    """The tolerance on numbers: each row {"label", "kind", "table", "bench"}
+    passes when |table - bench| <= row_tolerance. Returns (all pass, (worst
+    difference/tolerance, its label), the failing rows). No row is a failure."""
+    if not rows:
+        return False, (math.inf, "no rows"), ["no rows"]
+    worst = (-1.0, "")
+    bad = []
+    for r in rows:
+        want, got = r["table"], r["bench"]
+        if not (math.isfinite(want) and math.isfinite(got)):
+            bad.append(f"{r['label']}: not a number")
+            worst = (math.inf, r["label"])
+            continue
+        tol = row_tolerance(r["kind"], got, lim, trans_rel)
+        q = abs(want - got) / tol
+        if q > worst[0]:
+            worst = (q, r["label"])
+        if q > 1.0:
+            bad.append(f"{r['label']}: table {want:.3f}, bench {got:.3f} (tolerance {tol:.3f})")
+    return not bad, worst, bad
 
 
 def _sense_ok(lib: dict, fig: dict) -> tuple[bool, str]:
@@ -313,42 +393,62 @@ def _run_dir(run_dir, corner, source, what) -> Path:
     return d
 
 
+def chain_rows(lib: dict, res: dict, pins=("outp", "outn")) -> tuple[list[dict], list[str]]:
+    """Each judged stage's tables against its figures: rows {"label", "pin",
+    "kind", "slew", "load", "table", "bench"}, and the sense mismatches.
+    FlowError when a stage of the chains has no figures."""
+    want = {(c, k) for c, chain in enumerate(res["chains"]) for k in range(FIRST_JUDGED, len(chain))}
+    missing = sorted(want - set(res["stages"]))
+    if missing or not want:
+        raise FlowError(f"the chain bench has no run of stages {missing or 'at all'}")
+    rows, sense = [], []
+    for (c, k), fig in sorted(res["stages"].items()):
+        chain = res["chains"][c]
+        ok_s, why = _sense_ok(lib, fig)
+        if not ok_s:
+            sense.append(f"chain {c} stage {k}: {why}")
+        cp, cn = stage_loads(lib, chain, k)
+        s_up, s_dn = fig["in_up_tr"], fig["in_dn_tr"]
+        for (pin, kind), (want, got) in expected_from_table(lib, fig, s_up, s_dn, cp, cn).items():
+            if pin not in pins:
+                continue
+            s = s_up if characterize.edge_of(pin, kind) == "rise" else s_dn
+            load = cp if pin == "outp" else cn
+            rows.append({"label": f"chain {c} stage {k} {pin} {kind} at {s:.2f} ps, {load:.3f} fF",
+                         "pin": pin, "kind": kind, "chain": c, "stage": k, "slew": round(s, 3),
+                         "load": round(load, 4), "table": want, "bench": got})
+    return rows, sense
+
+
 # ------------------------------------------------------------------ arc re-simulation
 
 def arc_resim(corner: str, lib_path: Path | None = None, source: str = "pex",
               run_dir: Path | None = None, override: dict | None = None,
-              lim: dict | None = None) -> Verdict:
-    """inp -> outp at the table's middle point (cell_rise, cell_fall,
-    rise_transition, fall_transition) in a deck of its own, each within the
-    larger of arc_rel and arc_abs_ps of the table."""
+              lim: dict | None = None, res: dict | None = None) -> Verdict:
+    """inp -> outp (cell_rise, cell_fall, rise_transition, fall_transition) of an
+    X1 driven by an X1, loaded by the table's middle load, in a deck of its own
+    (chain_deck), each within the larger of arc_rel and arc_abs_ps of the table
+    interpolated at the measured input transition."""
     lim = lim or spec.limits()
     lib_path = Path(lib_path) if lib_path else liberty.lib_path(corner)
     try:
         lib = liberty.read(lib_path)
-        tab = liberty.table(lib, "outp", "cell_rise")
-        i, j = len(tab["index_1"]) // 2, len(tab["index_2"]) // 2
-        s, c = tab["index_1"][i], tab["index_2"][j]
-        rd = _run_dir(run_dir, corner, source, "arc_resim")
-        res = fresh_deck(corner, [(s, c)], _nets(corner, source, override), rd)
-        fig = res["points"][(s, c)]
-        ok_s, why = _sense_ok(lib, fig)
-        exp = expected_from_table(lib, fig, s, s, c)
+        c = ARC_EXTRA_FF
+        if res is None:
+            rd = _run_dir(run_dir, corner, source, "arc_resim")
+            res = chain_deck(corner, ARC_CHAIN, _nets(corner, source, override), rd)
+        rows, sense = chain_rows(lib, res, pins=("outp",))
     except FlowError as e:
         return Verdict("arc", CELL, False, corner, f"could not decide: {e}")
-    figs = {}
-    worst = (-1.0, "")
-    for (pin, kind), (want, got) in exp.items():
-        if pin != "outp":
-            continue
-        tol = vcompare.tolerance(want, lim)
-        r = abs(got - want) / tol
-        figs[kind] = {"table": round(want, 3), "resim": round(got, 3), "tolerance": round(tol, 3)}
-        if r > worst[0]:
-            worst = (r, f"{kind} table {want:.3f} ps, re-simulated {got:.3f} ps")
-    ok = ok_s and worst[0] <= 1.0
+    ok, worst, bad = judge(rows, lim)
+    figs = {r["kind"]: {"table": round(r["table"], 3), "resim": round(r["bench"], 3),
+                        "tolerance": round(vcompare.tolerance(r["bench"], lim), 3),
+                        "slew": r["slew"], "load": r["load"]} for r in rows}
+    ok = ok and not sense
     return Verdict("arc", CELL, ok, corner,
-                   f"inp->outp at {s:g} ps, {c:g} fF: worst difference/tolerance {worst[0]:.3f} "
-                   f"({worst[1]}); {why}", figs)
+                   f"inp->outp of an X1 driven by an X1, {c:g} fF and the next X1's input: worst difference/tolerance "
+                   f"{worst[0]:.3f} ({worst[1]})" + ("; " + "; ".join(sense) if sense else "")
+                   + ("" if not bad else "; off: " + " | ".join(bad[:2])), figs)
 
 
 # ------------------------------------------------------------------ timing bench
@@ -356,62 +456,39 @@ def arc_resim(corner: str, lib_path: Path | None = None, source: str = "pex",
 def bench_timing(corner: str, lib_path: Path | None = None, source: str = "pex",
                  run_dir: Path | None = None, override: dict | None = None,
                  lim: dict | None = None, res: dict | None = None) -> Verdict:
-    """The independent bench of the delay and transition entries (see the module
-    text). `res` lets a test reuse one run of fresh_deck."""
+    """The independent bench of the delay and transition entries: every stage
+    after the first of the CHAINS, each of its eight tables within the arc
+    tolerance of the table interpolated at its measured input transition and
+    load, and each arc's direction against its timing_sense. `res` lets a test
+    reuse one run of chain_deck."""
     lim = lim or spec.limits()
     lib_path = Path(lib_path) if lib_path else liberty.lib_path(corner)
     t0 = time.perf_counter()
     try:
         lib = liberty.read(lib_path)
-        tab = liberty.table(lib, "outp", "cell_rise")
-        points = [(s, c) for s in tab["index_1"] for c in tab["index_2"]]
         if res is None:
             rd = _run_dir(run_dir, corner, source, "bench_timing")
-            res = fresh_deck(corner, points, _nets(corner, source, override), rd,
-                             x1_driven=list(X1_DRIVEN_LOADS_FF))
-        missing = [p for p in points if p not in res["points"]]
-        if missing:
-            raise FlowError(f"bench has no run at table points {missing}")
-        judged = []
-        sense = []
-        for (s, c) in points:
-            fig = res["points"][(s, c)]
-            ok_s, why = _sense_ok(lib, fig)
-            if not ok_s:
-                sense.append(f"{s:g} ps {c:g} fF: {why}")
-            for (pin, kind), (want, got) in expected_from_table(lib, fig, s, s, c).items():
-                judged.append(("table", pin, kind, s, c, want, got, vcompare.tolerance(got, lim)))
-        for c, fig in res["x1"].items():
-            ok_s, why = _sense_ok(lib, fig)
-            if not ok_s:
-                sense.append(f"X1-driven {c:g} fF: {why}")
-            s_up = verilog.harmonic(fig["inp_rise_tr"], fig["inn_fall_tr"])
-            s_dn = verilog.harmonic(fig["inp_fall_tr"], fig["inn_rise_tr"])
-            for (pin, kind), (want, got) in expected_from_table(lib, fig, s_up, s_dn, c).items():
-                s_in = f"{s_up:.2f}/{s_dn:.2f}"
-                if kind.startswith("cell_"):
-                    judged.append(("x1", pin, kind, s_in, c, want, got, X1_DRIVEN_DELAY_REL * abs(got)))
-                else:
-                    judged.append(("x1-printed", pin, kind, s_in, c, want, got, None))
+            res = chain_deck(corner, CHAINS, _nets(corner, source, override), rd)
+        rows, sense = chain_rows(lib, res)
     except FlowError as e:
         return Verdict("bench_tim", CELL, False, corner, f"could not decide: {e}")
-    worst = {"table": (-1.0, ""), "x1": (-1.0, "")}
-    rows = []
-    for part, pin, kind, s, c, want, got, tol in judged:
-        rows.append({"part": part, "pin": pin, "kind": kind, "slew": s, "load": c,
-                     "table": round(want, 3), "bench": round(got, 3),
-                     "tolerance": None if tol is None else round(tol, 3)})
-        if tol is None:
-            continue
-        r = abs(want - got) / tol
-        if r > worst[part][0]:
-            worst[part] = (r, f"{pin} {kind} at {s} ps, {c:g} fF: table {want:.3f}, bench {got:.3f}")
-    ok = not sense and all(0.0 <= w[0] <= 1.0 for w in worst.values())
-    detail = (f"table points: worst diff/tolerance {worst['table'][0]:.3f} ({worst['table'][1]}); "
-              f"X1-driven delays: worst {worst['x1'][0]:.3f} ({worst['x1'][1]})"
-              + ("; sense: " + " | ".join(sense[:2]) if sense else ""))
+    try:
+        tr = transition_rel()
+    except FlowError as e:
+        return Verdict("bench_tim", CELL, False, corner, f"could not decide: {e}")
+    ok, worst, bad = judge(rows, lim, tr)
+    ok = ok and not sense
+    kinds = sorted({(r["pin"], r["kind"]) for r in rows})
+    detail = (f"{len(rows)} table entries of {len(res['stages'])} X1-driven chain stages "
+              f"({len(kinds)} tables; delays within {lim['arc_rel']:.0%} or {lim['arc_abs_ps']:g} ps, "
+              f"transitions within {tr:.0%} or {lim['arc_abs_ps']:g} ps): worst difference/tolerance "
+              f"{worst[0]:.3f} ({worst[1]})"
+              + ("; sense: " + " | ".join(sense[:2]) if sense else "")
+              + ("" if not bad else f"; {len(bad)} off: " + " | ".join(bad[:2])))
+    out_rows = [{k: (round(v, 4) if isinstance(v, float) else v) for k, v in r.items()}
+                | {"tolerance": round(row_tolerance(r["kind"], r["bench"], lim, tr), 4)} for r in rows]
     return Verdict("bench_tim", CELL, ok, corner, detail,
-                   {"rows": rows, "runtime_s": round(time.perf_counter() - t0, 2)})
+                   {"rows": out_rows, "off": bad, "runtime_s": round(time.perf_counter() - t0, 2)})
 
 
 # ------------------------------------------------------------------ capacitance bench
@@ -423,7 +500,7 @@ def cap_deck(corner: str, nets: dict, run_dir: Path) -> dict:
     the settled state (a +1 V AC source on top of a bias cell's VBN). Each X1 has
     its own bias cell and is loaded as in the characterization of its pins."""
     vhi, vlo = _levels(corner, nets, run_dir)
-    c_mid = characterize.LOADS_FF[characterize.CAP_POINT[1]] * 1e-15
+    c_mid = CAP_LOAD_FF * 1e-15
     mid, sw = (vhi + vlo) / 2, vhi - vlo
     xs = [-1 + 2 * k / (CAP_POINTS - 1) for k in range(CAP_POINTS)]
     w = 2 * math.pi * AC_FREQ
@@ -444,9 +521,9 @@ def cap_deck(corner: str, nets: dict, run_dir: Path) -> dict:
               f"CPV opv 0 {c_mid:.6g}", f"CNV onv 0 {c_mid:.6g}"]
     lets.append(f"let cvbn = -imag(i(VAV)) / {w:.10g} * 1e15")
     names = [f"cp{k}" for k in range(len(xs))] + [f"cn{k}" for k in range(len(xs))] + ["cvbn"]
-    deck = (spice.header(corner, [nets[BIAS], nets[CELL]], "views check: capacitance by AC")
+    deck = (_deck_header(corner, nets, "views check: capacitance by AC")
             + "\n".join(lines) + "\n"
-            + spice.control(f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}\n" + "\n".join(lets)
+            + _control(f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}\n" + "\n".join(lets)
                             + "\nprint " + " ".join(names) + "\n"))
     r = spice.run_deck(deck, run_dir, "cap_ac", names)
     cp = [r[f"cp{k}"] for k in range(len(xs))]

@@ -7,7 +7,8 @@ schematics ("schematic") at the CI corners, in tmp folders:
 - views_lib(corner): the Liberty file written from it.
 - views_model: the Verilog model written from both corners' Liberty files.
 - views_chain(corner): vcompare's ngspice chain with the input sequence.
-- views_fresh(corner): the timing bench's deck (every table point, X1-driven).
+- views_bench(corner): the timing bench's chains (views_check.CHAINS).
+- views_arc(corner): the arc re-simulation's chain (views_check.ARC_CHAIN).
 - views_cap(corner): the capacitance bench's AC deck.
 - bias_char(corner), bias_lib(corner): the bias cell's characterization and its
   Liberty file (area from the committed LEF, which the 'lef' gate holds equal to
@@ -77,14 +78,17 @@ def views_chain(tmp_path_factory, views_lib):
 
 
 @pytest.fixture(scope="session")
-def views_fresh(tmp_path_factory, views_lib):
-    def run(corner):
-        tab = liberty.table(liberty.read(views_lib(corner)), "outp", "cell_rise")
-        points = [(s, c) for s in tab["index_1"] for c in tab["index_2"]]
-        return views_check.fresh_deck(corner, points, characterize.netlists(VIEWS_SOURCE, corner),
-                                      tmp_path_factory.mktemp(f"views_fresh_{corner}"),
-                                      x1_driven=list(views_check.X1_DRIVEN_LOADS_FF))
-    return _cached(run)
+def views_bench(tmp_path_factory):
+    return _cached(lambda corner: views_check.chain_deck(
+        corner, views_check.CHAINS, characterize.netlists(VIEWS_SOURCE, corner),
+        tmp_path_factory.mktemp(f"views_bench_{corner}")))
+
+
+@pytest.fixture(scope="session")
+def views_arc(tmp_path_factory):
+    return _cached(lambda corner: views_check.chain_deck(
+        corner, views_check.ARC_CHAIN, characterize.netlists(VIEWS_SOURCE, corner),
+        tmp_path_factory.mktemp(f"views_arc_{corner}")))
 
 
 @pytest.fixture(scope="session")

@@ -6,6 +6,7 @@ Real runs (schematic netlists, CI corners) come from tests/conftest_views.py."""
 from __future__ import annotations
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -105,16 +106,26 @@ def write_copy(tmp_path: Path, text: str, name: str = "copy.lib") -> Path:
 @pytest.mark.parametrize("corner", CI)
 def test_characterization_complete(views_char, corner):
     ch = views_char(corner)
-    assert ch.slews_ps == list(characterize.SLEWS_PS) and ch.loads_ff == list(characterize.LOADS_FF)
+    nr, nl = len(characterize.ROWS), len(characterize.LOADS)
+    assert set(ch.slews_ps) == {"rise", "fall"}
+    for e, xs in ch.slews_ps.items():
+        # the rows' input transitions increase (index_1)
+        assert len(xs) == nr and all(b > a for a, b in zip(xs, xs[1:])), (e, xs)
+    assert len(ch.loads_ff) == nl and all(b > a for a, b in zip(ch.loads_ff, ch.loads_ff[1:]))
+    c_in = characterize.input_load(ch.caps)
+    assert ch.loads_ff == pytest.approx([n * c_in + c for n, c in characterize.LOADS])
     for pin, _ in characterize.ARCS:
         for kind in characterize.KINDS:
             t = ch.tables[pin][kind]
-            assert len(t) == 3 and all(len(r) == 3 and all(v > 0 for v in r) for r in t)
+            assert len(t) == nr and all(len(r) == nl and all(v > 0 for v in r) for r in t)
             # more load never makes an edge faster
-            assert all(r[0] < r[1] < r[2] for r in t), (pin, kind, t)
-    # the pair's crossing is one event: outn's cell_rise is outp's cell_fall
+            assert all(all(b > a for a, b in zip(r, r[1:])) for r in t), (pin, kind, t)
+    # the pair's crossing is one event: outn's cell_rise is outp's cell_fall; the
+    # pair's transition likewise
     assert ch.tables["outn"]["cell_rise"] == ch.tables["outp"]["cell_fall"]
     assert ch.tables["outn"]["cell_fall"] == ch.tables["outp"]["cell_rise"]
+    assert ch.tables["outn"]["fall_transition"] == ch.tables["outp"]["rise_transition"]
+    assert ch.tables["outn"]["rise_transition"] == ch.tables["outp"]["fall_transition"]
     sw = ch.vhi - ch.vlo
     assert 0.25 <= sw <= 0.45, sw
     for pin in ("inp", "inn", "vbn"):
@@ -122,6 +133,25 @@ def test_characterization_complete(views_char, corner):
     # the static current in both settled states, inside the stated tail window
     lo, hi = spec.cell(CELL)["stated"][corner]["itail"]
     assert set(ch.static_ua) == {"high", "low"} and all(lo <= v <= hi for v in ch.static_ua.values())
+
+
+@pytest.mark.parametrize("xs", [[60.0, 60.0, 90.0], [60.0, 90.0, 80.0], [0.0, 60.0, 90.0], []])
+def test_characterization_rows_must_increase(xs):
+    """Rows whose input transitions do not increase (index_1) fail, on either edge."""
+    characterize.check_slews({"rise": [50.0, 60.0, 90.0], "fall": [50.0, 60.0, 90.0]})
+    for edge in ("rise", "fall"):
+        slews = {"rise": [50.0, 60.0, 90.0], "fall": [50.0, 60.0, 90.0]}
+        slews[edge] = list(xs)
+        with pytest.raises(FlowError, match="do not increase"):
+            characterize.check_slews(slews)
+
+
+def test_edge_of():
+    assert {(p, k): characterize.edge_of(p, k) for p, _ in characterize.ARCS for k in characterize.KINDS} == {
+        ("outp", "cell_rise"): "rise", ("outp", "rise_transition"): "rise",
+        ("outp", "cell_fall"): "fall", ("outp", "fall_transition"): "fall",
+        ("outn", "cell_rise"): "fall", ("outn", "rise_transition"): "fall",
+        ("outn", "cell_fall"): "rise", ("outn", "fall_transition"): "rise"}
 
 
 def test_characterization_crash_fails(tmp_path):
@@ -200,10 +230,10 @@ def test_liberty_entries(views_lib, views_char, views_lef, corner):
         assert arc["timing_sense"] == sense and list(cell["pins"][pin]["timing"]) == ["inp"]
         for kind in characterize.KINDS:
             t = arc[kind]
-            assert t["index_1"] == list(characterize.SLEWS_PS)
-            assert t["index_2"] == list(characterize.LOADS_FF)
-            for i in range(3):
-                for j in range(3):
+            assert t["index_1"] == pytest.approx(ch.slews_ps[characterize.edge_of(pin, kind)], abs=6e-4)
+            assert t["index_2"] == pytest.approx(ch.loads_ff, abs=6e-5)
+            for i in range(len(characterize.ROWS)):
+                for j in range(len(characterize.LOADS)):
                     assert t["values"][i][j] == pytest.approx(ch.tables[pin][kind][i][j], abs=6e-4)
     for pin in ("inp", "inn", "vbn"):
         p = cell["pins"][pin]
@@ -228,7 +258,7 @@ def test_read_incomplete_fails(views_lib, tmp_path, damage):
         a, b = table_span(text, "outp", "cell_fall")
         block = text[a:b]
         k = block.index("values")
-        tail = re.sub(r'"([-0-9.]+), ([-0-9.]+), ([-0-9.]+)"', r'"\1, \2"', block[k:], count=1)
+        tail = re.sub(r'"([-0-9., ]+), ([-0-9.]+)"', r'"\1"', block[k:], count=1)
         text = text[:a] + block[:k] + tail + text[b:]
     elif damage == "letter":
         text = text.replace("capacitance : ", "capacitance : x", 1)
@@ -259,6 +289,170 @@ def test_lef_area(tmp_path):
 def test_writer_needs_lef(views_char, tmp_path):
     with pytest.raises(FlowError, match="LEF missing"):
         liberty.write(views_char(CI[0]), tmp_path / "x.lib", lef=tmp_path / "none.lef")
+
+
+# ------------------------------------------- header and the file's limits ---
+
+HEADER = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+          "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+          "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+
+
+def set_lib_attr(text: str, attr: str, fn) -> str:
+    m = re.search(rf"(\n\s*{attr} : )([-0-9.eE+]+)( ;)", text)
+    assert m, attr
+    return text[:m.start(2)] + f"{fn(float(m.group(2))):g}" + text[m.end(2):]
+
+
+def test_header_values_from_spec():
+    """The header's values are the spec data's and the characterization's own."""
+    d = spec.load()["liberty"]
+    v = liberty.header_values()
+    assert v["input_threshold_pct_rise"] == d["delay_threshold_pct"] == characterize.delay_fraction() * 100
+    lo, hi = characterize.slew_fractions()
+    assert v["slew_lower_threshold_pct_fall"] == d["slew_lower_pct"] == pytest.approx(lo * 100)
+    assert v["slew_upper_threshold_pct_rise"] == d["slew_upper_pct"] == pytest.approx(hi * 100)
+    assert v["slew_derate_from_library"] == d["slew_derate"]
+    # the characterization's ramps are built with the same 20-80 % fraction
+    assert characterize.SLEW_FULL == pytest.approx(hi - lo)
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_header_and_limits_hold(views_lib, corner):
+    lib = liberty.read(views_lib(corner))
+    assert liberty.header_problems(lib) == []
+    assert liberty.limit_problems(lib) == []
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_committed_header_and_limits_hold(corner):
+    for cell in (CELL,):
+        lib = liberty.read(liberty.lib_path(corner, cell))
+        assert liberty.header_problems(lib) == []
+        assert liberty.limit_problems(lib) == []
+
+
+@pytest.mark.parametrize("attr", HEADER)
+def test_header_one_value_off_fails(views_lib, tmp_path, attr):
+    text = set_lib_attr(views_lib(CI[0]).read_text(), attr, lambda v: v + 1)
+    probs = liberty.header_problems(liberty.read(write_copy(tmp_path, text)))
+    assert len(probs) == 1 and attr in probs[0], probs
+
+
+def test_header_missing_value_fails(views_lib, tmp_path):
+    text = re.sub(r"\n\s*slew_derate_from_library : [0-9.]+ ;", "", views_lib(CI[0]).read_text())
+    probs = liberty.header_problems(liberty.read(write_copy(tmp_path, text)))
+    assert probs == ["slew_derate_from_library missing"]
+
+
+def test_header_against_the_measurement(views_lib, monkeypatch):
+    """A characterization measuring at other slew thresholds than the header states fails."""
+    lib = liberty.read(views_lib(CI[0]))
+    monkeypatch.setattr(characterize, "slew_fractions", lambda: (0.1, 0.9))
+    probs = liberty.header_problems(lib)
+    assert len(probs) == 4 and all("measures at" in p for p in probs), probs
+
+
+@pytest.mark.parametrize("what", ["max_transition_inp", "max_transition_inn", "default_max_transition",
+                                  "max_capacitance_outp", "max_capacitance_outn"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_limit_one_value_off_fails(views_lib, tmp_path, what, sign):
+    """Each limit moved by one step of its unit (1 ps, 1 fF) up or down fails;
+    down from the consistent value is not a contradiction for max_capacitance,
+    so that one moves only up."""
+    text = views_lib(CI[0]).read_text()
+    if what == "default_max_transition":
+        text = set_lib_attr(text, what, lambda v: v + sign)
+    elif what.startswith("max_transition"):
+        text = set_pin_attr(text, what.split("_")[-1], "max_transition", lambda v: v + sign)
+    else:
+        if sign < 0:
+            return
+        text = set_pin_attr(text, what.split("_")[-1], "max_capacitance", lambda v: v + 1.0)
+    probs = liberty.limit_problems(liberty.read(write_copy(tmp_path, text)))
+    assert probs, what
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("pin", ["outp", "outn"])
+def test_limit_table_last_point_past_fails(views_lib, tmp_path, pin, kind):
+    """One transition table's last row raised so that it passes max_transition
+    at max_capacitance: the file contradicts its own limit."""
+    text = views_lib(CI[0]).read_text()
+    lib = liberty.read(views_lib(CI[0]))
+    mt = lib["cells"][CELL]["pins"]["inp"]["max_transition"]
+    rows = len(get_values(text, pin, kind))
+    text = set_values(text, pin, kind, lambda i, j, v: v + mt if i == rows - 1 else v)
+    probs = liberty.limit_problems(liberty.read(write_copy(tmp_path, text)))
+    assert probs and all(pin in p for p in probs), probs
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_committed_limits_last_point_past_fails(corner, tmp_path):
+    """The same on each committed file."""
+    text = liberty.lib_path(corner).read_text()
+    lib = liberty.read(liberty.lib_path(corner))
+    mt = lib["cells"][CELL]["pins"]["inp"]["max_transition"]
+    rows = len(get_values(text, "outn", "fall_transition"))
+    text = set_values(text, "outn", "fall_transition", lambda i, j, v: v + mt if i == rows - 1 else v)
+    probs = liberty.limit_problems(liberty.read(write_copy(tmp_path, text)))
+    assert probs and all("outn" in p for p in probs), probs
+
+
+# ---------------------------------------------- worst picks of the limits ---
+
+@pytest.mark.parametrize("order", ["rise_less", "fall_less"])
+def test_max_transition_is_least(order):
+    a, b = [30.0, 90.0, 200.0], [31.0, 95.0, 210.0]
+    slews = {"rise": a, "fall": b} if order == "rise_less" else {"rise": b, "fall": a}
+    assert liberty.max_transition(slews) == 200.0
+
+
+@pytest.mark.parametrize("order", ["rise_binds", "fall_binds"])
+def test_max_capacitance_is_least(order):
+    """The table that passes the limit at the lesser load decides."""
+    loads = [0.0, 10.0, 20.0]
+    idx = [50.0, 100.0]
+    slow = {"index_1": idx, "values": [[40.0, 80.0, 120.0], [60.0, 100.0, 140.0]]}   # 100 at 10 fF
+    fast = {"index_1": idx, "values": [[30.0, 60.0, 90.0], [40.0, 70.0, 110.0]]}     # 100 at 15 fF
+    t = ({"rise_transition": slow, "fall_transition": fast} if order == "rise_binds"
+         else {"rise_transition": fast, "fall_transition": slow})
+    assert liberty.max_capacitance(t, loads, 100.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", ["early_row_binds", "late_row_binds"])
+def test_max_capacitance_least_over_rows(order):
+    loads = [0.0, 10.0, 20.0]
+    a, b = [40.0, 80.0, 160.0], [40.0, 120.0, 160.0]      # 100 at 12.5 fF and at 7.5 fF
+    t = {"index_1": [50.0, 100.0], "values": [a, b] if order == "early_row_binds" else [b, a]}
+    assert liberty.max_capacitance({"rise_transition": t, "fall_transition": t}, loads, 100.0) == pytest.approx(7.5)
+
+
+def test_load_limit_and_rows_within():
+    loads = [0.0, 10.0, 20.0]
+    assert liberty.load_limit(loads, [10.0, 20.0, 30.0], 100.0) == 20.0      # never passes: the last load
+    assert liberty.load_limit(loads, [10.0, 110.0, 90.0], 100.0) == pytest.approx(9.0)   # its first crossing
+    with pytest.raises(FlowError, match="already above"):
+        liberty.load_limit(loads, [101.0, 120.0, 130.0], 100.0)
+    rows = liberty.rows_within([50.0, 100.0, 200.0], [[1.0], [2.0], [4.0]], 150.0)
+    assert rows == [[1.0], [2.0], [3.0]]
+    with pytest.raises(FlowError, match="below"):
+        liberty.rows_within([50.0, 100.0], [[1.0], [2.0]], 40.0)
+
+
+def test_patched_max_transition_greatest_caught(tmp_path):
+    rc, tail, out = patching.run_patched(tmp_path, "liberty_max_transition_greatest.patch",
+                                         ["test_views.py"], "test_max_transition_is_least",
+                                         extra=("cases",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
+def test_patched_max_capacitance_greatest_caught(tmp_path):
+    rc, tail, out = patching.run_patched(tmp_path, "liberty_max_capacitance_greatest.patch",
+                                         ["test_views.py"], "test_max_capacitance_is_least or "
+                                         "test_max_capacitance_least_over_rows",
+                                         extra=("cases",))
+    assert rc == 1 and "4 failed" in tail and "error" not in tail, out[-2000:]
 
 
 # -------------------------------------------------- min and max (writer) ---
@@ -405,10 +599,10 @@ def test_compare_halved_delay_caught(views_lib, tmp_path):
     reg = views_lib(CI[0])
     text = set_values(reg.read_text(), "outp", "cell_rise", lambda i, j, v: v / 2 if (i, j) == (1, 1) else v)
     v = views_check.compare(write_copy(tmp_path, text), reg)
-    assert not v.ok and "cell_rise(imc_delay_3x3)/values[1][1]" in v.detail
+    assert not v.ok and "cell_rise(imc_delay)/values[1][1]" in v.detail
 
 
-@pytest.mark.parametrize("damage", ["sense", "swap_transitions", "entry_removed", "entry_added",
+@pytest.mark.parametrize("damage", ["sense", "swap_delay_transition", "entry_removed", "entry_added",
                                     "empty", "garbled", "regenerated_missing"])
 def test_compare_damaged_fails(views_lib, tmp_path, damage):
     reg = views_lib(CI[0])
@@ -416,8 +610,8 @@ def test_compare_damaged_fails(views_lib, tmp_path, damage):
     other = reg
     if damage == "sense":
         com = write_copy(tmp_path, swap_senses(text))
-    elif damage == "swap_transitions":
-        com = write_copy(tmp_path, swap_tables(text, "outp", "rise_transition", "fall_transition"))
+    elif damage == "swap_delay_transition":
+        com = write_copy(tmp_path, swap_tables(text, "outp", "cell_rise", "rise_transition"))
     elif damage == "entry_removed":
         com = write_copy(tmp_path, re.sub(r"\n\s*rise_capacitance : [0-9.]+ ;", "", text, count=1))
     elif damage == "entry_added":
@@ -441,42 +635,56 @@ def test_compare_one_off_among_many(views_lib, tmp_path):
 # ---------------------------------------------------- arc re-simulation ---
 
 @pytest.mark.parametrize("corner", CI)
-def test_arc_resim_passes(views_lib, corner, tmp_path):
-    v = views_check.arc_resim(corner, views_lib(corner), "schematic", tmp_path)
+def test_arc_resim_passes(views_lib, views_arc, corner):
+    v = views_check.arc_resim(corner, views_lib(corner), res=views_arc(corner))
     assert v.ok, v.detail
     assert set(v.figures) == set(characterize.KINDS)
 
 
-def _arc_edge(views_lib, tmp_path, factor, kind="cell_rise"):
-    reg = views_lib(CI[0])
-    text = set_values(reg.read_text(), "outp", kind, lambda i, j, v: v * factor if (i, j) == (1, 1) else v)
-    return views_check.arc_resim(CI[0], write_copy(tmp_path, text), "schematic", tmp_path / "run")
+def test_arc_resim_runs_its_deck(views_lib, tmp_path):
+    """The gate's own run (no result given) passes on the schematics."""
+    v = views_check.arc_resim(CI[0], views_lib(CI[0]), "schematic", tmp_path)
+    assert v.ok, v.detail
 
 
-def test_arc_resim_halved_delay_caught(views_lib, tmp_path):
-    v = _arc_edge(views_lib, tmp_path, 0.5)
-    assert not v.ok, v.detail
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+@pytest.mark.parametrize("kind", characterize.KINDS)
+def test_arc_resim_factor_two_caught(views_lib, views_arc, tmp_path, kind, factor):
+    text = set_values(views_lib(CI[0]).read_text(), "outp", kind, lambda i, j, v: v * factor)
+    v = views_check.arc_resim(CI[0], write_copy(tmp_path, text), res=views_arc(CI[0]))
+    assert not v.ok and kind in v.detail, v.detail
 
 
-@pytest.mark.parametrize("side", ["above", "below"])
-def test_arc_resim_limit(views_lib, tmp_path, side):
-    """The middle cell_rise moved just past, and just inside, the larger of 5 % and
-    2 ps from the re-simulated value (which the unmoved file meets within 0.01 ps)."""
-    reg = views_lib(CI[0])
-    want = get_values(reg.read_text(), "outp", "cell_rise")[1][1]
-    tol = max(LIM["arc_rel"] * want, LIM["arc_abs_ps"])
-    sign = 1 if side == "above" else -1
-    for delta, passes in ((tol - 0.05, True), (tol + 0.05, False)):
-        text = set_values(reg.read_text(), "outp", "cell_rise",
-                          lambda i, j, v: v + sign * delta if (i, j) == (1, 1) else v)
-        v = views_check.arc_resim(CI[0], write_copy(tmp_path, text, f"{side}{delta}.lib"), "schematic",
-                                  tmp_path / f"run{delta}")
-        assert v.ok == passes, v.detail
+def _shift_to(lib_text: str, pin: str, kind: str, rows: list[dict], side: int, past: bool,
+              trans_rel: float | None) -> str:
+    """The table of (pin, kind) shifted by one amount everywhere (a shift moves a
+    bilinear interpolation by the same amount): its closest row on `side` (+1:
+    table above the bench) lands 0.02 ps past (past) or inside its tolerance."""
+    mine = [r for r in rows if (r["pin"], r["kind"]) == (pin, kind)]
+    assert mine
+    room = min(views_check.row_tolerance(kind, r["bench"], LIM, trans_rel) - side * (r["table"] - r["bench"])
+               for r in mine)
+    delta = side * (room + (0.02 if past else -0.02))
+    return set_values(lib_text, pin, kind, lambda i, j, v: v + delta)
 
 
-def test_arc_resim_sense_swapped_caught(views_lib, tmp_path):
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("kind", ["cell_rise", "rise_transition"])
+def test_arc_resim_limit(views_lib, views_arc, tmp_path, side, kind):
+    """inp -> outp's table moved so that it lies just past, and just inside, the
+    larger of 5 % and 2 ps from the re-simulated value, above and below."""
+    text = views_lib(CI[0]).read_text()
+    lib = liberty.read(views_lib(CI[0]))
+    rows, _ = views_check.chain_rows(lib, views_arc(CI[0]), pins=("outp",))
+    for past in (False, True):
+        t = _shift_to(text, "outp", kind, rows, side, past, None)
+        v = views_check.arc_resim(CI[0], write_copy(tmp_path, t, f"{side}{past}.lib"), res=views_arc(CI[0]))
+        assert v.ok == (not past), v.detail
+
+
+def test_arc_resim_sense_swapped_caught(views_lib, views_arc, tmp_path):
     text = swap_senses(views_lib(CI[0]).read_text())
-    v = views_check.arc_resim(CI[0], write_copy(tmp_path, text), "schematic", tmp_path / "run")
+    v = views_check.arc_resim(CI[0], write_copy(tmp_path, text), res=views_arc(CI[0]))
     assert not v.ok and "senses" in v.detail
 
 
@@ -488,56 +696,85 @@ def test_arc_resim_bad_netlist_fails(views_lib, tmp_path, case):
 
 
 @pytest.mark.parametrize("case", ["views_empty.lib", "views_garbled.lib"])
-def test_arc_resim_damaged_lib_fails(tmp_path, case):
-    v = views_check.arc_resim(CI[0], CASES / case, "schematic", tmp_path)
+def test_arc_resim_damaged_lib_fails(views_arc, case):
+    v = views_check.arc_resim(CI[0], CASES / case, res=views_arc(CI[0]))
     assert not v.ok
 
 
-# ------------------------------------------------ timing bench (delays) ---
+# ------------------------------------------------ timing bench (chains) ---
 
 @pytest.mark.parametrize("corner", CI)
-def test_bench_timing_passes(views_lib, views_fresh, corner):
-    v = views_check.bench_timing(corner, views_lib(corner), res=views_fresh(corner))
+def test_bench_timing_passes(views_lib, views_bench, corner):
+    v = views_check.bench_timing(corner, views_lib(corner), res=views_bench(corner))
     assert v.ok, v.detail
-    parts = {r["part"] for r in v.figures["rows"]}
-    assert parts == {"table", "x1", "x1-printed"}
-    assert len([r for r in v.figures["rows"] if r["part"] == "table"]) == 9 * 8
+    stages = sum(len(c) - views_check.FIRST_JUDGED for c in views_check.CHAINS)
+    assert len(v.figures["rows"]) == stages * 8
+    assert {(r["pin"], r["kind"]) for r in v.figures["rows"]} == {
+        (p, k) for p, _ in characterize.ARCS for k in characterize.KINDS}
 
 
 @pytest.mark.parametrize("corner", CI)
-def test_bench_timing_halved_delay_caught(views_lib, views_fresh, corner, tmp_path):
-    """Halved everywhere: both parts fail; halved at one table point: the table part."""
+def test_bench_timing_halved_delay_caught(views_lib, views_bench, corner, tmp_path):
+    """Halved everywhere, and halved in one table row only: both fail."""
     text = views_lib(corner).read_text()
     whole = set_values(text, "outp", "cell_rise", lambda i, j, v: v / 2)
-    v = views_check.bench_timing(corner, write_copy(tmp_path, whole, "a.lib"), res=views_fresh(corner))
+    v = views_check.bench_timing(corner, write_copy(tmp_path, whole, "a.lib"), res=views_bench(corner))
     assert not v.ok
-    assert any(r["part"] == "x1" and abs(r["table"] - r["bench"]) > r["tolerance"] for r in v.figures["rows"])
-    one = set_values(text, "outp", "cell_rise", lambda i, j, v: v / 2 if (i, j) == (2, 2) else v)
-    v = views_check.bench_timing(corner, write_copy(tmp_path, one, "b.lib"), res=views_fresh(corner))
+    one = set_values(text, "outp", "cell_rise", lambda i, j, v: v / 2 if i == 1 else v)
+    v = views_check.bench_timing(corner, write_copy(tmp_path, one, "b.lib"), res=views_bench(corner))
     assert not v.ok
 
 
 @pytest.mark.parametrize("corner", CI)
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_bench_timing_factor_two_transition_caught(views_lib, views_fresh, corner, tmp_path, factor):
-    text = set_values(views_lib(corner).read_text(), "outn", "fall_transition", lambda i, j, v: v * factor)
-    v = views_check.bench_timing(corner, write_copy(tmp_path, text), res=views_fresh(corner))
-    assert not v.ok
-
-
-@pytest.mark.parametrize("corner", CI)
 @pytest.mark.parametrize("pin", ["outp", "outn"])
-def test_bench_timing_swapped_transitions_caught(views_lib, views_fresh, corner, tmp_path, pin):
-    text = swap_tables(views_lib(corner).read_text(), pin, "rise_transition", "fall_transition")
-    v = views_check.bench_timing(corner, write_copy(tmp_path, text), res=views_fresh(corner))
+def test_bench_timing_factor_two_transition_caught(views_lib, views_bench, corner, tmp_path, factor, pin):
+    for kind in ("rise_transition", "fall_transition"):
+        text = set_values(views_lib(corner).read_text(), pin, kind, lambda i, j, v: v * factor)
+        v = views_check.bench_timing(corner, write_copy(tmp_path, text, f"{kind}.lib"), res=views_bench(corner))
+        assert not v.ok, v.detail
+
+
+@pytest.mark.parametrize("pin", ["outp", "outn"])
+@pytest.mark.parametrize("kind", characterize.KINDS)
+def test_bench_timing_one_table_wrong(views_lib, views_bench, tmp_path, pin, kind):
+    """One table 25 % high while the other seven are right: the bench fails on
+    that table's rows only."""
+    text = set_values(views_lib(CI[0]).read_text(), pin, kind, lambda i, j, v: v * 1.25)
+    v = views_check.bench_timing(CI[0], write_copy(tmp_path, text), res=views_bench(CI[0]))
+    assert not v.ok
+    assert v.figures["off"] and all(f" {pin} {kind} " in f for f in v.figures["off"]), v.figures["off"]
+
+
+@pytest.mark.parametrize("pin", ["outp", "outn"])
+def test_bench_timing_delay_for_transition_caught(views_lib, views_bench, tmp_path, pin):
+    """A delay table written in place of the transition table of its edge (and
+    the other way round) fails."""
+    text = swap_tables(views_lib(CI[0]).read_text(), pin, "cell_rise", "rise_transition")
+    v = views_check.bench_timing(CI[0], write_copy(tmp_path, text), res=views_bench(CI[0]))
     assert not v.ok, v.detail
 
 
 @pytest.mark.parametrize("corner", CI)
-def test_bench_timing_swapped_sense_caught(views_lib, views_fresh, corner, tmp_path):
+def test_bench_timing_swapped_sense_caught(views_lib, views_bench, corner, tmp_path):
     text = swap_senses(views_lib(corner).read_text())
-    v = views_check.bench_timing(corner, write_copy(tmp_path, text), res=views_fresh(corner))
+    v = views_check.bench_timing(corner, write_copy(tmp_path, text), res=views_bench(corner))
     assert not v.ok and "sense" in v.detail
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("kind", ["cell_fall", "fall_transition"])
+def test_bench_timing_limit(views_lib, views_bench, tmp_path, side, kind):
+    """One table moved so that its closest row lies just past, and just inside,
+    its tolerance (delays: the arc tolerance; transitions: chain_transition_rel
+    or arc_abs_ps), above and below; the other tables unchanged."""
+    text = views_lib(CI[0]).read_text()
+    lib = liberty.read(views_lib(CI[0]))
+    rows, _ = views_check.chain_rows(lib, views_bench(CI[0]))
+    for past in (False, True):
+        t = _shift_to(text, "outn", kind, rows, side, past, views_check.transition_rel())
+        v = views_check.bench_timing(CI[0], write_copy(tmp_path, t, f"{side}{past}.lib"), res=views_bench(CI[0]))
+        assert v.ok == (not past), v.detail
 
 
 def test_bench_timing_crash_fails(views_lib, tmp_path):
@@ -546,11 +783,80 @@ def test_bench_timing_crash_fails(views_lib, tmp_path):
     assert not v.ok and "could not decide" in v.detail
 
 
-def test_bench_timing_missing_point_fails(views_lib, views_fresh):
-    res = dict(views_fresh(CI[0]))
-    res["points"] = dict(list(res["points"].items())[:-1])
+def test_bench_timing_missing_stage_fails(views_lib, views_bench):
+    res = dict(views_bench(CI[0]))
+    res["stages"] = dict(list(res["stages"].items())[:-1])
     v = views_check.bench_timing(CI[0], views_lib(CI[0]), res=res)
     assert not v.ok and "no run" in v.detail
+
+
+def test_bench_timing_missing_tolerance_fails(views_lib, views_bench, monkeypatch):
+    """The spec data without liberty.chain_transition_rel: the bench cannot decide."""
+    data = dict(spec.load())
+    data["liberty"] = {k: v for k, v in data["liberty"].items() if k != "chain_transition_rel"}
+    monkeypatch.setattr(spec, "load", lambda *a: data)
+    v = views_check.bench_timing(CI[0], views_lib(CI[0]), res=views_bench(CI[0]))
+    assert not v.ok and "could not decide" in v.detail
+
+
+def test_fresh_characterization_passes_chain_bench(tmp_path):
+    """A characterization made in this test (typ, schematics) passes the chain
+    bench; the base of the independence tests below (area from the committed LEF)."""
+    ch = characterize.characterize(CI[0], "schematic", tmp_path / "char")
+    lib = liberty.write(ch, tmp_path / f"{CELL}__{CI[0]}.lib", lef=spec.cell_dir(CELL) / f"{CELL}.lef")
+    v = views_check.bench_timing(CI[0], lib, "schematic", tmp_path / "bench")
+    assert v.ok, v.detail
+
+
+@pytest.mark.parametrize("patch", ["characterize_slew_thresholds_wide.patch", "spice_header_slow_models.patch"])
+def test_chain_bench_independent_of_characterization(tmp_path, patch):
+    """A deliberate bug in the characterization's measurement (its slew
+    thresholds) or in the deck writer it uses (spice.header) makes the chain
+    bench fail on the file so characterized: the bench shares neither."""
+    rc, tail, out = patching.run_patched(tmp_path, patch, ["test_views.py"],
+                                         "test_fresh_characterization_passes_chain_bench",
+                                         extra=("cases",))
+    assert rc == 1 and "1 failed" in tail and "error" not in tail, out[-2000:]
+    assert "bench_tim" in out or "worst difference" in out, out[-2000:]
+
+
+# --------------------------------------------- the judge, on numbers ---
+
+def _row(kind, table, bench):
+    return {"label": f"x {kind}", "kind": kind, "table": table, "bench": bench}
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("case", ["delay_rel", "delay_abs", "transition_rel", "transition_abs"])
+def test_judge_limits(side, case):
+    """Each tolerance of the judge, each side, just inside and just past: the
+    arc tolerance (5 % of the bench value above 40 ps, 2 ps below) for delays,
+    chain_transition_rel (or 2 ps) for transitions; arc_resim's judge (no
+    transition tolerance given) holds transitions to the arc tolerance."""
+    tr = views_check.transition_rel()
+    kind, bench = {"delay_rel": ("cell_rise", 80.0), "delay_abs": ("cell_fall", 20.0),
+                   "transition_rel": ("rise_transition", 120.0),
+                   "transition_abs": ("fall_transition", 10.0)}[case]
+    rel = tr if case.startswith("transition") else LIM["arc_rel"]
+    tol = max(rel * bench, LIM["arc_abs_ps"])
+    assert tol == pytest.approx(views_check.row_tolerance(kind, bench, LIM, tr))
+    for eps, passes in ((-1e-3, True), (1e-3, False)):
+        rows = [_row("cell_rise", 50.0, 50.0), _row(kind, bench + side * (tol + eps), bench)]
+        ok, worst, bad = views_check.judge(rows, LIM, tr)
+        assert ok == passes and len(bad) == (0 if passes else 1), (case, side, eps, bad)
+    if case == "transition_rel":
+        arc_tol = max(LIM["arc_rel"] * bench, LIM["arc_abs_ps"])
+        ok, _, _ = views_check.judge([_row(kind, bench + side * (arc_tol + 1e-3), bench)], LIM)
+        assert not ok
+
+
+def test_judge_no_rows_or_nan_fails():
+    assert not views_check.judge([], LIM)[0]
+    assert not views_check.judge([_row("cell_rise", math.nan, 50.0)], LIM)[0]
+
+
+def test_transition_tolerance_catches_factor_two():
+    assert views_check.transition_rel() < 0.5 and LIM["arc_rel"] < 0.5
 
 
 # --------------------------------------------------- capacitance bench ---
@@ -672,7 +978,7 @@ def test_interp_outside_table_fails(views_lib):
     with pytest.raises(FlowError, match="outside"):
         liberty.interp(t, 5.0, 1.0)
     with pytest.raises(FlowError, match="outside"):
-        liberty.interp(t, 50.0, 25.0)
+        liberty.interp(t, t["index_1"][1], t["index_2"][-1] + 1.0)
     assert liberty.interp(t, t["index_1"][1], t["index_2"][2]) == t["values"][1][2]
 
 
