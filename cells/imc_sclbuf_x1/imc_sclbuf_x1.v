@@ -12,8 +12,8 @@
 // harmonic mean (the two sides of a differential edge cross with the sum of
 // their slopes, as the equal ramps of the characterization do).
 // Corner by define: `IMC_TYP_1P20V_25C, `IMC_SLOW_1P08V_125C; typ_1p20V_25C when none is given.
-//   typ_1p20V_25C: load 9.1882 fF (inp 9.1890, inn 9.1874); input transition rising 76.113 ps, falling 76.096 ps
-//   slow_1p08V_125C: load 8.8478 fF (inp 8.8491, inn 8.8465); input transition rising 124.126 ps, falling 123.754 ps
+//   typ_1p20V_25C: load 9.1937 fF (inp 9.1939, inn 9.1936); input transition rising 109.283 ps, falling 109.254 ps
+//   slow_1p08V_125C: load 8.8588 fF (inp 8.8616, inn 8.8560); input transition rising 176.891 ps, falling 176.307 ps
 `timescale 1ps/10fs
 `celldefine
 module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
@@ -25,9 +25,9 @@ module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
   not (outn, inp);
   specify
 `ifdef IMC_SLOW_1P08V_125C
-    specparam tpr = 60.16, tpf = 60.17, tnr = 60.17, tnf = 60.16;
+    specparam tpr = 65.11, tpf = 65.12, tnr = 65.12, tnf = 65.11;
 `else
-    specparam tpr = 40.43, tpf = 40.43, tnr = 40.43, tnf = 40.43;
+    specparam tpr = 43.28, tpf = 43.28, tnr = 43.28, tnf = 43.28;
 `endif
     (inp => outp) = (tpr, tpf);
     (inp => outn) = (tnr, tnf);

@@ -5,32 +5,58 @@
  *
  * Corner: models mos_ss, VDD 1.080 V, 125 C.
  * Netlist source: pex (imc_bias.pex.hrhc.spice, imc_sclbuf_x1.pex.hrhc.spice).
- * Every bench has one imc_bias cell driving the X1's vbn.
  * Settled output levels at this corner (fourth stage of a four-stage X1 chain,
  * DC operating point): high 1.0774 V, low 0.7968 V,
- * swing per side 0.2806 V. The benches drive inp and inn between
- * these levels with complementary linear ramps of equal transition.
+ * swing per side 0.2806 V.
  *
- * How each figure is measured:
- * - index_1, input transition: 20-80 % time of the ramp on inp (and on inn).
- * - index_2, output load: a grounded capacitor of this value on each of outp
- *   and outn (both outputs loaded equally).
+ * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
+ * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
+ * on each side by the row's X1 under test (one per load of index_2) and by
+ * m x fanout receiver X1, itself driven by a pre-driver of m_pre X1 in
+ * parallel fed by linear ramps of 20 ps (20-80 %).
+ * Rows (m_pre, m, fanout): (24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3).
+ * Every receiver X1 carries 8 fF on each of its outputs. Each X1 under
+ * test has its own imc_bias cell; a row's pre-driver, driver and receivers
+ * share one.
+ *
+ * How each figure is measured (the thresholds below are percentages of the
+ * differential signal's settled swing, from -swing to +swing):
+ * - index_1, input transition: the measured 20-80 % time of the input pair's
+ *   differential signal inp - inn at the X1 under test, on the edge of inp the
+ *   table describes. Tables of inp's rising edge (outp cell_rise and
+ *   rise_transition, outn cell_fall and fall_transition) and of its falling
+ *   edge (the other four) each carry their own index_1; the template's
+ *   index_1 is the rising edge's.
+ * - index_2, output load on each of outp and outn (both loaded equally): the
+ *   inputs of n receiver X1 and a grounded capacitor; its value is n times
+ *   the Liberty capacitance of an X1 input (the mean of inp's and inn's
+ *   below) plus the capacitor, as OpenSTA adds a pin's capacitance to a net.
+ *   Loads (n, capacitor fF): (0, 0), (1, 0), (1, 8), (1, 20).
  * - cell_rise, cell_fall: from the crossing of inp and inn to the crossing of
- *   outp and outn (differential crossings). The 50 % thresholds below stand
- *   for these crossings. outp rises when inp rises (positive_unate); outn
- *   rises when inp falls (negative_unate), so outn's cell_rise is the same
- *   crossing as outp's cell_fall and outn's cell_fall the same as outp's
- *   cell_rise.
- * - rise_transition, fall_transition: 20-80 % of the output's own settled
- *   swing (the levels above), on that output alone.
- * - capacitance of inp and inn: charge delivered by the pin's source over one
- *   whole switching edge and its settling (until the next edge), divided by
- *   the swing, at input transition 80 ps and output load 10 fF;
+ *   outp and outn (differential crossings: the 50 % thresholds). outp rises
+ *   when inp rises (positive_unate); outn rises when inp falls
+ *   (negative_unate), so outn's cell_rise is the same crossing as outp's
+ *   cell_fall and outn's cell_fall the same as outp's cell_rise.
+ * - rise_transition, fall_transition: 20-80 % time of the output pair's
+ *   differential signal outp - outn, the measure of index_1, so an X1's
+ *   output transition is the next X1's input transition. outp's
+ *   rise_transition and outn's fall_transition are the same edge, as are
+ *   outp's fall_transition and outn's rise_transition.
+ * - capacitance of inp and inn: charge delivered into the pin by the row's
+ *   driver over one whole switching edge and its settling (until the next
+ *   edge), divided by the swing, at row 1 and load 1;
  *   rise_capacitance on the pin's rising edge, fall_capacitance on its falling
  *   edge, capacitance the greater of the two.
+ * - max_transition of inp and inn (and default_max_transition): the least of
+ *   the tables' last input-transition index, so no table is read past its
+ *   last row.
+ * - max_capacitance of outp and outn: the greatest load at which every row of
+ *   the pin's rise_transition and fall_transition tables (read linearly
+ *   between points) stays within that max_transition.
  * - capacitance of vbn: charge delivered into vbn over a +10 mV (rise) and a
  *   -10 mV (fall) step on top of the bias cell's VBN, divided by the step,
- *   inputs held in one settled state; capacitance the greater of the two.
+ *   inputs held in one settled state, outputs open; capacitance the greater
+ *   of the two.
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
  * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
  *   settled state (a DC operating point of one bias cell and two X1 on it, each
@@ -70,12 +96,12 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 160.000 ;
-  lu_table_template (imc_delay_3x3) {
+  default_max_transition : 369.418 ;
+  lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("10.000, 80.000, 160.000") ;
-    index_2 ("0.0000, 10.0000, 20.0000") ;
+    index_1 ("76.363, 149.603, 219.789, 371.135") ;
+    index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
   }
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
@@ -93,69 +119,75 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8491 ;
-      rise_capacitance : 8.8458 ;
-      fall_capacitance : 8.8491 ;
+      capacitance : 8.8616 ;
+      rise_capacitance : 8.8511 ;
+      fall_capacitance : 8.8616 ;
+      max_transition : 369.418 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8465 ;
-      rise_capacitance : 8.8450 ;
-      fall_capacitance : 8.8465 ;
+      capacitance : 8.8560 ;
+      rise_capacitance : 8.8560 ;
+      fall_capacitance : 8.8500 ;
+      max_transition : 369.418 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 75.6896 ;
-      rise_capacitance : 75.6695 ;
-      fall_capacitance : 75.6896 ;
+      capacitance : 75.6829 ;
+      rise_capacitance : 75.6829 ;
+      fall_capacitance : 75.6812 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 20.0000 ;
+      max_capacitance : 26.2967 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
-        cell_rise (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_rise (imc_delay) {
+          index_1 ("76.363, 149.603, 219.789, 371.135") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "26.577, 60.747, 95.467", \
-            "29.809, 61.192, 88.150", \
-            "30.141, 66.442, 97.884" \
+            "31.970, 58.743, 86.522, 127.595", \
+            "32.086, 63.707, 93.298, 135.318", \
+            "32.091, 67.303, 98.868, 143.163", \
+            "31.703, 72.482, 106.969, 155.563" \
           ) ;
         }
-        cell_fall (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_fall (imc_delay) {
+          index_1 ("76.338, 149.453, 219.194, 369.418") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "26.578, 60.711, 94.984", \
-            "29.812, 61.203, 87.888", \
-            "30.148, 66.504, 97.748" \
+            "31.971, 58.757, 86.563, 127.547", \
+            "32.086, 63.736, 93.372, 135.333", \
+            "32.090, 67.343, 98.964, 143.194", \
+            "31.716, 72.597, 107.155, 155.572" \
           ) ;
         }
-        rise_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        rise_transition (imc_delay) {
+          index_1 ("76.363, 149.603, 219.789, 371.135") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "31.034, 88.381, 145.831", \
-            "80.127, 110.597, 157.433", \
-            "142.128, 159.519, 190.556" \
+            "68.504, 120.812, 173.414, 257.623", \
+            "113.352, 161.010, 203.503, 277.144", \
+            "155.754, 201.857, 239.573, 306.182", \
+            "259.005, 297.292, 326.760, 382.128" \
           ) ;
         }
-        fall_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        fall_transition (imc_delay) {
+          index_1 ("76.338, 149.453, 219.194, 369.418") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "41.218, 138.447, 232.048", \
-            "52.701, 105.713, 198.852", \
-            "104.817, 130.212, 198.275" \
+            "68.482, 120.720, 173.274, 257.424", \
+            "113.241, 160.728, 203.138, 276.755", \
+            "155.405, 201.187, 238.781, 305.401", \
+            "257.805, 295.427, 324.775, 380.426" \
           ) ;
         }
       }
@@ -165,44 +197,48 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 20.0000 ;
+      max_capacitance : 26.2967 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
-        cell_rise (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_rise (imc_delay) {
+          index_1 ("76.338, 149.453, 219.194, 369.418") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "26.578, 60.711, 94.984", \
-            "29.812, 61.203, 87.888", \
-            "30.148, 66.504, 97.748" \
+            "31.971, 58.757, 86.563, 127.547", \
+            "32.086, 63.736, 93.372, 135.333", \
+            "32.090, 67.343, 98.964, 143.194", \
+            "31.716, 72.597, 107.155, 155.572" \
           ) ;
         }
-        cell_fall (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_fall (imc_delay) {
+          index_1 ("76.363, 149.603, 219.789, 371.135") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "26.577, 60.747, 95.467", \
-            "29.809, 61.192, 88.150", \
-            "30.141, 66.442, 97.884" \
+            "31.970, 58.743, 86.522, 127.595", \
+            "32.086, 63.707, 93.298, 135.318", \
+            "32.091, 67.303, 98.868, 143.163", \
+            "31.703, 72.482, 106.969, 155.563" \
           ) ;
         }
-        rise_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        rise_transition (imc_delay) {
+          index_1 ("76.338, 149.453, 219.194, 369.418") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "31.034, 88.381, 145.833", \
-            "80.032, 110.535, 157.862", \
-            "141.607, 158.888, 191.110" \
+            "68.482, 120.720, 173.274, 257.424", \
+            "113.241, 160.728, 203.138, 276.755", \
+            "155.405, 201.187, 238.781, 305.401", \
+            "257.805, 295.427, 324.775, 380.426" \
           ) ;
         }
-        fall_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        fall_transition (imc_delay) {
+          index_1 ("76.363, 149.603, 219.789, 371.135") ;
+          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
           values ( \
-            "41.208, 138.280, 231.506", \
-            "52.706, 105.789, 198.681", \
-            "104.835, 130.293, 198.403" \
+            "68.504, 120.812, 173.414, 257.623", \
+            "113.352, 161.010, 203.503, 277.144", \
+            "155.754, 201.857, 239.573, 306.182", \
+            "259.005, 297.292, 326.760, 382.128" \
           ) ;
         }
       }

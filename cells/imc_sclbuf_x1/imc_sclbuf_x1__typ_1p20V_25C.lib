@@ -5,32 +5,58 @@
  *
  * Corner: models mos_tt, VDD 1.200 V, 25 C.
  * Netlist source: pex (imc_bias.pex.spice, imc_sclbuf_x1.pex.spice).
- * Every bench has one imc_bias cell driving the X1's vbn.
  * Settled output levels at this corner (fourth stage of a four-stage X1 chain,
  * DC operating point): high 1.1991 V, low 0.8693 V,
- * swing per side 0.3298 V. The benches drive inp and inn between
- * these levels with complementary linear ramps of equal transition.
+ * swing per side 0.3298 V.
  *
- * How each figure is measured:
- * - index_1, input transition: 20-80 % time of the ramp on inp (and on inn).
- * - index_2, output load: a grounded capacitor of this value on each of outp
- *   and outn (both outputs loaded equally).
+ * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
+ * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
+ * on each side by the row's X1 under test (one per load of index_2) and by
+ * m x fanout receiver X1, itself driven by a pre-driver of m_pre X1 in
+ * parallel fed by linear ramps of 20 ps (20-80 %).
+ * Rows (m_pre, m, fanout): (24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3).
+ * Every receiver X1 carries 8 fF on each of its outputs. Each X1 under
+ * test has its own imc_bias cell; a row's pre-driver, driver and receivers
+ * share one.
+ *
+ * How each figure is measured (the thresholds below are percentages of the
+ * differential signal's settled swing, from -swing to +swing):
+ * - index_1, input transition: the measured 20-80 % time of the input pair's
+ *   differential signal inp - inn at the X1 under test, on the edge of inp the
+ *   table describes. Tables of inp's rising edge (outp cell_rise and
+ *   rise_transition, outn cell_fall and fall_transition) and of its falling
+ *   edge (the other four) each carry their own index_1; the template's
+ *   index_1 is the rising edge's.
+ * - index_2, output load on each of outp and outn (both loaded equally): the
+ *   inputs of n receiver X1 and a grounded capacitor; its value is n times
+ *   the Liberty capacitance of an X1 input (the mean of inp's and inn's
+ *   below) plus the capacitor, as OpenSTA adds a pin's capacitance to a net.
+ *   Loads (n, capacitor fF): (0, 0), (1, 0), (1, 8), (1, 20).
  * - cell_rise, cell_fall: from the crossing of inp and inn to the crossing of
- *   outp and outn (differential crossings). The 50 % thresholds below stand
- *   for these crossings. outp rises when inp rises (positive_unate); outn
- *   rises when inp falls (negative_unate), so outn's cell_rise is the same
- *   crossing as outp's cell_fall and outn's cell_fall the same as outp's
- *   cell_rise.
- * - rise_transition, fall_transition: 20-80 % of the output's own settled
- *   swing (the levels above), on that output alone.
- * - capacitance of inp and inn: charge delivered by the pin's source over one
- *   whole switching edge and its settling (until the next edge), divided by
- *   the swing, at input transition 80 ps and output load 10 fF;
+ *   outp and outn (differential crossings: the 50 % thresholds). outp rises
+ *   when inp rises (positive_unate); outn rises when inp falls
+ *   (negative_unate), so outn's cell_rise is the same crossing as outp's
+ *   cell_fall and outn's cell_fall the same as outp's cell_rise.
+ * - rise_transition, fall_transition: 20-80 % time of the output pair's
+ *   differential signal outp - outn, the measure of index_1, so an X1's
+ *   output transition is the next X1's input transition. outp's
+ *   rise_transition and outn's fall_transition are the same edge, as are
+ *   outp's fall_transition and outn's rise_transition.
+ * - capacitance of inp and inn: charge delivered into the pin by the row's
+ *   driver over one whole switching edge and its settling (until the next
+ *   edge), divided by the swing, at row 1 and load 1;
  *   rise_capacitance on the pin's rising edge, fall_capacitance on its falling
  *   edge, capacitance the greater of the two.
+ * - max_transition of inp and inn (and default_max_transition): the least of
+ *   the tables' last input-transition index, so no table is read past its
+ *   last row.
+ * - max_capacitance of outp and outn: the greatest load at which every row of
+ *   the pin's rise_transition and fall_transition tables (read linearly
+ *   between points) stays within that max_transition.
  * - capacitance of vbn: charge delivered into vbn over a +10 mV (rise) and a
  *   -10 mV (fall) step on top of the bias cell's VBN, divided by the step,
- *   inputs held in one settled state; capacitance the greater of the two.
+ *   inputs held in one settled state, outputs open; capacitance the greater
+ *   of the two.
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
  * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
  *   settled state (a DC operating point of one bias cell and two X1 on it, each
@@ -70,12 +96,12 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 160.000 ;
-  lu_table_template (imc_delay_3x3) {
+  default_max_transition : 258.017 ;
+  lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("10.000, 80.000, 160.000") ;
-    index_2 ("0.0000, 10.0000, 20.0000") ;
+    index_1 ("48.258, 97.830, 148.680, 259.357") ;
+    index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
   }
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
@@ -93,69 +119,75 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.1890 ;
-      rise_capacitance : 9.1838 ;
-      fall_capacitance : 9.1890 ;
+      capacitance : 9.1939 ;
+      rise_capacitance : 9.1877 ;
+      fall_capacitance : 9.1939 ;
+      max_transition : 258.017 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.1874 ;
-      rise_capacitance : 9.1831 ;
-      fall_capacitance : 9.1874 ;
+      capacitance : 9.1936 ;
+      rise_capacitance : 9.1936 ;
+      fall_capacitance : 9.1910 ;
+      max_transition : 258.017 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 84.6502 ;
-      rise_capacitance : 84.6334 ;
-      fall_capacitance : 84.6502 ;
+      capacitance : 84.6322 ;
+      rise_capacitance : 84.6322 ;
+      fall_capacitance : 84.6294 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 20.0000 ;
+      max_capacitance : 29.1937 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
-        cell_rise (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_rise (imc_delay) {
+          index_1 ("48.258, 97.830, 148.680, 259.357") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "17.431, 39.815, 63.056", \
-            "19.760, 42.414, 61.847", \
-            "20.087, 45.607, 68.412" \
+            "20.949, 38.895, 57.233, 84.808", \
+            "21.166, 42.641, 62.006, 89.675", \
+            "21.211, 45.457, 66.260, 95.494", \
+            "20.951, 49.620, 72.556, 104.890" \
           ) ;
         }
-        cell_fall (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_fall (imc_delay) {
+          index_1 ("48.222, 97.720, 148.262, 258.017") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "17.431, 39.814, 63.017", \
-            "19.761, 42.418, 61.842", \
-            "20.087, 45.620, 68.433" \
+            "20.949, 38.894, 57.237, 84.829", \
+            "21.165, 42.638, 62.007, 89.698", \
+            "21.208, 45.445, 66.250, 95.506", \
+            "20.945, 49.596, 72.534, 104.896" \
           ) ;
         }
-        rise_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        rise_transition (imc_delay) {
+          index_1 ("48.258, 97.830, 148.680, 259.357") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "20.382, 59.134, 98.056", \
-            "72.413, 88.406, 114.671", \
-            "134.477, 137.142, 154.301" \
+            "41.494, 78.782, 116.063, 174.252", \
+            "69.911, 103.129, 132.168, 182.771", \
+            "97.874, 130.451, 155.592, 200.336", \
+            "168.132, 195.854, 215.063, 251.205" \
           ) ;
         }
-        fall_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        fall_transition (imc_delay) {
+          index_1 ("48.222, 97.720, 148.262, 258.017") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "22.851, 87.719, 150.257", \
-            "48.310, 69.569, 123.593", \
-            "97.239, 113.763, 137.816" \
+            "41.480, 78.752, 116.029, 174.208", \
+            "69.868, 103.053, 132.081, 182.668", \
+            "97.720, 130.225, 155.343, 200.058", \
+            "167.656, 195.210, 214.345, 250.376" \
           ) ;
         }
       }
@@ -165,44 +197,48 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 20.0000 ;
+      max_capacitance : 29.1937 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
-        cell_rise (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_rise (imc_delay) {
+          index_1 ("48.222, 97.720, 148.262, 258.017") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "17.431, 39.814, 63.017", \
-            "19.761, 42.418, 61.842", \
-            "20.087, 45.620, 68.433" \
+            "20.949, 38.894, 57.237, 84.829", \
+            "21.165, 42.638, 62.007, 89.698", \
+            "21.208, 45.445, 66.250, 95.506", \
+            "20.945, 49.596, 72.534, 104.896" \
           ) ;
         }
-        cell_fall (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_fall (imc_delay) {
+          index_1 ("48.258, 97.830, 148.680, 259.357") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "17.431, 39.815, 63.056", \
-            "19.760, 42.414, 61.847", \
-            "20.087, 45.607, 68.412" \
+            "20.949, 38.895, 57.233, 84.808", \
+            "21.166, 42.641, 62.006, 89.675", \
+            "21.211, 45.457, 66.260, 95.494", \
+            "20.951, 49.620, 72.556, 104.890" \
           ) ;
         }
-        rise_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        rise_transition (imc_delay) {
+          index_1 ("48.222, 97.720, 148.262, 258.017") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "20.382, 59.134, 98.057", \
-            "72.393, 88.373, 114.691", \
-            "134.327, 136.922, 154.135" \
+            "41.480, 78.752, 116.029, 174.208", \
+            "69.868, 103.053, 132.081, 182.668", \
+            "97.720, 130.225, 155.343, 200.058", \
+            "167.656, 195.210, 214.345, 250.376" \
           ) ;
         }
-        fall_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        fall_transition (imc_delay) {
+          index_1 ("48.258, 97.830, 148.680, 259.357") ;
+          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
           values ( \
-            "22.849, 87.707, 150.207", \
-            "48.309, 69.577, 123.593", \
-            "97.242, 113.767, 137.833" \
+            "41.494, 78.782, 116.063, 174.252", \
+            "69.911, 103.129, 132.168, 182.771", \
+            "97.874, 130.451, 155.592, 200.336", \
+            "168.132, 195.854, 215.063, 251.205" \
           ) ;
         }
       }
