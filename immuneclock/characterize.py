@@ -69,22 +69,25 @@ BIAS = "imc_bias"
 # it is used in: driving X1 inputs. Row i's input pair is the output of a driver
 # of m X1 in parallel (one X1 sized m times, by ngspice's instance multiplier),
 # loaded on each side by the row's X1 under test (one per load of the table) and
-# by `fanout` more X1 inputs per driver X1 (receiver X1); the driver is driven
-# by a pre-driver of m_pre X1 in parallel, itself fed by complementary linear
-# ramps of PRE_RAMP_PS (20-80 %). (m_pre, m, fanout): the fastest row an X1
-# driving a quarter of an X1 input, then an X1 driving 1, 2 and 4 X1 inputs.
-# index_1 of each table is the measured 20-80 % transition of the input pair
-# (differential) on the edge of inp the table describes (see edge_of), so a
-# rising-edge table and a falling-edge table carry their own index_1.
+# by m x fanout more X1 inputs (receivers); the driver's input comes from
+# PRE_STAGES pre-driver stages of m_pre X1 in parallel each, the first fed by
+# complementary linear ramps of PRE_RAMP_PS (20-80 %), so that the driver is
+# itself driven by an X1 driven by an X1. (m_pre, m, fanout): the fastest row
+# a driver sized 12 driving the row's inputs, then sized 3 driving them and 0,
+# 3 and 9 receivers. index_1 of each table is the measured 20-80 % transition of
+# the input pair (differential) on the edge of inp the table describes (see
+# edge_of), so a rising-edge table and a falling-edge table carry their own
+# index_1. Every X1 of a row sits on the row's one imc_bias cell, as the X1 of a
+# block share one.
 ROWS = ((24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3))
 PRE_RAMP_PS = 20.0
+PRE_STAGES = 2
 # Table index_2, the load on each output: (X1 inputs, grounded capacitor fF).
-# Each X1 input is a receiver X1; its value in
-# index_2 is the Liberty capacitance of an X1 input (the mean of inp's and
-# inn's, measured in the same deck), as OpenSTA adds a driven pin's capacitance
-# to the net's load.
+# Each X1 input is a receiver X1 driving one more X1 (its outputs carrying
+# RECEIVER_LOAD_FF each); its value in index_2 is the Liberty capacitance of an
+# X1 input (the mean of inp's and inn's, measured in the same deck), as OpenSTA
+# adds a driven pin's capacitance to the net's load.
 LOADS = ((0, 0.0), (1, 0.0), (1, 8.0), (1, 20.0))
-# Each receiver X1's outputs carry RECEIVER_LOAD_FF (about one X1 input).
 RECEIVER_LOAD_FF = 8.0
 # The table point at which the pin capacitances of inp and inn are measured.
 CAP_POINT = (1, 1)            # (row, load index)
@@ -328,16 +331,24 @@ def load_index(loads, c_in: float) -> list[float]:
     return xs
 
 
+def receiver_load(p: str, n: str, vb: str, m: int, tag: str) -> list[str]:
+    """The load on receivers' outputs (p, n): m X1 whose outputs carry
+    RECEIVER_LOAD_FF each."""
+    return [f"XS{tag} {p} {n} s{tag}p s{tag}n {vb} vdd 0 imc_sclbuf_x1 m={m}",
+            f"CSP{tag} s{tag}p 0 {m * RECEIVER_LOAD_FF * 1e-15:.6g}",
+            f"CSN{tag} s{tag}n 0 {m * RECEIVER_LOAD_FF * 1e-15:.6g}"]
+
+
 def table_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
                rows=ROWS, loads=LOADS) -> tuple[str, list[str]]:
     """The characterization deck and the names of its measurements.
 
-    Row i: a pre-driver (m_pre X1 in parallel) fed by complementary linear ramps
-    of PRE_RAMP_PS drives the row's driver (m X1 in parallel, loaded by m times
-    the row's fanout of receiver X1); the driver's outputs are the inputs (inp on
-    its outp, inn on its outn) of one X1 per load of the table, each with its own
-    bias cell and its load (receiver X1 and capacitors). A row's pre-driver,
-    driver and receivers sit on the row's own bias cell."""
+    Row i: PRE_STAGES pre-driver stages (m_pre X1 in parallel each), the first
+    fed by complementary linear ramps of PRE_RAMP_PS, drive the row's driver (m
+    X1 in parallel, loaded by m x fanout receiver X1); the driver's outputs are
+    the inputs (inp on its outp, inn on its outn) of one X1 per load of the
+    table, each with its load (receiver X1 and capacitors). Every X1 of a row
+    sits on the row's one bias cell."""
     lo_f, hi_f = slew_fractions()
     sw = vhi - vlo
     mid = vlo + 0.5 * sw          # one side's middle (the sense check)
@@ -352,15 +363,16 @@ def table_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
     for i, (mp, m, cx) in enumerate(row_drivers(rows)):
         sp, sn = ramp_pair([(T_RISE, pre, +1), (T_FALL, pre, -1)], vhi, vlo, False)
         lines += [f"XBR{i} vbr{i} vdd 0 imc_bias",
-                  f"VA{i} a{i} 0 {sp}",
-                  f"VB{i} b{i} 0 {sn}",
-                  f"XP{i} a{i} b{i} c{i} e{i} vbr{i} vdd 0 imc_sclbuf_x1 m={mp}",
+                  f"VA{i} a{i}_0 0 {sp}",
+                  f"VB{i} b{i}_0 0 {sn}",
+                  *[f"XQ{i}_{q} a{i}_{q} b{i}_{q} a{i}_{q + 1} b{i}_{q + 1} vbr{i} vdd 0 imc_sclbuf_x1 m={mp}"
+                    for q in range(PRE_STAGES - 1)],
+                  f"XP{i} a{i}_{PRE_STAGES - 1} b{i}_{PRE_STAGES - 1} c{i} e{i} vbr{i} vdd 0 imc_sclbuf_x1 m={mp}",
                   f"XD{i} c{i} e{i} ip{i} in{i} vbr{i} vdd 0 imc_sclbuf_x1 m={m}",
                   f"BI{i} di{i} 0 V=V(ip{i})-V(in{i})"]
         if cx:
             lines += [f"XF{i} ip{i} in{i} fp{i} fn{i} vbr{i} vdd 0 imc_sclbuf_x1 m={m * cx}",
-                      f"CFP{i} fp{i} 0 {m * cx * RECEIVER_LOAD_FF * 1e-15:.6g}",
-                      f"CFN{i} fn{i} 0 {m * cx * RECEIVER_LOAD_FF * 1e-15:.6g}"]
+                      *receiver_load(f"fp{i}", f"fn{i}", f"vbr{i}", m * cx, f"F{i}")]
         meas += [
             # the row's input transitions (index_1): the input pair's 20-80 % time
             f"meas tran sir_{i} trig v(di{i}) val={dlo:.6g} rise=1 targ v(di{i}) val={dhi:.6g} rise=1",
@@ -376,15 +388,13 @@ def table_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
                 # ammeters into the DUT's inputs (charge for the pin capacitance)
                 lines += [f"VMP{k} ip{i} jp{k} 0", f"VMN{k} in{i} jn{k} 0"]
                 pin_p, pin_n = f"jp{k}", f"jn{k}"
-            lines += [f"XB{k} vb{k} vdd 0 imc_bias",
-                      f"X{k} {pin_p} {pin_n} op{k} on{k} vb{k} vdd 0 imc_sclbuf_x1",
+            lines += [f"X{k} {pin_p} {pin_n} op{k} on{k} vbr{i} vdd 0 imc_sclbuf_x1",
                       f"CP{k} op{k} 0 {c * 1e-15:.6g}",
                       f"CN{k} on{k} 0 {c * 1e-15:.6g}",
                       f"BO{k} do{k} 0 V=V(op{k})-V(on{k})"]
             if nx:
-                lines += [f"XR{k} op{k} on{k} rp{k} rn{k} vb{k} vdd 0 imc_sclbuf_x1 m={nx}",
-                          f"CRP{k} rp{k} 0 {nx * RECEIVER_LOAD_FF * 1e-15:.6g}",
-                          f"CRN{k} rn{k} 0 {nx * RECEIVER_LOAD_FF * 1e-15:.6g}"]
+                lines += [f"XR{k} op{k} on{k} rp{k} rn{k} vbr{i} vdd 0 imc_sclbuf_x1 m={nx}",
+                          *receiver_load(f"rp{k}", f"rn{k}", f"vbr{i}", nx, f"R{k}")]
             meas += [
                 # settled levels before each edge's ramps start, and at the end
                 f"meas tran sp0_{k} find v(op{k}) at={T_RISE - before:.6g}",

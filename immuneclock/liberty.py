@@ -21,7 +21,8 @@ from pathlib import Path
 import jinja2
 
 from . import spec, tools
-from .characterize import (ARCS, CAP_POINT, CELL, KINDS, PRE_RAMP_PS, RECEIVER_LOAD_FF, VBN_STEP_V,
+from .characterize import (ARCS, CAP_POINT, CELL, KINDS, PRE_RAMP_PS, PRE_STAGES, RECEIVER_LOAD_FF,
+                           VBN_STEP_V,
                            BiasCharacterization, Characterization, definitions, edge_of,
                            static_current)
 from .spec import FlowError
@@ -239,7 +240,8 @@ def render(ch: Characterization | BiasCharacterization, area: float, lef: Path) 
         libname=lib_name(ch.corner, ch.cell), cell=ch.cell, corner=ch.corner, models=c["models"],
         vdd=ch.vdd, temp=ch.temp, source=ch.source, netlists=[Path(p).name for p in ch.netlists],
         vhi=ch.vhi, vlo=ch.vlo, slews=ch.slews_ps, loads=ch.loads_ff, rows=ch.rows,
-        pre_ramp=PRE_RAMP_PS, receiver_load=RECEIVER_LOAD_FF, header=header_values(), max_transition=lim["max_transition"],
+        pre_ramp=PRE_RAMP_PS, pre_stages=PRE_STAGES, receiver_load=RECEIVER_LOAD_FF,
+        header=header_values(), max_transition=lim["max_transition"],
         cap_row=CAP_POINT[0], cap_load=CAP_POINT[1], load_parts=ch.loads,
         vbn_step_mv=VBN_STEP_V * 1000, lef=Path(lef).name, area=area,
         template_name=TABLE_TEMPLATE, inputs=inputs, outputs=outputs,

@@ -227,15 +227,18 @@ def _edge_figures(waves: dict, inp: str, out: str, w1: tuple[float, float],
     return fig
 
 
-# The chain bench: chains of real X1 stages (each X1 on its own bias cell), the
-# first stage of each driven by complementary PULSE ramps of CHAIN_RAMP_PS (0-100
-# %), every later stage driven by the X1 before it, the last listed stage
-# driving one more X1 (its outputs open). A stage is its extra capacitor (fF) on
-# each output; its load in the tables' terms is that capacitor plus the Liberty
-# capacitance of the next X1's input on that side, as OpenSTA adds it. Every
-# stage after the first is judged, each of its eight tables against the table
-# interpolated at the measured transition of inp (on the table's edge) and that
-# load. The loads lie off the tables' grid.
+# The chain bench: chains of real X1 stages (the X1 of a chain on one bias
+# cell, as the X1 of a block share one), the first stage of each driven by
+# complementary PULSE ramps of CHAIN_RAMP_PS (0-100 %), every later stage driven
+# by the X1 before it, the last listed stage driving one more X1, which drives
+# another (its outputs open). A stage is its extra capacitor (fF) on each
+# output; its load in the tables' terms is that capacitor plus the Liberty
+# capacitance of the next X1's input on that side, as OpenSTA adds it. Stages 0
+# and 1 make the edges (stage 1's input comes from an X1 fed by ramps); every
+# stage from FIRST_JUDGED on is judged, each of its eight tables against the
+# table interpolated at the measured transition of its input pair (on the
+# table's edge) and that load. The chains load the next X1 alone, and 1 to 18
+# fF besides it.
 CHAINS = ((0.0, 0.0, 0.0, 0.0),
           (0.0, 0.0, 3.0, 7.0, 12.0),
           (0.0, 0.0, 1.0, 18.0))
@@ -263,19 +266,17 @@ def chain_deck(corner: str, chains, nets: dict, run_dir: Path) -> dict:
             raise FlowError(f"chain {c}: two stages or more")
         p = f"PULSE({vlo:.6g} {vhi:.6g} {t1:.6g} {tr:.6g} {tr:.6g} {gap - tr:.6g} 10)"
         m = f"PULSE({vhi:.6g} {vlo:.6g} {t1:.6g} {tr:.6g} {tr:.6g} {gap - tr:.6g} 10)"
-        lines += [f"VP{c} n{c}_0p 0 {p}", f"VN{c} n{c}_0n 0 {m}"]
+        lines += [f"VP{c} n{c}_0p 0 {p}", f"VN{c} n{c}_0n 0 {m}", f"XB{c} vb{c} vdd 0 imc_bias"]
         for k, extra in enumerate(chain):
             if extra < 0:
                 raise FlowError(f"chain {c} stage {k}: load {extra} fF")
             a, b = f"n{c}_{k}", f"n{c}_{k + 1}"
-            lines += [f"XB{c}_{k} vb{c}_{k} vdd 0 imc_bias",
-                      f"X{c}_{k} {a}p {a}n {b}p {b}n vb{c}_{k} vdd 0 imc_sclbuf_x1",
+            lines += [f"X{c}_{k} {a}p {a}n {b}p {b}n vb{c} vdd 0 imc_sclbuf_x1",
                       f"CP{c}_{k} {b}p 0 {extra * 1e-15:.6g}",
                       f"CN{c}_{k} {b}n 0 {extra * 1e-15:.6g}"]
         e = f"n{c}_{len(chain)}"
-        lines += [f"XB{c}_r vb{c}_r vdd 0 imc_bias",
-                  f"X{c}_r {e}p {e}n r{c}p r{c}n vb{c}_r vdd 0 imc_sclbuf_x1",
-                  f"X{c}_s r{c}p r{c}n s{c}p s{c}n vb{c}_r vdd 0 imc_sclbuf_x1"]
+        lines += [f"X{c}_r {e}p {e}n r{c}p r{c}n vb{c} vdd 0 imc_sclbuf_x1",
+                  f"X{c}_s r{c}p r{c}n s{c}p s{c}n vb{c} vdd 0 imc_sclbuf_x1"]
         for k in range(len(chain) + 1):
             for side in "pn":
                 names.append(f"n{c}_{k}{side}")

@@ -850,6 +850,14 @@ def test_judge_limits(side, case):
         assert not ok
 
 
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_judge_reports_the_greatest_ratio(order):
+    rows = [_row("cell_rise", 51.0, 50.0), _row("cell_fall", 50.5, 50.0)]     # 0.4 and 0.2 of 2.5 ps
+    rows = rows if order == "worst_first" else rows[::-1]
+    ok, worst, bad = views_check.judge(rows, LIM)
+    assert ok and not bad and worst == (pytest.approx(0.4), "x cell_rise")
+
+
 def test_judge_no_rows_or_nan_fails():
     assert not views_check.judge([], LIM)[0]
     assert not views_check.judge([_row("cell_rise", math.nan, 50.0)], LIM)[0]
