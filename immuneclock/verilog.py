@@ -64,8 +64,8 @@ def operating_point(lib: dict, cell: str = CELL) -> dict:
     A rising differential edge at an X1's input is outp rising and outn falling of
     the X1 before it; the two sides cross with the sum of their slopes, so the
     edge's transition is the harmonic mean of the two 20-80 % times (the
-    transition of the equal, complementary ramps of the characterization that
-    cross with the same slope). The chain's rising-edge transition s_up is the
+    tables hold the pair's differential transition, the same on both outputs,
+    which the mean gives back). The chain's rising-edge transition s_up is the
     fixed point s_up = H(outp rise_transition(s_up, C_inp), outn
     fall_transition(s_up, C_inn)); the falling-edge one s_dn likewise."""
     c_inp = liberty.pin_cap(lib, "inp", cell=cell)
@@ -169,7 +169,7 @@ def render(ops: dict[str, dict], libs: dict[str, Path], cell: str = CELL) -> str
         "// input transition = the chain's own: the fixed point s = H(one output's",
         "// rise_transition(s), the other's fall_transition(s)) at those loads, H the",
         "// harmonic mean (the two sides of a differential edge cross with the sum of",
-        "// their slopes, as the equal ramps of the characterization do).",
+        "// their slopes; the tables hold the pair's transition, the same for both).",
         f"// Corner by define: {', '.join('`' + define(c) for c in corners)}; "
         f"{default} when none is given.",
     ]
