@@ -10,10 +10,10 @@
 // input transition = the chain's own: the fixed point s = H(one output's
 // rise_transition(s), the other's fall_transition(s)) at those loads, H the
 // harmonic mean (the two sides of a differential edge cross with the sum of
-// their slopes, as the equal ramps of the characterization do).
+// their slopes; the tables hold the pair's transition, the same for both).
 // Corner by define: `IMC_TYP_1P20V_25C, `IMC_SLOW_1P08V_125C; typ_1p20V_25C when none is given.
-//   typ_1p20V_25C: load 9.1937 fF (inp 9.1939, inn 9.1936); input transition rising 109.283 ps, falling 109.254 ps
-//   slow_1p08V_125C: load 8.8588 fF (inp 8.8616, inn 8.8560); input transition rising 176.891 ps, falling 176.307 ps
+//   typ_1p20V_25C: load 9.2201 fF (inp 9.2246, inn 9.2156); input transition rising 101.536 ps, falling 101.102 ps
+//   slow_1p08V_125C: load 8.8729 fF (inp 8.8789, inn 8.8669); input transition rising 166.975 ps, falling 166.220 ps
 `timescale 1ps/10fs
 `celldefine
 module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
@@ -25,9 +25,9 @@ module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
   not (outn, inp);
   specify
 `ifdef IMC_SLOW_1P08V_125C
-    specparam tpr = 65.11, tpf = 65.12, tnr = 65.12, tnf = 65.11;
+    specparam tpr = 63.22, tpf = 63.21, tnr = 63.21, tnf = 63.22;
 `else
-    specparam tpr = 43.28, tpf = 43.28, tnr = 43.28, tnf = 43.28;
+    specparam tpr = 41.84, tpf = 41.83, tnr = 41.83, tnf = 41.84;
 `endif
     (inp => outp) = (tpr, tpf);
     (inp => outn) = (tnr, tnf);

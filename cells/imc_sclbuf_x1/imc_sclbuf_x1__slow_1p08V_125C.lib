@@ -12,12 +12,11 @@
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
  * on each side by the row's X1 under test (one per load of index_2) and by
- * m x fanout receiver X1, itself driven by a pre-driver of m_pre X1 in
- * parallel fed by linear ramps of 20 ps (20-80 %).
+ * m x fanout receiver X1, driven by 2 pre-driver stages of m_pre X1 in
+ * parallel each, the first fed by linear ramps of 20 ps (20-80 %).
  * Rows (m_pre, m, fanout): (24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3).
- * Every receiver X1 carries 8 fF on each of its outputs. Each X1 under
- * test has its own imc_bias cell; a row's pre-driver, driver and receivers
- * share one.
+ * Every receiver X1 drives one more X1, whose outputs carry 8 fF each.
+ * Every X1 of a row sits on the row's one imc_bias cell.
  *
  * How each figure is measured (the thresholds below are percentages of the
  * differential signal's settled swing, from -swing to +swing):
@@ -96,12 +95,12 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 369.418 ;
+  default_max_transition : 372.444 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("76.363, 149.603, 219.789, 371.135") ;
-    index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+    index_1 ("100.946, 162.487, 226.248, 373.543") ;
+    index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
   }
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
@@ -119,75 +118,75 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8616 ;
-      rise_capacitance : 8.8511 ;
-      fall_capacitance : 8.8616 ;
-      max_transition : 369.418 ;
+      capacitance : 8.8789 ;
+      rise_capacitance : 8.8471 ;
+      fall_capacitance : 8.8789 ;
+      max_transition : 372.444 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8560 ;
-      rise_capacitance : 8.8560 ;
-      fall_capacitance : 8.8500 ;
-      max_transition : 369.418 ;
+      capacitance : 8.8669 ;
+      rise_capacitance : 8.8669 ;
+      fall_capacitance : 8.8598 ;
+      max_transition : 372.444 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 75.6829 ;
-      rise_capacitance : 75.6829 ;
-      fall_capacitance : 75.6812 ;
+      capacitance : 75.6834 ;
+      rise_capacitance : 75.6834 ;
+      fall_capacitance : 75.6808 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 26.2967 ;
+      max_capacitance : 26.5298 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("76.363, 149.603, 219.789, 371.135") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "31.970, 58.743, 86.522, 127.595", \
-            "32.086, 63.707, 93.298, 135.318", \
-            "32.091, 67.303, 98.868, 143.163", \
-            "31.703, 72.482, 106.969, 155.563" \
+            "31.108, 59.194, 86.536, 126.518", \
+            "31.306, 62.998, 92.004, 133.354", \
+            "31.475, 66.128, 96.915, 140.448", \
+            "31.502, 70.922, 104.700, 152.639" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("76.338, 149.453, 219.194, 369.418") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "31.971, 58.757, 86.563, 127.547", \
-            "32.086, 63.736, 93.372, 135.333", \
-            "32.090, 67.343, 98.964, 143.194", \
-            "31.716, 72.597, 107.155, 155.572" \
+            "31.108, 59.194, 86.532, 126.318", \
+            "31.307, 62.999, 92.010, 133.163", \
+            "31.476, 66.137, 96.925, 140.218", \
+            "31.512, 70.958, 104.706, 152.216" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("76.363, 149.603, 219.789, 371.135") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "68.504, 120.812, 173.414, 257.623", \
-            "113.352, 161.010, 203.503, 277.144", \
-            "155.754, 201.857, 239.573, 306.182", \
-            "259.005, 297.292, 326.760, 382.128" \
+            "83.863, 128.018, 174.312, 254.727", \
+            "121.809, 164.270, 205.148, 278.559", \
+            "160.414, 202.699, 240.409, 307.931", \
+            "259.676, 296.165, 326.929, 384.213" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("76.338, 149.453, 219.194, 369.418") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "68.482, 120.720, 173.274, 257.424", \
-            "113.241, 160.728, 203.138, 276.755", \
-            "155.405, 201.187, 238.781, 305.401", \
-            "257.805, 295.427, 324.775, 380.426" \
+            "83.791, 127.921, 174.201, 254.659", \
+            "121.282, 163.622, 204.407, 277.842", \
+            "159.694, 201.869, 239.496, 307.143", \
+            "258.344, 294.834, 325.644, 383.501" \
           ) ;
         }
       }
@@ -197,48 +196,48 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 26.2967 ;
+      max_capacitance : 26.5298 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("76.338, 149.453, 219.194, 369.418") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "31.971, 58.757, 86.563, 127.547", \
-            "32.086, 63.736, 93.372, 135.333", \
-            "32.090, 67.343, 98.964, 143.194", \
-            "31.716, 72.597, 107.155, 155.572" \
+            "31.108, 59.194, 86.532, 126.318", \
+            "31.307, 62.999, 92.010, 133.163", \
+            "31.476, 66.137, 96.925, 140.218", \
+            "31.512, 70.958, 104.706, 152.216" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("76.363, 149.603, 219.789, 371.135") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "31.970, 58.743, 86.522, 127.595", \
-            "32.086, 63.707, 93.298, 135.318", \
-            "32.091, 67.303, 98.868, 143.163", \
-            "31.703, 72.482, 106.969, 155.563" \
+            "31.108, 59.194, 86.536, 126.518", \
+            "31.306, 62.998, 92.004, 133.354", \
+            "31.475, 66.128, 96.915, 140.448", \
+            "31.502, 70.922, 104.700, 152.639" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("76.338, 149.453, 219.194, 369.418") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "68.482, 120.720, 173.274, 257.424", \
-            "113.241, 160.728, 203.138, 276.755", \
-            "155.405, 201.187, 238.781, 305.401", \
-            "257.805, 295.427, 324.775, 380.426" \
+            "83.791, 127.921, 174.201, 254.659", \
+            "121.282, 163.622, 204.407, 277.842", \
+            "159.694, 201.869, 239.496, 307.143", \
+            "258.344, 294.834, 325.644, 383.501" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("76.363, 149.603, 219.789, 371.135") ;
-          index_2 ("0.0000, 8.8588, 16.8588, 28.8588") ;
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "68.504, 120.812, 173.414, 257.623", \
-            "113.352, 161.010, 203.503, 277.144", \
-            "155.754, 201.857, 239.573, 306.182", \
-            "259.005, 297.292, 326.760, 382.128" \
+            "83.863, 128.018, 174.312, 254.727", \
+            "121.809, 164.270, 205.148, 278.559", \
+            "160.414, 202.699, 240.409, 307.931", \
+            "259.676, 296.165, 326.929, 384.213" \
           ) ;
         }
       }

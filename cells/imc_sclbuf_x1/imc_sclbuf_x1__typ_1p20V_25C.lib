@@ -12,12 +12,11 @@
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
  * on each side by the row's X1 under test (one per load of index_2) and by
- * m x fanout receiver X1, itself driven by a pre-driver of m_pre X1 in
- * parallel fed by linear ramps of 20 ps (20-80 %).
+ * m x fanout receiver X1, driven by 2 pre-driver stages of m_pre X1 in
+ * parallel each, the first fed by linear ramps of 20 ps (20-80 %).
  * Rows (m_pre, m, fanout): (24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3).
- * Every receiver X1 carries 8 fF on each of its outputs. Each X1 under
- * test has its own imc_bias cell; a row's pre-driver, driver and receivers
- * share one.
+ * Every receiver X1 drives one more X1, whose outputs carry 8 fF each.
+ * Every X1 of a row sits on the row's one imc_bias cell.
  *
  * How each figure is measured (the thresholds below are percentages of the
  * differential signal's settled swing, from -swing to +swing):
@@ -96,12 +95,12 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 258.017 ;
+  default_max_transition : 259.808 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("48.258, 97.830, 148.680, 259.357") ;
-    index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+    index_1 ("62.420, 104.014, 151.056, 260.818") ;
+    index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
   }
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
@@ -119,75 +118,75 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.1939 ;
-      rise_capacitance : 9.1877 ;
-      fall_capacitance : 9.1939 ;
-      max_transition : 258.017 ;
+      capacitance : 9.2246 ;
+      rise_capacitance : 9.1944 ;
+      fall_capacitance : 9.2246 ;
+      max_transition : 259.808 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.1936 ;
-      rise_capacitance : 9.1936 ;
-      fall_capacitance : 9.1910 ;
-      max_transition : 258.017 ;
+      capacitance : 9.2156 ;
+      rise_capacitance : 9.2156 ;
+      fall_capacitance : 9.2055 ;
+      max_transition : 259.808 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 84.6322 ;
-      rise_capacitance : 84.6322 ;
-      fall_capacitance : 84.6294 ;
+      capacitance : 84.6321 ;
+      rise_capacitance : 84.6321 ;
+      fall_capacitance : 84.6295 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 29.1937 ;
+      max_capacitance : 29.2201 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("48.258, 97.830, 148.680, 259.357") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.420, 104.014, 151.056, 260.818") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "20.949, 38.895, 57.233, 84.808", \
-            "21.166, 42.641, 62.006, 89.675", \
-            "21.211, 45.457, 66.260, 95.494", \
-            "20.951, 49.620, 72.556, 104.890" \
+            "20.497, 39.217, 57.038, 83.581", \
+            "20.640, 42.005, 60.871, 87.953", \
+            "20.785, 44.517, 64.737, 93.392", \
+            "20.832, 48.443, 70.924, 102.862" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("48.222, 97.720, 148.262, 258.017") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.354, 103.613, 150.458, 259.808") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "20.949, 38.894, 57.237, 84.829", \
-            "21.165, 42.638, 62.007, 89.698", \
-            "21.208, 45.445, 66.250, 95.506", \
-            "20.945, 49.596, 72.534, 104.896" \
+            "20.497, 39.216, 57.040, 83.584", \
+            "20.639, 42.004, 60.880, 87.979", \
+            "20.785, 44.522, 64.753, 93.423", \
+            "20.831, 48.461, 70.958, 102.912" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("48.258, 97.830, 148.680, 259.357") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.420, 104.014, 151.056, 260.818") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "41.494, 78.782, 116.063, 174.252", \
-            "69.911, 103.129, 132.168, 182.771", \
-            "97.874, 130.451, 155.592, 200.336", \
-            "168.132, 195.854, 215.063, 251.205" \
+            "50.114, 80.876, 113.554, 169.789", \
+            "73.570, 102.845, 130.832, 181.818", \
+            "99.015, 128.873, 154.423, 200.413", \
+            "167.735, 194.213, 214.725, 252.712" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("48.222, 97.720, 148.262, 258.017") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.354, 103.613, 150.458, 259.808") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "41.480, 78.752, 116.029, 174.208", \
-            "69.868, 103.053, 132.081, 182.668", \
-            "97.720, 130.225, 155.343, 200.058", \
-            "167.656, 195.210, 214.345, 250.376" \
+            "50.053, 80.791, 113.450, 169.656", \
+            "73.232, 102.418, 130.331, 181.216", \
+            "98.518, 128.284, 153.749, 199.627", \
+            "166.766, 193.183, 213.606, 251.470" \
           ) ;
         }
       }
@@ -197,48 +196,48 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 29.1937 ;
+      max_capacitance : 29.2201 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("48.222, 97.720, 148.262, 258.017") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.354, 103.613, 150.458, 259.808") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "20.949, 38.894, 57.237, 84.829", \
-            "21.165, 42.638, 62.007, 89.698", \
-            "21.208, 45.445, 66.250, 95.506", \
-            "20.945, 49.596, 72.534, 104.896" \
+            "20.497, 39.216, 57.040, 83.584", \
+            "20.639, 42.004, 60.880, 87.979", \
+            "20.785, 44.522, 64.753, 93.423", \
+            "20.831, 48.461, 70.958, 102.912" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("48.258, 97.830, 148.680, 259.357") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.420, 104.014, 151.056, 260.818") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "20.949, 38.895, 57.233, 84.808", \
-            "21.166, 42.641, 62.006, 89.675", \
-            "21.211, 45.457, 66.260, 95.494", \
-            "20.951, 49.620, 72.556, 104.890" \
+            "20.497, 39.217, 57.038, 83.581", \
+            "20.640, 42.005, 60.871, 87.953", \
+            "20.785, 44.517, 64.737, 93.392", \
+            "20.832, 48.443, 70.924, 102.862" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("48.222, 97.720, 148.262, 258.017") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.354, 103.613, 150.458, 259.808") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "41.480, 78.752, 116.029, 174.208", \
-            "69.868, 103.053, 132.081, 182.668", \
-            "97.720, 130.225, 155.343, 200.058", \
-            "167.656, 195.210, 214.345, 250.376" \
+            "50.053, 80.791, 113.450, 169.656", \
+            "73.232, 102.418, 130.331, 181.216", \
+            "98.518, 128.284, 153.749, 199.627", \
+            "166.766, 193.183, 213.606, 251.470" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("48.258, 97.830, 148.680, 259.357") ;
-          index_2 ("0.0000, 9.1937, 17.1937, 29.1937") ;
+          index_1 ("62.420, 104.014, 151.056, 260.818") ;
+          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
           values ( \
-            "41.494, 78.782, 116.063, 174.252", \
-            "69.911, 103.129, 132.168, 182.771", \
-            "97.874, 130.451, 155.592, 200.336", \
-            "168.132, 195.854, 215.063, 251.205" \
+            "50.114, 80.876, 113.554, 169.789", \
+            "73.570, 102.845, 130.832, 181.818", \
+            "99.015, 128.873, 154.423, 200.413", \
+            "167.735, 194.213, 214.725, 252.712" \
           ) ;
         }
       }
