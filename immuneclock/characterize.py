@@ -9,9 +9,9 @@ Magic's extraction with parasitic capacitance) two ngspice decks are run:
    settled high and low level of an X1 output at the corner.
 2. tables: one transient deck holding one bench per table row (ROWS) and one
    for the capacitance of vbn. A row's input pair is made by X1 stages, as in
-   use: linear ramps drive a pre-driver, the pre-driver a driver, and the
-   driver's outputs are the inputs of one X1 under test per table load
-   (LOADS), one rising and one falling edge of inp.
+   use: linear ramps drive pre-driver stages, they a driver, and the driver's
+   outputs are the inputs of one X1 under test per table load (LOADS), one
+   rising and one falling edge of inp.
 
 Definitions (also written into the Liberty header; the thresholds are the spec
 data's, its liberty: section):
