@@ -647,6 +647,13 @@ def test_arc_resim_runs_its_deck(views_lib, tmp_path):
     assert v.ok, v.detail
 
 
+def test_arc_resim_halved_delay_caught(views_lib, views_arc, tmp_path):
+    """inp -> outp's cell_rise halved everywhere (section 9: a Liberty delay halved)."""
+    text = set_values(views_lib(CI[0]).read_text(), "outp", "cell_rise", lambda i, j, v: v / 2)
+    v = views_check.arc_resim(CI[0], write_copy(tmp_path, text), res=views_arc(CI[0]))
+    assert not v.ok and "cell_rise" in v.detail, v.detail
+
+
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 @pytest.mark.parametrize("kind", characterize.KINDS)
 def test_arc_resim_factor_two_caught(views_lib, views_arc, tmp_path, kind, factor):
