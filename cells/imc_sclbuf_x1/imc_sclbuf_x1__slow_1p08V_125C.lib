@@ -5,32 +5,57 @@
  *
  * Corner: models mos_ss, VDD 1.080 V, 125 C.
  * Netlist source: pex (imc_bias.pex.hrhc.spice, imc_sclbuf_x1.pex.hrhc.spice).
- * Every bench has one imc_bias cell driving the X1's vbn.
  * Settled output levels at this corner (fourth stage of a four-stage X1 chain,
  * DC operating point): high 1.0774 V, low 0.7968 V,
- * swing per side 0.2806 V. The benches drive inp and inn between
- * these levels with complementary linear ramps of equal transition.
+ * swing per side 0.2806 V.
  *
- * How each figure is measured:
- * - index_1, input transition: 20-80 % time of the ramp on inp (and on inn).
- * - index_2, output load: a grounded capacitor of this value on each of outp
- *   and outn (both outputs loaded equally).
+ * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
+ * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
+ * on each side by the row's X1 under test (one per load of index_2) and by
+ * m x fanout receiver X1, driven by 2 pre-driver stages of m_pre X1 in
+ * parallel each, the first fed by linear ramps of 20 ps (20-80 %).
+ * Rows (m_pre, m, fanout): (24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3).
+ * Every receiver X1 drives one more X1, whose outputs carry 8 fF each.
+ * Every X1 of a row sits on the row's one imc_bias cell.
+ *
+ * How each figure is measured (the thresholds below are percentages of the
+ * differential signal's settled swing, from -swing to +swing):
+ * - index_1, input transition: the measured 20-80 % time of the input pair's
+ *   differential signal inp - inn at the X1 under test, on the edge of inp the
+ *   table describes. Tables of inp's rising edge (outp cell_rise and
+ *   rise_transition, outn cell_fall and fall_transition) and of its falling
+ *   edge (the other four) each carry their own index_1; the template's
+ *   index_1 is the rising edge's.
+ * - index_2, output load on each of outp and outn (both loaded equally): the
+ *   inputs of n receiver X1 and a grounded capacitor; its value is n times
+ *   the Liberty capacitance of an X1 input (the mean of inp's and inn's
+ *   below) plus the capacitor, as OpenSTA adds a pin's capacitance to a net.
+ *   Loads (n, capacitor fF): (0, 0), (1, 0), (1, 8), (1, 20).
  * - cell_rise, cell_fall: from the crossing of inp and inn to the crossing of
- *   outp and outn (differential crossings). The 50 % thresholds below stand
- *   for these crossings. outp rises when inp rises (positive_unate); outn
- *   rises when inp falls (negative_unate), so outn's cell_rise is the same
- *   crossing as outp's cell_fall and outn's cell_fall the same as outp's
- *   cell_rise.
- * - rise_transition, fall_transition: 20-80 % of the output's own settled
- *   swing (the levels above), on that output alone.
- * - capacitance of inp and inn: charge delivered by the pin's source over one
- *   whole switching edge and its settling (until the next edge), divided by
- *   the swing, at input transition 80 ps and output load 10 fF;
+ *   outp and outn (differential crossings: the 50 % thresholds). outp rises
+ *   when inp rises (positive_unate); outn rises when inp falls
+ *   (negative_unate), so outn's cell_rise is the same crossing as outp's
+ *   cell_fall and outn's cell_fall the same as outp's cell_rise.
+ * - rise_transition, fall_transition: 20-80 % time of the output pair's
+ *   differential signal outp - outn, the measure of index_1, so an X1's
+ *   output transition is the next X1's input transition. outp's
+ *   rise_transition and outn's fall_transition are the same edge, as are
+ *   outp's fall_transition and outn's rise_transition.
+ * - capacitance of inp and inn: charge delivered into the pin by the row's
+ *   driver over one whole switching edge and its settling (until the next
+ *   edge), divided by the swing, at row 1 and load 1;
  *   rise_capacitance on the pin's rising edge, fall_capacitance on its falling
  *   edge, capacitance the greater of the two.
+ * - max_transition of inp and inn (and default_max_transition): the least of
+ *   the tables' last input-transition index, so no table is read past its
+ *   last row.
+ * - max_capacitance of outp and outn: the greatest load at which every row of
+ *   the pin's rise_transition and fall_transition tables (read linearly
+ *   between points) stays within that max_transition.
  * - capacitance of vbn: charge delivered into vbn over a +10 mV (rise) and a
  *   -10 mV (fall) step on top of the bias cell's VBN, divided by the step,
- *   inputs held in one settled state; capacitance the greater of the two.
+ *   inputs held in one settled state, outputs open; capacitance the greater
+ *   of the two.
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
  * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
  *   settled state (a DC operating point of one bias cell and two X1 on it, each
@@ -70,12 +95,12 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 160.000 ;
-  lu_table_template (imc_delay_3x3) {
+  default_max_transition : 372.444 ;
+  lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("10.000, 80.000, 160.000") ;
-    index_2 ("0.0000, 10.0000, 20.0000") ;
+    index_1 ("100.946, 162.487, 226.248, 373.543") ;
+    index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
   }
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
@@ -93,69 +118,75 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8491 ;
-      rise_capacitance : 8.8458 ;
-      fall_capacitance : 8.8491 ;
+      capacitance : 8.8789 ;
+      rise_capacitance : 8.8471 ;
+      fall_capacitance : 8.8789 ;
+      max_transition : 372.444 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8465 ;
-      rise_capacitance : 8.8450 ;
-      fall_capacitance : 8.8465 ;
+      capacitance : 8.8669 ;
+      rise_capacitance : 8.8669 ;
+      fall_capacitance : 8.8598 ;
+      max_transition : 372.444 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 75.6896 ;
-      rise_capacitance : 75.6695 ;
-      fall_capacitance : 75.6896 ;
+      capacitance : 75.6834 ;
+      rise_capacitance : 75.6834 ;
+      fall_capacitance : 75.6808 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 20.0000 ;
+      max_capacitance : 26.5298 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
-        cell_rise (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_rise (imc_delay) {
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "26.577, 60.747, 95.467", \
-            "29.809, 61.192, 88.150", \
-            "30.141, 66.442, 97.884" \
+            "31.108, 59.194, 86.536, 126.518", \
+            "31.306, 62.998, 92.004, 133.354", \
+            "31.475, 66.128, 96.915, 140.448", \
+            "31.502, 70.922, 104.700, 152.639" \
           ) ;
         }
-        cell_fall (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_fall (imc_delay) {
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "26.578, 60.711, 94.984", \
-            "29.812, 61.203, 87.888", \
-            "30.148, 66.504, 97.748" \
+            "31.108, 59.194, 86.532, 126.318", \
+            "31.307, 62.999, 92.010, 133.163", \
+            "31.476, 66.137, 96.925, 140.218", \
+            "31.512, 70.958, 104.706, 152.216" \
           ) ;
         }
-        rise_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        rise_transition (imc_delay) {
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "31.034, 88.381, 145.831", \
-            "80.127, 110.597, 157.433", \
-            "142.128, 159.519, 190.556" \
+            "83.863, 128.018, 174.312, 254.727", \
+            "121.809, 164.270, 205.148, 278.559", \
+            "160.414, 202.699, 240.409, 307.931", \
+            "259.676, 296.165, 326.929, 384.213" \
           ) ;
         }
-        fall_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        fall_transition (imc_delay) {
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "41.218, 138.447, 232.048", \
-            "52.701, 105.713, 198.852", \
-            "104.817, 130.212, 198.275" \
+            "83.791, 127.921, 174.201, 254.659", \
+            "121.282, 163.622, 204.407, 277.842", \
+            "159.694, 201.869, 239.496, 307.143", \
+            "258.344, 294.834, 325.644, 383.501" \
           ) ;
         }
       }
@@ -165,44 +196,48 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 20.0000 ;
+      max_capacitance : 26.5298 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
-        cell_rise (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_rise (imc_delay) {
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "26.578, 60.711, 94.984", \
-            "29.812, 61.203, 87.888", \
-            "30.148, 66.504, 97.748" \
+            "31.108, 59.194, 86.532, 126.318", \
+            "31.307, 62.999, 92.010, 133.163", \
+            "31.476, 66.137, 96.925, 140.218", \
+            "31.512, 70.958, 104.706, 152.216" \
           ) ;
         }
-        cell_fall (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        cell_fall (imc_delay) {
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "26.577, 60.747, 95.467", \
-            "29.809, 61.192, 88.150", \
-            "30.141, 66.442, 97.884" \
+            "31.108, 59.194, 86.536, 126.518", \
+            "31.306, 62.998, 92.004, 133.354", \
+            "31.475, 66.128, 96.915, 140.448", \
+            "31.502, 70.922, 104.700, 152.639" \
           ) ;
         }
-        rise_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        rise_transition (imc_delay) {
+          index_1 ("100.872, 161.903, 225.458, 372.444") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "31.034, 88.381, 145.833", \
-            "80.032, 110.535, 157.862", \
-            "141.607, 158.888, 191.110" \
+            "83.791, 127.921, 174.201, 254.659", \
+            "121.282, 163.622, 204.407, 277.842", \
+            "159.694, 201.869, 239.496, 307.143", \
+            "258.344, 294.834, 325.644, 383.501" \
           ) ;
         }
-        fall_transition (imc_delay_3x3) {
-          index_1 ("10.000, 80.000, 160.000") ;
-          index_2 ("0.0000, 10.0000, 20.0000") ;
+        fall_transition (imc_delay) {
+          index_1 ("100.946, 162.487, 226.248, 373.543") ;
+          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
           values ( \
-            "41.208, 138.280, 231.506", \
-            "52.706, 105.789, 198.681", \
-            "104.835, 130.293, 198.403" \
+            "83.863, 128.018, 174.312, 254.727", \
+            "121.809, 164.270, 205.148, 278.559", \
+            "160.414, 202.699, 240.409, 307.931", \
+            "259.676, 296.165, 326.929, 384.213" \
           ) ;
         }
       }
