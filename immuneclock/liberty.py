@@ -715,8 +715,8 @@ def pin_cap(lib: dict, pin: str, attr: str = "capacitance", cell: str = CELL) ->
 
 # ---------------------------------------------------------------- OpenSTA
 
-STA_SLEW_PS = 25.0
-STA_LOAD_FF = 5.0
+# The arcs are timed at one input transition and load inside every timing
+# table of the cell (sta_probe): the middle of the range all tables share.
 # OpenSTA holds a leakage figure in single precision (a relative step of 6e-8).
 STA_LEAKAGE_REL = 1e-6
 # OpenSTA holds the area in single precision too (a step of 8e-6 at 100 um^2).
@@ -756,6 +756,33 @@ exit 0
 """
 
 
+def sta_probe(lib: dict, cell: str) -> tuple[float, float]:
+    """(input transition ps, load fF) at which sta_report times the arcs: the
+    middle of the index_1 range and of the index_2 range that every timing
+    table of `cell` covers (so OpenSTA and interp() both interpolate inside
+    every table). A cell whose tables share no range is a FlowError."""
+    lo1 = lo2 = -math.inf
+    hi1 = hi2 = math.inf
+    n = 0
+    try:
+        pins = lib["cells"][cell]["pins"]
+    except KeyError:
+        raise FlowError(f"no cell {cell} in {lib.get('library', '?')}") from None
+    for pin in pins.values():
+        for a in (pin.get("timing") or {}).values():
+            for t in a.values():
+                if not isinstance(t, dict) or "index_1" not in t:
+                    continue
+                n += 1
+                lo1, hi1 = max(lo1, t["index_1"][0]), min(hi1, t["index_1"][-1])
+                lo2, hi2 = max(lo2, t["index_2"][0]), min(hi2, t["index_2"][-1])
+    if not n:
+        raise FlowError(f"{cell}: no timing table to time the arcs in")
+    if not (lo1 <= hi1 and lo2 <= hi2):
+        raise FlowError(f"{cell}: the timing tables share no input transition and load range")
+    return (lo1 + hi1) / 2, (lo2 + hi2) / 2
+
+
 def _sta_pins(cell: str) -> tuple[list[str], list[str], list[tuple[str, str]]]:
     """(signal inputs, signal outputs, arcs (from, to)) of a cell in the spec data."""
     c = spec.cell(cell)
@@ -765,14 +792,16 @@ def _sta_pins(cell: str) -> tuple[list[str], list[str], list[tuple[str, str]]]:
     return ins, outs, [(a["from"], a["to"]) for a in c.get("arcs") or []]
 
 
-def sta_report(path: Path, run_dir: Path, libname: str, cell: str) -> tuple[int, str]:
+def sta_report(path: Path, run_dir: Path, libname: str, cell: str,
+               probe: tuple[float, float] | None = None) -> tuple[int, str]:
     """OpenSTA (`sta`) reads a Liberty file, links a one-cell design (each signal
     pin of `cell` on a top-level port of its name) and prints what it made of it,
     one IMC_ line a figure: IMC_CELLS (cells of library `libname`), IMC_AREA,
     IMC_DIR <pin> <direction>, IMC_LEAKAGE (W, from its power report) and, for
     each arc of the spec data and each output edge, IMC_ARRIVAL <from> <to>
-    <rise|fall> <ps> at STA_SLEW_PS and STA_LOAD_FF. Returns (exit code, output);
-    FlowError when sta cannot run. The output is judged by sta_judge."""
+    <rise|fall> <ps> at the input transition and load `probe` (sta_probe of the
+    file by default). Returns (exit code, output); FlowError when sta cannot run.
+    The output is judged by sta_judge."""
     p = Path(path).resolve()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -791,11 +820,12 @@ def sta_report(path: Path, run_dir: Path, libname: str, cell: str) -> tuple[int,
         body.append(f'  puts "IMC_DIR {q} [get_property [get_lib_pins {libname}/{cell}/{q}] direction]"')
     body.append('  puts "IMC_LEAKAGE [lindex [sta::instance_power [get_cells u1] [sta::cmd_scene]] 2]"')
     if arcs:
+        slew, load = probe if probe is not None else sta_probe(read(p), cell)
         body += ["  create_clock -name vclk -period 10000",
                  f"  set_input_delay 0 -clock vclk [get_ports {{{' '.join(ins)}}}]",
                  f"  set_output_delay 0 -clock vclk [get_ports {{{' '.join(outs)}}}]",
-                 f"  set_input_transition {STA_SLEW_PS} [get_ports {{{' '.join(ins)}}}]",
-                 f"  set_load {STA_LOAD_FF} [get_ports {{{' '.join(outs)}}}]"]
+                 f"  set_input_transition {slew:.6g} [get_ports {{{' '.join(ins)}}}]",
+                 f"  set_load {load:.6g} [get_ports {{{' '.join(outs)}}}]"]
         for frm, to in arcs:
             for rf in EDGES_RF:
                 body += [f"  set path [find_timing_paths -from [get_ports {frm}] -{rf}_to [get_ports {to}] -unconstrained]",
@@ -866,13 +896,15 @@ def sta_arrivals(printed: dict, table_ps: dict) -> tuple[list[str], tuple[float,
 _STA_LINE = re.compile(r"^IMC_(CELLS|AREA|DIR|LEAKAGE|ARRIVAL)\b(.*)$")
 
 
-def sta_judge(out: str, lib: dict, cell: str, rc: int = 0, corner: str = "-", name: str = "") -> Verdict:
+def sta_judge(out: str, lib: dict, cell: str, rc: int = 0, corner: str = "-", name: str = "",
+              probe: tuple[float, float] | None = None) -> Verdict:
     """The verdict on OpenSTA's output `out` (sta_report) against `lib` (read() of
     the Liberty file): exit code 0, no error or warning, every IMC_ line read and
     each figure printed once; the cell found; area (sta_area), each pin's
     direction (sta_directions), the leakage power (sta_leakage) and each arc
     edge's arrival against the table interpolated here (sta_arrivals) as the
-    file's. Garbled, missing or repeated lines fail."""
+    file's, at `probe` (sta_probe of `lib` by default). Garbled, missing or
+    repeated lines fail."""
     k = corner
     subject = cell
     where = f"OpenSTA read {name or lib.get('library', '?')}"
@@ -941,13 +973,19 @@ def sta_judge(out: str, lib: dict, cell: str, rc: int = 0, corner: str = "-", na
             continue
         got[key] = x
     want: dict = {}
-    for frm, to in arcs:
+    slew = load = None
+    if arcs:
+        try:
+            slew, load = probe if probe is not None else sta_probe(lib, cell)
+        except FlowError as e:
+            fails.append(str(e))
+    for frm, to in (arcs if slew is not None else []):
         for rf in EDGES_RF:
             try:
                 a = arc(lib, to, cell, frm)
                 if f"cell_{rf}" not in a:
                     raise FlowError(f"no cell_{rf} table on {to} of {cell}")
-                want[(frm, to, rf)] = interp(a[f"cell_{rf}"], STA_SLEW_PS, STA_LOAD_FF)
+                want[(frm, to, rf)] = interp(a[f"cell_{rf}"], slew, load)
             except FlowError as e:
                 fails.append(str(e))
     for key in want:
@@ -957,7 +995,7 @@ def sta_judge(out: str, lib: dict, cell: str, rc: int = 0, corner: str = "-", na
     fails += afails
     if fails:
         return Verdict("sta_lib", subject, False, k, f"{where}: " + "; ".join(fails[:3]), figs)
-    timing = (f"arrival vs table at {STA_SLEW_PS:g} ps, {STA_LOAD_FF:g} fF: greatest difference "
+    timing = (f"arrival vs table at {slew:.4g} ps, {load:.4g} fF: greatest difference "
               f"{worst[0]:.4f} ps at {worst[1][0]} -> {worst[1][1]} {worst[1][2]} (limit {STA_ARRIVAL_PS})"
               if worst else "no timing arcs (no logic)")
     return Verdict("sta_lib", subject, True, k,
@@ -987,10 +1025,11 @@ def sta_check(path: Path, run_dir: Path, corner: str | None = None, cell: str | 
         if cell not in lib["cells"]:
             raise FlowError(f"no cell {cell} in {p.name}")
         spec.cell(cell)
-        rc, out = sta_report(p, run_dir, lib["library"], cell)
+        probe = sta_probe(lib, cell) if spec.cell(cell).get("arcs") else None
+        rc, out = sta_report(p, run_dir, lib["library"], cell, probe)
     except FlowError as e:
         return Verdict("sta_lib", subject, False, k, str(e))
-    return sta_judge(out, lib, cell, rc, k, p.name)
+    return sta_judge(out, lib, cell, rc, k, p.name, probe)
 
 
 def sta_read_all(paths: list[Path], run_dir: Path) -> Verdict:

@@ -25,6 +25,7 @@ import pytest
 import patching
 from immuneclock import liberty, spec
 from immuneclock.characterize import CELL as X1
+from immuneclock.spec import FlowError
 
 BIAS = "imc_bias"
 CELLS = (X1, BIAS)
@@ -64,8 +65,8 @@ def set_line(out: str, prefix: str, value: str) -> str:
 
 
 def table_ps(lib) -> dict:
-    return {(f, t, rf): liberty.interp(liberty.arc(lib, t, X1, f)[f"cell_{rf}"],
-                                       liberty.STA_SLEW_PS, liberty.STA_LOAD_FF)
+    slew, load = liberty.sta_probe(lib, X1)
+    return {(f, t, rf): liberty.interp(liberty.arc(lib, t, X1, f)[f"cell_{rf}"], slew, load)
             for f, t, rf in EDGES}
 
 
@@ -312,8 +313,9 @@ def real_run(tmp_path, cell, text, name):
     p = tmp_path / f"{cell}__{CORNER}.lib"
     p.write_text(text)
     lib = liberty.read(committed(cell))
-    rc, out = liberty.sta_report(p, tmp_path / name, lib["library"], cell)
-    return liberty.sta_judge(out, lib, cell, rc, CORNER, p.name)
+    probe = liberty.sta_probe(lib, cell) if spec.cell(cell).get("arcs") else None
+    rc, out = liberty.sta_report(p, tmp_path / name, lib["library"], cell, probe)
+    return liberty.sta_judge(out, lib, cell, rc, CORNER, p.name, probe)
 
 
 # The moved entries sit 10 % past or inside the limit: OpenSTA stores area and
@@ -400,3 +402,41 @@ def test_comparison_disabled_is_caught(tmp_path, what):
     patch, select = OFF_PATCHES[what]
     rc, tail, out = patching.run_patched(tmp_path, patch, ["test_sta.py"], select)
     assert rc == 1 and "failed" in tail, tail + "\n" + out[-2000:]
+
+
+# ------------------------------------------- the probe transition and load ---
+
+def _probe_lib(ranges: list[tuple[tuple[float, float], tuple[float, float]]]) -> dict:
+    tables = {f"t{i}": {"index_1": [a1, (a1 + b1) / 2, b1], "index_2": [a2, (a2 + b2) / 2, b2],
+                        "values": [[1.0] * 3] * 3}
+              for i, ((a1, b1), (a2, b2)) in enumerate(ranges)}
+    return {"library": "probe", "cells": {X1: {"pins": {"outp": {"timing": {"inp": tables}}}}}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_probe_is_inside_every_table_both_orders(order):
+    """Two tables of unequal ranges, in both orders: the probe is the middle of
+    their common range (the greatest low end, the least high end); taking the
+    least low end or the greatest high end puts it outside one table."""
+    ranges = [((10.0, 100.0), (0.0, 20.0)), ((50.0, 300.0), (5.0, 40.0))]
+    lib = _probe_lib(ranges if order == 0 else ranges[::-1])
+    slew, load = liberty.sta_probe(lib, X1)
+    assert slew == pytest.approx(75.0) and load == pytest.approx(12.5)
+    for t in lib["cells"][X1]["pins"]["outp"]["timing"]["inp"].values():
+        liberty.interp(t, slew, load)
+
+
+def test_probe_of_tables_sharing_no_range_fails():
+    lib = _probe_lib([((10.0, 40.0), (0.0, 20.0)), ((50.0, 300.0), (0.0, 20.0))])
+    with pytest.raises(FlowError, match="share no"):
+        liberty.sta_probe(lib, X1)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_committed_probe_lies_inside_every_table(corner):
+    lib = liberty.read(spec.CELLS / X1 / f"{X1}__{corner}.lib")
+    slew, load = liberty.sta_probe(lib, X1)
+    for pin in ("outp", "outn"):
+        for kind, t in liberty.arc(lib, pin, X1, "inp").items():
+            if isinstance(t, dict) and "index_1" in t:
+                liberty.interp(t, slew, load)
