@@ -7,14 +7,19 @@ goes to
 (a) ngspice: stages 1 to 4 of imc_sclbuf_x1, each loaded by the next one's
     input, the fourth by a fifth X1; one imc_bias drives every vbn. So that
     every judged stage is driven by an X1 and drives the input of a loaded X1,
-    as the model's operating point assumes, the chain has two more X1 that are
-    not judged: stage 0, driven by complementary ramps between the corner's
+    as the model's operating point assumes, the chain has more X1 that are not
+    judged: PRE_STAGES X1 driven by complementary ramps between the corner's
     settled levels (of the chain's own input transition from the Liberty file,
-    verilog.operating_point), drives stage 1; a sixth X1 loads the fifth. Each
-    stage's edge time is the crossing of its outp and outn.
-(b) iverilog/vvp: the same seven-X1 chain of the Verilog model, the corner
-    chosen by its define; each stage's edge times are its outp and outn events,
-    stage 0's input the input sequence itself.
+    verilog.operating_point) drive stage 0, which drives stage 1; a sixth X1
+    loads the fifth. The Liberty tables hold X1-made edges, and a ramp's shape
+    lasts a few stages (with one X1 between the ramps and stage 1, stages 1-2
+    ran 4-6 % faster than the chain's settled point on the schematics at
+    slow_1p08V_125C), so the ramps are PRE_STAGES + 1 stages away from the
+    first judged one. Each stage's edge time is the crossing of its outp and
+    outn.
+(b) iverilog/vvp: the same chain of X1 of the Verilog model, the corner chosen
+    by its define; each stage's edge times are its outp and outn events, the
+    first pre-driver's input the input sequence itself.
 
 Every stage must give the same sequence of edges (count and direction) in both,
 and each edge's stage delay (its time minus the previous stage's) of the model,
@@ -39,8 +44,9 @@ STAGES = 4
 # edge, and edges 300 ps apart came out 7-9 % faster than settled ones; so the
 # spacings are 600 ps (0.83 GHz toggle) and more.
 SPACINGS_PS = (800, 600, 1000, 600, 700, 600, 900, 600)
-T_FIRST_PS = 700.0       # after the model's start-up (x -> 0/1) has crossed all seven X1
-T_TAIL_PS = 400.0
+PRE_STAGES = 2           # X1 between the ramps and stage 0, not judged
+T_FIRST_PS = 700.0       # after the model's start-up (x -> 0/1) has crossed every X1
+T_TAIL_PS = 700.0      # after the last input edge: it crosses the pre-drivers and stages 0-4
 EDGES = len(SPACINGS_PS) + 1
 HYST = 0.25            # a crossing counts once the difference passes 25 % of the swing
 TRAN_STEP = "0.1p"
@@ -86,8 +92,12 @@ def spice_chain(corner: str, source: str, run_dir: Path, edges, slews: tuple[flo
     ramp = [(t * 1e-12, (slews[0] if d > 0 else slews[1]) * 1e-12, d) for t, d in edges]
     sp, sn = characterize.ramp_pair(ramp, vhi, vlo, start_high=False)
     tstop = (edges[-1][0] + T_TAIL_PS) * 1e-12
-    lines = ["VDD vdd 0 {vdd}", "XB vbn vdd 0 imc_bias", f"VP sip 0 {sp}", f"VN sin 0 {sn}",
-             "X0 sip sin s0p s0n vbn vdd 0 imc_sclbuf_x1"]
+    lines = ["VDD vdd 0 {vdd}", "XB vbn vdd 0 imc_bias", f"VP sip 0 {sp}", f"VN sin 0 {sn}"]
+    prev = ("sip", "sin")
+    for j in range(1, PRE_STAGES + 1):
+        lines.append(f"XPRE{j} {prev[0]} {prev[1]} q{j}p q{j}n vbn vdd 0 imc_sclbuf_x1")
+        prev = (f"q{j}p", f"q{j}n")
+    lines.append(f"X0 {prev[0]} {prev[1]} s0p s0n vbn vdd 0 imc_sclbuf_x1")
     for k in range(1, STAGES + 3):        # stages 1-4, the fifth as load, the sixth as its load
         lines.append(f"X{k} s{k - 1}p s{k - 1}n s{k}p s{k}n vbn vdd 0 imc_sclbuf_x1")
     for k in range(0, STAGES + 1):
@@ -160,8 +170,13 @@ def verilog_chain(model: Path, corner: str, run_dir: Path, edges) -> dict:
         raise FlowError(f"Verilog model missing: {model}")
     tb = run_dir / "chain_tb.v"
     lines = ["`timescale 1ps/10fs", "module imc_chain_tb;", "  reg inp;",
-             f"  wire [{STAGES + 2}:0] p, n;",
-             f"  {CELL} x0 (.inp(inp), .inn(~inp), .outp(p[0]), .outn(n[0]), .vbn(1'b0), .VDD(), .VSS());"]
+             f"  wire [{STAGES + 2}:0] p, n;", f"  wire [{PRE_STAGES}:0] qp, qn;",
+             "  assign qp[0] = inp;", "  assign qn[0] = ~inp;"]
+    for j in range(1, PRE_STAGES + 1):
+        lines.append(f"  {CELL} xpre{j} (.inp(qp[{j - 1}]), .inn(qn[{j - 1}]), .outp(qp[{j}]), "
+                     f".outn(qn[{j}]), .vbn(1'b0), .VDD(), .VSS());")
+    lines.append(f"  {CELL} x0 (.inp(qp[{PRE_STAGES}]), .inn(qn[{PRE_STAGES}]), .outp(p[0]), .outn(n[0]), "
+                 ".vbn(1'b0), .VDD(), .VSS());")
     for k in range(1, STAGES + 3):
         lines.append(f"  {CELL} x{k} (.inp(p[{k - 1}]), .inn(n[{k - 1}]), .outp(p[{k}]), "
                      f".outn(n[{k}]), .vbn(1'b0), .VDD(), .VSS());")
