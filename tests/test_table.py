@@ -811,9 +811,16 @@ def test_areas_from_lef_size():
     assert a["buf4"]["um2"] == pytest.approx(wb * hb) and wb > 0 and hb > 0
 
 
-def test_lef_without_size_fails():
+def test_lef_without_size_fails(tmp_path):
+    """The committed LEF with its SIZE line taken out, written under tmp_path."""
+    lef = spec.cell_dir(simulate.X1) / f"{simulate.X1}.lef"
+    lines = lef.read_text().splitlines(keepends=True)
+    kept = [ln for ln in lines if not ln.strip().startswith("SIZE ")]
+    assert len(kept) == len(lines) - 1
+    bad = tmp_path / "imc_sclbuf_x1_no_size.lef"
+    bad.write_text("".join(kept))
     with pytest.raises(FlowError, match="no SIZE"):
-        table.lef_size(CASES / "imc_sclbuf_x1_no_size.lef", simulate.X1)
+        table.lef_size(bad, simulate.X1)
 
 
 def test_lef_missing_or_without_macro_fails(tmp_path):
