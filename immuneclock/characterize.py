@@ -9,9 +9,45 @@ Magic's extraction with parasitic capacitance) two ngspice decks are run:
    settled high and low level of an X1 output at the corner.
 2. tables: one transient deck holding one bench per table row (ROWS) and one
    for the capacitance of vbn. A row's input pair is made by X1 stages, as in
-   use: linear ramps drive pre-driver stages, they a driver, and the driver's
-   outputs are the inputs of one X1 under test per table load (LOADS), one
-   rising and one falling edge of inp.
+   use: linear ramps drive a pre-driver chain of PRE_STAGES X1 stages shared by
+   every row, it each row's driver, and the driver's outputs are the inputs of
+   one X1 under test per table load (LOADS), one rising and one falling edge of
+   inp. One row (m = the number of loads, no fanout) at the load of one X1
+   input is an X1 in a chain of X1: driven by an X1 that drives one X1 input
+   and is driven the same way, loading one X1 input that drives an X1; that is
+   the point the Verilog model takes its delays from (verilog.operating_point).
+
+Why the tables are made this way (measured on the extracted netlists at
+slow_1p08V_125C, delays at the load of one X1 input, "delay @ input
+transition" in ps). In a long chain of X1 fed by 20 ps ramps the stage delay
+settles to 61.21 @ 160.4 (the 14th X1); the former tables (two pre-driver
+stages of 3 X1 and a driver of 3 X1 for the four X1 under test, each row on a
+bias cell of its own) held 63.00 @ 162.5, and the Verilog model took 63.22 @ 167
+from them: vcompare's chain ran 3-4 % faster than the model. The causes:
+- the input edge's shape: an X1's delay depends on the shape of its input edge,
+  not only on its 20-80 % transition, and an edge settles to a chain's shape
+  only over several X1 after a ramp. In the chain, the 4th, 6th, 8th X1 took
+  61.92 @ 144.7, 61.50 @ 155.9, 61.33 @ 159.0: the delay falls while the
+  transition grows. The former row was the 4th X1 after its ramps (63.00);
+  with six pre-driver stages it took 62.26 @ 175.4.
+- the driver's size: 3 X1 driving four X1 inputs made a slower, later edge than
+  X1 driving one X1 input each; 4 X1 for the four, six pre-driver stages: 61.30
+  @ 160.1.
+- the bias cell shared by a whole row: every X1 of a row switches at once and
+  kicks one bias cell's vbn, where a chain's X1 switch one after the other. In
+  this deck, with a bias cell per row: 61.72 @ 160.7; with one bias cell M wide
+  for the whole deck (M copies of a bias cell with its chain of PRE_STAGES X1
+  and 1/M of the rows' X1, about ten X1 each, as vcompare's chain has): 61.23 @
+  158.8; with an ideal vbn: 61.08 @ 154.5.
+Measured and found small: the receivers' own loads (8 fF instead of 16 fF on
+each receiver's X1: 0.05 ps less); the spacing of the two edges (rise and fall
+agree within 0.03 ps; a gap of 1500 instead of 1800 ps moves no delay at one X1
+input and 0.22 ps at the heaviest load); the pre-driver chain's depth beyond six
+stages (eight: 61.12 @ 159.4, 0.2 % less); the interpolation between rows (the
+model now takes 61.43 @ 162.5, between rows at 158.8 and 212.1 ps, against the
+chain's settled 61.21 @ 160.4); the delay measurement (differential crossings
+in both). vcompare on the extracted netlists went from 1.113 to 0.504 of its
+tolerance at slow_1p08V_125C and from 0.775 to 0.198 at typ_1p20V_25C.
 
 Definitions (also written into the Liberty header; the thresholds are the spec
 data's, its liberty: section):
@@ -69,19 +105,23 @@ BIAS = "imc_bias"
 # it is used in: driving X1 inputs. Row i's input pair is the output of a driver
 # of m X1 in parallel (one X1 sized m times, by ngspice's instance multiplier),
 # loaded on each side by the row's X1 under test (one per load of the table) and
-# by m x fanout more X1 inputs (receivers); the driver's input comes from
-# PRE_STAGES pre-driver stages of m_pre X1 in parallel each, the first fed by
-# complementary linear ramps of PRE_RAMP_PS (20-80 %), so that the driver is
-# itself driven by an X1 driven by an X1. (m_pre, m, fanout): the fastest row
-# a driver sized 12 driving the row's inputs, then sized 3 driving them and 0,
-# 3 and 9 receivers. index_1 of each table is the measured 20-80 % transition of
-# the input pair (differential) on the edge of inp the table describes (see
-# edge_of), so a rising-edge table and a falling-edge table carry their own
-# index_1. Every X1 of a row sits on the row's one imc_bias cell, as the X1 of a
-# block share one.
-ROWS = ((24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3))
+# by m x fanout more X1 inputs (receivers). Every row's driver is driven by the
+# same pre-driver chain: PRE_STAGES stages of M X1 in parallel each, M the sum
+# of the rows' m, so that every pre-driver stage drives exactly as many X1
+# inputs as it has X1 (a chain of X1, M copies wide), the first fed by
+# complementary linear ramps of PRE_RAMP_PS (20-80 %). (m, fanout): the fastest
+# row a driver sized 12 driving the row's four X1 under test; the row of the
+# chain's own operating point a driver sized 4 driving the four (an X1 driving
+# one X1 input, driven by an X1 driving one X1 input, and so on); then the same
+# driver with 1 and 3 receivers per X1. index_1 of each table is the measured
+# 20-80 % transition of the input pair (differential) on the edge of inp the
+# table describes (see edge_of), so a rising-edge table and a falling-edge
+# table carry their own index_1.
+# Every X1 of the deck sits on one bias cell M wide. Why the pre-driver chain,
+# the drivers' sizes and the shared bias cell: see the module docstring.
+ROWS = ((12, 0), (4, 0), (4, 1), (4, 3))
 PRE_RAMP_PS = 20.0
-PRE_STAGES = 2
+PRE_STAGES = 6
 # Table index_2, the load on each output: (X1 inputs, grounded capacitor fF).
 # Each X1 input is a receiver X1 driving one more X1 (its outputs carrying
 # RECEIVER_LOAD_FF each); its value in index_2 is the Liberty capacitance of an
@@ -94,11 +134,15 @@ CAP_POINT = (1, 1)            # (row, load index)
 VBN_STEP_V = 0.010
 SLEW_FULL = 0.6               # 20-80 % of a linear ramp is 0.6 of its length
 
-# Bench timing (s): the pre-drivers' edges sit after the DC start, each followed
-# by a whole settling window.
-T_RISE = 250e-12
+# Bench timing (s): the ramps start just after the DC start (the deck starts
+# settled); each edge is followed by a whole settling window, from the ramp
+# through the pre-driver chain (about 400 ps at slow_1p08V_125C) to the X1 under
+# test's settled level: at slow_1p08V_125C on the extracted netlists the worst
+# settled level (SETTLE_CHECK) was 0.29 of its limit with a gap of 1800 ps and
+# 0.81 with 1600 ps.
+T_RISE = 50e-12
 T_FALL = 1750e-12
-T_STOP = 3250e-12
+T_STOP = 3450e-12
 T_STEP = 0.5e-12
 T_MAX = 1e-12
 SETTLE_CHECK = 0.02           # settled level before an edge within 2 % of the swing
@@ -157,7 +201,7 @@ class Characterization:
     # static_ua[state] = the X1's own VDD current (uA), state "high" (inp high)
     # and "low" (inp low), inputs at the settled levels
     static_ua: dict = field(default_factory=dict)
-    # rows[i] = [m_pre, m, fanout] of row i's pre-driver and driver
+    # rows[i] = [m, fanout] of row i's driver (the pre-driver chain is pre_size(rows) wide)
     rows: list = field(default_factory=list)
     # loads[j] = [X1 inputs, capacitor fF] of load j (loads_ff[j] its index_2 value)
     loads: list = field(default_factory=list)
@@ -300,16 +344,24 @@ def static_currents(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
     return out
 
 
-def row_drivers(rows=ROWS) -> list[tuple[int, int, int]]:
-    """(m_pre, m, fanout) of each table row, checked: m_pre and m whole numbers of
-    at least 1, fanout a whole number of at least 0."""
+def row_drivers(rows=ROWS) -> list[tuple[int, int]]:
+    """(m, fanout) of each table row, checked: m a whole number of at least 1,
+    fanout a whole number of at least 0."""
     out = []
-    for mp, m, f in rows:
-        if any(int(x) != x for x in (mp, m, f)) or mp < 1 or m < 1 or f < 0:
-            raise FlowError(f"table row drivers m_pre={mp}, m={m}, fanout {f}: whole numbers, "
-                            f"m_pre and m >= 1, fanout >= 0")
-        out.append((int(mp), int(m), int(f)))
+    for r in rows:
+        if len(r) != 2:
+            raise FlowError(f"table row {r}: (m, fanout) expected")
+        m, f = r
+        if any(int(x) != x for x in (m, f)) or m < 1 or f < 0:
+            raise FlowError(f"table row driver m={m}, fanout {f}: whole numbers, m >= 1, fanout >= 0")
+        out.append((int(m), int(f)))
     return out
+
+
+def pre_size(rows=ROWS) -> int:
+    """M, the X1 in parallel of each pre-driver stage: the sum of the rows' m, so
+    that the last pre-driver stage drives as many X1 inputs as it has X1."""
+    return sum(m for m, _ in row_drivers(rows))
 
 
 def load_points(loads=LOADS) -> list[tuple[int, float]]:
@@ -343,12 +395,13 @@ def table_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
                rows=ROWS, loads=LOADS) -> tuple[str, list[str]]:
     """The characterization deck and the names of its measurements.
 
-    Row i: PRE_STAGES pre-driver stages (m_pre X1 in parallel each), the first
-    fed by complementary linear ramps of PRE_RAMP_PS, drive the row's driver (m
-    X1 in parallel, loaded by m x fanout receiver X1); the driver's outputs are
+    The pre-driver chain: PRE_STAGES stages of M X1 in parallel each (M =
+    pre_size(rows)), the first fed by complementary linear ramps of
+    PRE_RAMP_PS, the last driving every row's driver. Row i: its driver (m X1
+    in parallel, loaded by m x fanout receiver X1); the driver's outputs are
     the inputs (inp on its outp, inn on its outn) of one X1 per load of the
-    table, each with its load (receiver X1 and capacitors). Every X1 of a row
-    sits on the row's one bias cell."""
+    table, each with its load (receiver X1 and capacitors). Every X1 of the
+    deck sits on one bias cell M wide."""
     lo_f, hi_f = slew_fractions()
     sw = vhi - vlo
     mid = vlo + 0.5 * sw          # one side's middle (the sense check)
@@ -360,19 +413,23 @@ def table_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
     before = pre / SLEW_FULL / 2 + 10e-12
     lines = ["VDD vdd 0 {vdd}"]
     meas: list[str] = []
-    for i, (mp, m, cx) in enumerate(row_drivers(rows)):
-        sp, sn = ramp_pair([(T_RISE, pre, +1), (T_FALL, pre, -1)], vhi, vlo, False)
-        lines += [f"XBR{i} vbr{i} vdd 0 imc_bias",
-                  f"VA{i} a{i}_0 0 {sp}",
-                  f"VB{i} b{i}_0 0 {sn}",
-                  *[f"XQ{i}_{q} a{i}_{q} b{i}_{q} a{i}_{q + 1} b{i}_{q + 1} vbr{i} vdd 0 imc_sclbuf_x1 m={mp}"
-                    for q in range(PRE_STAGES - 1)],
-                  f"XP{i} a{i}_{PRE_STAGES - 1} b{i}_{PRE_STAGES - 1} c{i} e{i} vbr{i} vdd 0 imc_sclbuf_x1 m={mp}",
-                  f"XD{i} c{i} e{i} ip{i} in{i} vbr{i} vdd 0 imc_sclbuf_x1 m={m}",
+    drivers = row_drivers(rows)
+    mq = pre_size(drivers)
+    sp, sn = ramp_pair([(T_RISE, pre, +1), (T_FALL, pre, -1)], vhi, vlo, False)
+    # one bias cell M wide for every X1 of the deck: M copies of a bias cell
+    # with its pre-driver chain of PRE_STAGES X1 and 1/M of the rows' X1
+    lines += [f"XBQ vbq vdd 0 imc_bias m={mq}",
+              f"VA a_0 0 {sp}",
+              f"VB b_0 0 {sn}",
+              *[f"XQ{q} a_{q} b_{q} a_{q + 1} b_{q + 1} vbq vdd 0 imc_sclbuf_x1 m={mq}"
+                for q in range(PRE_STAGES)]]
+    qp, qn = f"a_{PRE_STAGES}", f"b_{PRE_STAGES}"
+    for i, (m, cx) in enumerate(drivers):
+        lines += [f"XD{i} {qp} {qn} ip{i} in{i} vbq vdd 0 imc_sclbuf_x1 m={m}",
                   f"BI{i} di{i} 0 V=V(ip{i})-V(in{i})"]
         if cx:
-            lines += [f"XF{i} ip{i} in{i} fp{i} fn{i} vbr{i} vdd 0 imc_sclbuf_x1 m={m * cx}",
-                      *receiver_load(f"fp{i}", f"fn{i}", f"vbr{i}", m * cx, f"F{i}")]
+            lines += [f"XF{i} ip{i} in{i} fp{i} fn{i} vbq vdd 0 imc_sclbuf_x1 m={m * cx}",
+                      *receiver_load(f"fp{i}", f"fn{i}", f"vbq", m * cx, f"F{i}")]
         meas += [
             # the row's input transitions (index_1): the input pair's 20-80 % time
             f"meas tran sir_{i} trig v(di{i}) val={dlo:.6g} rise=1 targ v(di{i}) val={dhi:.6g} rise=1",
@@ -388,13 +445,13 @@ def table_deck(corner: str, nets: dict[str, Path], vhi: float, vlo: float,
                 # ammeters into the DUT's inputs (charge for the pin capacitance)
                 lines += [f"VMP{k} ip{i} jp{k} 0", f"VMN{k} in{i} jn{k} 0"]
                 pin_p, pin_n = f"jp{k}", f"jn{k}"
-            lines += [f"X{k} {pin_p} {pin_n} op{k} on{k} vbr{i} vdd 0 imc_sclbuf_x1",
+            lines += [f"X{k} {pin_p} {pin_n} op{k} on{k} vbq vdd 0 imc_sclbuf_x1",
                       f"CP{k} op{k} 0 {c * 1e-15:.6g}",
                       f"CN{k} on{k} 0 {c * 1e-15:.6g}",
                       f"BO{k} do{k} 0 V=V(op{k})-V(on{k})"]
             if nx:
-                lines += [f"XR{k} op{k} on{k} rp{k} rn{k} vbr{i} vdd 0 imc_sclbuf_x1 m={nx}",
-                          *receiver_load(f"rp{k}", f"rn{k}", f"vbr{i}", nx, f"R{k}")]
+                lines += [f"XR{k} op{k} on{k} rp{k} rn{k} vbq vdd 0 imc_sclbuf_x1 m={nx}",
+                          *receiver_load(f"rp{k}", f"rn{k}", f"vbq", nx, f"R{k}")]
             meas += [
                 # settled levels before each edge's ramps start, and at the end
                 f"meas tran sp0_{k} find v(op{k}) at={T_RISE - before:.6g}",

@@ -234,20 +234,29 @@ def _edge_figures(waves: dict, inp: str, out: str, w1: tuple[float, float],
 # another (its outputs open). A stage is its extra capacitor (fF) on each
 # output; its load in the tables' terms is that capacitor plus the Liberty
 # capacitance of the next X1's input on that side, as OpenSTA adds it. Stages 0
-# and 1 make the edges (stage 1's input comes from an X1 fed by ramps); every
-# stage from FIRST_JUDGED on is judged, each of its eight tables against the
-# table interpolated at the measured transition of its input pair (on the
-# table's edge) and that load. The chains load the next X1 alone, and 1 to 18
-# fF besides it.
-CHAINS = ((0.0, 0.0, 0.0, 0.0),
-          (0.0, 0.0, 3.0, 7.0, 12.0),
-          (0.0, 0.0, 1.0, 18.0))
+# to FIRST_JUDGED - 1 (no extra load) make the edges; every stage from
+# FIRST_JUDGED on is judged, each of its eight tables against the table
+# interpolated at the measured transition of its input pair (on the table's
+# edge) and that load. The chains load the next X1 alone, and 1 to 18 fF
+# besides it.
+# The tables describe X1 in a chain of X1, whose edges take several stages after
+# a ramp to settle to the chain's shape (immuneclock.characterize, ROWS): an
+# X1's delay depends on that shape, not only on its input transition. On the
+# extracted netlists at typ_1p20V_25C, stage 2 (the third X1 after the ramps)
+# took 41.55 ps at 82.0 ps and one X1 input, 5.4 % above the chain's settled
+# edges at that transition (the table's 39.42 ps), and at slow_1p08V_125C its
+# input transition (128.9 ps) was faster than any X1 chain makes into an X1
+# input; from the fifth X1 (stage 4) on, an X1's delay is within 1.5 % of the
+# settled chain's. So the judged stages start at FIRST_JUDGED = 4.
+CHAINS = ((0.0, 0.0, 0.0, 0.0, 0.0, 0.0),
+          (0.0, 0.0, 0.0, 0.0, 3.0, 7.0, 12.0),
+          (0.0, 0.0, 0.0, 0.0, 1.0, 18.0))
 CHAIN_RAMP_PS = 50.0
-FIRST_JUDGED = 2
-# arc_resim: stage 2 of a chain of its own (inp -> outp), loaded by
+FIRST_JUDGED = 4
+# arc_resim: stage FIRST_JUDGED of a chain of its own (inp -> outp), loaded by
 # ARC_EXTRA_FF and the next X1's input.
 ARC_EXTRA_FF = 8.0
-ARC_CHAIN = ((0.0, 0.0, ARC_EXTRA_FF),)
+ARC_CHAIN = ((0.0,) * FIRST_JUDGED + (ARC_EXTRA_FF,),)
 C_T1 = 250e-12
 C_GAP = 1500e-12
 

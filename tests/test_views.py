@@ -135,6 +135,45 @@ def test_characterization_complete(views_char, corner):
     assert set(ch.static_ua) == {"high", "low"} and all(lo <= v <= hi for v in ch.static_ua.values())
 
 
+def test_chain_operating_point_is_a_table_point():
+    """The Verilog model's operating point (an X1 driven by an X1, loading one X1
+    input) is a table point of its own: a row whose driver has as many X1 as the
+    row has X1 under test, no fanout, and a load of one X1 input and nothing else;
+    the pre-driver chain as wide as the rows' drivers together."""
+    rows, loads = characterize.row_drivers(), characterize.load_points()
+    assert (len(loads), 0) in rows
+    assert (1, 0.0) in loads
+    assert characterize.pre_size() == sum(m for m, _ in rows)
+    assert characterize.CAP_POINT == (rows.index((len(loads), 0)), loads.index((1, 0.0)))
+
+
+@pytest.mark.parametrize("rows", [((4, 0, 1),), ((0, 0),), ((2.5, 0),), ((4, -1),)])
+def test_row_drivers_checked(rows):
+    with pytest.raises(FlowError, match="table row"):
+        characterize.row_drivers(rows)
+
+
+def test_table_deck_one_bias_and_chain():
+    """Every X1 of the table benches sits on the one bias cell M wide; the
+    pre-driver chain is PRE_STAGES stages M wide, the first fed by the ramps, the
+    last driving every row's driver."""
+    nets = characterize.netlists("schematic", CI[0])
+    deck, _ = characterize.table_deck(CI[0], nets, 1.2, 0.87)
+    mq = characterize.pre_size()
+    inst = [ln.split() for ln in deck.splitlines() if ln.startswith("X")]
+    bias = [x for x in inst if "imc_bias" in x]
+    assert sorted(x[0] for x in bias) == ["XBQ", "XBV"]
+    assert [x for x in bias if x[0] == "XBQ"][0][-1] == f"m={mq}"
+    x1 = [x for x in inst if "imc_sclbuf_x1" in x and x[0] != "XV"]
+    assert x1 and all(x[5] == "vbq" for x in x1)
+    pre = [x for x in x1 if x[0].startswith("XQ")]
+    assert len(pre) == characterize.PRE_STAGES and all(x[-1] == f"m={mq}" for x in pre)
+    last = pre[-1][3:5]
+    drivers = [x for x in x1 if x[0].startswith("XD")]
+    assert [int(x[-1][2:]) for x in drivers] == [m for m, _ in characterize.row_drivers()]
+    assert all(x[1:3] == last for x in drivers)
+
+
 @pytest.mark.parametrize("xs", [[60.0, 60.0, 90.0], [60.0, 90.0, 80.0], [0.0, 60.0, 90.0], []])
 def test_characterization_rows_must_increase(xs):
     """Rows whose input transitions do not increase (index_1) fail, on either edge."""
