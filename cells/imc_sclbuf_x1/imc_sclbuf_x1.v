@@ -12,8 +12,8 @@
 // harmonic mean (the two sides of a differential edge cross with the sum of
 // their slopes; the tables hold the pair's transition, the same for both).
 // Corner by define: `IMC_TYP_1P20V_25C, `IMC_SLOW_1P08V_125C; typ_1p20V_25C when none is given.
-//   typ_1p20V_25C: load 9.2201 fF (inp 9.2246, inn 9.2156); input transition rising 101.536 ps, falling 101.102 ps
-//   slow_1p08V_125C: load 8.8729 fF (inp 8.8789, inn 8.8669); input transition rising 166.975 ps, falling 166.220 ps
+//   typ_1p20V_25C: load 9.2218 fF (inp 9.2230, inn 9.2207); input transition rising 98.611 ps, falling 98.179 ps
+//   slow_1p08V_125C: load 8.8898 fF (inp 8.8928, inn 8.8868); input transition rising 162.472 ps, falling 161.474 ps
 `timescale 1ps/10fs
 `celldefine
 module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
@@ -25,9 +25,9 @@ module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
   not (outn, inp);
   specify
 `ifdef IMC_SLOW_1P08V_125C
-    specparam tpr = 63.22, tpf = 63.21, tnr = 63.21, tnf = 63.22;
+    specparam tpr = 61.43, tpf = 61.44, tnr = 61.44, tnf = 61.43;
 `else
-    specparam tpr = 41.84, tpf = 41.83, tnr = 41.83, tnf = 41.84;
+    specparam tpr = 40.71, tpf = 40.71, tnr = 40.71, tnf = 40.71;
 `endif
     (inp => outp) = (tpr, tpf);
     (inp => outn) = (tnr, tnf);

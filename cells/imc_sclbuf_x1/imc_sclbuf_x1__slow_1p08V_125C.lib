@@ -12,11 +12,19 @@
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
  * on each side by the row's X1 under test (one per load of index_2) and by
- * m x fanout receiver X1, driven by 2 pre-driver stages of m_pre X1 in
- * parallel each, the first fed by linear ramps of 20 ps (20-80 %).
- * Rows (m_pre, m, fanout): (24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3).
+ * m x fanout receiver X1. Every row's driver is driven by one pre-driver
+ * chain of 6 stages, each 24 X1 in parallel (the sum of the rows' m, so
+ * each stage drives as many X1 inputs as it has X1), the first fed by linear
+ * ramps of 20 ps (20-80 %): an X1's delay depends on its input edge's
+ * shape, not only on its transition, and an edge settles to the shape a chain
+ * of X1 makes over these stages.
+ * Rows (m, fanout): (12, 0), (4, 0), (4, 1), (4, 3).
+ * Row (4, 0) at a load of one X1 input is an X1 in a chain of X1: driven
+ * by an X1 that drives one X1 input, loading one X1 input that drives an X1.
  * Every receiver X1 drives one more X1, whose outputs carry 8 fF each.
- * Every X1 of a row sits on the row's one imc_bias cell.
+ * Every X1 of these benches sits on one imc_bias cell 24 wide (24 copies
+ * of a bias cell, each with its chain of 6 pre-driver X1 and a share of the
+ * rows' X1, about as many X1 as a chain of X1 has on its bias cell).
  *
  * How each figure is measured (the thresholds below are percentages of the
  * differential signal's settled swing, from -swing to +swing):
@@ -95,12 +103,12 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 372.444 ;
+  default_max_transition : 340.769 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("100.946, 162.487, 226.248, 373.543") ;
-    index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+    index_1 ("131.720, 158.825, 212.067, 342.022") ;
+    index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
   }
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
@@ -118,75 +126,75 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8789 ;
-      rise_capacitance : 8.8471 ;
-      fall_capacitance : 8.8789 ;
-      max_transition : 372.444 ;
+      capacitance : 8.8928 ;
+      rise_capacitance : 8.8570 ;
+      fall_capacitance : 8.8928 ;
+      max_transition : 340.769 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8669 ;
-      rise_capacitance : 8.8669 ;
-      fall_capacitance : 8.8598 ;
-      max_transition : 372.444 ;
+      capacitance : 8.8868 ;
+      rise_capacitance : 8.8868 ;
+      fall_capacitance : 8.8664 ;
+      max_transition : 340.769 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 75.6834 ;
-      rise_capacitance : 75.6834 ;
-      fall_capacitance : 75.6808 ;
+      capacitance : 75.6835 ;
+      rise_capacitance : 75.6835 ;
+      fall_capacitance : 75.6807 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 26.5298 ;
+      max_capacitance : 24.9803 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("100.946, 162.487, 226.248, 373.543") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("131.720, 158.825, 212.067, 342.022") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "31.108, 59.194, 86.536, 126.518", \
-            "31.306, 62.998, 92.004, 133.354", \
-            "31.475, 66.128, 96.915, 140.448", \
-            "31.502, 70.922, 104.700, 152.639" \
+            "30.629, 59.384, 86.434, 125.773", \
+            "30.822, 61.229, 89.166, 129.263", \
+            "31.090, 64.206, 93.766, 135.705", \
+            "31.302, 69.001, 101.445, 147.453" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("100.872, 161.903, 225.458, 372.444") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("130.795, 157.807, 210.911, 340.769") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "31.108, 59.194, 86.532, 126.318", \
-            "31.307, 62.999, 92.010, 133.163", \
-            "31.476, 66.137, 96.925, 140.218", \
-            "31.512, 70.958, 104.706, 152.216" \
+            "30.631, 59.378, 86.448, 125.748", \
+            "30.824, 61.230, 89.186, 129.235", \
+            "31.093, 64.219, 93.801, 135.681", \
+            "31.306, 69.034, 101.500, 147.402" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("100.946, 162.487, 226.248, 373.543") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("131.720, 158.825, 212.067, 342.022") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "83.863, 128.018, 174.312, 254.727", \
-            "121.809, 164.270, 205.148, 278.559", \
-            "160.414, 202.699, 240.409, 307.931", \
-            "259.676, 296.165, 326.929, 384.213" \
+            "103.786, 143.459, 185.319, 261.728", \
+            "120.993, 160.232, 199.410, 271.659", \
+            "153.941, 192.935, 228.846, 294.919", \
+            "237.420, 273.174, 303.380, 359.809" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("100.872, 161.903, 225.458, 372.444") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("130.795, 157.807, 210.911, 340.769") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "83.791, 127.921, 174.201, 254.659", \
-            "121.282, 163.622, 204.407, 277.842", \
-            "159.694, 201.869, 239.496, 307.143", \
-            "258.344, 294.834, 325.644, 383.501" \
+            "102.978, 142.528, 184.302, 260.639", \
+            "120.106, 159.224, 198.305, 270.490", \
+            "152.928, 191.809, 227.618, 293.657", \
+            "236.172, 271.858, 301.982, 358.512" \
           ) ;
         }
       }
@@ -196,48 +204,48 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 26.5298 ;
+      max_capacitance : 24.9803 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("100.872, 161.903, 225.458, 372.444") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("130.795, 157.807, 210.911, 340.769") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "31.108, 59.194, 86.532, 126.318", \
-            "31.307, 62.999, 92.010, 133.163", \
-            "31.476, 66.137, 96.925, 140.218", \
-            "31.512, 70.958, 104.706, 152.216" \
+            "30.631, 59.378, 86.448, 125.748", \
+            "30.824, 61.230, 89.186, 129.235", \
+            "31.093, 64.219, 93.801, 135.681", \
+            "31.306, 69.034, 101.500, 147.402" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("100.946, 162.487, 226.248, 373.543") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("131.720, 158.825, 212.067, 342.022") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "31.108, 59.194, 86.536, 126.518", \
-            "31.306, 62.998, 92.004, 133.354", \
-            "31.475, 66.128, 96.915, 140.448", \
-            "31.502, 70.922, 104.700, 152.639" \
+            "30.629, 59.384, 86.434, 125.773", \
+            "30.822, 61.229, 89.166, 129.263", \
+            "31.090, 64.206, 93.766, 135.705", \
+            "31.302, 69.001, 101.445, 147.453" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("100.872, 161.903, 225.458, 372.444") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("130.795, 157.807, 210.911, 340.769") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "83.791, 127.921, 174.201, 254.659", \
-            "121.282, 163.622, 204.407, 277.842", \
-            "159.694, 201.869, 239.496, 307.143", \
-            "258.344, 294.834, 325.644, 383.501" \
+            "102.978, 142.528, 184.302, 260.639", \
+            "120.106, 159.224, 198.305, 270.490", \
+            "152.928, 191.809, 227.618, 293.657", \
+            "236.172, 271.858, 301.982, 358.512" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("100.946, 162.487, 226.248, 373.543") ;
-          index_2 ("0.0000, 8.8729, 16.8729, 28.8729") ;
+          index_1 ("131.720, 158.825, 212.067, 342.022") ;
+          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
           values ( \
-            "83.863, 128.018, 174.312, 254.727", \
-            "121.809, 164.270, 205.148, 278.559", \
-            "160.414, 202.699, 240.409, 307.931", \
-            "259.676, 296.165, 326.929, 384.213" \
+            "103.786, 143.459, 185.319, 261.728", \
+            "120.993, 160.232, 199.410, 271.659", \
+            "153.941, 192.935, 228.846, 294.919", \
+            "237.420, 273.174, 303.380, 359.809" \
           ) ;
         }
       }

@@ -12,11 +12,19 @@
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
  * on each side by the row's X1 under test (one per load of index_2) and by
- * m x fanout receiver X1, driven by 2 pre-driver stages of m_pre X1 in
- * parallel each, the first fed by linear ramps of 20 ps (20-80 %).
- * Rows (m_pre, m, fanout): (24, 12, 0), (3, 3, 0), (3, 3, 1), (3, 3, 3).
+ * m x fanout receiver X1. Every row's driver is driven by one pre-driver
+ * chain of 6 stages, each 24 X1 in parallel (the sum of the rows' m, so
+ * each stage drives as many X1 inputs as it has X1), the first fed by linear
+ * ramps of 20 ps (20-80 %): an X1's delay depends on its input edge's
+ * shape, not only on its transition, and an edge settles to the shape a chain
+ * of X1 makes over these stages.
+ * Rows (m, fanout): (12, 0), (4, 0), (4, 1), (4, 3).
+ * Row (4, 0) at a load of one X1 input is an X1 in a chain of X1: driven
+ * by an X1 that drives one X1 input, loading one X1 input that drives an X1.
  * Every receiver X1 drives one more X1, whose outputs carry 8 fF each.
- * Every X1 of a row sits on the row's one imc_bias cell.
+ * Every X1 of these benches sits on one imc_bias cell 24 wide (24 copies
+ * of a bias cell, each with its chain of 6 pre-driver X1 and a share of the
+ * rows' X1, about as many X1 as a chain of X1 has on its bias cell).
  *
  * How each figure is measured (the thresholds below are percentages of the
  * differential signal's settled swing, from -swing to +swing):
@@ -95,12 +103,12 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 259.808 ;
+  default_max_transition : 232.769 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("62.420, 104.014, 151.056, 260.818") ;
-    index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+    index_1 ("77.973, 97.016, 136.059, 233.409") ;
+    index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
   }
   cell (imc_sclbuf_x1) {
     area : 91.9296 ;
@@ -118,75 +126,75 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.2246 ;
-      rise_capacitance : 9.1944 ;
-      fall_capacitance : 9.2246 ;
-      max_transition : 259.808 ;
+      capacitance : 9.2230 ;
+      rise_capacitance : 9.1984 ;
+      fall_capacitance : 9.2230 ;
+      max_transition : 232.769 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.2156 ;
-      rise_capacitance : 9.2156 ;
-      fall_capacitance : 9.2055 ;
-      max_transition : 259.808 ;
+      capacitance : 9.2207 ;
+      rise_capacitance : 9.2207 ;
+      fall_capacitance : 9.2047 ;
+      max_transition : 232.769 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 84.6321 ;
-      rise_capacitance : 84.6321 ;
-      fall_capacitance : 84.6295 ;
+      capacitance : 84.6327 ;
+      rise_capacitance : 84.6327 ;
+      fall_capacitance : 84.6290 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 29.2201 ;
+      max_capacitance : 29.2218 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("62.420, 104.014, 151.056, 260.818") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.973, 97.016, 136.059, 233.409") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "20.497, 39.217, 57.038, 83.581", \
-            "20.640, 42.005, 60.871, 87.953", \
-            "20.785, 44.517, 64.737, 93.392", \
-            "20.832, 48.443, 70.924, 102.862" \
+            "20.157, 39.092, 56.523, 82.392", \
+            "20.331, 40.609, 58.668, 84.864", \
+            "20.551, 43.054, 62.350, 89.794", \
+            "20.711, 46.978, 68.462, 98.906" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("62.354, 103.613, 150.458, 259.808") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.567, 96.562, 135.528, 232.769") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "20.497, 39.216, 57.040, 83.584", \
-            "20.639, 42.004, 60.880, 87.979", \
-            "20.785, 44.522, 64.753, 93.423", \
-            "20.831, 48.461, 70.958, 102.912" \
+            "20.157, 39.088, 56.534, 82.443", \
+            "20.331, 40.608, 58.680, 84.909", \
+            "20.552, 43.059, 62.369, 89.841", \
+            "20.711, 46.991, 68.491, 98.963" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("62.420, 104.014, 151.056, 260.818") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.973, 97.016, 136.059, 233.409") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "50.114, 80.876, 113.554, 169.789", \
-            "73.570, 102.845, 130.832, 181.818", \
-            "99.015, 128.873, 154.423, 200.413", \
-            "167.735, 194.213, 214.725, 252.712" \
+            "59.046, 86.935, 117.232, 172.120", \
+            "70.283, 97.713, 125.212, 176.350", \
+            "92.102, 119.693, 144.263, 189.811", \
+            "149.053, 175.078, 195.330, 232.937" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("62.354, 103.613, 150.458, 259.808") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.567, 96.562, 135.528, 232.769") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "50.053, 80.791, 113.450, 169.656", \
-            "73.232, 102.418, 130.331, 181.216", \
-            "98.518, 128.284, 153.749, 199.627", \
-            "166.766, 193.183, 213.606, 251.470" \
+            "58.704, 86.534, 116.782, 171.597", \
+            "69.906, 97.269, 124.714, 175.774", \
+            "91.663, 119.189, 143.700, 189.164", \
+            "148.480, 174.459, 194.652, 232.172" \
           ) ;
         }
       }
@@ -196,48 +204,48 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 29.2201 ;
+      max_capacitance : 29.2218 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("62.354, 103.613, 150.458, 259.808") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.567, 96.562, 135.528, 232.769") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "20.497, 39.216, 57.040, 83.584", \
-            "20.639, 42.004, 60.880, 87.979", \
-            "20.785, 44.522, 64.753, 93.423", \
-            "20.831, 48.461, 70.958, 102.912" \
+            "20.157, 39.088, 56.534, 82.443", \
+            "20.331, 40.608, 58.680, 84.909", \
+            "20.552, 43.059, 62.369, 89.841", \
+            "20.711, 46.991, 68.491, 98.963" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("62.420, 104.014, 151.056, 260.818") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.973, 97.016, 136.059, 233.409") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "20.497, 39.217, 57.038, 83.581", \
-            "20.640, 42.005, 60.871, 87.953", \
-            "20.785, 44.517, 64.737, 93.392", \
-            "20.832, 48.443, 70.924, 102.862" \
+            "20.157, 39.092, 56.523, 82.392", \
+            "20.331, 40.609, 58.668, 84.864", \
+            "20.551, 43.054, 62.350, 89.794", \
+            "20.711, 46.978, 68.462, 98.906" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("62.354, 103.613, 150.458, 259.808") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.567, 96.562, 135.528, 232.769") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "50.053, 80.791, 113.450, 169.656", \
-            "73.232, 102.418, 130.331, 181.216", \
-            "98.518, 128.284, 153.749, 199.627", \
-            "166.766, 193.183, 213.606, 251.470" \
+            "58.704, 86.534, 116.782, 171.597", \
+            "69.906, 97.269, 124.714, 175.774", \
+            "91.663, 119.189, 143.700, 189.164", \
+            "148.480, 174.459, 194.652, 232.172" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("62.420, 104.014, 151.056, 260.818") ;
-          index_2 ("0.0000, 9.2201, 17.2201, 29.2201") ;
+          index_1 ("77.973, 97.016, 136.059, 233.409") ;
+          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
           values ( \
-            "50.114, 80.876, 113.554, 169.789", \
-            "73.570, 102.845, 130.832, 181.818", \
-            "99.015, 128.873, 154.423, 200.413", \
-            "167.735, 194.213, 214.725, 252.712" \
+            "59.046, 86.935, 117.232, 172.120", \
+            "70.283, 97.713, 125.212, 176.350", \
+            "92.102, 119.693, 144.263, 189.811", \
+            "149.053, 175.078, 195.330, 232.937" \
           ) ;
         }
       }
