@@ -246,8 +246,10 @@ def _edge_figures(waves: dict, inp: str, out: str, w1: tuple[float, float],
 # took 41.55 ps at 82.0 ps and one X1 input, 5.4 % above the chain's settled
 # edges at that transition (the table's 39.42 ps), and at slow_1p08V_125C its
 # input transition (128.9 ps) was faster than any X1 chain makes into an X1
-# input; from the fifth X1 (stage 4) on, an X1's delay is within 1.5 % of the
-# settled chain's. So the judged stages start at FIRST_JUDGED = 4.
+# input (below the tables' first row). From the fifth X1 (stage 4) on, the
+# bench's delays came within half their tolerance of the tables (worst 0.45 at
+# typ_1p20V_25C, 0.44 at slow_1p08V_125C), so the judged stages start at
+# FIRST_JUDGED = 4.
 CHAINS = ((0.0, 0.0, 0.0, 0.0, 0.0, 0.0),
           (0.0, 0.0, 0.0, 0.0, 3.0, 7.0, 12.0),
           (0.0, 0.0, 0.0, 0.0, 1.0, 18.0))
