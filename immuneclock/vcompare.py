@@ -11,12 +11,13 @@ goes to
     judged: PRE_STAGES X1 driven by complementary ramps between the corner's
     settled levels (of the chain's own input transition from the Liberty file,
     verilog.operating_point) drive stage 0, which drives stage 1; a sixth X1
-    loads the fifth. The Liberty tables hold X1-made edges, and a ramp's shape
-    lasts a few stages (with one X1 between the ramps and stage 1, stages 1-2
-    ran 4-6 % faster than the chain's settled point on the schematics at
-    slow_1p08V_125C), so the ramps are PRE_STAGES + 1 stages away from the
-    first judged one. Each stage's edge time is the crossing of its outp and
-    outn.
+    loads the fifth. The Liberty tables hold the edges of a settled X1 chain
+    (immuneclock/characterize.py), and a ramp's shape takes several X1 to
+    settle (at slow_1p08V_125C on the extracted netlists the 4th, 6th and 8th
+    X1 after 20 ps ramps took 61.92, 61.50 and 61.33 ps against the settled
+    61.21 ps, characterize.py's docstring), so the ramps are PRE_STAGES + 1
+    stages away from the first judged one. Each stage's edge time is the
+    crossing of its outp and outn.
 (b) iverilog/vvp: the same chain of X1 of the Verilog model, the corner chosen
     by its define; each stage's edge times are its outp and outn events, the
     first pre-driver's input the input sequence itself.
