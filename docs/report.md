@@ -1,12 +1,12 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit e5d63fd2d35e, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 730b8fe2be0b, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
 imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each), PMOS loads in triode with their gates at VSS (0.75 um / 0.13 um) and an NMOS mirror tail (16 um / 0.5 um in eight fingers) on vbn. imc_bias makes vbn: a PMOS replica of the load (0.75 um / 0.35 um, gate at VSS) feeds the diode-connected NMOS (10 um / 0.5 um in five fingers), which the tails mirror 8:5. With a fixed reference current the load cannot carry the tail current at slow_1p08V_125C and the swing collapses; with the replica the reference, and so the tail current, follows the load's conductance over the corners and the swing holds (the tail current moves with the corner instead). The bias cell therefore has no reference-current pin of its own: vbn is the mirror's reference node, and a current driven into it adds to the replica's.
 
-## Verdicts (50, every verdict of the run)
+## Verdicts (51, every verdict of the run)
 
 | gate | subject | corner | verdict |
 |---|---|---|---|
@@ -58,6 +58,7 @@ imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each),
 | table | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | rebuild | imc_array | - | PASS |
 | drc | imc_array | - | PASS |
+| kitref | sg13g2_buf_4 | - | PASS |
 | xcheck | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | xcheck | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 
@@ -98,32 +99,50 @@ Each figure of the two tables above is compared on its own with the xcheck bench
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 cd4f75d0ed7e. Checks: 14 of 14 pass. Run: 197 s.
+Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 d3fc0b698a96, sg13g2_buf_4 364d0f9f6bbb. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 104 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
-| greatest toggle rate (GHz), each stage loaded by the next cell only | 3.062 (next 3.094 fails) | 4.938 (next 4.969 fails) | 3.031 (macromodel: DC transfer + AC pole per stage; ratio 1.010, tol 0.271) PASS | 4.875 (single pulse: 1/(2 W) of the narrowest pulse passed; ratio 1.013, tol 0.163) PASS |
-| peak supply current (uA) at 1 GHz, 5 fF per output | 456.5 | 466.8 | 456.5 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS | 466.9 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS |
-| average supply current (uA) | 445.5 | 150.0 | 447.3 (DC operating point; ratio 0.996, tol 0.050) PASS | 149.8 (charge per cycle at 0.25 GHz times the clock; ratio 1.001, tol 0.100) PASS |
-| peak / average | 1.025 | 3.113 | 1.025 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS | 3.116 (supply bench at 0.5 ps step; ratio 0.999, tol 0.100) PASS |
-| least supply current (uA) | 438.8 | -121.7 | 438.7 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS | -121.8 (supply bench at 0.5 ps step; ratio 0.999, tol 0.100) PASS |
-| peak abs di/dt (mA/ns) | 1.768 | 30.236 | 1.779 (supply bench at 0.5 ps step; ratio 0.994, tol 0.100) PASS | 30.497 (supply bench at 0.5 ps step; ratio 0.991, tol 0.100) PASS |
-| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 52.1 | 66.4 | 50.0 (macromodel at the equal load; ratio 1.040, tol 0.250) PASS | 66.4 (single edges from a settled chain; ratio 1.000, tol 0.100) PASS |
-| area (um^2), LEF SIZE | 91.93 (9.12 x 10.08) | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
+| greatest toggle rate (GHz), each stage loaded by the next cell only | 3.062 (next 3.086 fails) | 3.742 (next 3.766 fails) | check bench holds at 2.909 GHz (yes, 13.2 mV) and not at 3.240 GHz (yes, -11.6 mV), tol 0.050 PASS | check bench holds at 3.555 GHz (yes, 145.8 mV) and not at 3.954 GHz (yes, -424.8 mV), tol 0.050 PASS |
+| peak supply current (uA) at 1 GHz, 5 fF per output | 456.5 | 433.2 | 456.5 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS | 433.2 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS |
+| average supply current (uA) | 445.5 | 189.6 | 445.5 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS | 189.4 (check bench: charge per cycle times the clock; ratio 1.001, tol 0.050) PASS |
+| peak / average | 1.025 | 2.284 | 1.025 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS | 2.287 (check bench: greatest sample over charge per cycle; ratio 0.999, tol 0.050) PASS |
+| least supply current (uA) | 438.8 | -139.6 | 438.8 (check bench: least sample; ratio 1.000, tol 0.050) PASS | -139.6 (check bench: least sample; ratio 1.000, tol 0.050) PASS |
+| peak abs di/dt (mA/ns) | 1.768 | 34.427 | 1.768 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS | 34.427 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS |
+| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 52.1 | 84.5 | 52.0 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS | 84.5 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS |
+| power crossover (GHz): lowest clock where X1 draws no more average current than buf_4, 5 fF | 2.365: 2.365 GHz (X1 445.5 uA flat; buf_4 446.3 uA there, 440.5 uA at 2.334 GHz) | (buf_4 runs: 1.000 GHz 189.6, 2.334 GHz 440.5, 2.365 GHz 446.3) | check bench: X1 442.7 uA at 2.365 GHz; buf_4 467.0 uA at 2.484 GHz (must be at least), 419.1 uA at 2.217 GHz (must be less), tol 0.050 PASS | |
+| area (um^2), LEF SIZE | 91.93 (9.12 x 10.08); imc_bias 67.74 | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
+
+| section 11 | X1 / buf_4 |
+|---|---|
+| ratio: greatest toggle rate | 0.818 |
+| ratio: peak abs di/dt | 0.0513 |
+| ratio: area (LEF SIZE) | 6.33 |
+| ratio: imc_bias area / buf_4 area | 4.67 |
+| power crossover (GHz), not a ratio | 2.365 |
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 75caf0ca7292. Checks: 14 of 14 pass. Run: 168 s.
+Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 e0cb7a437715, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 111 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
-| greatest toggle rate (GHz), each stage loaded by the next cell only | 1.531 (next 1.562 fails) | 3.000 (next 3.031 fails) | 1.531 (macromodel: DC transfer + AC pole per stage; ratio 1.000, tol 0.291) PASS | 2.969 (single pulse: 1/(2 W) of the narrowest pulse passed; ratio 1.011, tol 0.171) PASS |
-| peak supply current (uA) at 1 GHz, 5 fF per output | 262.8 | 260.9 | 262.8 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS | 260.9 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS |
-| average supply current (uA) | 257.7 | 130.7 | 258.9 (DC operating point; ratio 0.995, tol 0.050) PASS | 130.6 (charge per cycle at 0.25 GHz times the clock; ratio 1.001, tol 0.100) PASS |
-| peak / average | 1.020 | 1.995 | 1.020 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS | 1.997 (supply bench at 0.5 ps step; ratio 0.999, tol 0.100) PASS |
-| least supply current (uA) | 250.8 | -100.3 | 250.8 (supply bench at 0.5 ps step; ratio 1.000, tol 0.100) PASS | -100.4 (supply bench at 0.5 ps step; ratio 0.999, tol 0.100) PASS |
-| peak abs di/dt (mA/ns) | 0.911 | 25.366 | 0.922 (supply bench at 0.5 ps step; ratio 0.988, tol 0.100) PASS | 25.578 (supply bench at 0.5 ps step; ratio 0.992, tol 0.100) PASS |
-| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 77.0 | 103.6 | 71.8 (macromodel at the equal load; ratio 1.072, tol 0.250) PASS | 103.6 (single edges from a settled chain; ratio 1.000, tol 0.100) PASS |
-| area (um^2), LEF SIZE | 91.93 (9.12 x 10.08) | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
+| greatest toggle rate (GHz), each stage loaded by the next cell only | 1.539 (next 1.562 fails) | 2.219 (next 2.242 fails) | check bench holds at 1.462 GHz (yes, 7.0 mV) and not at 1.641 GHz (yes, -8.9 mV), tol 0.050 PASS | check bench holds at 2.108 GHz (yes, 133.2 mV) and not at 2.354 GHz (yes, -456.2 mV), tol 0.050 PASS |
+| peak supply current (uA) at 1 GHz, 5 fF per output | 262.8 | 391.3 | 262.8 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS | 391.3 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS |
+| average supply current (uA) | 257.7 | 168.4 | 257.7 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS | 168.3 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS |
+| peak / average | 1.020 | 2.324 | 1.020 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS | 2.325 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS |
+| least supply current (uA) | 250.8 | 0.6 | 250.8 (check bench: least sample; ratio 1.000, tol 0.050) PASS | 0.6 (check bench: least sample; ratio 1.000, tol 0.050) PASS |
+| peak abs di/dt (mA/ns) | 0.911 | 27.219 | 0.911 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS | 27.219 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS |
+| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 77.0 | 135.1 | 77.0 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS | 135.1 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS |
+| power crossover (GHz): lowest clock where X1 draws no more average current than buf_4, 5 fF | 1.546: 1.546 GHz (X1 257.7 uA flat; buf_4 258.0 uA there, 253.1 uA at 1.515 GHz) | (buf_4 runs: 1.000 GHz 168.4, 1.515 GHz 253.1, 1.546 GHz 258.0) | check bench: X1 256.9 uA at 1.546 GHz; buf_4 269.7 uA at 1.623 GHz (must be at least), 241.1 uA at 1.439 GHz (must be less), tol 0.050 PASS | |
+| area (um^2), LEF SIZE | 91.93 (9.12 x 10.08); imc_bias 67.74 | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
+
+| section 11 | X1 / buf_4 |
+|---|---|
+| ratio: greatest toggle rate | 0.694 |
+| ratio: peak abs di/dt | 0.0335 |
+| ratio: area (LEF SIZE) | 6.33 |
+| ratio: imc_bias area / buf_4 area | 4.67 |
+| power crossover (GHz), not a ratio | 1.546 |
 
 imc_bias (one per row of SCL cells): 6.72 x 10.08 um = 67.74 um2 (LEF SIZE).
