@@ -1,8 +1,9 @@
 """Characterization of imc_sclbuf_x1 for its Liberty views (immuneclock library
 specification, section 6).
 
-Per corner and netlist source ("schematic": the hand-written netlists, "pex":
-Magic's extraction with parasitic capacitance) two ngspice decks are run:
+Per corner and netlist source ("schematic": the schematics, written from the
+specification, not derived from the layout; "pex": Magic's extraction with
+parasitic capacitance) two ngspice decks are run:
 
 1. levels: a DC operating point of a four-stage X1 chain on one bias cell, its
    first stage driven to full levels; the fourth stage's outputs give the
@@ -10,7 +11,7 @@ Magic's extraction with parasitic capacitance) two ngspice decks are run:
 2. tables: one transient deck holding one bench per table row (ROWS) and one
    for the capacitance of vbn. A row's input pair is made by X1 stages, as in
    use: linear ramps drive a pre-driver chain of PRE_STAGES X1 stages shared by
-   every row, it each row's driver, and the driver's outputs are the inputs of
+   every row, which drives each row's driver, and the driver's outputs are the inputs of
    one X1 under test per table load (LOADS), one rising and one falling edge of
    inp. One row (m = the number of loads, no fanout) at the load of one X1
    input is an X1 in a chain of X1: driven by an X1 that drives one X1 input
