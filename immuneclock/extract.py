@@ -272,27 +272,44 @@ def mos_count(path: Path, cell: str) -> tuple[Counter, list[str]]:
     return got, problems
 
 
-def check_netlist(path: Path, cell: str, mode: str) -> list[str]:
-    """Problems of an extracted netlist (empty list: it passes)."""
+def netlist_problems(path: Path, cell: str, ports: list[str], mode: str) -> tuple[list[str], Counter | None]:
+    """The checks every extracted netlist gets, a library cell's or a kit
+    cell's: the mode known, the file there, the .subckt with `ports` in that
+    order, every element a MOS card of the kit's models or a capacitor, and
+    capacitors in mode pex, none in mode lvs. Returns (problems, the element
+    counts of mos_count, or None when the netlist could not be read)."""
     if mode not in MODES:
-        return [f"unknown mode {mode}"]
+        return [f"unknown mode {mode}"], None
     p = Path(path)
     if not p.is_file():
-        return [f"netlist missing: {p}"]
+        return [f"netlist missing: {p}"], None
     try:
         sub = netlist.subckt(p, cell)
         got, problems = mos_count(p, cell)
-        want = expected_fingers(cell)
     except FlowError as exc:
-        return [str(exc)]
-    ports = [x["name"] for x in spec.cell(cell)["ports"]]
+        return [str(exc)], None
     if sub.ports != ports:
-        problems.append(f"ports {' '.join(sub.ports)} differ from the spec order {' '.join(ports)}")
-    for m in MOS_MODELS:
-        if got[m] != want[m]:
-            problems.append(f"{got[m]} {m} devices, spec data has {want[m]} fingers")
+        problems.append(f"ports {' '.join(sub.ports)} differ from the expected order {' '.join(ports)}")
     if mode == "lvs" and got["C"]:
         problems.append(f"{got['C']} capacitors in the LVS netlist")
     if mode == "pex" and not got["C"]:
         problems.append("no parasitic capacitor in the pex netlist")
+    return problems, got
+
+
+def check_netlist(path: Path, cell: str, mode: str) -> list[str]:
+    """Problems of an extracted netlist of a library cell (empty list: it
+    passes): netlist_problems with the spec data's ports, and the MOS count per
+    model equal to the spec data's fingers."""
+    try:
+        ports = [x["name"] for x in spec.cell(cell)["ports"]]
+        want = expected_fingers(cell)
+    except FlowError as exc:
+        return [str(exc)]
+    problems, got = netlist_problems(path, cell, ports, mode)
+    if got is None:
+        return problems
+    for m in MOS_MODELS:
+        if got[m] != want[m]:
+            problems.append(f"{got[m]} {m} devices, spec data has {want[m]} fingers")
     return problems

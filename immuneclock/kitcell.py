@@ -204,26 +204,17 @@ def check_netlist(path: Path, ref: dict, mode: str = "pex") -> list[str]:
     models (capacitors in mode pex, none in lvs), and the devices on equal terms
     with the kit netlist."""
     name, ports = ref["name"], ref["ports"]
-    if mode not in ext.MODES:
-        return [f"unknown mode {mode}"]
-    p = Path(path)
-    if not p.is_file():
-        return [f"netlist missing: {p}"]
+    problems, counts = ext.netlist_problems(path, name, ports, mode)
+    if counts is None:
+        return problems
     try:
-        sub = nl.subckt(p, name)
-        got, problems = extracted_devices(p, name, ports)
-        counts, _ = ext.mos_count(p, name)
+        got, more = extracted_devices(Path(path), name, ports)
         want = kit_devices(Path(ref["spice"]), name, ports)
         rel = size_rel()
     except FlowError as exc:
-        return [str(exc)]
-    if sub.ports != ports:
-        problems.append(f"ports {' '.join(sub.ports)} differ from the kit netlist's {' '.join(ports)}")
-    if mode == "lvs" and counts["C"]:
-        problems.append(f"{counts['C']} capacitors in the LVS netlist")
-    if mode == "pex" and not counts["C"]:
-        problems.append("no parasitic capacitor in the pex netlist")
-    return problems + compare(got, want, rel)
+        return problems + [str(exc)]
+    # extracted_devices repeats mos_count's element problems, given once above
+    return problems + [x for x in more if x not in problems] + compare(got, want, rel)
 
 
 # ---------------------------------------------------------------- extraction

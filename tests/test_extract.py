@@ -208,7 +208,7 @@ def test_label_shorting_two_ports(lvs_real, tmp_path):
     assert added >= 1
     gds = tmp_path / "imc_bias.gds"
     ly.write(str(gds))
-    with pytest.raises(FlowError, match="shorted|differ from the spec order|not a port") as exc:
+    with pytest.raises(FlowError, match="shorted|differ from the expected order|not a port") as exc:
         extract.extract(gds, "imc_bias", tmp_path / "out", "lvs")
     assert "VDD" in str(exc.value) or "vbn" in str(exc.value)
 
