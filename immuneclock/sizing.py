@@ -1,0 +1,402 @@
+"""The sizing model sizes drives (immuneclock library specification, section 5:
+"The model sizes each drive").
+
+Given a drive's tail current at typ_1p20V_25C (spec data sizing.drives) and the
+stated swing (the middle of the buffers' stated swing window), it chooses, with
+"Modelling of source-coupled logic gates" (immuneclock/model.py) on parameters
+from PSP operating points (immuneclock/oppoint.py):
+
+1. The loads: for each load length of the grid, the load width whose drop at
+   the tail current (dV = R_D*I_B, section 2.1) lies nearest the target swing
+   (one operating point per width of the grid, at typ).
+2. The pair: every pair width of the grid with every load of step 1, at every
+   corner at the same tail current; a candidate whose least model gain over
+   the five corners is below sizing.min_gain is dropped; of the rest, the one
+   with the greatest toggle rate at typ (the model's chain form, the
+   project's own toggle estimate model.toggle_rate) is chosen, the smaller
+   pair on a tie.
+3. The bias (first drive only; the library has one bias cell and every
+   drive's tail mirrors its diode): a load replica of every width and length
+   of the grid (a PMOS, gate at VSS, feeding the mirror diode sizing.diode);
+   the tail mirror ratio sets the drive's tail current at typ; a settled half
+   stage on that bias at each corner (operating points) gives dV per corner.
+   The replica whose greatest deviation of dV from typ over the corners is
+   least, with dV inside the stated window at every corner, is chosen. Later
+   drives keep that replica and diode and get their own mirror ratio.
+4. The proposal's figures at each corner from the model with that corner's
+   tail current, and the project's first-order critical-charge estimate.
+
+Then simulate() runs the schematic four-stage chain of each proposal at each
+corner (immuneclock/simulate.py's chain and immuneclock/table.py's toggle-rate
+search, on netlists written here from the sizes) and write() records both in
+spec/proposals.yaml with the run that made them.
+
+Every search is a fixed grid (counts in the spec data), never a time limit.
+"""
+from __future__ import annotations
+
+import datetime
+import json
+import math
+from pathlib import Path
+
+import yaml
+
+from . import model, oppoint, simulate, spec, tools
+from .spec import FlowError
+
+PROPOSALS = spec.REPO / "spec" / "proposals.yaml"
+TYP = "typ_1p20V_25C"
+
+
+# ------------------------------------------------------------- spec data ---
+
+def data() -> dict:
+    d = spec.load().get("sizing")
+    if not isinstance(d, dict):
+        raise FlowError("spec data has no sizing section")
+    for k in ("min_gain", "scale_uA", "finger_max_um", "width_step_um", "pair_w_um", "load_w_um",
+              "load_l_um", "replica_w_um", "replica_l_um", "diode", "tail_l_um", "strike", "drives"):
+        if k not in d:
+            raise FlowError(f"spec data sizing.{k} missing")
+    return d
+
+
+def grid(g: dict, scale: float = 1.0, step_um: float | None = None) -> list[float]:
+    """{from, step, count} -> the points (um), widths scaled by `scale` and
+    rounded to the width step."""
+    try:
+        a, s, n = float(g["from"]), float(g["step"]), int(g["count"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise FlowError(f"grid unreadable: {g!r}") from e
+    if not (a > 0 and s > 0 and n >= 1):
+        raise FlowError(f"grid out of range: {g!r}")
+    q = step_um or float(data()["width_step_um"])
+    return sorted({round(round(scale * (a + i * s) / q) * q, 6) for i in range(n)})
+
+
+def fingers(w: float) -> int:
+    return max(1, math.ceil(w / float(data()["finger_max_um"]) - 1e-9))
+
+
+def size(w: float, l: float) -> dict:
+    return {"w": round(float(w), 6), "l": round(float(l), 6), "nf": fingers(w)}
+
+
+def swing_window() -> tuple[float, float]:
+    """The buffers' stated swing window at typ (every built buffer states the
+    same window; a differing one is an error)."""
+    wins = set()
+    for name, c in spec.load()["cells"].items():
+        if c.get("kind") == "buffer" and c.get("stated"):
+            wins.add(tuple(simulate._window(c["stated"][TYP].get("swing"), f"{name} swing")))
+    if len(wins) != 1:
+        raise FlowError(f"the buffers state {len(wins)} different swing windows at {TYP}: {sorted(wins)}")
+    return wins.pop()
+
+
+def drive_current(drive: str) -> float:
+    d = data()["drives"].get(drive)
+    if not isinstance(d, dict) or not isinstance(d.get("itail_uA"), (int, float)) or d["itail_uA"] <= 0:
+        raise FlowError(f"spec data sizing.drives.{drive}.itail_uA missing or not positive")
+    return float(d["itail_uA"]) * 1e-6
+
+
+# ----------------------------------------------------------------- picks ---
+
+def least_over(values: dict) -> tuple[str, float]:
+    """(key, least value) of {key: number}: the worst corner of a figure that
+    must be large (the gain). Ties keep the first key."""
+    (lo, _) = simulate.least_greatest(values)
+    return lo
+
+
+def greatest_over(values: dict) -> tuple[str, float]:
+    """(key, greatest value) of {key: number}: the worst corner of a deviation."""
+    (_, hi) = simulate.least_greatest(values)
+    return hi
+
+
+def pick_fastest(cands: dict, min_gain: float) -> str:
+    """The candidate with the greatest toggle rate at typ among those whose
+    least gain over the corners is at least min_gain; on a tie the smaller
+    pair width. cands: {key: {"toggle_Hz": f, "gain": {corner: A}, "pair_w": w}}.
+    None qualifying: FlowError."""
+    ok = {}
+    for k, c in cands.items():
+        if c.get("toggle_Hz") is None or not c.get("gain"):
+            continue
+        if least_over(c["gain"])[1] >= min_gain:
+            ok[k] = c
+    if not ok:
+        raise FlowError(f"no candidate reaches the gain {min_gain} at every corner")
+    return max(ok, key=lambda k: (ok[k]["toggle_Hz"], -ok[k]["pair_w"]))
+
+
+def pick_steadiest(cands: dict, window: tuple[float, float], rel_max: float) -> tuple[str, bool]:
+    """The replica whose greatest |dV/dV_typ - 1| over the corners is least,
+    among those with dV inside the window at every corner (if none is, among
+    all). cands: {key: {corner: dV}}. Returns (key, held): held when that
+    deviation is within rel_max and every dV is inside the window."""
+    if not cands:
+        raise FlowError("no bias candidate")
+    lo, hi = window
+
+    def dev(dvs: dict) -> float:
+        return greatest_over({c: abs(v / dvs[TYP] - 1) for c, v in dvs.items()})[1]
+
+    inside = {k: d for k, d in cands.items() if all(lo <= v <= hi for v in d.values())}
+    pool = inside or cands
+    best = min(pool, key=lambda k: (dev(pool[k]), k))
+    return best, bool(inside) and dev(pool[best]) <= rel_max
+
+
+# ----------------------------------------------------------------- steps ---
+
+def _rd(run_dir: Path, name: str) -> Path:
+    p = Path(run_dir) / name
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def choose_loads(ib: float, target: float, run_dir: Path, scale: float) -> dict:
+    """{load L: (load size, dV at typ)}: per length, the width of the grid
+    whose drop at I_B lies nearest the target."""
+    d = data()
+    deck = oppoint.Deck(TYP)
+    keys = {}
+    for li, l in enumerate(d["load_l_um"]):
+        for wi, w in enumerate(grid(d["load_w_um"], scale)):
+            k = f"ld{li}_{wi}"
+            deck.load(k, size(w, l), ib)
+            keys[k] = (l, w)
+    ops = deck.run(_rd(run_dir, "loads"), "op_loads")
+    best: dict[float, tuple] = {}
+    for k, (l, w) in keys.items():
+        dv = deck.vdd - ops[f"{k}.full"]["vd"]
+        if l not in best or abs(dv - target) < abs(best[l][1] - target):
+            best[l] = (size(w, l), dv)
+    return best
+
+
+CURRENT_STEPS = 171          # the tail currents tried per corner: I_B * (0.30 .. 2.00)
+
+
+def holding_current(ib: float, load: dict, target: float, corner: str, run_dir: Path) -> float:
+    """The tail current at which the load drops the target swing at a corner
+    (what the bias is then sized to give): the load at I_B*(0.30 + 0.01*i),
+    i < CURRENT_STEPS, interpolated where its drop crosses the target. A
+    target outside the range raises FlowError."""
+    deck = oppoint.Deck(corner)
+    cur = [ib * (0.30 + 0.01 * i) for i in range(CURRENT_STEPS)]
+    for i, c in enumerate(cur):
+        deck.load(f"i{i}", load, c)
+    ops = deck.run(_rd(run_dir, f"hold_{corner}"), "op_hold")
+    dv = [deck.vdd - ops[f"i{i}.full"]["vd"] for i in range(len(cur))]
+    for i in range(1, len(cur)):
+        if (dv[i - 1] - target) * (dv[i] - target) <= 0 and dv[i] != dv[i - 1]:
+            return cur[i - 1] + (target - dv[i - 1]) * (cur[i] - cur[i - 1]) / (dv[i] - dv[i - 1])
+    raise FlowError(f"load {load} at {corner} does not drop {target} V for tail currents "
+                    f"{cur[0] * 1e6:.1f}..{cur[-1] * 1e6:.1f} uA ({dv[0]:.3f}..{dv[-1]:.3f} V)")
+
+
+def stage_candidates(ib: float, loads: dict, run_dir: Path, scale: float, held: float,
+                     strike_s: float, target: float) -> dict:
+    """Every (load, pair width) at every corner: the model's figures, each
+    corner at the tail current that holds the target swing with that load
+    (typ: I_B)."""
+    d = data()
+    per_corner = {}
+    for k in spec.all_corners():
+        designs = {}
+        for li, (l, (ld, _)) in enumerate(sorted(loads.items())):
+            i_k = ib if k == TYP else holding_current(ib, ld, target, k, _rd(run_dir, f"load{li}"))
+            for pi, w in enumerate(grid(d["pair_w_um"], scale)):
+                designs[f"c{li}_{pi}"] = {"pair": size(w, d.get("pair_l_um", 0.13)), "load": ld, "ib": i_k}
+        per_corner[k] = oppoint.evaluate(k, designs, _rd(run_dir, f"stage_{k}"), held, strike_s)
+    designs = {key: dict(des, ib=ib) for key, des in designs.items()}
+    cands = {}
+    for key, des in designs.items():
+        gains, ok = {}, True
+        for k in spec.all_corners():
+            r = per_corner[k][key]
+            if "error" in r:
+                ok = False
+                break
+            gains[k] = r["figures"]["gain"]
+        typ = per_corner[TYP][key]
+        if not ok or "error" in typ:
+            continue
+        cands[key] = {"design": des, "pair_w": des["pair"]["w"], "gain": gains,
+                      "toggle_Hz": typ["figures"].get("toggle_Hz"), "figures_typ": typ["figures"]}
+    return cands
+
+
+def bias_candidates(ib: float, pair: dict, load: dict, run_dir: Path) -> dict:
+    """Every replica of the grid: its reference at typ, the tail mirror ratio
+    that gives I_B at typ, and the settled dV and tail current at every corner."""
+    d = data()
+    diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
+    reps = {}
+    for li, l in enumerate(d["replica_l_um"]):
+        for wi, w in enumerate(grid(d["replica_w_um"])):
+            reps[f"r{li}_{wi}"] = size(w, l)
+    # pass 1 at typ: each replica with the diode and a unit tail (the diode's size)
+    deck = oppoint.Deck(TYP)
+    for k, r in reps.items():
+        deck.settled(k, r, diode, diode, pair, load)
+    ops = deck.run(_rd(run_dir, "bias_ref"), "op_ref")
+    tails = {}
+    for k in reps:
+        i_unit = ops[f"{k}.tail"]["ids"]
+        if not i_unit > 0:
+            continue
+        ratio = ib / i_unit
+        w = round(round(ratio * float(diode["w"]) / float(d["width_step_um"])) * float(d["width_step_um"]), 6)
+        if w < 0.3:
+            continue
+        tails[k] = size(w, float(d["tail_l_um"]))
+    out = {k: {"replica": reps[k], "tail": tails[k], "dv": {}, "itail": {}} for k in tails}
+    for c in spec.all_corners():
+        deck = oppoint.Deck(c)
+        for k in tails:
+            deck.settled(k, reps[k], diode, tails[k], pair, load)
+        ops = deck.run(_rd(run_dir, f"bias_{c}"), f"op_{c}")
+        for k in tails:
+            out[k]["dv"][c] = deck.vdd - ops[f"{k}.node"]["vo"]
+            out[k]["itail"][c] = ops[f"{k}.tail"]["ids"]
+            out[k]["iref_" + c] = ops[f"{k}.diode"]["ids"]
+    return out
+
+
+def tail_for(ib: float, replica: dict, pair: dict, load: dict, run_dir: Path) -> tuple[dict, dict]:
+    """A later drive on the first drive's bias: its tail mirror ratio for I_B
+    at typ, and its settled dV and tail current at every corner."""
+    d = data()
+    diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
+    deck = oppoint.Deck(TYP)
+    deck.settled("unit", replica, diode, diode, pair, load)
+    i_unit = deck.run(_rd(run_dir, "tail_ref"), "op_ref")["unit.tail"]["ids"]
+    w = round(round(ib / i_unit * float(diode["w"]) / float(d["width_step_um"])) * float(d["width_step_um"]), 6)
+    tail = size(w, float(d["tail_l_um"]))
+    got = {"dv": {}, "itail": {}}
+    for c in spec.all_corners():
+        deck = oppoint.Deck(c)
+        deck.settled("s", replica, diode, tail, pair, load)
+        ops = deck.run(_rd(run_dir, f"tail_{c}"), f"op_{c}")
+        got["dv"][c] = deck.vdd - ops["s.node"]["vo"]
+        got["itail"][c] = ops["s.tail"]["ids"]
+    return tail, got
+
+
+def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
+    """The proposal of one drive (see the module's steps). bias: the first
+    drive's replica and diode, for a later drive; None chooses them."""
+    d = data()
+    ib = drive_current(drive)
+    scale = ib / (float(d["scale_uA"]) * 1e-6)
+    lo, hi = swing_window()
+    target = round((lo + hi) / 2, 6)
+    strike_s = float(d["strike"]["fall_ps"]) * 1e-12
+    rd = _rd(run_dir, drive)
+    loads = choose_loads(ib, target, rd, scale)
+    cands = stage_candidates(ib, loads, rd, scale, lo, strike_s, target)
+    best = pick_fastest(cands, float(d["min_gain"]))
+    des = cands[best]["design"]
+    rel_max = float(spec.load()["commitments"]["swing_rel_max"])
+    if bias is None:
+        bc = bias_candidates(ib, des["pair"], des["load"], rd)
+        key, held = pick_steadiest({k: v["dv"] for k, v in bc.items()}, (lo, hi), rel_max)
+        replica, tail, settled = bc[key]["replica"], bc[key]["tail"], bc[key]
+        diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
+        n_bias = len(bc)
+    else:
+        replica, diode = bias["replica"], bias["diode"]
+        tail, settled = tail_for(ib, replica, des["pair"], des["load"], rd)
+        n_bias = 0
+    dvs = settled["dv"]
+    dev = greatest_over({c: abs(v / dvs[TYP] - 1) for c, v in dvs.items()})
+    held = all(lo <= v <= hi for v in dvs.values()) and dev[1] <= rel_max
+    # the model at each corner with that corner's settled tail current
+    pred = {}
+    for c in spec.all_corners():
+        r = oppoint.evaluate(c, {"p": {"pair": des["pair"], "load": des["load"],
+                                       "ib": settled["itail"][c]}}, _rd(rd, f"pred_{c}"), lo, strike_s)["p"]
+        if "error" in r:
+            pred[c] = {"error": r["error"]}
+            continue
+        f = r["figures"]
+        pred[c] = {"itail_uA": settled["itail"][c] * 1e6, "swing_V": f["dv_V"], "gain": f["gain"],
+                   "nm_V": f["nm_V"], "nm_approx_V": f["nm_approx_V"],
+                   "delay_ps": f["delay_s"] * 1e12, "chain_delay_ps": f["chain_delay_s"] * 1e12,
+                   "toggle_GHz": None if f["toggle_Hz"] is None else f["toggle_Hz"] / 1e9,
+                   "qcrit_fC": f["qcrit_C"] * 1e15, "c_node_fF": f["c_node_F"] * 1e15}
+    return {"drive": drive, "itail_uA": ib * 1e6, "swing_target_V": target,
+            "devices": {"pair": des["pair"], "load": des["load"], "tail": tail},
+            "bias": {"replica": replica, "diode": diode},
+            "searched": {"loads": {str(l): {"size": s, "dv_V": v} for l, (s, v) in loads.items()},
+                         "stage_candidates": len(cands), "bias_candidates": n_bias,
+                         "chosen_toggle_typ_GHz": cands[best]["toggle_Hz"] / 1e9,
+                         "least_gain": least_over(cands[best]["gain"])},
+            "settled_swing_V": dvs, "settled_itail_uA": {c: i * 1e6 for c, i in settled["itail"].items()},
+            "swing_held": held, "swing_worst_deviation": {"corner": dev[0], "rel": dev[1]},
+            "predicted": pred}
+
+
+# ------------------------------------------------------------ simulation ---
+
+BUFFER, BIAS = simulate.X1, simulate.BIAS     # the chain bench's subcircuit names
+
+
+def _dev_line(name: str, model_name: str, d: str, g: str, s: str, b: str, sz: dict) -> str:
+    return f"X{name} {d} {g} {s} {b} {model_name} w={sz['w']:.6g}u l={sz['l']:.6g}u ng={int(sz['nf'])}\n"
+
+
+def netlists(p: dict, out_dir: Path) -> dict:
+    """Schematic netlists of a proposal, written from its sizes: the buffer and
+    the bias cell under the chain bench's subcircuit names (ports in the spec
+    data's order). Returns {cell: path}."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    dv, bias = p["devices"], p["bias"]
+    n, pm = oppoint.NMOS, oppoint.PMOS
+    bports = " ".join(x["name"] for x in spec.cell(BUFFER)["ports"])
+    if bports.split() != ["inp", "inn", "outp", "outn", "vbn", "VDD", "VSS"]:
+        raise FlowError(f"{BUFFER} ports {bports} are not the proposal netlist's")
+    buf = (f"* proposal {p['drive']}: written from its sizes (immuneclock/sizing.py)\n"
+           f".subckt {BUFFER} {bports}\n"
+           + _dev_line("M1", n, "outn", "inp", "tail", "VSS", dv["pair"])
+           + _dev_line("M2", n, "outp", "inn", "tail", "VSS", dv["pair"])
+           + _dev_line("M3", pm, "outn", "VSS", "VDD", "VDD", dv["load"])
+           + _dev_line("M4", pm, "outp", "VSS", "VDD", "VDD", dv["load"])
+           + _dev_line("MT", n, "tail", "vbn", "VSS", "VSS", dv["tail"])
+           + f".ends {BUFFER}\n")
+    pports = " ".join(x["name"] for x in spec.cell(BIAS)["ports"])
+    if pports.split() != ["vbn", "VDD", "VSS"]:
+        raise FlowError(f"{BIAS} ports {pports} are not the proposal netlist's")
+    bia = (f"* proposal {p['drive']}: bias written from its sizes (immuneclock/sizing.py)\n"
+           f".subckt {BIAS} {pports}\n"
+           + _dev_line("MR", pm, "vbn", "VSS", "VDD", "VDD", bias["replica"])
+           + _dev_line("MD", n, "vbn", "vbn", "VSS", "VSS", bias["diode"])
+           + f".ends {BIAS}\n")
+    (out_dir / f"{BUFFER}.spice").write_text(buf)
+    (out_dir / f"{BIAS}.spice").write_text(bia)
+    return {BUFFER: out_dir / f"{BUFFER}.spice", BIAS: out_dir / f"{BIAS}.spice"}
+
+
+def simulate_corner(p: dict, corner: str, run_dir: Path) -> dict:
+    """The schematic four-stage chain of a proposal at one corner: the stages'
+    settled swing (least and greatest over stages 1-4 and both states), the
+    tail current (mean), the delay (mean of stages 1-4, both edges) and the
+    greatest toggle rate (immuneclock/table.py's search)."""
+    from . import table
+    rd = _rd(run_dir, corner)
+    nl = netlists(p, rd / "netlists")
+    ch = simulate.chain(corner, "schematic", rd / "chain", netlists=nl)
+    sw = list(ch["swings"].values())
+    it = [ch["stages"][k]["itail"][s] for k in ch["stages"] for s in simulate.STATES]
+    dl = [ch["delays"][k][e] for k in ch["delays"] for e in ("rise", "fall")]
+    tg = table.toggle_rate(corner, "schematic", rd / "toggle", chains=("x1",), netlists=nl)
+    return {"swing_least_V": min(sw), "swing_greatest_V": max(sw),
+            "itail_uA": sum(it) / len(it), "delay_ps": sum(dl) / len(dl),
+            "toggle_GHz": tg["x1"]["GHz"], "toggle_resolution_GHz": tg["x1"]["resolution_GHz"]}
