@@ -119,7 +119,7 @@ def kj(phi: float, m: float, v1: float, v2: float) -> float:
     if not isinstance(m, (int, float)) or not 0 < m < 1:
         raise ModelError(f"grading coefficient m must lie in (0, 1), not {m!r}")
     for n, v in (("V1", v1), ("V2", v2)):
-        if not isinstance(v, (int, float)) or not math.isfinite(v) or v >= phi:
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) or v >= phi:
             raise ModelError(f"{n} = {v!r} is not a number below the built-in potential {phi:g}")
     if v2 <= v1:
         raise ModelError(f"V1 ({v1:g}) must be the least and V2 ({v2:g}) the greatest voltage")
