@@ -3,7 +3,7 @@
 #   make test       sign-off gates, the committed report against the run, then the tests
 #                   (JUnit XML in build/pytest.xml), the CI cost table, then the unmet
 #                   list; fails if a gate, the report check or a test fails
-#   make corners    the simulation gate at all five corners
+#   make corners    the simulation and noise-margin gates at all five corners
 #   make clean      remove build/
 # JOBS=N sets the parallel steps (default 2, at most the number of cores).
 # One step on one cell: make build/layout/imc_bias/imc_bias.gds, make drc-imc_bias,

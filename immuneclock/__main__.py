@@ -3,7 +3,7 @@
 Commands (immuneclock library specification, section 8 for the gates):
   build [CELL ...]        every view from source, then install the committed views
   signoff                 every gate on every built cell and CI corner (exit 1 on a failure)
-  corners                 the simulation gate at all five corners
+  corners                 the simulation and noise-margin gates at all five corners
   unmet                   the unmet list: what the specification asks that is not built or met
   cells                   the built cells, one a line
   layout CELL | array     one step of the flow, into build/<step>/<cell>/
@@ -224,7 +224,7 @@ def parser() -> Parser:
     sp = sub.add_parser("signoff", help="every gate on every built cell and CI corner")
     jobs(sp)
     sp.set_defaults(fn=cmd_signoff)
-    sp = sub.add_parser("corners", help="the simulation gate at all five corners")
+    sp = sub.add_parser("corners", help="the simulation and noise-margin gates at all five corners")
     jobs(sp)
     sp.set_defaults(fn=cmd_corners)
     sp = sub.add_parser("unmet", help="the unmet list")

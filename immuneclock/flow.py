@@ -5,11 +5,11 @@ then judged (DRC on each cell and on the abutment array, LVS, the extracted
 simulation at the CI corners, the committed views against the regenerated ones).
 
 Each step is one call into its module (layout, extract, drc, lvs, lefcheck,
-hardening, kitxor, simulate, characterize, liberty, verilog, vcompare) with one
-input and one verdict, in its own run folder under build/. Steps that do not
-depend on each other run in parallel on a small pool of threads, each step one
-tool process at a time (at most the number of cores; 2 by default, since the CI
-machine may have only 2 cores).
+hardening, kitxor, simulate, noise, characterize, liberty, verilog, vcompare)
+with one input and one verdict, in its own run folder under build/. Steps that
+do not depend on each other run in parallel on a small pool of threads, each
+step one tool process at a time (at most the number of cores; 2 by default,
+since the CI machine may have only 2 cores).
 
 - regenerate(): layout of each built cell and the array, extraction (LVS and
   parasitic C), Liberty at the CI corners and the Verilog model of every built
@@ -18,7 +18,8 @@ machine may have only 2 cores).
   nothing is installed unless every step succeeded.
 - signoff(): regenerate() and every gate on every built cell and CI corner; the
   committed views are compared with the regenerated ones, never overwritten.
-- corners(): the simulation gate at every corner of the spec data.
+- corners(): the simulation gate and the noise-margin gate (nm) at every
+  corner of the spec data.
 
 A step that raises fails: in signoff its gates fail with the reason; in build
 the whole command stops with that reason and installs nothing.
@@ -49,8 +50,8 @@ CORNERS_DIR = spec.BUILD / "corners"
 
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
-              "bias_dc", "swing", "itail", "polarity", "delay", "liberty", "sta", "arc", "bench_tim",
-              "bench_cap", "bench_leak", "vcompare", "kitref", "table", "xcheck")
+              "bias_dc", "swing", "itail", "polarity", "delay", "nm", "liberty", "sta", "arc",
+              "bench_tim", "bench_cap", "bench_leak", "vcompare", "kitref", "table", "xcheck")
 
 
 def default_jobs() -> int:
@@ -395,6 +396,13 @@ def _sim(corner: str, root: Path) -> list[Verdict]:
     return vs
 
 
+def _nm(cell: str, corner: str, root: Path) -> list[Verdict]:
+    """The noise-margin gate of a timing cell at one corner (immuneclock/noise.py),
+    its run folder root/nm/<cell>/<corner>."""
+    return _one(step_fn("noise", "gate")(corner, "pex", root / "nm" / cell / corner, cell=cell),
+                "nm", cell, corner)
+
+
 # The gates the simulation step reports per corner, and on which cell: a step
 # that fails before reporting fails all of them.
 SIM_GATES = (("bias_dc", "imc_bias"), ("swing", "imc_sclbuf_x1"), ("itail", "imc_sclbuf_x1"),
@@ -451,6 +459,7 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
                         _bench(c, k, which), gate, c, k), pex_all, [(gate, c, k)])
                 add(f"vcompare:{c}:{k}", lambda r, c=c, k=k: _one(_vcompare(c, k), "vcompare", c, k),
                     pex_all, [("vcompare", c, k)])
+                add(f"nm:{c}:{k}", lambda r, c=c, k=k: _nm(c, k, root), pex_all, [("nm", c, k)])
                 add(f"table:{c}:{k}", lambda r, c=c, k=k: _one(step_fn("table", "gate")(
                     k, "pex", spec.build_dir("table", f"{c}/{k}")), "table", c, k),
                     pex_all + kit_pex, [("table", c, k)])
@@ -632,8 +641,9 @@ def xcheck_verdicts(verdicts: list[Verdict], corners: list[str], jobs: int = 1,
 
 
 def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> list[Verdict]:
-    """The simulation gate at every corner of the spec data, on the parasitic-C
-    netlists (rebuilt from source first); writes out_dir/verdicts.json."""
+    """The simulation gate and the noise-margin gate of every timing cell (nm) at
+    every corner of the spec data, on the parasitic-C netlists (rebuilt from
+    source first); writes out_dir/verdicts.json."""
     jobs = check_jobs(jobs)
     spec.kit_root()
     cells = spec.built_cells()
@@ -644,6 +654,10 @@ def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> l
     for k in spec.all_corners():
         tasks.append(Task(f"simulate:{k}", lambda r, k=k: _sim(k, spec.BUILD / "corners"), pex_all))
         keys[f"simulate:{k}"] = [(g, s, k) for g, s in SIM_GATES if s in cells]
+        for c in timing_cells():
+            tasks.append(Task(f"nm:{c}:{k}", lambda r, c=c, k=k: _nm(c, k, spec.BUILD / "corners"),
+                              pex_all))
+            keys[f"nm:{c}:{k}"] = [("nm", c, k)]
     results = run_tasks(tasks, jobs, log)
     verdicts = sort_verdicts(collect(keys, results))
     dump(verdicts, out_dir / "verdicts.json")

@@ -33,6 +33,7 @@ class Steps:
         self.fail: dict[str, BaseException] = {}
         self.ret: dict[str, object] = {}
         self.calls: list[str] = []
+        self.runs: list[tuple] = []
         self.lock = threading.Lock()
 
     def _hook(self, key: str, subject: str = ""):
@@ -140,6 +141,12 @@ class Steps:
     def vcompare_gate(self, corner, source, run_dir):
         return self._v("vcompare.gate", "vcompare", X1, corner)
 
+    def noise_gate(self, corner, source, run_dir, cell):
+        with self.lock:
+            self.runs.append(("noise.gate", cell, corner, Path(run_dir)))
+        r = self._hook("noise.gate", f"{cell}:{corner}")
+        return r if r is not None else Verdict("nm", cell, True, corner, "stand-in pass")
+
     def table_gate(self, corner, source, run_dir):
         return self._v("table.gate", "table", X1, corner)
 
@@ -203,7 +210,7 @@ def expected_keys():
         keys |= {(g, s, k) for g, s in flow.SIM_GATES}
         keys |= {(g, c, k) for g in ("liberty", "sta", "bench_leak") for c in (BIAS, X1)}
         keys |= {(g, X1, k) for g in ("arc", "bench_tim", "bench_cap", "vcompare", "table",
-                                              "xcheck")}
+                                              "xcheck", "nm")}
     return keys
 
 
@@ -291,6 +298,58 @@ def test_step_bug_or_wrong_return_fails_its_gate(steps, tmp_path):
     assert "internal error ZeroDivisionError" in got[("hardening", X1, "-")].detail
     assert not got[("kitxor", BIAS, "-")].ok and "not a Verdict" in got[("kitxor", BIAS, "-")].detail
     assert sorted(k for k, v in got.items() if not v.ok) == [("hardening", X1, "-"), ("kitxor", BIAS, "-")]
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_failing_nm_gate_fails_alone(steps, tmp_path, corner):
+    """The noise-margin gate (section 7) failing at one corner fails that verdict
+    alone, with its reason; it runs in build/nm/<cell>/<corner>."""
+    steps.fail[f"noise.gate:{X1}:{corner}"] = FlowError("no slope-1 crossing on the high side")
+    got = by_key(signoff(tmp_path))
+    assert sorted(k for k, v in got.items() if not v.ok) == [("nm", X1, corner)]
+    assert "no slope-1 crossing" in got[("nm", X1, corner)].detail
+    runs = sorted((c, k, d) for f, c, k, d in steps.runs if f == "noise.gate")
+    assert runs == sorted((X1, k, spec.BUILD / "nm" / X1 / k) for k in CI)
+
+
+def test_nm_gate_waits_for_the_extractions(steps, tmp_path):
+    steps.fail["extract.extract:" + BIAS] = FlowError("magic exited 1")
+    got = by_key(signoff(tmp_path))
+    for k in CI:
+        assert not got[("nm", X1, k)].ok and "magic exited 1" in got[("nm", X1, k)].detail
+    assert not any(f == "noise.gate" for f, *_ in steps.runs)
+
+
+def test_nm_verdict_under_the_flows_own_key(steps, tmp_path):
+    """A step's verdict that names another gate, cell or corner is filed under the
+    task's own (nm, cell, corner)."""
+    steps.ret[f"noise.gate:{X1}:{CI[0]}"] = Verdict("other", "imc_other", False, "-", "the finder failed")
+    got = by_key(signoff(tmp_path))
+    assert sorted(k for k, v in got.items() if not v.ok) == [("nm", X1, CI[0])]
+    assert got[("nm", X1, CI[0])].detail == "the finder failed"
+
+
+def test_corners_runs_simulation_and_nm_at_every_corner(steps, tmp_path):
+    vs = flow.corners(2, out_dir=tmp_path / "corners", log=lambda m: None)
+    got = by_key(vs)
+    want = {(g, s, k) for k in spec.all_corners() for g, s in flow.SIM_GATES}
+    want |= {("nm", c, k) for c in flow.timing_cells() for k in spec.all_corners()}
+    assert set(got) == want and all(v.ok for v in vs)
+    runs = sorted((c, k, d) for f, c, k, d in steps.runs if f == "noise.gate")
+    assert runs == sorted((X1, k, spec.BUILD / "corners" / "nm" / X1 / k) for k in spec.all_corners())
+    assert (tmp_path / "corners" / "verdicts.json").is_file()
+
+
+def test_corners_nm_failing_at_one_corner_fails_alone(steps, tmp_path):
+    k = spec.all_corners()[2]
+    steps.fail[f"noise.gate:{X1}:{k}"] = FlowError("the slope never reaches 1")
+    got = by_key(flow.corners(1, out_dir=tmp_path / "corners", log=lambda m: None))
+    assert sorted(key for key, v in got.items() if not v.ok) == [("nm", X1, k)]
+    assert "never reaches 1" in got[("nm", X1, k)].detail
+
+
+def test_nm_sorted_after_delay():
+    assert flow.GATE_ORDER.index("nm") == flow.GATE_ORDER.index("delay") + 1
 
 
 def test_simulation_missing_a_verdict_fails_that_key(steps, tmp_path):

@@ -21,7 +21,8 @@ OpenSTA on PATH; both install the Python packages of `requirements.txt` first
 (pip). `.ci/run` also installs the Debian packages and checks the tools, then
 runs `make test JOBS=$(nproc)`: the flow's steps share every core of the machine
 (one ngspice thread a run), the tests run on one core. `make corners` runs the
-simulation gate at all five corners; `JOBS=N` sets the parallel steps (default 2).
+simulation gate and the noise-margin gate at all five corners; `JOBS=N` sets the
+parallel steps (default 2).
 
 ## Where a cell's whole story is
 
@@ -51,6 +52,7 @@ in its own folder under `build/`:
 | hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening` (complementary-drain spacing, ring width, greatest distance from a device to a contacted tie of its ring), `kitxor` |
 | the kit's `sg13g2_buf_4` extracted from its own layout (section 6, equal terms) | `kitcell` (with `extract`) | `kitref` (each corner-RC style's netlist holds the kit netlist's fingers: count, total W and L per model and connection, within `kit_references.size_rel`) |
 | extracted simulation per corner | `simulate` | `bias_dc`, `swing`, `itail`, `polarity`, `delay` |
+| noise margin per timing cell and corner (section 7) | `noise` | `nm` (a DC sweep of one `imc_bias` feeding one buffer, 1 mV steps over ±0.6 V around the common mode VDD − dV/2: VIL and VIH where dVo/dVi = 1, one on each side of the greatest slope, VOL and VOH there, NMH = VOH − VIH, NML = VIL − VOL, NM the least of the two; a case the finder cannot decide fails; every figure against an independent bench (operating points and a 1 kHz AC analysis, bisected to unit gain) within 1 mV, the gain at 0 within 1 %) |
 | Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | per cell and CI corner: `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `sta` (OpenSTA reads the committed file and gives back its area, pin directions, leakage and every arc's arrival, each judged against the file), `bench_leak` (the static power, VDD times the supply current, against an independent bench); for the buffer also `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
 | measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak, least and average supply current, peak \|di/dt\| and delay at 1 GHz and equal load, power crossover, the section 11 ratios; each figure agreeing with an independent check) |
 | the report's figures | `report`, `xbench` | `xcheck` (every stage's delay, each edge, the tail and reference currents and every stage's swing, each against its own bench, `immuneclock/xbench.py`, which shares no deck, stimulus or measuring code with the chain's) |
@@ -65,7 +67,7 @@ run (command, corners, commit); `report --check` (run by `make test` after
 signoff) regenerates it from the run and compares it with the committed one, every
 figure within the Liberty tolerance (1 %, or 0.5 ps), every other line equal, so a
 stale report fails. `make test` also runs `python3 -m immuneclock corners` (the
-simulation gate at the three corners outside CI's subset); those verdicts feed
+simulation and noise-margin gates at all five corners); those verdicts feed
 the unmet list and do not gate CI. `make` (`build`)
 installs the views into `cells/` only when every step succeeded. Bad input (an
 unknown cell or corner, a missing kit path, a step that cannot run) prints one
