@@ -12,6 +12,9 @@ Commands (immuneclock library specification, section 8 for the gates):
   ci-time START           the 'CI ends within 60 minutes' verdict since epoch START
   cost                    CPU seconds per cell and step, the tests' CPU, and CI's time
                           projected on 2 cores (section 8)
+  sizing [DRIVE ...] [--write]  the sizing model sizes each drive (section 5) and its
+                          schematic chain is simulated at all five corners; --write
+                          records the proposals in spec/proposals.yaml
   report [--check]        write docs/report.md from build/signoff; --check: compare the
                           committed one with it (exit 1 on a difference)
 
@@ -201,6 +204,16 @@ def cmd_cost(a) -> int:
     return cost.main([])
 
 
+def cmd_sizing(a) -> int:
+    from . import sizing
+    drives = a.drives or list(sizing.data()["drives"])
+    props = sizing.run(drives, spec.BUILD / "sizing", a.jobs or 1)
+    print(sizing.text(props))
+    if a.write:
+        print(f"written {sizing.write(props).relative_to(spec.REPO)}")
+    return 0
+
+
 def cmd_report(a) -> int:
     from . import report
     return report.main(["--check"] if a.check else [])
@@ -256,6 +269,11 @@ def parser() -> Parser:
                     help="compare the committed docs/report.md with the regenerated one (exit 1 "
                          "on a difference, the first one printed)")
     sp.set_defaults(fn=cmd_report)
+    sp = sub.add_parser("sizing", help="the sizing model sizes the drives; their schematic chains simulated")
+    sp.add_argument("drives", nargs="*", help="drives of spec data sizing.drives (default: all)")
+    sp.add_argument("--write", action="store_true", help="write spec/proposals.yaml")
+    sp.add_argument("-j", "--jobs", type=int, default=None)
+    sp.set_defaults(fn=cmd_sizing)
     sp = sub.add_parser("cost", help="CPU seconds per cell and step; CI's time projected on 2 cores")
     sp.set_defaults(fn=cmd_cost)
     sp = sub.add_parser("ci-time", help="the CI time verdict since an epoch time")

@@ -400,3 +400,110 @@ def simulate_corner(p: dict, corner: str, run_dir: Path) -> dict:
     return {"swing_least_V": min(sw), "swing_greatest_V": max(sw),
             "itail_uA": sum(it) / len(it), "delay_ps": sum(dl) / len(dl),
             "toggle_GHz": tg["x1"]["GHz"], "toggle_resolution_GHz": tg["x1"]["resolution_GHz"]}
+
+
+def nm_corner(p: dict, corner: str, run_dir: Path) -> dict:
+    """The proposal's DC transfer (immuneclock/noise.py's sweep and finder on
+    the proposal's schematic): the gain at the threshold and the noise margin."""
+    from . import noise
+    rd = _rd(run_dir, corner)
+    nl = netlists(p, rd / "netlists")
+    vi, vo = noise.sweep(corner, "schematic", rd / "nm", netlists=nl)
+    f = noise.find(vi, vo)
+    return {"gain": f["gain_at_0"], "nm_V": f["nm"]}
+
+
+SIM_KEYS = ("swing_least_V", "swing_greatest_V", "itail_uA", "delay_ps", "toggle_GHz", "gain", "nm_V")
+
+
+def simulate_all(p: dict, corners: list[str], run_dir: Path, jobs: int = 1) -> dict:
+    """simulate_corner and nm_corner of a proposal at each corner, `jobs` at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(c: str) -> dict:
+        r = simulate_corner(p, c, _rd(run_dir, "chain"))
+        r.update(nm_corner(p, c, _rd(run_dir, "nm")))
+        return r
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        res = dict(zip(corners, pool.map(one, corners)))
+    return {c: {k: res[c][k] for k in SIM_KEYS} | {"toggle_resolution_GHz": res[c]["toggle_resolution_GHz"]}
+            for c in corners}
+
+
+def rel_error(model_v, sim_v):
+    if model_v is None or sim_v in (None, 0):
+        return None
+    return (model_v - sim_v) / sim_v
+
+
+PRINTED = (("swing_V", "swing_least_V", "swing (V, model dV; simulated least)"),
+           ("gain", "gain", "gain at the threshold"),
+           ("nm_V", "nm_V", "noise margin (V, exact form)"),
+           ("chain_delay_ps", "delay_ps", "delay (ps, chain form; simulated mean)"),
+           ("toggle_GHz", "toggle_GHz", "greatest toggle rate (GHz)"))
+
+
+def text(props: dict) -> str:
+    """The proposals as Markdown: sizes, and per corner the model's prediction
+    beside the schematic chain's simulation, with the error."""
+    out = []
+    for drive, p in props.items():
+        d, b = p["devices"], p["bias"]
+        fmt = lambda s: f"{s['w']:g}/{s['l']:g} um, {s['nf']} finger{'s' if s['nf'] > 1 else ''}"
+        out += [f"### {drive} (tail {p['itail_uA']:g} uA at typ, target swing {p['swing_target_V']:g} V)", "",
+                f"- pair {fmt(d['pair'])}; loads {fmt(d['load'])}; tail {fmt(d['tail'])}",
+                f"- bias: replica {fmt(b['replica'])}; diode {fmt(b['diode'])}",
+                f"- swing held at every corner (operating points of a settled half stage): "
+                f"{'yes' if p['swing_held'] else 'NO'}; worst deviation from typ "
+                f"{100 * p['swing_worst_deviation']['rel']:.1f} % at {p['swing_worst_deviation']['corner']}",
+                ""]
+        hdr = "| corner | " + " | ".join(f"{t}: model / simulated / error" for _, _, t in PRINTED) + \
+              " | Qcrit estimate (fC) |"
+        out += [hdr, "|" + "---|" * (len(PRINTED) + 2)]
+        for c, pr in p["predicted"].items():
+            sim = (p.get("simulated") or {}).get(c, {})
+            cells = []
+            for mk, sk, _ in PRINTED:
+                m, s = pr.get(mk), sim.get(sk)
+                e = rel_error(m, s)
+                cells.append(f"{'-' if m is None else f'{m:.4g}'} / {'-' if s is None else f'{s:.4g}'} / "
+                             f"{'-' if e is None else f'{100 * e:+.0f} %'}")
+            q = pr.get("qcrit_fC")
+            out.append(f"| {c} | " + " | ".join(cells) + f" | {'-' if q is None else f'{q:.3g}'} |")
+        out.append("")
+    return "\n".join(out)
+
+
+def run(drives: list[str], run_dir: Path, jobs: int = 1, simulate_corners: list[str] | None = None) -> dict:
+    """Size each drive (the first one chooses the bias, the later ones share
+    it), then simulate each proposal's schematic chain at the corners."""
+    props, bias = {}, None
+    for dr in drives:
+        p = size_drive(dr, run_dir, bias)
+        bias = bias or p["bias"]
+        p["simulated"] = simulate_all(p, simulate_corners or spec.all_corners(), _rd(run_dir, dr), jobs)
+        props[dr] = p
+    return props
+
+
+def write(props: dict, path: Path = PROPOSALS, command: str = "python3 -m immuneclock sizing --write") -> Path:
+    """spec/proposals.yaml: the proposals with the run that made them."""
+    doc = {"run": {"command": command, "commit": tools.git_commit(spec.REPO),
+                   "date": datetime.date.today().isoformat(),
+                   "corners": spec.all_corners()},
+           "proposals": json.loads(json.dumps(props))}
+    head = ("# Proposed sizes of the drives, written by immuneclock/sizing.py from the sizing\n"
+            "# model (immuneclock library specification, section 5). Generated; do not edit.\n"
+            "# predicted: the model; simulated: the schematic four-stage chain of each proposal.\n")
+    path.write_text(head + yaml.safe_dump(doc, sort_keys=False, width=100))
+    return path
+
+
+def load_proposals(path: Path = PROPOSALS) -> dict:
+    if not Path(path).is_file():
+        raise FlowError(f"proposals missing: {path} (run: python3 -m immuneclock sizing --write)")
+    d = yaml.safe_load(Path(path).read_text())
+    if not isinstance(d, dict) or not isinstance(d.get("proposals"), dict) or "run" not in d:
+        raise FlowError(f"proposals unreadable: {path}")
+    return d
