@@ -1,8 +1,10 @@
 # immuneclock: SCL buffer library for the IHP SG13G2 kit.
 #   make            build the library: every view from source (python3 -m immuneclock build)
-#   make test       sign-off gates, the committed report against the run, then the tests
-#                   (JUnit XML in build/pytest.xml), the CI cost table, then the unmet
-#                   list; fails if a gate, the report check or a test fails
+#   make test       sign-off gates, the other corners, the model against the extraction
+#                   (printed, never gated; exit 2 only when it cannot run), the committed
+#                   report against the run, then the tests (JUnit XML in build/pytest.xml),
+#                   the CI cost table, then the unmet list; fails if a gate, the model
+#                   comparison's run, the report check or a test fails
 #   make corners    the simulation gate at all five corners
 #   make clean      remove build/
 # JOBS=N sets the parallel steps (default 2, at most the number of cores).
@@ -38,15 +40,16 @@ build: $(PIP_STAMP)
 test: $(PIP_STAMP)
 	@mkdir -p build; start=$${IMC_CI_START:-$$(date +%s)}; \
 	$(IMC) signoff $(J); s=$$?; \
-	$(IMC) report --check; r=$$?; \
 	$(IMC) corners $(J) || echo "make test: corners not met (listed in the unmet list; they do not gate CI)"; \
+	$(IMC) model; m=$$?; \
+	$(IMC) report --check; r=$$?; \
 	IMC_PYTEST_CPU=build/ci/pytest_cpu.json $(PYTHON) -m pytest -v -rfE -p no:cacheprovider \
 	    --junitxml=build/pytest.xml; t=$$?; \
 	$(IMC) cost; k=$$?; \
 	$(IMC) ci-time $$start; c=$$?; \
 	$(IMC) unmet; u=$$?; \
-	echo "make test: signoff exit $$s, report check exit $$r, pytest exit $$t, cost table exit $$k, CI time exit $$c, unmet list exit $$u"; \
-	[ $$s -eq 0 ] && [ $$r -eq 0 ] && [ $$t -eq 0 ] && [ $$k -eq 0 ] && [ $$c -eq 0 ] && [ $$u -eq 0 ]
+	echo "make test: signoff exit $$s, model comparison exit $$m, report check exit $$r, pytest exit $$t, cost table exit $$k, CI time exit $$c, unmet list exit $$u"; \
+	[ $$s -eq 0 ] && [ $$m -eq 0 ] && [ $$r -eq 0 ] && [ $$t -eq 0 ] && [ $$k -eq 0 ] && [ $$c -eq 0 ] && [ $$u -eq 0 ]
 
 corners: $(PIP_STAMP)
 	$(IMC) corners $(J)

@@ -12,6 +12,9 @@ Commands (immuneclock library specification, section 8 for the gates):
   ci-time START           the 'CI ends within 60 minutes' verdict since epoch START
   cost                    CPU seconds per cell and step, the tests' CPU, and CI's time
                           projected on 2 cores (section 8)
+  model                   the sizing model against the extracted simulation: every built
+                          buffer and corner, the error printed, never gated (section 5);
+                          writes build/model/model.json
   report [--check]        write docs/report.md from build/signoff; --check: compare the
                           committed one with it (exit 1 on a difference)
 
@@ -201,6 +204,24 @@ def cmd_cost(a) -> int:
     return cost.main([])
 
 
+def cmd_model(a) -> int:
+    from . import modelcheck
+    kw = {}
+    for name, arg in (("signoff_dir", a.signoff), ("corners_dir", a.corners_dir), ("out_dir", a.out),
+                      ("extract_dir", a.extract)):
+        if arg:
+            kw[name] = Path(arg)
+    doc = modelcheck.run(a.corner or None, **kw)
+    print(f"Model against extraction. {modelcheck.header(doc)}")
+    print()
+    print("\n".join(modelcheck.notes()))
+    print()
+    print(modelcheck.text(doc["rows"], doc["not_simulated"]), end="")
+    out = Path(kw.get("out_dir", modelcheck.OUT_DIR)) / "model.json"
+    print(f"model: wrote {out}")
+    return 0
+
+
 def cmd_report(a) -> int:
     from . import report
     return report.main(["--check"] if a.check else [])
@@ -251,6 +272,15 @@ def parser() -> Parser:
     sp.add_argument("corner", metavar="CORNER")
     sp.add_argument("--source", choices=("schematic", "pex"), default="pex")
     sp.set_defaults(fn=cmd_simulate)
+    sp = sub.add_parser("model", help="the sizing model against the extracted simulation (printed, "
+                                      "never gated)")
+    sp.add_argument("--corner", action="append", metavar="CORNER",
+                    help="a corner of the spec data (repeatable; default: every corner)")
+    sp.add_argument("--signoff", metavar="DIR", help="the signoff run's folder (default build/signoff)")
+    sp.add_argument("--corners-dir", metavar="DIR", help="the corners run's folder (default build/corners)")
+    sp.add_argument("--extract", metavar="DIR", help="the extractions (default build/extract)")
+    sp.add_argument("--out", metavar="DIR", help="where model.json and the decks go (default build/model)")
+    sp.set_defaults(fn=cmd_model)
     sp = sub.add_parser("report", help="write docs/report.md from the last signoff's verdicts")
     sp.add_argument("--check", action="store_true",
                     help="compare the committed docs/report.md with the regenerated one (exit 1 "

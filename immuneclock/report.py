@@ -3,7 +3,10 @@
 
 Every figure in the report comes from build/signoff/verdicts.json, the verdicts of
 one `python3 -m immuneclock signoff` run, and the report names that run (its
-command, corners and commit, from build/signoff/run.json).
+command, corners and commit, from build/signoff/run.json). The section "Model
+against extraction" comes from build/model/model.json, written by `python3 -m
+immuneclock model` from that run's verdicts (their sha256 must match) and its
+extracted netlists, and names its own command and commit.
 
 xcheck: before a figure is reported it is compared with a second bench of the
 same quantity that shares no measuring, netlist-writing or stimulus code with
@@ -13,17 +16,18 @@ points and reading). Each figure is judged on its own: every stage's delay
 current in both settled states, every stage's least and greatest swing, and the
 bias cell's stated DC test (vbn, reference and tail current, X1's swing).
 
-`report --check`: the report regenerated from the run's verdicts must equal the
-committed one, each figure within the Liberty tolerance of section 8 (limits
-liberty_rel, or liberty_abs_ps for a figure in ps), every other line equal, the
-commit line and the run-time lines set aside."""
+`report --check`: the report regenerated from the run's verdicts (and the model
+comparison made from them) must equal the committed one, each figure within
+the Liberty tolerance of section 8 (limits liberty_rel, or liberty_abs_ps for a
+figure in ps), every other line equal, the commits of the "Made by" lines and
+the run-time lines set aside."""
 from __future__ import annotations
 
 import json
 import re
 from pathlib import Path
 
-from . import spec, table
+from . import modelcheck, spec, table
 from .spec import FlowError
 from .verdict import Verdict
 
@@ -31,6 +35,7 @@ X1 = "imc_sclbuf_x1"
 BIAS = "imc_bias"
 REPORT = spec.REPO / "docs" / "report.md"
 SIGNOFF = spec.BUILD / "signoff"          # the run's verdicts.json and run.json
+MODEL = modelcheck.OUT_DIR / "model.json"  # `python3 -m immuneclock model` on that run
 STAGES = (1, 2, 3, 4)
 EDGES = ("rise", "fall")
 STATES = ("high", "low")
@@ -233,8 +238,36 @@ def commit_line(run: dict) -> str:
             "Each figure below is the verdict figure of that run (build/signoff/verdicts.json).")
 
 
-def write(verdicts: list[dict], run) -> str:
-    """The report's text. `run`: the run record (run_info) or its commit alone."""
+def model_section(doc: dict, run: dict) -> list[str]:
+    """The section "Model against extraction": the model's figures against the
+    run's extracted simulation at the run's corners, from the record of
+    `python3 -m immuneclock model` (build/model/model.json, made from the run's
+    verdicts: modelcheck.load checks it), every built buffer and corner."""
+    try:
+        rows = [r for r in doc["rows"] if r["corner"] in run["corners"]]
+        have = {(r["cell"], r["corner"]) for r in rows}
+    except (KeyError, TypeError) as e:
+        raise FlowError(f"model comparison unreadable: {e}") from e
+    for cell in modelcheck.buffers():
+        for c in run["corners"]:
+            if (cell, c) not in have:
+                raise FlowError(f"the model comparison has no row of {cell} at {c} "
+                                f"(run `{modelcheck.COMMAND}` with every corner)")
+    rows.sort(key=lambda r: (modelcheck.buffers().index(r["cell"]) if r["cell"] in modelcheck.buffers()
+                             else len(rows), run["corners"].index(r["corner"])))
+    lines = ["## Model against extraction (immuneclock library specification, section 5)", "",
+             f"Made by `{doc['command']}` at commit {doc['commit']}, on the verdicts of the signoff run "
+             f"above (build/signoff/verdicts.json) and its extracted netlists, corners "
+             f"{', '.join(run['corners'])}. The other corners, simulated by `python3 -m immuneclock "
+             "corners`, are printed by the command, not reported here.", ""]
+    lines += modelcheck.notes() + [""]
+    lines += modelcheck.text(rows).rstrip("\n").splitlines()
+    return lines + [""]
+
+
+def write(verdicts: list[dict], run, model: dict) -> str:
+    """The report's text. `run`: the run record (run_info) or its commit alone;
+    `model`: the model comparison's record (modelcheck.load)."""
     if isinstance(run, str):
         run = {"command": RUN_COMMAND, "commit": run, "corners": spec.ci_corners()}
     corners = run["corners"]
@@ -316,6 +349,7 @@ def write(verdicts: list[dict], run) -> str:
     wb, hb = table.lef_size(spec.cell_dir(BIAS) / f"{BIAS}.lef", BIAS)
     lines += [f"imc_bias (one per row of SCL cells): {wb:.2f} x {hb:.2f} um = {wb * hb:.2f} um2 "
               "(LEF SIZE).", ""]
+    lines += model_section(model, run)
     return "\n".join(lines)
 
 
@@ -419,14 +453,17 @@ def _ps_columns(line: str, header: list[str]) -> list[bool]:
 
 
 def check(report_path: Path | None = None, verdicts_path: Path | None = None,
-          run_path: Path | None = None) -> list[str]:
-    """The committed report against the one regenerated from the run's verdicts."""
+          run_path: Path | None = None, model_path: Path | None = None) -> list[str]:
+    """The committed report against the one regenerated from the run's verdicts
+    and the model comparison made from them."""
     report_path = Path(report_path or REPORT)
     if not report_path.is_file():
         return [f"no committed report: {report_path}"]
-    verdicts = load_verdicts(verdicts_path or SIGNOFF / "verdicts.json")
+    verdicts_path = Path(verdicts_path or SIGNOFF / "verdicts.json")
+    verdicts = load_verdicts(verdicts_path)
     run = run_info(run_path or SIGNOFF / "run.json")
-    return compare_reports(report_path.read_text(), write(verdicts, run))
+    model = modelcheck.load(model_path or MODEL, verdicts_path)
+    return compare_reports(report_path.read_text(), write(verdicts, run, model))
 
 
 def main(argv=None) -> int:
@@ -447,6 +484,7 @@ def main(argv=None) -> int:
         return 0
     verdicts = load_verdicts(SIGNOFF / "verdicts.json")
     run = run_info(SIGNOFF / "run.json")
-    REPORT.write_text(write(verdicts, run))
+    model = modelcheck.load(MODEL, SIGNOFF / "verdicts.json")
+    REPORT.write_text(write(verdicts, run, model))
     print(f"report: wrote {REPORT}")
     return 0

@@ -12,7 +12,9 @@ deliberate bug in the delay-measuring helper the chain uses
 
 report --check: a row removed, a figure just past 1 % (and just inside), a ps
 figure past 0.5 ps, a missing committed report, another command or corner in the
-commit line."""
+commit line. The section "Model against extraction" is made from a made-up
+model comparison (tests/modelcases.py); its own cases are in
+tests/test_modelcheck.py."""
 from __future__ import annotations
 
 import copy
@@ -24,6 +26,7 @@ from pathlib import Path
 
 import pytest
 
+import modelcases
 import patching
 from immuneclock import report, spec
 from immuneclock.spec import FlowError
@@ -229,7 +232,7 @@ def text(monkeypatch) -> str:
     monkeypatch.setattr(report.table, "report",
                         lambda results: "| figure | X1 |\n|---|---|\n| delay (ps) | 52.1 |\n"
                                         "\nNetlists (sha256): x. Checks: 14 of 14 pass. Run: 143 s.\n")
-    return report.write(full_verdicts(), RUN)
+    return report.write(full_verdicts(), RUN, modelcases.doc(CI))
 
 
 def test_report_names_the_run(text):
@@ -337,6 +340,7 @@ def _signoff_dir(d: Path) -> Path:
     d.mkdir(parents=True, exist_ok=True)
     (d / "verdicts.json").write_text(json.dumps(full_verdicts()))
     (d / "run.json").write_text(json.dumps(RUN))
+    (d / "model.json").write_text(json.dumps(modelcases.doc(CI, d / "verdicts.json")))
     return d
 
 
@@ -349,6 +353,7 @@ def test_check_command_exit_and_first_difference(tmp_path, monkeypatch, capsys, 
     rp.write_text(text.replace("| lvs | imc_sclbuf_x1 | - | FAIL |\n", "") if stale else text)
     monkeypatch.setattr(report, "SIGNOFF", sd)
     monkeypatch.setattr(report, "REPORT", rp)
+    monkeypatch.setattr(report, "MODEL", sd / "model.json")
     from immuneclock import __main__ as cli
     rc = cli.main(["report", "--check"])
     out = capsys.readouterr().out
@@ -388,6 +393,6 @@ def test_patched_delay_helper_caught(tmp_path):
     the real-chain xcheck test fails there."""
     rc, tail, out = patching.run_patched(tmp_path, "spice_delay_trigger_two_stages_back.patch",
                                          ["test_report.py"], "xcheck_real_chain_agrees",
-                                         plugins=("conftest_sim",))
+                                         plugins=("conftest_sim",), extra=("modelcases.py",))
     assert rc == 1 and "1 failed" in tail and "error" not in tail, out[-3000:]
     assert "delay stage2" in out
