@@ -318,13 +318,14 @@ def error(model_v, sim_v) -> float | None:
     return (model_v - sim_v) / sim_v
 
 
-def pick(terms: list[dict], key: str = "effect_s") -> str | None:
+def pick(terms: list[dict], key: str = "effect_s", sign: int = 0) -> str | None:
     """The name of the term with the greatest |effect|; terms without a number
-    are left out; ties keep the first."""
+    are left out, and with sign +1 or -1 every term whose effect has not that
+    sign; ties keep the first."""
     best = None
     for t in terms:
         x = t.get(key)
-        if x is None:
+        if x is None or (sign and not x * sign > 0):
             continue
         if best is None or abs(x) > abs(best[1]):
             best = (t["name"], x)
@@ -418,7 +419,12 @@ def delay_breakdown(terms: list[dict], rd_model: float, rd_meas: float, d_sim: f
          "effect_s": k * (rd_model - rd_meas) * c_meas}
     unmeasured = [t["name"] for t in terms if t.get("measured_F") is None]
     d_meas = None if unmeasured else k * rd_meas * c_meas
+    d_model = k * rd_model * sum(t["model_F"] for t in terms)
+    gap = d_model - d_sim
+    effects = [t["effect_s"] for t in out_terms + [r] if t["effect_s"] is not None]
     return {"terms": out_terms, "r_d": r, "pick": pick(out_terms + [r]),
+            "pick_toward_error": pick(out_terms + [r], sign=1 if gap > 0 else -1),
+            "measured_effects_s": sum(effects), "gap_s": gap,
             "unmeasured": unmeasured, "measured_C_F": None if unmeasured else c_meas,
             "all_measured_s": d_meas, "all_measured_error": error(d_meas, d_sim)}
 
@@ -737,9 +743,20 @@ def _delay_lines(x: dict, b: dict) -> list[str]:
                "the capacitance with each term measured, the model's where not)")
     who = b["pick"]
     eff = next((t["effect_s"] for t in b["terms"] + [r] if t["name"] == who), None)
-    out.append(f"  - The term that moves the delay most: {_TERM_NAMES.get(who, who)} ({_ps(eff)})"
-               + (f"; among the measured terms only ({', '.join(_TERM_NAMES[n] for n in b['unmeasured'])}"
-                  " not measured)" if b["unmeasured"] else "") + ".")
+    only = (f" (among the measured terms; {', '.join(_TERM_NAMES[n] for n in b['unmeasured'])} "
+            "not measured)" if b["unmeasured"] else "")
+    out.append(f"  - The term that moves the delay most{only}: {_TERM_NAMES.get(who, who)} ({_ps(eff)}).")
+    tw = b["pick_toward_error"]
+    side = "above" if b["gap_s"] > 0 else "below"
+    if tw is None:
+        out.append(f"  - No measured term moves the model's delay {side} the simulation's, where its "
+                   "error lies.")
+    elif tw != who:
+        eff_tw = next(t["effect_s"] for t in b["terms"] + [r] if t["name"] == tw)
+        out.append(f"  - Of the terms that put the model's delay {side} the simulation's (where its "
+                   f"error lies), the greatest: {_TERM_NAMES.get(tw, tw)} ({_ps(eff_tw)}).")
+    out.append(f"  - The measured terms together: {_ps(b['measured_effects_s'])}; the model's delay "
+               f"minus the simulation's: {_ps(b['gap_s'])}.")
     if b["all_measured_s"] is None:
         out.append("  - With every term measured: not formed (a term is not measured).")
     else:

@@ -216,13 +216,24 @@ def test_pick_delay_term_in_both_orders(where):
              for n, m, x in rows]
     rd, rd_meas, d_sim = 3400.0, 3380.0, 40e-12
     b = modelcheck.delay_breakdown(terms, rd, rd_meas, d_sim)
-    assert b["pick"] == "big"
+    assert b["pick"] == "big" and b["pick_toward_error"] == "big"    # the model below: -0.69*R_D*3 fF
     eff = {t["name"]: t["effect_s"] for t in b["terms"]}
     assert eff["big"] == pytest.approx(mdl.STEP_DELAY * rd * -3e-15)
     d_model = mdl.STEP_DELAY * rd * sum(t["model_F"] for t in terms)
     total = sum(eff.values()) + b["r_d"]["effect_s"]
     assert total == pytest.approx(d_model - b["all_measured_s"])
+    assert b["measured_effects_s"] == pytest.approx(total) and b["gap_s"] == pytest.approx(d_model - d_sim)
     assert b["all_measured_s"] == pytest.approx(mdl.STEP_DELAY * rd_meas * sum(x for _, _, x in rows))
+
+
+@pytest.mark.parametrize("effects, sign, want", [
+    ([5e-12, -1e-12, -2e-12, 0.5e-12], -1, "t2"),    # the greatest term the other way, first
+    ([-2e-12, -1e-12, 0.5e-12, 5e-12], -1, "t0"),    # ... last
+    ([-5e-12, 1e-12, 2e-12, -0.5e-12], 1, "t2"),
+    ([-5e-12, -1e-12, None, -0.5e-12], 1, None),     # no term toward the error
+])
+def test_pick_toward_the_error_in_both_orders(effects, sign, want):
+    assert modelcheck.pick(_terms(effects), sign=sign) == want
 
 
 def test_pick_r_d_when_it_moves_the_delay_most():
