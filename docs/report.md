@@ -1,6 +1,6 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit e4ab40452c22, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 9bac08bd0895, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
@@ -99,7 +99,7 @@ Each figure of the two tables above is compared on its own with the xcheck bench
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 1c3afa10d744, sg13g2_buf_4 cc5b8c3d5da7. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 92 s.
+Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 a11b3e92bbc4, sg13g2_buf_4 364d0f9f6bbb. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 125 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -123,7 +123,7 @@ Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 1c3afa10d744, sg13g2_buf
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 02a8f2b4823f, sg13g2_buf_4 190a2ea66551. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 102 s.
+Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 82cb18b38987, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 135 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -146,3 +146,87 @@ Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 02a8f2b4823f, sg13g2_buf
 | power crossover (GHz), not a ratio | 1.546 |
 
 imc_bias (one per row of SCL cells): 6.72 x 10.08 um = 67.74 um2 (LEF SIZE).
+
+## Model against extraction (immuneclock library specification, section 5)
+
+Made by `python3 -m immuneclock model` at commit a203b8fb01b2, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
+
+Printed, never gated (immuneclock library specification, section 5). Error = (model - simulated) / simulated; the last column marks an error past 20 %, the bound of "Modelling of source-coupled logic gates" (its abstract), and such a row's breakdown below names the term of the model that is off, measured.
+
+- Extracted simulation (the simulation gate's chain on Magic's parasitic-C netlist in the corner's style): swing = the settled |V(outp)-V(outn)| (the paper's dV; its V_SWING = 2 dV), mean of stages 1-4 in both states; tail current = each stage's VDD current, mean of stages 1-4 in both states; delay = stage 1 (driven by the ideal source, 20 ps edges, nearest the paper's step input), mean of rise and fall, for the step-input form, and stages 2-4 (each driven by an X1), mean of rise and fall, for the chain form; least..greatest beside; gain and noise margin = the nm verdict (the magnitude of gain_at_0, and nm_V).
+- Model (immuneclock/oppoint.py from PSP operating points): the cell's pair and load sizes from the spec data; I_B = the measured tail current (the model does not model the mirror); held level = the stated swing window's lower limit; strike = sizing.strike's fall time; no wiring. Delay: the paper's step-input form 0.69*R_D*(C_gd,n + C_db,n + C_gd,p + C_db,p + C_input), and the chain form 0.69*R_D*(C_gs + (1 + A_V)*C_gd of the next gate + C_gd,n + C_db,n + C_gd,p + C_db,p).
+
+| cell | corner | figure | model | extracted simulation | least..greatest | error | past 20 % |
+|---|---|---|---|---|---|---|---|
+| imc_sclbuf_x1 | typ_1p20V_25C | swing dV = R_D*I_B (V) | 0.3326 | 0.3302, mean of stages 1-4, both states | 0.3298..0.3311 | +0.7 % | no |
+| imc_sclbuf_x1 | typ_1p20V_25C | gain A_V = g_m*R_D | 1.927 | not measured (gate nm not run) |  |  |  |
+| imc_sclbuf_x1 | typ_1p20V_25C | noise margin, exact form (V) | 0.1384 | not measured (gate nm not run) |  |  |  |
+| imc_sclbuf_x1 | typ_1p20V_25C | noise margin, approximate form (V) | 0.0886 | not measured (gate nm not run) |  |  |  |
+| imc_sclbuf_x1 | typ_1p20V_25C | delay, the paper's step-input form (ps) | 19.03 | 32.86, stage 1 (ideal source, 20 ps edges), mean of rise and fall | 32.85..32.86 | -42.1 % | yes |
+| imc_sclbuf_x1 | typ_1p20V_25C | delay, the chain form (ps) | 33.77 | 42.32, stages 2-4 (X1-driven), mean of rise and fall | 41.90..42.95 | -20.2 % | yes |
+| imc_sclbuf_x1 | slow_1p08V_125C | swing dV = R_D*I_B (V) | 0.2892 | 0.2828, mean of stages 1-4, both states | 0.2806..0.2876 | +2.3 % | no |
+| imc_sclbuf_x1 | slow_1p08V_125C | gain A_V = g_m*R_D | 1.795 | not measured (gate nm not run) |  |  |  |
+| imc_sclbuf_x1 | slow_1p08V_125C | noise margin, exact form (V) | 0.1118 | not measured (gate nm not run) |  |  |  |
+| imc_sclbuf_x1 | slow_1p08V_125C | noise margin, approximate form (V) | 0.0614 | not measured (gate nm not run) |  |  |  |
+| imc_sclbuf_x1 | slow_1p08V_125C | delay, the paper's step-input form (ps) | 28.01 | 50.36, stage 1 (ideal source, 20 ps edges), mean of rise and fall | 50.35..50.38 | -44.4 % | yes |
+| imc_sclbuf_x1 | slow_1p08V_125C | delay, the chain form (ps) | 47.18 | 62.86, stages 2-4 (X1-driven), mean of rise and fall | 62.00..64.30 | -24.9 % | yes |
+
+imc_sclbuf_x1 at typ_1p20V_25C: I_B = 97.42 uA (the measured tail current, 97.41..97.43), pair 4 um / 0.13 um in 2 fingers, load 0.75 um / 0.13 um in 1 finger, held level 0.25 V, strike 50 ps, R_D = 3414 ohm; extracted wiring outp 1.157 fF, outn 1.157 fF, inp 0.643 fF, inn 0.643 fF; simulated figures from build/signoff/verdicts.json, netlist build/extract/imc_sclbuf_x1/imc_sclbuf_x1.pex.spice.
+- delay, the paper's step-input form: -42.1 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_input = 2/3*W*L*C_OX (section 2.5): 2.954 fF | the pair's PSP C_gs + C_gsol at the threshold: 3.265 fF: -0.73 ps
+  - the next gate's C_gd: left out of the paper's form: 0.000 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: not measured (gate nm not run); with the model's gain instead it would be 5.943 fF, -14.00 ps (not a measurement, not in the pick)
+  - C_gd,n = the pair's overlap C_gdol: 2.025 fF | the pair's PSP C_gd + C_gdol at the threshold: 2.030 fF: -0.01 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.149 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.138 fF): 0.564 fF: +3.73 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.675 fF | PSP C_jd of the pair at the threshold: 0.671 fF: +0.01 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.275 fF | PSP C_jd of the load at the threshold: 0.277 fF: -0.01 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.157 fF: -2.73 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.643 fF: -1.52 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 3414 ohm | the simulated swing over the measured tail current: 3389 ohm: +0.15 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most (among the measured terms; the next gate's C_gd (Miller-weighted) not measured): C_gd,p (+3.73 ps).
+  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-2.73 ps).
+  - The measured terms together: -1.10 ps; the model's delay minus the simulation's: -13.83 ps.
+  - With every term measured: not formed (a term is not measured).
+- delay, the chain form: -20.2 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_gs,next = the pair's PSP C_gs + C_gsol: 3.265 fF | the same: 3.265 fF: +0.00 ps
+  - (1 + g_m*R_D)*(C_gd + C_gdol) of the next gate's pair: 5.943 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: not measured (gate nm not run)
+  - C_gd,n = the pair's PSP C_gd + C_gdol: 2.030 fF | the same: 2.030 fF: +0.00 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.149 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.138 fF): 0.564 fF: +3.73 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.675 fF | PSP C_jd of the pair at the threshold: 0.671 fF: +0.01 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.275 fF | PSP C_jd of the load at the threshold: 0.277 fF: -0.01 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.157 fF: -2.73 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.643 fF: -1.52 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 3414 ohm | the simulated swing over the measured tail current: 3389 ohm: +0.25 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most (among the measured terms; the next gate's C_gd (Miller-weighted) not measured): C_gd,p (+3.73 ps).
+  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-2.73 ps).
+  - The measured terms together: -0.25 ps; the model's delay minus the simulation's: -8.55 ps.
+  - With every term measured: not formed (a term is not measured).
+
+imc_sclbuf_x1 at slow_1p08V_125C: I_B = 56.31 uA (the measured tail current, 56.29..56.34), pair 4 um / 0.13 um in 2 fingers, load 0.75 um / 0.13 um in 1 finger, held level 0.25 V, strike 50 ps, R_D = 5135 ohm; extracted wiring outp 1.291 fF, outn 1.291 fF, inp 0.695 fF, inn 0.695 fF; simulated figures from build/signoff/verdicts.json, netlist build/extract/imc_sclbuf_x1/imc_sclbuf_x1.pex.hrhc.spice.
+- delay, the paper's step-input form: -44.4 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_input = 2/3*W*L*C_OX (section 2.5): 2.840 fF | the pair's PSP C_gs + C_gsol at the threshold: 2.810 fF: +0.11 ps
+  - the next gate's C_gd: left out of the paper's form: 0.000 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: not measured (gate nm not run); with the model's gain instead it would be 5.437 fF, -19.27 ps (not a measurement, not in the pick)
+  - C_gd,n = the pair's overlap C_gdol: 1.943 fF | the pair's PSP C_gd + C_gdol at the threshold: 1.945 fF: -0.01 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.042 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.131 fF): 0.537 fF: +5.33 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.761 fF | PSP C_jd of the pair at the threshold: 0.756 fF: +0.02 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.319 fF | PSP C_jd of the load at the threshold: 0.322 fF: -0.01 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.291 fF: -4.58 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.695 fF: -2.46 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 5135 ohm | the simulated swing over the measured tail current: 5022 ohm: +0.66 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most (among the measured terms; the next gate's C_gd (Miller-weighted) not measured): C_gd,p (+5.33 ps).
+  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-4.58 ps).
+  - The measured terms together: -0.95 ps; the model's delay minus the simulation's: -22.35 ps.
+  - With every term measured: not formed (a term is not measured).
+- delay, the chain form: -24.9 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_gs,next = the pair's PSP C_gs + C_gsol: 2.810 fF | the same: 2.810 fF: +0.00 ps
+  - (1 + g_m*R_D)*(C_gd + C_gdol) of the next gate's pair: 5.437 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: not measured (gate nm not run)
+  - C_gd,n = the pair's PSP C_gd + C_gdol: 1.945 fF | the same: 1.945 fF: +0.00 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.042 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.131 fF): 0.537 fF: +5.33 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.761 fF | PSP C_jd of the pair at the threshold: 0.756 fF: +0.02 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.319 fF | PSP C_jd of the load at the threshold: 0.322 fF: -0.01 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.291 fF: -4.58 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.695 fF: -2.46 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 5135 ohm | the simulated swing over the measured tail current: 5022 ohm: +1.08 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most (among the measured terms; the next gate's C_gd (Miller-weighted) not measured): C_gd,p (+5.33 ps).
+  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-4.58 ps).
+  - The measured terms together: -0.62 ps; the model's delay minus the simulation's: -15.68 ps.
+  - With every term measured: not formed (a term is not measured).
