@@ -500,3 +500,25 @@ def test_model_record_from_other_verdicts_fails(tmp_path):
         modelcheck.load(p, d / "verdicts.json")
     with pytest.raises(FlowError, match="missing or unreadable"):
         modelcheck.load(tmp_path / "none.json", d / "verdicts.json")
+
+
+def test_other_corners_from_the_corners_run_or_said_not_simulated(tmp_path, capsys):
+    """A corner outside the signoff run comes from the corners run's verdicts
+    (made up here, at sf_1p20V_25C); without that file it is listed as not
+    simulated, never dropped."""
+    sf = "sf_1p20V_25C"
+    rc, cap = _cli(["model", "--corner", sf, "--corners-dir", str(tmp_path / "none"),
+                    "--out", str(tmp_path / "a")], capsys)
+    assert rc == 0, cap.err
+    assert f"{CELL} at {sf}: not simulated: " in cap.out
+    doc = json.loads((tmp_path / "a" / "model.json").read_text())
+    assert doc["rows"] == [] and doc["not_simulated"][0]["corner"] == sf
+    cd = tmp_path / "corners"
+    cd.mkdir()
+    (cd / "verdicts.json").write_text(json.dumps(mc.verdicts([sf])))
+    rc, cap = _cli(["model", "--corner", sf, "--corners-dir", str(cd), "--out", str(tmp_path / "b")], capsys)
+    assert rc == 0, cap.err
+    (r,) = json.loads((tmp_path / "b" / "model.json").read_text())["rows"]
+    assert r["corner"] == sf and r["source"] == str(cd / "verdicts.json")
+    assert r["ib_A"] == pytest.approx(97.4e-6)
+    assert f"| {CELL} | {sf} | swing dV = R_D*I_B (V) |" in cap.out
