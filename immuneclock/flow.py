@@ -51,7 +51,7 @@ CORNERS_DIR = spec.BUILD / "corners"
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
               "bias_dc", "swing", "itail", "polarity", "delay", "nm", "liberty", "sta", "arc",
-              "bench_tim", "bench_cap", "bench_leak", "vcompare", "kitref", "table", "xcheck")
+              "bench_tim", "bench_cap", "bench_leak", "vcompare", "kitref", "table", "proposal", "xcheck")
 
 
 def default_jobs() -> int:
@@ -469,7 +469,23 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
     for k in corners:
         add(f"simulate:{k}", lambda r, k=k: _sim(k, root), pex_all,
             [(g, s, k) for g, s in SIM_GATES if s in spec.built_cells()])
+    for name, fn, vkeys in proposal_tasks(corners, root):
+        add(name, fn, (), vkeys)
     return tasks, keys
+
+
+def proposal_tasks(corners: list[str], root: Path) -> list[tuple]:
+    """The committed proposal of every drive the sizing model sizes (spec data
+    sizing.drives; spec/proposals.yaml) at each corner: gate 'proposal' on the
+    drive's cell (immuneclock/sizing.py gate). Schematic benches only."""
+    out = []
+    for d in step_fn("sizing", "data")()["drives"]:
+        cell = step_fn("sizing", "drive_cell")(d)
+        for k in corners:
+            out.append((f"proposal:{d}:{k}", lambda r, d=d, k=k: _one(
+                step_fn("sizing", "gate")(d, k, root / "proposal"), "proposal",
+                step_fn("sizing", "drive_cell")(d), k), [("proposal", cell, k)]))
+    return out
 
 
 def rebuild_verdicts(cells: list[str], results: dict[str, Outcome]) -> list[Verdict]:
@@ -643,7 +659,8 @@ def xcheck_verdicts(verdicts: list[Verdict], corners: list[str], jobs: int = 1,
 def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> list[Verdict]:
     """The simulation gate and the noise-margin gate of every timing cell (nm) at
     every corner of the spec data, on the parasitic-C netlists (rebuilt from
-    source first); writes out_dir/verdicts.json."""
+    source first), and the committed proposals of the sizing model (gate
+    'proposal', schematic benches) at every corner; writes out_dir/verdicts.json."""
     jobs = check_jobs(jobs)
     spec.kit_root()
     cells = spec.built_cells()
@@ -658,6 +675,9 @@ def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> l
             tasks.append(Task(f"nm:{c}:{k}", lambda r, c=c, k=k: _nm(c, k, spec.BUILD / "corners"),
                               pex_all))
             keys[f"nm:{c}:{k}"] = [("nm", c, k)]
+    for name, fn, vkeys in proposal_tasks(spec.all_corners(), spec.BUILD / "corners"):
+        tasks.append(Task(name, fn))
+        keys[name] = vkeys
     results = run_tasks(tasks, jobs, log)
     verdicts = sort_verdicts(collect(keys, results))
     dump(verdicts, out_dir / "verdicts.json")

@@ -346,6 +346,10 @@ def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
 # ------------------------------------------------------------ simulation ---
 
 BUFFER, BIAS = simulate.X1, simulate.BIAS     # the chain bench's subcircuit names
+# The toggle-rate search's grid for the proposals' schematic chains: the measured
+# table's grid (immuneclock/table.py GRID_GHZ, 1.5 GHz apart up to 10 GHz) and four
+# more points, since a schematic chain at fast_1p32V_m40C holds its swing at 10 GHz.
+TOGGLE_GRID_GHZ = (1.0, 2.5, 4.0, 5.5, 7.0, 8.5, 10.0, 11.5, 13.0, 14.5, 16.0)
 
 
 def _dev_line(name: str, model_name: str, d: str, g: str, s: str, b: str, sz: dict) -> str:
@@ -396,10 +400,12 @@ def simulate_corner(p: dict, corner: str, run_dir: Path) -> dict:
     sw = list(ch["swings"].values())
     it = [ch["stages"][k]["itail"][s] for k in ch["stages"] for s in simulate.STATES]
     dl = [ch["delays"][k][e] for k in ch["delays"] for e in ("rise", "fall")]
-    tg = table.toggle_rate(corner, "schematic", rd / "toggle", chains=("x1",), netlists=nl)
+    tg = table.toggle_rate(corner, "schematic", rd / "toggle", chains=("x1",), netlists=nl,
+                           grid=TOGGLE_GRID_GHZ)
     return {"swing_least_V": min(sw), "swing_greatest_V": max(sw),
             "itail_uA": sum(it) / len(it), "delay_ps": sum(dl) / len(dl),
-            "toggle_GHz": tg["x1"]["GHz"], "toggle_resolution_GHz": tg["x1"]["resolution_GHz"]}
+            "toggle_GHz": tg["x1"]["GHz"], "toggle_resolution_GHz": tg["x1"]["resolution_GHz"],
+            "toggle_record": tg, "netlists": nl}
 
 
 def nm_corner(p: dict, corner: str, run_dir: Path) -> dict:
@@ -507,3 +513,111 @@ def load_proposals(path: Path = PROPOSALS) -> dict:
     if not isinstance(d, dict) or not isinstance(d.get("proposals"), dict) or "run" not in d:
         raise FlowError(f"proposals unreadable: {path}")
     return d
+
+
+# ------------------------------------------------------------------ gate ---
+
+REL = 0.01                 # committed against regenerated: spec data limits.liberty_rel
+ABS_PS = 0.5               # ... or limits.liberty_abs_ps on a time
+PRED_KEYS = ("swing_V", "gain", "nm_V", "nm_approx_V", "delay_ps", "chain_delay_ps",
+             "toggle_GHz", "qcrit_fC")
+
+
+def drive_cell(drive: str) -> str:
+    """The spec data's cell of a drive (kind buffer, that drive, no source
+    followers in its topology)."""
+    names = [n for n, c in spec.load()["cells"].items()
+             if c.get("kind") == "buffer" and c.get("drive") == drive and "sf" not in n.split("_")[-1]]
+    if len(names) != 1:
+        raise FlowError(f"spec data names {len(names)} plain buffers of drive {drive}: {names}")
+    return names[0]
+
+
+def _close(a, b, rel: float, abs_: float = 0.0) -> bool:
+    return (isinstance(a, (int, float)) and isinstance(b, (int, float))
+            and math.isfinite(a) and math.isfinite(b) and abs(a - b) <= max(rel * abs(b), abs_))
+
+
+def judge(committed: dict, regen: dict, keys, rel: float, abs_ps: float = 0.0) -> list[str]:
+    """Each committed figure against the regenerated one: within rel (or abs_ps
+    on a figure in ps). A figure missing on either side fails."""
+    fails = []
+    for k in keys:
+        a, b = committed.get(k), regen.get(k)
+        if a is None and b is None and k in ("nm_V", "toggle_GHz"):
+            continue            # the model could not form it on both sides (its reason is recorded)
+        if not _close(a, b, rel, abs_ps if k.endswith("_ps") else 0.0):
+            fails.append(f"{k}: committed {a!r}, regenerated {b!r}")
+    return fails
+
+
+def independent(sim: dict, xb: dict, toggle_check: dict, nm_fails: list[str]) -> list[str]:
+    """The regenerated chain figures against benches that share no code with
+    them: xbench (immuneclock/xbench.py: its own deck, stimulus and reading) for
+    the mean delay, the least swing and the mean tail current, within the
+    report's cross-check tolerances; table.check_toggle for the toggle rate;
+    noise.check for the gain and noise margin."""
+    from . import report
+    tol = report.XCHECK_TOL
+    st = xb["stages"]
+    x = {"delay_ps": sum(st[k]["delay"][e] for k in st for e in ("rise", "fall")) / (2 * len(st)),
+         "swing_least_V": min(st[k]["swing"][s] for k in st for s in st[k]["swing"]),
+         "itail_uA": sum(st[k]["itail"][s] for k in st for s in st[k]["itail"]) / (2 * len(st))}
+    fails = []
+    for k, t in (("delay_ps", tol["delay"]), ("swing_least_V", tol["swing"]), ("itail_uA", tol["itail"])):
+        if not _close(sim.get(k), x[k], t):
+            fails.append(f"{k}: {sim.get(k)!r} against the independent bench's {x[k]:.6g} (tol {t:.1%})")
+    tc = toggle_check.get("toggle_x1")
+    if not tc or not tc.get("ok"):
+        fails.append(f"toggle rate not confirmed by the check bench: {tc.get('method') if tc else 'not run'}")
+    fails += [f"noise margin: {f}" for f in nm_fails]
+    return fails
+
+
+def gate(drive: str, corner: str, run_dir: Path):
+    """The committed proposal of a drive at one corner (spec/proposals.yaml):
+    its model figures re-evaluated, its schematic chain re-simulated, each
+    within 1 % (or 0.5 ps) of the committed one, and the re-simulated figures
+    against independent benches. Verdict 'proposal' on the drive's cell."""
+    from . import noise, table, xbench
+    from .verdict import Verdict
+    cell = drive_cell(drive)
+    v = Verdict("proposal", cell, False, corner)
+    d = load_proposals()
+    p = d["proposals"].get(drive)
+    if not isinstance(p, dict):
+        raise FlowError(f"no proposal for {drive} in {PROPOSALS}")
+    for part in ("predicted", "simulated"):
+        if corner not in (p.get(part) or {}):
+            raise FlowError(f"the proposal of {drive} has no {part} figures at {corner}")
+    rd = _rd(run_dir, f"{drive}/{corner}")
+    lo, _ = swing_window()
+    strike_s = float(data()["strike"]["fall_ps"]) * 1e-12
+    cp = p["predicted"][corner]
+    r = oppoint.evaluate(corner, {"p": {"pair": p["devices"]["pair"], "load": p["devices"]["load"],
+                                       "ib": cp["itail_uA"] * 1e-6}}, _rd(rd, "model"), lo, strike_s)["p"]
+    if "error" in r:
+        raise FlowError(f"the model cannot evaluate the proposal of {drive} at {corner}: {r['error']}")
+    f = r["figures"]
+    pred = {"swing_V": f["dv_V"], "gain": f["gain"], "nm_V": f["nm_V"], "nm_approx_V": f["nm_approx_V"],
+            "delay_ps": f["delay_s"] * 1e12, "chain_delay_ps": f["chain_delay_s"] * 1e12,
+            "toggle_GHz": None if f["toggle_Hz"] is None else f["toggle_Hz"] / 1e9,
+            "qcrit_fC": f["qcrit_C"] * 1e15}
+    sim = simulate_corner(p, corner, _rd(rd, "chain"))
+    sim.update(nm_corner(p, corner, _rd(rd, "nm")))
+    tg, nl = sim.pop("toggle_record"), sim.pop("netlists")
+    xb = xbench.run(corner, _rd(rd, "xbench"), netlists=nl)
+    tc = table.check_toggle(corner, _rd(rd, "toggle_check"), tg, nl)
+    fig = noise.find(*noise.sweep(corner, "schematic", _rd(rd, "nm_fig"), netlists=nl))
+    nm_fails, _ = noise.compare(fig, noise.check(corner, "schematic", _rd(rd, "nm_check"), netlists=nl))
+    fails = ([f"model {x}" for x in judge(cp, pred, PRED_KEYS, REL)]
+             + [f"simulated {x}" for x in judge(p["simulated"][corner], sim, SIM_KEYS, REL, ABS_PS)]
+             + [f"independent {x}" for x in independent(sim, xb, tc, nm_fails)])
+    v.ok = not fails
+    v.figures = {"drive": drive, "predicted": pred, "simulated": sim,
+                 "committed_run": d["run"], "toggle_check": tc.get("toggle_x1", {}).get("method")}
+    v.detail = ("; ".join(fails) if fails else
+                f"proposal {drive}: model and schematic chain reproduce the committed figures "
+                f"(toggle {sim['toggle_GHz']:.3f} GHz, swing {sim['swing_least_V']:.3f} V, "
+                f"delay {sim['delay_ps']:.2f} ps, NM {sim['nm_V'] * 1e3:.1f} mV), independent benches agree")
+    return v

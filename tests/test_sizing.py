@@ -191,3 +191,69 @@ def test_text_prints_model_beside_simulation():
         assert f"### {drive}" in t
     for c in spec.all_corners():
         assert f"| {c} |" in t
+
+
+# ------------------------------------------------------------ the gate ---
+
+@pytest.mark.parametrize("key, committed, regen, ok", [
+    ("toggle_GHz", 6.0, 6.0 * 1.0099, True), ("toggle_GHz", 6.0, 6.0 * 1.0102, False),
+    ("toggle_GHz", 6.0, 6.0 / 1.0099, True), ("toggle_GHz", 6.0, 6.0 / 1.0101, False),
+    ("delay_ps", 19.0, 19.49, True), ("delay_ps", 19.0, 19.51, False),      # 0.5 ps > 1 %
+    ("delay_ps", 19.0, 18.51, True), ("delay_ps", 19.0, 18.49, False),
+    ("delay_ps", 80.0, 80.79, True), ("delay_ps", 80.0, 80.81 + 0.01, False),  # 1 % > 0.5 ps
+    ("nm_V", 0.07, None, False), ("nm_V", None, 0.07, False), ("gain", 1.5, float("nan"), False)])
+def test_judge_committed_against_regenerated(key, committed, regen, ok):
+    fails = sizing.judge({key: committed}, {key: regen}, [key], sizing.REL, sizing.ABS_PS)
+    assert (not fails) == ok, fails
+
+
+def test_judge_one_figure_off_among_many():
+    keys = list(sizing.SIM_KEYS)
+    base = {k: (100.0 if k.endswith("_ps") else 1.0) + i for i, k in enumerate(keys)}
+    assert not sizing.judge(base, dict(base), keys, sizing.REL, sizing.ABS_PS)
+    for k in keys:
+        off = dict(base)
+        off[k] = base[k] * 1.02
+        fails = sizing.judge(base, off, keys, sizing.REL, sizing.ABS_PS)
+        assert len(fails) == 1 and fails[0].startswith(k), fails
+
+
+def _xb(delay=20.0, swing=0.35, itail=100.0):
+    return {"stages": {k: {"delay": {"rise": delay, "fall": delay}, "swing": {"high": swing, "low": swing},
+                           "itail": {"high": itail, "low": itail}} for k in range(1, 5)}}
+
+
+@pytest.mark.parametrize("key, factor, ok", [
+    ("delay_ps", 1.0199, True), ("delay_ps", 1.0201, False),
+    ("swing_least_V", 1.0049, True), ("swing_least_V", 1.0051, False), ("swing_least_V", 0.9949, False),
+    ("itail_uA", 1.0049, True), ("itail_uA", 1.0051, False), ("itail_uA", 0.9949, False),
+    ("delay_ps", 0.9799, False), ("delay_ps", 0.9801, True), ("delay_ps", 2.0, False), ("delay_ps", 0.5, False)])
+def test_independent_bench_tolerances(key, factor, ok):
+    sim = {"delay_ps": 20.0, "swing_least_V": 0.35, "itail_uA": 100.0}
+    sim[key] *= factor
+    fails = sizing.independent(sim, _xb(), {"toggle_x1": {"ok": True}}, [])
+    assert (not fails) == ok, fails
+
+
+def test_independent_least_swing_is_the_least_stage():
+    # the bench's least swing is at one stage and one state only
+    xb = _xb()
+    xb["stages"][3]["swing"]["low"] = 0.30
+    sim = {"delay_ps": 20.0, "swing_least_V": 0.30, "itail_uA": 100.0}
+    assert not sizing.independent(sim, xb, {"toggle_x1": {"ok": True}}, [])
+    sim["swing_least_V"] = 0.35          # the greatest in place of the least
+    assert sizing.independent(sim, xb, {"toggle_x1": {"ok": True}}, [])
+
+
+def test_independent_toggle_and_nm_must_confirm():
+    sim = {"delay_ps": 20.0, "swing_least_V": 0.35, "itail_uA": 100.0}
+    assert sizing.independent(sim, _xb(), {"toggle_x1": {"ok": False, "method": "x"}}, [])
+    assert sizing.independent(sim, _xb(), {}, [])
+    assert sizing.independent(sim, _xb(), {"toggle_x1": {"ok": True}}, ["nm 1 mV off"])
+
+
+def test_drive_cells():
+    assert sizing.drive_cell("X1") == "imc_sclbuf_x1"
+    assert sizing.drive_cell("X4") == "imc_sclbuf_x4"
+    with pytest.raises(FlowError):
+        sizing.drive_cell("X3")
