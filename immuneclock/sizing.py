@@ -331,13 +331,20 @@ def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
                    "delay_ps": f["delay_s"] * 1e12, "chain_delay_ps": f["chain_delay_s"] * 1e12,
                    "toggle_GHz": None if f["toggle_Hz"] is None else f["toggle_Hz"] / 1e9,
                    "qcrit_fC": f["qcrit_C"] * 1e15, "c_node_fF": f["c_node_F"] * 1e15}
+    # the trade of speed against critical charge along the chosen load's pair widths (typ)
+    frontier = [{"pair_w_um": c["pair_w"], "toggle_GHz": c["toggle_Hz"] / 1e9,
+                 "least_gain": least_over(c["gain"])[1], "qcrit_fC": c["figures_typ"]["qcrit_C"] * 1e15,
+                 "chosen": k == best}
+                for k, c in sorted(cands.items(), key=lambda kv: kv[1]["pair_w"])
+                if c["design"]["load"] == des["load"] and c["toggle_Hz"] is not None]
     return {"drive": drive, "itail_uA": ib * 1e6, "swing_target_V": target,
             "devices": {"pair": des["pair"], "load": des["load"], "tail": tail},
             "bias": {"replica": replica, "diode": diode},
             "searched": {"loads": {str(l): {"size": s, "dv_V": v} for l, (s, v) in loads.items()},
                          "stage_candidates": len(cands), "bias_candidates": n_bias,
                          "chosen_toggle_typ_GHz": cands[best]["toggle_Hz"] / 1e9,
-                         "least_gain": least_over(cands[best]["gain"])},
+                         "least_gain": least_over(cands[best]["gain"]),
+                         "frontier_typ": frontier},
             "settled_swing_V": dvs, "settled_itail_uA": {c: i * 1e6 for c, i in settled["itail"].items()},
             "swing_held": held, "swing_worst_deviation": {"corner": dev[0], "rel": dev[1]},
             "predicted": pred}
@@ -477,7 +484,34 @@ def text(props: dict) -> str:
                              f"{'-' if e is None else f'{100 * e:+.0f} %'}")
             q = pr.get("qcrit_fC")
             out.append(f"| {c} | " + " | ".join(cells) + f" | {'-' if q is None else f'{q:.3g}'} |")
-        out.append("")
+        sim = p.get("simulated") or {}
+        if TYP in sim and all("swing_least_V" in sim[c] for c in sim):
+            ref = sim[TYP]["swing_least_V"]
+            devs = {c: sim[c]["swing_least_V"] / ref - 1 for c in sim}
+            (wc, wd) = greatest_over({c: abs(x) for c, x in devs.items()})
+            lo, hi = swing_window()
+            rel_max = float(spec.load()["commitments"]["swing_rel_max"])
+            inside = all(lo <= sim[c]["swing_least_V"] <= hi for c in sim)
+            held = inside and wd <= rel_max
+            out.append(f"Schematic chain: the least stage swing moves {100 * devs[wc]:+.1f} % from typ at {wc} "
+                       f"(section 11 allows +-{100 * rel_max:.0f} %; window {lo:g}..{hi:g} V "
+                       f"{'kept' if inside else 'left'} at every corner): "
+                       + ("the self-biased replica holds the swing for this sizing." if held else
+                          "the self-biased replica does NOT hold the swing for this sizing; the next issue "
+                          "should draw a bias that sets the loads' gate from a replica loop."))
+            out.append("")
+        fr = (p.get("searched") or {}).get("frontier_typ") or []
+        if fr:
+            out += [f"Speed against critical charge along the chosen loads (model at typ, {p['itail_uA']:g} uA; "
+                    "critical charge is the project's first-order estimate C_node*dV + I_tail*t_strike, "
+                    "not a simulation):", "",
+                    "| pair W (um) | toggle rate (GHz) | least gain over corners | critical charge (fC) |",
+                    "|---|---|---|---|"]
+            for r in fr:
+                mark = " (chosen)" if r["chosen"] else ""
+                out.append(f"| {r['pair_w_um']:g}{mark} | {r['toggle_GHz']:.2f} | {r['least_gain']:.3f} | "
+                           f"{r['qcrit_fC']:.2f} |")
+            out.append("")
     return "\n".join(out)
 
 

@@ -55,6 +55,7 @@ in its own folder under `build/`:
 | noise margin per timing cell and corner (section 7) | `noise` | `nm` (a DC sweep of one `imc_bias` feeding one buffer, 1 mV steps over ±0.6 V around the common mode VDD − dV/2: VIL and VIH where dVo/dVi = 1, one on each side of the greatest slope, VOL and VOH there, NMH = VOH − VIH, NML = VIL − VOL, NM the least of the two; a case the finder cannot decide fails; every figure against an independent bench (operating points and a 1 kHz AC analysis, bisected to unit gain) within 1 mV, the gain at 0 within 1 %) |
 | Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | per cell and CI corner: `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `sta` (OpenSTA reads the committed file and gives back its area, pin directions, leakage and every arc's arrival, each judged against the file), `bench_leak` (the static power, VDD times the supply current, against an independent bench); for the buffer also `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
 | measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak, least and average supply current, peak \|di/dt\| and delay at 1 GHz and equal load, power crossover, the section 11 ratios; each figure agreeing with an independent check) |
+| the sizing model's proposals (section 5), per drive and corner | `sizing` (with `model`, `oppoint`) | `proposal` on the drive's cell (`spec/proposals.yaml`: the model's figures re-evaluated and the proposal's schematic four-stage chain re-simulated, each within 1 % or 0.5 ps of the committed ones; the chain's delay, least swing and tail current against `xbench`, its toggle rate against the measured table's check bench, its gain and noise margin against the `nm` gate's independent bench) |
 | the report's figures | `report`, `xbench` | `xcheck` (every stage's delay, each edge, the tail and reference currents and every stage's swing, each against its own bench, `immuneclock/xbench.py`, which shares no deck, stimulus or measuring code with the chain's) |
 
 `python3 -m immuneclock signoff` runs every gate on every built cell at the CI
@@ -67,11 +68,36 @@ run (command, corners, commit); `report --check` (run by `make test` after
 signoff) regenerates it from the run and compares it with the committed one, every
 figure within the Liberty tolerance (1 %, or 0.5 ps), every other line equal, so a
 stale report fails. `make test` also runs `python3 -m immuneclock corners` (the
-simulation and noise-margin gates at all five corners); those verdicts feed
+simulation, noise-margin and proposal gates at all five corners); those verdicts feed
 the unmet list and do not gate CI. `make` (`build`)
 installs the views into `cells/` only when every step succeeded. Bad input (an
 unknown cell or corner, a missing kit path, a step that cannot run) prints one
 line `immuneclock: error: ...`, exits 2 and changes nothing under `cells/`.
+
+### The sizing model (section 5)
+
+"Modelling of source-coupled logic gates" is `immuneclock/model.py`: swing
+2·RD·IB and gain gm·RD (its section 2.1), the noise margin in the exact and the
+approximate form (section 2.1, appendix B), the delay 0.69·τ by open-circuit time
+constants with Cdd, Kj and Cinput (sections 2.3, 2.5), the buffered gate's two
+parts (section 3), and the project's own chain form (each gate driven through
+the previous RD, the Miller-weighted Cgd), toggle-rate and critical-charge
+estimates. Its parameters come from ngspice operating points of the kit's PSP
+devices (`immuneclock/oppoint.py`, whose docstring says how each BSIM3 quantity
+of the paper is stood in for); `tests/test_model.py` holds the worked values.
+
+- `python3 -m immuneclock model` prints, for every built buffer and corner, the
+  model's swing, gain, noise margin and delay beside the extracted simulation's
+  (the signoff and corners verdicts), with the error and, past 20 %, the
+  measured breakdown of the term that is off; `docs/report.md` holds the same
+  table. Never gated (section 5).
+- `python3 -m immuneclock sizing [DRIVE ...] [--write]` sizes each drive of
+  `sizing.drives` in the spec data for the greatest toggle rate of its chain
+  with the model's gain at least `sizing.min_gain` at every corner, then the
+  bias replica and tail mirror ratio so the swing holds at all five corners
+  (`immuneclock/sizing.py`), and simulates each proposal's schematic chain at
+  all five corners; `--write` records both in `spec/proposals.yaml` with the run
+  that made them. The `proposal` gate reproduces the committed figures.
 
 ### The measured table's checks (gate `table`)
 
