@@ -19,7 +19,7 @@ from immuneclock import flow, spec
 from immuneclock.spec import FlowError
 from immuneclock.verdict import Verdict
 
-X1, BIAS = "imc_sclbuf_x1", "imc_bias"
+X1, BIAS, X4 = "imc_sclbuf_x1", "imc_bias", "imc_sclbuf_x4"
 KIT = "sg13g2_buf_4"
 CI = spec.ci_corners()
 
@@ -147,6 +147,17 @@ class Steps:
         r = self._hook("noise.gate", f"{cell}:{corner}")
         return r if r is not None else Verdict("nm", cell, True, corner, "stand-in pass")
 
+    def sizing_data(self):
+        return {"drives": {"X1": {"itail_uA": 100}, "X4": {"itail_uA": 400}}}
+
+    def sizing_drive_cell(self, drive):
+        return {"X1": X1, "X4": X4}[drive]
+
+    def sizing_gate(self, drive, corner, run_dir):
+        with self.lock:
+            self.runs.append(("sizing.gate", drive, corner, Path(run_dir)))
+        return self._v("sizing.gate", "proposal", f"{drive}:{corner}", corner)
+
     def table_gate(self, corner, source, run_dir):
         return self._v("table.gate", "table", X1, corner)
 
@@ -211,6 +222,7 @@ def expected_keys():
         keys |= {(g, c, k) for g in ("liberty", "sta", "bench_leak") for c in (BIAS, X1)}
         keys |= {(g, X1, k) for g in ("arc", "bench_tim", "bench_cap", "vcompare", "table",
                                               "xcheck", "nm")}
+        keys |= {("proposal", c, k) for c in (X1, X4)}
     return keys
 
 
@@ -334,6 +346,7 @@ def test_corners_runs_simulation_and_nm_at_every_corner(steps, tmp_path):
     got = by_key(vs)
     want = {(g, s, k) for k in spec.all_corners() for g, s in flow.SIM_GATES}
     want |= {("nm", c, k) for c in flow.timing_cells() for k in spec.all_corners()}
+    want |= {("proposal", c, k) for c in (X1, X4) for k in spec.all_corners()}
     assert set(got) == want and all(v.ok for v in vs)
     runs = sorted((c, k, d) for f, c, k, d in steps.runs if f == "noise.gate")
     assert runs == sorted((X1, k, spec.BUILD / "corners" / "nm" / X1 / k) for k in spec.all_corners())
@@ -548,3 +561,17 @@ def test_ci_time_without_an_estimate_fails(tmp_path, cost):
 def test_ci_time_from_the_future_fails(tmp_path):
     with pytest.raises(FlowError):
         flow.ci_time(2000.0, now=1000.0, out_dir=tmp_path, cost=CHEAP)
+
+
+def test_failing_proposal_gate_fails_alone(steps, tmp_path):
+    steps.fail[f"sizing.gate:X4:{CI[1]}"] = FlowError("simulated toggle_GHz: committed 5.1, regenerated 4.9")
+    got = by_key(signoff(tmp_path))
+    assert set(got) == expected_keys()
+    assert sorted(k for k, v in got.items() if not v.ok) == [("proposal", X4, CI[1])]
+    assert "regenerated 4.9" in got[("proposal", X4, CI[1])].detail
+
+
+def test_corners_runs_every_proposal_at_every_corner(steps, tmp_path):
+    flow.corners(2, out_dir=tmp_path / "corners", log=lambda m: None)
+    runs = sorted((d, k) for f, d, k, _ in steps.runs if f == "sizing.gate")
+    assert runs == sorted((d, k) for d in ("X1", "X4") for k in spec.all_corners())
