@@ -209,11 +209,13 @@ def cmd_cost(a) -> int:
 
 def cmd_sizing(a) -> int:
     from . import sizing
+    from . import tools
     drives = a.drives or list(sizing.data()["drives"])
+    commit = tools.git_commit(spec.REPO)
     props = sizing.run(drives, spec.BUILD / "sizing", a.jobs or 1)
     print(sizing.text(props))
     if a.write:
-        print(f"written {sizing.write(props).relative_to(spec.REPO)}")
+        print(f"written {sizing.write(props, commit).relative_to(spec.REPO)}")
     return 0
 
 

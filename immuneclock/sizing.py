@@ -133,6 +133,21 @@ def pick_fastest(cands: dict, min_gain: float) -> str:
     return max(ok, key=lambda k: (ok[k]["toggle_Hz"], -ok[k]["pair_w"]))
 
 
+def ranked(cands: dict, min_gain: float) -> list[str]:
+    """The candidates whose least model gain over the corners is at least
+    min_gain, fastest first (pick_fastest's order: the greatest toggle rate,
+    then the smaller pair)."""
+    first = pick_fastest(cands, min_gain)
+    ok = [k for k, c in cands.items() if c.get("toggle_Hz") is not None and c.get("gain")
+          and least_over(c["gain"])[1] >= min_gain]
+    out = sorted(ok, key=lambda k: (-cands[k]["toggle_Hz"], cands[k]["pair_w"]))
+    assert out[0] == first
+    return out
+
+
+VERIFY_MAX = 12              # candidates confirmed by the DC sweep, at most
+
+
 def pick_steadiest(cands: dict, window: tuple[float, float], rel_max: float) -> tuple[str, bool]:
     """The replica whose greatest |dV/dV_typ - 1| over the corners is least,
     among those with dV inside the window at every corner (if none is, among
@@ -269,16 +284,23 @@ def bias_candidates(ib: float, pair: dict, load: dict, run_dir: Path) -> dict:
     return out
 
 
+TAIL_STEPS = 3               # refinements of a tail's mirror ratio at typ
+
+
 def tail_for(ib: float, replica: dict, pair: dict, load: dict, run_dir: Path) -> tuple[dict, dict]:
     """A later drive on the first drive's bias: its tail mirror ratio for I_B
     at typ, and its settled dV and tail current at every corner."""
     d = data()
     diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
-    deck = oppoint.Deck(TYP)
-    deck.settled("unit", replica, diode, diode, pair, load)
-    i_unit = deck.run(_rd(run_dir, "tail_ref"), "op_ref")["unit.tail"]["ids"]
-    w = round(round(ib / i_unit * float(diode["w"]) / float(d["width_step_um"])) * float(d["width_step_um"]), 6)
-    tail = size(w, float(d["tail_l_um"]))
+    step = float(d["width_step_um"])
+    tail = dict(diode, l=float(d["tail_l_um"]))
+    for n in range(TAIL_STEPS):              # the ratio refined at the tail's own drain voltage
+        deck = oppoint.Deck(TYP)
+        deck.settled("unit", replica, diode, tail, pair, load)
+        i = deck.run(_rd(run_dir, f"tail_ref{n}"), "op_ref")["unit.tail"]["ids"]
+        if not i > 0:
+            raise FlowError(f"the tail on the bias carries no current ({i!r} A)")
+        tail = size(round(round(tail["w"] * ib / i / step) * step, 6), float(d["tail_l_um"]))
     got = {"dv": {}, "itail": {}}
     for c in spec.all_corners():
         deck = oppoint.Deck(c)
@@ -301,19 +323,38 @@ def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
     rd = _rd(run_dir, drive)
     loads = choose_loads(ib, target, rd, scale)
     cands = stage_candidates(ib, loads, rd, scale, lo, strike_s, target)
-    best = pick_fastest(cands, float(d["min_gain"]))
-    des = cands[best]["design"]
+    min_gain = float(d["min_gain"])
+    order = ranked(cands, min_gain)
     rel_max = float(spec.load()["commitments"]["swing_rel_max"])
+    diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
+    n_bias = 0
     if bias is None:
-        bc = bias_candidates(ib, des["pair"], des["load"], rd)
-        key, held = pick_steadiest({k: v["dv"] for k, v in bc.items()}, (lo, hi), rel_max)
-        replica, tail, settled = bc[key]["replica"], bc[key]["tail"], bc[key]
-        diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
-        n_bias = len(bc)
+        first = cands[order[0]]["design"]
+        bc = bias_candidates(ib, first["pair"], first["load"], rd)
+        key, _ = pick_steadiest({k: v["dv"] for k, v in bc.items()}, (lo, hi), rel_max)
+        replica, n_bias = bc[key]["replica"], len(bc)
     else:
         replica, diode = bias["replica"], bias["diode"]
-        tail, settled = tail_for(ib, replica, des["pair"], des["load"], rd)
-        n_bias = 0
+    # The model's gain runs high (the paper's own words: the model overestimates
+    # A_V); each candidate in the model's order is confirmed by the DC sweep of its
+    # schematic on its bias at every corner, the first holding min_gain chosen.
+    tried = []
+    for n, key in enumerate(order[:VERIFY_MAX]):
+        des = cands[key]["design"]
+        tail, settled = tail_for(ib, replica, des["pair"], des["load"], _rd(rd, f"verify{n}"))
+        trial = {"drive": drive, "devices": {"pair": des["pair"], "load": des["load"], "tail": tail},
+                 "bias": {"replica": replica, "diode": diode}}
+        gains = {c: nm_corner(trial, c, _rd(rd, f"verify{n}"))["gain"] for c in spec.all_corners()}
+        (wc, wg) = least_over(gains)
+        tried.append({"pair_w_um": des["pair"]["w"], "model_toggle_GHz": cands[key]["toggle_Hz"] / 1e9,
+                      "model_least_gain": least_over(cands[key]["gain"])[1],
+                      "simulated_least_gain": wg, "at": wc})
+        if wg >= min_gain:
+            best = key
+            break
+    else:
+        raise FlowError(f"{drive}: none of the model's first {len(tried)} candidates holds the gain "
+                        f"{min_gain} in its schematic DC sweep at every corner: {tried}")
     dvs = settled["dv"]
     dev = greatest_over({c: abs(v / dvs[TYP] - 1) for c, v in dvs.items()})
     held = all(lo <= v <= hi for v in dvs.values()) and dev[1] <= rel_max
@@ -344,6 +385,7 @@ def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
                          "stage_candidates": len(cands), "bias_candidates": n_bias,
                          "chosen_toggle_typ_GHz": cands[best]["toggle_Hz"] / 1e9,
                          "least_gain": least_over(cands[best]["gain"]),
+                         "confirmed_by_dc_sweep": tried,
                          "frontier_typ": frontier},
             "settled_swing_V": dvs, "settled_itail_uA": {c: i * 1e6 for c, i in settled["itail"].items()},
             "swing_held": held, "swing_worst_deviation": {"corner": dev[0], "rel": dev[1]},
@@ -495,10 +537,17 @@ def text(props: dict) -> str:
             held = inside and wd <= rel_max
             out.append(f"Schematic chain: the least stage swing moves {100 * devs[wc]:+.1f} % from typ at {wc} "
                        f"(section 11 allows +-{100 * rel_max:.0f} %; window {lo:g}..{hi:g} V "
-                       f"{'kept' if inside else 'left'} at every corner): "
+                       f"{'kept at every corner' if inside else 'left at ' + ', '.join(c for c in sim if not lo <= sim[c]['swing_least_V'] <= hi)}): "
                        + ("the self-biased replica holds the swing for this sizing." if held else
                           "the self-biased replica does NOT hold the swing for this sizing; the next issue "
                           "should draw a bias that sets the loads' gate from a replica loop."))
+            out.append("")
+        tried = (p.get("searched") or {}).get("confirmed_by_dc_sweep") or []
+        if tried:
+            out.append("Confirmed by the schematic DC sweep (the model's candidates in its order; the "
+                       "first whose least gain over the corners holds is chosen): "
+                       + "; ".join(f"pair {t['pair_w_um']:g} um: model {t['model_least_gain']:.3f}, "
+                                   f"swept {t['simulated_least_gain']:.3f} at {t['at']}" for t in tried))
             out.append("")
         fr = (p.get("searched") or {}).get("frontier_typ") or []
         if fr:
@@ -527,9 +576,11 @@ def run(drives: list[str], run_dir: Path, jobs: int = 1, simulate_corners: list[
     return props
 
 
-def write(props: dict, path: Path = PROPOSALS, command: str = "python3 -m immuneclock sizing --write") -> Path:
-    """spec/proposals.yaml: the proposals with the run that made them."""
-    doc = {"run": {"command": command, "commit": tools.git_commit(spec.REPO),
+def write(props: dict, commit: str, path: Path = PROPOSALS,
+          command: str = "python3 -m immuneclock sizing --write") -> Path:
+    """spec/proposals.yaml: the proposals with the run that made them (commit:
+    tools.git_commit when the run started)."""
+    doc = {"run": {"command": command, "commit": commit,
                    "date": datetime.date.today().isoformat(),
                    "corners": spec.all_corners()},
            "proposals": json.loads(json.dumps(props))}

@@ -66,6 +66,18 @@ def test_pick_fastest_tie_takes_the_smaller_pair(order):
     assert sizing.pick_fastest(cands, 1.4) == "small"
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_ranked_fastest_first_least_gain_judged(order):
+    cands = {"a": _cand(6e9, {TYP: 1.5, SLOW: 1.5}, 2.0),
+             "b": _cand(8e9, {TYP: 1.5, SLOW: 1.4}, 3.0),
+             "short": _cand(9e9, {TYP: 2.5, SLOW: 1.39}, 1.0),
+             "c": _cand(7e9, {TYP: 1.6, SLOW: 1.6}, 2.5),
+             "c2": _cand(7e9, {TYP: 1.6, SLOW: 1.6}, 2.25)}
+    if order:
+        cands = dict(reversed(list(cands.items())))
+    assert sizing.ranked(cands, 1.4) == ["b", "c2", "c", "a"]
+
+
 def test_pick_fastest_none_qualifying_fails():
     with pytest.raises(FlowError, match="gain"):
         sizing.pick_fastest({"a": _cand(8e9, {TYP: 1.5, SLOW: 1.3999}, 2.0)}, 1.4)
@@ -105,7 +117,7 @@ def test_pick_steadiest_outside_the_window_is_not_held(side):
 
 def test_patched_least_gain_pick_caught(tmp_path):
     rc, tail, out = patching.run_patched(tmp_path, "sizing_least_over_greatest.patch",
-                                         ["test_sizing.py"], "least_over or pick_fastest")
+                                         ["test_sizing.py"], "least_over or pick_fastest or ranked")
     assert rc == 1, out
     assert "test_least_over_corners_both_orders" in out
     assert "test_pick_fastest_drops_a_candidate_whose_least_gain_is_short" in out
