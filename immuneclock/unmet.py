@@ -312,6 +312,7 @@ class FigureSources:
     corners: Path = VERDICT_FILES[1]
     cells: Path = spec.CELLS
     kit_lef: Path | None = None
+    proposals: Path = spec.REPO / "spec" / "proposals.yaml"
 
 
 class Unmet(Exception):
@@ -472,12 +473,41 @@ def fig_swing(data, src, cell, corner) -> tuple[bool, str]:
                              f"figure within \u00b1{limit:.0%}")
 
 
+def fig_proposal(data, src, drive, corner) -> tuple[bool, str]:
+    """The sizing model's aim for a drive's proposal (section 5; spec data
+    sizing.min_gain, section 11's swing): its schematic chain's gain at least
+    min_gain, and its least stage swing inside the stated window and within
+    swing_rel_max of its value at the swing reference corner."""
+    try:
+        doc = yaml.safe_load(Path(src.proposals).read_text())
+        p = doc["proposals"][drive]["simulated"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError) as exc:
+        raise Unmet(f"proposal {drive}: no simulated figures in {_rel(Path(src.proposals))} ({exc})") from exc
+    refc = _commit(data, "swing_reference")
+    if corner not in p or refc not in p:
+        raise Unmet(f"proposal {drive}: no simulated figures at {corner} or {refc}")
+    min_gain = _number((data.get("sizing") or {}).get("min_gain"), "spec data sizing.min_gain")
+    limit = _number(_commit(data, "swing_rel_max"), "commitments.swing_rel_max")
+    gain = _number(p[corner].get("gain"), f"proposal {drive} gain at {corner}")
+    sw = _number(p[corner].get("swing_least_V"), f"proposal {drive} swing at {corner}")
+    ref = _number(p[refc].get("swing_least_V"), f"proposal {drive} swing at {refc}")
+    cells = [c for c in data["cells"].values() if c.get("kind") == "buffer" and c.get("stated")]
+    if not cells:
+        raise Unmet("no buffer states a swing window")
+    lo, hi = (float(x) for x in cells[0]["stated"][refc]["swing"])
+    dev = sw / ref - 1
+    ok = gain >= min_gain and lo <= sw <= hi and abs(dev) <= limit
+    return ok, (f"schematic chain: gain {gain:.3f} (aim at least {min_gain:g}), least stage swing "
+                f"{sw:.3f} V (window {lo:g}..{hi:g} V), {dev:+.1%} from {refc} (within \u00b1{limit:.0%})")
+
+
 # figure: (evaluator, the `each` keys its rows need)
 FIGURES = {
     "toggle_ratio": (fig_toggle, ("cell", "corner")),
     "didt_ratio": (fig_didt, ("cell", "corner")),
     "power_crossover": (fig_crossover, ("cell",)),
     "area": (fig_area, ("cell",)),
+    "proposal": (fig_proposal, ("drive", "corner")),
     "swing": (fig_swing, ("cell", "corner")),
 }
 

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+import yaml
+
 from immuneclock import flow, kitcell, spec, unmet
 from immuneclock.spec import FlowError
 
@@ -296,6 +298,8 @@ def test_coverage_names_only_known_gates_and_tests(rows):
         for g, s, k in r.gates:
             assert g in gates, f"{r.id}: unknown gate {g}"
             known = spec.built_cells() + [flow.ARRAY, "library"] + list(kitcell.references())
+            if g == "proposal":               # the sizing model's proposals name the drive's cell
+                known = [n for n, c in spec.load()["cells"].items() if c.get("kind") == "buffer"]
             assert s in known, f"{r.id}: unknown subject {s}"
             assert k == "-" or k in spec.all_corners(), f"{r.id}: unknown corner {k}"
         for t in r.tests:
@@ -314,7 +318,7 @@ def test_real_coverage_lists_what_is_not_built(rows, tmp_path):
                        tmp_path / "none.yaml")
     not_built = [r.id for r in rows if r.status == "not built"]
     assert not_built and set(not_built) <= set(ids(rep))
-    assert "s4.imc_sclbuf_x4" in not_built and "s5.noise_margin_exact_and_approximate" in not_built
+    assert "s4.imc_sclbuf_x4" in not_built and "s7.upset_simulation" in not_built
 
 
 # ------------------------------------------- section 11: the figure rows ---
@@ -646,3 +650,61 @@ def test_a_test_file_alone_stands_for_every_test_in_it(tmp_path):
                                                         ("tests.test_x.TestK", "test_k[p1]")]
     assert unmet.matching(junit, "tests/test_y.py") == [("tests.test_y", "test_d")]
     assert unmet.matching(junit, "tests/test_z.py") == []
+
+
+# ------------------------------------------- the sizing model's proposals ---
+
+def _proposal_src(tmp_path, sims: dict):
+    p = tmp_path / "proposals.yaml"
+    p.write_text(yaml.safe_dump({"run": {}, "proposals": {"X1": {"simulated": sims}}}))
+    return unmet.FigureSources(tmp_path / "s.json", tmp_path / "c.json", tmp_path, tmp_path / "k.lef", p)
+
+
+def _sims(**at):
+    base = {c: {"gain": 1.5, "swing_least_V": 0.35} for c in spec.all_corners()}
+    for c, d in at.items():
+        base[c].update(d)
+    return base
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+@pytest.mark.parametrize("gain, met", [(1.4, True), (1.3999, False)])
+def test_proposal_aim_gain_just_inside_and_past(tmp_path, corner, gain, met):
+    sims = _sims(**{corner: {"gain": gain}})
+    src = _proposal_src(tmp_path, sims)
+    ok, text = unmet.fig_proposal(spec.load(), src, "X1", corner)
+    assert ok == met, text
+    assert unmet.fig_proposal(spec.load(), src, "X1", "fast_1p32V_m40C")[0]     # the rest are met
+
+
+@pytest.mark.parametrize("factor, met", [(0.8501, True), (0.8499, False), (1.1499, True), (1.1501, False)])
+def test_proposal_aim_swing_deviation_just_inside_and_past(tmp_path, factor, met):
+    sims = _sims(slow_1p08V_125C={"swing_least_V": 0.35 * factor})
+    src = _proposal_src(tmp_path, sims)
+    ok, text = unmet.fig_proposal(spec.load(), src, "X1", "slow_1p08V_125C")
+    assert ok == met, text
+    assert unmet.fig_proposal(spec.load(), src, "X1", "fast_1p32V_m40C")[0]
+
+
+@pytest.mark.parametrize("value", [0.2499, 0.4501])
+def test_proposal_aim_window_each_side(tmp_path, value):
+    data = dict(spec.load())
+    data["commitments"] = dict(data["commitments"], swing_rel_max=1.0)   # the window alone judges
+    sims = _sims(slow_1p08V_125C={"swing_least_V": value})
+    ok, text = unmet.fig_proposal(data, _proposal_src(tmp_path, sims), "X1", "slow_1p08V_125C")
+    assert not ok and "window" in text
+
+
+def test_proposal_aim_missing_figures_is_unmet(tmp_path):
+    sims = _sims()
+    del sims["slow_1p08V_125C"]
+    with pytest.raises(unmet.Unmet):
+        unmet.fig_proposal(spec.load(), _proposal_src(tmp_path, sims), "X1", "slow_1p08V_125C")
+    with pytest.raises(unmet.Unmet):
+        unmet.fig_proposal(spec.load(), _proposal_src(tmp_path, sims), "X9", "typ_1p20V_25C")
+    src = unmet.FigureSources(tmp_path / "s", tmp_path / "c", tmp_path, tmp_path / "k", tmp_path / "none.yaml")
+    with pytest.raises(unmet.Unmet):
+        unmet.fig_proposal(spec.load(), src, "X1", "typ_1p20V_25C")
+    sims = _sims(slow_1p08V_125C={"gain": float("nan")})
+    with pytest.raises(unmet.Unmet):
+        unmet.fig_proposal(spec.load(), _proposal_src(tmp_path, sims), "X1", "slow_1p08V_125C")
