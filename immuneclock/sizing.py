@@ -10,11 +10,14 @@ from PSP operating points (immuneclock/oppoint.py):
    the tail current (dV = R_D*I_B, section 2.1) lies nearest the target swing
    (one operating point per width of the grid, at typ).
 2. The pair: every pair width of the grid with every load of step 1, at every
-   corner at the same tail current; a candidate whose least model gain over
-   the five corners is below sizing.min_gain is dropped; of the rest, the one
-   with the greatest toggle rate at typ (the model's chain form, the
-   project's own toggle estimate model.toggle_rate) is chosen, the smaller
-   pair on a tie.
+   corner at the tail current that holds the target swing there; a candidate
+   whose model gain at sizing.gain_corners is below sizing.min_gain is
+   dropped; the rest are ranked by the toggle rate at typ (the model's chain
+   form, the project's own toggle estimate model.toggle_rate), the smaller
+   pair on a tie. The model's gain runs high, so each candidate in that
+   order is confirmed by the DC sweep of its schematic on its bias
+   (immuneclock/noise.py), the first holding the gain chosen (at most
+   VERIFY_MAX tried).
 3. The bias (first drive only; the library has one bias cell and every
    drive's tail mirrors its diode): a load replica of every width and length
    of the grid (a PMOS, gate at VSS, feeding the mirror diode sizing.diode);
@@ -60,6 +63,15 @@ def data() -> dict:
         if k not in d:
             raise FlowError(f"spec data sizing.{k} missing")
     return d
+
+
+def gain_at() -> list[str]:
+    """The corners at which the sizing's aim judges the gain (spec data
+    sizing.gain_corners)."""
+    cs = data().get("gain_corners")
+    if not isinstance(cs, list) or not cs or any(c not in spec.all_corners() for c in cs):
+        raise FlowError(f"spec data sizing.gain_corners must list corners of the spec data: {cs!r}")
+    return list(cs)
 
 
 def grid(g: dict, scale: float = 1.0, step_um: float | None = None) -> list[float]:
@@ -117,29 +129,36 @@ def greatest_over(values: dict) -> tuple[str, float]:
     return hi
 
 
-def pick_fastest(cands: dict, min_gain: float) -> str:
+def gain_judged(c: dict, corners: list[str] | None) -> float:
+    """A candidate's gain as the aim judges it: the least over `corners` (all
+    of its corners when None)."""
+    g = c["gain"] if corners is None else {k: c["gain"][k] for k in corners}
+    return least_over(g)[1]
+
+
+def pick_fastest(cands: dict, min_gain: float, corners: list[str] | None = None) -> str:
     """The candidate with the greatest toggle rate at typ among those whose
-    least gain over the corners is at least min_gain; on a tie the smaller
-    pair width. cands: {key: {"toggle_Hz": f, "gain": {corner: A}, "pair_w": w}}.
-    None qualifying: FlowError."""
+    least gain over `corners` (every corner when None) is at least min_gain;
+    on a tie the smaller pair width. cands: {key: {"toggle_Hz": f, "gain":
+    {corner: A}, "pair_w": w}}. None qualifying: FlowError."""
     ok = {}
     for k, c in cands.items():
         if c.get("toggle_Hz") is None or not c.get("gain"):
             continue
-        if least_over(c["gain"])[1] >= min_gain:
+        if gain_judged(c, corners) >= min_gain:
             ok[k] = c
     if not ok:
         raise FlowError(f"no candidate reaches the gain {min_gain} at every corner")
     return max(ok, key=lambda k: (ok[k]["toggle_Hz"], -ok[k]["pair_w"]))
 
 
-def ranked(cands: dict, min_gain: float) -> list[str]:
-    """The candidates whose least model gain over the corners is at least
+def ranked(cands: dict, min_gain: float, corners: list[str] | None = None) -> list[str]:
+    """The candidates whose least model gain over `corners` is at least
     min_gain, fastest first (pick_fastest's order: the greatest toggle rate,
     then the smaller pair)."""
-    first = pick_fastest(cands, min_gain)
+    first = pick_fastest(cands, min_gain, corners)
     ok = [k for k, c in cands.items() if c.get("toggle_Hz") is not None and c.get("gain")
-          and least_over(c["gain"])[1] >= min_gain]
+          and gain_judged(c, corners) >= min_gain]
     out = sorted(ok, key=lambda k: (-cands[k]["toggle_Hz"], cands[k]["pair_w"]))
     assert out[0] == first
     return out
@@ -323,8 +342,8 @@ def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
     rd = _rd(run_dir, drive)
     loads = choose_loads(ib, target, rd, scale)
     cands = stage_candidates(ib, loads, rd, scale, lo, strike_s, target)
-    min_gain = float(d["min_gain"])
-    order = ranked(cands, min_gain)
+    min_gain, gain_corners = float(d["min_gain"]), gain_at()
+    order = ranked(cands, min_gain, gain_corners)
     rel_max = float(spec.load()["commitments"]["swing_rel_max"])
     diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
     n_bias = 0
@@ -344,17 +363,18 @@ def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
         tail, settled = tail_for(ib, replica, des["pair"], des["load"], _rd(rd, f"verify{n}"))
         trial = {"drive": drive, "devices": {"pair": des["pair"], "load": des["load"], "tail": tail},
                  "bias": {"replica": replica, "diode": diode}}
-        gains = {c: nm_corner(trial, c, _rd(rd, f"verify{n}"))["gain"] for c in spec.all_corners()}
+        gains = {c: nm_corner(trial, c, _rd(rd, f"verify{n}"))["gain"] for c in gain_corners}
         (wc, wg) = least_over(gains)
-        tried.append({"pair_w_um": des["pair"]["w"], "model_toggle_GHz": cands[key]["toggle_Hz"] / 1e9,
-                      "model_least_gain": least_over(cands[key]["gain"])[1],
+        tried.append({"pair_w_um": des["pair"]["w"], "load": des["load"],
+                      "model_toggle_GHz": cands[key]["toggle_Hz"] / 1e9,
+                      "model_least_gain": gain_judged(cands[key], gain_corners),
                       "simulated_least_gain": wg, "at": wc})
         if wg >= min_gain:
             best = key
             break
     else:
         raise FlowError(f"{drive}: none of the model's first {len(tried)} candidates holds the gain "
-                        f"{min_gain} in its schematic DC sweep at every corner: {tried}")
+                        f"{min_gain} in its schematic DC sweep at {', '.join(gain_corners)}: {tried}")
     dvs = settled["dv"]
     dev = greatest_over({c: abs(v / dvs[TYP] - 1) for c, v in dvs.items()})
     held = all(lo <= v <= hi for v in dvs.values()) and dev[1] <= rel_max

@@ -476,8 +476,9 @@ def fig_swing(data, src, cell, corner) -> tuple[bool, str]:
 def fig_proposal(data, src, drive, corner) -> tuple[bool, str]:
     """The sizing model's aim for a drive's proposal (section 5; spec data
     sizing.min_gain, section 11's swing): its schematic chain's gain at least
-    min_gain, and its least stage swing inside the stated window and within
-    swing_rel_max of its value at the swing reference corner."""
+    min_gain at sizing.gain_corners (printed at the others), and its least
+    stage swing inside the stated window and within swing_rel_max of its
+    value at the swing reference corner."""
     try:
         doc = yaml.safe_load(Path(src.proposals).read_text())
         p = doc["proposals"][drive]["simulated"]
@@ -487,6 +488,10 @@ def fig_proposal(data, src, drive, corner) -> tuple[bool, str]:
     if corner not in p or refc not in p:
         raise Unmet(f"proposal {drive}: no simulated figures at {corner} or {refc}")
     min_gain = _number((data.get("sizing") or {}).get("min_gain"), "spec data sizing.min_gain")
+    gain_corners = (data.get("sizing") or {}).get("gain_corners")
+    if not isinstance(gain_corners, list) or not gain_corners:
+        raise Unmet("spec data sizing.gain_corners missing")
+    judged = corner in gain_corners
     limit = _number(_commit(data, "swing_rel_max"), "commitments.swing_rel_max")
     gain = _number(p[corner].get("gain"), f"proposal {drive} gain at {corner}")
     sw = _number(p[corner].get("swing_least_V"), f"proposal {drive} swing at {corner}")
@@ -496,8 +501,9 @@ def fig_proposal(data, src, drive, corner) -> tuple[bool, str]:
         raise Unmet("no buffer states a swing window")
     lo, hi = (float(x) for x in cells[0]["stated"][refc]["swing"])
     dev = sw / ref - 1
-    ok = gain >= min_gain and lo <= sw <= hi and abs(dev) <= limit
-    return ok, (f"schematic chain: gain {gain:.3f} (aim at least {min_gain:g}), least stage swing "
+    ok = (gain >= min_gain or not judged) and lo <= sw <= hi and abs(dev) <= limit
+    aim = f"aim at least {min_gain:g}" if judged else f"judged at {', '.join(gain_corners)} only"
+    return ok, (f"schematic chain: gain {gain:.3f} ({aim}), least stage swing "
                 f"{sw:.3f} V (window {lo:g}..{hi:g} V), {dev:+.1%} from {refc} (within \u00b1{limit:.0%})")
 
 

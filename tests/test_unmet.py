@@ -670,10 +670,18 @@ def _sims(**at):
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 @pytest.mark.parametrize("gain, met", [(1.4, True), (1.3999, False)])
 def test_proposal_aim_gain_just_inside_and_past(tmp_path, corner, gain, met):
+    data = dict(spec.load())
+    data["sizing"] = dict(data["sizing"], gain_corners=[corner])
     sims = _sims(**{corner: {"gain": gain}})
     src = _proposal_src(tmp_path, sims)
-    ok, text = unmet.fig_proposal(spec.load(), src, "X1", corner)
+    ok, text = unmet.fig_proposal(data, src, "X1", corner)
     assert ok == met, text
+    assert unmet.fig_proposal(data, src, "X1", "fast_1p32V_m40C")[0]     # the rest are met
+    # a corner outside gain_corners prints its gain and does not judge it
+    other = "slow_1p08V_125C" if corner == "typ_1p20V_25C" else "typ_1p20V_25C"
+    sims2 = _sims(**{other: {"gain": 1.0}})
+    ok2, text2 = unmet.fig_proposal(data, _proposal_src(tmp_path, sims2), "X1", other)
+    assert ok2 and "gain 1.000 (judged at" in text2
     assert unmet.fig_proposal(spec.load(), src, "X1", "fast_1p32V_m40C")[0]     # the rest are met
 
 
