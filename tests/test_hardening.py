@@ -433,11 +433,50 @@ def test_min_distance_both_orders():
     assert hardening.min_distance(a, diag)[0] == pytest.approx(300 * math.sqrt(2))
 
 
+@pytest.mark.parametrize("far_box", ["bottom", "top"])
+def test_farthest_point_greatest_over_points_both_orders(far_box):
+    """The tie distance is the greatest over the device's points: two Activ
+    boxes beside a contact strip along x = 0, one reaching x = 600 dbu and one
+    x = 3500, the far one below (decomposed first) or above (last): 3500."""
+    strip = db.Region(db.Box(-100, -1000, 0, 11000))
+    lo_y, hi_y = (0, 5000) if far_box == "bottom" else (5000, 0)
+    dev = db.Region(db.Box(3000, lo_y, 3500, lo_y + 1000)) + db.Region(db.Box(100, hi_y, 600, hi_y + 1000))
+    d, where = hardening.farthest_point(dev, strip, 0.5)
+    assert d == pytest.approx(3500.0, abs=0.5), where
+
+
+@pytest.mark.parametrize("order", ["near_first", "far_first"])
+def test_farthest_point_nearest_contact_both_orders(order):
+    """A device's tie distance is the greatest, over its points, of the distance
+    to the NEAREST contacted tie: a 1000 x 1000 dbu device with a contact strip
+    1200 dbu right of its left edge and another 5000 dbu away, the target made
+    near+far or far+near: 1200 (measuring to the farther strip gives 5000 or
+    more)."""
+    dev = db.Region(db.Box(0, 0, 1000, 1000))
+    near = db.Region(db.Box(1200, 0, 1300, 1000))
+    far = db.Region(db.Box(-5000, 0, -4900, 1000))
+    target = near + far if order == "near_first" else far + near
+    d, _ = hardening.farthest_point(dev, target, 0.5)
+    assert d == pytest.approx(1200.0, abs=0.5)
+
+
+def test_patched_farthest_point_nearest_caught(tmp_path):
+    """tests/patches/hardening_farthest_point_farthest_contact.patch (each point's
+    distance taken to the farthest contact edge) makes both cases of the test
+    above fail on a copy of the code."""
+    rc, tail, out = patching.run_patched(tmp_path, "hardening_farthest_point_farthest_contact.patch",
+                                         ["test_hardening.py"], "farthest_point_nearest_contact_both_orders",
+                                         plugins=("conftest_hardening",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
 def test_patched_least_greatest_caught(tmp_path):
     """The deliberate bug tests/patches/hardening_least_greatest_swapped.patch,
-    applied to a copy of the code, makes every both-orders test fail."""
+    applied to a copy of the code, makes every both-orders test of least() and
+    greatest() fail (farthest_point's nearest-contact test has its own patch)."""
     rc, tail, out = patching.run_patched(tmp_path, "hardening_least_greatest_swapped.patch",
-                                         ["test_hardening.py"], "both_orders and not patched",
+                                         ["test_hardening.py"],
+                                         "both_orders and not patched and not farthest_point",
                                          plugins=("conftest_hardening",))
     assert rc == 1 and " failed" in tail and "error" not in tail, out[-2000:]
     assert " passed" not in tail, tail

@@ -8,6 +8,7 @@ import re
 import klayout.db as db
 import pytest
 
+import patching
 from conftest_hardening import copy_kit_cell, draw_scl
 from immuneclock import kitlayers, kitxor, spec
 
@@ -152,6 +153,78 @@ def test_one_of_two_cells_copied_fails(tmp_path):
 def _write(ly: db.Layout, path):
     ly.write(str(path))
     return path
+
+
+# ------------------------------------------------- the least XOR, both orders ---
+
+def _asymmetric_geom(name: str) -> kitxor.CellGeom:
+    """Made-up geometry with no symmetry (an L of unequal arms on the first layer,
+    a box off its diagonal on the second, nothing on the third), no boundary."""
+    l_shape = db.Region(db.Box(0, 0, 3000, 400)) + db.Region(db.Box(0, 400, 400, 1600))
+    return kitxor.CellGeom(name, [l_shape.merged(), db.Region(db.Box(1200, 800, 1700, 1200)),
+                                  db.Region()], None)
+
+
+def _moved_near_copy(lib: kitxor.CellGeom, t: db.Trans, name: str) -> kitxor.CellGeom:
+    """`lib` in orientation t, moved, with a 100 x 100 dbu box added on its third
+    layer (Metal1) at the centre of its bounding box: not equal, XOR area 10000
+    dbu^2 when aligned."""
+    move = db.Trans(db.Vector(7000, -3000))
+    regs = [r.transformed(t).transformed(move) for r in lib.regions]
+    box = db.Box()
+    for r in regs:
+        box += r.bbox()
+    c = box.center()
+    regs[2] = regs[2] + db.Region(db.Box(c.x - 50, c.y - 50, c.x + 50, c.y + 50))
+    return kitxor.CellGeom(name, [r.merged() for r in regs], None)
+
+
+@pytest.mark.parametrize("at", ["first", "last"])
+def test_compare_least_xor_both_orders(at):
+    """The XOR area reported is the least over the orientations and alignments:
+    the near copy lies in the first orientation compared or in the last."""
+    lib = _asymmetric_geom("lib")
+    t = kitxor.ORIENTATIONS[0] if at == "first" else kitxor.ORIENTATIONS[-1]
+    area, where, equal = kitxor.compare(lib, _moved_near_copy(lib, t, "kit"))
+    assert not equal
+    assert area == 100 * 100, (area, where)
+    assert str(t) in where
+
+
+@pytest.mark.parametrize("order", ["near_first", "far_first"])
+def test_check_reports_the_nearest_kit_cell_both_orders(tmp_path, monkeypatch, order):
+    """The gate's least XOR per library cell is the kit cell nearest to it: a
+    near copy of the cell (100 x 100 dbu added) and a far one (a single box),
+    given in either order."""
+    exp = draw_scl(tmp_path / "own.gds")
+    ly = kitxor._read(exp["gds"])
+    nums = [kitlayers.layer(n) for n in kitxor.XOR_LAYERS]
+    g = kitxor._geom(ly, ly.cell(LIB_NAME), kitxor._layer_indexes(ly, nums), None)
+    near = _moved_near_copy(g, kitxor.ORIENTATIONS[0], "kit_near")
+    far = kitxor.CellGeom("kit_far", [db.Region(db.Box(0, 0, 500, 500)), db.Region(), db.Region()], None)
+    cells = [near, far] if order == "near_first" else [far, near]
+    monkeypatch.setattr(kitxor, "kit_cells", lambda kit=None: cells)
+    v = kitxor.check(exp["gds"], [LIB_NAME])
+    assert v.ok, v.detail
+    n = v.figures["nearest"][LIB_NAME]
+    assert n["kit_cell"] == "kit_near" and n["xor_area_um2"] == pytest.approx(0.01), n
+
+
+def test_patched_least_xor_caught(tmp_path):
+    """tests/patches/kitxor_compare_greatest.patch (compare keeps the greatest
+    XOR area) makes both cases of the least-XOR test fail on a copy of the code."""
+    rc, tail, out = patching.run_patched(tmp_path, "kitxor_compare_greatest.patch", ["test_kitxor.py"],
+                                         "compare_least_xor_both_orders", plugins=("conftest_hardening",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
+def test_patched_nearest_kit_cell_caught(tmp_path):
+    """tests/patches/kitxor_nearest_greatest.patch (the gate keeps the kit cell of
+    the greatest XOR area) makes both cases of the nearest-cell test fail."""
+    rc, tail, out = patching.run_patched(tmp_path, "kitxor_nearest_greatest.patch", ["test_kitxor.py"],
+                                         "check_reports_the_nearest_kit_cell_both_orders",
+                                         plugins=("conftest_hardening",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
 
 
 # ------------------------------------------------------------- missing input ---

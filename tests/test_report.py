@@ -141,6 +141,54 @@ def test_worst_difference_both_orders(order):
     assert report.worst({}) is None
 
 
+@pytest.mark.parametrize("order", ["high_less", "low_less"])
+def test_independent_swing_least_greatest_both_orders(order):
+    """Stage 2's swing 0.330 V in one state and 0.336 V in the other (1.8 %
+    apart, past the 0.5 % tolerance), either state the lesser: the chain's least
+    is compared with the bench's least and its greatest with its greatest, so
+    the cross-check passes; swapped, both would fail."""
+    vs, ind = verdicts(), independent()
+    lo, hi = 0.330, 0.336
+    ind["stages"][2]["swing"] = {"high": lo, "low": hi} if order == "high_less" else {"high": hi, "low": lo}
+    vs[0]["figures"]["swing_per_stage_V"]["stage2"] = [lo, hi]
+    v = xc(vs, CI[0], ind)
+    assert v.ok, v.detail
+    pairs = v.figures["pairs"]
+    assert pairs["swing stage2 least (V)"]["independent"] == lo
+    assert pairs["swing stage2 greatest (V)"]["independent"] == hi
+
+
+def test_patched_independent_swing_caught(tmp_path):
+    """tests/patches/report_swing_least_greatest_swapped.patch (the bench's
+    greatest swing compared with the chain's least and its least with the
+    greatest) makes both cases of the test above fail on a copy of the code."""
+    rc, tail, out = patching.run_patched(tmp_path, "report_swing_least_greatest_swapped.patch",
+                                         ["test_report.py"], "independent_swing_least_greatest_both_orders")
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_row_in_the_report_both_orders(order):
+    """The report's cross-check table gives, per quantity, the greatest
+    difference and where it is: two delays 0.4 % and 1.2 % off, the greater at
+    stage 1 or at stage 4."""
+    vs, ind = verdicts(), independent()
+    big, small = ("1", "4") if order == 0 else ("4", "1")
+    vs[0]["figures"]["delay_ps"][big]["rise"] = 46.0 * 1.012
+    vs[0]["figures"]["delay_ps"][small]["rise"] = 46.0 * 1.004
+    x = xc(vs, CI[0], ind)
+    assert x.ok, x.detail
+    assert f"the worst delay stage{big} rise (ps) 1.200%" in x.detail, x.detail
+
+
+def test_patched_worst_least_caught(tmp_path):
+    """tests/patches/report_worst_least.patch (the row of the least difference
+    taken as the worst) makes every case of the worst-row tests fail on a copy."""
+    rc, tail, out = patching.run_patched(tmp_path, "report_worst_least.patch", ["test_report.py"],
+                                         "worst_difference_both_orders or worst_row_in_the_report_both_orders")
+    assert rc == 1 and "4 failed" in tail and "error" not in tail, out[-2000:]
+
+
 @pytest.mark.parametrize("gate", ["swing", "bias_dc"])
 def test_missing_verdict_is_undecided(gate):
     vs = [v for v in verdicts() if not (v["gate"] == gate and v["corner"] == CI[0])]

@@ -199,6 +199,17 @@ def test_least_greatest_in_report(order):
     assert cells[2] == "0.290" and cells[3] == "0.340"
 
 
+@pytest.mark.parametrize("order", ["as_given", "reversed"])
+def test_delay_detail_least_and_greatest_both_orders(order):
+    """The delay verdict's line gives the least and the greatest delay over the
+    stages and edges, unequal delays in either order."""
+    d = {1: {"rise": 31.5, "fall": 47.0}, 2: {"rise": 52.5, "fall": 44.0}, 3: {"rise": 40.0, "fall": 29.5}}
+    if order == "reversed":
+        d = {k: dict(reversed(list(e.items()))) for k, e in reversed(list(d.items()))}
+    v = simulate.judge_delay(d, 500.0, FAULT_CORNER)
+    assert v.ok and "delay 29.5..52.5 ps over 3 stages" in v.detail, v.detail
+
+
 def test_patched_least_greatest_caught(tmp_path):
     """The deliberate bug tests/patches/simulate_least_greatest_swapped.patch, applied
     to a copy of the code, makes the least/greatest tests fail."""
@@ -206,6 +217,15 @@ def test_patched_least_greatest_caught(tmp_path):
                                          ["test_simulate.py"], "least_greatest and not patched",
                                          plugins=("conftest_sim",))
     assert rc == 1 and " failed" in tail and "error" not in tail, out[-2000:]
+
+
+def test_patched_delay_detail_caught(tmp_path):
+    """tests/patches/simulate_delay_detail_swapped.patch (the delay line's least
+    and greatest change places) makes both cases of its test fail on a copy."""
+    rc, tail, out = patching.run_patched(tmp_path, "simulate_delay_detail_swapped.patch",
+                                         ["test_simulate.py"], "delay_detail_least_and_greatest_both_orders",
+                                         plugins=("conftest_sim",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
 
 
 # ------------------------------------------------------- bias, pure cases ---

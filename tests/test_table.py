@@ -403,6 +403,119 @@ def test_read_waves_garbled_raises(tmp_path):
     assert list(table._read_waves(p, 1.0, 1.0)["o0"]) == [1.0, 1.0]
 
 
+# ------------------------------ the check bench's other picks, on numbers ---
+
+def _stage_waves(order: str, t0: float, per: float, measured: int, n: int):
+    """Made-up check-bench outputs on a 1 ps step: in cycle c stage k holds
+    0.30 + 0.01*k + 0.002*c (its greatest) for 40 ps and -(0.31 + 0.01*k + 0.003*c)
+    (its least) for 40 ps, the greatest first or the least first, 0 V between;
+    the supply a flat 100 uA. Returns (waves, {(k, c): (greatest, least)})."""
+    import numpy as np
+    t = np.arange(n) * 1.0
+    w = {"t": t, "is0": np.full(n, 100e-6)}
+    want = {}
+    for k in range(table.STAGES + 1):
+        o = np.zeros(n)
+        for c in range(measured):
+            g, lst = 0.30 + 0.01 * k + 0.002 * c, -(0.31 + 0.01 * k + 0.003 * c)
+            a = t0 + c * per
+            first, second = (g, lst) if order == "greatest first" else (lst, g)
+            o[(t >= a + 10) & (t < a + 50)] = first
+            o[(t >= a + 60) & (t < a + 100)] = second
+            if k:
+                want[(k, c)] = (g, lst)
+        w[f"o{k}"] = o
+    return w, want
+
+
+@pytest.mark.parametrize("order", ["greatest first", "least first"])
+def test_wave_figures_extremes_both_orders(order):
+    """The check bench's (greatest, least) of each stage and cycle, unequal over
+    stages and cycles, the greatest coming first or last in each cycle."""
+    w, want = _stage_waves(order, 100.0, 200.0, 2, 601)
+    r = table.wave_figures(w, 100.0, 200.0, 2, 0.0, 1.0)
+    assert set(r["extremes"]) == set(want)
+    for key, (g, lst) in want.items():
+        assert r["extremes"][key] == (pytest.approx(g), pytest.approx(lst)), key
+
+
+def _check_run_with(monkeypatch, w):
+    """check_run on made-up waves: ngspice not run, _read_waves gives `w`."""
+    monkeypatch.setattr(table.spice, "run_deck", lambda *a, **k: {})
+    monkeypatch.setattr(table, "_read_waves", lambda path, step, stop: w)
+
+
+@pytest.mark.parametrize("order", ["least at stage 1, up", "least at stage 4, down"])
+def test_check_run_least_margin_both_orders(tmp_path, monkeypatch, order):
+    """The check bench's held margin is the least over stages, cycles and both
+    levels: every output 20 mV or more past its level but one, 5 mV past (held,
+    margin 5 mV) or 3 mV short (not held, -3 mV); that one is stage 1's high
+    level in cycle 0 or stage 4's low level in cycle 1. A greatest pick would
+    report 20 mV or more and hold both."""
+    f, settle, measured = 5.0, 1, 2
+    per = 1000.0 / f
+    t0 = table.DELAY_PS + settle * per
+    high, low = table.check_levels("x1", TYP)
+    w, _ = _stage_waves("greatest first", t0, per, measured, int(t0 + 3 * per) + 1)
+    for edge, want_ok in ((0.005, True), (-0.003, False)):
+        for k in range(1, table.STAGES + 1):
+            o = w[f"o{k}"].copy()
+            for c in range(measured):
+                sel = (w["t"] >= t0 + c * per) & (w["t"] <= t0 + (c + 1) * per)
+                up, down = 0.02 + 0.01 * k + c * 0.001, 0.025 + 0.01 * k + c * 0.001
+                if order.startswith("least at stage 1") and (k, c) == (1, 0):
+                    up = edge
+                if order.startswith("least at stage 4") and (k, c) == (4, 1):
+                    down = edge
+                o[sel & (o > 0)] = high + up
+                o[sel & (o < 0)] = low - down
+            w[f"o{k}"] = o
+        _check_run_with(monkeypatch, w)
+        r = table.check_run("x1", TYP, f, 0.0, {table.BIAS: "b.spice", table.X1: "x.spice"},
+                            tmp_path, settle, measured)
+        assert r["held_margin_V"] == pytest.approx(edge, abs=1e-9), (order, edge)
+        assert r["held"] is want_ok, (order, edge)
+
+
+@pytest.mark.parametrize("order", ["stage 1 worst", "stage 4 worst"])
+def test_compare_delays_worst_both_orders(order):
+    """The delay check names the stage and edge of the greatest deviation: two
+    edges off by 1 % and 3 % (both inside TOL_RUN), the 3 % one at stage 1's
+    rise or at stage 4's fall."""
+    fig = {k: {"rise": 50.0 + k, "fall": 40.0 + k} for k in range(1, 5)}
+    chk = {k: dict(d) for k, d in fig.items()}
+    big, small = (("1", "rise"), ("4", "fall")) if order == "stage 1 worst" else (("4", "fall"), ("1", "rise"))
+    chk[int(big[0])][big[1]] = fig[int(big[0])][big[1]] / 1.03
+    chk[int(small[0])][small[1]] = fig[int(small[0])][small[1]] / 1.01
+    c = table.compare_delays(fig, chk, table.TOL_RUN)
+    assert c["ok"], c
+    assert c["worst"] == f"stage{big[0]}.{big[1]}" and c["worst_deviation"] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_wave_delays_first_crossing_both_orders(order):
+    """The check pairs each stage's first crossing after the previous stage's:
+    the crossing lists given in time order or reversed, the delays are the slow
+    chain's. Stage 4's last edges lie past the end of the run (its lists one
+    crossing shorter), so a last pick, which pairs the input's last edge, finds
+    no stage 4 edge after stage 3's."""
+    c = slow_crossings()
+    for e in c:
+        c[e][4] = c[e][4][:-1]
+    if order == "reversed":
+        c = {e: [list(reversed(x)) for x in stages] for e, stages in c.items()}
+    d = table.wave_delays(c, T0_SLOW, PER_SLOW / 2)
+    for k in range(1, table.STAGES + 1):
+        assert d[k]["rise"] == pytest.approx(SLOW_RISE[k - 1])
+        assert d[k]["fall"] == pytest.approx(SLOW_FALL[k - 1])
+
+
+@pytest.mark.parametrize("f,want", [(0.5, 2), (0.9, 2), (3.1, 7), (5.0, 10)])
+def test_check_settle_greater_of_count_and_time(f, want):
+    """The check bench settles CHECK_SETTLE_NS or 2 cycles, whichever is more."""
+    assert table._check_settle(f) == want
+
+
 # ------------------------------------ edge pairing: the slow chain, numbers ---
 # The supply bench's window starts at the input's rising edge (t0 = 3100 ps at 1
 # GHz after 3 settling cycles); the input's last fall crosses vdd/2 at 2610 ps.
@@ -541,6 +654,40 @@ def test_supply_meas_picks_both_orders_in_ngspice(tmp_path, order):
     assert m["imin"] == pytest.approx(-100e-6, rel=1e-3)
     assert m["didt"] * 1e-6 == pytest.approx(300e-6 / 5 * 1e6, rel=1e-3)
     assert m["tsa"] == pytest.approx(1100e-12) and m["tsb"] == pytest.approx(2100e-12)
+
+
+@pytest.mark.parametrize("order", ["greatest first", "least first"])
+def test_extreme_meas_picks_both_orders_in_ngspice(tmp_path, order):
+    """The toggle runs' own lines (_extreme_meas, read by _extremes) on made-up
+    outputs: in cycle c stage k reaches 0.30 + 0.01*k + 0.002*c and -(0.31 +
+    0.01*k + 0.003*c), with a lower bump and a shallower dip beside them, the
+    greatest first or the least first: each (stage, cycle) gives (greatest,
+    least)."""
+    t0, per, measured = 100.0, 200.0, 2
+    src = ""
+    want = {}
+    for k in range(table.STAGES + 1):
+        pts = [(0, 0.0)]
+        for c in range(measured):
+            g, lst = 0.30 + 0.01 * k + 0.002 * c, -(0.31 + 0.01 * k + 0.003 * c)
+            a = t0 + c * per
+            marks = [(g, 0.5 * g), (lst, 0.5 * lst)]
+            if order == "least first":
+                marks.reverse()
+            for j, (peak, side) in enumerate(marks):
+                b = a + 20 + 90 * j
+                pts += [(b, 0.0), (b + 10, peak), (b + 20, 0.0), (b + 40, side), (b + 60, 0.0)]
+            if k:
+                want[(k, c)] = (g, lst)
+        pts.append((t0 + measured * per + 100, 0.0))
+        src += f"VS{k} x{k} 0 {_pwl(pts)}\n"
+    vec = {"out": {k: f"v(x{k})" for k in range(table.STAGES + 1)}}
+    body, expect = table._extreme_meas(vec, t0, per, measured)
+    m = _synthetic_run(tmp_path, src, body, expect, t0 + measured * per + 100)
+    got = table._extremes(m, measured)
+    assert set(got) == set(want)
+    for key, (g, lst) in want.items():
+        assert got[key] == (pytest.approx(g, abs=1e-6), pytest.approx(lst, abs=1e-6)), key
 
 
 # --------------------------------------------------- crossover, on numbers ---
@@ -925,6 +1072,11 @@ PICK_PATCHES = [
     ("table_crossover_pick_greatest.patch", "crossover_pick_lowest_both_orders"),
     ("table_supply_meas_peak_min.patch", "supply_meas_picks_both_orders"),
     ("table_wave_figures_peak_min.patch", "wave_figures_pick_greatest_and_least_both_orders"),
+    ("table_extreme_meas_max_min_swapped.patch", "extreme_meas_picks_both_orders"),
+    ("table_wave_figures_extremes_swapped.patch", "wave_figures_extremes_both_orders"),
+    ("table_check_run_margin_greatest.patch", "check_run_least_margin_both_orders"),
+    ("table_compare_delays_worst_least.patch", "compare_delays_worst_both_orders"),
+    ("table_wave_delays_last.patch", "wave_delays_first_crossing_both_orders"),
 ]
 
 

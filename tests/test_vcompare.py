@@ -213,6 +213,48 @@ def test_missing_inputs_fail_gate(views_model, views_lib, tmp_path, missing):
     assert not v.ok and "could not decide" in v.detail
 
 
+# ------------------------------------------------ the worst edge, on numbers ---
+
+def _made_up_chains(offsets: dict) -> tuple[dict, dict]:
+    """ngspice and model edge lists of the stimulus, every stage 50 ps after the
+    one before (tolerance 2.5 ps), the model's equal but for `offsets`:
+    {("p" or "n", stage, edge index): ps added to that output's edge}."""
+    se = [[(t + 50.0 * k, d) for t, d in EDGES] for k in range(vcompare.STAGES + 1)]
+    vp = [list(e) for e in se]
+    vn = [[(t, -d) for t, d in e] for e in se]
+    for (side, k, j), dt in offsets.items():
+        lst = vp if side == "p" else vn
+        t, d = lst[k][j]
+        lst[k][j] = (t + dt, d)
+    return ({"input": list(EDGES), "edges": se},
+            {"input": list(EDGES), "p": vp, "n": vn})
+
+
+@pytest.mark.parametrize("order", ["early_worst", "late_worst"])
+def test_judge_worst_edge_both_orders(order):
+    """Two model delays off, stage 1's first outn edge and stage 4's last outp
+    edge, by 1.0 and 2.0 ps (0.4 and 0.8 of the tolerance), the greater at
+    either: the verdict passes and reports 0.8 there; with 3.0 ps (1.2) in
+    place of 2.0 it fails, whichever edge carries it."""
+    last = len(EDGES) - 1
+    early, late = ("n", 1, 0), ("p", 4, last)
+    for big, ok in ((2.0, True), (3.0, False)):
+        offs = {early: big, late: 1.0} if order == "early_worst" else {early: 1.0, late: big}
+        sp, vl = _made_up_chains(offs)
+        v = vcompare.judge(CI[0], EDGES, sp, vl, LIM)
+        where = "stage 1 edge 1 outn" if order == "early_worst" else f"stage 4 edge {last + 1} outp"
+        assert v.ok is ok and v.figures["worst_ratio"] == pytest.approx(big / 2.5), v.detail
+        assert where in v.detail, v.detail
+
+
+def test_patched_judge_worst_least_caught(tmp_path):
+    """tests/patches/vcompare_judge_worst_least.patch (the least error/tolerance
+    judged) makes both cases of the worst-edge test fail on a copy of the code."""
+    rc, tail, out = patching.run_patched(tmp_path, "vcompare_judge_worst_least.patch",
+                                         ["test_vcompare.py"], "test_judge_worst_edge_both_orders")
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
 # ----------------------------------------------------- the larger wins ---
 
 @pytest.mark.parametrize("which", ["rel", "abs"])

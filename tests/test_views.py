@@ -479,6 +479,20 @@ def test_load_limit_and_rows_within():
         liberty.rows_within([50.0, 100.0], [[1.0], [2.0]], 40.0)
 
 
+@pytest.mark.parametrize("shape", ["passes_then_returns", "passes_late"])
+def test_load_limit_is_the_least_crossing_load(shape):
+    """A row's load limit is the least load at which it passes the limit: a row
+    that passes it at 9 fF, falls back under it and passes it again at 22.5 fF
+    gives 9 fF (the greater crossing, or the greatest load under the limit,
+    would let a load read past the limit); a row passing it once, late, gives
+    that load."""
+    loads = [0.0, 10.0, 20.0, 30.0]
+    if shape == "passes_then_returns":
+        assert liberty.load_limit(loads, [10.0, 110.0, 90.0, 130.0], 100.0) == pytest.approx(9.0)
+    else:
+        assert liberty.load_limit(loads, [10.0, 50.0, 90.0, 130.0], 100.0) == pytest.approx(22.5)
+
+
 def test_patched_max_transition_greatest_caught(tmp_path):
     rc, tail, out = patching.run_patched(tmp_path, "liberty_max_transition_greatest.patch",
                                          ["test_views.py"], "test_max_transition_is_least",
@@ -569,6 +583,161 @@ def test_patched_figure_tolerance_min_caught(tmp_path):
                                          ["test_views.py"], "test_figure_tolerance_is_larger",
                                          extra=("cases",))
     assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
+# ------------------------------ worst picks on a made-up characterization ---
+# A characterization of made-up numbers (no ngspice): the Liberty writer, its
+# limits and the benches' judges read their picks from it. Its two edges' last
+# input transitions are 200 and 210 ps; on every row of one transition table of
+# each output the 200 ps limit is passed at 8 fF, on the other's at 13 fF.
+
+MADE_LOADS = [1.0, 2.0, 10.0, 22.0]
+BINDS_AT_8FF = [120.0, 140.0, 220.0, 300.0]       # 200 ps at 2 + 60/80 * 8 = 8 fF
+BINDS_AT_13FF = [120.0, 140.0, 180.0, 260.0]      # 200 ps at 10 + 20/80 * 12 = 13 fF
+
+
+def made_up_characterization(order: str) -> characterize.Characterization:
+    """order "rise_less": the rising edge's index ends at 200 ps and the rise
+    transition tables bind at 8 fF; "fall_less": the falling edge's index and the
+    fall transition tables do."""
+    short, long_ = [30.0, 90.0, 150.0, 200.0], [32.0, 95.0, 160.0, 210.0]
+    rise_less = order == "rise_less"
+    slews = {"rise": short, "fall": long_} if rise_less else {"rise": long_, "fall": short}
+    rows = len(characterize.ROWS)
+    tables = {}
+    for pin, _ in characterize.ARCS:
+        t = {}
+        for kind in characterize.KINDS:
+            if kind.endswith("_transition"):
+                binds = (characterize.edge_of(pin, kind) == "rise") == rise_less
+                row = BINDS_AT_8FF if binds else BINDS_AT_13FF
+            else:
+                row = [40.0, 45.0, 60.0, 80.0]
+            t[kind] = [list(row) for _ in range(rows)]
+        tables[pin] = t
+    return characterize.Characterization(
+        cell=CELL, corner=CI[0], source="schematic", netlists=["imc_bias.spice", f"{CELL}.spice"],
+        vdd=1.2, temp=25.0, vhi=1.2, vlo=0.85, slews_ps=slews, loads_ff=list(MADE_LOADS),
+        tables=tables, caps={"inp": {"rise": 2.0, "fall": 2.0}, "inn": {"rise": 2.1, "fall": 2.1},
+                             "vbn": {"rise": 3.0, "fall": 3.0}},
+        static_ua={"high": 97.0, "low": 96.0}, rows=[list(r) for r in characterize.ROWS],
+        loads=[list(x) for x in characterize.LOADS])
+
+
+def made_up_lib(tmp_path: Path, order: str) -> Path:
+    """The made-up characterization written (area from the committed LEF)."""
+    return liberty.write(made_up_characterization(order), tmp_path / f"made_{order}.lib",
+                         lef=spec.cell_dir(CELL) / f"{CELL}.lef")
+
+
+@pytest.mark.parametrize("order", ["rise_less", "fall_less"])
+def test_writer_limits_are_the_least_both_orders(tmp_path, order):
+    """As written: max_transition of inp and inn and default_max_transition the
+    lesser of the two edges' last input transitions (200 ps), max_capacitance of
+    each output the lesser of its two tables' load limits (8 fF), whichever edge
+    holds them; the file's own limit check agrees."""
+    lib = liberty.read(made_up_lib(tmp_path, order))
+    pins = lib["cells"][CELL]["pins"]
+    assert pins["inp"]["max_transition"] == pins["inn"]["max_transition"] == 200.0
+    assert lib["attrs"]["default_max_transition"] == 200.0
+    assert pins["outp"]["max_capacitance"] == pytest.approx(8.0)
+    assert pins["outn"]["max_capacitance"] == pytest.approx(8.0)
+    assert liberty.limit_problems(lib) == []
+
+
+@pytest.mark.parametrize("order", ["inp_less", "inn_less"])
+def test_limit_problems_least_input_both_orders(tmp_path, order):
+    """inp and inn given unequal max_transition (200 and 210 ps, either way
+    round): the check reports that they differ and judges the rest at the
+    lesser, which equals the tables' least last index and default_max_transition,
+    so nothing else is reported; the greater would add two more lines."""
+    text = made_up_lib(tmp_path, "rise_less").read_text()
+    hi_pin = "inn" if order == "inp_less" else "inp"
+    text = set_pin_attr(text, hi_pin, "max_transition", lambda v: 210.0)
+    probs = liberty.limit_problems(liberty.read(write_copy(tmp_path, text)))
+    assert len(probs) == 1 and probs[0].startswith("max_transition differs between inputs"), probs
+
+
+@pytest.mark.parametrize("order", ["inp_less", "inn_less"])
+def test_input_load_takes_each_pins_greater_both_orders(order):
+    """index_2's X1 input: the mean of inp's and inn's Liberty capacitance, each
+    the greater of its rise and fall, whichever is greater."""
+    caps = {"inp": {"rise": 2.0, "fall": 2.4}, "inn": {"rise": 2.6, "fall": 2.2}}
+    if order == "inn_less":
+        caps = {p: {"rise": d["fall"], "fall": d["rise"]} for p, d in caps.items()}
+    assert characterize.input_load(caps) == pytest.approx((2.4 + 2.6) / 2)
+
+
+def _cap_res(inp: float, inn: float, vbn: float) -> dict:
+    return {"x": [-1.0, 1.0], "inp": [inp, inp], "inn": [inn, inn],
+            "inp_avg": inp, "inn_avg": inn, "vbn": vbn}
+
+
+@pytest.mark.parametrize("order", ["inp_worst", "vbn_worst"])
+def test_bench_capacitance_judges_the_worst_both_orders(tmp_path, order):
+    """The capacitance bench judges its greatest difference: inp's and vbn's
+    entries 1 % and 3 % off (inside CAP_REL) the verdict names the 3 % one; one
+    of them 6 % off (past it) and the other 1 % fails, whichever pin it is."""
+    lib = made_up_lib(tmp_path, "rise_less")
+    near, far = 1 / 1.01, 1 / 1.03
+    a, b = (far, near) if order == "inp_worst" else (near, far)
+    v = views_check.bench_capacitance(CI[0], lib, res=_cap_res(2.0 * a, 2.1, 3.0 * b))
+    worst_pin = "inp" if order == "inp_worst" else "vbn"
+    assert v.ok and f"({worst_pin} " in v.detail and "worst difference/tolerance 0.6" in v.detail, v.detail
+    past = 1 / 1.06
+    a, b = (past, near) if order == "inp_worst" else (near, past)
+    v = views_check.bench_capacitance(CI[0], lib, res=_cap_res(2.0 * a, 2.1, 3.0 * b))
+    assert not v.ok and f"({worst_pin} " in v.detail, v.detail
+
+
+@pytest.mark.parametrize("order", ["first_key_worst", "last_key_worst"])
+def test_compare_figures_worst_both_orders(order):
+    """The Liberty comparison reports its greatest difference/limit: two
+    capacitances 0.2 % and 0.6 % off (1 % allowed), the greater on the first or
+    the last key compared."""
+    k1, k2 = "/library(x)/cell(c)/pin(inn)/capacitance", "/library(x)/cell(c)/pin(inp)/capacitance"
+    big, small = (k1, k2) if order == "first_key_worst" else (k2, k1)
+    a = {big: 100.6, small: 100.2}
+    v = views_check.compare_figures(a, {k1: 100.0, k2: 100.0}, LIM)
+    assert v.ok and v.figures["worst_ratio"] == pytest.approx(0.6) and big in v.detail, v.detail
+
+
+@pytest.mark.parametrize("order", ["rise_in_w1", "fall_in_w1"])
+def test_transitions_levels_both_orders(order):
+    """The chain bench's 20-80 % times take the low level as the lesser and the
+    high level as the greater of the settled values around an edge, whichever
+    edge window w1 holds: a 100 ps rising ramp (60 ps) and a 50 ps falling one
+    (30 ps) between 0.2 and 0.9 V."""
+    import numpy as np
+    t = [float(i) for i in range(0, 1001)]
+    lo, hi = 0.2, 0.9
+    pts = ([(0, lo), (100, lo), (200, hi), (600, hi), (650, lo), (1000, lo)] if order == "rise_in_w1"
+           else [(0, hi), (100, hi), (150, lo), (600, lo), (700, hi), (1000, hi)])
+    v = list(np.interp(t, [x for x, _ in pts], [y for _, y in pts]))
+    rise, fall = views_check._transitions(t, v, 0.2, 0.8, (50.0, 450.0), (550.0, 950.0))
+    assert rise == pytest.approx(60.0, abs=1e-6) and fall == pytest.approx(30.0, abs=1e-6)
+
+
+VIEWS_PICK_PATCHES = [
+    ("liberty_max_transition_greatest.patch", "test_writer_limits_are_the_least_both_orders", 2),
+    ("liberty_max_capacitance_greatest.patch", "test_writer_limits_are_the_least_both_orders", 2),
+    ("liberty_limit_problems_greatest.patch",
+     "test_writer_limits_are_the_least_both_orders or test_limit_problems_least_input_both_orders", 4),
+    ("liberty_pin_capacitance_min.patch", "test_input_load_takes_each_pins_greater_both_orders", 2),
+    ("views_check_bench_capacitance_least.patch", "test_bench_capacitance_judges_the_worst_both_orders", 2),
+    ("views_check_compare_worst_least.patch", "test_compare_figures_worst_both_orders", 2),
+    ("views_check_transitions_levels_swapped.patch", "test_transitions_levels_both_orders", 2),
+]
+
+
+@pytest.mark.parametrize("patch,select,n", VIEWS_PICK_PATCHES,
+                         ids=[f"{p[0]}-{p[1].split()[0]}" for p in VIEWS_PICK_PATCHES])
+def test_patched_pick_caught_in_both_orders(tmp_path, patch, select, n):
+    """Each pick swapped (min for max) in a copy of the code: every case of its
+    both-order tests fails."""
+    rc, tail, out = patching.run_patched(tmp_path, patch, ["test_views.py"], f"({select}) and not patched",
+                                         extra=("cases",))
+    assert rc == 1 and f"{n} failed" in tail and "passed" not in tail and "error" not in tail, out[-2000:]
 
 
 # ---------------------------------------------------- consistency gate ---
