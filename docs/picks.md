@@ -80,10 +80,11 @@ uncovered.
   (drc's rule counts, most first, every count listed; cost's CPU table; flow's
   verdict order; kitcell, lvs, lefcheck, layout, extract, spec, unmet,
   simulate.report and table.report).
-- Run lengths, stimulus and grids: table.supply_run and check_run's stop time,
+- Run lengths, stimulus and grids: table.supply_run's and check_run's stop time,
   table._pwl's last point, crossover's grid start and its search margin
-  (`min(m, -1e-12)`, not kept), xbench's and views_check's stop times. They set
-  what is simulated; the figures they give are each checked by a second bench.
+  (`min(m, -1e-12)`, not kept). They set what is simulated; the figures they
+  give are each checked by a second bench.
+- Index clamps: the Liberty parser's error context (`max(0, i - 5)`).
 - Edge pairing by the first crossing in time (table.edge_meas's `rise=1 td=`,
   xbench.edge_delays, views_check._cross, vcompare's crossings): event pairing
   on time-ordered crossings, tested by their pairing tests
