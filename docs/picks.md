@@ -6,11 +6,13 @@ greatest value that is judged, reported or written to Liberty has a test on
 unequal inputs, in both orders, that fails when min and max change places.
 
 This is the audit of `immuneclock/` (every `min(`, `max(`, `sorted(`, `argmax`,
-`vecmax`, ngspice `meas MAX/MIN` and every loop that keeps a worst value). No
-pick is made over corners: every gate, Liberty file and table figure is per
-corner, and the unmet list compares each corner with the reference corner
-without picking among them. The picks are over states, stages, edges, cycles,
-rows, tables, pins, devices, rings, orientations and kit cells.
+`vecmax`, ngspice `meas MAX/MIN` and every loop that keeps a worst value). The
+picks over corners are the sizing model's (rows 48-52: the least gain and the
+greatest swing deviation over the corners); every gate, Liberty file and table
+figure is per corner, and the unmet list compares each corner with the
+reference corner without picking among them. The other picks are over states,
+stages, edges, cycles, rows, tables, pins, devices, rings, orientations, kit
+cells, the two sides of a noise margin and the terms of the model.
 
 Where it goes: **judged** (a gate or check passes or fails on it), **reported**
 (a verdict's line or figures, docs/report.md, the measured table, the unmet
@@ -71,7 +73,15 @@ audit).
 | 46 | kitxor:compare | least XOR area over orientations and alignments | reported: kitxor figures (an equal one is judged first) | test_kitxor.py::test_compare_least_xor_both_orders; bug kitxor_compare_greatest.patch, ::test_patched_least_xor_caught | new |
 | 47 | kitxor:check | kit cell of the least XOR area per library cell | reported: kitxor line and figures | test_kitxor.py::test_check_reports_the_nearest_kit_cell_both_orders; bug kitxor_nearest_greatest.patch, ::test_patched_nearest_kit_cell_caught | new |
 
-Counts: 47 picks; 28 had a both-order test; 19 are newly covered; none is left
+| 48 | sizing:least_over | least model or swept gain over the corners | judged: a candidate's gain against sizing.min_gain (sizing.gain_judged, pick_fastest, ranked, the DC-sweep confirmation) | test_sizing.py::test_least_over_corners_both_orders, ::test_pick_fastest_drops_a_candidate_whose_least_gain_is_short, ::test_ranked_fastest_first_least_gain_judged; bug sizing_least_over_greatest.patch, ::test_patched_least_gain_pick_caught | new (issue 6) |
+| 49 | sizing:greatest_over | greatest swing deviation from typ over the corners | judged and reported: the bias replica's choice (pick_steadiest), swing_held, the proposals' text | test_sizing.py::test_greatest_over_corners_both_orders, ::test_pick_steadiest_judges_the_greatest_deviation, ::test_pick_steadiest_held_just_inside_and_past_the_limit | new (issue 6) |
+| 50 | sizing:pick_fastest, ranked | greatest model toggle rate among the candidates, smaller pair on a tie | written: spec/proposals.yaml (the chosen sizes) | test_sizing.py::test_pick_fastest_takes_the_greatest_toggle_rate, ::test_pick_fastest_tie_takes_the_smaller_pair, ::test_ranked_fastest_first_least_gain_judged | new (issue 6) |
+| 51 | sizing:independent | least stage swing of the independent bench (xbench) | judged: gate proposal | test_sizing.py::test_independent_least_swing_is_the_least_stage | new (issue 6) |
+| 52 | unmet:fig_proposal | a proposal's least stage swing (written by sizing.simulate_corner, min over stages and states) against the window and typ | reported: unmet rows s5.proposal_aim | test_unmet.py::test_proposal_aim_swing_deviation_just_inside_and_past, test_sizing.py::test_independent_least_swing_is_the_least_stage | new (issue 6) |
+| 53 | noise:least_margin, check_margins | the noise margin: the least of NMH and NML, its side named | judged and reported: gate nm | test_noise.py::test_least_pick_both_orders, ::test_least_pick_of_numbers_both_orders, ::test_check_margins_least_both_orders; bug noise_nm_greatest.patch, ::test_patched_nm_greatest_caught | new (issue 6) |
+| 54 | modelcheck:stat, pick | least and greatest of the simulated figures; the model term that moves the delay most (toward the error) | reported: python3 -m immuneclock model, docs/report.md | test_modelcheck.py::test_least_and_greatest_in_both_orders, ::test_pick_delay_term_in_both_orders, ::test_pick_toward_the_error_in_both_orders, ::test_gain_off_term_in_both_orders, ::test_nm_inputs_off_names_the_input_in_both_orders; bug modelcheck_pick_least.patch, ::test_patched_pick_least_caught | new (issue 6) |
+
+Counts: 54 picks; 28 had a both-order test; 26 are newly covered; none is left
 uncovered.
 
 ## Set aside (not a worst value that is judged, reported or written)
@@ -95,5 +105,4 @@ uncovered.
 - flow.default_jobs (the count of parallel steps, 1 or 2).
 - model.py's junction factor requires V1 the least and V2 the greatest voltage:
   an order check that raises, not a pick.
-- Not in this audit: the noise margin as the least of two sides and the sizing
-  model's picks (noise.py, sizing.py, oppoint.py).
+- oppoint.fit_junction's bound check (a fit at its bounds raises): not a pick.
