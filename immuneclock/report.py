@@ -27,7 +27,7 @@ import json
 import re
 from pathlib import Path
 
-from . import modelcheck, spec, table
+from . import modelcheck, sizing, spec, table
 from .spec import FlowError
 from .verdict import Verdict
 
@@ -265,6 +265,41 @@ def model_section(doc: dict, run: dict) -> list[str]:
     return lines + [""]
 
 
+# The sg13g2_buf_4 chain's least-node critical charge as issue 6 of this project
+# states it (extracted chains measured outside the flow; section 7's
+# critical-charge bench is not built, so it is not re-run here), fC.
+KIT_QCRIT_QUOTED_FC = {"typ_1p20V_25C": 39.3, "slow_1p08V_125C": 27.7}
+
+
+def proposals_section(run: dict) -> list[str]:
+    """The section "The sizing model's proposals": spec/proposals.yaml as
+    python3 -m immuneclock sizing prints it, naming the run that made it."""
+    d = sizing.load_proposals()
+    r = d["run"]
+    lines = ["## The sizing model's proposals (immuneclock library specification, section 5)", "",
+             f"Made by `{r['command']}` at commit {r['commit']}, {r['date']}, corners "
+             f"{', '.join(r['corners'])}; recorded in spec/proposals.yaml. Model: \"Modelling of "
+             "source-coupled logic gates\" on PSP operating points (immuneclock/model.py, "
+             "oppoint.py), the delay in the project's chain form; simulated: the schematic "
+             "four-stage chain of each proposal (immuneclock/simulate.py's chain and the measured "
+             "table's toggle-rate search), its gain and noise margin from the nm gate's DC sweep. "
+             f"The signoff run above reproduces them at {', '.join(run['corners'])} (gate proposal).", ""]
+    lines += sizing.text(d["proposals"]).rstrip("\n").splitlines()
+    q = ", ".join(f"{v:g} fC at {k}" for k, v in KIT_QCRIT_QUOTED_FC.items())
+    lines += ["", "Critical charge (section 11: every node of the chain at least the sg13g2_buf_4 "
+              f"chain's least node): issue 6 of this project quotes {q} for the extracted "
+              "sg13g2_buf_4 chain's least node, measured outside this flow and not re-run here "
+              "(section 7's critical-charge bench is not built). Against those, the estimates above:"]
+    for drive, p in d["proposals"].items():
+        parts = []
+        for k, v in KIT_QCRIT_QUOTED_FC.items():
+            e = (p["predicted"].get(k) or {}).get("qcrit_fC")
+            if isinstance(e, (int, float)):
+                parts.append(f"{e:.2f} fC at {k} ({e / v:.2f}x)")
+        lines.append(f"- {drive}: " + "; ".join(parts))
+    return lines + [""]
+
+
 def write(verdicts: list[dict], run, model: dict) -> str:
     """The report's text. `run`: the run record (run_info) or its commit alone;
     `model`: the model comparison's record (modelcheck.load)."""
@@ -350,6 +385,7 @@ def write(verdicts: list[dict], run, model: dict) -> str:
     lines += [f"imc_bias (one per row of SCL cells): {wb:.2f} x {hb:.2f} um = {wb * hb:.2f} um2 "
               "(LEF SIZE).", ""]
     lines += model_section(model, run)
+    lines += proposals_section(run)
     return "\n".join(lines)
 
 

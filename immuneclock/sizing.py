@@ -564,8 +564,8 @@ def text(props: dict) -> str:
             out.append("")
         tried = (p.get("searched") or {}).get("confirmed_by_dc_sweep") or []
         if tried:
-            out.append("Confirmed by the schematic DC sweep (the model's candidates in its order; the "
-                       "first whose least gain over the corners holds is chosen): "
+            out.append(f"Confirmed by the schematic DC sweep (the model's candidates in its order; the "
+                       f"first whose gain at {', '.join(gain_at())} reaches {data()['min_gain']:g} is chosen): "
                        + "; ".join(f"pair {t['pair_w_um']:g} um: model {t['model_least_gain']:.3f}, "
                                    f"swept {t['simulated_least_gain']:.3f} at {t['at']}" for t in tried))
             out.append("")
