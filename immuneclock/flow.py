@@ -51,7 +51,7 @@ CORNERS_DIR = spec.BUILD / "corners"
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
               "bias_dc", "swing", "itail", "polarity", "delay", "nm", "liberty", "sta", "arc",
-              "bench_tim", "bench_cap", "bench_leak", "vcompare", "kitref", "table", "proposal", "xcheck")
+              "bench_tim", "bench_cap", "bench_leak", "vcompare", "kitref", "table", "sizing", "proposal", "xcheck")
 
 
 def default_jobs() -> int:
@@ -471,6 +471,8 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
             [(g, s, k) for g, s in SIM_GATES if s in spec.built_cells()])
     for name, fn, vkeys in proposal_tasks(corners, root):
         add(name, fn, (), vkeys)
+    add("sizing:library", lambda r: _one(step_fn("sizing", "choice_gate")(root / "sizing_gate"),
+                                         "sizing", "library"), (), [("sizing", "library", "-")])
     return tasks, keys
 
 

@@ -726,3 +726,42 @@ def gate(drive: str, corner: str, run_dir: Path):
                 f"(toggle {sim['toggle_GHz']:.3f} GHz, swing {sim['swing_least_V']:.3f} V, "
                 f"delay {sim['delay_ps']:.2f} ps, NM {sim['nm_V'] * 1e3:.1f} mV), independent benches agree")
     return v
+
+
+def choices(props: dict) -> dict:
+    """{drive: {"devices": ..., "bias": ...}}: the sizes a run chose."""
+    return {d: {"devices": p["devices"], "bias": p["bias"]} for d, p in props.items()}
+
+
+def compare_choices(committed: dict, regenerated: dict) -> list[str]:
+    """Every committed size against the regenerated one, exactly (both come from
+    the same grids); a drive or device missing on either side differs."""
+    fails = []
+    for d in sorted(set(committed) | set(regenerated)):
+        a, b = committed.get(d), regenerated.get(d)
+        if a is None or b is None:
+            fails.append(f"{d}: {'not committed' if a is None else 'not regenerated'}")
+            continue
+        for part in ("devices", "bias"):
+            for dev in sorted(set(a.get(part) or {}) | set(b.get(part) or {})):
+                x, y = (a.get(part) or {}).get(dev), (b.get(part) or {}).get(dev)
+                if x != y:
+                    fails.append(f"{d} {dev}: committed {x}, the model chooses {y}")
+    return fails
+
+
+def choice_gate(run_dir: Path):
+    """The committed proposals are the model's choice: the sizing search of
+    every drive rerun (no chain simulation) and each chosen size compared with
+    spec/proposals.yaml. Verdict 'sizing' on 'library'."""
+    from .verdict import Verdict
+    committed = choices(load_proposals()["proposals"])
+    props, bias = {}, None
+    for dr in data()["drives"]:
+        props[dr] = size_drive(dr, Path(run_dir), bias)
+        bias = bias or props[dr]["bias"]
+    fails = compare_choices(committed, choices(props))
+    return Verdict("sizing", "library", not fails, "-",
+                   "; ".join(fails) if fails else
+                   f"the model chooses the committed sizes of {', '.join(props)} (spec/proposals.yaml)",
+                   {"regenerated": choices(props)})

@@ -153,6 +153,9 @@ class Steps:
     def sizing_drive_cell(self, drive):
         return {"X1": X1, "X4": X4}[drive]
 
+    def sizing_choice_gate(self, run_dir):
+        return self._v("sizing.choice_gate", "sizing", "library")
+
     def sizing_gate(self, drive, corner, run_dir):
         with self.lock:
             self.runs.append(("sizing.gate", drive, corner, Path(run_dir)))
@@ -223,6 +226,7 @@ def expected_keys():
         keys |= {(g, X1, k) for g in ("arc", "bench_tim", "bench_cap", "vcompare", "table",
                                               "xcheck", "nm")}
         keys |= {("proposal", c, k) for c in (X1, X4)}
+    keys.add(("sizing", "library", "-"))
     return keys
 
 

@@ -269,3 +269,30 @@ def test_drive_cells():
     assert sizing.drive_cell("X4") == "imc_sclbuf_x4"
     with pytest.raises(FlowError):
         sizing.drive_cell("X3")
+
+
+def _choice(pair_w=2.5):
+    return {"X1": {"devices": {"pair": {"w": pair_w, "l": 0.13, "nf": 2},
+                               "load": {"w": 0.75, "l": 0.13, "nf": 1}},
+                   "bias": {"replica": {"w": 1.16, "l": 0.2, "nf": 1}}}}
+
+
+def test_compare_choices_equal_and_one_size_off():
+    assert sizing.compare_choices(_choice(), _choice()) == []
+    fails = sizing.compare_choices(_choice(), _choice(2.25))
+    assert len(fails) == 1 and "X1 pair" in fails[0]
+    assert sizing.compare_choices(_choice(), {})[0] == "X1: not regenerated"
+    assert sizing.compare_choices({}, _choice())[0] == "X1: not committed"
+
+
+def test_choice_gate_fails_on_a_committed_size_the_model_does_not_choose(tmp_path, monkeypatch):
+    committed = sizing.load_proposals()
+    chosen = {d: dict(p) for d, p in committed["proposals"].items()}
+    monkeypatch.setattr(sizing, "size_drive", lambda dr, rd, bias=None: chosen[dr])
+    v = sizing.choice_gate(tmp_path)
+    assert v.ok, v.detail
+    first = next(iter(chosen))
+    chosen[first] = dict(chosen[first], devices=dict(chosen[first]["devices"],
+                                                     pair=dict(chosen[first]["devices"]["pair"], w=99.0)))
+    v = sizing.choice_gate(tmp_path)
+    assert not v.ok and f"{first} pair" in v.detail
