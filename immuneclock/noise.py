@@ -38,8 +38,7 @@ import math
 import re
 from pathlib import Path
 
-from . import spec, spice
-from .simulate import check_ports
+from . import simulate, spec, spice
 from .spec import FlowError
 from .verdict import Verdict
 
@@ -119,15 +118,9 @@ def input_sources(vcm: float) -> str:
 
 def _netlist(cell: str, source: str, corner: str, netlists: dict | None) -> Path:
     """A cell's netlist: the override {cell: path} or spice.netlist (the corner's
-    extraction style for pex); its ports in the spec's order."""
-    if netlists and cell in netlists:
-        p = Path(netlists[cell])
-        if not p.is_file():
-            raise FlowError(f"netlist missing: {p}")
-    else:
-        p = spice.netlist(cell, source, corner)
-    check_ports(p, cell)
-    return p
+    extraction style for pex); its ports in the spec's order (the simulation
+    gate's own lookup)."""
+    return simulate._netlist(cell, source, corner, netlists)
 
 
 def _instance(name: str, cell: str, nodes: dict) -> str:

@@ -566,7 +566,9 @@ def text(props: dict) -> str:
         if tried:
             out.append(f"Confirmed by the schematic DC sweep (the model's candidates in its order; the "
                        f"first whose gain at {', '.join(gain_at())} reaches {data()['min_gain']:g} is chosen): "
-                       + "; ".join(f"pair {t['pair_w_um']:g} um: model {t['model_least_gain']:.3f}, "
+                       + "; ".join(f"pair {t['pair_w_um']:g} um"
+                                   + (f" with loads {t['load']['w']:g}/{t['load']['l']:g} um" if t.get("load") else "")
+                                   + f": model {t['model_least_gain']:.3f}, "
                                    f"swept {t['simulated_least_gain']:.3f} at {t['at']}" for t in tried))
             out.append("")
         fr = (p.get("searched") or {}).get("frontier_typ") or []
@@ -574,7 +576,7 @@ def text(props: dict) -> str:
             out += [f"Speed against critical charge along the chosen loads (model at typ, {p['itail_uA']:g} uA; "
                     "critical charge is the project's first-order estimate C_node*dV + I_tail*t_strike, "
                     "not a simulation):", "",
-                    "| pair W (um) | toggle rate (GHz) | least gain over corners | critical charge (fC) |",
+                    "| pair W (um) | toggle rate (GHz) | least model gain over the corners | critical charge (fC) |",
                     "|---|---|---|---|"]
             for r in fr:
                 mark = " (chosen)" if r["chosen"] else ""

@@ -12,7 +12,8 @@ Built in this release: `imc_bias` (the bias cell) and `imc_sclbuf_x1` (SCL buffe
 
 ```
 make          # builds the library: every view of every cell from source
-make test     # the sign-off gates, the other corners, the tests, the unmet list
+make test     # the sign-off gates, the other corners, the model against the extraction,
+              # the report check, the tests, the CI cost, the unmet list
 ```
 
 Both need the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python that runs
@@ -21,8 +22,8 @@ OpenSTA on PATH; both install the Python packages of `requirements.txt` first
 (pip). `.ci/run` also installs the Debian packages and checks the tools, then
 runs `make test JOBS=$(nproc)`: the flow's steps share every core of the machine
 (one ngspice thread a run), the tests run on one core. `make corners` runs the
-simulation gate and the noise-margin gate at all five corners; `JOBS=N` sets the
-parallel steps (default 2).
+simulation gate, the noise-margin gate and the proposal gate at all five corners;
+`JOBS=N` sets the parallel steps (default 2).
 
 ## Where a cell's whole story is
 
@@ -34,7 +35,10 @@ parallel steps (default 2).
 - `cells/imc_site.lef`: the library's own SITE (0.48 µm by the cell height).
 - `templates/<topology>.tcl.j2`: the Magic script the layout is drawn from.
 - `spec/immuneclock.yaml`, `cells: <cell>`: ports in order, devices and sizes,
-  stated figures per corner.
+  stated figures per corner; `sizing:` how the sizing model sizes a drive.
+- `spec/proposals.yaml`: the sizes the model proposes for each drive (X1, X4),
+  with the model's figures and the schematic chain's at all five corners, and
+  the run that made them (`python3 -m immuneclock sizing --write`).
 - GDS, extracted netlists and run folders are written under `build/` (never
   committed).
 
