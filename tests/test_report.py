@@ -166,7 +166,8 @@ def test_patched_independent_swing_caught(tmp_path):
     greatest swing compared with the chain's least and its least with the
     greatest) makes both cases of the test above fail on a copy of the code."""
     rc, tail, out = patching.run_patched(tmp_path, "report_swing_least_greatest_swapped.patch",
-                                         ["test_report.py"], "independent_swing_least_greatest_both_orders")
+                                         ["test_report.py"], "independent_swing_least_greatest_both_orders",
+                                         extra=("modelcases.py",))
     assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
 
 
@@ -188,7 +189,8 @@ def test_patched_worst_least_caught(tmp_path):
     """tests/patches/report_worst_least.patch (the row of the least difference
     taken as the worst) makes every case of the worst-row tests fail on a copy."""
     rc, tail, out = patching.run_patched(tmp_path, "report_worst_least.patch", ["test_report.py"],
-                                         "worst_difference_both_orders or worst_row_in_the_report_both_orders")
+                                         "worst_difference_both_orders or worst_row_in_the_report_both_orders",
+                                         extra=("modelcases.py",))
     assert rc == 1 and "4 failed" in tail and "error" not in tail, out[-2000:]
 
 
