@@ -1,12 +1,12 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit d1c91e9525de, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit a586881461a0, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
 imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each), PMOS loads in triode with their gates at VSS (0.75 um / 0.13 um) and an NMOS mirror tail (16 um / 0.5 um in eight fingers) on vbn. imc_bias makes vbn: a PMOS replica of the load (0.75 um / 0.35 um, gate at VSS) feeds the diode-connected NMOS (10 um / 0.5 um in five fingers), which the tails mirror 8:5. With a fixed reference current the load cannot carry the tail current at slow_1p08V_125C and the swing collapses; with the replica the reference, and so the tail current, follows the load's conductance over the corners and the swing holds (the tail current moves with the corner instead). The bias cell therefore has no reference-current pin of its own: vbn is the mirror's reference node, and a current driven into it adds to the replica's.
 
-## Verdicts (57, every verdict of the run)
+## Verdicts (58, every verdict of the run)
 
 | gate | subject | corner | verdict |
 |---|---|---|---|
@@ -64,6 +64,7 @@ imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each),
 | drc | imc_array | - | PASS |
 | proposal | imc_sclbuf_x4 | typ_1p20V_25C | PASS |
 | proposal | imc_sclbuf_x4 | slow_1p08V_125C | PASS |
+| sizing | library | - | PASS |
 | kitref | sg13g2_buf_4 | - | PASS |
 | xcheck | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | xcheck | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
@@ -105,7 +106,7 @@ Each figure of the two tables above is compared on its own with the xcheck bench
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 ac2db0d6d30d, sg13g2_buf_4 364d0f9f6bbb. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 125 s.
+Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 1c3afa10d744, sg13g2_buf_4 364d0f9f6bbb. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 120 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -129,7 +130,7 @@ Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 ac2db0d6d30d, sg13g2_buf
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 6367776b8ef9, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 131 s.
+Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 02a8f2b4823f, sg13g2_buf_4 295dc24a29e0. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 117 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -155,7 +156,7 @@ imc_bias (one per row of SCL cells): 6.72 x 10.08 um = 67.74 um2 (LEF SIZE).
 
 ## Model against extraction (immuneclock library specification, section 5)
 
-Made by `python3 -m immuneclock model` at commit ee4cd936c14e, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
+Made by `python3 -m immuneclock model` at commit a586881461a0, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
 
 Printed, never gated (immuneclock library specification, section 5). Error = (model - simulated) / simulated; the last column marks an error past 20 %, the bound of "Modelling of source-coupled logic gates" (its abstract), and such a row's breakdown below names the term of the model that is off, measured.
 
@@ -260,11 +261,11 @@ Made by `python3 -m immuneclock sizing --write` at commit 7c7620e696ff, 2026-12-
 | fs_1p20V_25C | 0.3836 / 0.3774 / +2 % | 1.926 / 1.52 / +27 % | 0.1596 / 0.07707 / +107 % | 27.56 / 22.87 / +21 % | 8.043 / 5.898 / +36 % | 8.67 |
 Schematic chain: the least stage swing moves -15.0 % from typ at slow_1p08V_125C (section 11 allows +-15 %; window 0.25..0.45 V kept at every corner): the self-biased replica does NOT hold the swing for this sizing; the next issue should draw a bias that sets the loads' gate from a replica loop.
 
-Confirmed by the schematic DC sweep (the model's candidates in its order; the first whose gain at typ_1p20V_25C reaches 1.4 is chosen): pair 1.5 um: model 1.455, swept 1.224 at typ_1p20V_25C; pair 1.5 um: model 1.456, swept 1.220 at typ_1p20V_25C; pair 1.75 um: model 1.540, swept 1.285 at typ_1p20V_25C; pair 2.25 um: model 1.656, swept 1.367 at typ_1p20V_25C; pair 1.75 um: model 1.540, swept 1.281 at typ_1p20V_25C; pair 2 um: model 1.615, swept 1.337 at typ_1p20V_25C; pair 1.5 um: model 1.467, swept 1.229 at typ_1p20V_25C; pair 2.5 um: model 1.716, swept 1.408 at typ_1p20V_25C
+Confirmed by the schematic DC sweep (the model's candidates in its order; the first whose gain at typ_1p20V_25C reaches 1.4 is chosen): pair 1.5 um with loads 0.75/0.13 um: model 1.455, swept 1.224 at typ_1p20V_25C; pair 1.5 um with loads 0.89/0.15 um: model 1.456, swept 1.220 at typ_1p20V_25C; pair 1.75 um with loads 0.75/0.13 um: model 1.540, swept 1.285 at typ_1p20V_25C; pair 2.25 um with loads 0.75/0.13 um: model 1.656, swept 1.367 at typ_1p20V_25C; pair 1.75 um with loads 0.89/0.15 um: model 1.540, swept 1.281 at typ_1p20V_25C; pair 2 um with loads 0.75/0.13 um: model 1.615, swept 1.337 at typ_1p20V_25C; pair 1.5 um with loads 1.06/0.18 um: model 1.467, swept 1.229 at typ_1p20V_25C; pair 2.5 um with loads 0.75/0.13 um: model 1.716, swept 1.408 at typ_1p20V_25C
 
 Speed against critical charge along the chosen loads (model at typ, 100 uA; critical charge is the project's first-order estimate C_node*dV + I_tail*t_strike, not a simulation):
 
-| pair W (um) | toggle rate (GHz) | least gain over corners | critical charge (fC) |
+| pair W (um) | toggle rate (GHz) | least model gain over the corners | critical charge (fC) |
 |---|---|---|---|
 | 1 | 13.79 | 1.104 | 7.00 |
 | 1.25 | 11.94 | 1.216 | 7.30 |
@@ -303,11 +304,11 @@ Speed against critical charge along the chosen loads (model at typ, 100 uA; crit
 | fs_1p20V_25C | 0.3893 / 0.3834 / +2 % | 1.975 / 1.554 / +27 % | 0.1659 / 0.08345 / +99 % | 25.89 / 20.62 / +26 % | 8.745 / 6.695 / +31 % | 33.8 |
 Schematic chain: the least stage swing moves -14.5 % from typ at slow_1p08V_125C (section 11 allows +-15 %; window 0.25..0.45 V kept at every corner): the self-biased replica holds the swing for this sizing.
 
-Confirmed by the schematic DC sweep (the model's candidates in its order; the first whose gain at typ_1p20V_25C reaches 1.4 is chosen): pair 6 um: model 1.488, swept 1.250 at typ_1p20V_25C; pair 7 um: model 1.563, swept 1.305 at typ_1p20V_25C; pair 6 um: model 1.483, swept 1.242 at typ_1p20V_25C; pair 8 um: model 1.639, swept 1.358 at typ_1p20V_25C; pair 7 um: model 1.558, swept 1.295 at typ_1p20V_25C; pair 9 um: model 1.698, swept 1.399 at typ_1p20V_25C; pair 8 um: model 1.634, swept 1.349 at typ_1p20V_25C; pair 6 um: model 1.471, swept 1.234 at typ_1p20V_25C; pair 10 um: model 1.760, swept 1.441 at typ_1p20V_25C
+Confirmed by the schematic DC sweep (the model's candidates in its order; the first whose gain at typ_1p20V_25C reaches 1.4 is chosen): pair 6 um with loads 3.04/0.13 um: model 1.488, swept 1.250 at typ_1p20V_25C; pair 7 um with loads 3.04/0.13 um: model 1.563, swept 1.305 at typ_1p20V_25C; pair 6 um with loads 3.64/0.15 um: model 1.483, swept 1.242 at typ_1p20V_25C; pair 8 um with loads 3.04/0.13 um: model 1.639, swept 1.358 at typ_1p20V_25C; pair 7 um with loads 3.64/0.15 um: model 1.558, swept 1.295 at typ_1p20V_25C; pair 9 um with loads 3.04/0.13 um: model 1.698, swept 1.399 at typ_1p20V_25C; pair 8 um with loads 3.64/0.15 um: model 1.634, swept 1.349 at typ_1p20V_25C; pair 6 um with loads 4.32/0.18 um: model 1.471, swept 1.234 at typ_1p20V_25C; pair 10 um with loads 3.04/0.13 um: model 1.760, swept 1.441 at typ_1p20V_25C
 
 Speed against critical charge along the chosen loads (model at typ, 400 uA; critical charge is the project's first-order estimate C_node*dV + I_tail*t_strike, not a simulation):
 
-| pair W (um) | toggle rate (GHz) | least gain over corners | critical charge (fC) |
+| pair W (um) | toggle rate (GHz) | least model gain over the corners | critical charge (fC) |
 |---|---|---|---|
 | 4 | 15.68 | 1.134 | 27.19 |
 | 5 | 13.99 | 1.233 | 28.06 |
