@@ -237,11 +237,11 @@ def static_current(high: float, low: float) -> float:
 
 
 def netlists(source: str, corner: str | None = None,
-             override: dict | None = None) -> dict[str, Path]:
-    """The bias cell's and the X1's netlists of a source; `override` maps a cell to
-    another netlist file (a damaged copy in a test)."""
+             override: dict | None = None, cells: tuple[str, ...] = (BIAS, CELL)) -> dict[str, Path]:
+    """The netlists of `cells` (the bias cell's and the X1's) of a source;
+    `override` maps a cell to another netlist file (a damaged copy in a test)."""
     out = {}
-    for c in (BIAS, CELL):
+    for c in cells:
         if override and c in override:
             p = Path(override[c])
             if not p.is_file():
@@ -609,7 +609,7 @@ def characterize_bias(corner: str, source: str = "schematic", run_dir: Path | No
     c = spec.corner(corner)
     spec.cell(BIAS)
     run_dir = Path(run_dir) if run_dir else spec.build_dir("views", f"{BIAS}/{corner}_{source}")
-    nets = netlists(source, corner, override)
+    nets = netlists(source, corner, override, cells=(BIAS,))   # the bias cell alone (the flow waits on its extraction only)
     t0 = time.perf_counter()
     deck = spice.header(corner, [nets[BIAS]], "imc_bias static current")
     deck += "VB vddb 0 {vdd}\nXB vbn vddb 0 imc_bias\n"

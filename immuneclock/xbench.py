@@ -173,8 +173,10 @@ def run(corner: str, run_dir: Path, *, netlists: dict | None = None,
     """The bench at one corner. Returns {"vbn": V, "iref": {high, low} uA,
     "stages": {k: {"swing": {high, low} V, "itail": {high, low} uA,
     "delay": {rise, fall} ps}}} for stages 1..4 (high: inp above inn at stage 1)."""
-    nl = {BIAS: pex_file(BIAS, corner), X1: pex_file(X1, corner)}
-    nl.update({k: Path(v) for k, v in (netlists or {}).items()})
+    nl = {k: Path(v) for k, v in (netlists or {}).items()}
+    for c in (BIAS, X1):               # the extraction only where no netlist is given
+        if c not in nl:
+            nl[c] = pex_file(c, corner)
     for p in nl.values():
         if not Path(p).is_file():
             raise FlowError(f"xbench: netlist missing: {p}")

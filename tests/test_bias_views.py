@@ -397,3 +397,20 @@ def test_verilog_models_compile_and_simulate_together(tmp_path):
     cp = tools.run(["vvp", "-n", "tb.vvp"], tmp_path)
     got = re.findall(r"^IMC (.*)$", cp.stdout, re.M)
     assert got == ["vb=1 vfloat=z p3=1 n3=0", "vb=1 vfloat=z p3=0 n3=1"], cp.stdout
+
+
+def test_bias_characterization_needs_only_the_bias_netlist(tmp_path, monkeypatch):
+    """The flow runs the bias cell's characterization once the bias cell's own
+    extraction is done (flow.CHARACTERIZE): it must not look up the X1's
+    netlist, which may not be extracted yet."""
+    from immuneclock import spice
+    real = spice.netlist
+
+    def only_bias(cell, source, corner=None):
+        if cell != BIAS:
+            raise AssertionError(f"the bias characterization looked up {cell}'s netlist")
+        return real(cell, source, corner)
+
+    monkeypatch.setattr(spice, "netlist", only_bias)
+    ch = characterize.characterize_bias(CI[0], "schematic", tmp_path / "run")
+    assert ch.idd_ua > 0 and 0 < ch.vbn < 1.2

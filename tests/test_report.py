@@ -446,3 +446,19 @@ def test_patched_delay_helper_caught(tmp_path):
                                          plugins=("conftest_sim",), extra=("modelcases.py",))
     assert rc == 1 and "1 failed" in tail and "error" not in tail, out[-3000:]
     assert "delay stage2" in out
+
+
+def test_xbench_with_given_netlists_needs_no_extraction(tmp_path, monkeypatch):
+    """The proposal gate (immuneclock/sizing.py) runs the xcheck bench on netlists
+    it writes itself and waits on no extraction: with both cells given, the
+    bench must not look up an extracted netlist."""
+    from immuneclock import xbench
+
+    def no_pex(cell, corner):
+        raise AssertionError(f"xbench looked up the extraction of {cell}")
+
+    monkeypatch.setattr(xbench, "pex_file", no_pex)
+    nl = {c: spec.cell_dir(c) / f"{c}.spice" for c in (xbench.BIAS, xbench.X1)}
+    r = xbench.run(CI[0], tmp_path / "xb", netlists=nl)
+    assert set(r["stages"]) == {1, 2, 3, 4}
+    assert all(r["stages"][k]["delay"]["rise"] > 0 for k in r["stages"])
