@@ -484,9 +484,9 @@ def proposal_tasks(corners: list[str], root: Path) -> list[tuple]:
     for d in step_fn("sizing", "data")()["drives"]:
         cell = step_fn("sizing", "drive_cell")(d)
         for k in corners:
-            out.append((f"proposal:{d}:{k}", lambda r, d=d, k=k: _one(
-                step_fn("sizing", "gate")(d, k, root / "proposal"), "proposal",
-                step_fn("sizing", "drive_cell")(d), k), [("proposal", cell, k)]))
+            out.append((f"proposal:{d}:{k}", lambda r, d=d, k=k, cell=cell: _one(
+                step_fn("sizing", "gate")(d, k, root / "proposal"), "proposal", cell, k),
+                [("proposal", cell, k)]))
     return out
 
 
@@ -662,7 +662,8 @@ def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> l
     """The simulation gate and the noise-margin gate of every timing cell (nm) at
     every corner of the spec data, on the parasitic-C netlists (rebuilt from
     source first), and the committed proposals of the sizing model (gate
-    'proposal', schematic benches) at every corner; writes out_dir/verdicts.json."""
+    'proposal', schematic benches) at the corners outside CI's (signoff judges
+    them at CI's); writes out_dir/verdicts.json."""
     jobs = check_jobs(jobs)
     spec.kit_root()
     cells = spec.built_cells()
@@ -677,7 +678,9 @@ def corners(jobs: int | None = None, out_dir: Path = CORNERS_DIR, log=_log) -> l
             tasks.append(Task(f"nm:{c}:{k}", lambda r, c=c, k=k: _nm(c, k, spec.BUILD / "corners"),
                               pex_all))
             keys[f"nm:{c}:{k}"] = [("nm", c, k)]
-    for name, fn, vkeys in proposal_tasks(spec.all_corners(), spec.BUILD / "corners"):
+    # the proposals at the corners signoff does not run (signoff's verdicts stand at the others)
+    for name, fn, vkeys in proposal_tasks([k for k in spec.all_corners() if k not in spec.ci_corners()],
+                                          spec.BUILD / "corners"):
         tasks.append(Task(name, fn))
         keys[name] = vkeys
     results = run_tasks(tasks, jobs, log)

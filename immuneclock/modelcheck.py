@@ -47,11 +47,10 @@ from __future__ import annotations
 import hashlib
 import json
 import math
-import re
 from pathlib import Path
 
 from . import model as mdl
-from . import oppoint, simulate, spec, spice, tools
+from . import netlist, oppoint, simulate, spec, spice, tools
 from .spec import FlowError
 
 COMMAND = "python3 -m immuneclock model"
@@ -220,59 +219,23 @@ def port_nets(cell: str, pair: str) -> list[str]:
     return nets
 
 
-_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?(?:f)?$", re.I)
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "mil": 25.4e-6,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def spice_value(tok: str) -> float:
-    """A SPICE number with its scale suffix and at most the unit F after it
-    (0.34172f, 1e-15, 2p, 0.22fF); else FlowError."""
-    m = _VALUE.match(tok)
-    if not m:
-        raise FlowError(f"not a SPICE number: {tok!r}")
-    return float(m.group(1)) * _SCALE[(m.group(2) or "").lower()]
-
-
 def capacitors(path: Path, cell: str) -> list[tuple[str, str, float]]:
-    """The C cards inside `.subckt cell` of a netlist: (net, net, farads). A C
-    card that cannot be read, or none at all, raises FlowError."""
+    """The C cards inside `.subckt cell` of a netlist (read by
+    immuneclock/netlist.py): (net, net, farads). A C card that cannot be read
+    or is negative, or none at all, raises FlowError."""
     p = Path(path)
-    if not p.is_file():
-        raise FlowError(f"netlist missing: {p}")
-    lines: list[str] = []
-    for raw in p.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    inside, found, caps = False, False, []
-    for ln in lines:
-        tok = ln.split()
-        if not tok or tok[0].startswith("*"):
+    sub = netlist.subckt(p, cell)
+    caps = []
+    for e in sub.elements:
+        if e.kind != "C":
             continue
-        key = tok[0].lower()
-        if key == ".subckt":
-            inside = len(tok) > 1 and tok[1].lower() == cell.lower()
-            found = found or inside
-            continue
-        if key == ".ends":
-            inside = False
-            continue
-        if not inside or key[0] != "c":
-            continue
-        body = re.split(r"\s[$;]", " " + ln.strip())[0].split()
-        if len(body) < 4:
-            raise FlowError(f"{p}: capacitor card unreadable: {ln.strip()!r}")
         try:
-            c = spice_value(body[3])
-        except FlowError as e:
-            raise FlowError(f"{p}: capacitor card unreadable: {ln.strip()!r}") from e
+            c = netlist.value(e.value, unit="f")
+        except FlowError as exc:
+            raise FlowError(f"{p}: capacitor card unreadable: {e.name} {e.value} ({exc})") from exc
         if c < 0:
-            raise FlowError(f"{p}: negative capacitance: {ln.strip()!r}")
-        caps.append((body[1], body[2], c))
-    if not found:
-        raise FlowError(f"no .subckt {cell} in {p}")
+            raise FlowError(f"{p}: negative capacitance: {e.name} {e.value}")
+        caps.append((e.nodes[0], e.nodes[1], c))
     if not caps:
         raise FlowError(f"{p}: no capacitor card in .subckt {cell}: not a parasitic-C netlist")
     return caps

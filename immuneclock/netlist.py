@@ -13,14 +13,18 @@ from .spec import FlowError
 
 _SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
        "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$", re.I)
 
 
-def value(text: str) -> float:
-    """A SPICE number with an optional scale suffix: '4u' -> 4e-6, '0.45p' -> 4.5e-13."""
+def value(text: str, unit: str | None = None) -> float:
+    """A SPICE number with an optional scale suffix: '4u' -> 4e-6, '0.45p' -> 4.5e-13.
+    SPICE ignores letters after the scale; with `unit` given (e.g. 'f' for a
+    capacitance), any letters there must be that unit, else FlowError."""
     m = _NUM.match(text.strip())
     if not m:
         raise FlowError(f"not a SPICE number: {text!r}")
+    if unit is not None and m.group(3) and m.group(3).lower() != unit.lower():
+        raise FlowError(f"not a SPICE number in {unit}: {text!r}")
     scale = _SI[m.group(2).lower()] if m.group(2) else 1.0
     return float(m.group(1)) * scale
 

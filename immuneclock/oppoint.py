@@ -74,7 +74,8 @@ def _um(x: float) -> str:
     return f"{x:.6g}u"
 
 
-def _dev(inst: str, model_name: str, d: str, g: str, s: str, b: str, size: dict) -> str:
+def device_line(inst: str, model_name: str, d: str, g: str, s: str, b: str, size: dict) -> str:
+    """One X-card of a kit device: instance X<inst>, w and l in um, ng fingers."""
     return (f"X{inst} {d} {g} {s} {b} {model_name} w={_um(size['w'])} l={_um(size['l'])} "
             f"ng={int(size.get('nf', 1))}\n")
 
@@ -116,10 +117,10 @@ class Deck:
         if not ib > 0:
             raise FlowError(f"tail current {ib!r} is not positive")
         k = self._key(key)
-        self.body.append(_dev(f"{k}_l", PMOS, f"{k}_o", "0", "vdd", "vdd", load))
-        self.body.append(_dev(f"{k}_p", NMOS, f"{k}_o", f"{k}_o", f"{k}_s", "0", pair))
+        self.body.append(device_line(f"{k}_l", PMOS, f"{k}_o", "0", "vdd", "vdd", load))
+        self.body.append(device_line(f"{k}_p", NMOS, f"{k}_o", f"{k}_o", f"{k}_s", "0", pair))
         self.body.append(f"I{k}_h {k}_s 0 {ib / 2:.6g}\n")
-        self.body.append(_dev(f"{k}_f", PMOS, f"{k}_d", "0", "vdd", "vdd", load))
+        self.body.append(device_line(f"{k}_f", PMOS, f"{k}_d", "0", "vdd", "vdd", load))
         self.body.append(f"I{k}_f {k}_d 0 {ib:.6g}\n")
         self._want(f"{k}.pair", f"{k}_p", NMOS)
         self._want(f"{k}.load", f"{k}_l", PMOS)
@@ -133,7 +134,7 @@ class Deck:
         if not ib > 0:
             raise FlowError(f"tail current {ib!r} is not positive")
         k = self._key(key)
-        self.body.append(_dev(f"{k}_f", PMOS, f"{k}_d", "0", "vdd", "vdd", load))
+        self.body.append(device_line(f"{k}_f", PMOS, f"{k}_d", "0", "vdd", "vdd", load))
         self.body.append(f"I{k}_f {k}_d 0 {ib:.6g}\n")
         self.prints += [(f"{k}.full", "vd", f"v({k}_d)")]
 
@@ -146,11 +147,11 @@ class Deck:
         sizes = {n: _check_size(n, s) for n, s in (("replica", replica), ("diode", diode),
                                                     ("tail", tail), ("pair", pair), ("load", load))}
         k = self._key(key)
-        self.body.append(_dev(f"{k}_r", PMOS, f"{k}_b", "0", "vdd", "vdd", sizes["replica"]))
-        self.body.append(_dev(f"{k}_m", NMOS, f"{k}_b", f"{k}_b", "0", "0", sizes["diode"]))
-        self.body.append(_dev(f"{k}_t", NMOS, f"{k}_t", f"{k}_b", "0", "0", sizes["tail"]))
-        self.body.append(_dev(f"{k}_p", NMOS, f"{k}_o", "vdd", f"{k}_t", "0", sizes["pair"]))
-        self.body.append(_dev(f"{k}_l", PMOS, f"{k}_o", "0", "vdd", "vdd", sizes["load"]))
+        self.body.append(device_line(f"{k}_r", PMOS, f"{k}_b", "0", "vdd", "vdd", sizes["replica"]))
+        self.body.append(device_line(f"{k}_m", NMOS, f"{k}_b", f"{k}_b", "0", "0", sizes["diode"]))
+        self.body.append(device_line(f"{k}_t", NMOS, f"{k}_t", f"{k}_b", "0", "0", sizes["tail"]))
+        self.body.append(device_line(f"{k}_p", NMOS, f"{k}_o", "vdd", f"{k}_t", "0", sizes["pair"]))
+        self.body.append(device_line(f"{k}_l", PMOS, f"{k}_o", "0", "vdd", "vdd", sizes["load"]))
         self._want(f"{k}.tail", f"{k}_t", NMOS, ("ids",))
         self._want(f"{k}.diode", f"{k}_m", NMOS, ("ids",))
         self.prints += [(f"{k}.node", "vo", f"v({k}_o)"), (f"{k}.node", "vbn", f"v({k}_b)")]
@@ -164,10 +165,10 @@ class Deck:
         for i, v in enumerate(volts):
             inst = f"{k}_{i}"
             if model_name == NMOS:
-                self.body.append(_dev(inst, NMOS, f"{inst}_d", "0", "0", "0", size))
+                self.body.append(device_line(inst, NMOS, f"{inst}_d", "0", "0", "0", size))
                 self.body.append(f"V{inst} {inst}_d 0 {v:.6g}\n")
             else:
-                self.body.append(_dev(inst, PMOS, f"{inst}_d", "vdd", "vdd", "vdd", size))
+                self.body.append(device_line(inst, PMOS, f"{inst}_d", "vdd", "vdd", "vdd", size))
                 self.body.append(f"V{inst} {inst}_d 0 {self.vdd - v:.6g}\n")
             self._want(f"{k}.{i}", inst, model_name, ("cjd",))
         return volts

@@ -48,15 +48,9 @@ XCHECK_TOL = {"delay": 0.02, "itail": 0.005, "iref": 0.005, "swing": 0.005, "vbn
 
 
 def load_verdicts(path: Path) -> list[dict]:
-    if not Path(path).is_file():
-        raise FlowError(f"no verdicts: {path} (run `python3 -m immuneclock signoff` first)")
-    try:
-        data = json.loads(Path(path).read_text())
-    except json.JSONDecodeError as e:
-        raise FlowError(f"verdicts unreadable: {path}: {e}") from e
-    if not isinstance(data, list) or not all(isinstance(v, dict) and "gate" in v for v in data):
-        raise FlowError(f"verdicts unreadable: {path}")
-    return data
+    """The run's verdicts.json (modelcheck.read_verdicts: a list of verdicts,
+    each with its gate; else FlowError)."""
+    return modelcheck.read_verdicts(path)
 
 
 def _find(verdicts: list[dict], gate: str, subject: str, corner: str) -> dict:

@@ -74,7 +74,7 @@ def gain_at() -> list[str]:
     return list(cs)
 
 
-def grid(g: dict, scale: float = 1.0, step_um: float | None = None) -> list[float]:
+def grid(g: dict, scale: float = 1.0) -> list[float]:
     """{from, step, count} -> the points (um), widths scaled by `scale` and
     rounded to the width step."""
     try:
@@ -83,8 +83,13 @@ def grid(g: dict, scale: float = 1.0, step_um: float | None = None) -> list[floa
         raise FlowError(f"grid unreadable: {g!r}") from e
     if not (a > 0 and s > 0 and n >= 1):
         raise FlowError(f"grid out of range: {g!r}")
-    q = step_um or float(data()["width_step_um"])
-    return sorted({round(round(scale * (a + i * s) / q) * q, 6) for i in range(n)})
+    return sorted({snap(scale * (a + i * s)) for i in range(n)})
+
+
+def snap(w: float) -> float:
+    """A width rounded to the spec data's width step (um)."""
+    q = float(data()["width_step_um"])
+    return round(round(w / q) * q, 6)
 
 
 def fingers(w: float) -> int:
@@ -95,15 +100,15 @@ def size(w: float, l: float) -> dict:
     return {"w": round(float(w), 6), "l": round(float(l), 6), "nf": fingers(w)}
 
 
-def swing_window() -> tuple[float, float]:
-    """The buffers' stated swing window at typ (every built buffer states the
-    same window; a differing one is an error)."""
+def swing_window(spec_data: dict | None = None, corner: str = TYP) -> tuple[float, float]:
+    """The buffers' stated swing window at a corner (every buffer that states
+    figures states the same window; a differing one is an error)."""
     wins = set()
-    for name, c in spec.load()["cells"].items():
+    for name, c in (spec_data or spec.load())["cells"].items():
         if c.get("kind") == "buffer" and c.get("stated"):
-            wins.add(tuple(simulate._window(c["stated"][TYP].get("swing"), f"{name} swing")))
+            wins.add(tuple(simulate._window(c["stated"][corner].get("swing"), f"{name} swing")))
     if len(wins) != 1:
-        raise FlowError(f"the buffers state {len(wins)} different swing windows at {TYP}: {sorted(wins)}")
+        raise FlowError(f"the buffers state {len(wins)} different swing windows at {corner}: {sorted(wins)}")
     return wins.pop()
 
 
@@ -286,7 +291,7 @@ def bias_candidates(ib: float, pair: dict, load: dict, run_dir: Path) -> dict:
         if not i_unit > 0:
             continue
         ratio = ib / i_unit
-        w = round(round(ratio * float(diode["w"]) / float(d["width_step_um"])) * float(d["width_step_um"]), 6)
+        w = snap(ratio * float(diode["w"]))
         if w < 0.3:
             continue
         tails[k] = size(w, float(d["tail_l_um"]))
@@ -311,7 +316,6 @@ def tail_for(ib: float, replica: dict, pair: dict, load: dict, run_dir: Path) ->
     at typ, and its settled dV and tail current at every corner."""
     d = data()
     diode = {k: d["diode"][k] for k in ("w", "l", "nf")}
-    step = float(d["width_step_um"])
     tail = dict(diode, l=float(d["tail_l_um"]))
     for n in range(TAIL_STEPS):              # the ratio refined at the tail's own drain voltage
         deck = oppoint.Deck(TYP)
@@ -319,7 +323,7 @@ def tail_for(ib: float, replica: dict, pair: dict, load: dict, run_dir: Path) ->
         i = deck.run(_rd(run_dir, f"tail_ref{n}"), "op_ref")["unit.tail"]["ids"]
         if not i > 0:
             raise FlowError(f"the tail on the bias carries no current ({i!r} A)")
-        tail = size(round(round(tail["w"] * ib / i / step) * step, 6), float(d["tail_l_um"]))
+        tail = size(snap(tail["w"] * ib / i), float(d["tail_l_um"]))
     got = {"dv": {}, "itail": {}}
     for c in spec.all_corners():
         deck = oppoint.Deck(c)
@@ -328,6 +332,16 @@ def tail_for(ib: float, replica: dict, pair: dict, load: dict, run_dir: Path) ->
         got["dv"][c] = deck.vdd - ops["s.node"]["vo"]
         got["itail"][c] = ops["s.tail"]["ids"]
     return tail, got
+
+
+def predicted(f: dict, itail: float) -> dict:
+    """The proposal's model figures in its units (uA, V, ps, GHz, fC, fF) from
+    oppoint.figures at the tail current itail (A)."""
+    return {"itail_uA": itail * 1e6, "swing_V": f["dv_V"], "gain": f["gain"],
+            "nm_V": f["nm_V"], "nm_approx_V": f["nm_approx_V"],
+            "delay_ps": f["delay_s"] * 1e12, "chain_delay_ps": f["chain_delay_s"] * 1e12,
+            "toggle_GHz": None if f["toggle_Hz"] is None else f["toggle_Hz"] / 1e9,
+            "qcrit_fC": f["qcrit_C"] * 1e15, "c_node_fF": f["c_node_F"] * 1e15}
 
 
 def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
@@ -386,12 +400,7 @@ def size_drive(drive: str, run_dir: Path, bias: dict | None = None) -> dict:
         if "error" in r:
             pred[c] = {"error": r["error"]}
             continue
-        f = r["figures"]
-        pred[c] = {"itail_uA": settled["itail"][c] * 1e6, "swing_V": f["dv_V"], "gain": f["gain"],
-                   "nm_V": f["nm_V"], "nm_approx_V": f["nm_approx_V"],
-                   "delay_ps": f["delay_s"] * 1e12, "chain_delay_ps": f["chain_delay_s"] * 1e12,
-                   "toggle_GHz": None if f["toggle_Hz"] is None else f["toggle_Hz"] / 1e9,
-                   "qcrit_fC": f["qcrit_C"] * 1e15, "c_node_fF": f["c_node_F"] * 1e15}
+        pred[c] = predicted(r["figures"], settled["itail"][c])
     # the trade of speed against critical charge along the chosen load's pair widths (typ)
     frontier = [{"pair_w_um": c["pair_w"], "toggle_GHz": c["toggle_Hz"] / 1e9,
                  "least_gain": least_over(c["gain"])[1], "qcrit_fC": c["figures_typ"]["qcrit_C"] * 1e15,
@@ -421,10 +430,6 @@ BUFFER, BIAS = simulate.X1, simulate.BIAS     # the chain bench's subcircuit nam
 TOGGLE_GRID_GHZ = (1.0, 2.5, 4.0, 5.5, 7.0, 8.5, 10.0, 11.5, 13.0, 14.5, 16.0)
 
 
-def _dev_line(name: str, model_name: str, d: str, g: str, s: str, b: str, sz: dict) -> str:
-    return f"X{name} {d} {g} {s} {b} {model_name} w={sz['w']:.6g}u l={sz['l']:.6g}u ng={int(sz['nf'])}\n"
-
-
 def netlists(p: dict, out_dir: Path) -> dict:
     """Schematic netlists of a proposal, written from its sizes: the buffer and
     the bias cell under the chain bench's subcircuit names (ports in the spec
@@ -438,19 +443,19 @@ def netlists(p: dict, out_dir: Path) -> dict:
         raise FlowError(f"{BUFFER} ports {bports} are not the proposal netlist's")
     buf = (f"* proposal {p['drive']}: written from its sizes (immuneclock/sizing.py)\n"
            f".subckt {BUFFER} {bports}\n"
-           + _dev_line("M1", n, "outn", "inp", "tail", "VSS", dv["pair"])
-           + _dev_line("M2", n, "outp", "inn", "tail", "VSS", dv["pair"])
-           + _dev_line("M3", pm, "outn", "VSS", "VDD", "VDD", dv["load"])
-           + _dev_line("M4", pm, "outp", "VSS", "VDD", "VDD", dv["load"])
-           + _dev_line("MT", n, "tail", "vbn", "VSS", "VSS", dv["tail"])
+           + oppoint.device_line("M1", n, "outn", "inp", "tail", "VSS", dv["pair"])
+           + oppoint.device_line("M2", n, "outp", "inn", "tail", "VSS", dv["pair"])
+           + oppoint.device_line("M3", pm, "outn", "VSS", "VDD", "VDD", dv["load"])
+           + oppoint.device_line("M4", pm, "outp", "VSS", "VDD", "VDD", dv["load"])
+           + oppoint.device_line("MT", n, "tail", "vbn", "VSS", "VSS", dv["tail"])
            + f".ends {BUFFER}\n")
     pports = " ".join(x["name"] for x in spec.cell(BIAS)["ports"])
     if pports.split() != ["vbn", "VDD", "VSS"]:
         raise FlowError(f"{BIAS} ports {pports} are not the proposal netlist's")
     bia = (f"* proposal {p['drive']}: bias written from its sizes (immuneclock/sizing.py)\n"
            f".subckt {BIAS} {pports}\n"
-           + _dev_line("MR", pm, "vbn", "VSS", "VDD", "VDD", bias["replica"])
-           + _dev_line("MD", n, "vbn", "vbn", "VSS", "VSS", bias["diode"])
+           + oppoint.device_line("MR", pm, "vbn", "VSS", "VDD", "VDD", bias["replica"])
+           + oppoint.device_line("MD", n, "vbn", "vbn", "VSS", "VSS", bias["diode"])
            + f".ends {BIAS}\n")
     (out_dir / f"{BUFFER}.spice").write_text(buf)
     (out_dir / f"{BIAS}.spice").write_text(bia)
@@ -479,13 +484,14 @@ def simulate_corner(p: dict, corner: str, run_dir: Path) -> dict:
 
 def nm_corner(p: dict, corner: str, run_dir: Path) -> dict:
     """The proposal's DC transfer (immuneclock/noise.py's sweep and finder on
-    the proposal's schematic): the gain at the threshold and the noise margin."""
+    the proposal's schematic): the gain at the threshold and the noise margin,
+    and the finder's whole result ("transfer")."""
     from . import noise
     rd = _rd(run_dir, corner)
     nl = netlists(p, rd / "netlists")
     vi, vo = noise.sweep(corner, "schematic", rd / "nm", netlists=nl)
     f = noise.find(vi, vo)
-    return {"gain": f["gain_at_0"], "nm_V": f["nm"]}
+    return {"gain": f["gain_at_0"], "nm_V": f["nm"], "transfer": f}
 
 
 SIM_KEYS = ("swing_least_V", "swing_greatest_V", "itail_uA", "delay_ps", "toggle_GHz", "gain", "nm_V")
@@ -705,17 +711,12 @@ def gate(drive: str, corner: str, run_dir: Path):
                                        "ib": cp["itail_uA"] * 1e-6}}, _rd(rd, "model"), lo, strike_s)["p"]
     if "error" in r:
         raise FlowError(f"the model cannot evaluate the proposal of {drive} at {corner}: {r['error']}")
-    f = r["figures"]
-    pred = {"swing_V": f["dv_V"], "gain": f["gain"], "nm_V": f["nm_V"], "nm_approx_V": f["nm_approx_V"],
-            "delay_ps": f["delay_s"] * 1e12, "chain_delay_ps": f["chain_delay_s"] * 1e12,
-            "toggle_GHz": None if f["toggle_Hz"] is None else f["toggle_Hz"] / 1e9,
-            "qcrit_fC": f["qcrit_C"] * 1e15}
+    pred = predicted(r["figures"], cp["itail_uA"] * 1e-6)
     sim = simulate_corner(p, corner, _rd(rd, "chain"))
     sim.update(nm_corner(p, corner, _rd(rd, "nm")))
-    tg, nl = sim.pop("toggle_record"), sim.pop("netlists")
+    tg, nl, fig = sim.pop("toggle_record"), sim.pop("netlists"), sim.pop("transfer")
     xb = xbench.run(corner, _rd(rd, "xbench"), netlists=nl)
     tc = table.check_toggle(corner, _rd(rd, "toggle_check"), tg, nl)
-    fig = noise.find(*noise.sweep(corner, "schematic", _rd(rd, "nm_fig"), netlists=nl))
     nm_fails, _ = noise.compare(fig, noise.check(corner, "schematic", _rd(rd, "nm_check"), netlists=nl))
     fails = ([f"model {x}" for x in judge(cp, pred, PRED_KEYS, REL)]
              + [f"simulated {x}" for x in judge(p["simulated"][corner], sim, SIM_KEYS, REL, ABS_PS)]

@@ -496,10 +496,11 @@ def fig_proposal(data, src, drive, corner) -> tuple[bool, str]:
     gain = _number(p[corner].get("gain"), f"proposal {drive} gain at {corner}")
     sw = _number(p[corner].get("swing_least_V"), f"proposal {drive} swing at {corner}")
     ref = _number(p[refc].get("swing_least_V"), f"proposal {drive} swing at {refc}")
-    cells = [c for c in data["cells"].values() if c.get("kind") == "buffer" and c.get("stated")]
-    if not cells:
-        raise Unmet("no buffer states a swing window")
-    lo, hi = (float(x) for x in cells[0]["stated"][refc]["swing"])
+    from .sizing import swing_window
+    try:
+        lo, hi = swing_window(data, refc)
+    except (FlowError, KeyError) as exc:
+        raise Unmet(f"the buffers' stated swing window at {refc}: {exc}") from exc
     dev = sw / ref - 1
     ok = (gain >= min_gain or not judged) and lo <= sw <= hi and abs(dev) <= limit
     aim = f"aim at least {min_gain:g}" if judged else f"judged at {', '.join(gain_corners)} only"

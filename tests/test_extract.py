@@ -231,3 +231,19 @@ def test_style_of_corner_pairs():
         assert extract.style_of(corner) == spec.rc_style(corner)
     with pytest.raises(FlowError):
         extract.style_of("nokit_corner")
+
+
+@pytest.mark.parametrize("text, unit, want", [
+    ("0.34172f", "f", 0.34172e-15), ("2pF", "f", 2e-12), ("1e-15", "f", 1e-15), ("3", "f", 3.0),
+    ("0.3q", None, 0.3), ("4um", None, 4e-6)])
+def test_value_with_and_without_a_unit(text, unit, want):
+    """SPICE ignores letters after the scale; given a unit, only that unit may follow."""
+    from immuneclock import netlist
+    assert netlist.value(text, unit) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("text", ["0.3q", "2pH", "1fs"])
+def test_value_with_another_unit_fails(text):
+    from immuneclock import netlist
+    with pytest.raises(FlowError):
+        netlist.value(text, "f")

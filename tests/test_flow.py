@@ -350,7 +350,7 @@ def test_corners_runs_simulation_and_nm_at_every_corner(steps, tmp_path):
     got = by_key(vs)
     want = {(g, s, k) for k in spec.all_corners() for g, s in flow.SIM_GATES}
     want |= {("nm", c, k) for c in flow.timing_cells() for k in spec.all_corners()}
-    want |= {("proposal", c, k) for c in (X1, X4) for k in spec.all_corners()}
+    want |= {("proposal", c, k) for c in (X1, X4) for k in spec.all_corners() if k not in CI}
     assert set(got) == want and all(v.ok for v in vs)
     runs = sorted((c, k, d) for f, c, k, d in steps.runs if f == "noise.gate")
     assert runs == sorted((X1, k, spec.BUILD / "corners" / "nm" / X1 / k) for k in spec.all_corners())
@@ -575,7 +575,7 @@ def test_failing_proposal_gate_fails_alone(steps, tmp_path):
     assert "regenerated 4.9" in got[("proposal", X4, CI[1])].detail
 
 
-def test_corners_runs_every_proposal_at_every_corner(steps, tmp_path):
+def test_corners_runs_every_proposal_at_the_corners_outside_ci(steps, tmp_path):
     flow.corners(2, out_dir=tmp_path / "corners", log=lambda m: None)
     runs = sorted((d, k) for f, d, k, _ in steps.runs if f == "sizing.gate")
-    assert runs == sorted((d, k) for d in ("X1", "X4") for k in spec.all_corners())
+    assert runs == sorted((d, k) for d in ("X1", "X4") for k in spec.all_corners() if k not in CI)

@@ -367,14 +367,17 @@ def test_wiring_without_capacitors_or_ports_fails(tmp_path):
         modelcheck.wiring(tmp_path / "none.spice", CELL, ["outp"])
 
 
-def test_spice_values():
-    assert modelcheck.spice_value("0.34172f") == pytest.approx(0.34172e-15)
-    assert modelcheck.spice_value("1e-15") == pytest.approx(1e-15)
-    assert modelcheck.spice_value("2p") == pytest.approx(2e-12)
-    assert modelcheck.spice_value("3meg") == pytest.approx(3e6)
-    assert modelcheck.spice_value("0") == 0.0
+def test_capacitor_values_with_unit_suffix(tmp_path):
+    """Magic writes values like 0.34172f; a kit netlist may write 2pF or 1e-15."""
+    p = tmp_path / "c.spice"
+    p.write_text(f".subckt {CELL} outp outn\nC0 outp 0 0.34172f\nC1 outn 0 1e-15\nC2 outp outn 2pF\n"
+                 ".ends\n")
+    assert modelcheck.capacitors(p, CELL) == [("outp", "0", pytest.approx(0.34172e-15)),
+                                              ("outn", "0", pytest.approx(1e-15)),
+                                              ("outp", "outn", pytest.approx(2e-12))]
+    p.write_text(f".subckt {CELL} outp outn\nC0 outp 0 f0.3\n.ends\n")
     with pytest.raises(FlowError):
-        modelcheck.spice_value("f0.3")
+        modelcheck.capacitors(p, CELL)
 
 
 def test_sizes_and_inputs_from_the_spec_data():

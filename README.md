@@ -22,7 +22,8 @@ OpenSTA on PATH; both install the Python packages of `requirements.txt` first
 (pip). `.ci/run` also installs the Debian packages and checks the tools, then
 runs `make test JOBS=$(nproc)`: the flow's steps share every core of the machine
 (one ngspice thread a run), the tests run on one core. `make corners` runs the
-simulation gate, the noise-margin gate and the proposal gate at all five corners;
+simulation gate and the noise-margin gate at all five corners and the proposal
+gate at the three outside CI's (signoff judges it at CI's);
 `JOBS=N` sets the parallel steps (default 2).
 
 ## Where a cell's whole story is
@@ -72,7 +73,8 @@ run (command, corners, commit); `report --check` (run by `make test` after
 signoff) regenerates it from the run and compares it with the committed one, every
 figure within the Liberty tolerance (1 %, or 0.5 ps), every other line equal, so a
 stale report fails. `make test` also runs `python3 -m immuneclock corners` (the
-simulation, noise-margin and proposal gates at all five corners); those verdicts feed
+simulation and noise-margin gates at all five corners, the proposal gate at the
+three outside CI's); those verdicts feed
 the unmet list and do not gate CI. `make` (`build`)
 installs the views into `cells/` only when every step succeeded. Bad input (an
 unknown cell or corner, a missing kit path, a step that cannot run) prints one
