@@ -1,6 +1,6 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 531f7942e2dd, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 2e10cb0896e9, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
@@ -106,7 +106,7 @@ Each figure of the two tables above is compared on its own with the xcheck bench
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 05ab0f5c6996, sg13g2_buf_4 364d0f9f6bbb. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 103 s.
+Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 1c3afa10d744, sg13g2_buf_4 f6825d58a568. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 106 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 05ab0f5c6996, sg13g2_buf
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 01ee63beb7b7, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 108 s.
+Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 617df013dd42, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 115 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ imc_bias (one per row of SCL cells): 6.72 x 10.08 um = 67.74 um2 (LEF SIZE).
 
 ## Model against extraction (immuneclock library specification, section 5)
 
-Made by `python3 -m immuneclock model` at commit 531f7942e2dd, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
+Made by `python3 -m immuneclock model` at commit 2e10cb0896e9, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
 
 Printed, never gated (immuneclock library specification, section 5). Error = (model - simulated) / simulated; the last column marks an error past 20 %, the bound of "Modelling of source-coupled logic gates" (its abstract), and such a row's breakdown below names the term of the model that is off, measured.
 
