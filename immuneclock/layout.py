@@ -276,6 +276,24 @@ def gate_counts(layout, top) -> tuple[int, int]:
     return gates.count(), in_nw.merged().count()
 
 
+def psd_edge_bands() -> list[tuple[float, float]]:
+    """The y bands where a cell's pSD meets its side edges: the kit's VSS
+    tie-strip band (kit_row.psd_bands[0]) at each kit row boundary that is a
+    VSS rail within the cell height (the bottom edge and every second kit row
+    boundary above it), as the kit's cells draw it."""
+    t = spec.template()
+    kr = t["kit_row"]
+    lo, hi = kr["psd_bands"][0]
+    out = []
+    k = 0
+    while k * kr["height"] <= spec.cell_height() + 1e-9:
+        if k % 2 == 0:
+            y = k * kr["height"]
+            out.append((round(y + lo, 4), round(y + hi, 4)))
+        k += 1
+    return out
+
+
 def check_outputs(cell: str, gds: Path, lef: Path, mag: Path) -> dict:
     c = _cell_spec(cell)
     t = spec.template()
@@ -305,29 +323,41 @@ def check_outputs(cell: str, gds: Path, lef: Path, mag: Path) -> dict:
     sites = w / t["site"]["width"]
     if abs(sites - round(sites)) > 1e-4:
         raise FlowError(f"{cell}: LEF width {w} is not a whole number of {t['site']['width']} sites")
-    # the stated NWell band, when the spec data states it
-    nw = t.get("nwell") or {}
-    if nw.get("bottom") is not None and nw.get("top") is not None:
-        import klayout.db as db
-        band = db.Region(db.Box(0, round(nw["bottom"] * 1000), round(w * 1000), round(nw["top"] * 1000)))
-        got_nw = _region(layout, top, NWELL).merged()
-        if not (got_nw ^ band).is_empty():
-            raise FlowError(f"{cell}: NWell is not the template's stated band "
-                            f"{nw['bottom']}..{nw['top']} over the full width")
-    psd = t.get("psd") or {}
-    if psd.get("bottom") is not None and psd.get("top") is not None:
-        import klayout.db as db
-        inside = _region(layout, top, PSD) & _region(layout, top, NWELL)
-        band = db.Region(db.Box(0, round(psd["bottom"] * 1000), round(w * 1000), round(psd["top"] * 1000)))
-        if not (inside - band).is_empty():
-            raise FlowError(f"{cell}: pSD inside the NWell leaves the template's stated band "
-                            f"{psd['bottom']}..{psd['top']}")
-    if psd.get("edge_clearance") is not None:
-        import klayout.db as db
-        e = round(psd["edge_clearance"] * 1000)
-        core = db.Region(db.Box(e, e, round(w * 1000) - e, round(h * 1000) - e))
-        if not (_region(layout, top, PSD) - core).is_empty():
-            raise FlowError(f"{cell}: pSD closer than the stated {psd['edge_clearance']} to a cell edge")
+    # the stated NWell: over the cell's width from nwell.bottom, and from the
+    # kit's top-row NWell edge (nwell.row_bottom) to nwell.top past each side
+    # edge by kit_row.nwell_overhang, as the kit's cells draw it
+    import klayout.db as db
+    nw = t["nwell"]
+    ov = t["kit_row"]["nwell_overhang"]
+    um = lambda v: round(v * 1000)  # noqa: E731
+    band = (db.Region(db.Box(0, um(nw["bottom"]), um(w), um(nw["row_bottom"])))
+            + db.Region(db.Box(um(-ov), um(nw["row_bottom"]), um(w + ov), um(nw["top"])))).merged()
+    got_nw = _region(layout, top, NWELL).merged()
+    if not (got_nw ^ band).is_empty():
+        raise FlowError(f"{cell}: NWell is not the template's stated shape (from {nw['bottom']} over the "
+                        f"width, from {nw['row_bottom']} to {nw['top']} past the side edges by {ov})")
+    psd = t["psd"]
+    inside = _region(layout, top, PSD) & _region(layout, top, NWELL)
+    pband = db.Region(db.Box(0, um(psd["bottom"]), um(w), um(psd["top"])))
+    if not (inside - pband).is_empty():
+        raise FlowError(f"{cell}: pSD inside the NWell leaves the template's stated band "
+                        f"{psd['bottom']}..{psd['top']}")
+    # pSD meets the side edges only over the kit rows' VSS tie-strip bands (each
+    # band whole where it meets one), and never passes them
+    allp = _region(layout, top, PSD).merged()
+    bands = db.Region()
+    for y0, y1 in psd_edge_bands():
+        bands += db.Region(db.Box(-10 ** 7, um(y0), 10 ** 7, um(y1)))
+    eps = 5                       # a 5 nm strip inside each side edge
+    for x0, x1 in ((0, eps), (um(w) - eps, um(w))):
+        strip = db.Region(db.Box(x0, -10 ** 7, x1, 10 ** 7))
+        got = (allp & strip).merged()
+        want = (bands & strip).merged()
+        if not (got - want).is_empty() or not (want.interacting(got) - got).is_empty():
+            raise FlowError(f"{cell}: pSD at a side edge is not the kit rows' VSS tie-strip bands "
+                            f"{psd_edge_bands()}")
+    if not (allp - db.Region(db.Box(0, -10 ** 7, um(w), 10 ** 7))).is_empty():
+        raise FlowError(f"{cell}: pSD past a side edge")
     return {"width": w, "height": h, "sites": round(sites), "area": round(w * h, 4),
             "gates": n_all, "pmos_gates": n_p}
 
