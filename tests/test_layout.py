@@ -56,29 +56,119 @@ def test_ports_in_spec_order(layout_cells, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_stated_nwell_and_psd(layout_cells, cell):
-    """The NWell band and the loads' pSD band are the template's stated edges."""
+    """The NWell is the template's stated shape (over the width from
+    nwell.bottom; from nwell.row_bottom to nwell.top past each side edge by
+    the kit's overhang), and the loads' pSD lies in the stated band."""
     t = spec.template()
     lay, top = layout.gds_top(layout_cells[cell].gds, cell)
-    w = layout_cells[cell].figures["width"]
+    w = round(layout_cells[cell].figures["width"] * 1000)
+    um = lambda v: round(v * 1000)  # noqa: E731
     nw = layout._region(lay, top, layout.NWELL).merged()
-    assert nw.count() == 1
-    assert nw.bbox() == db.Box(0, round(t["nwell"]["bottom"] * 1000), round(w * 1000),
-                               round(t["nwell"]["top"] * 1000))
+    ov = t["kit_row"]["nwell_overhang"]
+    want = (db.Region(db.Box(0, um(t["nwell"]["bottom"]), w, um(t["nwell"]["row_bottom"])))
+            + db.Region(db.Box(-um(ov), um(t["nwell"]["row_bottom"]), w + um(ov), um(t["nwell"]["top"])))).merged()
+    assert (nw ^ want).is_empty()
     inside = layout._region(lay, top, layout.PSD) & nw
     assert not inside.is_empty()
-    assert inside.bbox().bottom >= round(t["psd"]["bottom"] * 1000)
-    assert inside.bbox().top <= round(t["psd"]["top"] * 1000)
+    assert inside.bbox().bottom >= um(t["psd"]["bottom"])
+    assert inside.bbox().top <= um(t["psd"]["top"])
 
 
 def test_template_rows_shared(layout_cells):
-    """Both cells have the same rails, bias track and NWell band, so they abut."""
-    boxes = {}
+    """Both cells have the same rails, bias track and NWell, so they abut."""
+    ys = {}
     for c, r in layout_cells.items():
         lay, top = layout.gds_top(r.gds, c)
-        boxes[c] = {ld: layout._region(lay, top, ld).merged().bbox()
-                    for ld in (layout.NWELL, layout.METAL3)}
-    ys = {c: {ld: (b.bottom, b.top) for ld, b in v.items()} for c, v in boxes.items()}
+        ys[c] = {ld: (layout._region(lay, top, ld).merged().bbox().bottom,
+                      layout._region(lay, top, ld).merged().bbox().top)
+                 for ld in (layout.NWELL, layout.METAL3)}
     assert len({str(v) for v in ys.values()}) == 1, ys
+
+
+def _kit_fill_profile() -> dict:
+    """sg13g2_fill_1 as the kit's GDS draws it (read in place under the kit)."""
+    kr = spec.template()["kit_row"]
+    gds = spec.kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    lay = db.Layout()
+    lay.read(str(gds))
+    c = lay.cell(kr["cell"])
+    reg = lambda l, d: db.Region(c.begin_shapes_rec(lay.layer(l, d))).merged()  # noqa: E731
+    bound = reg(189, 4).bbox()
+    nw = reg(31, 0).bbox()
+    psd = sorted((p.bbox() for p in reg(14, 0).each()), key=lambda b: b.bottom)
+    act = sorted((p.bbox() for p in reg(1, 0).each()), key=lambda b: b.bottom)
+    return {"height": bound.height() / 1000, "width": bound.width() / 1000,
+            "nwell_bottom": nw.bottom / 1000, "nwell_top": (nw.top - bound.top) / 1000,
+            "nwell_overhang": (bound.left - nw.left) / 1000,
+            "psd_overhang": (bound.left - psd[0].left) / 1000,
+            "psd_bands": [[b.bottom / 1000, b.top / 1000] for b in psd],
+            "tie_strip": -act[0].bottom / 1000}
+
+
+def test_kit_row_matches_the_kit():
+    """The spec data's kit_row numbers are what the kit's GDS draws."""
+    kr = spec.template()["kit_row"]
+    got = _kit_fill_profile()
+    for key in ("height", "nwell_bottom", "nwell_top", "nwell_overhang", "psd_overhang", "tie_strip"):
+        assert kr[key] == pytest.approx(got[key], abs=1e-6), key
+    assert kr["psd_bands"] == got["psd_bands"]
+
+
+def test_height_is_an_odd_number_of_kit_rows():
+    """VSS lands on a kit VSS rail and VDD on a kit VDD rail: the cell height is
+    an odd multiple of the kit's row (measured from the kit)."""
+    rows = spec.cell_height() / _kit_fill_profile()["height"]
+    assert rows == pytest.approx(round(rows), abs=1e-9)
+    assert round(rows) % 2 == 1 and round(rows) == spec.template()["kit_row"]["rows"]
+
+
+def test_psd_edge_bands_are_the_kit_strips():
+    """pSD may meet a side edge over the VSS strip bands of the kit rows within
+    the height: the bottom edge and every second row boundary (7.56 here)."""
+    kr = spec.template()["kit_row"]
+    lo, hi = kr["psd_bands"][0]
+    assert layout.psd_edge_bands() == [(lo, hi), (2 * kr["height"] + lo, 2 * kr["height"] + hi)]
+
+
+def _with_psd(r, cell, tmp_path, box):
+    lay, top = layout.gds_top(r.gds, cell)
+    top.shapes(lay.layer(*layout.PSD)).insert(box)
+    gds = tmp_path / f"{cell}.gds"
+    lay.write(str(gds))
+    return gds
+
+
+@pytest.mark.parametrize("where", ["above_band", "below_band", "past_edge"])
+def test_check_outputs_catches_psd_at_the_edge(layout_cells, tmp_path, where):
+    """pSD meeting a side edge 5 nm outside a kit VSS strip band, or reaching
+    5 nm past the edge, fails; the untouched cell passes."""
+    cell = "imc_sclbuf_x1"
+    r = layout_cells[cell]
+    lo, hi = layout.psd_edge_bands()[1]
+    box = {"above_band": db.Box(0, round(hi * 1000), 100, round(hi * 1000) + 5),
+           "below_band": db.Box(0, round(lo * 1000) - 5, 100, round(lo * 1000)),
+           "past_edge": db.Box(-5, round(lo * 1000), 0, round(hi * 1000))}[where]
+    gds = _with_psd(r, cell, tmp_path, box)
+    with pytest.raises(FlowError, match="pSD"):
+        layout.check_outputs(cell, gds, r.lef, r.out_dir / f"{cell}.mag")
+    assert layout.check_outputs(cell, r.gds, r.lef, r.out_dir / f"{cell}.mag")["width"] > 0
+
+
+def test_check_outputs_catches_a_partial_band(layout_cells, tmp_path):
+    """A band met only in part at a side edge (its upper half cut away) fails."""
+    cell = "imc_sclbuf_x1"
+    r = layout_cells[cell]
+    lay, top = layout.gds_top(r.gds, cell)
+    lo, hi = layout.psd_edge_bands()[1]
+    li = lay.layer(*layout.PSD)
+    cut = db.Region(db.Box(0, round((lo + hi) / 2 * 1000), 5, round(hi * 1000)))
+    keep = layout._region(lay, top, layout.PSD) - cut
+    top.shapes(li).clear()
+    top.shapes(li).insert(keep)
+    gds = tmp_path / f"{cell}.gds"
+    lay.write(str(gds))
+    with pytest.raises(FlowError, match="pSD"):
+        layout.check_outputs(cell, gds, r.lef, r.out_dir / f"{cell}.mag")
 
 
 def test_check_outputs_catches_missing_gate(layout_cells, tmp_path):
@@ -97,7 +187,8 @@ def test_check_outputs_catches_missing_gate(layout_cells, tmp_path):
     with pytest.raises(FlowError, match="gates"):
         layout.check_outputs(cell, gds, r.lef, r.out_dir / f"{cell}.mag")
     # the untouched outputs pass the same check
-    assert layout.check_outputs(cell, r.gds, r.lef, r.out_dir / f"{cell}.mag")["gates"] == 14
+    want = sum(d["nf"] for d in spec.cell(cell)["devices"].values())
+    assert layout.check_outputs(cell, r.gds, r.lef, r.out_dir / f"{cell}.mag")["gates"] == want
 
 
 def test_check_outputs_catches_port_order(layout_cells, tmp_path):
