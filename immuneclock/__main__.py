@@ -276,7 +276,8 @@ def parser() -> Parser:
         sp = sub.add_parser(name, help=f"the {name} step on one cell")
         sp.add_argument("cell", metavar="CELL")
         sp.set_defaults(fn=fn)
-    sp = sub.add_parser("array", help="the abutment array's layout")
+    sp = sub.add_parser("array", help="the abutment array's layout: the built cells abutting "
+                                     "and among the kit's cells")
     sp.set_defaults(fn=cmd_array)
     sp = sub.add_parser("extract", help="Magic's extraction of one cell")
     sp.add_argument("cell", metavar="CELL")

@@ -6,7 +6,8 @@ checks what Magic does not raise: the cell is in the GDS, the gate count per
 device type equals the spec data's fingers, the port list and order equal the
 spec data's, the size is whole tracks by whole sites, the NWell band is the
 template's stated one. `build_array()` writes the abutment array imc_array
-(immuneclock library specification, section 8). `install(cell)` copies the
+(immuneclock library specification, section 8): the built cells abutting each
+other and among the kit's own cells (`array_plan`). `install(cell)` copies the
 LEF into cells/<cell>/ (the committed view) with the SITE LEF beside them.
 """
 from __future__ import annotations
@@ -359,61 +360,246 @@ def install(cell: str, lef: Path | None = None) -> Path:
 
 
 # ---------------------------------------------------------------- array
-def array_plan(widths: dict[str, float], height: float) -> list[tuple[str, str, float, float]]:
-    """(cell, orientation, x, y) of each instance's placed box lower-left corner.
-    Row 0 upright; row 1 flipped above it sharing the VDD rail; row -1 flipped
-    below it sharing the VSS rail. R0 upright, MY mirrored left-right, MX
-    flipped top-bottom, R180 both."""
-    rows = {
-        0: [("imc_bias", "R0"), ("imc_sclbuf_x1", "R0"), ("imc_sclbuf_x1", "MY")],
-        1: [("imc_sclbuf_x1", "MX"), ("imc_bias", "MX"), ("imc_sclbuf_x1", "R180")],
-        -1: [("imc_sclbuf_x1", "R180"), ("imc_sclbuf_x1", "MX"), ("imc_bias", "MX")],
-    }
-    plan = []
-    for r, items in rows.items():
-        x = 0.0
-        for name, orient in items:
-            plan.append((name, orient, x, r * height))
-            x += widths[name]
-    return plan
+# The abutment array (immuneclock library specification, section 8: the kit's
+# run_drc.py reports zero errors on an abutment array). The library cells abut
+# each other as in a block (side by side, rows flipped to share a rail), and
+# each one also sits among kit cells, as the demonstration block of section 7
+# places them: a kit cell abutting each side of it in every kit row it spans,
+# and a full kit row below the bottom row and above the top row. The kit cells
+# are instances of the kit's own cells, read in place from the kit's GDS (never
+# copied into the library or renamed; the array GDS is built output).
+PR_BOUNDARY = (189, 4)                 # prBoundary: a cell's placement boundary
+KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_ROW_CELL = "sg13g2_fill_1"         # its boundary's height is the kit's row
+KIT_FILL = "sg13g2_fill_1"             # one site wide: pads a kit row to its width
+KIT_SIDE = ("sg13g2_buf_4", "sg13g2_fill_1")        # beside a library cell (see _side)
+KIT_ROW_REPEAT = ("sg13g2_buf_4", "sg13g2_fill_1")  # the full kit rows, repeated
+KIT_CELLS = ("sg13g2_buf_4", "sg13g2_fill_1")       # every kit cell the array places
+ARRAY_CELLS = ("imc_bias", "imc_sclbuf_x1")
+
+# The macro rows, (cell, orientation) from left to right: row 0 upright; row 1
+# flipped above it sharing the VDD rail; row -1 flipped below it sharing the
+# VSS rail. R0 upright, MY mirrored left-right, MX flipped top-bottom, R180 both.
+ARRAY_ROWS = {
+    -1: (("imc_sclbuf_x1", "R180"), ("imc_sclbuf_x1", "MX"), ("imc_bias", "MX")),
+    0: (("imc_bias", "R0"), ("imc_sclbuf_x1", "R0"), ("imc_sclbuf_x1", "MY")),
+    1: (("imc_sclbuf_x1", "MX"), ("imc_bias", "MX"), ("imc_sclbuf_x1", "R180")),
+}
+_UPRIGHT = ("R0", "MY")                # VSS at the bottom edge, VDD at the top
+_FLIPPED = ("MX", "R180")              # VDD at the bottom edge, VSS at the top
 
 
-def build_array(out_dir: Path | None = None, *, sources: dict[str, Path] | None = None) -> Path:
-    """Write <out_dir>/imc_array.gds: the built cells placed by abutment in three
-    rows (see array_plan). Sources default to build/layout/<cell>/<cell>.gds."""
+@dataclass(frozen=True)
+class Placement:
+    """One instance of the array: its placed boundary's lower-left corner (x, y),
+    width and height in µm, its orientation, and whether it is a kit cell."""
+    cell: str
+    orient: str
+    x: float
+    y: float
+    w: float
+    h: float
+    kit: bool
+
+
+def _dbu(v: float, what: str) -> int:
+    """A positive length in µm as whole nanometres (the GDS database unit)."""
+    n = round(v * 1000)
+    if n <= 0 or abs(v * 1000 - n) > 1e-6:
+        raise FlowError(f"{what} {v} um is not a positive length on the 1 nm grid")
+    return n
+
+
+def kit_rows_per_cell(height: float, kit_row: float) -> int:
+    """The number of kit rows a library cell spans: its height over the kit's
+    row height, which must be an odd whole number, so that with the cell
+    upright its VSS edge meets a kit VSS rail and its VDD edge a kit VDD rail."""
+    h, r = _dbu(height, "cell height"), _dbu(kit_row, "kit row height")
+    n, rem = divmod(h, r)
+    if rem or n % 2 == 0:
+        raise FlowError(f"cell height {h / 1000:.3f} um is {h / r:.4f} kit rows of {r / 1000:.3f} um, "
+                        f"not an odd whole number: its VSS and VDD edges cannot meet the kit's rails")
+    return n
+
+
+def _side(k: int) -> tuple[str, str]:
+    """(the kit cell left of a library cell, the one right of it) in kit row k:
+    they alternate by row, so each side of each library cell meets both."""
+    return KIT_SIDE[k % 2], KIT_SIDE[(k + 1) % 2]
+
+
+def array_plan(widths: dict[str, float], height: float, kit_row: float,
+               kit_widths: dict[str, float], site: float,
+               rows: dict[int, tuple] | None = None) -> list[Placement]:
+    """Every instance of the array (a pure function of the sizes given, in µm).
+
+    Each macro row (`rows`, default ARRAY_ROWS) holds its library cells once
+    abutting side by side (the row as given) and once each alone; these groups
+    are separated, and the row ended on both sides, by kit cells: in every kit
+    row a group spans, a kit cell abuts its left and its right side (_side),
+    padded with fill to a common column width. The macro rows share their
+    rails; in each, kit row j from the bottom is upright (R0) where the row's
+    bottom rail type repeats (VSS meets VSS) and flipped (MX) between. A full
+    kit row lies below the bottom macro row and above the top one, sharing
+    their outer rails, of KIT_ROW_REPEAT repeated and fill to the array's
+    width: the greatest macro row's, to which every kit row is padded.
+
+    Raises FlowError when the cell height is not an odd number of kit rows, a
+    width is not a whole number of sites, the fill is not one site wide, a
+    size is missing, a row's orientations do not match its flip, or the rows
+    are not consecutive."""
+    rows = ARRAY_ROWS if rows is None else rows
+    n = kit_rows_per_cell(height, kit_row)
+    H, R, S = _dbu(height, "cell height"), _dbu(kit_row, "kit row height"), _dbu(site, "site width")
+    lib = {c: _dbu(w, f"width of {c}") for c, w in widths.items()}
+    kit = {c: _dbu(w, f"width of kit cell {c}") for c, w in kit_widths.items()}
+    for c, w in list(lib.items()) + list(kit.items()):
+        if w % S:
+            raise FlowError(f"{c}: width {w / 1000:.3f} um is not a whole number of {S / 1000:.3f} um sites")
+    for c in dict.fromkeys(KIT_SIDE + KIT_ROW_REPEAT + (KIT_FILL,)):
+        if c not in kit:
+            raise FlowError(f"no width for kit cell {c}")
+    if kit[KIT_FILL] != S:
+        raise FlowError(f"{KIT_FILL} is {kit[KIT_FILL] / 1000:.3f} um wide, not one {S / 1000:.3f} um site")
+    keys = sorted(rows)
+    if not keys or keys != list(range(keys[0], keys[0] + len(keys))):
+        raise FlowError(f"array rows {keys} are not consecutive: rows must share their rails")
+    # a kit column beside a group: at its outer end the widest side cell; between
+    # two groups the widest pair of a right and a left neighbour
+    end_w = max(kit[c] for c in KIT_SIDE)
+    gap_w = max(kit[_side(k)[1]] + kit[_side(k)[0]] for k in (0, 1))
+    plan: list[tuple] = []          # (cell, orient, x, y, w, h, kit) in nm
+
+    def fill(x0: int, x1: int, y: int, orient: str) -> None:
+        if x1 < x0 or (x1 - x0) % kit[KIT_FILL]:
+            raise FlowError(f"kit row at y={y / 1000:.3f} um: {(x1 - x0) / 1000:.3f} um cannot be filled")
+        for x in range(x0, x1, kit[KIT_FILL]):
+            plan.append((KIT_FILL, orient, x, y, kit[KIT_FILL], R, True))
+
+    kit_rows: list[tuple[int, str, int]] = []      # (y, orientation, x where the row ends)
+    for r in keys:
+        items = [tuple(i) for i in rows[r]]
+        flipped = r % 2 != 0
+        for c, o in items:
+            if c not in lib:
+                raise FlowError(f"no width for library cell {c}")
+            if o not in (_FLIPPED if flipped else _UPRIGHT):
+                raise FlowError(f"array row {r} is {'flipped' if flipped else 'upright'}; {c} is placed {o}")
+        groups = [[i] for i in items] + ([items] if len(items) > 1 else [])
+        y0 = r * H
+        spans = []                 # (x0, x1) of each group
+        x = end_w
+        for g in groups:
+            x0 = x
+            for c, o in g:
+                plan.append((c, o, x, y0, lib[c], H, False))
+                x += lib[c]
+            spans.append((x0, x))
+            x += gap_w
+        x_end = spans[-1][1] + end_w
+        for j in range(n):
+            k = r * n + j                        # the kit row's index in the array
+            y = y0 + j * R
+            # an upright macro row has VSS at its bottom edge, so its kit rows
+            # 0, 2, ... are upright (VSS at their bottom); a flipped one has
+            # VDD there, so its kit rows 0, 2, ... are flipped
+            orient = "R0" if (j % 2 == 0) != flipped else "MX"
+            left, right = _side(k)
+            edges = [0] + [e for s in spans for e in s] + [x_end]
+            for i in range(0, len(edges), 2):
+                a, b = edges[i], edges[i + 1]       # a kit column from a to b
+                xa = a                              # after the group on its left
+                if i > 0:
+                    plan.append((right, orient, a, y, kit[right], R, True))
+                    xa = a + kit[right]
+                xb = b                              # before the group on its right
+                if i + 2 < len(edges):
+                    xb = b - kit[left]
+                    plan.append((left, orient, xb, y, kit[left], R, True))
+                fill(xa, xb, y, orient)
+            kit_rows.append((y, orient, x_end))
+    width = max(x_end for _, _, x_end in kit_rows)        # the widest macro row
+    for y, orient, x_end in kit_rows:
+        fill(x_end, width, y, orient)
+    # the kit rows below and above: an upright kit cell has VSS at its bottom
+    # edge and VDD at its top; each takes the rail type of the edge it shares
+    bottom_vdd = keys[0] % 2 != 0            # a flipped row has VDD at its bottom edge
+    top_vss = keys[-1] % 2 != 0              # and VSS at its top edge
+    for y, orient in ((keys[0] * H - R, "R0" if bottom_vdd else "MX"),
+                      ((keys[-1] + 1) * H, "R0" if top_vss else "MX")):
+        x, i = 0, 0
+        while x + kit[KIT_ROW_REPEAT[i % len(KIT_ROW_REPEAT)]] <= width:
+            c = KIT_ROW_REPEAT[i % len(KIT_ROW_REPEAT)]
+            plan.append((c, orient, x, y, kit[c], R, True))
+            x += kit[c]
+            i += 1
+        fill(x, width, y, orient)
+    return [Placement(c, o, x / 1000, y / 1000, w / 1000, h / 1000, k) for c, o, x, y, w, h, k in plan]
+
+
+def _boundary(layout, cell, where: str):
+    """The cell's prBoundary box (database units): it must exist and start at the origin."""
+    box = _region(layout, cell, PR_BOUNDARY).bbox()
+    if box.empty():
+        raise FlowError(f"{where}: no cell boundary (prBoundary {PR_BOUNDARY[0]}/{PR_BOUNDARY[1]})")
+    if box.left != 0 or box.bottom != 0:
+        raise FlowError(f"{where}: boundary does not start at the origin")
+    return box
+
+
+def read_kit_cells(kit_gds: Path | None = None, names: tuple[str, ...] = KIT_CELLS):
+    """The kit's standard-cell GDS (default $PDK_ROOT/ihp-sg13g2/<KIT_GDS>, read
+    in place) and the named cells in it: (layout, {name: cell}, {name: boundary
+    box}). A missing or unreadable file, a cell missing from it or one without
+    a boundary at the origin raises FlowError."""
     import klayout.db as db
-    out = Path(out_dir) if out_dir else spec.build_dir("layout", ARRAY)
-    out.mkdir(parents=True, exist_ok=True)
-    names = ["imc_bias", "imc_sclbuf_x1"]
-    src = {n: spec.BUILD / "layout" / n / f"{n}.gds" for n in names}
-    src.update(sources or {})
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(ARRAY)
-    widths, cells = {}, {}
+    path = Path(kit_gds) if kit_gds is not None else spec.kit_file(KIT_GDS)
+    if not path.is_file():
+        raise FlowError(f"kit GDS missing: {path}")
+    lay = db.Layout()
+    try:
+        lay.read(str(path))
+    except Exception as e:  # KLayout raises RuntimeError on a damaged file
+        raise FlowError(f"kit GDS unreadable: {path}: {' '.join(str(e).split())}") from e
+    if abs(lay.dbu - 0.001) > 1e-12:
+        raise FlowError(f"{path}: database unit {lay.dbu}, expected 0.001")
+    cells, boxes = {}, {}
     for n in names:
-        lib, cell = gds_top(Path(src[n]), n)
-        if abs(lib.dbu - 0.001) > 1e-12:
-            raise FlowError(f"{src[n]}: database unit {lib.dbu}, expected 0.001")
-        bound = _region(lib, cell, (189, 4)).bbox()
-        if bound.empty():
-            raise FlowError(f"{src[n]}: no cell boundary (prBoundary 189/4)")
-        if bound.left != 0 or bound.bottom != 0:
-            raise FlowError(f"{src[n]}: boundary does not start at the origin")
-        widths[n] = bound.width() / 1000
-        new = layout.create_cell(n)
-        new.copy_tree(cell)
-        cells[n] = new
-    height = spec.cell_height()
-    hd = round(height * 1000)
-    for name, orient, x, y in array_plan(widths, height):
-        wd = round(widths[name] * 1000)
-        xd, yd = round(x * 1000), round(y * 1000)
-        t = {"R0": db.Trans(0, False, xd, yd),
-             "MY": db.Trans(2, True, xd + wd, yd),     # mirror about the y axis
-             "MX": db.Trans(0, True, xd, yd + hd),     # mirror about the x axis
-             "R180": db.Trans(2, False, xd + wd, yd + hd)}[orient]
-        top.insert(db.CellInstArray(cells[name].cell_index(), t))
+        c = lay.cell(n)
+        if c is None:
+            raise FlowError(f"kit cell {n} not in {path}")
+        cells[n] = c
+        boxes[n] = _boundary(lay, c, f"kit cell {n} in {path}")
+    return lay, cells, boxes
+
+
+def _orient_trans(orient: str, x: int, y: int, w: int, h: int):
+    """The transformation that puts a cell's boundary (0, 0, w, h) on the box
+    (x, y, x + w, y + h) in the given orientation."""
+    import klayout.db as db
+    return {"R0": db.Trans(0, False, x, y),
+            "MY": db.Trans(2, True, x + w, y),         # mirror about the y axis
+            "MX": db.Trans(0, True, x, y + h),         # mirror about the x axis
+            "R180": db.Trans(2, False, x + w, y + h)}[orient]
+
+
+def build_array(out_dir: Path | None = None, *, sources: dict[str, Path] | None = None,
+                kit_gds: Path | None = None) -> Path:
+    """Write <out_dir>/imc_array.gds: the built cells and the kit's cells placed
+    as array_plan says. Sources default to build/layout/<cell>/<cell>.gds, the
+    kit's cells are read from the kit's GDS (read_kit_cells; kit_gds replaces
+    it). The kit row height is the boundary height of the kit's KIT_ROW_CELL;
+    every kit cell placed must have it, every library cell the template's
+    height. When any input cannot be read or placed, FlowError, and an
+    imc_array.gds left in out_dir by an earlier run is removed (the DRC step
+    never judges an array this run did not build)."""
+    out = Path(out_dir) if out_dir else spec.BUILD / "layout" / ARRAY
+    try:
+        layout = _array_layout(sources, kit_gds)
+    except FlowError:
+        (out / f"{ARRAY}.gds").unlink(missing_ok=True)
+        raise
+    out.mkdir(parents=True, exist_ok=True)
     path = out / f"{ARRAY}.gds"
     fd, tmp = tempfile.mkstemp(prefix=f".{ARRAY}-", suffix=".gds", dir=out)
     os.close(fd)
@@ -423,3 +609,45 @@ def build_array(out_dir: Path | None = None, *, sources: dict[str, Path] | None 
     finally:
         Path(tmp).unlink(missing_ok=True)
     return path
+
+
+def _array_layout(sources: dict[str, Path] | None, kit_gds: Path | None):
+    """The array's layout in memory (see build_array)."""
+    import klayout.db as db
+    src = {n: spec.BUILD / "layout" / n / f"{n}.gds" for n in ARRAY_CELLS}
+    src.update(sources or {})
+    libs = {}
+    for n in ARRAY_CELLS:
+        lib, cell = gds_top(Path(src[n]), n)
+        if abs(lib.dbu - 0.001) > 1e-12:
+            raise FlowError(f"{src[n]}: database unit {lib.dbu}, expected 0.001")
+        libs[n] = (cell, _boundary(lib, cell, str(src[n])), lib)     # the layout kept alive
+    kit_lay, kit_cells, kit_boxes = read_kit_cells(kit_gds)   # kit_lay keeps the cells alive
+    clash = set(ARRAY_CELLS) & set(KIT_CELLS)
+    if clash:
+        raise FlowError(f"library cells named like kit cells: {sorted(clash)}")
+    height = spec.cell_height()
+    hd = round(height * 1000)
+    for n, (_, box, _) in libs.items():
+        if box.height() != hd:
+            raise FlowError(f"{src[n]}: boundary height {box.height() / 1000:.3f} um is not the "
+                            f"template's {height:.3f} um")
+    row = kit_boxes[KIT_ROW_CELL].height()
+    for n, box in kit_boxes.items():
+        if box.height() != row:
+            raise FlowError(f"kit cell {n}: boundary height {box.height() / 1000:.3f} um is not the "
+                            f"kit row's {row / 1000:.3f} um ({KIT_ROW_CELL})")
+    plan = array_plan({n: b.width() / 1000 for n, (_, b, _) in libs.items()}, height, row / 1000,
+                      {n: b.width() / 1000 for n, b in kit_boxes.items()}, spec.template()["site"]["width"])
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(ARRAY)
+    cells = {}
+    for n, c in [(n, c) for n, (c, _, _) in libs.items()] + list(kit_cells.items()):
+        new = layout.create_cell(n)
+        new.copy_tree(c)
+        cells[n] = new
+    for p in plan:
+        t = _orient_trans(p.orient, round(p.x * 1000), round(p.y * 1000), round(p.w * 1000), round(p.h * 1000))
+        top.insert(db.CellInstArray(cells[p.cell].cell_index(), t))
+    return layout

@@ -11,6 +11,8 @@ import klayout.db as db
 import pytest
 
 import patching
+from conftest_layout import (KIT_GDS_NAME, KIT_SIZES, MARK, Rec, array_records, boundary_gds,
+                             check_array, fake_kit, fake_sources, plan_records)
 from immuneclock import layout, spec
 from immuneclock.spec import FlowError
 
@@ -134,42 +136,277 @@ def test_check_outputs_catches_nwell_off_band(layout_cells, tmp_path):
 
 # ---------------------------------------------------------------- the array ---
 
-def test_array_abutment(layout_cells, layout_array):
-    """Nine instances in three rows, boxes abutting without gap or overlap, the
-    middle row upright, the row above and the row below flipped to share its
-    VDD and VSS rails, both mirror orientations present."""
-    lay, top = layout.gds_top(Path(layout_array), layout.ARRAY)
-    w = {c: round(r.figures["width"] * 1000) for c, r in layout_cells.items()}
+# Today's rows of library cells abutting side by side (row 0 upright, row 1
+# flipped above it sharing VDD, row -1 flipped below it sharing VSS).
+ABUTTING = {
+    -1: [("imc_sclbuf_x1", "R180"), ("imc_sclbuf_x1", "MX"), ("imc_bias", "MX")],
+    0: [("imc_bias", "R0"), ("imc_sclbuf_x1", "R0"), ("imc_sclbuf_x1", "MY")],
+    1: [("imc_sclbuf_x1", "MX"), ("imc_bias", "MX"), ("imc_sclbuf_x1", "R180")],
+}
+WIDTHS = {"imc_bias": 6.72, "imc_sclbuf_x1": 9.12}
+KIT_W = dict(KIT_SIZES)
+
+
+def kit_row_of_kit() -> int:
+    """The kit's row height in nm, read here from the kit's own GDS: the
+    prBoundary of sg13g2_fill_1."""
+    lay = db.Layout()
+    lay.read(str(spec.kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")))
+    c = lay.cell("sg13g2_fill_1")
+    return db.Region(c.begin_shapes_rec(lay.layer(189, 4))).bbox().height()
+
+
+def assert_abutting_rows(info: dict, height_nm: int):
+    """The library cells abut side by side as today, each row once."""
+    assert info["runs"] == {r * height_nm: [seq] for r, seq in ABUTTING.items()}, info["runs"]
+
+
+def test_array_abutment(layout_array):
+    """The built array (needs cells whose height is an odd number of kit rows):
+    today's rows of library cells abutting, each cell among kit cells, the kit
+    rows, rails and grid of check_array."""
     h = round(spec.cell_height() * 1000)
-    boxes, orients = [], set()
-    for inst in top.each_inst():
-        name = lay.cell(inst.cell_index).name
-        box = inst.bbox_per_layer(lay.layer(189, 4))
-        assert box.width() == w[name] and box.height() == h
-        boxes.append(box)
-        orients.add((inst.trans.angle, inst.trans.is_mirror()))   # angle in 90 degree steps
-    assert len(boxes) == 9
-    total = db.Region()
-    for b in boxes:
-        assert (total & db.Region(b)).is_empty(), "instances overlap"
-        total += db.Region(b)
-    assert total.merged().count() == 1
-    bb = total.bbox()
-    assert (bb.bottom, bb.top) == (-h, 2 * h)
-    assert total.merged().area() == bb.area(), "gap between instances"
-    assert orients == {(0, False), (2, True), (0, True), (2, False)}
+    recs = array_records(Path(layout_array))
+    info = check_array(recs, h, kit_row_of_kit())
+    assert_abutting_rows(info, h)
+    assert info["lib"] == 18 and info["kit_cells"] == ["sg13g2_buf_4", "sg13g2_fill_1"]
 
 
-def test_array_plan_rows():
-    plan = layout.array_plan({"imc_bias": 6.72, "imc_sclbuf_x1": 9.12}, 10.08)
-    rows = {}
-    for name, orient, x, y in plan:
-        rows.setdefault(y, []).append((x, name, orient))
-    assert sorted(rows) == [-10.08, 0.0, 10.08]
-    for y, items in rows.items():
-        flipped = y != 0.0
-        assert all((o in ("MX", "R180")) == flipped for _, _, o in items)
-        assert sorted(n for _, n, _ in items) == ["imc_bias", "imc_sclbuf_x1", "imc_sclbuf_x1"]
+@pytest.mark.parametrize("height, row, n", [(11.34, 3.78, 3), (11.34, 2.268, 5), (3.78, 3.78, 1),
+                                            (18.9, 3.78, 5)])
+def test_kit_rows_per_cell_odd(height, row, n):
+    assert layout.kit_rows_per_cell(height, row) == n
+
+
+@pytest.mark.parametrize("height", [7.56, 15.12, 11.345, 11.335, 10.08, 3.775, 3.785])
+def test_array_plan_height_not_odd_rows(height):
+    """Just past an odd number of kit rows, on each side (2 and 4 rows, 3 rows
+    plus and minus 0.005 um, 1 row plus and minus 0.005 um), and today's 24
+    tracks: the plan raises."""
+    with pytest.raises(FlowError, match="not an odd whole number") as e:
+        layout.array_plan(WIDTHS, height, 3.78, KIT_W, 0.48)
+    assert one_line(e.value)
+
+
+@pytest.mark.parametrize("row", [3.78, 2.268])
+def test_array_plan(row):
+    """The plan for 27-track cells (11.34 um): 3 kit rows of 3.78 um a cell, or
+    5 of 2.268 um."""
+    plan = layout.array_plan(WIDTHS, 11.34, row, KIT_W, 0.48)
+    info = check_array(plan_records(plan), 11340, round(row * 1000))
+    assert_abutting_rows(info, 11340)
+    assert info["lib"] == 18
+    assert info["height"] == 3 * 11340 + 2 * round(row * 1000)
+    # every kit cell upright or flipped top-bottom only, every library cell in
+    # the orientations of today's rows
+    assert {p.orient for p in plan if p.kit} == {"R0", "MX"}
+    assert {(p.cell, p.orient) for p in plan if not p.kit} == {x for r in ABUTTING.values() for x in r}
+
+
+def test_array_plan_is_pure():
+    a = layout.array_plan(WIDTHS, 11.34, 3.78, KIT_W, 0.48)
+    assert a == layout.array_plan(dict(reversed(list(WIDTHS.items()))), 11.34, 3.78,
+                                  dict(reversed(list(KIT_W.items()))), 0.48)
+
+
+@pytest.mark.parametrize("first, second", [(4.8, 9.6), (9.6, 4.8)])
+def test_array_width_is_the_widest_row(first, second):
+    """Two macro rows of unequal width, in both orders: the array is as wide as
+    the wider row (its cell, a 3.84 um kit column on each side), every kit row
+    padded to it."""
+    rows = {0: (("a", "R0"),), 1: (("b", "MX"),)}
+    plan = layout.array_plan({"a": first, "b": second}, 11.34, 3.78, KIT_W, 0.48, rows=rows)
+    info = check_array(plan_records(plan), 11340, 3780)
+    assert info["width"] == round((max(first, second) + 2 * 3.84) * 1000)
+
+
+@pytest.mark.parametrize("side", [("sg13g2_buf_4", "sg13g2_fill_1"), ("sg13g2_fill_1", "sg13g2_buf_4")])
+def test_array_plan_side_kinds_both_orders(monkeypatch, side):
+    """The side kit cells in both orders: each end column is as wide as the
+    wider of the two (3.84 um), each column between two groups as both
+    (4.32 um): 2 x 3.84 + 2 x 24.96 (the row's cells alone, then abutting)
+    + 3 x 4.32 = 70.56 um."""
+    monkeypatch.setattr(layout, "KIT_SIDE", side)
+    plan = layout.array_plan(WIDTHS, 11.34, 3.78, KIT_W, 0.48)
+    info = check_array(plan_records(plan), 11340, 3780)
+    assert info["width"] == 70560
+
+
+def test_patched_array_width_caught(tmp_path):
+    """The deliberate bug tests/patches/layout_array_width_least.patch (the
+    array as wide as the narrowest row), applied to a copy of the code, makes
+    test_array_width_is_the_widest_row fail in both orders."""
+    rc, tail, out = patching.run_patched(tmp_path, "layout_array_width_least.patch",
+                                         ["test_layout.py"], "array_width_is_the_widest_row",
+                                         plugins=("conftest_layout",))
+    assert rc == 1 and "2 failed" in tail and "error" not in tail, out[-2000:]
+
+
+def flip(recs, i):
+    r = recs[i]
+    o = {"R0": "MX", "MX": "R0"}[r.orient]
+    return recs[:i] + [Rec((r.cell, o) + tuple(r[2:]))] + recs[i + 1:]
+
+
+def test_check_array_catches_faults():
+    """The checker itself: one kit cell beside a library cell flipped the wrong
+    way, one kit cell moved by a site, one removed, the bottom kit row removed:
+    each fails check_array."""
+    recs = plan_records(layout.array_plan(WIDTHS, 11.34, 3.78, KIT_W, 0.48))
+    check_array(recs, 11340, 3780)
+    lib = next(r for r in recs if not r.kit and r.y0 == 0)
+    i = next(i for i, r in enumerate(recs) if r.kit and r.x1 == lib.x0 and r.y0 == 3780)
+    with pytest.raises(AssertionError, match="VSS off a VSS line"):
+        check_array(flip(recs, i), 11340, 3780)
+    r = recs[i]
+    moved = recs[:i] + [Rec((r.cell, r.orient, r.x0 - 480, r.y0, r.x1 - 480, r.y1, True))] + recs[i + 1:]
+    with pytest.raises(AssertionError, match="overlap|no kit cell"):
+        check_array(moved, 11340, 3780)
+    with pytest.raises(AssertionError, match="gap"):
+        check_array(recs[:i] + recs[i + 1:], 11340, 3780)
+    bottom = min(r.y0 for r in recs)
+    with pytest.raises(AssertionError, match="array.s edge"):
+        check_array([r for r in recs if r.y0 != bottom], 11340, 3780)
+
+
+@pytest.mark.parametrize("widths, kit_w, site, match", [
+    ({"imc_bias": 6.72, "imc_sclbuf_x1": 9.125}, KIT_W, 0.48, "whole number"),
+    (WIDTHS, {"sg13g2_buf_4": 3.85, "sg13g2_fill_1": 0.48}, 0.48, "whole number"),
+    (WIDTHS, {"sg13g2_buf_4": 3.84, "sg13g2_fill_1": 0.96}, 0.48, "not one"),
+    (WIDTHS, {"sg13g2_fill_1": 0.48}, 0.48, "no width for kit cell sg13g2_buf_4"),
+    ({"imc_bias": 6.72}, KIT_W, 0.48, "no width for library cell imc_sclbuf_x1"),
+])
+def test_array_plan_bad_sizes(widths, kit_w, site, match):
+    with pytest.raises(FlowError, match=match):
+        layout.array_plan(widths, 11.34, 3.78, kit_w, site)
+
+
+def test_array_plan_rows_must_match_their_flip():
+    with pytest.raises(FlowError, match="flipped"):
+        layout.array_plan(WIDTHS, 11.34, 3.78, KIT_W, 0.48, rows={0: (("imc_bias", "R0"),),
+                                                               1: (("imc_bias", "R0"),)})
+    with pytest.raises(FlowError, match="consecutive"):
+        layout.array_plan(WIDTHS, 11.34, 3.78, KIT_W, 0.48, rows={0: (("imc_bias", "R0"),),
+                                                               2: (("imc_bias", "R0"),)})
+
+
+# the builder, on stand-in cells of a spec copy with 27 tracks
+
+def test_array_build_stand_ins(tmp_path, spec_tracks):
+    """27-track stand-in cells and a stand-in kit: the GDS holds the plan's
+    instances (kit cells by their own names, instantiated, their shapes as
+    in the kit's GDS), the kit row read from the kit's fill_1."""
+    h = spec_tracks(27)
+    assert h == pytest.approx(11.34)
+    src = fake_sources(tmp_path / "cells", h)
+    for row in (3.78, 2.268):
+        kit = fake_kit(tmp_path / f"kit_{row}" / KIT_GDS_NAME, row=row)
+        gds = layout.build_array(tmp_path / f"out_{row}", sources=src, kit_gds=kit)
+        recs = array_records(gds)
+        info = check_array(recs, 11340, round(row * 1000))
+        assert_abutting_rows(info, 11340)
+        assert sorted(recs) == sorted(plan_records(layout.array_plan(WIDTHS, h, row, KIT_W, 0.48)))
+        lay, top = layout.gds_top(gds, layout.ARRAY)
+        assert sorted(c.name for c in lay.each_cell()) == sorted(
+            [layout.ARRAY, "imc_bias", "imc_sclbuf_x1", "sg13g2_buf_4", "sg13g2_fill_1"])
+        for n in KIT_SIZES:
+            marks = db.Region(lay.cell(n).begin_shapes_rec(lay.layer(*MARK)))
+            assert marks.bbox() == db.Box(100, 100, 200, 300)
+        assert top.shapes(lay.layer(*MARK)).is_empty()         # nothing flattened into the top
+
+
+def test_array_build_real_kit(tmp_path, spec_tracks):
+    """27-track stand-in cells among the kit's own cells, read in place under
+    $PDK_ROOT: the kit's row (3.78 um, read from the kit) gives 3 kit rows a
+    cell, and each kit cell in the array equals the kit's."""
+    h = spec_tracks(27)
+    gds = layout.build_array(tmp_path / "out", sources=fake_sources(tmp_path / "cells", h))
+    info = check_array(array_records(gds), 11340, kit_row_of_kit())
+    assert_abutting_rows(info, 11340)
+    kit = db.Layout()
+    kit.read(str(spec.kit_file(layout.KIT_GDS)))
+    lay, _ = layout.gds_top(gds, layout.ARRAY)
+    for n in KIT_SIZES:
+        for li in kit.layer_indexes():
+            info_ = kit.get_info(li)
+            a = db.Region(kit.cell(n).begin_shapes_rec(li))
+            b = db.Region(lay.cell(n).begin_shapes_rec(lay.layer(info_)))
+            assert (a ^ b).is_empty(), (n, str(info_))
+
+
+@pytest.mark.parametrize("tracks, ok", [(27, True), (26, False), (28, False), (18, False), (24, False)])
+def test_array_build_height_from_spec(tmp_path, spec_tracks, tracks, ok):
+    """The template height decides: 27 tracks (3 kit rows) builds; 26 and 28
+    (just past on each side), 18 (2 kit rows) and 24 (today's) fail, writing
+    no array."""
+    h = spec_tracks(tracks)
+    src = fake_sources(tmp_path / "cells", h)
+    kit = fake_kit(tmp_path / "kit" / KIT_GDS_NAME)
+    if ok:
+        assert layout.build_array(tmp_path / "out", sources=src, kit_gds=kit).is_file()
+        return
+    with pytest.raises(FlowError, match="not an odd whole number") as e:
+        layout.build_array(tmp_path / "out", sources=src, kit_gds=kit)
+    assert one_line(e.value)
+    assert not (tmp_path / "out" / f"{layout.ARRAY}.gds").exists()
+
+
+def unreadable(path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(b"this is no GDS\n" * 10)
+    return path
+
+
+def truncated(path: Path) -> Path:
+    data = spec.kit_file(layout.KIT_GDS).read_bytes()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(data[: len(data) // 3])
+    return path
+
+
+@pytest.mark.parametrize("make, match", [
+    (lambda p: p, "kit GDS missing"),
+    (unreadable, "kit GDS unreadable"),
+    (truncated, "kit GDS unreadable"),
+    (lambda p: fake_kit(p, drop=("sg13g2_buf_4",)), "kit cell sg13g2_buf_4 not in"),
+    (lambda p: fake_kit(p, drop=("sg13g2_fill_1",)), "kit cell sg13g2_fill_1 not in"),
+    (lambda p: fake_kit(p, boundary=False), "no cell boundary"),
+    (lambda p: fake_kit(p, sizes={"sg13g2_buf_4": (3.84, 3.78 * 2), "sg13g2_fill_1": (0.48, 3.78)}),
+     "not the kit row's"),
+], ids=["missing", "garbage", "truncated", "no_buf_4", "no_fill_1", "no_boundary", "buf_4_two_rows"])
+def test_array_bad_kit_gds(tmp_path, spec_tracks, make, match):
+    """A kit GDS that is missing, unreadable, lacks a kit cell the array places,
+    or whose cells are not one kit row: a one-line FlowError, and the array an
+    earlier run left in the folder is removed."""
+    h = spec_tracks(27)
+    kit = make(tmp_path / "kit" / KIT_GDS_NAME)
+    stale = tmp_path / "out" / f"{layout.ARRAY}.gds"      # an earlier run's array
+    stale.parent.mkdir()
+    stale.write_text("an earlier array\n")
+    with pytest.raises(FlowError, match=match) as e:
+        layout.build_array(tmp_path / "out", sources=fake_sources(tmp_path / "cells", h), kit_gds=kit)
+    assert one_line(e.value)
+    assert not stale.exists()
+
+
+def test_array_kit_gds_missing_under_pdk_root(tmp_path, spec_tracks, monkeypatch):
+    """The kit's GDS is read under $PDK_ROOT: a kit folder without it fails."""
+    h = spec_tracks(27)
+    root = tmp_path / "pdk"
+    (root / spec.load()["library"]["kit"] / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    with pytest.raises(FlowError, match="kit file missing: .*sg13g2_stdcell.gds") as e:
+        layout.build_array(tmp_path / "out", sources=fake_sources(tmp_path / "cells", h))
+    assert one_line(e.value)
+
+
+def test_array_library_cell_height(tmp_path, spec_tracks):
+    """A library cell whose boundary is not the template's height fails."""
+    h = spec_tracks(27)
+    src = fake_sources(tmp_path / "cells", h)
+    src["imc_bias"] = boundary_gds(tmp_path / "short" / "imc_bias.gds", {"imc_bias": (6.72, 10.08)})
+    with pytest.raises(FlowError, match="not the template's"):
+        layout.build_array(tmp_path / "out", sources=src, kit_gds=fake_kit(tmp_path / "kit" / KIT_GDS_NAME))
 
 
 def test_array_missing_cell_gds(tmp_path):
