@@ -2,7 +2,8 @@
 zero items on each cell and on the abutment array (immuneclock library
 specification, section 8); a spacing cut below a rule is caught (section 9),
 just past the limit; one damaged cell of the array fails while the others
-pass; a missing GDS and a missing, empty, truncated or unparsable report fail,
+pass; the kit's cells as the array places them pass; the array's gate fails
+when the array cannot be built from the kit's GDS; a missing GDS and a missing, empty, truncated or unparsable report fail,
 never read as zero. Damaged copies are written under tmp_path."""
 from __future__ import annotations
 
@@ -12,8 +13,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest_layout import add_shapes, exact_spacings, longest_exact_pair, sliver_for
-from immuneclock import drc, layout, spec
+from conftest_layout import (add_shapes, array_records, exact_spacings, fake_kit, fake_sources,
+                             longest_exact_pair, sliver_for)
+from immuneclock import drc, flow, layout, spec
 from immuneclock.spec import FlowError
 
 SUBJECTS = spec.built_cells() + [layout.ARRAY]
@@ -22,8 +24,12 @@ SUBJECTS = spec.built_cells() + [layout.ARRAY]
 # ---------------------------------------------------------------- real runs ---
 
 @pytest.mark.parametrize("subject", SUBJECTS)
-def test_zero_errors(drc_real, subject):
-    v, rep = drc_real[subject]
+def test_zero_errors(request, subject):
+    """Each cell, and the array (which needs cells whose height is an odd
+    number of kit rows)."""
+    fixture = "drc_array" if subject == layout.ARRAY else "drc_real"
+    got = request.getfixturevalue(fixture)
+    v, rep = got if subject == layout.ARRAY else got[subject]
     print(v.line(), v.figures)
     assert v.ok, v.detail
     assert v.figures == {}
@@ -64,24 +70,23 @@ def test_metal1_spacing_5nm_under_rule(drc_real, layout_cells, tmp_path):
         assert spot.contains(db.Point(round(x0 * 1000), round(y0 * 1000))), (cat, x0, y0)
 
 
-def test_array_one_cell_damaged(drc_real, layout_cells, layout_array, tmp_path):
+def test_array_one_cell_damaged(drc_real, drc_array, layout_cells, layout_array, tmp_path):
     """The array with the 5 nm cut placed in one instance (row 0, the upright
-    imc_sclbuf_x1) fails with markers only inside that instance; each cell and
-    the undamaged array pass (test_zero_errors)."""
+    imc_sclbuf_x1 that abuts imc_bias) fails with markers only inside that
+    instance; each cell and the undamaged array pass (test_zero_errors)."""
     cell = "imc_sclbuf_x1"
+    assert drc_array[0].ok, drc_array[0].detail
     sliver = sliver_for(longest_exact_pair(layout_cells[cell].gds, cell), 5)
     lay, top = layout.gds_top(Path(layout_array), layout.ARRAY)
-    target = None
-    others = []
-    for inst in top.each_inst():
-        box = inst.bbox_per_layer(lay.layer(189, 4))
-        if lay.cell(inst.cell_index).name == cell and inst.trans.angle == 0 \
-                and not inst.trans.is_mirror() and box.bottom == 0:
-            target = (inst, box)
-        else:
-            others.append(box)
-    assert target is not None and len(others) == 8
-    inst, tbox = target
+    li = lay.layer(*layout.PR_BOUNDARY)
+    boxes = [(inst, lay.cell(inst.cell_index).name, inst.bbox_per_layer(li)) for inst in top.each_inst()]
+    bias = [b for _, n, b in boxes if n == "imc_bias"]
+    target = [(inst, b) for inst, n, b in boxes if n == cell and inst.trans.angle == 0
+              and not inst.trans.is_mirror() and b.bottom == 0 and any(o.right == b.left for o in bias)]
+    assert len(target) == 1
+    inst, tbox = target[0]
+    others = [b for i, _, b in boxes if i != inst]
+    assert len(others) == len(boxes) - 1
     top.shapes(lay.layer(*layout.METAL1)).insert(sliver.transformed(inst.trans))
     bad = tmp_path / "imc_array.gds"
     lay.write(str(bad))
@@ -94,6 +99,73 @@ def test_array_one_cell_damaged(drc_real, layout_cells, layout_array, tmp_path):
         p = db.Point(round((x0 + x1) * 500), round((y0 + y1) * 500))
         assert tbox.contains(p), (cat, x0, y0, x1, y1)
         assert not any(b.enlarged(-1, -1).contains(p) for b in others)
+
+
+def test_array_kit_cells_clean(tmp_path, spec_tracks):
+    """The kit's own cells as the array places them (upright and flipped rows,
+    the side columns, the rows below and above), around 27-track stand-ins
+    that hold only a boundary: the kit's DRC reports zero items. What the
+    array adds to the library cells' own DRC is where they meet these."""
+    h = spec_tracks(27)
+    gds = layout.build_array(tmp_path / "out", sources=fake_sources(tmp_path / "cells", h))
+    recs = array_records(gds)
+    assert sum(r.kit for r in recs) > 100 and {r.orient for r in recs if r.kit} == {"R0", "MX"}
+    v = drc.run(gds, layout.ARRAY, tmp_path / "drc")
+    print(v.line(), v.figures)
+    assert v.ok, v.detail
+    assert drc.parse_lyrdb(drc.report_path(gds, layout.ARRAY, tmp_path / "drc"), layout.ARRAY) == {}
+
+
+def _kit_missing(root: Path) -> None:
+    pass
+
+
+def _kit_garbage(root: Path) -> None:
+    p = root / layout.KIT_GDS
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_bytes(b"no GDS here\n" * 20)
+
+
+def _kit_without_buf_4(root: Path) -> None:
+    fake_kit(root / layout.KIT_GDS, drop=("sg13g2_buf_4",))
+
+
+@pytest.mark.parametrize("make, match", [
+    (_kit_missing, "kit file missing"),
+    (_kit_garbage, "kit GDS unreadable"),
+    (_kit_without_buf_4, "kit cell sg13g2_buf_4 not in"),
+], ids=["missing", "unreadable", "no_buf_4"])
+def test_array_gate_fails_on_bad_kit_gds(tmp_path, spec_tracks, monkeypatch, make, match):
+    """The flow's array task and the array's DRC gate (verdict drc imc_array)
+    with the kit's GDS under $PDK_ROOT missing, unreadable or without
+    sg13g2_buf_4: the array is not built, the gate and the array's rebuild
+    verdict fail with the reason; the DRC does not run. The cells' layouts are
+    27-track stand-ins; build/ is a tmp folder."""
+    h = spec_tracks(27)
+    src = fake_sources(tmp_path / "cells", h)
+    root = tmp_path / "pdk"
+    kit = root / spec.load()["library"]["kit"]
+    (kit / "libs.tech").mkdir(parents=True)
+    make(kit)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    monkeypatch.setattr(spec, "BUILD", tmp_path / "build")
+    cells = spec.built_cells()
+    stubs = [flow.Task(f"layout:{c}", lambda r, c=c: type("R", (), {"gds": src[c]})()) for c in cells]
+    regen = [t for t in flow.regen_tasks(cells, with_views=False) if t.name == f"layout:{layout.ARRAY}"]
+    gates, keys = flow.gate_tasks(cells, [], tmp_path / "gates")
+    gate = [t for t in gates if t.name == f"drc:{layout.ARRAY}"]
+    assert len(regen) == 1 and len(gate) == 1
+    assert set(regen[0].deps) == {f"layout:{c}" for c in cells}
+    called = []
+    monkeypatch.setattr(drc, "run", lambda *a, **k: called.append(a))
+    results = flow.run_tasks(stubs + regen + gate, jobs=1)
+    assert not called
+    [v] = flow.collect({gate[0].name: keys[gate[0].name]}, results)
+    assert (v.gate, v.subject, v.ok) == ("drc", layout.ARRAY, False)
+    assert match in v.detail, v.detail
+    rebuild = [x for x in flow.rebuild_verdicts([], results) if x.subject == layout.ARRAY]
+    assert len(rebuild) == 1 and not rebuild[0].ok and match in rebuild[0].detail, rebuild
+    assert not list((tmp_path / "build").rglob("*.gds"))
 
 
 # ---------------------------------------------------------------- bad input ---
