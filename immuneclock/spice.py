@@ -69,9 +69,14 @@ def run_deck(deck_text: str, run_dir: Path, name: str, expect: list[str]) -> dic
     return parse_measures(out, expect, str(deck))
 
 
+_MEAS_FAILED = re.compile(r"(?i)^\s*error:\s*measure\s+(\S+)\s+when\(WHEN\)\s*:\s*out of interval\s*$")
+
+
 def parse_measures(out: str, expect: list[str], where: str = "ngspice output") -> dict[str, float]:
     got: dict[str, float] = {}
     failed = set()
+    names = {e.lower() for e in expect}
+    rest = []
     for line in out.splitlines():
         low = line.strip().lower()
         m = _MEAS.match(line)
@@ -80,7 +85,17 @@ def parse_measures(out: str, expect: list[str], where: str = "ngspice output") -
         for e in expect:
             if low.startswith(e.lower()) and ("failed" in low or "out of interval" in low):
                 failed.add(e.lower())
-    if re.search(r"(?im)^\s*(error|fatal)[: ]", out) or "simulation interrupted" in out.lower():
+        # ngspice 45 reports a `meas ... when` whose condition never occurs in
+        # the run as "Error: measure <name> when(WHEN) : out of interval": that
+        # measurement failed (and is reported missing below); any other error
+        # line stays an error of the run
+        f = _MEAS_FAILED.match(line)
+        if f and f.group(1).lower() in names:
+            failed.add(f.group(1).lower())
+            continue
+        rest.append(line)
+    text = "\n".join(rest)
+    if re.search(r"(?im)^\s*(error|fatal)[: ]", text) or "simulation interrupted" in out.lower():
         raise FlowError(f"ngspice reported an error in {where}")
     missing = [e for e in expect if e.lower() not in got or e.lower() in failed]
     if missing:

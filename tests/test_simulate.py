@@ -441,6 +441,22 @@ def test_missing_measurement_in_output_fails():
         spice.parse_measures(out, ["vbn_v", "iref_a", "itail_a"])
 
 
+def test_when_out_of_interval_is_a_missing_measurement():
+    """ngspice's "Error: measure X when(WHEN) : out of interval" for an expected
+    measurement reads as that measurement failed (missing), not as a run error;
+    the same line for a name not expected, or any other error line, stays an
+    error of the run."""
+    ok = "cr1 = 1.5e-09\n meas tran cr4 when out4=0.54 rise=1 td=1.8e-09 failed!\n"
+    err = "Error: measure  cr4  when(WHEN) : out of interval\n"
+    with pytest.raises(FlowError, match="measurement missing or failed in .*: cr4"):
+        spice.parse_measures(ok + err, ["cr1", "cr4"])
+    with pytest.raises(FlowError, match="reported an error"):
+        spice.parse_measures(ok + err, ["cr1"])
+    with pytest.raises(FlowError, match="reported an error"):
+        spice.parse_measures(ok + err + "Error: unknown subckt x1\n", ["cr1", "cr4"])
+    assert spice.parse_measures("cr1 = 1.5e-09\n", ["cr1"]) == {"cr1": 1.5e-09}
+
+
 @pytest.mark.parametrize("cell", [simulate.BIAS, simulate.X1])
 def test_netlist_missing_fails(tmp_path, cell):
     absent = tmp_path / f"{cell}.spice"

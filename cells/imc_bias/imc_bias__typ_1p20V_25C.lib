@@ -15,7 +15,7 @@
  *
  * How each figure is measured:
  * - DC operating point of the bias cell alone on its own supply (vbn drives
- *   only gates, which draw no DC current): VBN 0.4085 V, VDD current 57.6431 uA.
+ *   only gates, which draw no DC current): VBN 0.4758 V, VDD current 140.4572 uA.
  * - cell_leakage_power: the static power, VDD x that current. The mirror
  *   reference conducts all the time, so the cell draws this power whenever it
  *   is supplied; it is written as Liberty's cell_leakage_power.
@@ -41,9 +41,9 @@ library (imc_bias__typ_1p20V_25C) {
   voltage_map (VDD, 1.200) ;
   voltage_map (VSS, 0) ;
   cell (imc_bias) {
-    area : 67.7376 ;
+    area : 48.9888 ;
     dont_touch : true ;
-    cell_leakage_power : 69171.70 ;
+    cell_leakage_power : 168548.64 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;

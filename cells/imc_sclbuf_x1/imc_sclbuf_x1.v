@@ -12,8 +12,8 @@
 // harmonic mean (the two sides of a differential edge cross with the sum of
 // their slopes; the tables hold the pair's transition, the same for both).
 // Corner by define: `IMC_TYP_1P20V_25C, `IMC_SLOW_1P08V_125C; typ_1p20V_25C when none is given.
-//   typ_1p20V_25C: load 9.2218 fF (inp 9.2230, inn 9.2207); input transition rising 98.611 ps, falling 98.179 ps
-//   slow_1p08V_125C: load 8.8898 fF (inp 8.8928, inn 8.8868); input transition rising 162.472 ps, falling 161.474 ps
+//   typ_1p20V_25C: load 6.3605 fF (inp 6.3610, inn 6.3600); input transition rising 85.139 ps, falling 85.117 ps
+//   slow_1p08V_125C: load 6.1753 fF (inp 6.1773, inn 6.1733); input transition rising 147.470 ps, falling 147.218 ps
 `timescale 1ps/10fs
 `celldefine
 module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
@@ -25,9 +25,9 @@ module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
   not (outn, inp);
   specify
 `ifdef IMC_SLOW_1P08V_125C
-    specparam tpr = 61.43, tpf = 61.44, tnr = 61.44, tnf = 61.43;
+    specparam tpr = 49.09, tpf = 49.10, tnr = 49.10, tnf = 49.09;
 `else
-    specparam tpr = 40.71, tpf = 40.71, tnr = 40.71, tnf = 40.71;
+    specparam tpr = 31.94, tpf = 31.94, tnr = 31.94, tnf = 31.94;
 `endif
     (inp => outp) = (tpr, tpf);
     (inp => outn) = (tnr, tnf);

@@ -6,8 +6,8 @@
  * Corner: models mos_ss, VDD 1.080 V, 125 C.
  * Netlist source: pex (imc_bias.pex.hrhc.spice, imc_sclbuf_x1.pex.hrhc.spice).
  * Settled output levels at this corner (fourth stage of a four-stage X1 chain,
- * DC operating point): high 1.0774 V, low 0.7968 V,
- * swing per side 0.2806 V.
+ * DC operating point): high 1.0753 V, low 0.7884 V,
+ * swing per side 0.2869 V.
  *
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
@@ -67,8 +67,8 @@
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
  * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
  *   settled state (a DC operating point of one bias cell and two X1 on it, each
- *   X1 on its own supply, inputs at the settled levels above): 56.2915 uA
- *   with inp high, 56.2915 uA with inp low; the greater of the two is
+ *   X1 on its own supply, inputs at the settled levels above): 57.8652 uA
+ *   with inp high, 57.8652 uA with inp low; the greater of the two is
  *   written. SCL steers its tail current all the time, so the cell draws this
  *   power whether it switches or not: it is the cell's static power, written
  *   as Liberty's cell_leakage_power.
@@ -103,17 +103,17 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 340.769 ;
+  default_max_transition : 260.041 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("131.720, 158.825, 212.067, 342.022") ;
-    index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+    index_1 ("121.785, 141.225, 177.238, 260.345") ;
+    index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
   }
   cell (imc_sclbuf_x1) {
-    area : 91.9296 ;
+    area : 48.9888 ;
     dont_touch : true ;
-    cell_leakage_power : 60794.83 ;
+    cell_leakage_power : 62494.39 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -126,75 +126,75 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8928 ;
-      rise_capacitance : 8.8570 ;
-      fall_capacitance : 8.8928 ;
-      max_transition : 340.769 ;
+      capacitance : 6.1773 ;
+      rise_capacitance : 6.1659 ;
+      fall_capacitance : 6.1773 ;
+      max_transition : 260.041 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 8.8868 ;
-      rise_capacitance : 8.8868 ;
-      fall_capacitance : 8.8664 ;
-      max_transition : 340.769 ;
+      capacitance : 6.1733 ;
+      rise_capacitance : 6.1733 ;
+      fall_capacitance : 6.1718 ;
+      max_transition : 260.041 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 75.6835 ;
-      rise_capacitance : 75.6835 ;
-      fall_capacitance : 75.6807 ;
+      capacitance : 37.2652 ;
+      rise_capacitance : 37.2652 ;
+      fall_capacitance : 37.2641 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 24.9803 ;
+      max_capacitance : 14.7384 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("131.720, 158.825, 212.067, 342.022") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.785, 141.225, 177.238, 260.345") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "30.629, 59.384, 86.434, 125.773", \
-            "30.822, 61.229, 89.166, 129.263", \
-            "31.090, 64.206, 93.766, 135.705", \
-            "31.302, 69.001, 101.445, 147.453" \
+            "25.096, 47.687, 76.851, 118.307", \
+            "25.211, 48.784, 78.801, 121.085", \
+            "25.383, 50.549, 82.031, 125.946", \
+            "25.554, 53.362, 87.441, 134.827" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("130.795, 157.807, 210.911, 340.769") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.514, 140.939, 176.939, 260.041") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "30.631, 59.378, 86.448, 125.748", \
-            "30.824, 61.230, 89.186, 129.235", \
-            "31.093, 64.219, 93.801, 135.681", \
-            "31.306, 69.034, 101.500, 147.402" \
+            "25.097, 47.688, 76.865, 118.316", \
+            "25.212, 48.787, 78.818, 121.094", \
+            "25.385, 50.556, 82.053, 125.953", \
+            "25.556, 53.373, 87.467, 134.811" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("131.720, 158.825, 212.067, 342.022") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.785, 141.225, 177.238, 260.345") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "103.786, 143.459, 185.319, 261.728", \
-            "120.993, 160.232, 199.410, 271.659", \
-            "153.941, 192.935, 228.846, 294.919", \
-            "237.420, 273.174, 303.380, 359.809" \
+            "100.844, 129.661, 170.228, 243.745", \
+            "114.614, 143.142, 181.989, 252.802", \
+            "140.420, 168.100, 204.254, 270.762", \
+            "201.887, 226.218, 257.446, 316.863" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("130.795, 157.807, 210.911, 340.769") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.514, 140.939, 176.939, 260.041") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "102.978, 142.528, 184.302, 260.639", \
-            "120.106, 159.224, 198.305, 270.490", \
-            "152.928, 191.809, 227.618, 293.657", \
-            "236.172, 271.858, 301.982, 358.512" \
+            "100.597, 129.398, 169.950, 243.483", \
+            "114.353, 142.868, 181.698, 252.530", \
+            "140.138, 167.809, 203.943, 270.481", \
+            "201.581, 225.906, 257.113, 316.611" \
           ) ;
         }
       }
@@ -204,48 +204,48 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 24.9803 ;
+      max_capacitance : 14.7384 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("130.795, 157.807, 210.911, 340.769") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.514, 140.939, 176.939, 260.041") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "30.631, 59.378, 86.448, 125.748", \
-            "30.824, 61.230, 89.186, 129.235", \
-            "31.093, 64.219, 93.801, 135.681", \
-            "31.306, 69.034, 101.500, 147.402" \
+            "25.097, 47.688, 76.865, 118.316", \
+            "25.212, 48.787, 78.818, 121.094", \
+            "25.385, 50.556, 82.053, 125.953", \
+            "25.556, 53.373, 87.467, 134.811" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("131.720, 158.825, 212.067, 342.022") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.785, 141.225, 177.238, 260.345") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "30.629, 59.384, 86.434, 125.773", \
-            "30.822, 61.229, 89.166, 129.263", \
-            "31.090, 64.206, 93.766, 135.705", \
-            "31.302, 69.001, 101.445, 147.453" \
+            "25.096, 47.687, 76.851, 118.307", \
+            "25.211, 48.784, 78.801, 121.085", \
+            "25.383, 50.549, 82.031, 125.946", \
+            "25.554, 53.362, 87.441, 134.827" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("130.795, 157.807, 210.911, 340.769") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.514, 140.939, 176.939, 260.041") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "102.978, 142.528, 184.302, 260.639", \
-            "120.106, 159.224, 198.305, 270.490", \
-            "152.928, 191.809, 227.618, 293.657", \
-            "236.172, 271.858, 301.982, 358.512" \
+            "100.597, 129.398, 169.950, 243.483", \
+            "114.353, 142.868, 181.698, 252.530", \
+            "140.138, 167.809, 203.943, 270.481", \
+            "201.581, 225.906, 257.113, 316.611" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("131.720, 158.825, 212.067, 342.022") ;
-          index_2 ("0.0000, 8.8898, 16.8898, 28.8898") ;
+          index_1 ("121.785, 141.225, 177.238, 260.345") ;
+          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
           values ( \
-            "103.786, 143.459, 185.319, 261.728", \
-            "120.993, 160.232, 199.410, 271.659", \
-            "153.941, 192.935, 228.846, 294.919", \
-            "237.420, 273.174, 303.380, 359.809" \
+            "100.844, 129.661, 170.228, 243.745", \
+            "114.614, 143.142, 181.989, 252.802", \
+            "140.420, 168.100, 204.254, 270.762", \
+            "201.887, 226.218, 257.446, 316.863" \
           ) ;
         }
       }

@@ -6,8 +6,8 @@
  * Corner: models mos_tt, VDD 1.200 V, 25 C.
  * Netlist source: pex (imc_bias.pex.spice, imc_sclbuf_x1.pex.spice).
  * Settled output levels at this corner (fourth stage of a four-stage X1 chain,
- * DC operating point): high 1.1991 V, low 0.8693 V,
- * swing per side 0.3298 V.
+ * DC operating point): high 1.1979 V, low 0.8569 V,
+ * swing per side 0.3410 V.
  *
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
@@ -67,8 +67,8 @@
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
  * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
  *   settled state (a DC operating point of one bias cell and two X1 on it, each
- *   X1 on its own supply, inputs at the settled levels above): 97.4074 uA
- *   with inp high, 97.4074 uA with inp low; the greater of the two is
+ *   X1 on its own supply, inputs at the settled levels above): 100.1413 uA
+ *   with inp high, 100.1413 uA with inp low; the greater of the two is
  *   written. SCL steers its tail current all the time, so the cell draws this
  *   power whether it switches or not: it is the cell's static power, written
  *   as Liberty's cell_leakage_power.
@@ -103,17 +103,17 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 232.769 ;
+  default_max_transition : 171.533 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("77.973, 97.016, 136.059, 233.409") ;
-    index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+    index_1 ("69.048, 82.989, 109.527, 171.564") ;
+    index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
   }
   cell (imc_sclbuf_x1) {
-    area : 91.9296 ;
+    area : 48.9888 ;
     dont_touch : true ;
-    cell_leakage_power : 116888.89 ;
+    cell_leakage_power : 120169.56 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -126,75 +126,75 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.2230 ;
-      rise_capacitance : 9.1984 ;
-      fall_capacitance : 9.2230 ;
-      max_transition : 232.769 ;
+      capacitance : 6.3610 ;
+      rise_capacitance : 6.3585 ;
+      fall_capacitance : 6.3610 ;
+      max_transition : 171.533 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 9.2207 ;
-      rise_capacitance : 9.2207 ;
-      fall_capacitance : 9.2047 ;
-      max_transition : 232.769 ;
+      capacitance : 6.3600 ;
+      rise_capacitance : 6.3599 ;
+      fall_capacitance : 6.3600 ;
+      max_transition : 171.533 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 84.6327 ;
-      rise_capacitance : 84.6327 ;
-      fall_capacitance : 84.6290 ;
+      capacitance : 40.8933 ;
+      rise_capacitance : 40.8933 ;
+      fall_capacitance : 40.8908 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 29.2218 ;
+      max_capacitance : 17.2493 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("77.973, 97.016, 136.059, 233.409") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.048, 82.989, 109.527, 171.564") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "20.157, 39.092, 56.523, 82.392", \
-            "20.331, 40.609, 58.668, 84.864", \
-            "20.551, 43.054, 62.350, 89.794", \
-            "20.711, 46.978, 68.462, 98.906" \
+            "16.227, 30.848, 49.586, 76.805", \
+            "16.351, 31.817, 51.198, 78.875", \
+            "16.523, 33.348, 53.869, 82.666", \
+            "16.689, 35.778, 58.299, 89.599" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("77.567, 96.562, 135.528, 232.769") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.021, 82.961, 109.497, 171.533") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "20.157, 39.088, 56.534, 82.443", \
-            "20.331, 40.608, 58.680, 84.909", \
-            "20.552, 43.059, 62.369, 89.841", \
-            "20.711, 46.991, 68.491, 98.963" \
+            "16.227, 30.848, 49.588, 76.813", \
+            "16.351, 31.817, 51.200, 78.883", \
+            "16.523, 33.349, 53.871, 82.674", \
+            "16.689, 35.779, 58.302, 89.608" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("77.973, 97.016, 136.059, 233.409") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.048, 82.989, 109.527, 171.564") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "59.046, 86.935, 117.232, 172.120", \
-            "70.283, 97.713, 125.212, 176.350", \
-            "92.102, 119.693, 144.263, 189.811", \
-            "149.053, 175.078, 195.330, 232.937" \
+            "54.248, 74.926, 104.452, 157.151", \
+            "63.182, 83.780, 111.584, 161.888", \
+            "80.129, 100.556, 126.079, 172.580", \
+            "121.643, 140.025, 161.766, 202.408" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("77.567, 96.562, 135.528, 232.769") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.021, 82.961, 109.497, 171.533") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "58.704, 86.534, 116.782, 171.597", \
-            "69.906, 97.269, 124.714, 175.774", \
-            "91.663, 119.189, 143.700, 189.164", \
-            "148.480, 174.459, 194.652, 232.172" \
+            "54.225, 74.901, 104.425, 157.123", \
+            "63.158, 83.754, 111.555, 161.858", \
+            "80.102, 100.528, 126.049, 172.546", \
+            "121.612, 139.994, 161.731, 202.369" \
           ) ;
         }
       }
@@ -204,48 +204,48 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 29.2218 ;
+      max_capacitance : 17.2493 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("77.567, 96.562, 135.528, 232.769") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.021, 82.961, 109.497, 171.533") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "20.157, 39.088, 56.534, 82.443", \
-            "20.331, 40.608, 58.680, 84.909", \
-            "20.552, 43.059, 62.369, 89.841", \
-            "20.711, 46.991, 68.491, 98.963" \
+            "16.227, 30.848, 49.588, 76.813", \
+            "16.351, 31.817, 51.200, 78.883", \
+            "16.523, 33.349, 53.871, 82.674", \
+            "16.689, 35.779, 58.302, 89.608" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("77.973, 97.016, 136.059, 233.409") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.048, 82.989, 109.527, 171.564") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "20.157, 39.092, 56.523, 82.392", \
-            "20.331, 40.609, 58.668, 84.864", \
-            "20.551, 43.054, 62.350, 89.794", \
-            "20.711, 46.978, 68.462, 98.906" \
+            "16.227, 30.848, 49.586, 76.805", \
+            "16.351, 31.817, 51.198, 78.875", \
+            "16.523, 33.348, 53.869, 82.666", \
+            "16.689, 35.778, 58.299, 89.599" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("77.567, 96.562, 135.528, 232.769") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.021, 82.961, 109.497, 171.533") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "58.704, 86.534, 116.782, 171.597", \
-            "69.906, 97.269, 124.714, 175.774", \
-            "91.663, 119.189, 143.700, 189.164", \
-            "148.480, 174.459, 194.652, 232.172" \
+            "54.225, 74.901, 104.425, 157.123", \
+            "63.158, 83.754, 111.555, 161.858", \
+            "80.102, 100.528, 126.049, 172.546", \
+            "121.612, 139.994, 161.731, 202.369" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("77.973, 97.016, 136.059, 233.409") ;
-          index_2 ("0.0000, 9.2218, 17.2218, 29.2218") ;
+          index_1 ("69.048, 82.989, 109.527, 171.564") ;
+          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
           values ( \
-            "59.046, 86.935, 117.232, 172.120", \
-            "70.283, 97.713, 125.212, 176.350", \
-            "92.102, 119.693, 144.263, 189.811", \
-            "149.053, 175.078, 195.330, 232.937" \
+            "54.248, 74.926, 104.452, 157.151", \
+            "63.182, 83.780, 111.584, 161.888", \
+            "80.129, 100.556, 126.079, 172.580", \
+            "121.643, 140.025, 161.766, 202.408" \
           ) ;
         }
       }

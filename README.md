@@ -52,7 +52,7 @@ in its own folder under `build/`:
 | step | module | gate (verdict name) |
 |---|---|---|
 | layout from the template, LEF | `layout` | `rebuild` (every view rebuilt), `lefcheck` (LEF pins on their shapes and tracks), `lef` (committed LEF equals the regenerated one) |
-| DRC, kit's `run_drc.py --no_density` | `drc` | `drc` on each cell and on the abutment array `imc_array` |
+| DRC, kit's `run_drc.py --no_density` | `drc` | `drc` on each cell and on the abutment array `imc_array` (the built cells abutting each other in both orientations and in rows sharing a rail, and each cell among `sg13g2_buf_4` and `sg13g2_fill_1` read from the kit's GDS on both sides in every kit row it spans, with a kit row above and below) |
 | extraction (Magic), LVS (netgen) | `extract`, `lvs` | `lvs` (unique match and port order) |
 | hardening rules, kit-cell XOR | `hardening`, `kitxor` | `hardening` (complementary-drain spacing, ring width, greatest distance from a device to a contacted tie of its ring), `kitxor` |
 | the kit's `sg13g2_buf_4` extracted from its own layout (section 6, equal terms) | `kitcell` (with `extract`) | `kitref` (each corner-RC style's netlist holds the kit netlist's fingers: count, total W and L per model and connection, within `kit_references.size_rel`) |
