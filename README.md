@@ -43,6 +43,25 @@ gate at the three outside CI's (signoff judges it at CI's);
 - GDS, extracted netlists and run folders are written under `build/` (never
   committed).
 
+## The cell template (section 3)
+
+Every cell is 27 tracks of 0.42 µm = 11.34 µm tall: three of the kit's 3.78 µm
+standard-cell rows (upright, flipped, upright), an odd number, so a cell placed
+in kit rows has VSS on a kit VSS rail and VDD on a kit VDD rail. Its side edges
+are drawn as the kit's rows draw theirs (`template.kit_row` in the spec data,
+measured from `sg13g2_fill_1` in the kit's GDS by
+`tests/test_layout.py::test_kit_row_matches_the_kit`): a ptap strip under VSS and
+an ntap strip under VDD with one contact per site where the kit puts its own,
+the top row's NWell reaching past the side edges, pSD meeting a side edge only
+over the kit's VSS strip bands, and every device and ring kept clear of the
+kit's NWell and pSD that reach into the cell. Bottom to top a buffer holds its
+tail in a ptap ring, its pair in a second ptap ring (the two share a bar), and
+its loads in an ntap ring under VDD; the bias cell holds its diode in a ptap
+ring and its replica in the ntap ring. X1 and the bias cell are each 9 sites
+(4.32 µm) wide: 48.99 µm², against section 11's 4 × sg13g2_buf_4 = 58.06 µm².
+A kit cell abutting at zero spacing, on either side and in the rows above and
+below, is DRC clean (gate `drc imc_array`).
+
 ## The flow and its gates
 
 `python3 -m immuneclock <command>` (`--help` lists them) runs the flow
