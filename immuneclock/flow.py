@@ -51,7 +51,8 @@ CORNERS_DIR = spec.BUILD / "corners"
 # Gate order in the printed list (any other gate name sorts after these).
 GATE_ORDER = ("rebuild", "drc", "lefcheck", "lef", "lvs", "hardening", "kitxor",
               "bias_dc", "swing", "itail", "polarity", "delay", "nm", "liberty", "sta", "arc",
-              "bench_tim", "bench_cap", "bench_leak", "vcompare", "kitref", "table", "sizing", "proposal", "xcheck")
+              "bench_tim", "bench_cap", "bench_leak", "vcompare", "kitref", "table", "toggle_schematic",
+              "netcap", "sizing", "proposal", "xcheck")
 
 
 def default_jobs() -> int:
@@ -463,6 +464,15 @@ def gate_tasks(cells: list[str], corners: list[str], root: Path) -> tuple[list[T
                 add(f"table:{c}:{k}", lambda r, c=c, k=k: _one(step_fn("table", "gate")(
                     k, "pex", spec.build_dir("table", f"{c}/{k}")), "table", c, k),
                     pex_all + kit_pex, [("table", c, k)])
+                # issue 7, layout for speed: the schematic chain's toggle rate (the
+                # table's extracted one set against it in the unmet list) and each
+                # net's capacitance, extraction against schematic
+                add(f"toggle_schematic:{c}:{k}", lambda r, c=c, k=k: _one(step_fn("table", "toggle_gate")(
+                    k, "schematic", spec.build_dir("toggle_schematic", f"{c}/{k}")), "toggle_schematic", c, k),
+                    (), [("toggle_schematic", c, k)])
+                add(f"netcap:{c}:{k}", lambda r, c=c, k=k: _one(step_fn("netcap", "gate")(
+                    k, spec.build_dir("netcap", f"{c}/{k}"), cell=c), "netcap", c, k),
+                    pex_all, [("netcap", c, k)])
     add(f"drc:{ARRAY}", lambda r: _one(step_fn("drc", "run")(
         Path(r[f"layout:{ARRAY}"]), ARRAY, spec.build_dir("drc", ARRAY)), "drc", ARRAY),
         (f"layout:{ARRAY}",), [("drc", ARRAY, "-")])

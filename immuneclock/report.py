@@ -6,7 +6,11 @@ one `python3 -m immuneclock signoff` run, and the report names that run (its
 command, corners and commit, from build/signoff/run.json). The section "Model
 against extraction" comes from build/model/model.json, written by `python3 -m
 immuneclock model` from that run's verdicts (their sha256 must match) and its
-extracted netlists, and names its own command and commit.
+extracted netlists, and names its own command and commit. The section "Speed
+after extraction" (issue 7 of this project, layout for speed) comes from the
+same run's verdicts: the X1 chain's toggle rate on the schematics (gate
+toggle_schematic) and on the extraction (gate table), their ratio against
+measured_table.pex_toggle_kept_min, and each net's capacitance (gate netcap).
 
 xcheck: before a figure is reported it is compared with a second bench of the
 same quantity that shares no measuring, netlist-writing or stimulus code with
@@ -27,7 +31,7 @@ import json
 import re
 from pathlib import Path
 
-from . import modelcheck, sizing, spec, table
+from . import modelcheck, netcap, sizing, spec, table
 from .spec import FlowError
 from .verdict import Verdict
 
@@ -294,6 +298,64 @@ def proposals_section(run: dict) -> list[str]:
     return lines + [""]
 
 
+def speed_section(verdicts: list[dict], run: dict) -> list[str]:
+    """The section "Speed after extraction" (issue 7 of this project, layout for
+    speed): per CI corner the X1 chain's greatest toggle rate on the
+    schematics (gate toggle_schematic) and on the extraction (gate table), their
+    ratio against measured_table.pex_toggle_kept_min, and each net's
+    capacitance, schematic against extraction (gate netcap), naming the net of
+    the greatest difference. Every figure from the run's verdicts."""
+    limit = table.kept_min()
+    lines = ["## Speed after extraction (issue 7 of this project: layout for speed)", "",
+             f"Made by `{run['command']}` at commit {run['commit']}, corners "
+             f"{', '.join(run['corners'])}: the X1 chain's greatest toggle rate on the cells' "
+             "schematics (gate toggle_schematic) and on Magic's parasitic-C extraction in the "
+             "corner's style (gate table), and each net's capacitance (gate netcap, "
+             "immuneclock/netcap.py). The extracted chain is to keep at least "
+             f"{limit:g} of the schematic chain's greatest toggle rate "
+             "(measured_table.pex_toggle_kept_min; a figure of the unmet list, not a gate).", "",
+             "| corner | greatest toggle rate, schematic (GHz) | extracted (GHz) | kept (extracted / schematic) | at least | met |",
+             "|---|---|---|---|---|---|"]
+    for c in run["corners"]:
+        sch = _find(verdicts, "toggle_schematic", X1, c).get("figures") or {}
+        pex = _find(verdicts, "table", X1, c).get("figures") or {}
+        a = _num(_get(sch, "toggle", "x1", "GHz", what=f"schematic toggle rate at {c}"), "schematic toggle rate")
+        b = _num(_get(pex, "toggle", "x1", "GHz", what=f"extracted toggle rate at {c}"), "extracted toggle rate")
+        ok, ratio = table.toggle_kept(b, a, limit)
+        lines.append(f"| {c} | {a:.3f} | {b:.3f} | {ratio:.3f} | {limit:g} | {'yes' if ok else 'NO'} |")
+    lines += ["", "Each net's capacitance: the cell alone, every port and the internal net tail held "
+              "by an ideal source at its operating point (one imc_bias on vbn, the inputs at the "
+              "chain's levels, each settled state), the measured net driven with 1 V AC on top: "
+              f"C = Im(I)/(2 pi f) at {netcap.FREQ_HZ / 1e6:g} MHz (flat within "
+              f"{netcap.FLAT_REL:.0%} from {netcap.FLAT_HZ[0] / 1e6:g} MHz to "
+              f"{netcap.FLAT_HZ[1] / 1e9:g} GHz), the mean of the two settled states. Wiring: the "
+              "extraction's own capacitor cards on the net; device part: the rest of the "
+              "difference (extracted junction areas and perimeters, overlaps, the pair's fingers "
+              "as separate devices). Checked by a transient bench written apart (a small ramp "
+              "on each net, the others held)."]
+    for c in run["corners"]:
+        v = _find(verdicts, "netcap", X1, c)
+        f = v.get("figures") or {}
+        if not f.get("rows"):
+            raise FlowError(f"netcap {X1} {c}: no figures ({v.get('detail', '')})")
+        big = f["largest"]
+        chk = f.get("check") or {}
+        n_ok = sum(1 for p in (chk.get("pairs") or {}).values() if p.get("ok"))
+        lines += ["", f"### {c}", ""] + netcap.table_lines(f) + [""]
+        parts = "; ".join(f"{net}: " + ", ".join(f"{o} {x:.3f}" for o, x in list(by.items())[:4])
+                          for net, by in (f.get("wiring_by_net_fF") or {}).items() if net in ("outp", "inp"))
+        mir = f.get("mirror") or {}
+        lines.append(f"The greatest difference: {big['net']}, {big['diff_fF']:+.3f} fF. Wiring by the "
+                     f"net at the other end (fF): {parts}. Mirror checks on the extraction: "
+                     + ", ".join(f"|C({m['nets'][0]}) - C({m['nets'][1]})| {m['pex_fF']:.4f} fF "
+                                 f"(wiring cards {m['wiring_fF']:.4f} fF)" for m in mir.values())
+                     + f", equal within {f.get('mirror_tol_fF', netcap.MIRROR_TOL_FF):g} fF: "
+                     f"{'yes' if f.get('mirror_ok') else 'NO'}. Check: {n_ok} of "
+                     f"{len(chk.get('pairs') or {})} values agree "
+                     f"({'PASS' if v.get('ok') else 'FAIL'}).")
+    return lines + [""]
+
+
 def write(verdicts: list[dict], run, model: dict) -> str:
     """The report's text. `run`: the run record (run_info) or its commit alone;
     `model`: the model comparison's record (modelcheck.load)."""
@@ -378,6 +440,7 @@ def write(verdicts: list[dict], run, model: dict) -> str:
     wb, hb = table.lef_size(spec.cell_dir(BIAS) / f"{BIAS}.lef", BIAS)
     lines += [f"imc_bias (one per row of SCL cells): {wb:.2f} x {hb:.2f} um = {wb * hb:.2f} um2 "
               "(LEF SIZE).", ""]
+    lines += speed_section(verdicts, run)
     lines += model_section(model, run)
     lines += proposals_section(run)
     return "\n".join(lines)

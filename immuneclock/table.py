@@ -125,6 +125,13 @@ wave_delays), and the tests show that the check then disagrees with the figure
 spice.stage_delay_meas or spice.stage_delays, and no check uses circuit(),
 simulate.chain_circuit, spice.header, _tran or any `meas` line.
 
+The toggle rate kept after extraction (issue 7 of this project, layout for
+speed): `toggle_gate(corner, "schematic")` measures the X1 chain alone on the
+cells' schematics (toggle_rate with chains ("x1",), then check_toggle), gate
+`toggle_schematic`; the table gate's figure is the extracted one, and
+`toggle_kept` judges extracted / schematic against the spec data's
+measured_table.pex_toggle_kept_min (`kept_min`), a figure of the unmet list.
+
 Units: GHz, ps, V, uA, mA/ns, fF, um^2.
 """
 from __future__ import annotations
@@ -1395,3 +1402,65 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# ------------------------------------------- the toggle rate kept after extraction ---
+
+def kept_min(data: dict | None = None) -> float:
+    """measured_table.pex_toggle_kept_min of the spec data: the fraction of the
+    schematic chain's greatest toggle rate the extracted chain keeps, at least
+    (issue 7 of this project, layout for speed)."""
+    d = (data if data is not None else spec.load()).get("measured_table") or {}
+    x = d.get("pex_toggle_kept_min")
+    if not simulate._finite(x) or not 0 < x <= 1:
+        raise FlowError(f"measured_table.pex_toggle_kept_min is not a number in (0, 1]: {x!r}")
+    return float(x)
+
+
+def toggle_kept(pex_GHz, schematic_GHz, limit: float) -> tuple[bool, float]:
+    """(met, ratio): the extracted chain's greatest toggle rate over the
+    schematic chain's, met when at least `limit` (the limit included). A value
+    that is not a positive number raises FlowError."""
+    for name, x in (("extracted", pex_GHz), ("schematic", schematic_GHz), ("limit", limit)):
+        if not simulate._finite(x) or x <= 0:
+            raise FlowError(f"toggle kept: the {name} figure is not a positive number: {x!r}")
+    ratio = float(pex_GHz) / float(schematic_GHz)
+    return bool(ratio >= limit), ratio
+
+
+def toggle_gate(corner: str, source: str = "schematic", run_dir=None) -> Verdict:
+    """The X1 chain's greatest toggle rate on one netlist source alone (no
+    buf_4 chain; toggle_rate's search and check_toggle's bench): gate
+    `toggle_<source>`, which passes when the check bench brackets the figure.
+    The signoff runs it on the schematic (`toggle_schematic`), so the unmet
+    list sets the table gate's extracted figure against it (figure
+    toggle_kept); it writes <run_dir>/toggle.json too."""
+    import json
+    import time
+    gate_name = f"toggle_{source}"
+    start = time.monotonic()
+    rd = Path(run_dir) if run_dir else spec.BUILD / "toggle" / f"{source}_{corner}"
+    try:
+        spec.corner(corner)
+        rd.mkdir(parents=True, exist_ok=True)
+        d = rd / "netlists"
+        d.mkdir(parents=True, exist_ok=True)
+        nl, sums = {}, {}
+        for cell in (BIAS, X1):
+            src = spice.netlist(cell, source, corner)
+            dst = d / src.name
+            shutil.copy(src, dst)
+            nl[cell] = dst
+            sums[cell] = {"path": str(src), "sha256": hashlib.sha256(dst.read_bytes()).hexdigest()}
+        tg = toggle_rate(corner, source, rd, chains=("x1",), netlists=nl)
+        ck = check_toggle(corner, rd, tg, nl)
+    except FlowError as e:
+        return Verdict(gate_name, X1, False, corner, f"[{source}] could not run: {e}")
+    c = ck.get("toggle_x1") or {}
+    r = {"corner": corner, "source": source, "toggle": tg, "checks": ck, "netlists": sums,
+         "seconds": round(time.monotonic() - start, 1)}
+    (rd / "toggle.json").write_text(json.dumps(r, indent=1, default=str))
+    ok = c.get("ok") is True
+    return Verdict(gate_name, X1, ok, corner,
+                   f"[{source}] greatest toggle rate X1 {tg['x1']['GHz']:.3f} GHz (next "
+                   f"{tg['x1']['first_fail_GHz']:.3f} fails); {c.get('method', 'check not run')}", r)

@@ -508,6 +508,37 @@ def fig_proposal(data, src, drive, corner) -> tuple[bool, str]:
                 f"{sw:.3f} V (window {lo:g}..{hi:g} V), {dev:+.1%} from {refc} (within \u00b1{limit:.0%})")
 
 
+def _chain_GHz(src: FigureSources, gate: str, cell: str, corner: str, source: str) -> float:
+    f = _figures_of(src.signoff, gate, cell, corner)
+    if f.get("source") != source:
+        raise Unmet(f"{gate} {cell} {corner}: figures of source {f.get('source')!r}, not {source!r}")
+    try:
+        x = f["toggle"]["x1"]["GHz"]
+    except (KeyError, TypeError) as exc:
+        raise Unmet(f"{gate} {cell} {corner}: no greatest toggle rate in {_rel(src.signoff)}") from exc
+    return _number(x, f"{gate} {cell} {corner} greatest toggle rate")
+
+
+def fig_toggle_kept(data, src, cell, corner) -> tuple[bool, str]:
+    """Issue 7 of this project, layout for speed: the extracted chain's greatest
+    toggle rate (the table gate's, Magic's parasitic-C netlists) over the
+    schematic chain's (gate toggle_schematic), at least the spec data's
+    measured_table.pex_toggle_kept_min."""
+    from .table import kept_min, toggle_kept
+    try:
+        limit = kept_min(data)
+    except FlowError as exc:
+        raise Unmet(str(exc)) from exc
+    pex = _chain_GHz(src, "table", cell, corner, "pex")
+    sch = _chain_GHz(src, "toggle_schematic", cell, corner, "schematic")
+    try:
+        ok, ratio = toggle_kept(pex, sch, limit)
+    except FlowError as exc:
+        raise Unmet(str(exc)) from exc
+    return ok, (f"extracted chain {pex:.3f} GHz against the schematic chain's {sch:.3f} GHz: "
+                f"kept {ratio:.3f}, figure at least {limit:g}")
+
+
 # figure: (evaluator, the `each` keys its rows need)
 FIGURES = {
     "toggle_ratio": (fig_toggle, ("cell", "corner")),
@@ -516,6 +547,7 @@ FIGURES = {
     "area": (fig_area, ("cell",)),
     "proposal": (fig_proposal, ("drive", "corner")),
     "swing": (fig_swing, ("cell", "corner")),
+    "toggle_kept": (fig_toggle_kept, ("cell", "corner")),
 }
 
 

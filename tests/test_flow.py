@@ -164,6 +164,12 @@ class Steps:
     def table_gate(self, corner, source, run_dir):
         return self._v("table.gate", "table", X1, corner)
 
+    def table_toggle_gate(self, corner, source, run_dir):
+        return self._v("table.toggle_gate", f"toggle_{source}", X1, corner)
+
+    def netcap_gate(self, corner, run_dir, cell):
+        return self._v("netcap.gate", "netcap", cell, corner)
+
     def kitcell_references(self):
         return [KIT]
 
@@ -224,7 +230,7 @@ def expected_keys():
         keys |= {(g, s, k) for g, s in flow.SIM_GATES}
         keys |= {(g, c, k) for g in ("liberty", "sta", "bench_leak") for c in (BIAS, X1)}
         keys |= {(g, X1, k) for g in ("arc", "bench_tim", "bench_cap", "vcompare", "table",
-                                              "xcheck", "nm")}
+                                              "toggle_schematic", "netcap", "xcheck", "nm")}
         keys |= {("proposal", c, k) for c in (X1, X4)}
     keys.add(("sizing", "library", "-"))
     return keys
@@ -284,6 +290,28 @@ def test_failed_kit_extraction_fails_kitref_and_the_table_alone(steps, tmp_path)
     assert bad == sorted([("kitref", KIT, "-")] + [("table", X1, k) for k in CI])
     for k in [("kitref", KIT, "-")] + [("table", X1, k) for k in CI]:
         assert "extract-pex:sg13g2_buf_4 failed: GDS missing" in got[k].detail, got[k].detail
+
+
+@pytest.mark.parametrize("key, gate", [("netcap.gate", "netcap"), ("table.toggle_gate", "toggle_schematic")])
+def test_failing_speed_gate_fails_alone(steps, tmp_path, key, gate):
+    """Issue 7's gates (each net's capacitance, the schematic chain's toggle
+    rate): one raising fails its own verdict at every CI corner, nothing else."""
+    steps.fail[f"{key}:{X1}"] = FlowError("netlist missing: x")
+    got = by_key(signoff(tmp_path))
+    assert set(got) == expected_keys()
+    bad = sorted(k for k, v in got.items() if not v.ok)
+    assert bad == sorted((gate, X1, k) for k in CI)
+    assert all("netlist missing" in got[k].detail for k in bad)
+
+
+def test_netcap_waits_for_the_extractions(steps, tmp_path):
+    """A failed extraction fails the netcap gate with its reason; the schematic
+    chain's toggle gate needs no extraction and still runs."""
+    steps.fail["extract.extract:" + BIAS] = FlowError("magic exited 1")
+    got = by_key(signoff(tmp_path))
+    for k in CI:
+        assert not got[("netcap", X1, k)].ok and "magic exited 1" in got[("netcap", X1, k)].detail
+        assert got[("toggle_schematic", X1, k)].ok
 
 
 def test_failing_kitref_gate_fails_alone(steps, tmp_path):

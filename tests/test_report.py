@@ -267,11 +267,44 @@ def test_run_record_names_the_commit(tmp_path):
 RUN = {"command": "python3 -m immuneclock signoff", "commit": "0123456789ab", "corners": CI}
 
 
+SCH_GHZ = {"typ_1p20V_25C": 5.664, "slow_1p08V_125C": 2.922}
+PEX_GHZ = {"typ_1p20V_25C": 3.789, "slow_1p08V_125C": 1.844}
+
+
+def netcap_figures(outp_diff=1.45) -> dict:
+    """A made-up netcap result (immuneclock/netcap.py measure() and its check)."""
+    rows = {n: {"schematic_fF": s, "pex_fF": s + d, "diff_fF": d, "wiring_fF": w, "device_fF": d - w}
+            for n, s, d, w in (("inp", 3.25, 1.19, 0.70), ("inn", 3.25, 1.19, 0.70),
+                               ("outp", 2.52, outp_diff, 1.19), ("outn", 2.52, 1.45, 1.19),
+                               ("vbn", 31.6, 2.9, 1.39), ("tail", 10.4, 2.99, 1.74))}
+    big = max(rows, key=lambda n: rows[n]["diff_fF"])
+    return {"rows": rows, "largest": {"net": big, "diff_fF": rows[big]["diff_fF"]},
+            "wiring_by_net_fF": {"outp": {"VSS": 0.43, "tail": 0.22, "outn": 0.22, "VDD": 0.18},
+                                 "inp": {"VSS": 0.26, "inn": 0.23, "outn": 0.14, "tail": 0.05}},
+            "mirror": {"out": {"nets": ["outp", "outn"], "pex_fF": 0.0, "wiring_fF": 0.0},
+                       "in": {"nets": ["inp", "inn"], "pex_fF": 0.0, "wiring_fF": 0.0}},
+            "mirror_tol_fF": 0.01, "mirror_ok": True,
+            "check": {"pairs": {f"k{i}": {"ok": True} for i in range(24)}}}
+
+
+def speed_verdicts(sch=None, pex=None, netcap=True) -> list[dict]:
+    sch, pex = sch or SCH_GHZ, pex or PEX_GHZ
+    vs = []
+    for c in CI:
+        vs.append({"gate": "table", "subject": report.X1, "corner": c, "ok": True,
+                   "figures": {"source": "pex", "toggle": {"x1": {"GHz": pex[c]}}}})
+        vs.append({"gate": "toggle_schematic", "subject": report.X1, "corner": c, "ok": True,
+                   "figures": {"source": "schematic", "toggle": {"x1": {"GHz": sch[c]}}}})
+        if netcap:
+            vs.append({"gate": "netcap", "subject": report.X1, "corner": c, "ok": True,
+                       "figures": netcap_figures()})
+    return vs
+
+
 def full_verdicts() -> list[dict]:
     vs = verdicts()
     vs.append({"gate": "lvs", "subject": report.X1, "corner": "-", "ok": False, "figures": {}})
-    for c in CI:
-        vs.append({"gate": "table", "subject": report.X1, "corner": c, "ok": True, "figures": {}})
+    vs += speed_verdicts()
     for c in CI:
         vs.append(json.loads(json.dumps(xc(vs, c).to_json())))
     return vs
@@ -412,6 +445,64 @@ def test_check_command_exit_and_first_difference(tmp_path, monkeypatch, capsys, 
     rp.unlink()
     assert cli.main(["report", "--check"]) == 1
     assert "no committed report" in capsys.readouterr().out
+
+
+# ------------------------------------------ speed after extraction ---
+
+def test_speed_section_toggle_rates_and_ratio(text):
+    """Per CI corner: the schematic and extracted toggle rates, their ratio and
+    the judge against measured_table.pex_toggle_kept_min."""
+    assert "## Speed after extraction (issue 7 of this project: layout for speed)" in text
+    lim = spec.load()["measured_table"]["pex_toggle_kept_min"]
+    for c in CI:
+        row = _line(text, f"| {c} | {SCH_GHZ[c]:.3f} |")
+        assert f"| {PEX_GHZ[c]:.3f} | {PEX_GHZ[c] / SCH_GHZ[c]:.3f} | {lim:g} | NO |" in row, row
+    assert "Made by `python3 -m immuneclock signoff` at commit 0123456789ab, corners" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_speed_section_ratio_is_extracted_over_schematic_both_orders(monkeypatch, order):
+    """Unequal rates in both orders: the ratio is extracted / schematic, met when
+    the extracted chain is the faster (a swapped ratio fails one of the two)."""
+    monkeypatch.setattr(report.table, "report", lambda results: "")
+    a, b = (4.0, 5.0) if order else (5.0, 4.0)
+    sch = {c: a for c in CI}
+    pex = {c: b for c in CI}
+    vs = verdicts() + speed_verdicts(sch, pex)
+    vs += [json.loads(json.dumps(xc(vs, c).to_json())) for c in CI]
+    t = report.write(vs, RUN, modelcases.doc(CI))
+    row = _line(t, f"| {CI[0]} | {a:.3f} |")
+    assert f"| {b:.3f} | {b / a:.3f} |" in row and row.endswith("| yes |" if b / a >= 0.85 else "| NO |")
+
+
+def test_speed_section_names_the_largest_difference(monkeypatch):
+    monkeypatch.setattr(report.table, "report", lambda results: "")
+    vs = verdicts() + speed_verdicts()
+    for v in vs:
+        if v["gate"] == "netcap":
+            v["figures"] = netcap_figures(outp_diff=5.0)
+    vs += [json.loads(json.dumps(xc(vs, c).to_json())) for c in CI]
+    t = report.write(vs, RUN, modelcases.doc(CI))
+    assert t.count("The greatest difference: outp, +5.000 fF.") == len(CI)
+    assert "| outp | 2.520 | 7.520 | +5.000 | 1.190 | +3.810 |" in t
+
+
+@pytest.mark.parametrize("gate", ["netcap", "toggle_schematic"])
+def test_speed_section_missing_verdict_fails(monkeypatch, gate):
+    monkeypatch.setattr(report.table, "report", lambda results: "")
+    vs = [v for v in full_verdicts() if v["gate"] != gate]
+    with pytest.raises(FlowError, match=gate):
+        report.write(vs, RUN, modelcases.doc(CI))
+
+
+def test_speed_section_netcap_without_figures_fails(monkeypatch):
+    monkeypatch.setattr(report.table, "report", lambda results: "")
+    vs = full_verdicts()
+    for v in vs:
+        if v["gate"] == "netcap":
+            v["figures"], v["detail"] = {}, "could not run: netlist missing"
+    with pytest.raises(FlowError, match="no figures"):
+        report.write(vs, RUN, modelcases.doc(CI))
 
 
 # -------------------------------------------------- on the real chain ---

@@ -1282,3 +1282,70 @@ def test_gate_verdict_carries_the_ratios(table_result, monkeypatch):
     monkeypatch.setattr(table, "measure", cannot)
     v = table.gate(TYP, "schematic")
     assert not v.ok and "could not run" in v.detail
+
+
+# ------------------------------------------- the toggle rate kept after extraction ---
+# Issue 7 of this project (layout for speed): the extracted chain's greatest
+# toggle rate over the schematic chain's, at least measured_table.pex_toggle_kept_min.
+
+def test_kept_min_read_from_the_spec_data():
+    assert table.kept_min() == spec.load()["measured_table"]["pex_toggle_kept_min"] == 0.85
+
+
+@pytest.mark.parametrize("value", [None, 0, -0.5, 1.5, "x", float("nan")])
+def test_kept_min_bad_fails(value):
+    with pytest.raises(FlowError, match="pex_toggle_kept_min"):
+        table.kept_min({"measured_table": {"pex_toggle_kept_min": value}})
+
+
+@pytest.mark.parametrize("schematic", [5.664, 2.922])
+def test_toggle_kept_just_past_each_side(schematic):
+    """At the limit and just above it met; just below not."""
+    lim = table.kept_min()
+    assert table.toggle_kept(schematic * lim, schematic, lim)[0]
+    assert table.toggle_kept(schematic * lim * 1.001, schematic, lim) == (True, pytest.approx(lim * 1.001))
+    assert table.toggle_kept(schematic * lim * 0.999, schematic, lim) == (False, pytest.approx(lim * 0.999))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_toggle_kept_ratio_order(order):
+    """The ratio is extracted over schematic: unequal rates in both orders, the
+    faster extracted chain met (1.25), the slower not (0.8)."""
+    a, b = (4.0, 5.0) if order else (5.0, 4.0)
+    ok, ratio = table.toggle_kept(a, b, 0.85)
+    assert ratio == pytest.approx(a / b) and ok == (a > b)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, None, float("nan"), "3"])
+def test_toggle_kept_needs_positive_figures(bad):
+    for args in ((bad, 4.0, 0.85), (4.0, bad, 0.85), (4.0, 4.0, bad)):
+        with pytest.raises(FlowError, match="toggle kept"):
+            table.toggle_kept(*args)
+
+
+def _stub_toggle(monkeypatch, check_ok: bool):
+    tg = {"corner": TYP, "source": "schematic", "measured": 3,
+          "x1": {"GHz": 5.66, "first_fail_GHz": 5.69, "resolution_GHz": 0.03}}
+    monkeypatch.setattr(table, "toggle_rate", lambda *a, **k: tg)
+    monkeypatch.setattr(table, "check_toggle", lambda *a, **k: {
+        "toggle_x1": {"ok": check_ok, "method": "stand-in check"}})
+
+
+@pytest.mark.parametrize("check_ok", [True, False])
+def test_toggle_gate_follows_its_check(tmp_path, monkeypatch, check_ok):
+    """The schematic chain's toggle-rate gate passes only when the check bench
+    brackets its figure; the figure and the JSON are written either way."""
+    _stub_toggle(monkeypatch, check_ok)
+    v = table.toggle_gate(TYP, "schematic", tmp_path)
+    assert v.gate == "toggle_schematic" and v.ok == check_ok and v.corner == TYP
+    assert v.figures["toggle"]["x1"]["GHz"] == 5.66 and v.figures["source"] == "schematic"
+    assert (tmp_path / "toggle.json").is_file()
+    assert set(v.figures["netlists"]) == {table.BIAS, table.X1}
+
+
+def test_toggle_gate_without_netlist_fails(tmp_path, monkeypatch):
+    def missing(cell, source, corner=None):
+        raise FlowError(f"netlist missing: {tmp_path / cell}")
+    monkeypatch.setattr(table.spice, "netlist", missing)
+    v = table.toggle_gate(TYP, "schematic", tmp_path)
+    assert not v.ok and "could not run: netlist missing" in v.detail

@@ -716,3 +716,88 @@ def test_proposal_aim_missing_figures_is_unmet(tmp_path):
     sims = _sims(slow_1p08V_125C={"gain": float("nan")})
     with pytest.raises(unmet.Unmet):
         unmet.fig_proposal(spec.load(), _proposal_src(tmp_path, sims), "X1", "slow_1p08V_125C")
+
+
+# ----------------------------------- the toggle rate kept after extraction ---
+# Issue 7 of this project (layout for speed): figure toggle_kept, the table
+# gate's extracted X1 toggle rate over gate toggle_schematic's, at least
+# measured_table.pex_toggle_kept_min.
+
+KEPT_COVERAGE = """
+rows:
+  - {id: 'tk.{cell}.{corner}', section: 6, item: toggle kept, status: figure, figure: toggle_kept,
+     each: {cell: built buffers, corner: ci}}
+"""
+KEPT = spec.load()["measured_table"]["pex_toggle_kept_min"]
+
+
+def kept_files(d: Path, pex: dict, sch: dict, drop=(), source=None) -> unmet.FigureSources:
+    """Made-up signoff verdicts: the table gate's and gate toggle_schematic's
+    greatest toggle rate of the X1 chain per CI corner (None: no figure)."""
+    so = []
+    for c in CI:
+        for gate, src, ghz in (("table", "pex", pex[c]), ("toggle_schematic", "schematic", sch[c])):
+            if (gate, c) in drop:
+                continue
+            f = {} if ghz is None else {"source": (source or {}).get(gate, src),
+                                        "toggle": {"x1": {"GHz": ghz}}}
+            so.append({"gate": gate, "subject": X1, "corner": c, "ok": True, "detail": "", "figures": f})
+    (d / "signoff.json").write_text(json.dumps(so))
+    return unmet.FigureSources(d / "signoff.json", d / "corners.json", d / "cells", d / "kit.lef")
+
+
+def run_kept(tmp_path, src):
+    return run_figs(tmp_path, src, KEPT_COVERAGE)
+
+
+@pytest.mark.parametrize("corner", CI)
+@pytest.mark.parametrize("m, met", [(1.0, True), (1.001, True), (0.999, False)])
+def test_toggle_kept_at_and_just_past_the_limit(tmp_path, corner, m, met):
+    """One corner's extracted rate at, just above and just below
+    pex_toggle_kept_min times the schematic's: only that corner's row moves."""
+    sch = {c: 5.0 for c in CI}
+    pex = {c: 5.0 for c in CI}
+    pex[corner] = 5.0 * KEPT * m
+    got = run_kept(tmp_path, kept_files(tmp_path, pex, sch))
+    assert (f"tk.{X1}.{corner}" not in got) == met, got
+    assert [i for i in got if not i.endswith(corner)] == []
+    if not met:
+        assert f"kept {KEPT * m:.3f}, figure at least {KEPT:g}" in got[f"tk.{X1}.{corner}"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_toggle_kept_ratio_order_both_ways(tmp_path, order):
+    """Unequal rates in both orders: met when the extracted chain is the faster
+    (ratio 1.25), unmet when slower (0.8): a ratio taken the wrong way round
+    fails one of the two."""
+    a, b = (4.0, 5.0) if order else (5.0, 4.0)
+    got = run_kept(tmp_path, kept_files(tmp_path, {c: a for c in CI}, {c: b for c in CI}))
+    assert (got == {}) == (a > b), got
+    if a < b:
+        assert all(f"extracted chain {a:.3f} GHz against the schematic chain's {b:.3f} GHz" in r
+                   for r in got.values())
+
+
+@pytest.mark.parametrize("case", ["no_table", "no_schematic", "no_figure", "wrong_source", "zero"])
+def test_toggle_kept_unreadable_is_unmet(tmp_path, case):
+    pex = {c: 4.0 for c in CI}
+    sch = {c: 4.5 for c in CI}
+    kw = {}
+    if case == "no_table":
+        kw["drop"] = [("table", CI[0])]
+    elif case == "no_schematic":
+        kw["drop"] = [("toggle_schematic", CI[0])]
+    elif case == "no_figure":
+        sch[CI[0]] = None
+    elif case == "wrong_source":
+        kw["source"] = {"toggle_schematic": "pex"}
+    else:
+        pex[CI[0]] = 0.0
+    got = run_kept(tmp_path, kept_files(tmp_path, pex, sch, **kw))
+    assert f"tk.{X1}.{CI[0]}" in got and "figure not read" in got[f"tk.{X1}.{CI[0]}"], got
+
+
+def test_toggle_kept_rows_in_the_coverage():
+    rows = [r for r in unmet.load_coverage() if r.status == "figure" and r.figure == "toggle_kept"]
+    assert sorted(r.env["corner"] for r in rows) == sorted(CI)
+    assert all(r.env["cell"] == X1 and r.section == 6 for r in rows)
