@@ -342,10 +342,13 @@ def speed_section(verdicts: list[dict], run: dict) -> list[str]:
         chk = f.get("check") or {}
         n_ok = sum(1 for p in (chk.get("pairs") or {}).values() if p.get("ok"))
         lines += ["", f"### {c}", ""] + netcap.table_lines(f) + [""]
-        parts = "; ".join(f"{net}: " + ", ".join(f"{o} {x:.3f}" for o, x in list(by.items())[:4])
+        parts = "; ".join(f"{net}: " + ", ".join(f"{o} {x:.3f}" for o, x in by.items() if x > 0)
                           for net, by in (f.get("wiring_by_net_fF") or {}).items() if net in ("outp", "inp"))
         mir = f.get("mirror") or {}
-        lines.append(f"The greatest difference: {big['net']}, {big['diff_fF']:+.3f} fF. Wiring by the "
+        pairs = [p["name"] for p in spec.cell(X1)["ports"] if p.get("pair")]
+        sw = netcap.largest({n: r for n, r in f["rows"].items() if n in pairs})
+        lines.append(f"The greatest difference: {big['net']}, {big['diff_fF']:+.3f} fF; of the "
+                     f"switching nets ({', '.join(pairs)}): {sw[0]}, {sw[1]:+.3f} fF. Wiring by the "
                      f"net at the other end (fF): {parts}. Mirror checks on the extraction: "
                      + ", ".join(f"|C({m['nets'][0]}) - C({m['nets'][1]})| {m['pex_fF']:.4f} fF "
                                  f"(wiring cards {m['wiring_fF']:.4f} fF)" for m in mir.values())

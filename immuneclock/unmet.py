@@ -510,6 +510,8 @@ def fig_proposal(data, src, drive, corner) -> tuple[bool, str]:
 
 def _chain_GHz(src: FigureSources, gate: str, cell: str, corner: str, source: str) -> float:
     f = _figures_of(src.signoff, gate, cell, corner)
+    if not f:
+        raise Unmet(f"{gate} {cell} {corner} gave no figures in {_rel(src.signoff)} (it could not run)")
     if f.get("source") != source:
         raise Unmet(f"{gate} {cell} {corner}: figures of source {f.get('source')!r}, not {source!r}")
     try:

@@ -483,8 +483,17 @@ def test_speed_section_names_the_largest_difference(monkeypatch):
             v["figures"] = netcap_figures(outp_diff=5.0)
     vs += [json.loads(json.dumps(xc(vs, c).to_json())) for c in CI]
     t = report.write(vs, RUN, modelcases.doc(CI))
-    assert t.count("The greatest difference: outp, +5.000 fF.") == len(CI)
+    assert t.count("The greatest difference: outp, +5.000 fF; of the switching nets "
+                   "(inp, inn, outp, outn): outp, +5.000 fF.") == len(CI)
     assert "| outp | 2.520 | 7.520 | +5.000 | 1.190 | +3.810 |" in t
+
+
+def test_speed_section_names_the_largest_switching_net(text):
+    """The made-up rows' greatest difference is the tail's (2.99 fF); of the
+    switching nets, outp's and outn's (1.45 fF) come before the inputs' (1.19)."""
+    assert text.count("The greatest difference: tail, +2.990 fF; of the switching nets "
+                      "(inp, inn, outp, outn): outp, +1.450 fF.") == len(CI)
+    assert "outp: VSS 0.430, tail 0.220, outn 0.220, VDD 0.180" in text
 
 
 @pytest.mark.parametrize("gate", ["netcap", "toggle_schematic"])

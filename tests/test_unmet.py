@@ -795,6 +795,8 @@ def test_toggle_kept_unreadable_is_unmet(tmp_path, case):
         pex[CI[0]] = 0.0
     got = run_kept(tmp_path, kept_files(tmp_path, pex, sch, **kw))
     assert f"tk.{X1}.{CI[0]}" in got and "figure not read" in got[f"tk.{X1}.{CI[0]}"], got
+    if case == "no_figure":
+        assert "gave no figures" in got[f"tk.{X1}.{CI[0]}"]
 
 
 def test_toggle_kept_rows_in_the_coverage():
