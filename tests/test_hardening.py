@@ -503,7 +503,7 @@ def test_real_cell_drains_moved_around_rule(tmp_path, delta, ok):
     shutil.copytree(spec.TEMPLATES, tpl)
     f = tpl / "sclbuf.tcl.j2"
     text = f.read_text()
-    line = "{% set sc = t.hardening.min_complementary_drain_spacing %}"
+    line = "{% set sc = [c.sd_in, nceil((sd_spacing - 2 * P.l) / 0.01) * 0.01] | max %}"
     assert text.count(line) == 1, "the sclbuf template no longer sets its shared source width this way"
     gate_l = spec.cell(CELL)["devices"]["M1"]["l"]
     sc = round(SPACING + delta - 2 * gate_l, 6)       # drain spacing = source + 2 gate lengths

@@ -129,7 +129,11 @@ def test_psd_edge_bands_are_the_kit_strips():
     the height: the bottom edge and every second row boundary (7.56 here)."""
     kr = spec.template()["kit_row"]
     lo, hi = kr["psd_bands"][0]
-    assert layout.psd_edge_bands() == [(lo, hi), (2 * kr["height"] + lo, 2 * kr["height"] + hi)]
+    got = layout.psd_edge_bands()
+    want = [(lo, hi), (2 * kr["height"] + lo, 2 * kr["height"] + hi)]
+    assert len(got) == len(want)
+    for g, w in zip(got, want):
+        assert g == pytest.approx(w, abs=1e-9)
 
 
 def _with_psd(r, cell, tmp_path, box):
@@ -628,8 +632,10 @@ def test_kit_name_nokit(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("old, new, match", [
-    ("M2: {model: sg13_lv_nmos, w: 4.0,", "M2: {model: sg13_lv_nmos, w: 6.0,", "M1 and M2 must be equal"),
-    ("height_tracks: 24", "height_tracks: 20", "does not fit"),
+    ("M2: {model: sg13_lv_nmos, w: 2.5,", "M2: {model: sg13_lv_nmos, w: 3.0,", "M1 and M2 must be equal"),
+    ("height_tracks: 27", "height_tracks: 26", "three kit rows"),
+    ("MT: {model: sg13_lv_nmos, w: 7.58, l: 0.50, nf: 2,", "MT: {model: sg13_lv_nmos, w: 10.6, l: 0.50, nf: 2,",
+     "tail fingers run into the middle bar"),
 ])
 def test_template_guards(tmp_path, monkeypatch, old, new, match):
     """A spec copy the sclbuf template cannot draw: the template's own check stops

@@ -498,13 +498,20 @@ def test_template_numbers_match_specification(spec_data, doc):
 
 
 def test_template_edges_stated(spec_data):
-    """Section 3: 'NWell and pSD edges stated' (numbers in the spec data)."""
+    """Section 3: 'NWell and pSD edges stated' (numbers in the spec data). The
+    NWell's top reaches the kit's distance past the VDD edge, as the kit's rows
+    draw it; every other edge lies inside the cell height."""
     t = spec_data["template"]
-    for layer in ("nwell", "psd"):
-        for edge in ("bottom", "top"):
+    h = spec.cell_height()
+    for layer, edges in (("nwell", ("bottom", "row_bottom", "top")), ("psd", ("bottom", "top"))):
+        for edge in edges:
             v = t[layer][edge]
             assert isinstance(v, (int, float)) and not isinstance(v, bool), f"{layer}.{edge} not stated: {v!r}"
-            assert 0 <= v <= spec.cell_height()
+            top = h + t["kit_row"]["nwell_top"] if (layer, edge) == ("nwell", "top") else h
+            assert 0 <= v <= top + 1e-9, (layer, edge, v)
+    assert t["nwell"]["top"] == pytest.approx(h + t["kit_row"]["nwell_top"])
+    assert t["nwell"]["bottom"] <= t["nwell"]["row_bottom"] == pytest.approx(
+        (t["kit_row"]["rows"] - 1) * t["kit_row"]["height"] + t["kit_row"]["nwell_bottom"])
 
 
 def test_deck_header_follows_corner(spec_data):

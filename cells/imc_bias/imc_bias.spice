@@ -10,5 +10,5 @@
 .subckt imc_bias vbn VDD VSS
 XMR vbn VSS VDD VDD sg13_lv_pmos w=0.89u l=0.35u ng=2
 XMS vbn VDD VSS VSS sg13_lv_nmos w=0.3u l=1.2u ng=1
-XMD vbn vbn VSS VSS sg13_lv_nmos w=3u l=0.5u ng=2
+XMD vbn vbn VSS VSS sg13_lv_nmos w=3.6u l=0.5u ng=2
 .ends imc_bias

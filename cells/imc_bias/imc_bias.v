@@ -8,8 +8,8 @@
 // without a bias cell stays z). Bias cells sharing a net drive the same value.
 // The imc_sclbuf_x1 model ignores vbn. VDD and VSS carry no logic here.
 // From the Liberty files:
-//   typ_1p20V_25C: static power (cell_leakage_power) 168548.64 nW
-//   slow_1p08V_125C: static power (cell_leakage_power) 89000.92 nW
+//   typ_1p20V_25C: static power (cell_leakage_power) 84829.39 nW
+//   slow_1p08V_125C: static power (cell_leakage_power) 43811.86 nW
 `timescale 1ps/10fs
 `celldefine
 module imc_bias (vbn, VDD, VSS);

@@ -15,7 +15,7 @@
  *
  * How each figure is measured:
  * - DC operating point of the bias cell alone on its own supply (vbn drives
- *   only gates, which draw no DC current): VBN 0.4411 V, VDD current 82.4083 uA.
+ *   only gates, which draw no DC current): VBN 0.4487 V, VDD current 40.5665 uA.
  * - cell_leakage_power: the static power, VDD x that current. The mirror
  *   reference conducts all the time, so the cell draws this power whenever it
  *   is supplied; it is written as Liberty's cell_leakage_power.
@@ -43,7 +43,7 @@ library (imc_bias__slow_1p08V_125C) {
   cell (imc_bias) {
     area : 48.9888 ;
     dont_touch : true ;
-    cell_leakage_power : 89000.92 ;
+    cell_leakage_power : 43811.86 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;

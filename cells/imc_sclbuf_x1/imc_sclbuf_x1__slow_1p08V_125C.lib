@@ -6,8 +6,8 @@
  * Corner: models mos_ss, VDD 1.080 V, 125 C.
  * Netlist source: pex (imc_bias.pex.hrhc.spice, imc_sclbuf_x1.pex.hrhc.spice).
  * Settled output levels at this corner (fourth stage of a four-stage X1 chain,
- * DC operating point): high 1.0753 V, low 0.7884 V,
- * swing per side 0.2869 V.
+ * DC operating point): high 1.0775 V, low 0.7503 V,
+ * swing per side 0.3272 V.
  *
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
@@ -67,8 +67,8 @@
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
  * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
  *   settled state (a DC operating point of one bias cell and two X1 on it, each
- *   X1 on its own supply, inputs at the settled levels above): 57.8652 uA
- *   with inp high, 57.8652 uA with inp low; the greater of the two is
+ *   X1 on its own supply, inputs at the settled levels above): 61.4271 uA
+ *   with inp high, 61.4271 uA with inp low; the greater of the two is
  *   written. SCL steers its tail current all the time, so the cell draws this
  *   power whether it switches or not: it is the cell's static power, written
  *   as Liberty's cell_leakage_power.
@@ -103,17 +103,17 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 260.041 ;
+  default_max_transition : 262.398 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("121.785, 141.225, 177.238, 260.345") ;
-    index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+    index_1 ("108.484, 129.580, 169.857, 263.026") ;
+    index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
   }
   cell (imc_sclbuf_x1) {
     area : 48.9888 ;
     dont_touch : true ;
-    cell_leakage_power : 62494.39 ;
+    cell_leakage_power : 66341.26 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -126,75 +126,75 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.1773 ;
-      rise_capacitance : 6.1659 ;
-      fall_capacitance : 6.1773 ;
-      max_transition : 260.041 ;
+      capacitance : 6.1092 ;
+      rise_capacitance : 6.0942 ;
+      fall_capacitance : 6.1092 ;
+      max_transition : 262.398 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.1733 ;
-      rise_capacitance : 6.1733 ;
-      fall_capacitance : 6.1718 ;
-      max_transition : 260.041 ;
+      capacitance : 6.1066 ;
+      rise_capacitance : 6.1066 ;
+      fall_capacitance : 6.0988 ;
+      max_transition : 262.398 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 37.2652 ;
-      rise_capacitance : 37.2652 ;
-      fall_capacitance : 37.2641 ;
+      capacitance : 38.1244 ;
+      rise_capacitance : 38.1244 ;
+      fall_capacitance : 38.1234 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 14.7384 ;
+      max_capacitance : 16.3058 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("121.785, 141.225, 177.238, 260.345") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("108.484, 129.580, 169.857, 263.026") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "25.096, 47.687, 76.851, 118.307", \
-            "25.211, 48.784, 78.801, 121.085", \
-            "25.383, 50.549, 82.031, 125.946", \
-            "25.554, 53.362, 87.441, 134.827" \
+            "24.102, 46.152, 75.713, 118.750", \
+            "24.235, 47.442, 77.916, 121.575", \
+            "24.439, 49.559, 81.693, 126.886", \
+            "24.618, 52.885, 87.946, 136.723" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("121.514, 140.939, 176.939, 260.041") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("107.991, 129.049, 169.280, 262.398") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "25.097, 47.688, 76.865, 118.316", \
-            "25.212, 48.787, 78.818, 121.094", \
-            "25.385, 50.556, 82.053, 125.953", \
-            "25.556, 53.373, 87.467, 134.811" \
+            "24.104, 46.152, 75.732, 118.714", \
+            "24.238, 47.446, 77.938, 121.536", \
+            "24.443, 49.570, 81.725, 126.846", \
+            "24.622, 52.906, 87.990, 136.658" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("121.785, 141.225, 177.238, 260.345") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("108.484, 129.580, 169.857, 263.026") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "100.844, 129.661, 170.228, 243.745", \
-            "114.614, 143.142, 181.989, 252.802", \
-            "140.420, 168.100, 204.254, 270.762", \
-            "201.887, 226.218, 257.446, 316.863" \
+            "86.222, 117.689, 164.449, 247.654", \
+            "99.932, 131.078, 175.262, 255.041", \
+            "126.342, 156.668, 197.030, 271.108", \
+            "190.658, 217.061, 250.922, 315.496" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("121.514, 140.939, 176.939, 260.041") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("107.991, 129.049, 169.280, 262.398") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "100.597, 129.398, 169.950, 243.483", \
-            "114.353, 142.868, 181.698, 252.530", \
-            "140.138, 167.809, 203.943, 270.481", \
-            "201.581, 225.906, 257.113, 316.611" \
+            "85.780, 117.200, 163.916, 247.103", \
+            "99.451, 130.552, 174.686, 254.462", \
+            "125.801, 156.091, 196.397, 270.497", \
+            "190.011, 216.395, 250.199, 314.886" \
           ) ;
         }
       }
@@ -204,48 +204,48 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 14.7384 ;
+      max_capacitance : 16.3058 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("121.514, 140.939, 176.939, 260.041") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("107.991, 129.049, 169.280, 262.398") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "25.097, 47.688, 76.865, 118.316", \
-            "25.212, 48.787, 78.818, 121.094", \
-            "25.385, 50.556, 82.053, 125.953", \
-            "25.556, 53.373, 87.467, 134.811" \
+            "24.104, 46.152, 75.732, 118.714", \
+            "24.238, 47.446, 77.938, 121.536", \
+            "24.443, 49.570, 81.725, 126.846", \
+            "24.622, 52.906, 87.990, 136.658" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("121.785, 141.225, 177.238, 260.345") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("108.484, 129.580, 169.857, 263.026") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "25.096, 47.687, 76.851, 118.307", \
-            "25.211, 48.784, 78.801, 121.085", \
-            "25.383, 50.549, 82.031, 125.946", \
-            "25.554, 53.362, 87.441, 134.827" \
+            "24.102, 46.152, 75.713, 118.750", \
+            "24.235, 47.442, 77.916, 121.575", \
+            "24.439, 49.559, 81.693, 126.886", \
+            "24.618, 52.885, 87.946, 136.723" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("121.514, 140.939, 176.939, 260.041") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("107.991, 129.049, 169.280, 262.398") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "100.597, 129.398, 169.950, 243.483", \
-            "114.353, 142.868, 181.698, 252.530", \
-            "140.138, 167.809, 203.943, 270.481", \
-            "201.581, 225.906, 257.113, 316.611" \
+            "85.780, 117.200, 163.916, 247.103", \
+            "99.451, 130.552, 174.686, 254.462", \
+            "125.801, 156.091, 196.397, 270.497", \
+            "190.011, 216.395, 250.199, 314.886" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("121.785, 141.225, 177.238, 260.345") ;
-          index_2 ("0.0000, 6.1753, 14.1753, 26.1753") ;
+          index_1 ("108.484, 129.580, 169.857, 263.026") ;
+          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
           values ( \
-            "100.844, 129.661, 170.228, 243.745", \
-            "114.614, 143.142, 181.989, 252.802", \
-            "140.420, 168.100, 204.254, 270.762", \
-            "201.887, 226.218, 257.446, 316.863" \
+            "86.222, 117.689, 164.449, 247.654", \
+            "99.932, 131.078, 175.262, 255.041", \
+            "126.342, 156.668, 197.030, 271.108", \
+            "190.658, 217.061, 250.922, 315.496" \
           ) ;
         }
       }

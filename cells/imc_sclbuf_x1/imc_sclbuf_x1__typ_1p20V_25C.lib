@@ -6,8 +6,8 @@
  * Corner: models mos_tt, VDD 1.200 V, 25 C.
  * Netlist source: pex (imc_bias.pex.spice, imc_sclbuf_x1.pex.spice).
  * Settled output levels at this corner (fourth stage of a four-stage X1 chain,
- * DC operating point): high 1.1979 V, low 0.8569 V,
- * swing per side 0.3410 V.
+ * DC operating point): high 1.1978 V, low 0.8592 V,
+ * swing per side 0.3387 V.
  *
  * The input edges are the edges an X1 really makes, driving X1 inputs. Row i
  * of every table: a driver of m X1 in parallel (one X1 sized m times), loaded
@@ -67,8 +67,8 @@
  * - area: SIZE of the cell's LEF (imc_sclbuf_x1.lef).
  * - cell_leakage_power: the static power, VDD x the X1's own VDD current in a
  *   settled state (a DC operating point of one bias cell and two X1 on it, each
- *   X1 on its own supply, inputs at the settled levels above): 100.1413 uA
- *   with inp high, 100.1413 uA with inp low; the greater of the two is
+ *   X1 on its own supply, inputs at the settled levels above): 99.7737 uA
+ *   with inp high, 99.7737 uA with inp low; the greater of the two is
  *   written. SCL steers its tail current all the time, so the cell draws this
  *   power whether it switches or not: it is the cell's static power, written
  *   as Liberty's cell_leakage_power.
@@ -103,17 +103,17 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 171.533 ;
+  default_max_transition : 169.131 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("69.048, 82.989, 109.527, 171.564") ;
-    index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+    index_1 ("67.984, 81.706, 107.948, 169.391") ;
+    index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
   }
   cell (imc_sclbuf_x1) {
     area : 48.9888 ;
     dont_touch : true ;
-    cell_leakage_power : 120169.56 ;
+    cell_leakage_power : 119728.38 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -126,75 +126,75 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.3610 ;
-      rise_capacitance : 6.3585 ;
-      fall_capacitance : 6.3610 ;
-      max_transition : 171.533 ;
+      capacitance : 6.3099 ;
+      rise_capacitance : 6.3016 ;
+      fall_capacitance : 6.3099 ;
+      max_transition : 169.131 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.3600 ;
-      rise_capacitance : 6.3599 ;
-      fall_capacitance : 6.3600 ;
-      max_transition : 171.533 ;
+      capacitance : 6.3085 ;
+      rise_capacitance : 6.3085 ;
+      fall_capacitance : 6.3043 ;
+      max_transition : 169.131 ;
     }
     pin (vbn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 40.8933 ;
-      rise_capacitance : 40.8933 ;
-      fall_capacitance : 40.8908 ;
+      capacitance : 40.8449 ;
+      rise_capacitance : 40.8449 ;
+      fall_capacitance : 40.8424 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 17.2493 ;
+      max_capacitance : 16.9036 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("69.048, 82.989, 109.527, 171.564") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.984, 81.706, 107.948, 169.391") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "16.227, 30.848, 49.586, 76.805", \
-            "16.351, 31.817, 51.198, 78.875", \
-            "16.523, 33.348, 53.869, 82.666", \
-            "16.689, 35.778, 58.299, 89.599" \
+            "15.601, 30.152, 48.880, 76.082", \
+            "15.712, 31.092, 50.460, 78.123", \
+            "15.866, 32.582, 53.094, 81.879", \
+            "16.013, 34.940, 57.457, 88.747" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("69.021, 82.961, 109.497, 171.533") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.789, 81.496, 107.715, 169.131") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "16.227, 30.848, 49.588, 76.813", \
-            "16.351, 31.817, 51.200, 78.883", \
-            "16.523, 33.349, 53.871, 82.674", \
-            "16.689, 35.779, 58.302, 89.608" \
+            "15.601, 30.150, 48.883, 76.105", \
+            "15.712, 31.091, 50.465, 78.146", \
+            "15.867, 32.584, 53.103, 81.904", \
+            "16.014, 34.947, 57.472, 88.779" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("69.048, 82.989, 109.527, 171.564") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.984, 81.706, 107.948, 169.391") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "54.248, 74.926, 104.452, 157.151", \
-            "63.182, 83.780, 111.584, 161.888", \
-            "80.129, 100.556, 126.079, 172.580", \
-            "121.643, 140.025, 161.766, 202.408" \
+            "53.493, 73.830, 103.377, 156.242", \
+            "62.365, 82.623, 110.473, 160.952", \
+            "79.271, 99.342, 124.917, 171.577", \
+            "120.778, 138.730, 160.468, 201.208" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("69.021, 82.961, 109.497, 171.533") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.789, 81.496, 107.715, 169.131") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "54.225, 74.901, 104.425, 157.123", \
-            "63.158, 83.754, 111.555, 161.858", \
-            "80.102, 100.528, 126.049, 172.546", \
-            "121.612, 139.994, 161.731, 202.369" \
+            "53.320, 73.635, 103.165, 156.000", \
+            "62.178, 82.414, 110.243, 160.691", \
+            "79.057, 99.112, 124.663, 171.289", \
+            "120.514, 138.457, 160.172, 200.872" \
           ) ;
         }
       }
@@ -204,48 +204,48 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 17.2493 ;
+      max_capacitance : 16.9036 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("69.021, 82.961, 109.497, 171.533") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.789, 81.496, 107.715, 169.131") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "16.227, 30.848, 49.588, 76.813", \
-            "16.351, 31.817, 51.200, 78.883", \
-            "16.523, 33.349, 53.871, 82.674", \
-            "16.689, 35.779, 58.302, 89.608" \
+            "15.601, 30.150, 48.883, 76.105", \
+            "15.712, 31.091, 50.465, 78.146", \
+            "15.867, 32.584, 53.103, 81.904", \
+            "16.014, 34.947, 57.472, 88.779" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("69.048, 82.989, 109.527, 171.564") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.984, 81.706, 107.948, 169.391") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "16.227, 30.848, 49.586, 76.805", \
-            "16.351, 31.817, 51.198, 78.875", \
-            "16.523, 33.348, 53.869, 82.666", \
-            "16.689, 35.778, 58.299, 89.599" \
+            "15.601, 30.152, 48.880, 76.082", \
+            "15.712, 31.092, 50.460, 78.123", \
+            "15.866, 32.582, 53.094, 81.879", \
+            "16.013, 34.940, 57.457, 88.747" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("69.021, 82.961, 109.497, 171.533") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.789, 81.496, 107.715, 169.131") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "54.225, 74.901, 104.425, 157.123", \
-            "63.158, 83.754, 111.555, 161.858", \
-            "80.102, 100.528, 126.049, 172.546", \
-            "121.612, 139.994, 161.731, 202.369" \
+            "53.320, 73.635, 103.165, 156.000", \
+            "62.178, 82.414, 110.243, 160.691", \
+            "79.057, 99.112, 124.663, 171.289", \
+            "120.514, 138.457, 160.172, 200.872" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("69.048, 82.989, 109.527, 171.564") ;
-          index_2 ("0.0000, 6.3605, 14.3605, 26.3605") ;
+          index_1 ("67.984, 81.706, 107.948, 169.391") ;
+          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
           values ( \
-            "54.248, 74.926, 104.452, 157.151", \
-            "63.182, 83.780, 111.584, 161.888", \
-            "80.129, 100.556, 126.079, 172.580", \
-            "121.643, 140.025, 161.766, 202.408" \
+            "53.493, 73.830, 103.377, 156.242", \
+            "62.365, 82.623, 110.473, 160.952", \
+            "79.271, 99.342, 124.917, 171.577", \
+            "120.778, 138.730, 160.468, 201.208" \
           ) ;
         }
       }
