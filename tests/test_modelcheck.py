@@ -382,7 +382,7 @@ def test_capacitor_values_with_unit_suffix(tmp_path):
 
 def test_sizes_and_inputs_from_the_spec_data():
     d = modelcheck.design(CELL)
-    assert d == {"pair": {"w": 4.0, "l": 0.13, "nf": 2}, "load": {"w": 0.75, "l": 0.13, "nf": 1}}
+    assert d == {"pair": {"w": 2.5, "l": 0.13, "nf": 2}, "load": {"w": 0.75, "l": 0.13, "nf": 1}}
     assert modelcheck.buffers() == [CELL]
     assert modelcheck.held_level(CELL, TYP) == 0.25
     assert modelcheck.strike_s() == pytest.approx(50e-12)

@@ -12,8 +12,8 @@
 // harmonic mean (the two sides of a differential edge cross with the sum of
 // their slopes; the tables hold the pair's transition, the same for both).
 // Corner by define: `IMC_TYP_1P20V_25C, `IMC_SLOW_1P08V_125C; typ_1p20V_25C when none is given.
-//   typ_1p20V_25C: load 6.3092 fF (inp 6.3099, inn 6.3085); input transition rising 84.233 ps, falling 84.024 ps
-//   slow_1p08V_125C: load 6.1079 fF (inp 6.1092, inn 6.1066); input transition rising 133.688 ps, falling 133.165 ps
+//   typ_1p20V_25C: load 6.3094 fF (inp 6.3101, inn 6.3087); input transition rising 84.218 ps, falling 84.007 ps
+//   slow_1p08V_125C: load 6.1081 fF (inp 6.1094, inn 6.1067); input transition rising 133.665 ps, falling 133.145 ps
 `timescale 1ps/10fs
 `celldefine
 module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
@@ -25,9 +25,9 @@ module imc_sclbuf_x1 (inp, inn, outp, outn, vbn, VDD, VSS);
   not (outn, inp);
   specify
 `ifdef IMC_SLOW_1P08V_125C
-    specparam tpr = 47.66, tpf = 47.66, tnr = 47.66, tnf = 47.66;
+    specparam tpr = 47.66, tpf = 47.67, tnr = 47.67, tnf = 47.66;
 `else
-    specparam tpr = 31.24, tpf = 31.23, tnr = 31.23, tnf = 31.24;
+    specparam tpr = 31.24, tpf = 31.24, tnr = 31.24, tnf = 31.24;
 `endif
     (inp => outp) = (tpr, tpf);
     (inp => outn) = (tnr, tnf);

@@ -103,12 +103,12 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 262.398 ;
+  default_max_transition : 262.371 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("108.484, 129.580, 169.857, 263.026") ;
-    index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+    index_1 ("108.477, 129.559, 169.823, 262.999") ;
+    index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
   }
   cell (imc_sclbuf_x1) {
     area : 48.9888 ;
@@ -126,19 +126,19 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.1092 ;
-      rise_capacitance : 6.0942 ;
-      fall_capacitance : 6.1092 ;
-      max_transition : 262.398 ;
+      capacitance : 6.1094 ;
+      rise_capacitance : 6.0944 ;
+      fall_capacitance : 6.1094 ;
+      max_transition : 262.371 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.1066 ;
-      rise_capacitance : 6.1066 ;
-      fall_capacitance : 6.0988 ;
-      max_transition : 262.398 ;
+      capacitance : 6.1067 ;
+      rise_capacitance : 6.1067 ;
+      fall_capacitance : 6.0990 ;
+      max_transition : 262.371 ;
     }
     pin (vbn) {
       direction : input ;
@@ -146,55 +146,55 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_ground_pin : VSS ;
       capacitance : 38.1244 ;
       rise_capacitance : 38.1244 ;
-      fall_capacitance : 38.1234 ;
+      fall_capacitance : 38.1233 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 16.3058 ;
+      max_capacitance : 16.3052 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("108.484, 129.580, 169.857, 263.026") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("108.477, 129.559, 169.823, 262.999") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "24.102, 46.152, 75.713, 118.750", \
-            "24.235, 47.442, 77.916, 121.575", \
-            "24.439, 49.559, 81.693, 126.886", \
-            "24.618, 52.885, 87.946, 136.723" \
+            "24.111, 46.159, 75.714, 118.741", \
+            "24.244, 47.448, 77.915, 121.564", \
+            "24.448, 49.563, 81.690, 126.875", \
+            "24.627, 52.889, 87.945, 136.716" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("107.991, 129.049, 169.280, 262.398") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("107.985, 129.028, 169.245, 262.371") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "24.104, 46.152, 75.732, 118.714", \
-            "24.238, 47.446, 77.938, 121.536", \
-            "24.443, 49.570, 81.725, 126.846", \
-            "24.622, 52.906, 87.990, 136.658" \
+            "24.114, 46.159, 75.733, 118.705", \
+            "24.248, 47.451, 77.937, 121.525", \
+            "24.452, 49.574, 81.723, 126.835", \
+            "24.632, 52.910, 87.989, 136.651" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("108.484, 129.580, 169.857, 263.026") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("108.477, 129.559, 169.823, 262.999") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "86.222, 117.689, 164.449, 247.654", \
-            "99.932, 131.078, 175.262, 255.041", \
-            "126.342, 156.668, 197.030, 271.108", \
-            "190.658, 217.061, 250.922, 315.496" \
+            "86.234, 117.676, 164.423, 247.635", \
+            "99.933, 131.056, 175.232, 255.018", \
+            "126.326, 156.638, 196.997, 271.082", \
+            "190.628, 217.035, 250.898, 315.477" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("107.991, 129.049, 169.280, 262.398") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("107.985, 129.028, 169.245, 262.371") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "85.780, 117.200, 163.916, 247.103", \
-            "99.451, 130.552, 174.686, 254.462", \
-            "125.801, 156.091, 196.397, 270.497", \
-            "190.011, 216.395, 250.199, 314.886" \
+            "85.793, 117.187, 163.890, 247.084", \
+            "99.453, 130.531, 174.656, 254.438", \
+            "125.785, 156.062, 196.365, 270.471", \
+            "189.981, 216.368, 250.175, 314.866" \
           ) ;
         }
       }
@@ -204,48 +204,48 @@ library (imc_sclbuf_x1__slow_1p08V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 16.3058 ;
+      max_capacitance : 16.3052 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("107.991, 129.049, 169.280, 262.398") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("107.985, 129.028, 169.245, 262.371") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "24.104, 46.152, 75.732, 118.714", \
-            "24.238, 47.446, 77.938, 121.536", \
-            "24.443, 49.570, 81.725, 126.846", \
-            "24.622, 52.906, 87.990, 136.658" \
+            "24.114, 46.159, 75.733, 118.705", \
+            "24.248, 47.451, 77.937, 121.525", \
+            "24.452, 49.574, 81.723, 126.835", \
+            "24.632, 52.910, 87.989, 136.651" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("108.484, 129.580, 169.857, 263.026") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("108.477, 129.559, 169.823, 262.999") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "24.102, 46.152, 75.713, 118.750", \
-            "24.235, 47.442, 77.916, 121.575", \
-            "24.439, 49.559, 81.693, 126.886", \
-            "24.618, 52.885, 87.946, 136.723" \
+            "24.111, 46.159, 75.714, 118.741", \
+            "24.244, 47.448, 77.915, 121.564", \
+            "24.448, 49.563, 81.690, 126.875", \
+            "24.627, 52.889, 87.945, 136.716" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("107.991, 129.049, 169.280, 262.398") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("107.985, 129.028, 169.245, 262.371") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "85.780, 117.200, 163.916, 247.103", \
-            "99.451, 130.552, 174.686, 254.462", \
-            "125.801, 156.091, 196.397, 270.497", \
-            "190.011, 216.395, 250.199, 314.886" \
+            "85.793, 117.187, 163.890, 247.084", \
+            "99.453, 130.531, 174.656, 254.438", \
+            "125.785, 156.062, 196.365, 270.471", \
+            "189.981, 216.368, 250.175, 314.866" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("108.484, 129.580, 169.857, 263.026") ;
-          index_2 ("0.0000, 6.1079, 14.1079, 26.1079") ;
+          index_1 ("108.477, 129.559, 169.823, 262.999") ;
+          index_2 ("0.0000, 6.1080, 14.1080, 26.1080") ;
           values ( \
-            "86.222, 117.689, 164.449, 247.654", \
-            "99.932, 131.078, 175.262, 255.041", \
-            "126.342, 156.668, 197.030, 271.108", \
-            "190.658, 217.061, 250.922, 315.496" \
+            "86.234, 117.676, 164.423, 247.635", \
+            "99.933, 131.056, 175.232, 255.018", \
+            "126.326, 156.638, 196.997, 271.082", \
+            "190.628, 217.035, 250.898, 315.477" \
           ) ;
         }
       }

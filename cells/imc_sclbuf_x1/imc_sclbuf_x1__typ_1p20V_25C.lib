@@ -103,12 +103,12 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
   slew_lower_threshold_pct_fall : 20 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
-  default_max_transition : 169.131 ;
+  default_max_transition : 169.110 ;
   lu_table_template (imc_delay) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("67.984, 81.706, 107.948, 169.391") ;
-    index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+    index_1 ("67.980, 81.691, 107.923, 169.371") ;
+    index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
   }
   cell (imc_sclbuf_x1) {
     area : 48.9888 ;
@@ -126,19 +126,19 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.3099 ;
-      rise_capacitance : 6.3016 ;
-      fall_capacitance : 6.3099 ;
-      max_transition : 169.131 ;
+      capacitance : 6.3101 ;
+      rise_capacitance : 6.3018 ;
+      fall_capacitance : 6.3101 ;
+      max_transition : 169.110 ;
     }
     pin (inn) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 6.3085 ;
-      rise_capacitance : 6.3085 ;
-      fall_capacitance : 6.3043 ;
-      max_transition : 169.131 ;
+      capacitance : 6.3087 ;
+      rise_capacitance : 6.3087 ;
+      fall_capacitance : 6.3045 ;
+      max_transition : 169.110 ;
     }
     pin (vbn) {
       direction : input ;
@@ -146,55 +146,55 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       related_ground_pin : VSS ;
       capacitance : 40.8449 ;
       rise_capacitance : 40.8449 ;
-      fall_capacitance : 40.8424 ;
+      fall_capacitance : 40.8423 ;
     }
     pin (outp) {
       direction : output ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "inp" ;
-      max_capacitance : 16.9036 ;
+      max_capacitance : 16.9032 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : positive_unate ;
         cell_rise (imc_delay) {
-          index_1 ("67.984, 81.706, 107.948, 169.391") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.980, 81.691, 107.923, 169.371") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "15.601, 30.152, 48.880, 76.082", \
-            "15.712, 31.092, 50.460, 78.123", \
-            "15.866, 32.582, 53.094, 81.879", \
-            "16.013, 34.940, 57.457, 88.747" \
+            "15.606, 30.156, 48.880, 76.076", \
+            "15.717, 31.095, 50.459, 78.115", \
+            "15.871, 32.584, 53.091, 81.871", \
+            "16.018, 34.942, 57.455, 88.741" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("67.789, 81.496, 107.715, 169.131") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.785, 81.481, 107.690, 169.110") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "15.601, 30.150, 48.883, 76.105", \
-            "15.712, 31.091, 50.465, 78.146", \
-            "15.867, 32.584, 53.103, 81.904", \
-            "16.014, 34.947, 57.472, 88.779" \
+            "15.607, 30.154, 48.883, 76.099", \
+            "15.717, 31.094, 50.464, 78.138", \
+            "15.872, 32.586, 53.100, 81.896", \
+            "16.019, 34.948, 57.471, 88.774" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("67.984, 81.706, 107.948, 169.391") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.980, 81.691, 107.923, 169.371") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "53.493, 73.830, 103.377, 156.242", \
-            "62.365, 82.623, 110.473, 160.952", \
-            "79.271, 99.342, 124.917, 171.577", \
-            "120.778, 138.730, 160.468, 201.208" \
+            "53.501, 73.820, 103.358, 156.226", \
+            "62.366, 82.608, 110.450, 160.934", \
+            "79.260, 99.321, 124.893, 171.557", \
+            "120.756, 138.709, 160.449, 201.191" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("67.789, 81.496, 107.715, 169.131") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.785, 81.481, 107.690, 169.110") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "53.320, 73.635, 103.165, 156.000", \
-            "62.178, 82.414, 110.243, 160.691", \
-            "79.057, 99.112, 124.663, 171.289", \
-            "120.514, 138.457, 160.172, 200.872" \
+            "53.328, 73.625, 103.145, 155.985", \
+            "62.179, 82.398, 110.220, 160.672", \
+            "79.046, 99.091, 124.639, 171.269", \
+            "120.492, 138.437, 160.153, 200.856" \
           ) ;
         }
       }
@@ -204,48 +204,48 @@ library (imc_sclbuf_x1__typ_1p20V_25C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       function : "!inp" ;
-      max_capacitance : 16.9036 ;
+      max_capacitance : 16.9032 ;
       timing () {
         related_pin : "inp" ;
         timing_sense : negative_unate ;
         cell_rise (imc_delay) {
-          index_1 ("67.789, 81.496, 107.715, 169.131") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.785, 81.481, 107.690, 169.110") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "15.601, 30.150, 48.883, 76.105", \
-            "15.712, 31.091, 50.465, 78.146", \
-            "15.867, 32.584, 53.103, 81.904", \
-            "16.014, 34.947, 57.472, 88.779" \
+            "15.607, 30.154, 48.883, 76.099", \
+            "15.717, 31.094, 50.464, 78.138", \
+            "15.872, 32.586, 53.100, 81.896", \
+            "16.019, 34.948, 57.471, 88.774" \
           ) ;
         }
         cell_fall (imc_delay) {
-          index_1 ("67.984, 81.706, 107.948, 169.391") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.980, 81.691, 107.923, 169.371") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "15.601, 30.152, 48.880, 76.082", \
-            "15.712, 31.092, 50.460, 78.123", \
-            "15.866, 32.582, 53.094, 81.879", \
-            "16.013, 34.940, 57.457, 88.747" \
+            "15.606, 30.156, 48.880, 76.076", \
+            "15.717, 31.095, 50.459, 78.115", \
+            "15.871, 32.584, 53.091, 81.871", \
+            "16.018, 34.942, 57.455, 88.741" \
           ) ;
         }
         rise_transition (imc_delay) {
-          index_1 ("67.789, 81.496, 107.715, 169.131") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.785, 81.481, 107.690, 169.110") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "53.320, 73.635, 103.165, 156.000", \
-            "62.178, 82.414, 110.243, 160.691", \
-            "79.057, 99.112, 124.663, 171.289", \
-            "120.514, 138.457, 160.172, 200.872" \
+            "53.328, 73.625, 103.145, 155.985", \
+            "62.179, 82.398, 110.220, 160.672", \
+            "79.046, 99.091, 124.639, 171.269", \
+            "120.492, 138.437, 160.153, 200.856" \
           ) ;
         }
         fall_transition (imc_delay) {
-          index_1 ("67.984, 81.706, 107.948, 169.391") ;
-          index_2 ("0.0000, 6.3092, 14.3092, 26.3092") ;
+          index_1 ("67.980, 81.691, 107.923, 169.371") ;
+          index_2 ("0.0000, 6.3094, 14.3094, 26.3094") ;
           values ( \
-            "53.493, 73.830, 103.377, 156.242", \
-            "62.365, 82.623, 110.473, 160.952", \
-            "79.271, 99.342, 124.917, 171.577", \
-            "120.778, 138.730, 160.468, 201.208" \
+            "53.501, 73.820, 103.358, 156.226", \
+            "62.366, 82.608, 110.450, 160.934", \
+            "79.260, 99.321, 124.893, 171.557", \
+            "120.756, 138.709, 160.449, 201.191" \
           ) ;
         }
       }

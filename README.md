@@ -80,6 +80,7 @@ in its own folder under `build/`:
 | Liberty, Verilog | `characterize`, `liberty`, `verilog`, `views_check`, `vcompare` | per cell and CI corner: `liberty` (committed within 1 % or 0.5 ps of the regenerated file), `sta` (OpenSTA reads the committed file and gives back its area, pin directions, leakage and every arc's arrival, each judged against the file), `bench_leak` (the static power, VDD times the supply current, against an independent bench); for the buffer also `arc` (one arc re-simulated), `bench_tim`, `bench_cap` (independent benches of the timing and capacitance entries), `vcompare` (ngspice vs Verilog) |
 | measured table beside `sg13g2_buf_4` | `table` | `table` (greatest toggle rate of a four-stage chain, peak, least and average supply current, peak \|di/dt\| and delay at 1 GHz and equal load, power crossover, the section 11 ratios; each figure agreeing with an independent check) |
 | the sizing model's proposals (section 5), per drive and corner | `sizing` (with `model`, `oppoint`) | `sizing` on `library` (the sizing search of every drive rerun: the committed sizes are the model's choice), `proposal` on the drive's cell (`spec/proposals.yaml`: the model's figures re-evaluated and the proposal's schematic four-stage chain re-simulated, each within 1 % or 0.5 ps of the committed ones; the chain's delay, least swing and tail current against `xbench`, its toggle rate against the measured table's check bench, its gain and noise margin against the `nm` gate's independent bench) |
+| speed after extraction (issue 7's layout for speed) | `table`, `netcap` | `toggle_schematic` (the X1 chain's greatest toggle rate on the schematic netlists, with the measured table's search and check bench; the kept fraction pex/schematic is the unmet list's figure `toggle_kept` against `measured_table.pex_toggle_kept_min`), `netcap` (each net's capacitance, extraction against schematic, by AC analysis with every other net held at its operating value, split into the extraction's wiring capacitors and the devices' part, with the mirror checks outp/outn and inp/inn; each figure against a transient check of its own) |
 | the report's figures | `report`, `xbench` | `xcheck` (every stage's delay, each edge, the tail and reference currents and every stage's swing, each against its own bench, `immuneclock/xbench.py`, which shares no deck, stimulus or measuring code with the chain's) |
 
 `python3 -m immuneclock signoff` runs every gate on every built cell at the CI
