@@ -359,6 +359,51 @@ def speed_section(verdicts: list[dict], run: dict) -> list[str]:
     return lines + [""]
 
 
+def _size(d: dict) -> str:
+    return f"{d['w']:g} um / {d['l']:g} um" + (f" in {d['nf']} fingers" if d["nf"] > 1 else "")
+
+
+def design_lines() -> list[str]:
+    """The design in words, every size read from the spec data, and each built
+    cell's LEF SIZE against the template."""
+    t = spec.template()
+    lines = []
+    for name in spec.built_cells():
+        c = spec.cell(name)
+        devs = "; ".join(f"{k} {d['role']} {d['model']} {_size(d)} (d {d['d']}, g {d['g']}, s {d['s']})"
+                         for k, d in c["devices"].items())
+        w, h = table.lef_size(spec.cell_dir(name) / f"{name}.lef", name)
+        lines.append(f"- {name}, {c['title']}: {devs}. LEF SIZE {w:.2f} x {h:.2f} um = "
+                     f"{w * h:.2f} um2.")
+    kr = t["kit_row"]
+    lines += ["", f"Template: {t['height_tracks']} tracks of {t['track']} um = {spec.cell_height():.2f} "
+              f"um, {kr['rows']} of the kit's {kr['height']} um rows (measured from {kr['cell']}); "
+              f"what sets the height: {t['height_set_by']}."]
+    return lines
+
+
+def section11_lines(figures=None) -> list[str]:
+    """Every section 11 figure of the built cells (and the layout-for-speed aim)
+    as the unmet list judges it: met or unmet with its measured value, or not
+    built with the reason (immuneclock/unmet.py on the signoff and corners
+    verdicts and the committed LEFs)."""
+    from . import unmet
+    data = spec.load()
+    src = figures or unmet.FigureSources()
+    out = ["## Section 11 figures and the layout-for-speed aim (as the unmet list judges them)", "",
+           "| row | figure | judged | measured |", "|---|---|---|---|"]
+    for r in unmet.load_coverage(spec_data=data):
+        if not (r.id.startswith("s11.") or r.id.startswith("s6.speed.toggle_kept")) or r.id == "s11.spec_data":
+            continue
+        if r.status == "figure":
+            met, text = unmet.judge_figure(r, data, src)
+            judged = "met" if met else "unmet"
+        else:
+            judged, text = r.status, r.reason
+        out.append(f"| {r.id} | {r.item.replace('|', chr(92) + '|')} | {judged} | {text.replace('|', chr(92) + '|')} |")
+    return out + [""]
+
+
 def write(verdicts: list[dict], run, model: dict) -> str:
     """The report's text. `run`: the run record (run_info) or its commit alone;
     `model`: the model comparison's record (modelcheck.load)."""
@@ -366,22 +411,13 @@ def write(verdicts: list[dict], run, model: dict) -> str:
         run = {"command": RUN_COMMAND, "commit": run, "corners": spec.ci_corners()}
     corners = run["corners"]
     lines = [
-        "# immuneclock report: imc_bias and imc_sclbuf_x1",
+        "# immuneclock report: " + " and ".join(spec.built_cells()),
         "",
         commit_line(run),
         "",
         "## Design",
         "",
-        "imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each), PMOS "
-        "loads in triode with their gates at VSS (0.75 um / 0.13 um) and an NMOS mirror tail "
-        "(16 um / 0.5 um in eight fingers) on vbn. imc_bias makes vbn: a PMOS replica of the load "
-        "(0.75 um / 0.35 um, gate at VSS) feeds the diode-connected NMOS (10 um / 0.5 um in five "
-        "fingers), which the tails mirror 8:5. With a fixed reference current the load cannot "
-        "carry the tail current at slow_1p08V_125C and the swing collapses; with the replica the "
-        "reference, and so the tail current, follows the load's conductance over the corners and "
-        "the swing holds (the tail current moves with the corner instead). The bias cell "
-        "therefore has no reference-current pin of its own: vbn is the mirror's reference node, "
-        "and a current driven into it adds to the replica's.",
+    ] + design_lines() + [
         "",
         f"## Verdicts ({len(verdicts)}, every verdict of the run)",
         "",
@@ -444,6 +480,7 @@ def write(verdicts: list[dict], run, model: dict) -> str:
     lines += [f"imc_bias (one per row of SCL cells): {wb:.2f} x {hb:.2f} um = {wb * hb:.2f} um2 "
               "(LEF SIZE).", ""]
     lines += speed_section(verdicts, run)
+    lines += section11_lines()
     lines += model_section(model, run)
     lines += proposals_section(run)
     return "\n".join(lines)

@@ -204,3 +204,24 @@ upper edge of the second.
 - The sizing model (`immuneclock/sizing.py`: `bias_candidates`, `netlists`)
   still writes the two-device bias. The `proposal` gate and
   `spec/proposals.yaml` would need it to write this bias before they reflect it.
+
+## As built
+
+The library draws this bias in the three-row template with MR in 2 fingers
+(0.445 µm each) and MD in 2 fingers, and X1's tail in 2 fingers (3.79 µm each)
+instead of the study's 4: the template's rows hold no wider fingers. With MD at
+the study's 3.0 µm, the drawn fingering put X1's tail at 116.6 µA and its swing
+at 0.445–0.458 V at typ (schematic four-stage chain, `simulate.chain`). MD was
+therefore set to 3.6 µm by a sweep of MD's width (3.0, 3.4, 3.6, 3.8, 4.2 µm, all
+five corners, the schematic chain of the committed X1 schematic with copies of
+the bias schematic whose MD width was changed; run 2026-12-17; worst stage
+against the same stage at typ):
+
+| MD W (µm) | typ swing (V) / tail (µA) | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| 3.4 | 0.369–0.372 / 104.9 | −2 % | +6 % | −5 % | +4 % |
+| 3.6 | 0.339–0.341 / 99.8 | −3.5 % | +5.9 % | −5.0 % | +3.8 % |
+| 3.8 | 0.309–0.317 / 95.2 | −4.5 % | +6 % | −5.5 % | +4.5 % |
+
+The extracted chains of the drawn cells (`python3 -m immuneclock corners`) give
+the same picture; the report's section 11 table names the run.
