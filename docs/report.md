@@ -1,12 +1,15 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 2e10cb0896e9, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 8d470f78b8a7+changes, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
-imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each), PMOS loads in triode with their gates at VSS (0.75 um / 0.13 um) and an NMOS mirror tail (16 um / 0.5 um in eight fingers) on vbn. imc_bias makes vbn: a PMOS replica of the load (0.75 um / 0.35 um, gate at VSS) feeds the diode-connected NMOS (10 um / 0.5 um in five fingers), which the tails mirror 8:5. With a fixed reference current the load cannot carry the tail current at slow_1p08V_125C and the swing collapses; with the replica the reference, and so the tail current, follows the load's conductance over the corners and the swing holds (the tail current moves with the corner instead). The bias cell therefore has no reference-current pin of its own: vbn is the mirror's reference node, and a current driven into it adds to the replica's.
+- imc_bias, NMOS mirror reference for the tails, self-biased by a load replica with a supply shunt: MR load replica sg13_lv_pmos 0.89 um / 0.35 um in 2 fingers (d vbn, g VSS, s VDD); MS supply shunt sg13_lv_nmos 0.3 um / 1.2 um (d vbn, g VDD, s VSS); MD mirror diode sg13_lv_nmos 3.6 um / 0.5 um in 2 fingers (d vbn, g vbn, s VSS). LEF SIZE 4.32 x 11.34 um = 48.99 um2.
+- imc_sclbuf_x1, SCL buffer, drive 1: M1 pair sg13_lv_nmos 2.5 um / 0.13 um in 2 fingers (d outn, g inp, s tail); M2 pair sg13_lv_nmos 2.5 um / 0.13 um in 2 fingers (d outp, g inn, s tail); M3 load sg13_lv_pmos 0.75 um / 0.13 um (d outn, g VSS, s VDD); M4 load sg13_lv_pmos 0.75 um / 0.13 um (d outp, g VSS, s VDD); MT tail sg13_lv_nmos 7.58 um / 0.5 um in 2 fingers (d tail, g vbn, s VSS). LEF SIZE 4.32 x 11.34 um = 48.99 um2.
 
-## Verdicts (58, every verdict of the run)
+Template: 27 tracks of 0.42 um = 11.34 um, 3 of the kit's 3.78 um rows (measured from sg13g2_fill_1); what sets the height: three kit rows (an odd number): the tail in a ptap ring clear of the kit's NWell in kit rows 0 and 1, the pair in a ptap ring between the kit's pSD bands of rows 1 and 2, the loads in an ntap ring under VDD in the NWell of row 2; one kit row holds no two rings stacked.
+
+## Verdicts (62, every verdict of the run)
 
 | gate | subject | corner | verdict |
 |---|---|---|---|
@@ -58,6 +61,10 @@ imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each),
 | vcompare | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | table | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | table | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
+| toggle_schematic | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
+| toggle_schematic | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
+| netcap | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
+| netcap | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | proposal | imc_sclbuf_x1 | typ_1p20V_25C | PASS |
 | proposal | imc_sclbuf_x1 | slow_1p08V_125C | PASS |
 | rebuild | imc_array | - | PASS |
@@ -73,8 +80,8 @@ imc_sclbuf_x1 is an NMOS differential pair (4 um / 0.13 um in two fingers each),
 
 | corner | swing least..greatest (V), stated window | tail current per stage 1-4 (uA) | delay per stage 1-4, rise/fall (ps) |
 |---|---|---|---|
-| typ_1p20V_25C | 0.330..0.331, [0.25, 0.45] | 97.4, 97.4, 97.4, 97.4 | 32.8/32.9, 42.1/42.1, 41.9/41.9, 43.0/43.0 |
-| slow_1p08V_125C | 0.281..0.288, [0.25, 0.45] | 56.3, 56.3, 56.3, 56.3 | 50.4/50.4, 62.0/62.0, 62.3/62.3, 64.3/64.3 |
+| typ_1p20V_25C | 0.339..0.341, [0.25, 0.45] | 99.8, 99.8, 99.8, 99.8 | 23.8/23.8, 31.3/31.3, 31.6/31.6, 32.5/32.5 |
+| slow_1p08V_125C | 0.327..0.331, [0.25, 0.45] | 61.5, 61.4, 61.4, 61.4 | 37.6/37.6, 47.5/47.6, 48.0/48.0, 49.4/49.4 |
 
 Stage 1 is driven by an ideal differential source with 20 ps edges; stages 2-4 are driven by an X1 and are the cell's delay. The swing is |V(outp)-V(outn)| in a settled state, every stage, both states.
 
@@ -82,8 +89,8 @@ Stage 1 is driven by an ideal differential source with 20 ps edges; stages 2-4 a
 
 | corner | vbn (V) | reference current (uA) | mirrored tail current (uA) |
 |---|---|---|---|
-| typ_1p20V_25C | 0.4085 in [0.37, 0.45] | 57.64 in [49, 66] | 97.43 in [83, 112] |
-| slow_1p08V_125C | 0.3695 in [0.33, 0.41] | 33.64 in [28, 39] | 56.32 in [48, 65] |
+| typ_1p20V_25C | 0.4754 in [0.43, 0.52] | 70.69 in [60, 82] | 99.83 in [84, 115] |
+| slow_1p08V_125C | 0.4487 in [0.41, 0.49] | 40.57 in [34, 47] | 61.46 in [52, 71] |
 
 ## Cross-check of the figures above against an independent bench
 
@@ -91,72 +98,130 @@ Each figure of the two tables above is compared on its own with the xcheck bench
 
 | corner | quantity | figures | greatest difference, at | reported | independent bench | tolerance | verdict |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | stage delay, each stage 1-4, rising and falling (ps) | 8 | 0.035%, delay stage2 fall (ps) | 42.12 | 42.1 | 2.0% | PASS |
-| typ_1p20V_25C | tail current, each stage 1-4, both states (uA) | 9 | 0.002%, itail stage4 high (uA) | 97.41 | 97.41 | 0.5% | PASS |
-| typ_1p20V_25C | reference current, the chain's in both states and the DC test's (uA) | 3 | 0.000%, iref chain high (uA) | 57.64 | 57.64 | 0.5% | PASS |
-| typ_1p20V_25C | swing, each stage's least and greatest, and the DC test's X1 (V) | 9 | 0.002%, swing stage4 greatest (V) | 0.3298 | 0.3298 | 0.5% | PASS |
-| typ_1p20V_25C | vbn of the DC test (V) | 1 | 0.000%, vbn bias_dc (V) | 0.4085 | 0.4085 | 0.5% | PASS |
-| slow_1p08V_125C | stage delay, each stage 1-4, rising and falling (ps) | 8 | 0.031%, delay stage1 rise (ps) | 50.35 | 50.34 | 2.0% | PASS |
-| slow_1p08V_125C | tail current, each stage 1-4, both states (uA) | 9 | 0.000%, itail stage1 high (uA) | 56.32 | 56.32 | 0.5% | PASS |
-| slow_1p08V_125C | reference current, the chain's in both states and the DC test's (uA) | 3 | 0.000%, iref chain high (uA) | 33.64 | 33.64 | 0.5% | PASS |
-| slow_1p08V_125C | swing, each stage's least and greatest, and the DC test's X1 (V) | 9 | 0.000%, swing stage2 greatest (V) | 0.2821 | 0.2821 | 0.5% | PASS |
-| slow_1p08V_125C | vbn of the DC test (V) | 1 | 0.000%, vbn bias_dc (V) | 0.3695 | 0.3695 | 0.5% | PASS |
+| typ_1p20V_25C | stage delay, each stage 1-4, rising and falling (ps) | 8 | 0.034%, delay stage1 fall (ps) | 23.85 | 23.84 | 2.0% | PASS |
+| typ_1p20V_25C | tail current, each stage 1-4, both states (uA) | 9 | 0.000%, itail bias_dc (uA) | 99.83 | 99.83 | 0.5% | PASS |
+| typ_1p20V_25C | reference current, the chain's in both states and the DC test's (uA) | 3 | 0.000%, iref chain high (uA) | 70.69 | 70.69 | 0.5% | PASS |
+| typ_1p20V_25C | swing, each stage's least and greatest, and the DC test's X1 (V) | 9 | 0.000%, swing stage2 least (V) | 0.3391 | 0.3391 | 0.5% | PASS |
+| typ_1p20V_25C | vbn of the DC test (V) | 1 | 0.000%, vbn bias_dc (V) | 0.4754 | 0.4754 | 0.5% | PASS |
+| slow_1p08V_125C | stage delay, each stage 1-4, rising and falling (ps) | 8 | 0.032%, delay stage1 fall (ps) | 37.61 | 37.6 | 2.0% | PASS |
+| slow_1p08V_125C | tail current, each stage 1-4, both states (uA) | 9 | 0.000%, itail stage4 high (uA) | 61.43 | 61.43 | 0.5% | PASS |
+| slow_1p08V_125C | reference current, the chain's in both states and the DC test's (uA) | 3 | 0.000%, iref chain high (uA) | 40.57 | 40.57 | 0.5% | PASS |
+| slow_1p08V_125C | swing, each stage's least and greatest, and the DC test's X1 (V) | 9 | 0.001%, swing stage4 greatest (V) | 0.3272 | 0.3272 | 0.5% | PASS |
+| slow_1p08V_125C | vbn of the DC test (V) | 1 | 0.000%, vbn bias_dc (V) | 0.4487 | 0.4487 | 0.5% | PASS |
 
 ## The measured table beside the kit's sg13g2_buf_4 (immuneclock library specification, section 6)
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 49f2b5463473, imc_sclbuf_x1 1c3afa10d744, sg13g2_buf_4 f6825d58a568. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 106 s.
+Netlists (sha256): imc_bias 0262dad3618b, imc_sclbuf_x1 7e0051617ef4, sg13g2_buf_4 f6825d58a568. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 130 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
-| greatest toggle rate (GHz), each stage loaded by the next cell only | 3.062 (next 3.086 fails) | 3.742 (next 3.766 fails) | check bench holds at 2.909 GHz (yes, 13.2 mV) and not at 3.240 GHz (yes, -11.6 mV), tol 0.050 PASS | check bench holds at 3.555 GHz (yes, 145.8 mV) and not at 3.954 GHz (yes, -424.8 mV), tol 0.050 PASS |
-| peak supply current (uA) at 1 GHz, 5 fF per output | 456.5 | 433.2 | 456.5 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS | 433.2 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS |
-| average supply current (uA) | 445.5 | 189.6 | 445.5 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS | 189.4 (check bench: charge per cycle times the clock; ratio 1.001, tol 0.050) PASS |
+| greatest toggle rate (GHz), each stage loaded by the next cell only | 3.859 (next 3.883 fails) | 3.742 (next 3.766 fails) | check bench holds at 3.666 GHz (yes, 11.5 mV) and not at 4.077 GHz (yes, -12.4 mV), tol 0.050 PASS | check bench holds at 3.555 GHz (yes, 145.8 mV) and not at 3.954 GHz (yes, -424.8 mV), tol 0.050 PASS |
+| peak supply current (uA) at 1 GHz, 5 fF per output | 480.3 | 433.2 | 480.3 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS | 433.2 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS |
+| average supply current (uA) | 468.8 | 189.6 | 468.8 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS | 189.4 (check bench: charge per cycle times the clock; ratio 1.001, tol 0.050) PASS |
 | peak / average | 1.025 | 2.284 | 1.025 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS | 2.287 (check bench: greatest sample over charge per cycle; ratio 0.999, tol 0.050) PASS |
-| least supply current (uA) | 438.8 | -139.6 | 438.8 (check bench: least sample; ratio 1.000, tol 0.050) PASS | -139.6 (check bench: least sample; ratio 1.000, tol 0.050) PASS |
-| peak abs di/dt (mA/ns) | 1.768 | 34.427 | 1.768 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS | 34.427 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS |
-| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 52.1 | 84.5 | 52.0 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS | 84.5 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS |
-| power crossover (GHz): lowest clock where X1 draws no more average current than buf_4, 5 fF | 2.365: 2.365 GHz (X1 445.5 uA flat; buf_4 446.3 uA there, 440.5 uA at 2.334 GHz) | (buf_4 runs: 1.000 GHz 189.6, 2.334 GHz 440.5, 2.365 GHz 446.3) | check bench: X1 442.7 uA at 2.365 GHz; buf_4 467.0 uA at 2.484 GHz (must be at least), 419.1 uA at 2.217 GHz (must be less), tol 0.050 PASS | |
-| area (um^2), LEF SIZE | 91.93 (9.12 x 10.08); imc_bias 67.74 | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
+| least supply current (uA) | 463.0 | -139.6 | 463.0 (check bench: least sample; ratio 1.000, tol 0.050) PASS | -139.6 (check bench: least sample; ratio 1.000, tol 0.050) PASS |
+| peak abs di/dt (mA/ns) | 1.703 | 34.427 | 1.703 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS | 34.427 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS |
+| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 43.1 | 84.5 | 43.1 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS | 84.5 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS |
+| power crossover (GHz): lowest clock where X1 draws no more average current than buf_4, 5 fF | 2.519: 2.519 GHz (X1 468.8 uA flat; buf_4 473.3 uA there, 467.8 uA at 2.488 GHz) | (buf_4 runs: 1.000 GHz 189.6, 2.457 GHz 462.5, 2.488 GHz 467.8, 2.519 GHz 473.3, 2.550 GHz 478.7, 2.613 GHz 489.2, 2.738 GHz 510.2, 2.988 GHz 548.0) | check bench: X1 467.0 uA at 2.519 GHz; buf_4 494.7 uA at 2.645 GHz (must be at least), 445.9 uA at 2.363 GHz (must be less), tol 0.050 PASS | |
+| area (um^2), LEF SIZE | 48.99 (4.32 x 11.34); imc_bias 48.99 | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
 
 | section 11 | X1 / buf_4 |
 |---|---|
-| ratio: greatest toggle rate | 0.818 |
-| ratio: peak abs di/dt | 0.0513 |
-| ratio: area (LEF SIZE) | 6.33 |
-| ratio: imc_bias area / buf_4 area | 4.67 |
-| power crossover (GHz), not a ratio | 2.365 |
+| ratio: greatest toggle rate | 1.031 |
+| ratio: peak abs di/dt | 0.0495 |
+| ratio: area (LEF SIZE) | 3.38 |
+| ratio: imc_bias area / buf_4 area | 3.38 |
+| power crossover (GHz), not a ratio | 2.519 |
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 329307b364bf, imc_sclbuf_x1 617df013dd42, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 115 s.
+Netlists (sha256): imc_bias 42a0487fcca9, imc_sclbuf_x1 f8b3c57596ff, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 162 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
-| greatest toggle rate (GHz), each stage loaded by the next cell only | 1.539 (next 1.562 fails) | 2.219 (next 2.242 fails) | check bench holds at 1.462 GHz (yes, 7.0 mV) and not at 1.641 GHz (yes, -8.9 mV), tol 0.050 PASS | check bench holds at 2.108 GHz (yes, 133.2 mV) and not at 2.354 GHz (yes, -456.2 mV), tol 0.050 PASS |
-| peak supply current (uA) at 1 GHz, 5 fF per output | 262.8 | 391.3 | 262.8 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS | 391.3 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS |
-| average supply current (uA) | 257.7 | 168.4 | 257.7 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS | 168.3 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS |
-| peak / average | 1.020 | 2.324 | 1.020 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS | 2.325 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS |
-| least supply current (uA) | 250.8 | 0.6 | 250.8 (check bench: least sample; ratio 1.000, tol 0.050) PASS | 0.6 (check bench: least sample; ratio 1.000, tol 0.050) PASS |
-| peak abs di/dt (mA/ns) | 0.911 | 27.219 | 0.911 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS | 27.219 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS |
-| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 77.0 | 135.1 | 77.0 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS | 135.1 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS |
-| power crossover (GHz): lowest clock where X1 draws no more average current than buf_4, 5 fF | 1.546: 1.546 GHz (X1 257.7 uA flat; buf_4 258.0 uA there, 253.1 uA at 1.515 GHz) | (buf_4 runs: 1.000 GHz 168.4, 1.515 GHz 253.1, 1.546 GHz 258.0) | check bench: X1 256.9 uA at 1.546 GHz; buf_4 269.7 uA at 1.623 GHz (must be at least), 241.1 uA at 1.439 GHz (must be less), tol 0.050 PASS | |
-| area (um^2), LEF SIZE | 91.93 (9.12 x 10.08); imc_bias 67.74 | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
+| greatest toggle rate (GHz), each stage loaded by the next cell only | 2.312 (next 2.336 fails) | 2.219 (next 2.242 fails) | check bench holds at 2.197 GHz (yes, 11.8 mV) and not at 2.453 GHz (yes, -10.3 mV), tol 0.050 PASS | check bench holds at 2.108 GHz (yes, 133.2 mV) and not at 2.354 GHz (yes, -456.2 mV), tol 0.050 PASS |
+| peak supply current (uA) at 1 GHz, 5 fF per output | 292.2 | 391.3 | 292.2 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS | 391.3 (check bench: greatest sample; ratio 1.000, tol 0.050) PASS |
+| average supply current (uA) | 285.5 | 168.4 | 285.5 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS | 168.3 (check bench: charge per cycle times the clock; ratio 1.000, tol 0.050) PASS |
+| peak / average | 1.023 | 2.324 | 1.023 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS | 2.325 (check bench: greatest sample over charge per cycle; ratio 1.000, tol 0.050) PASS |
+| least supply current (uA) | 278.9 | 0.6 | 278.9 (check bench: least sample; ratio 1.000, tol 0.050) PASS | 0.6 (check bench: least sample; ratio 1.000, tol 0.050) PASS |
+| peak abs di/dt (mA/ns) | 1.020 | 27.219 | 1.020 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS | 27.219 (check bench: 5 ps differences in numpy; ratio 1.000, tol 0.050) PASS |
+| delay per stage (ps), mean of stages 1-4, rise and fall, at 1 GHz, 5 fF | 65.4 | 135.1 | 65.4 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS | 135.1 (check bench: numpy crossings, each stage after the previous; ratio 1.000, tol 0.050) PASS |
+| power crossover (GHz): lowest clock where X1 draws no more average current than buf_4, 5 fF | 1.742: 1.742 GHz (X1 285.5 uA flat; buf_4 286.2 uA there, 284.2 uA at 1.727 GHz) | (buf_4 runs: 1.000 GHz 168.4, 1.680 GHz 277.8, 1.711 GHz 282.1, 1.727 GHz 284.2, 1.742 GHz 286.2, 1.774 GHz 290.3, 1.836 GHz 297.6, 1.961 GHz 309.5, 2.211 GHz n/a not held) | check bench: X1 284.8 uA at 1.742 GHz; buf_4 296.9 uA at 1.829 GHz (must be at least), 272.1 uA at 1.640 GHz (must be less), tol 0.050 PASS | |
+| area (um^2), LEF SIZE | 48.99 (4.32 x 11.34); imc_bias 48.99 | 14.52 (3.84 x 3.78, the kit's LEF) | read, not simulated | read, not simulated |
 
 | section 11 | X1 / buf_4 |
 |---|---|
-| ratio: greatest toggle rate | 0.694 |
-| ratio: peak abs di/dt | 0.0335 |
-| ratio: area (LEF SIZE) | 6.33 |
-| ratio: imc_bias area / buf_4 area | 4.67 |
-| power crossover (GHz), not a ratio | 1.546 |
+| ratio: greatest toggle rate | 1.042 |
+| ratio: peak abs di/dt | 0.0375 |
+| ratio: area (LEF SIZE) | 3.38 |
+| ratio: imc_bias area / buf_4 area | 3.38 |
+| power crossover (GHz), not a ratio | 1.742 |
 
-imc_bias (one per row of SCL cells): 6.72 x 10.08 um = 67.74 um2 (LEF SIZE).
+imc_bias (one per row of SCL cells): 4.32 x 11.34 um = 48.99 um2 (LEF SIZE).
+
+## Speed after extraction (issue 7 of this project: layout for speed)
+
+Made by `python3 -m immuneclock signoff` at commit 8d470f78b8a7+changes, corners typ_1p20V_25C, slow_1p08V_125C: the X1 chain's greatest toggle rate on the cells' schematics (gate toggle_schematic) and on Magic's parasitic-C extraction in the corner's style (gate table), and each net's capacitance (gate netcap, immuneclock/netcap.py). The extracted chain is to keep at least 0.85 of the schematic chain's greatest toggle rate (measured_table.pex_toggle_kept_min; a figure of the unmet list, not a gate).
+
+| corner | greatest toggle rate, schematic (GHz) | extracted (GHz) | kept (extracted / schematic) | at least | met |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 5.617 | 3.859 | 0.687 | 0.85 | NO |
+| slow_1p08V_125C | 3.531 | 2.312 | 0.655 | 0.85 | NO |
+
+Each net's capacitance: the cell alone, every port and the internal net tail held by an ideal source at its operating point (one imc_bias on vbn, the inputs at the chain's levels, each settled state), the measured net driven with 1 V AC on top: C = Im(I)/(2 pi f) at 100 MHz (flat within 1% from 10 MHz to 1 GHz), the mean of the two settled states. Wiring: the extraction's own capacitor cards on the net; device part: the rest of the difference (extracted junction areas and perimeters, overlaps, the pair's fingers as separate devices). Checked by a transient bench written apart (a small ramp on each net, the others held).
+
+### typ_1p20V_25C
+
+| net | schematic (fF) | pex (fF) | difference (fF) | wiring (fF) | device part (fF) |
+|---|---|---|---|---|---|
+| inp | 3.249 | 4.416 | +1.166 | 0.670 | +0.496 |
+| inn | 3.249 | 4.416 | +1.166 | 0.670 | +0.496 |
+| outp | 2.522 | 3.774 | +1.252 | 1.000 | +0.252 |
+| outn | 2.522 | 3.774 | +1.252 | 1.000 | +0.252 |
+| vbn | 31.636 | 34.541 | +2.905 | 1.393 | +1.512 |
+| tail | 10.398 | 13.218 | +2.821 | 1.565 | +1.256 |
+
+The greatest difference: vbn, +2.905 fF; of the switching nets (inp, inn, outp, outn): outp, +1.252 fF. Wiring by the net at the other end (fF): inp: VSS 0.265, inn 0.232, outn 0.104, tail 0.055, VDD 0.007, vbn 0.006, outp 0.002; outp: VSS 0.336, outn 0.222, VDD 0.177, tail 0.158, inn 0.104, inp 0.002. Mirror checks on the extraction: |C(outp) - C(outn)| 0.0000 fF (wiring cards 0.0000 fF), |C(inp) - C(inn)| 0.0000 fF (wiring cards 0.0000 fF), equal within 0.01 fF: yes. Check: 24 of 24 values agree (PASS).
+
+### slow_1p08V_125C
+
+| net | schematic (fF) | pex (fF) | difference (fF) | wiring (fF) | device part (fF) |
+|---|---|---|---|---|---|
+| inp | 3.059 | 4.284 | +1.224 | 0.728 | +0.496 |
+| inn | 3.059 | 4.284 | +1.224 | 0.728 | +0.496 |
+| outp | 2.529 | 3.894 | +1.365 | 1.115 | +0.251 |
+| outn | 2.529 | 3.894 | +1.365 | 1.115 | +0.251 |
+| vbn | 29.253 | 32.259 | +3.007 | 1.495 | +1.512 |
+| tail | 10.614 | 13.622 | +3.007 | 1.748 | +1.259 |
+
+The greatest difference: tail, +3.007 fF; of the switching nets (inp, inn, outp, outn): outp, +1.365 fF. Wiring by the net at the other end (fF): inp: VSS 0.278, inn 0.254, outn 0.117, tail 0.062, VDD 0.007, vbn 0.006, outp 0.003; outp: VSS 0.373, outn 0.246, VDD 0.199, tail 0.177, inn 0.117, inp 0.003. Mirror checks on the extraction: |C(outp) - C(outn)| 0.0000 fF (wiring cards 0.0000 fF), |C(inp) - C(inn)| 0.0000 fF (wiring cards 0.0000 fF), equal within 0.01 fF: yes. Check: 24 of 24 values agree (PASS).
+
+## Section 11 figures and the layout-for-speed aim (as the unmet list judges them)
+
+| row | figure | judged | measured |
+|---|---|---|---|
+| s6.speed.toggle_kept.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C (issue 7, layout for speed): the extracted chain keeps at least measured_table.pex_toggle_kept_min of the schematic chain's greatest toggle rate (the table gate's extracted figure over gate toggle_schematic's) | unmet | extracted chain 3.859 GHz against the schematic chain's 5.617 GHz: kept 0.687, figure at least 0.85 |
+| s6.speed.toggle_kept.imc_sclbuf_x1.slow_1p08V_125C | imc_sclbuf_x1 at slow_1p08V_125C (issue 7, layout for speed): the extracted chain keeps at least measured_table.pex_toggle_kept_min of the schematic chain's greatest toggle rate (the table gate's extracted figure over gate toggle_schematic's) | unmet | extracted chain 2.312 GHz against the schematic chain's 3.531 GHz: kept 0.655, figure at least 0.85 |
+| s11.toggle_ratio.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C: greatest toggle rate of its chain at least the stated multiple of the sg13g2_buf_4 chain's (X1 1.0, X2 1.1, X4 and larger 1.25) | met | measured 1.031 times the sg13g2_buf_4 chain's, figure at least 1 |
+| s11.toggle_ratio.imc_sclbuf_x1.slow_1p08V_125C | imc_sclbuf_x1 at slow_1p08V_125C: greatest toggle rate of its chain at least the stated multiple of the sg13g2_buf_4 chain's (X1 1.0, X2 1.1, X4 and larger 1.25) | met | measured 1.042 times the sg13g2_buf_4 chain's, figure at least 1 |
+| s11.didt_ratio.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C: peak \|di/dt\| of the supply at most 1/25 of the sg13g2_buf_4 chain's at equal load | unmet | measured 0.0495 of the sg13g2_buf_4 chain's peak \|di/dt\| (1/20.2), figure at most 0.04 (1/25) |
+| s11.didt_ratio.imc_sclbuf_x1.slow_1p08V_125C | imc_sclbuf_x1 at slow_1p08V_125C: peak \|di/dt\| of the supply at most 1/25 of the sg13g2_buf_4 chain's at equal load | met | measured 0.0375 of the sg13g2_buf_4 chain's peak \|di/dt\| (1/26.7), figure at most 0.04 (1/25) |
+| s11.power_crossover.imc_sclbuf_x1 | imc_sclbuf_x1: power crossover at most 2 GHz at typ_1p20V_25C | unmet | at typ_1p20V_25C: measured 2.519 GHz, figure at most 2 GHz |
+| s11.area.imc_bias | imc_bias: area (LEF SIZE) at most 4 times the named kit cells' (X1 and the bias cell: sg13g2_buf_4) | met | measured 3.38 times (48.99 um2 vs sg13g2_buf_4 14.52 um2, LEF SIZE), figure at most 4 times |
+| s11.area.imc_sclbuf_x1 | imc_sclbuf_x1: area (LEF SIZE) at most 4 times the named kit cells' (X1 and the bias cell: sg13g2_buf_4) | met | measured 3.38 times (48.99 um2 vs sg13g2_buf_4 14.52 um2, LEF SIZE), figure at most 4 times |
+| s11.critical_charge.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C: critical charge of every internal and output node of its four-stage chain at least the least node of the sg13g2_buf_4 chain | not built | no critical-charge bench yet (section 7's upset simulation) |
+| s11.critical_charge.imc_sclbuf_x1.slow_1p08V_125C | imc_sclbuf_x1 at slow_1p08V_125C: critical charge of every internal and output node of its four-stage chain at least the least node of the sg13g2_buf_4 chain | not built | no critical-charge bench yet (section 7's upset simulation) |
+| s11.swing.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C: every stage's swing within +-15 % of its value at typ_1p20V_25C | met | measured worst stage1 least +0.0% from its value at typ_1p20V_25C, figure within ±15% |
+| s11.swing.imc_sclbuf_x1.slow_1p08V_125C | imc_sclbuf_x1 at slow_1p08V_125C: every stage's swing within +-15 % of its value at typ_1p20V_25C | met | measured worst stage4 least -3.4% from its value at typ_1p20V_25C, figure within ±15% |
+| s11.swing.imc_sclbuf_x1.fast_1p32V_m40C | imc_sclbuf_x1 at fast_1p32V_m40C: every stage's swing within +-15 % of its value at typ_1p20V_25C | met | measured worst stage4 least +6.0% from its value at typ_1p20V_25C, figure within ±15% |
+| s11.swing.imc_sclbuf_x1.sf_1p20V_25C | imc_sclbuf_x1 at sf_1p20V_25C: every stage's swing within +-15 % of its value at typ_1p20V_25C | met | measured worst stage4 least -4.9% from its value at typ_1p20V_25C, figure within ±15% |
+| s11.swing.imc_sclbuf_x1.fs_1p20V_25C | imc_sclbuf_x1 at fs_1p20V_25C: every stage's swing within +-15 % of its value at typ_1p20V_25C | met | measured worst stage4 least +4.0% from its value at typ_1p20V_25C, figure within ±15% |
 
 ## Model against extraction (immuneclock library specification, section 5)
 
-Made by `python3 -m immuneclock model` at commit 2e10cb0896e9, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
+Made by `python3 -m immuneclock model` at commit 42df3fd992dd, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
 
 Printed, never gated (immuneclock library specification, section 5). Error = (model - simulated) / simulated; the last column marks an error past 20 %, the bound of "Modelling of source-coupled logic gates" (its abstract), and such a row's breakdown below names the term of the model that is off, measured.
 
@@ -165,82 +230,81 @@ Printed, never gated (immuneclock library specification, section 5). Error = (mo
 
 | cell | corner | figure | model | extracted simulation | least..greatest | error | past 20 % |
 |---|---|---|---|---|---|---|---|
-| imc_sclbuf_x1 | typ_1p20V_25C | swing dV = R_D*I_B (V) | 0.3326 | 0.3302, mean of stages 1-4, both states | 0.3298..0.3311 | +0.7 % | no |
-| imc_sclbuf_x1 | typ_1p20V_25C | gain A_V = g_m*R_D | 1.927 | 1.539, nm verdict, magnitude of gain_at_0 |  | +25.3 % | yes |
-| imc_sclbuf_x1 | typ_1p20V_25C | noise margin, exact form (V) | 0.1384 | 0.0688, nm verdict, nm_V |  | +101.2 % | yes |
-| imc_sclbuf_x1 | typ_1p20V_25C | noise margin, approximate form (V) | 0.0886 | 0.0688, nm verdict, nm_V |  | +28.7 % | yes |
-| imc_sclbuf_x1 | typ_1p20V_25C | delay, the paper's step-input form (ps) | 19.03 | 32.86, stage 1 (ideal source, 20 ps edges), mean of rise and fall | 32.85..32.86 | -42.1 % | yes |
-| imc_sclbuf_x1 | typ_1p20V_25C | delay, the chain form (ps) | 33.77 | 42.32, stages 2-4 (X1-driven), mean of rise and fall | 41.90..42.95 | -20.2 % | yes |
-| imc_sclbuf_x1 | slow_1p08V_125C | swing dV = R_D*I_B (V) | 0.2892 | 0.2828, mean of stages 1-4, both states | 0.2806..0.2876 | +2.3 % | no |
-| imc_sclbuf_x1 | slow_1p08V_125C | gain A_V = g_m*R_D | 1.795 | 1.403, nm verdict, magnitude of gain_at_0 |  | +27.9 % | yes |
-| imc_sclbuf_x1 | slow_1p08V_125C | noise margin, exact form (V) | 0.1118 | 0.0445, nm verdict, nm_V |  | +151.2 % | yes |
-| imc_sclbuf_x1 | slow_1p08V_125C | noise margin, approximate form (V) | 0.0614 | 0.0445, nm verdict, nm_V |  | +37.8 % | yes |
-| imc_sclbuf_x1 | slow_1p08V_125C | delay, the paper's step-input form (ps) | 28.01 | 50.36, stage 1 (ideal source, 20 ps edges), mean of rise and fall | 50.35..50.38 | -44.4 % | yes |
-| imc_sclbuf_x1 | slow_1p08V_125C | delay, the chain form (ps) | 47.18 | 62.86, stages 2-4 (X1-driven), mean of rise and fall | 62.00..64.30 | -24.9 % | yes |
+| imc_sclbuf_x1 | typ_1p20V_25C | swing dV = R_D*I_B (V) | 0.3458 | 0.3393, mean of stages 1-4, both states | 0.3386..0.3407 | +1.9 % | no |
+| imc_sclbuf_x1 | typ_1p20V_25C | gain A_V = g_m*R_D | 1.711 | 1.405, nm verdict, magnitude of gain_at_0 |  | +21.8 % | yes |
+| imc_sclbuf_x1 | typ_1p20V_25C | noise margin, exact form (V) | 0.1269 | 0.0519, nm verdict, nm_V |  | +144.4 % | yes |
+| imc_sclbuf_x1 | typ_1p20V_25C | noise margin, approximate form (V) | 0.0600 | 0.0519, nm verdict, nm_V |  | +15.5 % | no |
+| imc_sclbuf_x1 | typ_1p20V_25C | delay, the paper's step-input form (ps) | 14.29 | 23.85, stage 1 (ideal source, 20 ps edges), mean of rise and fall | 23.84..23.85 | -40.1 % | yes |
+| imc_sclbuf_x1 | typ_1p20V_25C | delay, the chain form (ps) | 23.29 | 31.80, stages 2-4 (X1-driven), mean of rise and fall | 31.35..32.48 | -26.8 % | yes |
+| imc_sclbuf_x1 | slow_1p08V_125C | swing dV = R_D*I_B (V) | 0.3366 | 0.3284, mean of stages 1-4, both states | 0.3272..0.3312 | +2.5 % | no |
+| imc_sclbuf_x1 | slow_1p08V_125C | gain A_V = g_m*R_D | 1.737 | 1.351, nm verdict, magnitude of gain_at_0 |  | +28.5 % | yes |
+| imc_sclbuf_x1 | slow_1p08V_125C | noise margin, exact form (V) | 0.1256 | 0.0475, nm verdict, nm_V |  | +164.2 % | yes |
+| imc_sclbuf_x1 | slow_1p08V_125C | noise margin, approximate form (V) | 0.0626 | 0.0475, nm verdict, nm_V |  | +31.6 % | yes |
+| imc_sclbuf_x1 | slow_1p08V_125C | delay, the paper's step-input form (ps) | 22.08 | 37.60, stage 1 (ideal source, 20 ps edges), mean of rise and fall | 37.59..37.61 | -41.3 % | yes |
+| imc_sclbuf_x1 | slow_1p08V_125C | delay, the chain form (ps) | 35.21 | 48.30, stages 2-4 (X1-driven), mean of rise and fall | 47.55..49.39 | -27.1 % | yes |
 
-imc_sclbuf_x1 at typ_1p20V_25C: I_B = 97.42 uA (the measured tail current, 97.41..97.43), pair 4 um / 0.13 um in 2 fingers, load 0.75 um / 0.13 um in 1 finger, held level 0.25 V, strike 50 ps, R_D = 3414 ohm; extracted wiring outp 1.157 fF, outn 1.157 fF, inp 0.643 fF, inn 0.643 fF; simulated figures from build/signoff/verdicts.json, netlist build/extract/imc_sclbuf_x1/imc_sclbuf_x1.pex.spice.
-- gain: +25.3 %, past 20 %. g_m*R_D = 0.5645 mS * 3414 ohm; the operating point's small-signal g_m/(g_ds,p + g_ds,n) = 0.5645 mS / (315.5 + 38.5) uS = 1.594 (+3.6 % against the measured gain). R_D over 1/(g_ds,p + g_ds,n) = 1.209; the small-signal gain over the measured = 1.036. The off term: R_D as V_SD/I_D (the large-signal resistance).
-- noise margin, exact form: +101.2 %, past 20 %. Recomputed with the measured dV 0.3302 V and gain 1.539: 0.1071 V (+55.7 %); with the measured dV alone: 0.1374 V (+99.8 %); with the measured gain alone: 0.1079 V (+56.8 %). So the form is off (the measured inputs do not close the error).
-- noise margin, approximate form: +28.7 %, past 20 %. Recomputed with the measured dV 0.3302 V and gain 1.539: 0.0267 V (-61.2 %); with the measured dV alone: 0.0879 V (+27.8 %); with the measured gain alone: 0.0269 V (-60.9 %). So the form is off (the measured inputs do not close the error).
-- delay, the paper's step-input form: -42.1 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
-  - C_input = 2/3*W*L*C_OX (section 2.5): 2.954 fF | the pair's PSP C_gs + C_gsol at the threshold: 3.265 fF: -0.73 ps
-  - the next gate's C_gd: left out of the paper's form: 0.000 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 5.153 fF: -12.14 ps
-  - C_gd,n = the pair's overlap C_gdol: 2.025 fF | the pair's PSP C_gd + C_gdol at the threshold: 2.030 fF: -0.01 ps
-  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.149 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.138 fF): 0.564 fF: +3.73 ps
-  - C_db,n = K_j*C_j0 (section 2.3): 0.675 fF | PSP C_jd of the pair at the threshold: 0.671 fF: +0.01 ps
-  - C_db,p = K_j*C_j0 (section 2.3): 0.275 fF | PSP C_jd of the load at the threshold: 0.277 fF: -0.01 ps
-  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.157 fF: -2.73 ps
-  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.643 fF: -1.52 ps
-  - R_D = V_SD/I_D of one load carrying I_B: 3414 ohm | the simulated swing over the measured tail current: 3389 ohm: +0.24 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
-  - The term that moves the delay most: the next gate's C_gd (Miller-weighted) (-12.14 ps).
-  - The measured terms together: -13.15 ps; the model's delay minus the simulation's: -13.83 ps.
-  - With every term measured (R_D 3389 ohm, 13.761 fF): 32.18 ps, error -2.0 % against the simulation: the terms account for the error.
-- delay, the chain form: -20.2 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
-  - C_gs,next = the pair's PSP C_gs + C_gsol: 3.265 fF | the same: 3.265 fF: +0.00 ps
-  - (1 + g_m*R_D)*(C_gd + C_gdol) of the next gate's pair: 5.943 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 5.153 fF: +1.86 ps
-  - C_gd,n = the pair's PSP C_gd + C_gdol: 2.030 fF | the same: 2.030 fF: +0.00 ps
-  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.149 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.138 fF): 0.564 fF: +3.73 ps
-  - C_db,n = K_j*C_j0 (section 2.3): 0.675 fF | PSP C_jd of the pair at the threshold: 0.671 fF: +0.01 ps
-  - C_db,p = K_j*C_j0 (section 2.3): 0.275 fF | PSP C_jd of the load at the threshold: 0.277 fF: -0.01 ps
-  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.157 fF: -2.73 ps
-  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.643 fF: -1.52 ps
-  - R_D = V_SD/I_D of one load carrying I_B: 3414 ohm | the simulated swing over the measured tail current: 3389 ohm: +0.24 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
-  - The term that moves the delay most: C_gd,p (+3.73 ps).
-  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-2.73 ps).
-  - The measured terms together: +1.59 ps; the model's delay minus the simulation's: -8.55 ps.
-  - With every term measured (R_D 3389 ohm, 13.761 fF): 32.18 ps, error -24.0 % against the simulation: past 20 % still, so what is left lies outside these terms (the form itself: one pole, 0.69; or a capacitance no term holds).
+imc_sclbuf_x1 at typ_1p20V_25C: I_B = 99.79 uA (the measured tail current, 99.77..99.83), pair 2.5 um / 0.13 um in 2 fingers, load 0.75 um / 0.13 um in 1 finger, held level 0.25 V, strike 50 ps, R_D = 3466 ohm; extracted wiring outp 1.000 fF, outn 1.000 fF, inp 0.670 fF, inn 0.670 fF; simulated figures from build/signoff/verdicts.json, netlist build/extract/imc_sclbuf_x1/imc_sclbuf_x1.pex.spice.
+- gain: +21.8 %, past 20 %. g_m*R_D = 0.4937 mS * 3466 ohm; the operating point's small-signal g_m/(g_ds,p + g_ds,n) = 0.4937 mS / (312.9 + 29.9) uS = 1.440 (+2.5 % against the measured gain). R_D over 1/(g_ds,p + g_ds,n) = 1.188; the small-signal gain over the measured = 1.025. The off term: R_D as V_SD/I_D (the large-signal resistance).
+- noise margin, exact form: +144.4 %, past 20 %. Recomputed with the measured dV 0.3393 V and gain 1.405: 0.0986 V (+89.9 %); with the measured dV alone: 0.1245 V (+139.7 %); with the measured gain alone: 0.1005 V (+93.6 %). So the form is off (the measured inputs do not close the error).
+- delay, the paper's step-input form: -40.1 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_input = 2/3*W*L*C_OX (section 2.5): 1.857 fF | the pair's PSP C_gs + C_gsol at the threshold: 2.155 fF: -0.71 ps
+  - the next gate's C_gd: left out of the paper's form: 0.000 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 3.069 fF: -7.34 ps
+  - C_gd,n = the pair's overlap C_gdol: 1.268 fF | the pair's PSP C_gd + C_gdol at the threshold: 1.276 fF: -0.02 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.148 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.137 fF): 0.562 fF: +3.79 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.428 fF | PSP C_jd of the pair at the threshold: 0.425 fF: +0.01 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.274 fF | PSP C_jd of the load at the threshold: 0.277 fF: -0.01 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.000 fF: -2.39 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.670 fF: -1.60 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 3466 ohm | the simulated swing over the measured tail current: 3400 ohm: +0.43 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most: the next gate's C_gd (Miller-weighted) (-7.34 ps).
+  - The measured terms together: -7.84 ps; the model's delay minus the simulation's: -9.56 ps.
+  - With every term measured (R_D 3400 ohm, 9.435 fF): 22.13 ps, error -7.2 % against the simulation: the terms account for the error.
+- delay, the chain form: -26.8 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_gs,next = the pair's PSP C_gs + C_gsol: 2.155 fF | the same: 2.155 fF: +0.00 ps
+  - (1 + g_m*R_D)*(C_gd + C_gdol) of the next gate's pair: 3.459 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 3.069 fF: +0.93 ps
+  - C_gd,n = the pair's PSP C_gd + C_gdol: 1.276 fF | the same: 1.276 fF: +0.00 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.148 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.137 fF): 0.562 fF: +3.79 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.428 fF | PSP C_jd of the pair at the threshold: 0.425 fF: +0.01 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.274 fF | PSP C_jd of the load at the threshold: 0.277 fF: -0.01 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.000 fF: -2.39 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.670 fF: -1.60 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 3466 ohm | the simulated swing over the measured tail current: 3400 ohm: +0.43 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most: C_gd,p (+3.79 ps).
+  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-2.39 ps).
+  - The measured terms together: +1.16 ps; the model's delay minus the simulation's: -8.51 ps.
+  - With every term measured (R_D 3400 ohm, 9.435 fF): 22.13 ps, error -30.4 % against the simulation: past 20 % still, so what is left lies outside these terms (the form itself: one pole, 0.69; or a capacitance no term holds).
 
-imc_sclbuf_x1 at slow_1p08V_125C: I_B = 56.31 uA (the measured tail current, 56.29..56.34), pair 4 um / 0.13 um in 2 fingers, load 0.75 um / 0.13 um in 1 finger, held level 0.25 V, strike 50 ps, R_D = 5135 ohm; extracted wiring outp 1.291 fF, outn 1.291 fF, inp 0.695 fF, inn 0.695 fF; simulated figures from build/signoff/verdicts.json, netlist build/extract/imc_sclbuf_x1/imc_sclbuf_x1.pex.hrhc.spice.
-- gain: +27.9 %, past 20 %. g_m*R_D = 0.3496 mS * 5135 ohm; the operating point's small-signal g_m/(g_ds,p + g_ds,n) = 0.3496 mS / (211.1 + 29.6) uS = 1.452 (+3.5 % against the measured gain). R_D over 1/(g_ds,p + g_ds,n) = 1.236; the small-signal gain over the measured = 1.035. The off term: R_D as V_SD/I_D (the large-signal resistance).
-- noise margin, exact form: +151.2 %, past 20 %. Recomputed with the measured dV 0.2828 V and gain 1.403: 0.0821 V (+84.3 %); with the measured dV alone: 0.1093 V (+145.6 %); with the measured gain alone: 0.0839 V (+88.5 %). So the form is off (the measured inputs do not close the error).
-- noise margin, approximate form: +37.8 %, past 20 %. Recomputed with the measured dV 0.2828 V and gain 1.403: -0.0022 V (-104.9 %); with the measured dV alone: 0.0600 V (+34.8 %); with the measured gain alone: -0.0022 V (-105.0 %). So the form is off (the measured inputs do not close the error).
-- delay, the paper's step-input form: -44.4 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
-  - C_input = 2/3*W*L*C_OX (section 2.5): 2.840 fF | the pair's PSP C_gs + C_gsol at the threshold: 2.810 fF: +0.11 ps
-  - the next gate's C_gd: left out of the paper's form: 0.000 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 4.675 fF: -16.57 ps
-  - C_gd,n = the pair's overlap C_gdol: 1.943 fF | the pair's PSP C_gd + C_gdol at the threshold: 1.945 fF: -0.01 ps
-  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.042 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.131 fF): 0.537 fF: +5.33 ps
-  - C_db,n = K_j*C_j0 (section 2.3): 0.761 fF | PSP C_jd of the pair at the threshold: 0.756 fF: +0.02 ps
-  - C_db,p = K_j*C_j0 (section 2.3): 0.319 fF | PSP C_jd of the load at the threshold: 0.322 fF: -0.01 ps
-  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.291 fF: -4.58 ps
-  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.695 fF: -2.46 ps
-  - R_D = V_SD/I_D of one load carrying I_B: 5135 ohm | the simulated swing over the measured tail current: 5022 ohm: +1.02 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
-  - The term that moves the delay most: the next gate's C_gd (Miller-weighted) (-16.57 ps).
-  - The measured terms together: -17.15 ps; the model's delay minus the simulation's: -22.35 ps.
-  - With every term measured (R_D 5022 ohm, 13.033 fF): 45.16 ps, error -10.3 % against the simulation: the terms account for the error.
-- delay, the chain form: -24.9 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
-  - C_gs,next = the pair's PSP C_gs + C_gsol: 2.810 fF | the same: 2.810 fF: +0.00 ps
-  - (1 + g_m*R_D)*(C_gd + C_gdol) of the next gate's pair: 5.437 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 4.675 fF: +2.70 ps
-  - C_gd,n = the pair's PSP C_gd + C_gdol: 1.945 fF | the same: 1.945 fF: +0.00 ps
-  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.042 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.131 fF): 0.537 fF: +5.33 ps
-  - C_db,n = K_j*C_j0 (section 2.3): 0.761 fF | PSP C_jd of the pair at the threshold: 0.756 fF: +0.02 ps
-  - C_db,p = K_j*C_j0 (section 2.3): 0.319 fF | PSP C_jd of the load at the threshold: 0.322 fF: -0.01 ps
-  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.291 fF: -4.58 ps
-  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.695 fF: -2.46 ps
-  - R_D = V_SD/I_D of one load carrying I_B: 5135 ohm | the simulated swing over the measured tail current: 5022 ohm: +1.02 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
-  - The term that moves the delay most: C_gd,p (+5.33 ps).
-  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-4.58 ps).
-  - The measured terms together: +2.02 ps; the model's delay minus the simulation's: -15.68 ps.
-  - With every term measured (R_D 5022 ohm, 13.033 fF): 45.16 ps, error -28.2 % against the simulation: past 20 % still, so what is left lies outside these terms (the form itself: one pole, 0.69; or a capacitance no term holds).
+imc_sclbuf_x1 at slow_1p08V_125C: I_B = 61.44 uA (the measured tail current, 61.43..61.46), pair 2.5 um / 0.13 um in 2 fingers, load 0.75 um / 0.13 um in 1 finger, held level 0.25 V, strike 50 ps, R_D = 5478 ohm; extracted wiring outp 1.115 fF, outn 1.115 fF, inp 0.728 fF, inn 0.728 fF; simulated figures from build/signoff/verdicts.json, netlist build/extract/imc_sclbuf_x1/imc_sclbuf_x1.pex.hrhc.spice.
+- gain: +28.5 %, past 20 %. g_m*R_D = 0.3171 mS * 5478 ohm; the operating point's small-signal g_m/(g_ds,p + g_ds,n) = 0.3171 mS / (203.9 + 23.8) uS = 1.392 (+3.0 % against the measured gain). R_D over 1/(g_ds,p + g_ds,n) = 1.248; the small-signal gain over the measured = 1.030. The off term: R_D as V_SD/I_D (the large-signal resistance).
+- noise margin, exact form: +164.2 %, past 20 %. Recomputed with the measured dV 0.3284 V and gain 1.351: 0.0911 V (+91.7 %); with the measured dV alone: 0.1225 V (+157.8 %); with the measured gain alone: 0.0934 V (+96.5 %). So the form is off (the measured inputs do not close the error).
+- noise margin, approximate form: +31.6 %, past 20 %. Recomputed with the measured dV 0.3284 V and gain 1.351: -0.0153 V (-132.2 %); with the measured dV alone: 0.0610 V (+28.4 %); with the measured gain alone: -0.0157 V (-133.0 %). So the form is off (the measured inputs do not close the error).
+- delay, the paper's step-input form: -41.3 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_input = 2/3*W*L*C_OX (section 2.5): 1.786 fF | the pair's PSP C_gs + C_gsol at the threshold: 1.912 fF: -0.48 ps
+  - the next gate's C_gd: left out of the paper's form: 0.000 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 2.872 fF: -10.86 ps
+  - C_gd,n = the pair's overlap C_gdol: 1.216 fF | the pair's PSP C_gd + C_gdol at the threshold: 1.221 fF: -0.02 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.039 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.128 fF): 0.532 fF: +5.69 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.485 fF | PSP C_jd of the pair at the threshold: 0.481 fF: +0.02 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.316 fF | PSP C_jd of the load at the threshold: 0.320 fF: -0.02 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.115 fF: -4.21 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.728 fF: -2.75 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 5478 ohm | the simulated swing over the measured tail current: 5345 ohm: +0.84 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most: the next gate's C_gd (Miller-weighted) (-10.86 ps).
+  - The measured terms together: -11.78 ps; the model's delay minus the simulation's: -15.52 ps.
+  - With every term measured (R_D 5345 ohm, 9.181 fF): 33.86 ps, error -9.9 % against the simulation: the terms account for the error.
+- delay, the chain form: -27.1 %, past 20 %. Each term, the model's | measured, and its effect on the delay 0.69*R_D*(model - measured):
+  - C_gs,next = the pair's PSP C_gs + C_gsol: 1.912 fF | the same: 1.912 fF: +0.00 ps
+  - (1 + g_m*R_D)*(C_gd + C_gdol) of the next gate's pair: 3.343 fF | (1 + A measured)*(C_gd + C_gdol) of the next gate's pair, PSP at the threshold: 2.872 fF: +1.78 ps
+  - C_gd,n = the pair's PSP C_gd + C_gdol: 1.221 fF | the same: 1.221 fF: +0.00 ps
+  - C_gd,p = C_gdol + 3/4*A_bulk*W*L*C_OX (section 2.3): 2.039 fF | the load's PSP C_gd + C_gdol at the threshold (its PSP C_dd, the drain charge's own capacitance the paper's section 2.3 derives C_gd,p,int from, is 0.128 fF): 0.532 fF: +5.69 ps
+  - C_db,n = K_j*C_j0 (section 2.3): 0.485 fF | PSP C_jd of the pair at the threshold: 0.481 fF: +0.02 ps
+  - C_db,p = K_j*C_j0 (section 2.3): 0.316 fF | PSP C_jd of the load at the threshold: 0.320 fF: -0.02 ps
+  - wiring on outp/outn: none in the model: 0.000 fF | the extraction's capacitors on each output, coupling included (counted as to ground), mean of the two: 1.115 fF: -4.21 ps
+  - wiring on the next gate's inp/inn: none in the model: 0.000 fF | the extraction's capacitors on each input of the next cell, coupling included (counted as to ground), mean of the two: 0.728 fF: -2.75 ps
+  - R_D = V_SD/I_D of one load carrying I_B: 5478 ohm | the simulated swing over the measured tail current: 5345 ohm: +0.84 ps (0.69*(model - measured) times the capacitance with each term measured, the model's where not)
+  - The term that moves the delay most: C_gd,p (+5.69 ps).
+  - Of the terms that put the model's delay below the simulation's (where its error lies), the greatest: the wiring on outp/outn (-4.21 ps).
+  - The measured terms together: +1.35 ps; the model's delay minus the simulation's: -13.09 ps.
+  - With every term measured (R_D 5345 ohm, 9.181 fF): 33.86 ps, error -29.9 % against the simulation: past 20 % still, so what is left lies outside these terms (the form itself: one pole, 0.69; or a capacitance no term holds).
 
 ## The sizing model's proposals (immuneclock library specification, section 5)
 
