@@ -90,21 +90,6 @@ def _is_pmos(d: dict) -> bool:
     return d.get("model") == "sg13_lv_pmos"
 
 
-def widest_pmos_finger(devices: list[dict]) -> float:
-    """The greatest finger width (w/nf) of the PMOS devices among `devices`."""
-    ws = [d["w"] / d["nf"] for d in devices if _is_pmos(d)]
-    if not ws:
-        raise FlowError("no PMOS device: the template's PMOS row is undefined")
-    return max(ws)
-
-
-def pmos_row() -> float:
-    """The template's PMOS row height: the widest load finger of the built cells,
-    so every cell has the same NWell and pSD edges."""
-    return widest_pmos_finger([d for n in spec.built_cells()
-                               for d in spec.cell(n).get("devices", {}).values()])
-
-
 def environment(templates: Path | None = None) -> jinja2.Environment:
     tdir = Path(templates) if templates else spec.TEMPLATES
     if not tdir.is_dir():
@@ -131,7 +116,7 @@ def render(cell: str, templates: Path | None = None) -> str:
     try:
         tpl = env.get_template(name)
         return tpl.render(cell=cell, dev=c["devices"], ports_spec=c["ports"],
-                          t=spec.template(), pmos_row=pmos_row())
+                          t=spec.template())
     except jinja2.TemplateNotFound as e:
         raise FlowError(f"template missing for topology '{c['topology']}': {e}") from e
     except jinja2.TemplateError as e:

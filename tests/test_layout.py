@@ -541,17 +541,6 @@ def test_lef_reader_catches_missing_size(tmp_path, layout_cells):
         layout.read_lef(bad)
 
 
-def test_widest_finger_both_orders():
-    """The template's PMOS row is the widest load finger, whatever the order."""
-    a = {"model": "sg13_lv_pmos", "w": 0.75, "nf": 1}
-    b = {"model": "sg13_lv_pmos", "w": 1.0, "nf": 2}      # 0.5 a finger
-    n = {"model": "sg13_lv_nmos", "w": 16.0, "nf": 2}     # not a load
-    assert layout.widest_pmos_finger([a, b, n]) == 0.75
-    assert layout.widest_pmos_finger([n, b, a]) == 0.75
-    with pytest.raises(FlowError):
-        layout.widest_pmos_finger([n])
-
-
 # ---------------------------------------------------------------- bad input ---
 
 def test_unknown_cell_one_line_error(tmp_path):
@@ -653,14 +642,5 @@ def test_template_guards(tmp_path, monkeypatch, old, new, match):
         assert not (tmp_path / "out" / "imc_sclbuf_x1.gds").exists()
     finally:
         spec.load.cache_clear()
-
-
-def test_patched_widest_finger_caught(tmp_path):
-    """The deliberate bug tests/patches/layout_widest_finger_swapped.patch, applied
-    to a copy of the code, makes test_widest_finger_both_orders fail."""
-    rc, tail, out = patching.run_patched(tmp_path, "layout_widest_finger_swapped.patch",
-                                         ["test_layout.py"], "widest_finger_both_orders",
-                                         plugins=("conftest_layout",))
-    assert rc == 1 and "1 failed" in tail and "error" not in tail, out[-2000:]
 
 

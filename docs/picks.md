@@ -69,7 +69,7 @@ audit).
 | 42 | hardening:farthest_point (points) | greatest over a device's points (argmax) | judged: hardening (tie distance) | test_hardening.py::test_farthest_point_greatest_over_points_both_orders, ::test_farthest_point_exact_on_rectangles, ::test_farthest_point_l_shape; no bug patch (with the least point kept the branch and bound never prunes: it doubles its boxes each level and fails to converge) | new |
 | 43 | hardening:farthest_point (contacts) | each point's least distance over the contacted tie's edges | judged: hardening (tie distance) | test_hardening.py::test_farthest_point_nearest_contact_both_orders; bug hardening_farthest_point_farthest_contact.patch, ::test_patched_farthest_point_nearest_caught | new |
 | 44 | hardening:measure (tie distance) | greatest tie distance over devices | judged: hardening | test_hardening.py::test_tie_distance_is_greatest_both_orders, ::test_tie_distance_to_contacts_is_greatest_both_orders; bug as 39 | had |
-| 45 | layout:widest_pmos_finger | greatest PMOS finger width | written: the template's PMOS row (layout, LEF) | test_layout.py::test_widest_finger_both_orders; bug layout_widest_finger_swapped.patch, ::test_patched_widest_finger_caught | had |
+| 45 | (retired) layout:widest_pmos_finger | greatest PMOS finger width | none now: the three-row template's PMOS row is its floor plan's (templates/common.tcl.j2, `fp.prow0`..`fp.prow1`), each template checks its PMOS fingers against it; the function, its test and its deliberate bug were removed with it | — | retired |
 | 46 | kitxor:compare | least XOR area over orientations and alignments | reported: kitxor figures (an equal one is judged first) | test_kitxor.py::test_compare_least_xor_both_orders; bug kitxor_compare_greatest.patch, ::test_patched_least_xor_caught | new |
 | 47 | kitxor:check | kit cell of the least XOR area per library cell | reported: kitxor line and figures | test_kitxor.py::test_check_reports_the_nearest_kit_cell_both_orders; bug kitxor_nearest_greatest.patch, ::test_patched_nearest_kit_cell_caught | new |
 
