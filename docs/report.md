@@ -1,6 +1,6 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit 8d470f78b8a7+changes, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit f39855612478, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
@@ -113,7 +113,7 @@ Each figure of the two tables above is compared on its own with the xcheck bench
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 0262dad3618b, imc_sclbuf_x1 7e0051617ef4, sg13g2_buf_4 f6825d58a568. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 130 s.
+Netlists (sha256): imc_bias 0262dad3618b, imc_sclbuf_x1 8573d517dd49, sg13g2_buf_4 f6825d58a568. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 133 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ Netlists (sha256): imc_bias 0262dad3618b, imc_sclbuf_x1 7e0051617ef4, sg13g2_buf
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 42a0487fcca9, imc_sclbuf_x1 f8b3c57596ff, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 162 s.
+Netlists (sha256): imc_bias 42a0487fcca9, imc_sclbuf_x1 183c3e30183d, sg13g2_buf_4 50d5d500b140. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 152 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ imc_bias (one per row of SCL cells): 4.32 x 11.34 um = 48.99 um2 (LEF SIZE).
 
 ## Speed after extraction (issue 7 of this project: layout for speed)
 
-Made by `python3 -m immuneclock signoff` at commit 8d470f78b8a7+changes, corners typ_1p20V_25C, slow_1p08V_125C: the X1 chain's greatest toggle rate on the cells' schematics (gate toggle_schematic) and on Magic's parasitic-C extraction in the corner's style (gate table), and each net's capacitance (gate netcap, immuneclock/netcap.py). The extracted chain is to keep at least 0.85 of the schematic chain's greatest toggle rate (measured_table.pex_toggle_kept_min; a figure of the unmet list, not a gate).
+Made by `python3 -m immuneclock signoff` at commit f39855612478, corners typ_1p20V_25C, slow_1p08V_125C: the X1 chain's greatest toggle rate on the cells' schematics (gate toggle_schematic) and on Magic's parasitic-C extraction in the corner's style (gate table), and each net's capacitance (gate netcap, immuneclock/netcap.py). The extracted chain is to keep at least 0.85 of the schematic chain's greatest toggle rate (measured_table.pex_toggle_kept_min; a figure of the unmet list, not a gate).
 
 | corner | greatest toggle rate, schematic (GHz) | extracted (GHz) | kept (extracted / schematic) | at least | met |
 |---|---|---|---|---|---|
@@ -221,7 +221,7 @@ The greatest difference: tail, +3.007 fF; of the switching nets (inp, inn, outp,
 
 ## Model against extraction (immuneclock library specification, section 5)
 
-Made by `python3 -m immuneclock model` at commit 42df3fd992dd, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
+Made by `python3 -m immuneclock model` at commit f39855612478, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
 
 Printed, never gated (immuneclock library specification, section 5). Error = (model - simulated) / simulated; the last column marks an error past 20 %, the bound of "Modelling of source-coupled logic gates" (its abstract), and such a row's breakdown below names the term of the model that is off, measured.
 
