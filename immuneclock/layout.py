@@ -239,16 +239,24 @@ def _region(layout, top, ld) -> "object":
     return db.Region(top.begin_shapes_rec(li))
 
 
-def gds_top(gds: Path, cell: str):
-    """Read a GDS and return (layout, top cell); the named cell must be the only top."""
+def read_gds(gds: Path, what: str = "GDS"):
+    """Read a GDS into a KLayout layout; a missing or unreadable file raises
+    FlowError naming `what` (e.g. "kit GDS")."""
     import klayout.db as db
+    gds = Path(gds)
     if not gds.is_file():
-        raise FlowError(f"GDS missing: {gds}")
+        raise FlowError(f"{what} missing: {gds}")
     layout = db.Layout()
     try:
         layout.read(str(gds))
     except Exception as e:  # KLayout raises RuntimeError on a damaged file
-        raise FlowError(f"GDS unreadable: {gds}: {e}") from e
+        raise FlowError(f"{what} unreadable: {gds}: {' '.join(str(e).split())}") from e
+    return layout
+
+
+def gds_top(gds: Path, cell: str):
+    """Read a GDS and return (layout, top cell); the named cell must be the only top."""
+    layout = read_gds(gds)
     tops = [c.name for c in layout.top_cells()]
     if tops != [cell]:
         raise FlowError(f"GDS {gds.name} has top cells {tops}, expected [{cell}]")
@@ -384,8 +392,6 @@ def install(cell: str, lef: Path | None = None) -> Path:
 # are instances of the kit's own cells, read in place from the kit's GDS (never
 # copied into the library or renamed; the array GDS is built output).
 PR_BOUNDARY = (189, 4)                 # prBoundary: a cell's placement boundary
-KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_ROW_CELL = "sg13g2_fill_1"         # its boundary's height is the kit's row
 KIT_FILL = "sg13g2_fill_1"             # one site wide: pads a kit row to its width
 KIT_SIDE = ("sg13g2_buf_4", "sg13g2_fill_1")        # beside a library cell (see _side)
 KIT_ROW_REPEAT = ("sg13g2_buf_4", "sg13g2_fill_1")  # the full kit rows, repeated
@@ -552,6 +558,13 @@ def array_plan(widths: dict[str, float], height: float, kit_row: float,
     return [Placement(c, o, x / 1000, y / 1000, w / 1000, h / 1000, k) for c, o, x, y, w, h, k in plan]
 
 
+def kit_gds_rel() -> str:
+    """The kit's standard-cell GDS, relative to the kit: the file the spec data
+    names for its reference cell (kit_references), which holds every kit cell
+    the array places."""
+    return spec.load()["kit_references"]["cells"][KIT_SIDE[0]]["gds"]
+
+
 def _boundary(layout, cell, where: str):
     """The cell's prBoundary box (database units): it must exist and start at the origin."""
     box = _region(layout, cell, PR_BOUNDARY).bbox()
@@ -563,19 +576,12 @@ def _boundary(layout, cell, where: str):
 
 
 def read_kit_cells(kit_gds: Path | None = None, names: tuple[str, ...] = KIT_CELLS):
-    """The kit's standard-cell GDS (default $PDK_ROOT/ihp-sg13g2/<KIT_GDS>, read
+    """The kit's standard-cell GDS (default $PDK_ROOT/ihp-sg13g2/<kit_gds_rel()>, read
     in place) and the named cells in it: (layout, {name: cell}, {name: boundary
     box}). A missing or unreadable file, a cell missing from it or one without
     a boundary at the origin raises FlowError."""
-    import klayout.db as db
-    path = Path(kit_gds) if kit_gds is not None else spec.kit_file(KIT_GDS)
-    if not path.is_file():
-        raise FlowError(f"kit GDS missing: {path}")
-    lay = db.Layout()
-    try:
-        lay.read(str(path))
-    except Exception as e:  # KLayout raises RuntimeError on a damaged file
-        raise FlowError(f"kit GDS unreadable: {path}: {' '.join(str(e).split())}") from e
+    path = Path(kit_gds) if kit_gds is not None else spec.kit_file(kit_gds_rel())
+    lay = read_gds(path, "kit GDS")
     if abs(lay.dbu - 0.001) > 1e-12:
         raise FlowError(f"{path}: database unit {lay.dbu}, expected 0.001")
     cells, boxes = {}, {}
@@ -603,7 +609,8 @@ def build_array(out_dir: Path | None = None, *, sources: dict[str, Path] | None 
     """Write <out_dir>/imc_array.gds: the built cells and the kit's cells placed
     as array_plan says. Sources default to build/layout/<cell>/<cell>.gds, the
     kit's cells are read from the kit's GDS (read_kit_cells; kit_gds replaces
-    it). The kit row height is the boundary height of the kit's KIT_ROW_CELL;
+    it). The kit row height is the boundary height of the kit's row cell
+    (template.kit_row.cell in the spec data);
     every kit cell placed must have it, every library cell the template's
     height. When any input cannot be read or placed, FlowError, and an
     imc_array.gds left in out_dir by an earlier run is removed (the DRC step
@@ -647,11 +654,14 @@ def _array_layout(sources: dict[str, Path] | None, kit_gds: Path | None):
         if box.height() != hd:
             raise FlowError(f"{src[n]}: boundary height {box.height() / 1000:.3f} um is not the "
                             f"template's {height:.3f} um")
-    row = kit_boxes[KIT_ROW_CELL].height()
+    row_cell = spec.template()["kit_row"]["cell"]
+    if row_cell not in kit_boxes:
+        raise FlowError(f"the kit row's cell {row_cell} is not among the array's kit cells {sorted(kit_boxes)}")
+    row = kit_boxes[row_cell].height()
     for n, box in kit_boxes.items():
         if box.height() != row:
             raise FlowError(f"kit cell {n}: boundary height {box.height() / 1000:.3f} um is not the "
-                            f"kit row's {row / 1000:.3f} um ({KIT_ROW_CELL})")
+                            f"kit row's {row / 1000:.3f} um ({row_cell})")
     plan = array_plan({n: b.width() / 1000 for n, (_, b, _) in libs.items()}, height, row / 1000,
                       {n: b.width() / 1000 for n, b in kit_boxes.items()}, spec.template()["site"]["width"])
     layout = db.Layout()

@@ -251,14 +251,21 @@ def wiring(path: Path, cell: str, nets: list[str]) -> dict[str, float]:
     for n in nets:
         if n.lower() not in ports:
             raise FlowError(f"{path}: {n} is not a port of .subckt {cell}")
-    out = {n: 0.0 for n in nets}
+    return {n: sum(d.values()) for n, d in wiring_by_net(path, cell, nets).items()}
+
+
+def wiring_by_net(path: Path, cell: str, nets: list[str]) -> dict[str, dict[str, float]]:
+    """{net: {the net at the other end: F}} of the extraction's C cards touching
+    each of `nets` (a coupling card counted on both of its nets; a card from a
+    net to itself not at all)."""
+    out: dict[str, dict[str, float]] = {n: {} for n in nets}
     for a, b, c in capacitors(path, cell):
-        a, b = a.lower(), b.lower()
-        if a == b:
+        if a.lower() == b.lower():
             continue
         for n in nets:
-            if n.lower() in (a, b):
-                out[n] += c
+            for me, other in ((a, b), (b, a)):
+                if me.lower() == n.lower():
+                    out[n][other] = out[n].get(other, 0.0) + c
     return out
 
 

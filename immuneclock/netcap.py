@@ -266,31 +266,18 @@ def measure_source(cell: str, corner: str, source: str, rd: Path, n: dict) -> di
     return out
 
 
-def wiring(path: Path, cell: str, nets_: list[str]) -> dict[str, float]:
-    """{net: fF} of the extraction's capacitor cards touching each net
-    (modelcheck.capacitors), a coupling card counted on both of its nets."""
-    out = {x: 0.0 for x in nets_}
-    for a, b, c in modelcheck.capacitors(path, cell):
-        if a.lower() == b.lower():
-            continue
-        for x in nets_:
-            if x.lower() in (a.lower(), b.lower()):
-                out[x] += c * 1e15
-    return out
-
-
 def wiring_by_net(path: Path, cell: str, nets_: list[str]) -> dict[str, dict[str, float]]:
     """{net: {other net: fF}}: each net's wiring cards by the net at their other
-    end (modelcheck.capacitors), the greatest first."""
-    out: dict[str, dict[str, float]] = {x: {} for x in nets_}
-    for a, b, c in modelcheck.capacitors(path, cell):
-        if a.lower() == b.lower():
-            continue
-        for x in nets_:
-            for me, other in ((a, b), (b, a)):
-                if me.lower() == x.lower():
-                    out[x][other] = out[x].get(other, 0.0) + c * 1e15
-    return {x: dict(sorted(d.items(), key=lambda kv: -kv[1])) for x, d in out.items()}
+    end (modelcheck.wiring_by_net), the greatest first."""
+    by = modelcheck.wiring_by_net(path, cell, nets_)
+    return {x: dict(sorted(((o, c * 1e15) for o, c in d.items()), key=lambda kv: -kv[1]))
+            for x, d in by.items()}
+
+
+def wiring(path: Path, cell: str, nets_: list[str]) -> dict[str, float]:
+    """{net: fF} of the extraction's capacitor cards touching each net, a
+    coupling card counted on both of its nets."""
+    return {x: sum(d.values()) for x, d in wiring_by_net(path, cell, nets_).items()}
 
 
 def mirror(c: dict[str, dict[str, float]], a: str, b: str) -> float:

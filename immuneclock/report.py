@@ -359,10 +359,6 @@ def speed_section(verdicts: list[dict], run: dict) -> list[str]:
     return lines + [""]
 
 
-def _size(d: dict) -> str:
-    return f"{d['w']:g} um / {d['l']:g} um" + (f" in {d['nf']} fingers" if d["nf"] > 1 else "")
-
-
 def design_lines() -> list[str]:
     """The design in words, every size read from the spec data, and each built
     cell's LEF SIZE against the template."""
@@ -370,7 +366,7 @@ def design_lines() -> list[str]:
     lines = []
     for name in spec.built_cells():
         c = spec.cell(name)
-        devs = "; ".join(f"{k} {d['role']} {d['model']} {_size(d)} (d {d['d']}, g {d['g']}, s {d['s']})"
+        devs = "; ".join(f"{k} {d['role']} {d['model']} {modelcheck._size(d)} (d {d['d']}, g {d['g']}, s {d['s']})"
                          for k, d in c["devices"].items())
         w, h = table.lef_size(spec.cell_dir(name) / f"{name}.lef", name)
         lines.append(f"- {name}, {c['title']}: {devs}. LEF SIZE {w:.2f} x {h:.2f} um = "
@@ -383,17 +379,17 @@ def design_lines() -> list[str]:
 
 
 def section11_lines(figures=None) -> list[str]:
-    """Every section 11 figure of the built cells (and the layout-for-speed aim)
-    as the unmet list judges it: met or unmet with its measured value, or not
-    built with the reason (immuneclock/unmet.py on the signoff and corners
-    verdicts and the committed LEFs)."""
+    """Every section 11 figure of the built cells as the unmet list judges it:
+    met or unmet with its measured value, or not built with the reason
+    (immuneclock/unmet.py on the signoff and corners verdicts and the committed
+    LEFs; the layout-for-speed aim is the section "Speed after extraction")."""
     from . import unmet
     data = spec.load()
     src = figures or unmet.FigureSources()
-    out = ["## Section 11 figures and the layout-for-speed aim (as the unmet list judges them)", "",
+    out = ["## Section 11 figures (as the unmet list judges them)", "",
            "| row | figure | judged | measured |", "|---|---|---|---|"]
     for r in unmet.load_coverage(spec_data=data):
-        if not (r.id.startswith("s11.") or r.id.startswith("s6.speed.toggle_kept")) or r.id == "s11.spec_data":
+        if not r.id.startswith("s11.") or r.id == "s11.spec_data":
             continue
         if r.status == "figure":
             met, text = unmet.judge_figure(r, data, src)
@@ -476,9 +472,6 @@ def write(verdicts: list[dict], run, model: dict) -> str:
               "specification, section 6)", ""]
     results = [_find(verdicts, "table", X1, c)["figures"] for c in corners]
     lines += [table.report(results)]
-    wb, hb = table.lef_size(spec.cell_dir(BIAS) / f"{BIAS}.lef", BIAS)
-    lines += [f"imc_bias (one per row of SCL cells): {wb:.2f} x {hb:.2f} um = {wb * hb:.2f} um2 "
-              "(LEF SIZE).", ""]
     lines += speed_section(verdicts, run)
     lines += section11_lines()
     lines += model_section(model, run)

@@ -1185,14 +1185,15 @@ QUICK = {"grid": (1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5), "steps": 4, "resolution": 
          "measured": 2, "supply_settle": 2, "supply_measured": 1, "cross_resolution": 0.25}
 
 
-def _snapshot(source: str, corner: str, rd: Path, netlists: dict | None) -> dict:
-    """Copies of the netlists the measurement uses (X1, imc_bias and sg13g2_buf_4),
-    so a netlist rebuilt during the run cannot mix two versions; their sha256 in
-    the result."""
+def _snapshot(source: str, corner: str, rd: Path, netlists: dict | None,
+              cells: tuple[str, ...] = (BIAS, X1, BUF4)) -> dict:
+    """Copies of the netlists the measurement uses (of `cells`: X1, imc_bias and
+    sg13g2_buf_4), so a netlist rebuilt during the run cannot mix two versions;
+    their sha256 in the result."""
     d = rd / "netlists"
     d.mkdir(parents=True, exist_ok=True)
     snap, sums = {}, {}
-    for cell in (BIAS, X1, BUF4):
+    for cell in cells:
         if netlists and cell in netlists:
             src = Path(netlists[cell])
         elif cell == BUF4:
@@ -1443,15 +1444,8 @@ def toggle_gate(corner: str, source: str = "schematic", run_dir=None) -> Verdict
     try:
         spec.corner(corner)
         rd.mkdir(parents=True, exist_ok=True)
-        d = rd / "netlists"
-        d.mkdir(parents=True, exist_ok=True)
-        nl, sums = {}, {}
-        for cell in (BIAS, X1):
-            src = spice.netlist(cell, source, corner)
-            dst = d / src.name
-            shutil.copy(src, dst)
-            nl[cell] = dst
-            sums[cell] = {"path": str(src), "sha256": hashlib.sha256(dst.read_bytes()).hexdigest()}
+        snap = _snapshot(source, corner, rd, None, cells=(BIAS, X1))
+        nl, sums = snap["netlists"], snap["sums"]
         tg = toggle_rate(corner, source, rd, chains=("x1",), netlists=nl)
         ck = check_toggle(corner, rd, tg, nl)
     except FlowError as e:

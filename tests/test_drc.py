@@ -121,13 +121,13 @@ def _kit_missing(root: Path) -> None:
 
 
 def _kit_garbage(root: Path) -> None:
-    p = root / layout.KIT_GDS
+    p = root / layout.kit_gds_rel()
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_bytes(b"no GDS here\n" * 20)
 
 
 def _kit_without_buf_4(root: Path) -> None:
-    fake_kit(root / layout.KIT_GDS, drop=("sg13g2_buf_4",))
+    fake_kit(root / layout.kit_gds_rel(), drop=("sg13g2_buf_4",))
 
 
 @pytest.mark.parametrize("make, match", [

@@ -90,7 +90,7 @@ def test_template_rows_shared(layout_cells):
 def _kit_fill_profile() -> dict:
     """sg13g2_fill_1 as the kit's GDS draws it (read in place under the kit)."""
     kr = spec.template()["kit_row"]
-    gds = spec.kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    gds = spec.kit_file(spec.load()["kit_references"]["cells"]["sg13g2_buf_4"]["gds"])
     lay = db.Layout()
     lay.read(str(gds))
     c = lay.cell(kr["cell"])
@@ -136,12 +136,20 @@ def test_psd_edge_bands_are_the_kit_strips():
         assert g == pytest.approx(w, abs=1e-9)
 
 
-def _with_psd(r, cell, tmp_path, box):
+def _gds_copy(r, cell, tmp_path, ld, change):
+    """A copy of the cell's GDS whose layer ld is change(its region) (flat)."""
     lay, top = layout.gds_top(r.gds, cell)
-    top.shapes(lay.layer(*layout.PSD)).insert(box)
+    li = lay.layer(*ld)
+    reg = change(layout._region(lay, top, ld))
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
     gds = tmp_path / f"{cell}.gds"
     lay.write(str(gds))
     return gds
+
+
+def _with_psd(r, cell, tmp_path, box):
+    return _gds_copy(r, cell, tmp_path, layout.PSD, lambda reg: reg + db.Region(box))
 
 
 @pytest.mark.parametrize("where", ["above_band", "below_band", "past_edge"])
@@ -164,15 +172,9 @@ def test_check_outputs_catches_a_partial_band(layout_cells, tmp_path):
     """A band met only in part at a side edge (its upper half cut away) fails."""
     cell = "imc_sclbuf_x1"
     r = layout_cells[cell]
-    lay, top = layout.gds_top(r.gds, cell)
     lo, hi = layout.psd_edge_bands()[1]
-    li = lay.layer(*layout.PSD)
     cut = db.Region(db.Box(0, round((lo + hi) / 2 * 1000), 5, round(hi * 1000)))
-    keep = layout._region(lay, top, layout.PSD) - cut
-    top.shapes(li).clear()
-    top.shapes(li).insert(keep)
-    gds = tmp_path / f"{cell}.gds"
-    lay.write(str(gds))
+    gds = _gds_copy(r, cell, tmp_path, layout.PSD, lambda reg: reg - cut)
     with pytest.raises(FlowError, match="pSD"):
         layout.check_outputs(cell, gds, r.lef, r.out_dir / f"{cell}.mag")
 
@@ -182,14 +184,9 @@ def test_check_outputs_catches_missing_gate(layout_cells, tmp_path):
     cell = "imc_sclbuf_x1"
     r = layout_cells[cell]
     lay, top = layout.gds_top(r.gds, cell)
-    li = lay.layer(*layout.GATPOLY)
     gates = (layout._region(lay, top, layout.ACTIV) & layout._region(lay, top, layout.GATPOLY)).merged()
     g = sorted(gates.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))[0]
-    poly = layout._region(lay, top, layout.GATPOLY) - db.Region(g.bbox())
-    top.shapes(li).clear()
-    top.shapes(li).insert(poly)
-    gds = tmp_path / f"{cell}.gds"
-    lay.write(str(gds))
+    gds = _gds_copy(r, cell, tmp_path, layout.GATPOLY, lambda reg: reg - db.Region(g.bbox()))
     with pytest.raises(FlowError, match="gates"):
         layout.check_outputs(cell, gds, r.lef, r.out_dir / f"{cell}.mag")
     # the untouched outputs pass the same check
@@ -244,11 +241,8 @@ KIT_W = dict(KIT_SIZES)
 
 def kit_row_of_kit() -> int:
     """The kit's row height in nm, read here from the kit's own GDS: the
-    prBoundary of sg13g2_fill_1."""
-    lay = db.Layout()
-    lay.read(str(spec.kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")))
-    c = lay.cell("sg13g2_fill_1")
-    return db.Region(c.begin_shapes_rec(lay.layer(189, 4))).bbox().height()
+    prBoundary of the kit row's cell (sg13g2_fill_1)."""
+    return round(_kit_fill_profile()["height"] * 1000)
 
 
 def assert_abutting_rows(info: dict, height_nm: int):
@@ -419,7 +413,7 @@ def test_array_build_real_kit(tmp_path, spec_tracks):
     info = check_array(array_records(gds), 11340, kit_row_of_kit())
     assert_abutting_rows(info, 11340)
     kit = db.Layout()
-    kit.read(str(spec.kit_file(layout.KIT_GDS)))
+    kit.read(str(spec.kit_file(layout.kit_gds_rel())))
     lay, _ = layout.gds_top(gds, layout.ARRAY)
     for n in KIT_SIZES:
         for li in kit.layer_indexes():
@@ -453,7 +447,7 @@ def unreadable(path: Path) -> Path:
 
 
 def truncated(path: Path) -> Path:
-    data = spec.kit_file(layout.KIT_GDS).read_bytes()
+    data = spec.kit_file(layout.kit_gds_rel()).read_bytes()
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_bytes(data[: len(data) // 3])
     return path

@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import copy
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -28,7 +29,7 @@ import pytest
 
 import modelcases
 import patching
-from immuneclock import report, spec
+from immuneclock import report, spec, table
 from immuneclock.spec import FlowError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -562,3 +563,34 @@ def test_xbench_with_given_netlists_needs_no_extraction(tmp_path, monkeypatch):
     r = xbench.run(CI[0], tmp_path / "xb", netlists=nl)
     assert set(r["stages"]) == {1, 2, 3, 4}
     assert all(r["stages"][k]["delay"]["rise"] > 0 for k in r["stages"])
+
+
+def test_design_lines_from_the_spec_data():
+    """The report's design paragraph names every built cell's devices with the
+    spec data's sizes and the committed LEF's SIZE, and the template's height."""
+    text = "\n".join(report.design_lines())
+    for name in spec.built_cells():
+        assert f"- {name}," in text
+        for k, d in spec.cell(name)["devices"].items():
+            assert f"{k} {d['role']} {d['model']} {d['w']:g} um / {d['l']:g} um" in text, (name, k)
+        w, h = table.lef_size(spec.cell_dir(name) / f"{name}.lef", name)
+        assert f"LEF SIZE {w:.2f} x {h:.2f} um = {w * h:.2f} um2" in text
+    assert f"{spec.template()['height_tracks']} tracks" in text and spec.template()["height_set_by"] in text
+
+
+def test_section11_lines_unread_figures_are_unmet(tmp_path):
+    """With no verdict files, every section 11 figure row reads unmet (the figure
+    not read), never met; the rows not built give their reason."""
+    from immuneclock import unmet
+    src = unmet.FigureSources(signoff=tmp_path / "none.json", corners=tmp_path / "none2.json")
+    lines = [ln for ln in report.section11_lines(src) if ln.startswith("| s11.")]
+    assert lines
+    rows = {r.id: r for r in unmet.load_coverage() if r.id.startswith("s11.") and r.id != "s11.spec_data"}
+    cells = [re.split(r"(?<!\\)\|", ln) for ln in lines]       # cells split at unescaped bars
+    assert {c[1].strip() for c in cells} == set(rows)
+    for ln, c in zip(lines, cells):
+        rid, judged = c[1].strip(), c[3].strip()
+        if rows[rid].status == "figure" and rows[rid].figure != "area":
+            assert judged == "unmet" and "figure not read" in ln, ln
+        elif rows[rid].status == "not built":
+            assert judged == "not built" and rows[rid].reason.split("(")[0].strip() in ln

@@ -103,31 +103,28 @@ def activ_um2(w: float, l: float, nf: int = 1) -> float:
 
 # ------------------------------------------------------------------ picks ---
 
-def worst(errors: dict) -> tuple:
-    """(key, error) of the greatest |error|; on a tie the first key. Raises on
-    an empty dict or a non-finite value (never a zero)."""
-    if not errors:
-        raise FlowError("no errors to judge")
+def _pick(values: dict, better, what: str) -> tuple:
+    """(key, value) of the best value by better(candidate, best); on a tie the
+    first key. Raises on an empty dict or a non-finite value (never a zero)."""
+    if not values:
+        raise FlowError(f"no {what}s")
     best = None
-    for k, v in errors.items():
+    for k, v in values.items():
         if not (isinstance(v, (int, float)) and math.isfinite(v)):
-            raise FlowError(f"error of {k} is not a number: {v!r}")
-        if best is None or abs(v) > abs(best[1]):
+            raise FlowError(f"{what} of {k} is not a number: {v!r}")
+        if best is None or better(v, best[1]):
             best = (k, v)
     return best
+
+
+def worst(errors: dict) -> tuple:
+    """(key, error) of the greatest |error|; on a tie the first key."""
+    return _pick(errors, lambda v, b: abs(v) > abs(b), "error")
 
 
 def least(values: dict) -> tuple:
     """(key, value) of the least value; on a tie the first key."""
-    if not values:
-        raise FlowError("no values")
-    best = None
-    for k, v in values.items():
-        if not (isinstance(v, (int, float)) and math.isfinite(v)):
-            raise FlowError(f"value of {k} is not a number: {v!r}")
-        if best is None or v < best[1]:
-            best = (k, v)
-    return best
+    return _pick(values, lambda v, b: v < b, "value")
 
 
 def judge_swing(swings: dict, ref: dict, rel_max: float, window=WINDOW) -> dict:
