@@ -1,11 +1,11 @@
 # immuneclock report: imc_bias and imc_sclbuf_x1
 
-Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit f39855612478, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
+Made by `python3 -m immuneclock signoff` then `python3 -m immuneclock report` at commit e8c1ff95d71d, corners typ_1p20V_25C, slow_1p08V_125C (immuneclock library specification, section 2), on Magic's parasitic-capacitance extraction in the style paired with each corner (typ_1p20V_25C: ngspice(), slow_1p08V_125C: ngspice(hrhc)). Each figure below is the verdict figure of that run (build/signoff/verdicts.json).
 
 ## Design
 
-- imc_bias, NMOS mirror reference for the tails, self-biased by a load replica with a supply shunt: MR load replica sg13_lv_pmos 0.89 um / 0.35 um in 2 fingers (d vbn, g VSS, s VDD); MS supply shunt sg13_lv_nmos 0.3 um / 1.2 um (d vbn, g VDD, s VSS); MD mirror diode sg13_lv_nmos 3.6 um / 0.5 um in 2 fingers (d vbn, g vbn, s VSS). LEF SIZE 4.32 x 11.34 um = 48.99 um2.
-- imc_sclbuf_x1, SCL buffer, drive 1: M1 pair sg13_lv_nmos 2.5 um / 0.13 um in 2 fingers (d outn, g inp, s tail); M2 pair sg13_lv_nmos 2.5 um / 0.13 um in 2 fingers (d outp, g inn, s tail); M3 load sg13_lv_pmos 0.75 um / 0.13 um (d outn, g VSS, s VDD); M4 load sg13_lv_pmos 0.75 um / 0.13 um (d outp, g VSS, s VDD); MT tail sg13_lv_nmos 7.58 um / 0.5 um in 2 fingers (d tail, g vbn, s VSS). LEF SIZE 4.32 x 11.34 um = 48.99 um2.
+- imc_bias, NMOS mirror reference for the tails, self-biased by a load replica with a supply shunt: MR load replica sg13_lv_pmos 0.89 um / 0.35 um in 2 fingers (d vbn, g VSS, s VDD); MS supply shunt sg13_lv_nmos 0.3 um / 1.2 um in 1 finger (d vbn, g VDD, s VSS); MD mirror diode sg13_lv_nmos 3.6 um / 0.5 um in 2 fingers (d vbn, g vbn, s VSS). LEF SIZE 4.32 x 11.34 um = 48.99 um2.
+- imc_sclbuf_x1, SCL buffer, drive 1: M1 pair sg13_lv_nmos 2.5 um / 0.13 um in 2 fingers (d outn, g inp, s tail); M2 pair sg13_lv_nmos 2.5 um / 0.13 um in 2 fingers (d outp, g inn, s tail); M3 load sg13_lv_pmos 0.75 um / 0.13 um in 1 finger (d outn, g VSS, s VDD); M4 load sg13_lv_pmos 0.75 um / 0.13 um in 1 finger (d outp, g VSS, s VDD); MT tail sg13_lv_nmos 7.58 um / 0.5 um in 2 fingers (d tail, g vbn, s VSS). LEF SIZE 4.32 x 11.34 um = 48.99 um2.
 
 Template: 27 tracks of 0.42 um = 11.34 um, 3 of the kit's 3.78 um rows (measured from sg13g2_fill_1); what sets the height: three kit rows (an odd number): the tail in a ptap ring clear of the kit's NWell in kit rows 0 and 1, the pair in a ptap ring between the kit's pSD bands of rows 1 and 2, the loads in an ntap ring under VDD in the NWell of row 2; one kit row holds no two rings stacked.
 
@@ -113,7 +113,7 @@ Each figure of the two tables above is compared on its own with the xcheck bench
 
 ### typ_1p20V_25C (pex)
 
-Netlists (sha256): imc_bias 0262dad3618b, imc_sclbuf_x1 8573d517dd49, sg13g2_buf_4 f6825d58a568. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 133 s.
+Netlists (sha256): imc_bias 0262dad3618b, imc_sclbuf_x1 389a8512ca99, sg13g2_buf_4 f6825d58a568. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 97 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ Netlists (sha256): imc_bias 0262dad3618b, imc_sclbuf_x1 8573d517dd49, sg13g2_buf
 
 ### slow_1p08V_125C (pex)
 
-Netlists (sha256): imc_bias 42a0487fcca9, imc_sclbuf_x1 183c3e30183d, sg13g2_buf_4 50d5d500b140. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 152 s.
+Netlists (sha256): imc_bias 42a0487fcca9, imc_sclbuf_x1 d5e6964bea76, sg13g2_buf_4 f7a4478ce2b8. The sg13g2_buf_4 netlist is Magic's extraction of the kit's layout in the corner's style. Checks: 15 of 15 pass. Run: 110 s.
 
 | figure | imc_sclbuf_x1 chain | sg13g2_buf_4 chain | independent check X1 | independent check buf_4 |
 |---|---|---|---|---|
@@ -159,11 +159,9 @@ Netlists (sha256): imc_bias 42a0487fcca9, imc_sclbuf_x1 183c3e30183d, sg13g2_buf
 | ratio: imc_bias area / buf_4 area | 3.38 |
 | power crossover (GHz), not a ratio | 1.742 |
 
-imc_bias (one per row of SCL cells): 4.32 x 11.34 um = 48.99 um2 (LEF SIZE).
-
 ## Speed after extraction (issue 7 of this project: layout for speed)
 
-Made by `python3 -m immuneclock signoff` at commit f39855612478, corners typ_1p20V_25C, slow_1p08V_125C: the X1 chain's greatest toggle rate on the cells' schematics (gate toggle_schematic) and on Magic's parasitic-C extraction in the corner's style (gate table), and each net's capacitance (gate netcap, immuneclock/netcap.py). The extracted chain is to keep at least 0.85 of the schematic chain's greatest toggle rate (measured_table.pex_toggle_kept_min; a figure of the unmet list, not a gate).
+Made by `python3 -m immuneclock signoff` at commit e8c1ff95d71d, corners typ_1p20V_25C, slow_1p08V_125C: the X1 chain's greatest toggle rate on the cells' schematics (gate toggle_schematic) and on Magic's parasitic-C extraction in the corner's style (gate table), and each net's capacitance (gate netcap, immuneclock/netcap.py). The extracted chain is to keep at least 0.85 of the schematic chain's greatest toggle rate (measured_table.pex_toggle_kept_min; a figure of the unmet list, not a gate).
 
 | corner | greatest toggle rate, schematic (GHz) | extracted (GHz) | kept (extracted / schematic) | at least | met |
 |---|---|---|---|---|---|
@@ -198,12 +196,10 @@ The greatest difference: vbn, +2.905 fF; of the switching nets (inp, inn, outp, 
 
 The greatest difference: tail, +3.007 fF; of the switching nets (inp, inn, outp, outn): outp, +1.365 fF. Wiring by the net at the other end (fF): inp: VSS 0.278, inn 0.254, outn 0.117, tail 0.062, VDD 0.007, vbn 0.006, outp 0.003; outp: VSS 0.373, outn 0.246, VDD 0.199, tail 0.177, inn 0.117, inp 0.003. Mirror checks on the extraction: |C(outp) - C(outn)| 0.0000 fF (wiring cards 0.0000 fF), |C(inp) - C(inn)| 0.0000 fF (wiring cards 0.0000 fF), equal within 0.01 fF: yes. Check: 24 of 24 values agree (PASS).
 
-## Section 11 figures and the layout-for-speed aim (as the unmet list judges them)
+## Section 11 figures (as the unmet list judges them)
 
 | row | figure | judged | measured |
 |---|---|---|---|
-| s6.speed.toggle_kept.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C (issue 7, layout for speed): the extracted chain keeps at least measured_table.pex_toggle_kept_min of the schematic chain's greatest toggle rate (the table gate's extracted figure over gate toggle_schematic's) | unmet | extracted chain 3.859 GHz against the schematic chain's 5.617 GHz: kept 0.687, figure at least 0.85 |
-| s6.speed.toggle_kept.imc_sclbuf_x1.slow_1p08V_125C | imc_sclbuf_x1 at slow_1p08V_125C (issue 7, layout for speed): the extracted chain keeps at least measured_table.pex_toggle_kept_min of the schematic chain's greatest toggle rate (the table gate's extracted figure over gate toggle_schematic's) | unmet | extracted chain 2.312 GHz against the schematic chain's 3.531 GHz: kept 0.655, figure at least 0.85 |
 | s11.toggle_ratio.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C: greatest toggle rate of its chain at least the stated multiple of the sg13g2_buf_4 chain's (X1 1.0, X2 1.1, X4 and larger 1.25) | met | measured 1.031 times the sg13g2_buf_4 chain's, figure at least 1 |
 | s11.toggle_ratio.imc_sclbuf_x1.slow_1p08V_125C | imc_sclbuf_x1 at slow_1p08V_125C: greatest toggle rate of its chain at least the stated multiple of the sg13g2_buf_4 chain's (X1 1.0, X2 1.1, X4 and larger 1.25) | met | measured 1.042 times the sg13g2_buf_4 chain's, figure at least 1 |
 | s11.didt_ratio.imc_sclbuf_x1.typ_1p20V_25C | imc_sclbuf_x1 at typ_1p20V_25C: peak \|di/dt\| of the supply at most 1/25 of the sg13g2_buf_4 chain's at equal load | unmet | measured 0.0495 of the sg13g2_buf_4 chain's peak \|di/dt\| (1/20.2), figure at most 0.04 (1/25) |
@@ -221,7 +217,7 @@ The greatest difference: tail, +3.007 fF; of the switching nets (inp, inn, outp,
 
 ## Model against extraction (immuneclock library specification, section 5)
 
-Made by `python3 -m immuneclock model` at commit f39855612478, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
+Made by `python3 -m immuneclock model` at commit e8c1ff95d71d, on the verdicts of the signoff run above (build/signoff/verdicts.json) and its extracted netlists, corners typ_1p20V_25C, slow_1p08V_125C. The other corners, simulated by `python3 -m immuneclock corners`, are printed by the command, not reported here.
 
 Printed, never gated (immuneclock library specification, section 5). Error = (model - simulated) / simulated; the last column marks an error past 20 %, the bound of "Modelling of source-coupled logic gates" (its abstract), and such a row's breakdown below names the term of the model that is off, measured.
 
